@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all deps lane test signoff channel plots review-r4 review-r5 clean
+
+all: test lane
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# MAIN JOB
+lane: deps
+	signoff sim signoff/slice.toml lane --corner $(CORNER)
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# GENERATED FILES
+channel: deps
+	$(PYTHON) -m channel.build
+
+plots: deps
+	$(PYTHON) -m channel.plot
+
+# REVIEW FINDINGS
+review-r4: deps
+	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner; done | tee doc/records/review_r4.txt
+
+review-r5: deps
+	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner; done | tee doc/records/review_r5.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,284 @@
+import io
+import warnings
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+MIN_COMPARED = 64  # bits behind any error count or eye
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Eye(NamedTuple):
+    width_ui: float
+    height: float  # V, inner opening
+    phase_ui: float
+    latency: int  # UI
+
+
+# INPUT CHECKS
+
+def as_array(values, what, size=None):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not numeric") from error
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{what} must be a non-empty one-dimensional array")
+    if size is not None and array.size != size:
+        raise MeasureError(f"{what} has {array.size} points, the time axis has {size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds NaN or infinite values")
+    return array
+
+
+def as_bits(values, what):
+    array = as_array(values, what)
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasureError(f"{what} holds values other than 0 and 1")
+    return array.astype(np.uint8)
+
+
+def as_time(values):
+    time = as_array(values, "time")
+    if time.size < 2:
+        raise MeasureError("time needs at least two points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return time
+
+
+def as_number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what} is not a number") from error
+    if not np.isfinite(number):
+        raise MeasureError(f"{what} is not finite")
+    return number
+
+
+def as_integer(value, what, minimum):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise MeasureError(f"{what} must be an integer")
+    if value < minimum:
+        raise MeasureError(f"{what} is {value}, below {minimum}")
+    return int(value)
+
+
+# NGSPICE WRDATA
+
+def read_wrdata(path, names):
+    if isinstance(names, str):
+        names = [names]
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names requested")
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from error
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{path}: empty or no header line")
+
+    # Header
+    header = [name.lower() for name in lines[0].split()]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasureError(f"{path}: first line holds numbers, not vector names; write it with wr_vecnames set")
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is {header[0]}, not time")
+    if "time" in header[1:]:
+        raise MeasureError(f"{path}: time column repeats, so the file was written without wr_singlescale; set wr_singlescale")
+    columns = {}
+    for name in names:
+        matches = [index for index, column in enumerate(header) if column == str(name).lower()]
+        if not matches:
+            raise MeasureError(f"{path}: no column {name} (header: {' '.join(header)})")
+        if len(matches) > 1:
+            raise MeasureError(f"{path}: column {name} appears {len(matches)} times")
+        columns[name] = matches[0]
+
+    # Data rows
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            data = np.loadtxt(io.StringIO("\n".join(lines[1:])), dtype=float, comments=None, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled data ({error})") from error
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} data columns under a header of {len(header)} names")
+
+    used = [0] + list(columns.values())
+    bad = ~np.all(np.isfinite(data[:, used]), axis=1)
+    if bad.any():
+        raise MeasureError(f"{path}: NaN or infinite value in data row {np.flatnonzero(bad)[0] + 1}")
+    time = data[:, 0]
+    backward = np.flatnonzero(np.diff(time) <= 0)
+    if backward.size:
+        raise MeasureError(f"{path}: time does not increase at data row {backward[0] + 2}")
+    return time, {name: data[:, index].copy() for name, index in columns.items()}
+
+
+# WAVEFORM SAMPLING
+
+def sample(t, v, times):
+    t = as_time(t)
+    v = as_array(v, "waveform", t.size)
+    times = as_array(np.atleast_1d(times), "sample times")
+    outside = (times < t[0]) | (times > t[-1])
+    if outside.any():
+        raise MeasureError(f"{np.count_nonzero(outside)} sample times lie outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+    return np.interp(times, t, v)
+
+
+def crossing_times(t, v, level, edge="rise"):
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+    t = as_time(t)
+    v = as_array(v, "waveform", t.size)
+    level = as_number(level, "level")
+
+    # A sample exactly at the level counts as above it, so rises and falls alternate.
+    above = v >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if edge == "rise":
+        index = index[above[index + 1]]
+    elif edge == "fall":
+        index = index[~above[index + 1]]
+    if index.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} in the record")
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+# BIT COMPARISON
+
+def compare(sent, received, latency):
+    sent = as_bits(sent, "sent bits")
+    received = as_bits(received, "received bits")
+    latency = as_integer(latency, "latency", 0)
+    count = min(received.size - latency, sent.size)
+    if count < MIN_COMPARED:
+        raise MeasureError(f"only {max(count, 0)} bits overlap at latency {latency}, need {MIN_COMPARED}")
+    errors = np.count_nonzero(received[latency:latency + count] != sent[:count])
+    return count, int(errors)
+
+
+def align(sent, received, max_latency):
+    max_latency = as_integer(max_latency, "max_latency", 0)
+
+    # Every latency must see enough bits to avoid favouring a short overlap.
+    results = [compare(sent, received, latency) for latency in range(max_latency + 1)]
+    errors = [result[1] for result in results]
+    best = int(np.argmin(errors))
+    return best, errors[best]
+
+
+# EYE
+
+def _runs(flags):
+    edges = np.diff(np.concatenate(([0], flags.astype(np.int8), [0])))
+    return zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1))
+
+
+def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
+    t = as_time(t)
+    v = as_array(v, "waveform", t.size)
+    ui = as_number(ui, "ui")
+    if ui <= 0:
+        raise MeasureError("ui must be positive")
+    t_start = as_number(t_start, "t_start")
+    threshold = as_number(threshold, "threshold")
+    steps = as_integer(steps, "steps", 2)
+    max_latency = as_integer(max_latency, "max_latency", 0)
+    bits = as_bits(bits, "bits")
+    if bits.size < MIN_COMPARED:
+        raise MeasureError(f"{bits.size} bits given, need {MIN_COMPARED}")
+
+    # Samples per slot and phase
+    slots = np.arange(bits.size + max_latency)
+    phases = np.arange(steps) / steps
+    inside = (t_start + slots * ui >= t[0]) & (t_start + (slots + phases[-1]) * ui <= t[-1])
+    samples = np.interp(t_start + (slots[None, :] + phases[:, None]) * ui, t, v)
+
+    # Opening per latency and phase
+    opening = np.full((max_latency + 1, steps), np.nan)
+    is_open = np.zeros((max_latency + 1, steps), dtype=bool)
+    for latency in range(max_latency + 1):
+        used = inside[latency:latency + bits.size]
+        labels = bits[used]
+        if labels.size < MIN_COMPARED or labels.all() or not labels.any():
+            continue
+        block = samples[:, latency:latency + bits.size][:, used]
+        lowest_one = block[:, labels == 1].min(axis=1)
+        highest_zero = block[:, labels == 0].max(axis=1)
+        opening[latency] = lowest_one - highest_zero
+        is_open[latency] = (lowest_one > threshold) & (highest_zero < threshold)
+    if np.all(np.isnan(opening)):
+        raise MeasureError(f"no latency up to {max_latency} UI has {MIN_COMPARED} bits of both values inside the record")
+
+    # Latency and phase form one delay axis, so an eye that straddles a UI boundary
+    # of the sampling grid stays one run instead of being split between two latencies.
+    opening = opening.ravel()
+    is_open = is_open.ravel()
+    best = None
+    for start, stop in _runs(is_open):
+        key = (stop - start, opening[start:stop].max())
+        if best is None or key > best[0]:
+            best = (key, start, stop)
+
+    # Closed eye
+    if best is None:
+        index = int(np.nanargmax(opening))
+        return Eye(0.0, float(opening[index]), (index % steps) / steps, int(index // steps))
+
+    (length, height), start, stop = best
+    centre = (start + stop - 1) / 2 / steps
+    latency = int(np.floor(centre))
+    return Eye(float(min(length, steps) / steps), float(height), float(centre - latency), latency)
+
+
+# SUPPLY ENERGY
+
+def energy_per_bit(t, supplies, t_from, t_to, bits):
+    t = as_time(t)
+    t_from = as_number(t_from, "t_from")
+    t_to = as_number(t_to, "t_to")
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window {t_from:.6g} to {t_to:.6g} s is empty or outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+    bits = as_integer(bits, "bits", 1)
+    if not supplies:
+        raise MeasureError("no supplies given")
+
+    window = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
+    total = 0.0
+    for name, entry in supplies.items():
+        try:
+            volts, current = entry
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"supply {name} must be given as (volts, current)") from error
+        volts = as_number(volts, f"supply {name} voltage")
+        if volts <= 0:
+            raise MeasureError(f"supply {name} voltage is {volts:g} V, not positive")
+        current = np.interp(window, t, as_array(current, f"supply {name} current", t.size))
+
+        # An ngspice source current is positive into its + node, so a delivering rail reads negative.
+        charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window))
+        total -= volts * charge
+
+    if total <= 0:
+        raise MeasureError(f"net supply energy is {total:.4g} J, not positive; check the sign of each supply current")
+    return total / bits

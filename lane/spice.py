@@ -1,0 +1,118 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    vddq: float
+    temp: float
+    seed: str
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in needed if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"the sign-off environment lacks {', '.join(missing)}")
+        corner = cls(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            vddq=float(os.environ["SIGNOFF_VDDQ"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+        )
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        return corner
+
+
+def includes(corner, parents=()):
+    """Model header, the cells as the sign-off tool gives them, then the parent netlists of the repository."""
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / parent}" for parent in parents]
+    return "\n".join(lines)
+
+
+def start(deck_text, folder, name):
+    """Write DECK and launch ngspice on it; the caller collects with finish()."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=os.environ | {"OMP_NUM_THREADS": "1"})
+    return process, folder / f"{name}.log", log
+
+
+def finish(job):
+    process, log_path, log = job
+    code = process.wait()
+    log.close()
+    text = log_path.read_text(errors="replace")
+    problems = re.findall(r"(?mi)^.*(?:error|singular matrix|timestep too small|no such vector|cannot).*$", text)
+    problems = [line for line in problems if "error(s)" not in line.lower() or not re.search(r"\b0 error", line)]
+    if code != 0 or problems:
+        detail = problems[0].strip() if problems else f"exit code {code}"
+        raise SimulationError(f"ngspice failed on {log_path.name}: {detail}")
+    return text
+
+
+def run(deck_text, folder, name):
+    return finish(start(deck_text, folder, name))
+
+
+def values(text):
+    """Every 'name = number' line that ngspice printed, the last one of each name."""
+    found = {}
+    for name, number in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def value(text, name):
+    found = values(text)
+    if name.lower() not in found:
+        raise SimulationError(f"ngspice printed no value for {name}")
+    return found[name.lower()]
+
+
+def pwl(points):
+    """A PWL source body from (time, volts) pairs, wrapped for ngspice."""
+    words = [f"{time:.6g} {volts:.6g}" for time, volts in points]
+    lines, line = [], "pwl("
+    for word in words:
+        if len(line) > 200:
+            lines.append(line)
+            line = "+ "
+        line += word + " "
+    return "\n".join(lines + [line.rstrip() + ")"])
+
+
+def bit_wave(bits, unit, edge, low, high, delay=0.0):
+    """Points of an NRZ waveform: each bit holds for UNIT seconds, with linear edges of EDGE seconds."""
+    points = [(0.0, high if bits[0] else low)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            at = delay + index * unit
+            points.append((at, high if bits[index - 1] else low))
+            points.append((at + edge, high if bits[index] else low))
+    return points

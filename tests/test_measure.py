@@ -1,0 +1,255 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lane.measure import MeasureError, align, compare, crossing_times, energy_per_bit, eye, read_wrdata, sample
+from lane.prbs import prbs
+
+CASES = Path(__file__).parent / "cases"
+UI = 625e-12
+
+
+# WRDATA READER
+
+def test_read_wrdata_ngspice_file():
+    t, vectors = read_wrdata(CASES / "measure_wrdata_single.txt", ["V(a)", "i(vdd)", "v(b)"])
+    assert t.size == 29 and t[0] == 0.0 and t[-1] == 4e-9
+    assert vectors["V(a)"][t == 2e-9] == pytest.approx(1.8)
+    assert np.all(vectors["i(vdd)"] == -1.8e-3)
+    assert vectors["v(b)"][-1] == pytest.approx(1.64930542)
+
+
+def test_read_wrdata_rejects_multiple_scales():
+    with pytest.raises(MeasureError, match="wr_singlescale"):
+        read_wrdata(CASES / "measure_wrdata_multi.txt", ["v(a)"])
+
+
+HEADER = " time v(a) v(b)\n"
+
+
+@pytest.mark.parametrize("text, names, message", [
+    (None, ["v(a)"], "cannot read"),
+    ("", ["v(a)"], "empty"),
+    (HEADER, ["v(a)"], "fewer than two"),
+    (HEADER + "0 1 2\n1e-9 1 2\n", ["v(c)"], "no column v\\(c\\)"),
+    (HEADER + "0 1 2\n1e-9 nan 2\n", ["v(a)"], "NaN"),
+    (HEADER + "0 1 2\n1e-9 1 2\n1e-9 1 2\n", ["v(a)"], "does not increase"),
+    (HEADER + "0 1 2\n1e-9 1\n", ["v(a)"], "garbled"),
+    (HEADER + "0 1 2\n1e-9 1 x\n", ["v(a)"], "garbled"),
+    ("0 1 2\n1e-9 1 2\n", ["v(a)"], "wr_vecnames"),
+    (" frequency v(a)\n1 2\n2 3\n", ["v(a)"], "not time"),
+    (HEADER + "0 1 2\n1e-9 1 2\n", [], "no vector names"),
+])
+def test_read_wrdata_bad_input(tmp_path, text, names, message):
+    path = tmp_path / "measure.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(path, names)
+
+
+# SAMPLING AND CROSSINGS
+
+def test_sample_interpolates():
+    assert sample([0, 1, 3], [0, 2, -2], [0.5, 2, 3]) == pytest.approx([1, 0, -2])
+
+
+@pytest.mark.parametrize("t, v, times", [
+    ([0, 1, 3], [0, 2, -2], [3.1]),
+    ([0, 1, 3], [0, 2, -2], [-0.1]),
+    ([0, 1, 3], [0, np.nan, -2], [0.5]),
+    ([0, 1, 1], [0, 2, -2], [0.5]),
+    ([0, 1, 3], [0, 2], [0.5]),
+    ([], [], [0.5]),
+    ([0, 1, 3], [0, 2, -2], []),
+])
+def test_sample_bad_input(t, v, times):
+    with pytest.raises(MeasureError):
+        sample(t, v, times)
+
+
+def test_crossing_times_by_edge():
+    t = [0, 1, 2, 3, 4]
+    v = [0, 1, 0, 1, 0]
+    assert crossing_times(t, v, 0.25, edge="rise") == pytest.approx([0.25, 2.25])
+    assert crossing_times(t, v, 0.25, edge="fall") == pytest.approx([1.75, 3.75])
+    assert crossing_times(t, v, 0.25, edge="both") == pytest.approx([0.25, 1.75, 2.25, 3.75])
+
+
+@pytest.mark.parametrize("v, level, edge", [
+    ([0, 1, 0, 1, 0], 1.5, "rise"),
+    ([0, 0, 1, 1, 1], 0.5, "fall"),
+    ([0, 1, 0, 1, 0], 0.5, "up"),
+    ([0, 1, np.inf, 1, 0], 0.5, "rise"),
+])
+def test_crossing_times_bad_input(v, level, edge):
+    with pytest.raises(MeasureError):
+        crossing_times([0, 1, 2, 3, 4], v, level, edge=edge)
+
+
+# BIT ALIGNMENT
+
+def test_align_finds_latency_and_errors():
+    sent = prbs(7, 300)
+    received = np.concatenate([np.ones(13, dtype=np.uint8), sent])
+    received[[20, 40, 41, 100, 250]] ^= 1
+    assert align(sent, received, 20) == (13, 5)
+    assert compare(sent, received, 13) == (300, 5)
+
+
+def periodic_pair(flips):
+    pattern = np.array([0, 0, 1, 1])
+    sent = pattern[np.arange(200) % 4]
+    received = pattern[(np.arange(205) - 1) % 4]
+    received[flips] ^= 1
+    return sent, received
+
+
+# Latencies 1 and 5 both fit the period-4 pattern. Flips near the start are seen only
+# at latency 1 and flips near the end only at latency 5.
+@pytest.mark.parametrize("flips, expected", [
+    ([2, 3, 203], (5, 1)),
+    ([3, 202, 203], (1, 1)),
+    ([], (1, 0)),
+])
+def test_align_picks_fewest_errors_then_smallest_latency(flips, expected):
+    sent, received = periodic_pair(flips)
+    assert align(sent, received, 5) == expected
+
+
+@pytest.mark.parametrize("sent, received, max_latency", [
+    (np.zeros(70), np.zeros(70), 10),
+    (np.zeros(100), np.r_[np.zeros(99), 2], 3),
+    (np.zeros(100), np.r_[np.zeros(99), np.nan], 3),
+    ([], np.zeros(100), 3),
+    (np.zeros(100), np.zeros(100), -1),
+])
+def test_align_bad_input(sent, received, max_latency):
+    with pytest.raises(MeasureError):
+        align(sent, received, max_latency)
+
+
+# EYE
+
+def trapezoid(levels, delay, rise, skew):
+    # Edges through zero alternate between skew early and skew late, so the eye at zero
+    # is 1 - 2 * skew wide. Steps between levels of one sign stay centred on the boundary.
+    times, values = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        shift = (skew if index % 2 else -skew) if levels[index - 1] * levels[index] < 0 else 0.0
+        centre = (index + delay) * UI + shift
+        times += [centre - rise / 2, centre + rise / 2]
+        values += [levels[index - 1], levels[index]]
+    times.append((len(levels) + delay + 1) * UI)
+    values.append(levels[-1])
+    return np.array(times), np.array(values)
+
+
+def run_centres(bits, value):
+    return [index for index in range(1, bits.size - 1) if np.all(bits[index - 1:index + 2] == value)]
+
+
+AMPLITUDE = 0.25
+BITS = prbs(7, 127)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_eye_trapezoid(reverse):
+    levels = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    ones = run_centres(BITS, 1)
+    zeros = run_centres(BITS, 0)
+    weak_ones = [0.6 * AMPLITUDE, 0.8 * AMPLITUDE]
+    weak_zeros = [-0.7 * AMPLITUDE, -0.9 * AMPLITUDE]
+    if reverse:
+        weak_ones.reverse()
+        weak_zeros.reverse()
+    levels[[ones[0], ones[-1]]] = weak_ones
+    levels[[zeros[0], zeros[-1]]] = weak_zeros
+    t, v = trapezoid(levels, delay=2.3, rise=0.3 * UI, skew=0.1 * UI)
+
+    result = eye(t, v, UI, 0.0, BITS)
+    assert result.latency == 2
+    assert abs(result.width_ui - 0.8) <= 1 / 64
+    assert abs(result.phase_ui - 0.8) <= 1 / 64
+    assert result.height == pytest.approx(1.3 * AMPLITUDE, rel=1e-9)
+
+    swapped = eye(t, -v, UI, 0.0, BITS)
+    assert swapped.width_ui == 0.0 and swapped.height < 0
+
+
+# A glitch at a fixed place in every bit splits the eye into two runs. Of two equal
+# runs the earlier is taken.
+@pytest.mark.parametrize("glitch, width, phase", [(0.35, 0.53, 0.935), (0.65, 0.53, 0.665), (0.5, 0.38, 0.59)])
+def test_eye_picks_wider_run(glitch, width, phase):
+    levels = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    corners, values = trapezoid(levels, delay=2.3, rise=0.3 * UI, skew=0.1 * UI)
+    t = np.arange(0, corners[-1], UI / 512)
+    place = (t / UI - 2.3) % 1
+    v = np.interp(t, corners, values) * np.clip((abs(place - glitch) - 0.02) / 0.02, -1, 1)
+
+    result = eye(t, v, UI, 0.0, BITS)
+    assert result.latency == 2
+    assert abs(result.width_ui - width) <= 2 / 64
+    assert abs(result.phase_ui - phase) <= 1.5 / 64
+    assert result.height == pytest.approx(2 * AMPLITUDE, rel=1e-6)
+
+
+def test_eye_threshold():
+    levels = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    t, v = trapezoid(levels, delay=2.3, rise=0.3 * UI, skew=0.1 * UI)
+    centred = eye(t, v + 0.1, UI, 0.0, BITS, threshold=0.1)
+    assert abs(centred.width_ui - 0.8) <= 1 / 64 and centred.latency == 2
+    assert eye(t, v + 0.1, UI, 0.0, BITS, threshold=0.4).width_ui == 0.0
+    assert eye(t, v, UI, 0.0, BITS, threshold=-0.3).width_ui == 0.0
+
+
+def test_eye_bad_input():
+    levels = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    t, v = trapezoid(levels, delay=2.3, rise=0.3 * UI, skew=0.1 * UI)
+    with pytest.raises(MeasureError):
+        eye(t, v, UI, 0.0, BITS[:40])
+    with pytest.raises(MeasureError):
+        eye(t, v, UI, 90 * UI, BITS)
+    with pytest.raises(MeasureError):
+        eye(t, np.where(t > 30 * UI, np.nan, v), UI, 0.0, BITS)
+    with pytest.raises(MeasureError):
+        eye(t, v, -UI, 0.0, BITS)
+
+
+# SUPPLY ENERGY
+
+def test_energy_per_bit_known_load():
+    t = np.linspace(0, 12e-9, 121)
+    core = -(1e-3 + 1e-3 * t / 10e-9)  # delivering, ramps 1 to 2.2 mA
+    returned = np.full(t.size, 0.5e-3)  # absorbing
+    energy = energy_per_bit(t, {"vdd": (1.8, core), "vddq": (1.8, returned)}, 0.33e-9, 10.33e-9, 16)
+    charge = 1e-3 * 10e-9 + 1e-3 * (10.33e-9**2 - 0.33e-9**2) / 2 / 10e-9
+    expected = 1.8 * (charge - 0.5e-3 * 10e-9) / 16
+    assert energy == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_energy_per_bit_ngspice_file():
+    t, vectors = read_wrdata(CASES / "measure_wrdata_single.txt", ["i(vdd)"])
+    energy = energy_per_bit(t, {"vdd": (1.8, vectors["i(vdd)"])}, 1e-9, 3e-9, 2)
+    assert energy == pytest.approx(1.8 * 1.8e-3 * 2e-9 / 2, rel=1e-3, abs=0)
+
+
+T = np.linspace(0, 10e-9, 11)
+LOAD = np.full(11, -1e-3)
+
+
+@pytest.mark.parametrize("supplies, t_from, t_to, bits", [
+    ({"vdd": (1.8, -LOAD)}, 1e-9, 9e-9, 8),
+    ({"vdd": (1.8, LOAD), "vddq": (1.8, -2 * LOAD)}, 1e-9, 9e-9, 8),
+    ({"vdd": (1.8, LOAD)}, 1e-9, 11e-9, 8),
+    ({"vdd": (1.8, LOAD)}, 5e-9, 5e-9, 8),
+    ({"vdd": (1.8, LOAD)}, 1e-9, 9e-9, 0),
+    ({"vdd": (1.8, LOAD[:5])}, 1e-9, 9e-9, 8),
+    ({"vdd": (1.8, np.r_[LOAD[:10], np.nan])}, 1e-9, 9e-9, 8),
+    ({"vdd": (-1.8, LOAD)}, 1e-9, 9e-9, 8),
+    ({}, 1e-9, 9e-9, 8),
+])
+def test_energy_per_bit_bad_input(supplies, t_from, t_to, bits):
+    with pytest.raises(MeasureError):
+        energy_per_bit(T, supplies, t_from, t_to, bits)

@@ -25,17 +25,17 @@ xs4p zf ck z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 
 .subckt demux4 d ck ckb ck2 ck2b q3 q2 q1 q0 vdd vss
 
 * HALF-RATE RANK
-xfirst d ck ckb a vdd vss demux4_flop
-xsecond d ckb ck b vdd vss demux4_flop
-xalign b ck ckb c vdd vss demux4_flop
+xfirst d ck ckb rising vdd vss demux4_flop
+xsecond d ckb ck falling vdd vss demux4_flop
+xalign falling ck ckb aligned vdd vss demux4_flop
 
 * QUARTER-RATE RANK
-* ck2 toggles on the falling edge of ck, a full strobe period after a and c move.
-xlate3 a ck2 ck2b q3 vdd vss demux4_flop
-xlate2 c ck2 ck2b q2 vdd vss demux4_flop
-xearly1 a ck2b ck2 e1 vdd vss demux4_flop
-xearly0 c ck2b ck2 e0 vdd vss demux4_flop
-xword1 e1 ck2 ck2b q1 vdd vss demux4_flop
-xword0 e0 ck2 ck2b q0 vdd vss demux4_flop
+* ck2 toggles on the falling edge of ck, a full strobe period after rising and aligned move.
+xlate3 rising ck2 ck2b q3 vdd vss demux4_flop
+xlate2 aligned ck2 ck2b q2 vdd vss demux4_flop
+xearly1 rising ck2b ck2 early1 vdd vss demux4_flop
+xearly0 aligned ck2b ck2 early0 vdd vss demux4_flop
+xword1 early1 ck2 ck2b q1 vdd vss demux4_flop
+xword0 early0 ck2 ck2b q0 vdd vss demux4_flop
 
 .ends demux4

@@ -1,6 +1,8 @@
 .subckt serializer d7 d6 d5 d4 d3 d2 d1 d0 ck800 ck800b ck400 ck400b ck200 ck200b q vdd vss
 
 * CLOCK BUFFERS
+* ck400 must rise 150 ps before every edge of ck200 and ck800 150 ps before every edge of
+* ck400, so the inputs of each stage change well after its latch has closed.
 xb800_1n ck800_i ck800 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the bench clock
 xb800_1p ck800_i ck800 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet for equal edges
 xb800_2n ck800_l ck800_i vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ one mux and its wire
@@ -35,7 +37,7 @@ cw_ck400b_l ck400b_l vss 7.5f $ ~50 um
 cw_ck200_l ck200_l vss 12f $ ~80 um
 cw_ck200b_l ck200b_l vss 12f $ ~80 um
 
-* 200 MB/S STAGE
+* CK200 STAGE
 * The word is split by bit reversal, so the output shows d0 first and d7 last.
 xmux04 d0 d4 ck200_l ck200b_l pair04 vdd vss ser_mux2
 xmux26 d2 d6 ck200_l ck200b_l pair26 vdd vss ser_mux2
@@ -46,13 +48,13 @@ cw_pair26 pair26 vss 5f $ ~30 um
 cw_pair15 pair15 vss 5f $ ~30 um
 cw_pair37 pair37 vss 5f $ ~30 um
 
-* 400 MB/S STAGE
+* CK400 STAGE
 xmux_even pair04 pair26 ck400_l ck400b_l even vdd vss ser_mux2
 xmux_odd pair15 pair37 ck400_l ck400b_l odd vdd vss ser_mux2
 cw_even even vss 5f $ ~30 um
 cw_odd odd vss 5f $ ~30 um
 
-* 800 MB/S STAGE
+* CK800 STAGE
 xmux_full even odd ck800_l ck800b_l q vdd vss ser_mux2
 
 .ends serializer

@@ -31,7 +31,7 @@ xs4p qb ck z vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 
 .ends strobe_divider_flop
 
 .subckt strobe_divider_driver a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives a demux rank and wire
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives a clock net and wire
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for equal edges
 .ends strobe_divider_driver
 
@@ -44,23 +44,23 @@ xrise strobeb rise vdd vss strobe_divider_driver
 xfall strobe fall vdd vss strobe_divider_driver
 
 * RESET SYNCHRONIZER
-xsync1 vss rise fall rst s1 s1b vdd vss strobe_divider_flop
-xsync2 s1 rise fall rst hold run vdd vss strobe_divider_flop
+xsync1 vss rise fall rst first firstb vdd vss strobe_divider_flop
+xsync2 first rise fall rst hold run vdd vss strobe_divider_flop
 
 * EVEN HALF COUNTER
 * Runs on the falling strobe, which lands in the middle of the even slicer's bit.
 xhalf c2b fall rise hold c2 c2b vdd vss strobe_divider_flop
-xquarter c4d fall rise hold c4 c4b vdd vss strobe_divider_flop
-xt1n c4b c2 c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ toggle path, minimum
-xt1p c4b c2b c4d vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes a clean high
-xt2n c4 c2b c4d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold path, minimum
-xt2p c4 c2 c4d vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes a clean high
+xquarter c4next fall rise hold c4 c4b vdd vss strobe_divider_flop
+xt1n c4b c2 c4next vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ toggle path, minimum
+xt1p c4b c2b c4next vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes a clean high
+xt2n c4 c2b c4next vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold path, minimum
+xt2p c4 c2 c4next vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ passes a clean high
 
 * ODD HALF COPY
 * The odd half copies the even counter on the next rising strobe, so it can never start on its own.
 xhalfodd c2 rise fall hold o2 o2b vdd vss strobe_divider_flop
 xquarterodd c4 rise fall hold o4 o4b vdd vss strobe_divider_flop
-xword c4 rise fall hold w wb vdd vss strobe_divider_flop
+xword c4 rise fall hold word wordb vdd vss strobe_divider_flop
 
 * OUTPUT DRIVERS
 xdrive1 c2b ck2e vdd vss strobe_divider_driver
@@ -71,6 +71,6 @@ xdrive5 o2b ck2o vdd vss strobe_divider_driver
 xdrive6 o2 ck2ob vdd vss strobe_divider_driver
 xdrive7 o4b ck4o vdd vss strobe_divider_driver
 xdrive8 o4 ck4ob vdd vss strobe_divider_driver
-xdrive9 w wclk vdd vss strobe_divider_driver
+xdrive9 word wclk vdd vss strobe_divider_driver
 
 .ends strobe_divider

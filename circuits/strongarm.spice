@@ -19,7 +19,8 @@ xresetdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 
 * OUTPUT INVERTERS
 * The SR latch is reached through inverters and through pfets that are off during reset, so the
-* latch nodes see the same load whatever state q holds. A direct NAND load gave a hysteresis above 5 mV.
+* latch nodes see the same load whatever q holds. A NAND latch on the latch nodes would load them
+* by its state and add a hysteresis of several millivolts.
 xsetp set latchp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on latchp
 xsetn set latchp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on latchp
 xclearp clear latchn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsetp

@@ -6,36 +6,44 @@ LEG_TARGET_OHM = 240.0
 VREF_STEPS = 64
 
 
-def bits(code, width):
-    """Logic nets for a code, highest bit first, as the cells take their buses."""
-    return " ".join("vdd" if code >> index & 1 else "0" for index in reversed(range(width)))
+def sweep_control(corner, probes, label, count=64):
+    """Control lines that step a 6-bit code on sources vc5..vc0 and print PROBES at each operating point."""
+    lines = [".control", "set num_threads=1"]
+    for code in range(count):
+        lines += [f"alter vc{index} dc={corner.vdd if code >> index & 1 else 0}" for index in range(6)]
+        lines += ["op", f"echo {label} {code} " + " ".join(f"$&{probe}" for probe in probes) + f" >> {label}.txt"]
+    return lines + [".endc", ".end"]
+
+
+def code_sources():
+    return [f"vc{index} c{index} 0 0" for index in range(6)]
+
+
+def read_sweep(folder, label, columns, count=64):
+    path = folder / f"{label}.txt"
+    text = path.read_text() if path.is_file() else ""
+    rows = re.findall(rf"(?m)^{label} (\d+)" + rf" ({spice.NUMBER})" * columns + r"\s*$", text)
+    table = {int(row[0]): [float(value) for value in row[1:]] for row in rows}
+    if sorted(table) != list(range(count)):
+        raise spice.SimulationError(f"the {label} sweep gave {len(table)} of {count} codes")
+    return table
 
 
 def zq_codes(corner):
-    """Pull-up and pull-down codes nearest 240 ohm at VDDQ/2, from one operating point of all 64 codes of each leg."""
-    lines = ["* leg sweep at vddq/2", spice.includes(corner),
-             f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
-    for code in range(64):
-        lines.append(f"vu{code} u{code} 0 {corner.vddq / 2}")
-        lines.append(f"xu{code} u{code} vdd {bits(code, 6)} vddq 0 pod_leg_pu")
-        lines.append(f"vd{code} d{code} 0 {corner.vddq / 2}")
-        lines.append(f"xd{code} d{code} vdd {bits(code, 6)} vddq 0 pod_leg_pd")
-    lines += [".control", "set num_threads=1", "op"]
-    for code in range(64):
-        lines.append(f"echo leg {code} $&i(vu{code}) $&i(vd{code})")
-    lines += [".endc", ".end"]
-    text = spice.run("\n".join(lines), corner.folder / "codes", "legs")
+    """Leg resistance at VDDQ/2 against code, for the pull-up and the pull-down leg."""
+    lines = ["* leg sweep at vddq/2", spice.includes(corner), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}",
+             *code_sources(),
+             f"vup up 0 {corner.vddq / 2}", "xup up vdd c5 c4 c3 c2 c1 c0 vddq 0 pod_leg_pu",
+             f"vdown down 0 {corner.vddq / 2}", "xdown down vdd c5 c4 c3 c2 c1 c0 vddq 0 pod_leg_pd"]
+    lines += sweep_control(corner, ["i(vup)", "i(vdown)"], "leg")
+    spice.run("\n".join(lines), corner.folder / "codes", "legs")
+    table = read_sweep(corner.folder / "codes", "leg", 2)
 
-    pullup, pulldown = {}, {}
-    for code, up, down in re.findall(rf"(?m)^leg (\d+) ({spice.NUMBER}) ({spice.NUMBER})\s*$", text):
-        # ngspice counts a source's current from its + node through it, so the pull-up leg reads positive
-        pullup[int(code)] = (corner.vddq / 2) / float(up)
-        pulldown[int(code)] = (corner.vddq / 2) / -float(down)
-    if len(pullup) != 64:
-        raise spice.SimulationError(f"the leg sweep gave {len(pullup)} of 64 codes")
-    for table, name in ((pullup, "pull-up"), (pulldown, "pull-down")):
-        if any(not 0 < ohm < 1e5 for ohm in table.values()):
-            raise spice.SimulationError(f"the {name} leg sweep gave a resistance out of any sane range")
+    # ngspice counts a source's current from its + node through it, so the pull-up leg reads positive
+    pullup = {code: (corner.vddq / 2) / up for code, (up, _) in table.items() if up > 0}
+    pulldown = {code: (corner.vddq / 2) / -down for code, (_, down) in table.items() if down < 0}
+    if len(pullup) != 64 or len(pulldown) != 64:
+        raise spice.SimulationError("a leg drew current the wrong way at some code")
     return pullup, pulldown
 
 
@@ -44,15 +52,10 @@ def nearest(table, target):
 
 
 def vref_table(corner):
-    """Reference voltage of every ladder code, one operating point of 64 ladders."""
-    lines = ["* vref ladder sweep", spice.includes(corner), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
-    for code in range(VREF_STEPS):
-        lines.append(f"xl{code} {bits(code, 6)} r{code} h{code} vddq 0 vref_ladder")
-    lines += [".control", "set num_threads=1", "op"]
-    lines += [f"echo ladder {code} $&v(r{code})" for code in range(VREF_STEPS)]
-    lines += [".endc", ".end"]
-    text = spice.run("\n".join(lines), corner.folder / "codes", "ladder")
-    table = {int(code): float(volts) for code, volts in re.findall(rf"(?m)^ladder (\d+) ({spice.NUMBER})\s*$", text)}
-    if len(table) != VREF_STEPS:
-        raise spice.SimulationError(f"the ladder sweep gave {len(table)} of {VREF_STEPS} codes")
-    return table
+    """Reference voltage against ladder code."""
+    lines = ["* vref ladder sweep", spice.includes(corner), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}",
+             *code_sources(), "xladder c5 c4 c3 c2 c1 c0 vref vhalf vddq 0 vref_ladder"]
+    lines += sweep_control(corner, ["v(vref)"], "ladder", VREF_STEPS)
+    spice.run("\n".join(lines), corner.folder / "codes", "ladder")
+    table = read_sweep(corner.folder / "codes", "ladder", 1, VREF_STEPS)
+    return {code: row[0] for code, row in table.items()}

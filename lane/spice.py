@@ -8,6 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+FATAL = re.compile(r"(?mi)^\s*(?:error\b(?!s? *=).*|fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*"
+                   r"|.*no such vector.*|.*unable to open input file.*|too (?:few|many) parameters for subcircuit.*)$")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -57,6 +61,9 @@ def start(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    # Results that a deck echoes go to files of their own: ngspice's notes on stderr can land inside a line.
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                env=os.environ | {"OMP_NUM_THREADS": "1"})
@@ -68,8 +75,7 @@ def finish(job):
     code = process.wait()
     log.close()
     text = log_path.read_text(errors="replace")
-    problems = re.findall(r"(?mi)^.*(?:error|singular matrix|timestep too small|no such vector|cannot).*$", text)
-    problems = [line for line in problems if "error(s)" not in line.lower() or not re.search(r"\b0 error", line)]
+    problems = FATAL.findall(text)
     if code != 0 or problems:
         detail = problems[0].strip() if problems else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {log_path.name}: {detail}")

@@ -1,0 +1,162 @@
+ctle: boost at the top code and large-signal behaviour over the pad levels
+
+.param vbalance={0.7*vddq}
+.param swing={(vddq-0.6)/2}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vhigh high 0 {vddq} $ reads the corner's vddq into the control section
+iib vdd ibias 50u
+vref vref 0 {vbalance}
+vboost2 boost2 0 {vdd}
+vboost1 boost1 0 {vdd}
+vboost0 boost0 0 {vdd}
+
+* DQ INPUT
+* The pattern source starts at zero, so ac and op see the input at the level of vin alone.
+* Bits from 0.5 ns, 625 ps each: 16 alternating, 16 zeros, 16 alternating, 16 ones, 16 alternating.
+vin dqlevel 0 dc {vbalance} ac 1
+vpattern source dqlevel pwl(
++ 0p 0 200p {-swing} 1095p {-swing} 1155p {swing} 1720p {swing} 1780p {-swing} 2345p {-swing}
++ 2405p {swing} 2970p {swing} 3030p {-swing} 3595p {-swing} 3655p {swing} 4220p {swing}
++ 4280p {-swing} 4845p {-swing} 4905p {swing} 5470p {swing} 5530p {-swing} 6095p {-swing}
++ 6155p {swing} 6720p {swing} 6780p {-swing} 7345p {-swing} 7405p {swing} 7970p {swing}
++ 8030p {-swing} 8595p {-swing} 8655p {swing} 9220p {swing} 9280p {-swing} 9845p {-swing}
++ 9905p {swing} 10470p {swing} 10530p {-swing} 20470p {-swing} 20530p {swing} 21095p {swing}
++ 21155p {-swing} 21720p {-swing} 21780p {swing} 22345p {swing} 22405p {-swing} 22970p {-swing}
++ 23030p {swing} 23595p {swing} 23655p {-swing} 24220p {-swing} 24280p {swing} 24845p {swing}
++ 24905p {-swing} 25470p {-swing} 25530p {swing} 26095p {swing} 26155p {-swing} 26720p {-swing}
++ 26780p {swing} 27345p {swing} 27405p {-swing} 27970p {-swing} 28030p {swing} 28595p {swing}
++ 28655p {-swing} 29220p {-swing} 29280p {swing} 29845p {swing} 29905p {-swing} 30470p {-swing}
++ 30530p {swing} 40470p {swing} 40530p {-swing} 41095p {-swing} 41155p {swing} 41720p {swing}
++ 41780p {-swing} 42345p {-swing} 42405p {swing} 42970p {swing} 43030p {-swing} 43595p {-swing}
++ 43655p {swing} 44220p {swing} 44280p {-swing} 44845p {-swing} 44905p {swing} 45470p {swing}
++ 45530p {-swing} 46095p {-swing} 46155p {swing} 46720p {swing} 46780p {-swing} 47345p {-swing}
++ 47405p {swing} 47970p {swing} 48030p {-swing} 48595p {-swing} 48655p {swing} 49220p {swing}
++ 49280p {-swing} 49845p {-swing} 49905p {swing} 50470p {swing} 50530p {-swing})
+rsource source inp 50
+cw_inp inp 0 9f $ ~60 um
+
+* EQUALISER
+xctle inp vref boost2 boost1 boost0 ibias outp outn vdd 0 ctle
+cw_outp outp 0 6f $ ~40 um
+cw_outn outn 0 6f $ ~40 um
+cw_vref vref 0 15f $ ~100 um
+
+* SLICERS
+* One slicer evaluates while the other resets, so the ac load is that of normal operation.
+vclockrise clockrise_source 0 pulse(0 {vdd} 782.5p 60p 60p 565p 1250p)
+vclockfall clockfall_source 0 pulse({vdd} 0 782.5p 60p 60p 565p 1250p)
+rclockrise clockrise_source clockrise 50
+rclockfall clockfall_source clockfall 50
+cw_clockrise clockrise 0 5f $ ~30 um
+cw_clockfall clockfall 0 5f $ ~30 um
+xrise outp outn clockrise qrise qriseb vdd 0 strongarm
+xfall outp outn clockfall qfall qfallb vdd 0 strongarm
+cw_qrise qrise 0 5f $ ~30 um
+cw_qriseb qriseb 0 5f $ ~30 um
+cw_qfall qfall 0 5f $ ~30 um
+cw_qfallb qfallb 0 5f $ ~30 um
+.nodeset v(xfall.latchp)=0 v(xfall.latchn)={vdd}
+
+.control
+set num_threads=1
+let top = @vhigh[dc]
+let levels = vector(3)
+let gains = vector(3)
+let k = 0
+let x = 0
+let gain_dc = 0
+let gain_nyquist = 0
+let middle = 0
+let rise_large = 0
+let fall_large = 0
+let spread = vector(2)
+let failed = 0
+
+* BOOST AT CODE 7
+destroy all
+ac lin 1 100k 100k
+let gain_dc = mag(v(outp)-v(outn))
+destroy all
+ac lin 1 800meg 800meg
+let gain_nyquist = mag(v(outp)-v(outn))
+let boost = 20*log10(gain_nyquist/gain_dc)
+let dc_gain = 20*log10(gain_dc)
+echo "boost_db = $&boost"
+echo "dc_gain_db = $&dc_gain"
+
+* GAIN OVER THE INPUT COMMON LEVEL
+* Both gates move together, so each point is the gain of the pair at that level.
+let levels[0] = 0.6
+let levels[1] = 1.2
+let levels[2] = top
+while k < 3
+  let x = levels[k]
+  alter vref dc = $&x
+  alter vin dc = $&x
+  destroy all
+  ac lin 1 100k 100k
+  let gains[k] = mag(v(outp)-v(outn))
+  let k = k + 1
+end
+let ratio_low = gains[0]/gains[1]
+let ratio_high = gains[2]/gains[1]
+echo "r5_gain_low_ratio = $&ratio_low"
+echo "r5_gain_high_ratio = $&ratio_high"
+
+* FIRST EDGE AFTER A RUN
+* The same pattern runs at full swing between 0.6 V and VDDQ and then at 40 mVpp. The small
+* run gives the equaliser's own linear spread, so the difference is the large-signal part.
+* Every crossing starts at -1 s, so a crossing that was not found cannot pass an old value on.
+let k = 0
+while k < 2
+  reset
+  let middle = (0.6+top)/2
+  alter vref dc = $&middle
+  alter vin dc = $&middle
+  destroy all
+  tran 2p 51n
+  let differential = v(outp)-v(outn)
+  let run_rise = -1
+  let alternating_rise = -1
+  let run_fall = -1
+  let alternating_fall = -1
+  meas tran run_rise trig v(inp) val=$&middle td=20.3n rise=1 targ differential val=0 td=20.3n rise=1
+  meas tran alternating_rise trig v(inp) val=$&middle td=29.05n rise=1 targ differential val=0 td=29.05n rise=1
+  meas tran run_fall trig v(inp) val=$&middle td=40.3n fall=1 targ differential val=0 td=40.3n fall=1
+  meas tran alternating_fall trig v(inp) val=$&middle td=49.05n fall=1 targ differential val=0 td=49.05n fall=1
+  let found = (run_rise gt -0.5) + (alternating_rise gt -0.5) + (run_fall gt -0.5) + (alternating_fall gt -0.5)
+  if found lt 4
+    echo "a crossing was not found, so no delay figure is reported for this run"
+    let failed = 1
+  end
+  let rise = (run_rise-alternating_rise)*1e12
+  let fall = (run_fall-alternating_fall)*1e12
+  if failed = 0
+    if k = 0
+      let rise_large = rise
+      let fall_large = fall
+      let spread[0] = abs(rise)
+      let spread[1] = abs(fall)
+      let worst = vecmax(spread)
+      echo "r5_rise_diff_ps = $&rise"
+      echo "r5_fall_diff_ps = $&fall"
+      echo "r5_delay_diff_ps = $&worst"
+    else
+      let spread[0] = abs(rise)
+      let spread[1] = abs(fall)
+      let worst = vecmax(spread)
+      echo "r5_linear_diff_ps = $&worst"
+      let spread[0] = abs(rise_large-rise)
+      let spread[1] = abs(fall_large-fall)
+      let excess = vecmax(spread)
+      echo "r5_excess_ps = $&excess"
+    end
+  end
+  alterparam swing = 0.02
+  let k = k + 1
+end
+.endc
+
+.end

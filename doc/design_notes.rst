@@ -1,0 +1,159 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+Channel
+-------
+
+Loss too low
+  Realistic FR4 and smooth copper gave about 2.2 dB at 800 MHz, because 16 cm of trace is too short
+  for 7 dB. We raised the skin coefficient to about ten times that of smooth copper on a 4-mil trace,
+  kept the loss tangent at 0.025, and tuned it on the ngspice AC result. The model therefore stands for
+  a lossier route than its lengths suggest.
+
+Near-end crosstalk too high
+  The first cut gave -21.8 dB (8 %) of NEXT at 800 MHz. A bond-wire coupling of 0.3 and a 15 mm package
+  trace with kL 0.15 and kC 0.08 sat right at the near end. We reduced them to 0.2, 0.10 and 0.05 on a
+  12 mm trace.
+
+Transient too slow
+  Three skin and three dielectric branches on every 20 ps section gave 3324 elements and 19 s for a
+  50 ns transient. The loss branches now sit on every second section of 25 ps, which gives 1790
+  elements and moves S21 at 800 MHz by 0.05 dB.
+
+Impedance 55.8 ohm at 800 MHz
+  The large skin term brings a large internal inductance. The trace takes the L and C of a 44.7 ohm line,
+  so that it is 50 ohm at 800 MHz, and the package trace is treated the same way.
+
+Inverse-FFT test ringing
+  The known-answer test of the pulse response had a 4.7 % error because the pulse spectrum was cut off at
+  20 GHz. The test now sweeps to 100 GHz.
+
+Transmitter
+-----------
+
+Multiplier ignored on the fixed-width poly resistor
+  A finger group with ``m=70`` on ``res_high_po_0p35`` simulated as one finger. ngspice applies an
+  instance multiplier to a nested subcircuit only when some line of the deck calls that inner model
+  with a multiplier, so the value of such a wrapper changes with the rest of the deck. The legs call
+  ``sky130_fd_pr__res_high_po`` with ``w=0.35`` directly, and no block relies on a multiplier on a
+  subcircuit of its own.
+
+Poly parasitic twice the model text
+  Each finger shows 1.69 fF to substrate, because the model's two end capacitors carry ``m = 0.5``,
+  which ngspice does not apply. It is kit behaviour and is counted in the pin capacitance.
+
+Pin capacitance over budget
+  The driver adds 3.8 pF at the pin with all legs off (4.4 pF at ss) against the 600 fF of the
+  architecture. 1596 fingers each bring 1.69 fF of poly and 0.5 to 0.9 fF of switch drain, all seen
+  through the poly at 800 MHz, and the 10 % switch rule sets a floor on the switch part. Fingers of
+  xhigh poly gave the same leg tables alone, but the whole driver's operating point failed with
+  them. Not fixed: it stands in the open items.
+
+Sizing target at ff
+  240 ohm at n = 77 fingers at ff was not reached, because the finger spread from ss to ff is 1.40 in
+  this kit rather than 1.6, and n = 77 would make the step 1.30 %, over the 1.25 % limit. 240 ohm
+  sits at n = 122 at ss and n = 87 to 89 at ff.
+
+Unbalanced break-before-make
+  The pull-up came on 138 ps after the pull-down went off on rising edges but only 7 ps before it on
+  falling edges, and finger gates took 130 to 180 ps. The pull-up leg has one more logic stage and
+  the p/n ratio of 2 was too low for this kit. The ratio is now 3, the final drivers are 1.6 times
+  larger and the late tap moved from 6 to 4.
+
+Late rising edge at ss
+  Rising pad crossings came 74 ps after falling ones at ss, because the pull-down legs turned off
+  slower than they turned on. The pull-down enable driver has a strong nfet and a weak pfet.
+
+Thin serializer hold margin
+  With aligned bench clocks a 150 ps shift of ck800 or ck400 gave bit errors at ff, because each
+  stage's inputs change one mux delay after its latch closes. ck400 now leads every ck200 edge by
+  150 ps and ck800 leads every ck400 edge by 150 ps.
+
+Receiver front end
+------------------
+
+StrongARM hysteresis
+  A 5 mV input never flipped q, because a NAND SR latch sat directly on the latch nodes and their load
+  depended on q. The latch nodes now drive inverters and pfets that are off during reset.
+
+StrongARM too slow
+  clk-to-q was 400 ps at ss with the SR output adding two gates and series pfets. q is now pulled up by
+  a pfet driven straight from the latch node, with one inverter on the pull-down path.
+
+StrongARM offset
+  3 sigma was 24 mV because the cross-coupled nfets passed about half their mismatch to the input. The
+  input pair is W = 12 um, L = 0.3 um with latch nfets of 4 um, and the reset pfets grew to 1.5 um to
+  clear the memory between decisions.
+
+Equaliser tail at 0.55 V
+  An lvt nfet at 0.1 to 0.5 mA needs 0.56 to 0.72 V of VGS at ss, so the DQ-side tail went into triode.
+  The DQ device now cuts off on a zero and its tail is fed through the degeneration from the reference
+  side. The tail stays saturated at 0.55 V only while vref is at least 1.03 V at ss.
+
+First edge after 16 ones late
+  At ff and code 0 it came 67 ps late, because the tail drains kicked the bare mirror gate and large tail
+  junctions slowed the source nodes. A 6 pF MIM on the mirror gate and minimum-length tails bring it
+  to 4.7 ps.
+
+Boost bank switches too weak
+  At 2 um the bank switches were 0.7 to 1.2 kohm, close to the branch values. They are 10 um for the
+  resistors and 8 um for the capacitors.
+
+Ladder settling
+  A full-range step took 158 ns at ss through six series pass gates into 2 pF. Lvt pass gates of double
+  width and 1.5 pF bring it to 78 ns.
+
+Metastable slicer in the AC bench
+  At ff the evaluating slicer's operating point sat at its metastable point and loaded the AC result.
+  The ctle bench sets its latch nodes with ``.nodeset``.
+
+Control-language redirection
+  A ``>`` inside a ``let`` of a ``.control`` block is read as output redirection. The decks use ``gt``,
+  ``ge``, ``lt`` and ``le``.
+
+Strobe path
+-----------
+
+Late divider clocks
+  Divider clocks came about 345 ps after the strobe at tt, through two-inverter strobe buffers, a local
+  clock inverter in every flop and two-stage output buffers. One inverter per strobe phase now clocks
+  every flop, with single-stage output drivers.
+
+Slow reset flop
+  The asynchronous-reset flop had a NOR output with stacked pull-ups. It is an asynchronous-set flop
+  with a NAND output, so the counter resets to 11.
+
+Hidden hold failures
+  The first margin sweep chose the best offset, which hid a one-bit shift of both halves. The sweep
+  fixes the expected offset.
+
+Receiver duty-cycle distortion
+  DCD was -6 to -18 ps and grew with swing, because the cross-couples were too weak and the output
+  pull-up too small. The cross-couples are as strong as their drivers, and the output stage is balanced
+  at 2.5 times so that the duty does not move with the load.
+
+Receiver tails in triode at ss
+  The first stage's load drop pushed the second stage's common mode down to 0.95 V and its tails to
+  0.16 V. Lvt input pairs, shorter load resistors and wider mirror units leave 0.26 V at ss.
+
+Lane
+----
+
+ESD diodes stalled the lane
+  With the kit's plain junction diodes on every pad the lane took 15 Newton iterations a time point
+  and five times its present run time. The pads use the kit's ESD diode kinds, which carry their own
+  series resistance, at the same junction area, and converge in about three iterations a point.
+
+Sparse solver
+  The default sparse solver spent most of a lane run factoring. The lane decks select KLU.
+
+Tolerances
+  At the default voltage and current tolerances the lane needed four times the Newton iterations. The
+  lane decks use 100 uV, 1 nA and a relative tolerance of 0.2 %.
+
+Multiplier on a leg instance
+  Collapsing the six legs of a driver into instances with ``m`` matched the separate legs at DC but made
+  the pad edge 200 ps slower in transient, for the same nested-multiplier reason as the poly fingers.
+  Every leg is a separate instance.

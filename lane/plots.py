@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+from lane import deck, measure  # noqa: E402
+from lane.prbs import prbs  # noqa: E402
+from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, SEEDS, SETTLE  # noqa: E402
+
+IMAGES = Path(__file__).resolve().parent.parent / "doc" / "img"
+
+
+def read_eye(folder, corner):
+    """Eye diagram of the equaliser output, two UI wide, folded on the eye centre the measurement found."""
+    t, waves = measure.read_wrdata(folder / "lane0" / "lane.txt", ["ctle_diff"])
+    keep = t > SETTLE
+    t, v = t[keep], waves["ctle_diff"][keep]
+    grid = numpy.arange(t[0], t[-1], 2e-12)
+    volts = measure.sample(t, v, grid)
+    found = measure.eye(t, v, deck.UI, 0.0, prbs(15, BITS_PER_RUN, SEEDS["dq"]), max_latency=EYE_LATENCY_BITS)
+    centre = (found.latency + found.phase_ui) * deck.UI
+    phase = (grid - centre + deck.UI) % (2 * deck.UI)
+    figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    axes.plot(1e12 * phase, 1e3 * volts, ",", color="tab:blue", alpha=0.4)
+    axes.set_xlabel("time within two UI (ps)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(f"Read eye at the equaliser output, {corner}, schematic")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"read_eye_{corner}.png")
+
+
+def delay_curve(folder, corner):
+    table = numpy.loadtxt(folder / "delay" / "delay_table.txt", skiprows=1, ndmin=2)
+    delay = 0.5 * (table[:, 1] + table[:, 2])
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    top.plot(table[:, 0], delay - delay[0], color="tab:blue")
+    top.set_ylabel("added delay (ps)")
+    top.set_title(f"Strobe delay line against code, {corner}, schematic")
+    bottom.plot(table[1:, 0], numpy.diff(table[:, 1]), label="rising edge", color="tab:green")
+    bottom.plot(table[1:, 0], numpy.diff(table[:, 2]), label="falling edge", color="tab:red")
+    bottom.axhline(15, color="black", linestyle=":", label="step limit")
+    bottom.set_ylabel("step (ps)")
+    bottom.set_xlabel("code")
+    bottom.legend(fontsize=7)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / f"delay_code_{corner}.png")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise SystemExit("usage: python3 -m lane.plots LANE_RUN_FOLDER CORNER")
+    folder, corner = Path(arguments[0]), arguments[1]
+    read_eye(folder, corner)
+    delay_curve(folder, corner)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

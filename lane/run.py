@@ -1,0 +1,178 @@
+import math
+import resource
+import sys
+
+import numpy
+
+from lane import codes, deck, measure, spice
+from lane.prbs import prbs
+
+TARGET_OHM = 240.0
+RUNS = 2
+BITS_PER_RUN = 320
+TIMING_BITS = 40
+TIMING_SETTLE = 12e-9       # data through the channel and strobe through the line at every corner
+SETTLE = 32e-9              # strobe running, divider released and the first words flushed
+RESET_RELEASE = 14e-9
+DQS_DELAY = 0.0
+SEEDS = {"dq": 1, "neighbour_a": 0x2A5, "neighbour_b": 0x5A3}
+LATENCY_BITS = 64
+EYE_LATENCY_BITS = 48
+
+
+def far_levels(corner, pullup, pulldown):
+    """DC levels at the far pad for a one and a zero: near driver, channel, far termination."""
+    pu_near, pd_near = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
+    lines = ["* far pad levels", spice.includes(corner, deck.PARENTS), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
+    for name, data in (("one", "vdd"), ("zero", "0")):
+        lines += [
+            f"xnear_{name} {data} vdd 0 {pu_near} {pd_near} vref_{name} 0 0 0 0 np_{name} nn_{name} near_{name} vdd vddq 0 dq_io",
+            f"xfar_{name} 0 0 vdd {pu_near} {pd_near} vref_{name} 0 0 0 0 fp_{name} fn_{name} far_{name} vdd vddq 0 dq_io",
+            f"vref_{name} vref_{name} 0 {0.7 * corner.vddq}",
+            f"xchannel_{name} a_{name} near_{name} b_{name} fa_{name} far_{name} fb_{name} channel_dq",
+            f"ra_{name} a_{name} vddq 40", f"rb_{name} b_{name} vddq 40",
+            f"rfa_{name} fa_{name} vddq 60", f"rfb_{name} fb_{name} vddq 60",
+        ]
+    lines += [".control", "set num_threads=1", "op", "echo $&v(far_one) $&v(far_zero) > levels.txt", ".endc", ".end"]
+    spice.run("\n".join(lines), corner.folder / "levels", "levels")
+    try:
+        found = [float(value) for value in (corner.folder / "levels" / "levels.txt").read_text().split()]
+    except (OSError, ValueError):
+        found = []
+    if len(found) != 2 or not found[0] > found[1] > 0:
+        raise spice.SimulationError(f"the far pad levels are not a one above a zero: {found}")
+    return found[0], found[1]
+
+
+def start_delay_table(corner):
+    """Run the delay bench's own deck at this corner for the delay of the strobe line against code."""
+    body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
+    return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
+
+
+def read_delay_table(corner):
+    try:
+        table = numpy.loadtxt(corner.folder / "delay" / "delay_table.txt", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"the delay table is unreadable: {error}") from None
+    if table.shape != (256, 3) or not numpy.all(numpy.isfinite(table)) or list(table[:, 0]) != list(range(256)):
+        raise spice.SimulationError("the delay table does not hold codes 0 to 255 with two finite delays each")
+    return 0.5 * (table[:, 1] + table[:, 2]) * 1e-12
+
+
+def circular_phase(times, period):
+    """Mean phase of event times within one period, in seconds."""
+    angles = 2 * math.pi * (numpy.asarray(times) % period) / period
+    mean = math.atan2(numpy.sin(angles).mean(), numpy.cos(angles).mean())
+    return (mean % (2 * math.pi)) * period / (2 * math.pi)
+
+
+def stimulus(corner, first, count):
+    stream = prbs(15, first + count, SEEDS["dq"])[first:]
+    neighbour_a = prbs(15, first + count + 16, SEEDS["neighbour_a"])[first:]
+    neighbour_b = prbs(15, first + count + 16, SEEDS["neighbour_b"])[first:]
+    stop = deck.CLOCK_START + deck.WORD_OFFSET + count * deck.UI + 14e-9
+    return deck.Stimulus(list(stream), list(neighbour_a), list(neighbour_b), DQS_DELAY, RESET_RELEASE, stop)
+
+
+def received_stream(t, waves):
+    """Bits from the demultiplexer outputs at each rising word-clock edge, interleaved even and odd."""
+    edges = measure.crossing_times(t, waves["wclk"], 0.5 * waves["wclk"].max(), "rise")
+    edges = edges[(edges > SETTLE) & (edges < t[-1] - 1e-9)]
+    stream = []
+    for edge in edges:
+        sampled = {name: measure.sample(t, waves[name], [edge])[0] for name in ("qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3")}
+        high = 0.5 * waves["wclk"].max()
+        for index in range(4):
+            stream += [int(sampled[f"qe{index}"] > high), int(sampled[f"qo{index}"] > high)]
+    return numpy.array(stream, dtype=numpy.uint8), edges
+
+
+def measure_run(corner, folder, sent, vref_volts):
+    t, waves = measure.read_wrdata(folder / "lane.txt", [*deck.RECORDED, *deck.SUPPLIES])
+    received, _ = received_stream(t, waves)
+    latency, errors = measure.align(sent, received, LATENCY_BITS)
+    compared, errors = measure.compare(sent, received, latency)
+
+    window = t >= SETTLE
+    read = measure.eye(t[window], waves["ctle_diff"][window], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
+    write = measure.eye(t[window], waves["far_pad"][window] - vref_volts, deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
+
+    supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in deck.SUPPLIES}
+    t_from, t_to = SETTLE, t[-1]
+    energy = measure.energy_per_bit(t, supplies, t_from, t_to, (t_to - t_from) / deck.UI)
+    return {"compared": compared, "errors": errors, "latency": latency, "read": read, "write": write, "energy": energy}
+
+
+def sampling_code(corner, codes_found):
+    """Delay code that puts both slicer clocks in the middle of the eye at the equaliser output. The data
+    path, the strobe path at code 0 and the delay against code are simulated side by side."""
+    data = stimulus(corner, 0, TIMING_BITS)
+    strobe = stimulus(corner, 0, 16)
+    jobs = [start_delay_table(corner),
+            spice.start(deck.lane(corner, codes_found, data, ("write",)), corner.folder / "timing_dq", "lane"),
+            spice.start(deck.lane(corner, codes_found, strobe, ("strobe",)), corner.folder / "timing_dqs", "lane")]
+    for job in jobs:
+        spice.finish(job)
+    delays = read_delay_table(corner)
+
+    t, waves = measure.read_wrdata(corner.folder / "timing_dq" / "lane.txt", ["ctle_diff"])
+    late = t > TIMING_SETTLE
+    crossings = measure.crossing_times(t[late], waves["ctle_diff"][late], 0.0, "both")
+    centre = (circular_phase(crossings, deck.UI) + deck.UI / 2) % deck.UI
+
+    t, waves = measure.read_wrdata(corner.folder / "timing_dqs" / "lane.txt", ["strobe_out", "strobe_outb"])
+    late = t > TIMING_SETTLE
+    edges = numpy.concatenate([measure.crossing_times(t[late], waves[name][late], 0.5 * corner.vdd, "rise")
+                               for name in ("strobe_out", "strobe_outb")])
+    sampling = circular_phase(edges, deck.UI)
+
+    wanted = (centre - sampling) % deck.UI
+    return int(numpy.argmin(numpy.abs(delays - delays[0] - wanted))), centre, sampling
+
+
+def main():
+    corner = spice.Corner.from_environment()
+
+    # CODES FROM BLOCK SIMULATIONS
+    pullup_table, pulldown_table = codes.zq_codes(corner)
+    pullup, pulldown = codes.nearest(pullup_table, TARGET_OHM), codes.nearest(pulldown_table, TARGET_OHM)
+    high, low = far_levels(corner, pullup, pulldown)
+    ladder = codes.vref_table(corner)
+    vref = codes.nearest(ladder, 0.5 * (high + low))
+    delay_code, centre, sampling = sampling_code(corner, deck.Codes(pullup, pulldown, vref, 0))
+
+    # LANE RUNS
+    lane_codes = deck.Codes(pullup, pulldown, vref, delay_code)
+    jobs, sent = [], []
+    for part in range(RUNS):
+        drive = stimulus(corner, part * BITS_PER_RUN, BITS_PER_RUN)
+        sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
+        jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
+    for job in jobs:
+        spice.finish(job)
+    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], ladder[vref]) for part in range(RUNS)]
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures = {
+        "zq_code_pullup": pullup, "zq_code_pulldown": pulldown,
+        "leg_pullup_ohm": pullup_table[pullup], "leg_pulldown_ohm": pulldown_table[pulldown],
+        "vref_code": vref, "vref_v": ladder[vref], "delay_code": delay_code,
+        "eye_centre_phase_ps": 1e12 * centre, "strobe_phase_ps": 1e12 * sampling,
+        "far_high_v": high, "far_low_v": low,
+        "bits_compared": sum(result["compared"] for result in results),
+        "bit_errors": sum(result["errors"] for result in results),
+        "read_eye_width_ui": min(result["read"].width_ui for result in results),
+        "read_eye_height_mv": 1e3 * min(result["read"].height for result in results),
+        "write_eye_height_mv": 1e3 * min(result["write"].height for result in results),
+        "energy_pj_per_bit": 1e12 * sum(result["energy"] for result in results) / len(results),
+        "cpu_seconds": cpu,
+        "cpu_seconds_per_bit": cpu / sum(result["compared"] for result in results),
+    }
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

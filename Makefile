@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel plots review-r4 review-r5 clean
+.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 clean
 
 all: test lane
 
@@ -25,8 +25,14 @@ signoff: deps
 channel: deps
 	$(PYTHON) -m channel.build
 
+delay-line:
+	$(PYTHON) circuits/generate_delay_line.py
+	$(PYTHON) benches/generate_delay_bench.py
+
+# Lane plots read the run folder that `make lane` leaves.
 plots: deps
 	$(PYTHON) -m channel.plot
+	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER)
 
 # REVIEW FINDINGS
 review-r4: deps

@@ -157,3 +157,50 @@ Multiplier on a leg instance
   Collapsing the six legs of a driver into instances with ``m`` matched the separate legs at DC but made
   the pad edge 200 ps slower in transient, for the same nested-multiplier reason as the poly fingers.
   Every leg is a separate instance.
+
+Strobe delay line
+-----------------
+
+Line stuck at 0 V
+  Past the hundredth token of an instance line ngspice puts braces around any token that names a
+  parameter, so the supply net ``vdd`` on the 261-node instance became ``{vdd}``. The delay bench's
+  supply net is called ``supply``, and the lane connects the line to ``vdd_f``. A parent must never
+  connect this cell to a net named like a parameter.
+
+MIM units
+  With MIM units the step at ss was about three times the step at ff, because the capacitor spread
+  adds to the drive spread, so 13 ps at ss and 4.9 ps at ff could not both hold. The units are the
+  gate capacitance of lvt nfets.
+
+Capacitor with a switch to vss
+  The off unit's floating plate went below vss and the switch conducted backwards. At ss and code 0
+  each inverter took about 200 ps and the pulse died by stage 8. No unit has a floating plate.
+
+Switch between node and capacitor
+  The capacitor node kept a history (the full-code pulse died in pair 4 after the first edge from DC),
+  and two devices a unit doubled the run time. Each unit is one lvt nfet whose gate is its select line
+  and whose source and drain sit on the stage node.
+
+Transient per code
+  About 700 time points a code at ss made one bench run take about 30 minutes. The bench now runs one
+  transient at the strobe rate with one code a strobe period, and fails if a select edge lands while
+  its node moves.
+
+Wrong operating point with bypass
+  ``bypass=1`` together with KLU settled the input at 0.87 V without an error. Neither the delay bench
+  nor the lane uses bypass.
+
+Duty cycle moving with code
+  The duty cycle moved about 20 ps across codes, because the first loaded stage saw the receiver's sharp
+  edge and the output split saw the last pair change. A fixed-load input pair, an unloaded output pair
+  and trimmed pfets on the head and tail pairs leave 6 to 9 ps.
+
+Pulse collapse at full code
+  An early sizing loaded each node more than its inverter could drive at ss. Units are sized for about
+  9 ps at ss with 1 um and 3 um inverters.
+
+Compressed pulses after a code jump
+  With every select line falling together from code 255 to 0 at ss while edges are in the line, the next
+  eight output edges leave 281 to 364 ps apart instead of 625 ps (development run of the line alone).
+  No edge was lost in that run. The line is unchanged; the rule belongs to read_train, which must hold
+  the dividers in reset during every code change.

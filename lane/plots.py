@@ -35,7 +35,7 @@ def read_eye(folder, corner):
 
 
 def delay_curve(folder, corner):
-    table = numpy.loadtxt(folder / "delay" / "delay_table.txt", skiprows=1, ndmin=2)
+    table = numpy.loadtxt(folder / "delay" / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
     delay = 0.5 * (table[:, 1] + table[:, 2])
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot(table[:, 0], delay - delay[0], color="tab:blue")

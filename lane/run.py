@@ -52,7 +52,7 @@ def start_delay_table(corner):
 
 def read_delay_table(corner):
     try:
-        table = numpy.loadtxt(corner.folder / "delay" / "delay_table.txt", skiprows=1, ndmin=2)
+        table = numpy.loadtxt(corner.folder / "delay" / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
     except (OSError, ValueError) as error:
         raise spice.SimulationError(f"the delay table is unreadable: {error}") from None
     if table.shape != (256, 3) or not numpy.all(numpy.isfinite(table)) or list(table[:, 0]) != list(range(256)):

@@ -89,4 +89,82 @@ Blocks
 Results
 -------
 
-RESULTS
+Lane at every corner (bench ``lane``, ``signoff sim signoff/slice.toml lane --corner C``). The lane is
+the loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and
+the DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives; both
+neighbours switch with PRBS15 of other seeds; the strobe comes from a 34 ohm bench source through the
+differential copy of the channel. Two ngspice runs of 320 bits each carry the stream.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bits compared
+     - 505
+     - 491
+     - not measured yet
+   * - bit errors
+     - 200
+     - 190
+     - not measured yet
+   * - read eye width at the equaliser output (UI)
+     - 0.75
+     - 0.73
+     - not measured yet
+   * - read eye height at the equaliser output (mVppd)
+     - 1139
+     - 993
+     - not measured yet
+   * - write eye height at the far pad against vref (mV)
+     - 318
+     - 269
+     - not measured yet
+   * - energy (pJ/b)
+     - 61.3
+     - 56.0
+     - not measured yet
+   * - far pad high and low (V, DC)
+     - 1.80 / 0.749
+     - 1.71 / 0.712
+     - not measured yet
+   * - leg at the chosen code, pull-up and pull-down (ohm)
+     - 240.8 / 240.9 (development leg sweep)
+     - 239.7 / 239.9 (development leg sweep)
+     - 241.2 / 239.4 (development leg sweep)
+
+Blocks (``signoff run signoff/slice.toml``, 2026-12-19):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - equaliser boost at 800 MHz over DC, top code, ss
+     - at least 6 dB
+     - 8.54 dB (7.40 dB at ff, ``make review-r5``)
+   * - strobe delay largest step
+     - at most 15 ps
+     - 12.45 ps at ss, 9.66 ps at ff
+   * - strobe delay monotonic span
+     - at least 625 ps
+     - 1466 ps at ff, 2275 ps at ss
+   * - span in 10 mismatch samples at tt
+     - at least 625 ps
+     - 1800 to 1817 ps
+   * - StrongARM offset, mean and 3 sigma of 20 samples at tt
+     - within ±20 mV
+     - -15.3 to 13.3 mV
+   * - word pairing over 8 reset phases (``make review-r4``)
+     - 0 errors
+     - 0 at ss and ff
+   * - large-signal equaliser crossing-delay difference (``make review-r5``)
+     - 5 ps target
+     - 43.7 ps at ss, 25.7 ps at ff (open)
+
+.. image:: img/read_eye_tt.png
+
+.. image:: img/delay_code_tt.png

@@ -87,6 +87,13 @@ StrongARM offset
   input pair is W = 12 um, L = 0.3 um with latch nfets of 4 um, and the reset pfets grew to 1.5 um to
   clear the memory between decisions.
 
+Slicer offset under the sign-off mismatch
+  The slicer bench run by the sign-off command over 20 fixed-seed samples gave 6.6 mV one sigma and
+  -21.4 mV at mean minus 3 sigma, against 4.3 mV in the development runs. The input pair went from 12 um
+  to 20 um (L 0.3 um) and the latch devices from 4 um and 2 um to 6 um and 3 um, which gives -15.3 to
+  13.3 mV. Lengthening the latch devices instead left the last decisions of the bench's 12-step search
+  unresolved within the evaluation phase.
+
 Equaliser tail at 0.55 V
   An lvt nfet at 0.1 to 0.5 mA needs 0.56 to 0.72 V of VGS at ss, so the DQ-side tail went into triode.
   The DQ device now cuts off on a zero and its tail is fed through the degeneration from the reference
@@ -153,6 +160,17 @@ Tolerances
   At the default voltage and current tolerances the lane needed four times the Newton iterations. The
   lane decks use 100 uV, 1 nA and a relative tolerance of 0.2 %.
 
+Operating point at ff
+  At ff and -40 C the whole lane's operating point failed gmin stepping, source stepping and the
+  transient fallback, while the write-path and strobe-path decks alone converged. Leakage at -40 C
+  leaves the dynamic nodes of the back end with almost no DC path. A lane run whose operating point
+  fails is run again with 1 Tohm from every node to ground, which moves no node by more than a few pA
+  times its resistance.
+
+Lane time limit
+  The first CI run stopped the lane at the 40-minute limit of its bench while it shared eight cores with
+  the other benches. The limit is 100 minutes, inside the 120 minutes of CI.
+
 Multiplier on a leg instance
   Collapsing the six legs of a driver into instances with ``m`` matched the separate legs at DC but made
   the pad edge 200 ps slower in transient, for the same nested-multiplier reason as the poly fingers.
@@ -204,3 +222,15 @@ Compressed pulses after a code jump
   eight output edges leave 281 to 364 ps apart instead of 625 ps (development run of the line alone).
   No edge was lost in that run. The line is unchanged; the rule belongs to read_train, which must hold
   the dividers in reset during every code change.
+
+Bit errors behind an open eye
+  The first whole lane at tt (``signoff sim signoff/slice.toml lane --corner tt``) compared 505 bits
+  with 200 errors, and ss gave 190 errors in 491 bits, although the eye at the equaliser output was
+  0.75 UI wide at tt and 0.73 UI at ss. The even and odd halves each err on their own, so the fault lies
+  between the equaliser output and the word sampling: the sampling phase that the lane derives from the
+  path decks, the slicer clocking or the divider release. The cause is not found yet; the rows stand
+  open with this figure as attempt 1.
+
+Energy measurement
+  The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
+  window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.

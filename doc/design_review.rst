@@ -43,7 +43,7 @@ First review of the plan
      - One strobe_divider for both demux4, the odd half copied from the even counter one strobe
        edge later.
      - ``make review-r4`` runs the pairing deck at ss and ff (reset release stepped over one strobe
-       period in 8 steps); the lane prints bit_errors.
+       period in 8 steps) and recorded pairing_errors = 0 at both; the lane prints bit_errors.
    * - R5
      - The CTLE input range left out the pad's own levels, so its DQ-side tail falls into triode on
        long runs of zeros.
@@ -51,7 +51,8 @@ First review of the plan
      - Input range 0.55 V to VDDQ + 0.3 V, the DQ device may cut off on a zero while its tail is fed
        from the reference side through the degeneration.
      - ``make review-r5`` runs the large-signal case of the ctle bench at ss and ff. The crossing-delay
-       difference is still above its 5 ps target (see ``signoff/pending``).
+       difference is 43.7 ps at ss and 25.7 ps at ff against its 5 ps target, most of it the equaliser's
+       own linear spread at top code; it stands in ``signoff/pending``.
    * - R6
      - IBIS tables built at a fixed code give RON near 53 ohm at ss.
      - Costs write-eye agreement.
@@ -94,8 +95,9 @@ Second review of the plan
      - Blocks training convergence.
      - Hold the dividers and FIFOs in reset during every code change until the line has flushed, and
        align words after the last release.
-     - The 255-to-0 step of the delay line was simulated at ss (see the delay line notes). The reset
-       rule belongs to read_train, which is not built yet.
+     - A development run of the delay line alone at ss, every select line falling from code 255 to 0
+       while edges were in the line, gave output edges 281 to 364 ps apart instead of 625 ps and lost no
+       edge. The reset rule belongs to read_train, which is not built yet.
    * - S3
      - A 20 mV ZQ comparator offset pushes the pull-up search past code 63 at ss.
      - Blocks ZQ at ss.

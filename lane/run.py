@@ -99,8 +99,8 @@ def measure_run(corner, folder, sent, vref_volts):
     write = measure.eye(t[window], waves["far_pad"][window] - vref_volts, deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
 
     supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in deck.SUPPLIES}
-    t_from, t_to = SETTLE, t[-1]
-    energy = measure.energy_per_bit(t, supplies, t_from, t_to, (t_to - t_from) / deck.UI)
+    bits = int((t[-1] - SETTLE) / deck.UI)
+    energy = measure.energy_per_bit(t, supplies, SETTLE, SETTLE + bits * deck.UI, bits)
     return {"compared": compared, "errors": errors, "latency": latency, "read": read, "write": write, "energy": energy}
 
 
@@ -149,7 +149,18 @@ def main():
         drive = stimulus(corner, part * BITS_PER_RUN, BITS_PER_RUN)
         sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
         jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
-    for job in jobs:
+    retries = []
+    for part, job in enumerate(jobs):
+        try:
+            spice.finish(job)
+        except spice.SimulationError as error:
+            if "op failed" not in str(error):
+                raise
+            # At ff and -40 C the lane's operating point can fail every stepping method, as leakage leaves
+            # dynamic nodes without a DC path. 1 Tohm to ground at every node gives them one.
+            text = (corner.folder / f"lane{part}" / "lane.sp").read_text().replace(deck.OPTIONS, deck.OPTIONS + " rshunt=1e12")
+            retries.append(spice.start(text, corner.folder / f"lane{part}", "lane"))
+    for job in retries:
         spice.finish(job)
     results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], ladder[vref]) for part in range(RUNS)]
 

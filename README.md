@@ -27,7 +27,39 @@ move with the code.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (junction areas and estimated wire loads, nothing drawn) at the
+locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C). None comes from the
+real-number model, which is not built yet. Open rows stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| PRBS bit errors, tt | 0 | 200 errors in 505 bits compared | lane, tt |
+| PRBS bit errors, every corner | 0 | ss: 190 in 491 bits, ff: not measured yet in not measured yet bits | lane, ss and ff |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | ss: 0.73 UI (tt 0.75, ff not measured yet) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | ss: 993 mV (tt 1139, ff not measured yet) | lane |
+| Energy per bit | at most 55 pJ/b at tt | 61.3 pJ/b | lane, tt |
+| Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 8.54 dB | ctle, ss |
+| Strobe delay fine step | at most 15 ps | 12.45 ps worst (ss), 9.66 ps at ff | delay |
+| Strobe delay monotonic span | at least 625 ps | 1466 ps (ff) to 2275 ps (ss) | delay |
+| Span in 10 mismatch samples | at least 625 ps | 1800 to 1817 ps | delay, tt samples |
+| StrongARM offset, 3 sigma | within ±20 mV | -15.3 to 13.3 mV | slicer, 20 tt samples |
+| Word pairing (review R4) | 0 | 0 at ss and ff | `make review-r4` |
+
+The lane and block benches above ran under `signoff run signoff/slice.toml` and `signoff sim
+signoff/slice.toml BENCH --corner C` on this machine on 2026-12-19. The lane ran about 4,400 CPU seconds
+at tt for 505 compared bits, about 9 CPU seconds per bit. The whole of CI on 8 cores is
+estimated at about an hour with the lane as the critical path (about 45 minutes); a first CI run stopped
+the lane at its former 40-minute limit, and the measured time of a complete CI run is not recorded yet.
+
+Codes found by the lane from block simulations at each corner:
+
+| Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
+|---|---|---|---|---|
+| tt | 34 | 32 | 29 | 85 |
+| ss | 52 | 52 | 29 | 56 |
+| ff | 19 | 17 | not recorded | not recorded |
+
+![Channel loss and crosstalk](doc/img/channel_loss.png)
 
 ## Set-up and use
 

@@ -24,8 +24,8 @@ First review of the plan
      - Blocks the fault-flag row or the RON rows.
      - Each finger has its own poly and a switch of at most 10 % of the finger, 70 always-on fingers
        and a 6-bit trim (pod_leg_pu, pod_leg_pd).
-     - The lane's leg sweep at each corner prints the leg resistance at the chosen code. The table of
-       R at codes 0 and 63 is in the datasheet. The train bench with zq_faults_flagged is not built yet.
+     - The lane's leg sweep at each corner finds the code nearest 240 ohm (codes in the README). The
+       train bench with zq_faults_flagged is not built yet.
    * - R2
      - The ZQ comparator offset was budgeted at 10 mV against 20 mV of the slicer row.
      - Costs RON margin.

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from lane import spice
 
@@ -53,7 +53,6 @@ class Stimulus:
     reset_release: float
     stop: float
     step: float = 20e-12
-    extra: list = field(default_factory=list)
 
 
 def bus(code, width, high):
@@ -188,7 +187,6 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read")):
                       f"xload_{net}_p load_{net} {net} vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856"
                       " as=0.1856 pd=1.86 ps=1.86 $ word register input"]
         recorded += ["wclk", "qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3"]
-    lines += stimulus.extra
 
     probes = {"ctle_diff": "v(outp) - v(outn)"}
     saved = sorted({f"v({net})" for name in recorded for net in (("outp", "outn") if name == "ctle_diff" else (name,))})

@@ -39,49 +39,49 @@ xeven even_data ck2e ck2eb ck4e ck4eb qe3 qe2 qe1 qe0 vdd vss demux4
 xodd odd_data ck2o ck2ob ck4o ck4ob qo3 qo2 qo1 qo0 vdd vss demux4
 
 * WIRE LOADS
-cw_strobe strobe vss 6f $ ~40 um
-cw_strobeb strobeb vss 6f $ ~40 um
-cw_rst rst vss 15f $ ~100 um
-cw_even_data even_data vss 5f $ ~30 um
-cw_odd_data odd_data vss 5f $ ~30 um
-cw_ck2e ck2e vss 9f $ ~60 um
-cw_ck2eb ck2eb vss 9f $ ~60 um
-cw_ck4e ck4e vss 9f $ ~60 um
-cw_ck4eb ck4eb vss 9f $ ~60 um
-cw_ck2o ck2o vss 9f $ ~60 um
-cw_ck2ob ck2ob vss 9f $ ~60 um
-cw_ck4o ck4o vss 9f $ ~60 um
-cw_ck4ob ck4ob vss 9f $ ~60 um
-cw_qe0 qe0 vss 15f $ ~100 um
-cw_qe1 qe1 vss 15f $ ~100 um
-cw_qe2 qe2 vss 15f $ ~100 um
-cw_qe3 qe3 vss 15f $ ~100 um
-cw_qo0 qo0 vss 15f $ ~100 um
-cw_qo1 qo1 vss 15f $ ~100 um
-cw_qo2 qo2 vss 15f $ ~100 um
-cw_qo3 qo3 vss 15f $ ~100 um
-cw_wclk wclk vss 23f $ ~150 um
+cw_strobe strobe vss 6f $ 40 um
+cw_strobeb strobeb vss 6f $ 40 um
+cw_rst rst vss 15f $ 100 um
+cw_even_data even_data vss 5f $ 30 um
+cw_odd_data odd_data vss 5f $ 30 um
+cw_ck2e ck2e vss 9f $ 60 um
+cw_ck2eb ck2eb vss 9f $ 60 um
+cw_ck4e ck4e vss 9f $ 60 um
+cw_ck4eb ck4eb vss 9f $ 60 um
+cw_ck2o ck2o vss 9f $ 60 um
+cw_ck2ob ck2ob vss 9f $ 60 um
+cw_ck4o ck4o vss 9f $ 60 um
+cw_ck4ob ck4ob vss 9f $ 60 um
+cw_qe0 qe0 vss 15f $ 100 um
+cw_qe1 qe1 vss 15f $ 100 um
+cw_qe2 qe2 vss 15f $ 100 um
+cw_qe3 qe3 vss 15f $ 100 um
+cw_qo0 qo0 vss 15f $ 100 um
+cw_qo1 qo1 vss 15f $ 100 um
+cw_qo2 qo2 vss 15f $ 100 um
+cw_qo3 qo3 vss 15f $ 100 um
+cw_wclk wclk vss 23f $ 150 um
 
 * WORD REGISTER INPUTS
 * Kit inverters stand for the register inputs of the FIFO, which is synthesised logic.
-xload_qe0_n load_qe0 qe0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qe0_p load_qe0 qe0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qe1_n load_qe1 qe1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qe1_p load_qe1 qe1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qe2_n load_qe2 qe2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qe2_p load_qe2 qe2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qe3_n load_qe3 qe3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qe3_p load_qe3 qe3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qo0_n load_qo0 qo0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qo0_p load_qo0 qo0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qo1_n load_qo1 qo1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qo1_p load_qo1 qo1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qo2_n load_qo2 qo2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qo2_p load_qo2 qo2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
-xload_qo3_n load_qo3 qo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register data input
-xload_qo3_p load_qo3 qo3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ register data input
+xload_qe0_n load_qe0 qe0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qe0_p load_qe0 qe0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qe1_n load_qe1 qe1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qe1_p load_qe1 qe1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qe2_n load_qe2 qe2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qe2_p load_qe2 qe2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qe3_n load_qe3 qe3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qe3_p load_qe3 qe3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qo0_n load_qo0 qo0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qo0_p load_qo0 qo0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qo1_n load_qo1 qo1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qo1_p load_qo1 qo1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qo2_n load_qo2 qo2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qo2_p load_qo2 qo2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xload_qo3_n load_qo3 qo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_qo3_p load_qo3 qo3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xload_wclk_n load_wclk wclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock tree input
-xload_wclk_p load_wclk wclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock tree input
+xload_wclk_p load_wclk wclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 .subckt vref_unit top bottom vss
 * The kit resistor ignores m, so the two fingers are separate instances.
-xleft top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ wide poly, head under half the unit
-xright top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ second finger, 65 ohm per unit
+xleft top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ widest kit poly, head under half the finger
+xright top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ 65 ohm a unit
 .ends vref_unit
 
 .subckt vref_string top bottom vss
@@ -16,10 +16,10 @@ xu7 top t7 vss vref_unit
 .ends vref_string
 
 .subckt vref_mux2 zero one sel selb out vddq vss
-xzeron zero selb out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, carries the low taps at ss
-xzerop zero sel out vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the top taps
-xonen one sel out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, carries the low taps at ss
-xonep one selb out vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the top taps
+xzeron zero selb out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the low taps at ss, wide for settling
+xzerop zero sel out vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for settling
+xonen one sel out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xonep one selb out vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends vref_mux2
 
 .subckt vref_octave bottom top c2 c2b c1 c1b c0 c0b out vddq vss
@@ -49,21 +49,21 @@ xm20 r0 r1 c2 c2b out vddq vss vref_mux2
 
 * CODE INVERTERS
 * Powered from vddq, which equals vdd at every corner, so the code levels need no shifting.
-xi0p c0b code0 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi0n c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xi1p c1b code1 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi1n c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xi2p c2b code2 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi2n c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xi3p c3b code3 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi3n c3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xi4p c4b code4 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi4n c4b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xi5p c5b code5 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xi5n c5b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
+xi0p c0b code0 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0n c0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p c1b code1 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n c1b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p c2b code2 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n c2b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi3p c3b code3 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3n c3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi4p c4b code4 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi4n c4b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi5p c5b code5 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi5n c5b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LADDER
-* 154 equal units from vss to vddq: vhalf at 77, tap 0 at 80 (51.9%) and tap 63 at 143 (92.9%).
+* 154 equal units from vss to vddq, with vhalf at 77, tap 0 at 80 and tap 63 at 143.
 xlow0 l8 vss vss vref_string
 xlow1 l16 l8 vss vref_string
 xlow2 l24 l16 vss vref_string

@@ -4,6 +4,11 @@ xleft top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ widest kit poly, head 
 xright top bottom vss sky130_fd_pr__res_high_po_5p73 l=1 $ 65 ohm a unit
 .ends vref_unit
 
+.subckt vref_half_unit top bottom vss
+xleft top bottom vss vref_unit
+xright top bottom vss vref_unit
+.ends vref_half_unit
+
 .subckt vref_string top bottom vss
 xu0 t1 bottom vss vref_unit
 xu1 t2 t1 vss vref_unit
@@ -63,7 +68,8 @@ xi5p c5b code5 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xi5n c5b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * LADDER
-* 154 equal units from vss to vddq, with vhalf at 77, tap 0 at 80 and tap 63 at 143.
+* 153 units from vss to vddq, with vhalf at 76.5, tap 0 at 79.5 and tap 63 at 142.5. Each half unit
+* is two units in parallel, so the ladder has one kind of finger and its ratios hold at every corner.
 xlow0 l8 vss vss vref_string
 xlow1 l16 l8 vss vref_string
 xlow2 l24 l16 vss vref_string
@@ -77,7 +83,7 @@ xlow9 l73 l72 vss vref_unit
 xlow10 l74 l73 vss vref_unit
 xlow11 l75 l74 vss vref_unit
 xlow12 l76 l75 vss vref_unit
-xlow13 vhalf l76 vss vref_unit
+xlow13 vhalf l76 vss vref_half_unit
 xlow14 l78 vhalf vss vref_unit
 xlow15 l79 l78 vss vref_unit
 xlow16 tap0 l79 vss vref_unit
@@ -91,7 +97,7 @@ xoct6 tap48 tap56 code2 c2b code1 c1b code0 c0b oct6 vddq vss vref_octave
 xoct7 tap56 tap64 code2 c2b code1 c1b code0 c0b oct7 vddq vss vref_octave
 xhigh0 h72 tap64 vss vref_string
 xhigh1 h73 h72 vss vref_unit
-xhigh2 vddq h73 vss vref_unit
+xhigh2 vddq h73 vss vref_half_unit
 
 * OCTAVE TREE
 xm30 oct0 oct1 code3 c3b q0 vddq vss vref_mux2

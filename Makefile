@@ -1,7 +1,10 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 clean
+.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 lane-step clean
 
 all: test lane
 
@@ -40,6 +43,10 @@ review-r4: deps
 
 review-r5: deps
 	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner; done | tee doc/records/review_r5.txt
+
+# The lane's time step against a reference run at 5 ps and reltol 1e-4
+lane-step: deps
+	signoff sim benches/records.toml lanestep --corner $(CORNER) | tee doc/records/lane_step_$(CORNER).txt
 
 clean:
 	rm -rf build

@@ -110,7 +110,16 @@ Boost bank switches too weak
 
 Ladder settling
   A full-range step took 158 ns at ss through six series pass gates into 2 pF. Lvt pass gates of double
-  width and 1.5 pF bring it to 78 ns.
+  width and 1.5 pF bring code 63 to 0 within half a step in 79.8 ns at ss (development deck with the
+  equaliser at 50 uA and 15 fF of wire on vref, schematic).
+
+Ladder range short
+  154 equal units gave a 0.649 % step, so 63 steps spanned 40.9 % of VDDQ against the 41 % needed
+  (51.95 % to 92.86 %). One unit is taken out, half at the VDDQ/2 end and half at the top, each half
+  being two units in parallel so that every element is the same finger. The ladder now spans 51.96 % to
+  93.14 % in steps of 0.654 % at tt, ss and ff (development op sweep of all 64 codes, schematic). Code 0
+  sits only 0.04 % of VDDQ below 52 %, within about one sigma of the tap's mismatch as estimated from
+  the kit's coefficients (not simulated).
 
 Metastable slicer in the AC bench
   At ff the evaluating slicer's operating point sat at its metastable point and loaded the AC result.
@@ -224,12 +233,23 @@ Compressed pulses after a code jump
   the dividers in reset during every code change.
 
 Bit errors behind an open eye
-  The first whole lane at tt (``signoff sim signoff/slice.toml lane --corner tt``) compared 505 bits
-  with 200 errors, and ss gave 190 errors in 491 bits, although the eye at the equaliser output was
-  0.75 UI wide at tt and 0.73 UI at ss. The even and odd halves each err on their own, so the fault lies
-  between the equaliser output and the word sampling: the sampling phase that the lane derives from the
-  path decks, the slicer clocking or the divider release. The cause is not found yet; the rows stand
-  open with this figure as attempt 1.
+  The first whole lane at tt compared 505 bits with 200 errors, and ss gave 190 errors in 491 bits,
+  although the eye at the equaliser output was 0.75 UI wide at tt and 0.73 UI at ss. The circuits were
+  right and the comparison was wrong. The received record starts after the settling time, so its first
+  bit is sent bit 31 to 38, while the alignment only tried records that lag the sent stream. The best
+  wrong offset then scored about 40 % errors. The alignment now searches an offset of either sign and
+  picks the lowest error ratio, and its tests cover a record that starts early, one that starts late
+  and two offsets with unequal errors in both orders.
+
+Neighbour terminations in the energy
+  The far-end 60 ohm terminations of the two neighbouring lines returned to the far VDDQ rail that the
+  energy integrates, and drew 35 of its 71 mA at the operating point (about 19 pJ/b). The neighbours
+  are other slices, so their terminations now return to a bench supply that is not measured.
+
+Sampling phase from an idle stretch
+  The strobe delay code took the eye centre from the first 40 PRBS15 bits, which are mostly the long
+  runs of zeros after the seed and hold six transitions. The timing deck now sends 48 bits from bit 640,
+  a busy stretch with 18 transitions after the settling time.
 
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the

@@ -52,7 +52,7 @@ class Stimulus:
     dqs_delay: float
     reset_release: float
     stop: float
-    step: float = 20e-12
+    step: float = 10e-12
 
 
 def bus(code, width, high):
@@ -89,7 +89,7 @@ def word_sources(bits, low, high):
     return lines
 
 
-def lane(corner, codes, stimulus, parts=("write", "strobe", "read")):
+def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPTIONS):
     """The loopback deck. PARTS picks the write path, the strobe path and the read back end; the timing decks
     use one path each, with the other path's inputs at the slicers held by bench levels."""
     vdd, vddq = corner.vdd, corner.vddq
@@ -127,11 +127,13 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read")):
 
         lines += ["", "* CHANNEL", "xchannel nbr_a_n near_pad nbr_b_n nbr_a_f far_pad nbr_b_f channel_dq"]
 
-        lines += ["", "* NEIGHBOURS"]
+        # The neighbours belong to other slices, so their far-end terminations return to a bench
+        # supply that the energy leaves out.
+        lines += ["", "* NEIGHBOURS", f"vddq_bench vddq_bench 0 {vddq}"]
         for side, pattern in (("a", stimulus.neighbour_a), ("b", stimulus.neighbour_b)):
             lines += nrz(f"nbr_{side}", f"nbr_{side}_n", pattern, UI, CLOCK_START, 0, vddq, NEIGHBOUR_OHM, NEIGHBOUR_EDGE)
             lines += [f"cpad_nbr_{side}_n nbr_{side}_n 0 {DIE_PAD}", f"cpad_nbr_{side}_f nbr_{side}_f 0 {DIE_PAD}",
-                      f"rterm_nbr_{side} nbr_{side}_f vddq_f {NEIGHBOUR_TERMINATION_OHM}"]
+                      f"rterm_nbr_{side} nbr_{side}_f vddq_bench {NEIGHBOUR_TERMINATION_OHM}"]
 
         lines += ["", "* FAR END",
                   f"xfar 0 0 vdd_f {pu} {pd} vref_f {bus(codes.boost, 3, 'vdd_f')} ibias_f outp outn far_pad vdd_f vddq_f 0 dq_io",
@@ -191,7 +193,7 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read")):
     probes = {"ctle_diff": "v(outp) - v(outn)"}
     saved = sorted({f"v({net})" for name in recorded for net in (("outp", "outn") if name == "ctle_diff" else (name,))})
     saved += [f"i({name})" for name in supplies]
-    lines += ["", OPTIONS, f".save {' '.join(saved)}",
+    lines += ["", options, f".save {' '.join(saved)}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {stimulus.step:.3g} {stimulus.stop:.6g}",
               *(f"let {name} = {probes.get(name, f'v({name})')}" for name in recorded),

@@ -165,26 +165,44 @@ def crossing_times(t, v, level, edge="rise"):
 
 
 # BIT COMPARISON
+# An offset k pairs received bit j with sent bit j + k. A record that starts after the first
+# sent bit has k > 0; one that starts early (idle bits ahead of the stream) has k < 0.
 
-def compare(sent, received, latency):
+def overlap(sent_size, received_size, offset):
+    """First sent index, first received index and count of bits paired at OFFSET."""
+    first_sent, first_received = max(offset, 0), max(-offset, 0)
+    count = min(sent_size - first_sent, received_size - first_received)
+    return first_sent, first_received, max(count, 0)
+
+
+def compare(sent, received, offset):
     sent = as_bits(sent, "sent bits")
     received = as_bits(received, "received bits")
-    latency = as_integer(latency, "latency", 0)
-    count = min(received.size - latency, sent.size)
+    if isinstance(offset, (bool, np.bool_)) or not isinstance(offset, (int, np.integer)):
+        raise MeasureError("offset must be an integer")
+    first_sent, first_received, count = overlap(sent.size, received.size, int(offset))
     if count < MIN_COMPARED:
-        raise MeasureError(f"only {max(count, 0)} bits overlap at latency {latency}, need {MIN_COMPARED}")
-    errors = np.count_nonzero(received[latency:latency + count] != sent[:count])
+        raise MeasureError(f"only {count} bits overlap at offset {offset}, need {MIN_COMPARED}")
+    errors = np.count_nonzero(received[first_received:first_received + count] != sent[first_sent:first_sent + count])
     return count, int(errors)
 
 
-def align(sent, received, max_latency):
-    max_latency = as_integer(max_latency, "max_latency", 0)
+def align(sent, received, max_offset):
+    """Offset in -MAX_OFFSET..MAX_OFFSET with the lowest error ratio, and its errors. Ties go to
+    the longer overlap, then to the smaller offset in magnitude, then to the negative one."""
+    max_offset = as_integer(max_offset, "max_offset", 0)
+    sent = as_bits(sent, "sent bits")
+    received = as_bits(received, "received bits")
 
-    # Every latency must see enough bits to avoid favouring a short overlap.
-    results = [compare(sent, received, latency) for latency in range(max_latency + 1)]
-    errors = [result[1] for result in results]
-    best = int(np.argmin(errors))
-    return best, errors[best]
+    # Offsets that leave too short an overlap are not candidates.
+    candidates = [offset for offset in range(-max_offset, max_offset + 1)
+                  if overlap(sent.size, received.size, offset)[2] >= MIN_COMPARED]
+    if not candidates:
+        raise MeasureError(f"no offset within +-{max_offset} pairs {MIN_COMPARED} bits")
+    results = {offset: compare(sent, received, offset) for offset in candidates}
+    best = min(candidates, key=lambda offset: (results[offset][1] / results[offset][0], -results[offset][0],
+                                               abs(offset), offset))
+    return best, results[best][1]
 
 
 # EYE

@@ -1,4 +1,5 @@
 import math
+import re
 import resource
 import sys
 
@@ -10,13 +11,14 @@ from lane.prbs import prbs
 TARGET_OHM = 240.0
 RUNS = 2
 BITS_PER_RUN = 320
-TIMING_BITS = 40
+TIMING_FIRST = 640          # a busy stretch of the PRBS: 18 transitions after the settling time
+TIMING_BITS = 48
 TIMING_SETTLE = 12e-9       # data through the channel and strobe through the line at every corner
 SETTLE = 32e-9              # strobe running, divider released and the first words flushed
 RESET_RELEASE = 14e-9
 DQS_DELAY = 0.0
 SEEDS = {"dq": 1, "neighbour_a": 0x2A5, "neighbour_b": 0x5A3}
-LATENCY_BITS = 64
+MAX_OFFSET_BITS = 64
 EYE_LATENCY_BITS = 48
 
 
@@ -91,8 +93,8 @@ def received_stream(t, waves):
 def measure_run(corner, folder, sent, vref_volts):
     t, waves = measure.read_wrdata(folder / "lane.txt", [*deck.RECORDED, *deck.SUPPLIES])
     received, _ = received_stream(t, waves)
-    latency, errors = measure.align(sent, received, LATENCY_BITS)
-    compared, errors = measure.compare(sent, received, latency)
+    offset, errors = measure.align(sent, received, MAX_OFFSET_BITS)
+    compared, errors = measure.compare(sent, received, offset)
 
     window = t >= SETTLE
     read = measure.eye(t[window], waves["ctle_diff"][window], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
@@ -101,13 +103,13 @@ def measure_run(corner, folder, sent, vref_volts):
     supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in deck.SUPPLIES}
     bits = int((t[-1] - SETTLE) / deck.UI)
     energy = measure.energy_per_bit(t, supplies, SETTLE, SETTLE + bits * deck.UI, bits)
-    return {"compared": compared, "errors": errors, "latency": latency, "read": read, "write": write, "energy": energy}
+    return {"compared": compared, "errors": errors, "offset": offset, "read": read, "write": write, "energy": energy}
 
 
 def sampling_code(corner, codes_found):
     """Delay code that puts both slicer clocks in the middle of the eye at the equaliser output. The data
     path, the strobe path at code 0 and the delay against code are simulated side by side."""
-    data = stimulus(corner, 0, TIMING_BITS)
+    data = stimulus(corner, TIMING_FIRST, TIMING_BITS)
     strobe = stimulus(corner, 0, 16)
     jobs = [start_delay_table(corner),
             spice.start(deck.lane(corner, codes_found, data, ("write",)), corner.folder / "timing_dq", "lane"),
@@ -131,46 +133,59 @@ def sampling_code(corner, codes_found):
     return int(numpy.argmin(numpy.abs(delays - delays[0] - wanted))), centre, sampling
 
 
-def main():
-    corner = spice.Corner.from_environment()
-
-    # CODES FROM BLOCK SIMULATIONS
+def find_codes(corner):
+    """Driver, reference and strobe delay codes from block simulations at this corner."""
     pullup_table, pulldown_table = codes.zq_codes(corner)
     pullup, pulldown = codes.nearest(pullup_table, TARGET_OHM), codes.nearest(pulldown_table, TARGET_OHM)
     high, low = far_levels(corner, pullup, pulldown)
     ladder = codes.vref_table(corner)
     vref = codes.nearest(ladder, 0.5 * (high + low))
     delay_code, centre, sampling = sampling_code(corner, deck.Codes(pullup, pulldown, vref, 0))
-
-    # LANE RUNS
-    lane_codes = deck.Codes(pullup, pulldown, vref, delay_code)
-    jobs, sent = [], []
-    for part in range(RUNS):
-        drive = stimulus(corner, part * BITS_PER_RUN, BITS_PER_RUN)
-        sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
-        jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
-    retries = []
-    for part, job in enumerate(jobs):
-        try:
-            spice.finish(job)
-        except spice.SimulationError as error:
-            if "op failed" not in str(error):
-                raise
-            # At ff and -40 C the lane's operating point can fail every stepping method, as leakage leaves
-            # dynamic nodes without a DC path. 1 Tohm to ground at every node gives them one.
-            text = (corner.folder / f"lane{part}" / "lane.sp").read_text().replace(deck.OPTIONS, deck.OPTIONS + " rshunt=1e12")
-            retries.append(spice.start(text, corner.folder / f"lane{part}", "lane"))
-    for job in retries:
-        spice.finish(job)
-    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], ladder[vref]) for part in range(RUNS)]
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures = {
+    found = {
         "zq_code_pullup": pullup, "zq_code_pulldown": pulldown,
         "leg_pullup_ohm": pullup_table[pullup], "leg_pulldown_ohm": pulldown_table[pulldown],
         "vref_code": vref, "vref_v": ladder[vref], "delay_code": delay_code,
         "eye_centre_phase_ps": 1e12 * centre, "strobe_phase_ps": 1e12 * sampling,
         "far_high_v": high, "far_low_v": low,
+    }
+    return deck.Codes(pullup, pulldown, vref, delay_code), found
+
+
+def finish_lane(jobs):
+    """Collect lane runs. At ff and -40 C a lane's operating point can fail every stepping method, as
+    leakage leaves dynamic nodes without a DC path; such a run is started again with 1 Tohm to ground
+    at every node."""
+    retries = []
+    for job in jobs:
+        try:
+            spice.finish(job)
+        except spice.SimulationError as error:
+            if "op failed" not in str(error):
+                raise
+            deck_path = job[1].with_suffix(".sp")
+            text = re.sub(r"(?m)^(\.options .*)$", r"\1 rshunt=1e12", deck_path.read_text(), count=1)
+            retries.append(spice.start(text, deck_path.parent, deck_path.stem))
+    for job in retries:
+        spice.finish(job)
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    lane_codes, found = find_codes(corner)
+
+    # LANE RUNS
+    jobs, sent = [], []
+    for part in range(RUNS):
+        drive = stimulus(corner, part * BITS_PER_RUN, BITS_PER_RUN)
+        sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
+        jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
+    finish_lane(jobs)
+    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], found["vref_v"]) for part in range(RUNS)]
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures = {
+        **found,
+        **{f"received_offset_bits_{part}": result["offset"] for part, result in enumerate(results)},
         "bits_compared": sum(result["compared"] for result in results),
         "bit_errors": sum(result["errors"] for result in results),
         "read_eye_width_ui": min(result["read"].width_ui for result in results),

@@ -90,44 +90,69 @@ def test_crossing_times_bad_input(v, level, edge):
 
 # BIT ALIGNMENT
 
-def test_align_finds_latency_and_errors():
+def test_align_record_that_starts_early():
     sent = prbs(7, 300)
     received = np.concatenate([np.ones(13, dtype=np.uint8), sent])
     received[[20, 40, 41, 100, 250]] ^= 1
-    assert align(sent, received, 20) == (13, 5)
-    assert compare(sent, received, 13) == (300, 5)
+    assert align(sent, received, 20) == (-13, 5)
+    assert compare(sent, received, -13) == (300, 5)
+
+
+def test_align_record_that_starts_late():
+    # The lane's record starts after its settling time, so its first bit is a late sent bit.
+    sent = prbs(15, 320)
+    received = sent[31:].copy()
+    received[[3, 200]] ^= 1
+    assert align(sent, received, 64) == (31, 2)
+    assert compare(sent, received, 31) == (289, 2)
+    assert align(sent, received, 30)[1] > 50
+
+
+def test_compare_pairs_by_signed_offset():
+    sent = np.array([0, 1, 1, 0, 1, 0, 0, 0] * 10, dtype=np.uint8)
+    assert compare(sent, sent[5:], 5) == (75, 0)
+    assert compare(sent[5:], sent, -5) == (75, 0)
+    assert compare(sent, sent[5:], -5)[1] > 0
 
 
 def periodic_pair(flips):
     pattern = np.array([0, 0, 1, 1])
     sent = pattern[np.arange(200) % 4]
-    received = pattern[(np.arange(205) - 1) % 4]
+    received = pattern[(np.arange(200) + 2) % 4]
     received[flips] ^= 1
     return sent, received
 
 
-# Latencies 1 and 5 both fit the period-4 pattern. Flips near the start are seen only
-# at latency 1 and flips near the end only at latency 5.
+# Offsets +2 and -2 both fit the period-4 pattern with 198 bits paired. Flips at the start of
+# the record are seen only at +2, flips at its end only at -2.
 @pytest.mark.parametrize("flips, expected", [
-    ([2, 3, 203], (5, 1)),
-    ([3, 202, 203], (1, 1)),
-    ([], (1, 0)),
+    ([0, 1, 199], (-2, 1)),
+    ([0, 198, 199], (2, 1)),
+    ([], (-2, 0)),
 ])
-def test_align_picks_fewest_errors_then_smallest_latency(flips, expected):
+def test_align_picks_fewest_errors_in_both_orders(flips, expected):
     sent, received = periodic_pair(flips)
-    assert align(sent, received, 5) == expected
+    assert align(sent, received, 6) == expected
 
 
-@pytest.mark.parametrize("sent, received, max_latency", [
-    (np.zeros(70), np.zeros(70), 10),
+@pytest.mark.parametrize("sent, received, max_offset", [
+    (np.zeros(70), np.zeros(60), 10),
     (np.zeros(100), np.r_[np.zeros(99), 2], 3),
     (np.zeros(100), np.r_[np.zeros(99), np.nan], 3),
     ([], np.zeros(100), 3),
     (np.zeros(100), np.zeros(100), -1),
+    (np.zeros(100), np.zeros(100), 2.0),
 ])
-def test_align_bad_input(sent, received, max_latency):
+def test_align_bad_input(sent, received, max_offset):
     with pytest.raises(MeasureError):
-        align(sent, received, max_latency)
+        align(sent, received, max_offset)
+
+
+def test_compare_bad_offset():
+    with pytest.raises(MeasureError):
+        compare(np.zeros(100), np.zeros(100), 40)
+    with pytest.raises(MeasureError):
+        compare(np.zeros(100), np.zeros(100), 1.0)
 
 
 # EYE

@@ -1,12 +1,13 @@
 ctle: boost at the top code and large-signal behaviour over the pad levels
 
+.include $ROOT/circuits/bias.spice
 .param vbalance={0.7*vddq}
 .param swing={(vddq-0.6)/2}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vhigh high 0 {vddq} $ reads the corner's vddq into the control section
-iib vdd ibias 50u
+iib vdd ibias {ctle_bias}
 vref vref 0 {vbalance}
 vboost2 boost2 0 {vdd}
 vboost1 boost1 0 {vdd}
@@ -73,6 +74,13 @@ let rise_large = 0
 let fall_large = 0
 let spread = vector(2)
 let failed = 0
+let balance = 0.7*top
+let device_vds = 0
+let device_vdsat = 0
+let margins = vector(4)
+let worst = 0
+let missing = 0
+let supply = 0
 
 * BOOST AT CODE 7
 destroy all
@@ -85,6 +93,72 @@ let boost = 20*log10(gain_nyquist/gain_dc)
 let dc_gain = 20*log10(gain_dc)
 echo "boost_db = $&boost"
 echo "dc_gain_db = $&dc_gain"
+
+* SATURATION MARGIN OF THE PAIR AND TAILS
+* Vref stays at the balanced level while the pad sits at VDDQ, at VDDQ + 0.3 V and at 0.55 V.
+* A read of a device that the netlist does not hold keeps the old value, so every read starts
+* from a marker and a marker left in place stops the run.
+let levels[0] = top
+let levels[1] = top + 0.3
+let levels[2] = 0.55
+alter vref dc = $&balance
+while k < 3
+  let x = levels[k]
+  alter vin dc = $&x
+  op
+  let device_vds = 1e30
+  let device_vdsat = 1e30
+  let device_vds = @m.xctle.xinp.msky130_fd_pr__nfet_01v8[vds]
+  let device_vdsat = @m.xctle.xinp.msky130_fd_pr__nfet_01v8[vdsat]
+  let missing = missing + (device_vds gt 1e29) + (device_vdsat gt 1e29)
+  let margins[0] = 1000*(device_vds - device_vdsat)
+  let device_vds = 1e30
+  let device_vdsat = 1e30
+  let device_vds = @m.xctle.xinn.msky130_fd_pr__nfet_01v8[vds]
+  let device_vdsat = @m.xctle.xinn.msky130_fd_pr__nfet_01v8[vdsat]
+  let missing = missing + (device_vds gt 1e29) + (device_vdsat gt 1e29)
+  let margins[1] = 1000*(device_vds - device_vdsat)
+  let device_vds = 1e30
+  let device_vdsat = 1e30
+  let device_vds = @m.xctle.xtailp.msky130_fd_pr__nfet_01v8[vds]
+  let device_vdsat = @m.xctle.xtailp.msky130_fd_pr__nfet_01v8[vdsat]
+  let missing = missing + (device_vds gt 1e29) + (device_vdsat gt 1e29)
+  let margins[2] = 1000*(device_vds - device_vdsat)
+  let device_vds = 1e30
+  let device_vdsat = 1e30
+  let device_vds = @m.xctle.xtailn.msky130_fd_pr__nfet_01v8[vds]
+  let device_vdsat = @m.xctle.xtailn.msky130_fd_pr__nfet_01v8[vdsat]
+  let missing = missing + (device_vds gt 1e29) + (device_vdsat gt 1e29)
+  let margins[3] = 1000*(device_vds - device_vdsat)
+  if missing gt 0
+    echo "Error: an operating-point vector of the pair or tails is missing, so no saturation margin is reported"
+    quit 1
+  end
+  let worst = vecmin(margins)
+  if k = 0
+    echo "saturation_margin_high_mv = $&worst"
+  end
+  if k = 1
+    echo "saturation_margin_overshoot_mv = $&worst"
+  end
+  if k = 2
+    echo "saturation_margin_low_mv = $&worst"
+  end
+  let k = k + 1
+end
+
+* SUPPLY CURRENT AT THE BALANCED INPUT
+alter vin dc = $&balance
+op
+let supply = 1e30
+let supply = @m.xctle.xtailp.msky130_fd_pr__nfet_01v8[id] + @m.xctle.xtailn.msky130_fd_pr__nfet_01v8[id]
+if supply gt 1e29
+  echo "Error: the tail current vectors are missing, so no supply current is reported"
+  quit 1
+end
+let supply = 1e6*(supply + @iib[dc])
+echo "supply_ua = $&supply"
+let k = 0
 
 * GAIN OVER THE INPUT COMMON LEVEL
 * Both gates move together, so each point is the gain of the pair at that level.

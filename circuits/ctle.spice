@@ -1,57 +1,60 @@
 .subckt ctle inp vref boost2 boost1 boost0 ibias outp outn vdd vss
 
 * BIAS MIRROR
-* The tail drains follow the pad level, and their overlap charge moves a bare mirror gate for
-* several nanoseconds. The capacitor keeps that kick small, so the first edge after a run is on time.
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 1:10 to each tail
-xdecap ibias vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=4 $ 6 pF on the mirror gate
+* The source nodes follow the pad, and the overlap charge of the tails kicks the mirror gate. The
+* capacitor was sized on the large-signal case of the equaliser testbench. A larger one moves the
+* first edge after a run of ones earlier at ss, and a smaller one moves it later at ff.
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:10 to each tail
+xdecap ibias vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
 
 * TAILS
-* Minimum length keeps the drain junctions small, so the source nodes slew with the pad. With
-* the dq gate at 0.55 V the dq pair device is cut off and its tail is fed through the
-* degeneration from the vref side, which leaves it saturated for vref above 1.03 V at ss.
-xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 0.46 mA, vdsat 0.08 V at ss
-xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ matched to xtailp
+xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ saturated with the dq device off at 0.55 V, ss
+xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 
 * INPUT PAIR
-xinp outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ low vgs for a 0.55 V zero
-xinn outp vref sn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to xinp
+* Standard threshold on purpose. With a source near 1.2 V the body effect holds the threshold high
+* enough that a gate at VDDQ + 0.3 V leaves the dq device saturated, where an lvt pair is in triode
+* at ss. Narrow devices keep the source nodes light, because only the tails pull them down.
+xinp outn inp sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xinn outp vref sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * LOADS
-xloadp vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.3 $ 0.8 kohm, output near 1.4 V
-xloadn vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.3 $ matched to xloadp
+* The drop at full steering is about 0.45 V at ss, which leaves the dq device saturated with the
+* pad at VDDQ + 0.3 V. Wide poly keeps the heads of the resistor small against that budget.
+xloadp vdd outp vss sky130_fd_pr__res_high_po_5p73 l=4.4 $ 0.38 kohm at ss
+xloadn vdd outn vss sky130_fd_pr__res_high_po_5p73 l=4.4
 
 * DEGENERATION RESISTORS
 * A branch is switched in while its boost bit is low, so code 7 leaves the fixed resistor alone.
 * The kit resistor ignores m, so each branch has its own length.
-xrfixed sp sn vss sky130_fd_pr__res_high_po_1p41 l=2.63 $ 0.88 kohm at code 7
-xr0 sp rs0 vss sky130_fd_pr__res_high_po_1p41 l=14.14 $ 3.5 kohm, lsb
-xr1 sp rs1 vss sky130_fd_pr__res_high_po_1p41 l=6.47 $ 1.77 kohm, half of xr0
-xr2 sp rs2 vss sky130_fd_pr__res_high_po_1p41 l=2.63 $ 0.88 kohm, quarter of xr0
-xsr0 rs0 boostb0 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 kohm on, 6% of xr0 at ss
-xsr1 rs1 boostb1 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ scaled with branch
-xsr2 rs2 boostb2 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 $ scaled with branch
+xrfixed sp sn vss sky130_fd_pr__res_high_po_1p41 l=2.0 $ 0.87 kohm at ss, boost of the top code
+xr0 sp rs0 vss sky130_fd_pr__res_high_po_1p41 l=14.14
+xr1 sp rs1 vss sky130_fd_pr__res_high_po_1p41 l=6.47
+xr2 sp rs2 vss sky130_fd_pr__res_high_po_1p41 l=2.63
+xsr0 rs0 boostb0 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.17 kohm on, 4 % of xr0 at ss
+xsr1 rs1 boostb1 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+xsr2 rs2 boostb2 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * DEGENERATION CAPACITORS
 * The switches sit on the vref side, which stays low enough for a full nfet gate drive. The
 * xhigh resistors hold an open branch at the vref-side level instead of letting it float.
-xcfixed sp sn sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 $ 0.26 pF at code 0
-xc0 sp cs0 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.19 pF unit
-xc1 sp cs1 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=2 $ two units
-xc2 sp cs2 sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=4 $ four units
-xsc0 cs0 boost0 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 kohm on, pole near 3 GHz at ss
-xsc1 cs1 boost1 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ scaled with branch
-xsc2 cs2 boost2 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ scaled with branch
-xhold0 cs0 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 25 kohm, dc path only
-xhold1 cs1 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 25 kohm, dc path only
-xhold2 cs2 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 25 kohm, dc path only
+xcfixed sp sn sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75 $ 0.1 pF
+xc0 sp cs0 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 $ 0.07 pF unit, top-code zero near 280 MHz at ss
+xc1 sp cs1 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=2
+xc2 sp cs2 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=4
+xsc0 cs0 boost0 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.21 kohm on, pole near 10 GHz at ss
+xsc1 cs1 boost1 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xsc2 cs2 boost2 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xhold0 cs0 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5 $ 25 kohm
+xhold1 cs1 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
+xhold2 cs2 sn vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5
 
 * CODE INVERTERS
-xinv0p boostb0 boost0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xinv0n boostb0 boost0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xinv1p boostb1 boost1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xinv1n boostb1 boost1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
-xinv2p boostb2 boost2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static code
-xinv2n boostb2 boost2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static code
+xinv0p boostb0 boost0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0n boostb0 boost0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv1p boostb1 boost1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1n boostb1 boost1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv2p boostb2 boost2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2n boostb2 boost2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends ctle

@@ -1,0 +1,2 @@
+.param ctle_bias = 50u
+.param dqs_bias = 50u

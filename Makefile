@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 lane-step clean
+.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 lane-step crossed clean
 
 all: test lane
 
@@ -39,14 +39,22 @@ plots: deps
 
 # REVIEW FINDINGS
 review-r4: deps
-	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner; done | tee doc/records/review_r4.txt
+	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner || exit 1; done | tee doc/records/review_r4.txt
 
 review-r5: deps
-	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner; done | tee doc/records/review_r5.txt
+	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner || exit 1; done | tee doc/records/review_r5.txt
 
 # The lane's time step against a reference run at 5 ps and reltol 1e-4
 lane-step: deps
-	signoff sim benches/records.toml lanestep --corner $(CORNER) | tee doc/records/lane_step_$(CORNER).txt
+	{ echo "signoff sim benches/records.toml lanestep --corner $(CORNER)"; \
+	  signoff sim benches/records.toml lanestep --corner $(CORNER); } | tee doc/records/lane_step_$(CORNER).txt
+
+# Block benches at the crossed corners
+crossed: deps
+	for corner in ss_cold ff_hot; do \
+	  echo "signoff sim benches/records.toml legs --corner $$corner --samples 0"; \
+	  signoff sim benches/records.toml legs --corner $$corner --samples 0 || exit 1; \
+	done | tee doc/records/crossed_legs.txt
 
 clean:
 	rm -rf build

@@ -41,20 +41,42 @@ Multiplier ignored on the fixed-width poly resistor
   subcircuit of its own.
 
 Poly parasitic twice the model text
-  Each finger shows 1.69 fF to substrate, because the model's two end capacitors carry ``m = 0.5``,
-  which ngspice does not apply. It is kit behaviour and is counted in the pin capacitance.
+  In a plain ngspice run each finger showed 1.69 fF to substrate, because the model's two end
+  capacitors carry ``m = 0.5``, which plain ngspice does not apply. Under the sign-off command's
+  settings (``ngbehavior=hsa``) the factor is honoured. Every pin capacitance is now taken under those
+  settings.
 
 Pin capacitance over budget
-  The driver adds 3.8 pF at the pin with all legs off (4.4 pF at ss) against the 600 fF of the
-  architecture. 1596 fingers each bring 1.69 fF of poly and 0.5 to 0.9 fF of switch drain, all seen
-  through the poly at 800 MHz, and the 10 % switch rule sets a floor on the switch part. Fingers of
-  xhigh poly gave the same leg tables alone, but the whole driver's operating point failed with
-  them. Not fixed: it stands in the open items.
+  A finger a unit (133 fingers a leg) gave 2.50 pF at the pin at tt under the sign-off settings,
+  because poly area grows as the square of the finger count for a given resistance. The legs are now
+  segmented, one poly body a segment (70 always-on units and 32, 16, 8, 4, 2 and 1 units, the 32 and
+  16 built as copies of the 8-unit segment), which cuts a pull-up leg from 1043 to 302 um2 of poly.
+  The driver now adds 1.19 pF at tt, 1.31 pF at ss and 1.05 pF at ff (legs bench, schematic), still
+  over the 600 fF of the architecture. About two thirds of a leg's capacitance is switch drain and
+  overlap, which the 10 % switch rule sets. It stands in the open items.
 
 Sizing target at ff
-  240 ohm at n = 77 fingers at ff was not reached, because the finger spread from ss to ff is 1.40 in
-  this kit rather than 1.6, and n = 77 would make the step 1.30 %, over the 1.25 % limit. 240 ohm
-  sits at n = 122 at ss and n = 87 to 89 at ff.
+  The first cut put 240 ohm at n = 122 at ss and n = 87 to 89 at ff. That left no room for a 20 mV
+  comparator offset at ss, where the limit is n = 126. The segmented legs put 240 ohm at n = 85 and 84
+  at ff and n = 121 and 123 at ss (pull-up and pull-down, legs bench). The pull-down's nfet switches
+  give it a ss to ff spread of about 1.47 against 1.42 for the pull-up, so its unit is 2 % longer.
+
+Every step within 1.25 %
+  With 70 always-on units the step from code 0 to 1 is 1/70 = 1.43 % at every corner, so a step limit
+  over the whole range can't hold without changing the 70-unit plan. The row holds the two steps
+  beside the code nearest 240 ohm, which is the calibration's resolution (0.83 % at ss, 1.00 % at tt,
+  1.21 % at ff). The whole-range maximum is printed as step_max_pct.
+
+Switch scaling across corners
+  Single wide switches moved the pull-down's 7 to 8 step to 1.084 units at ss, because the kit's
+  threshold shift differs between narrow and wide devices. Every switch is now a number of fingers of
+  one width, written with ``m`` and ``mult``, and every step at tt, ss and ff is 0.992 to 1.016 units.
+
+Poly ratio drift
+  Narrow and wide poly bodies drift apart at the corners by about 3 % between 0.35 um and 4 um wide,
+  from the corner shift of the poly width and from heads that have no temperature coefficient. The
+  segment widths (1 um for one unit, 1.2 um for two, 1.5 um for four and eight, 6 um for the 70)
+  keep every step within 2 % of a unit.
 
 Unbalanced break-before-make
   The pull-up came on 138 ps after the pull-down went off on rising edges but only 7 ps before it on
@@ -103,6 +125,32 @@ First edge after 16 ones late
   At ff and code 0 it came 67 ps late, because the tail drains kicked the bare mirror gate and large tail
   junctions slowed the source nodes. A 6 pF MIM on the mirror gate and minimum-length tails bring it
   to 4.7 ps.
+
+Equaliser pair in triode at the pad's high level
+  With the pad at VDDQ at ss the lvt DQ device had 42 mV of VDS against a VDSAT of 322 mV, because the
+  resistor loads dropped the output too far for an input near VDDQ. Narrow-poly loads could not fix it,
+  since the heads of ``res_high_po_1p41`` are about 320 ohm at ss and shortening the body barely cut
+  the drop. Wide-poly loads of 0.38 kohm at ss and a standard-threshold pair, whose threshold the
+  body effect raises with the source near 1.2 V, leave 409 mV of margin at VDDQ and 73 mV at
+  VDDQ + 0.3 V at ss (the lvt pair was -80 mV there).
+
+Slow falls in the large-signal case
+  Only the tails pull the source nodes down when the pad falls. Tails of 600/0.3 um under a 200 um pair
+  made the crossing-delay difference 55 ps at ss. A 60 um pair, 200/0.15 um tails and degeneration
+  capacitors cut to about 0.57 pF at the top code bring it to 14.0 ps at ss and 9.1 ps at ff, of
+  which 13.2 ps at ss is the equaliser's own linear spread at the top code.
+
+Mirror decap
+  With the pair saturated the tail kick is small. 0.2 pF left the first fall after a run of ones
+  15 ps late at ff and 2 pF moved it 17 ps early at ss. The decap is 1.2 pF (576 um2), down from 6 pF.
+
+StrongARM tail against mismatch
+  A 9 um clocked tail gave 271 ps clk-to-q at ss at the new, higher common level, but spread it to
+  251 to 331 ps over mismatch samples and raised the 3 sigma offset to 17.2 mV. The tail stays 6 um.
+
+Missing operating-point vectors
+  A ``let`` from a missing ``@device[...]`` vector keeps its old value without an error. The ctle
+  bench writes a marker before each read and quits with an error when the vector is absent.
 
 Boost bank switches too weak
   At 2 um the bank switches were 0.7 to 1.2 kohm, close to the branch values. They are 10 um for the
@@ -182,8 +230,12 @@ Lane time limit
 
 Multiplier on a leg instance
   Collapsing the six legs of a driver into instances with ``m`` matched the separate legs at DC but made
-  the pad edge 200 ps slower in transient, for the same nested-multiplier reason as the poly fingers.
-  Every leg is a separate instance.
+  the pad edge 200 ps slower in transient. ngspice carries a parent's ``m`` into a kit subcircuit only
+  when some line of the deck calls that subcircuit with ``m``, so the switches multiplied and every poly
+  stayed single; the legmerge bench read 40 ps and 352 mV of difference. Every poly now carries
+  ``m=1``, and the merged legs match separate ones to 0 ps and 0 mV at tt, ss and ff (legmerge bench,
+  schematic), which a row of the configuration holds. The driver writes its legs as three instances
+  (m=4, 2 and 6) and each strobe pin's termination as one (m=4).
 
 Strobe delay line
 -----------------

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first lane. Each finding below names the case that
+The plan was reviewed twice before and during the first lane, then the first lane and the plan's
+changes after it were reviewed. Each finding below names the case that
 broke the plan, how much it costs, the fix, and the test or run that covers it. A finding whose fix
 lives in a part that is not built yet says so, and its part stands in ``signoff/pending`` with the rule
 that the fix adds.
@@ -22,10 +23,11 @@ First review of the plan
      - A leg of one poly with binary switch fingers reaches 480 ohm with its weak codes, so zq_cal
        settles on a wrong resistor without a flag.
      - Blocks the fault-flag row or the RON rows.
-     - Each finger has its own poly and a switch of at most 10 % of the finger, 70 always-on fingers
-       and a 6-bit trim (pod_leg_pu, pod_leg_pd).
-     - The lane's leg sweep at each corner finds the code nearest 240 ohm (codes in the README). The
-       train bench with zq_faults_flagged is not built yet.
+     - 70 always-on units and a 6-bit trim, each segment its own poly with a switch of at most 10 %
+       of it (pod_leg_pu, pod_leg_pd, segmented since L6).
+     - The legs bench prints the code nearest 240 ohm and the resistance at codes 0 and 63 at each
+       corner, held by the rows leg_code0 and leg_code63 of the configuration. The train bench with
+       zq_faults_flagged is not built yet.
    * - R2
      - The ZQ comparator offset was budgeted at 10 mV against 20 mV of the slicer row.
      - Costs RON margin.
@@ -101,14 +103,134 @@ Second review of the plan
    * - S3
      - A 20 mV ZQ comparator offset pushes the pull-up search past code 63 at ss.
      - Blocks ZQ at ss.
-     - The fingers are sized so that 240 ohm falls near n = 122 at ss, which leaves 11 codes of
-       headroom. At ff the kit's spread puts 240 ohm near n = 87 to 89 rather than 77, and n = 77
-       would make the step 1.30 %, over the 1.25 % LSB limit.
-     - The lane's leg sweep prints the code at each corner. The zq_cal case at +20 and -20 mV is not
-       built yet.
+     - The segmented legs put 240 ohm at n = 121 (pull-up) and 123 (pull-down) at ss, under the
+       limit of n = 126 (P3).
+     - The rows leg_code240_pullup and leg_code240_pulldown hold the code at 56 or less at every
+       corner. The zq_cal case at +20 and -20 mV is not built yet.
    * - S4
      - The timing margin used the full half eye, which exists only at zero slicer offset.
      - Costs read margin at ss.
      - The margins shift the slicer threshold by the 3-sigma offset plus the Vref error in both
        directions.
      - Not built yet (model).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The bit comparison tried only received records that lag the sent stream, while the record
+       starts at sent bit 31 to 38, so a wrong offset scored about 40 % errors.
+     - Blocked the PRBS rows, wrongly.
+     - The alignment searches an offset of either sign and takes the lowest error ratio.
+     - tests/test_measure.py: a record that starts early, one that starts late, and two offsets with
+       unequal errors in both orders. The lane at tt gave 0 errors in 578 bits with the first-cut
+       blocks (``signoff sim signoff/slice.toml lane --corner tt``, schematic).
+   * - L2
+     - The neighbours' far-end terminations returned to a measured supply, 19 pJ/b.
+     - Energy row.
+     - They return to a bench supply that the energy leaves out.
+     - The lane at tt read 42.3 pJ/b with the first-cut blocks (same run as L1).
+   * - L3
+     - The equaliser's DQ device was in triode with the pad at VDDQ at ss.
+     - Eye width at ss, model agreement.
+     - Standard-threshold pair and wide-poly loads of 0.38 kohm at ss.
+     - The ctle bench prints the worst saturation margin of the pair and tails with the pad at
+       VDDQ, at VDDQ + 0.3 V and at 0.55 V (409, 73 and 50 mV at ss, schematic).
+   * - L4
+     - The lane biased the equaliser and the strobe receiver with 100 uA, the benches with 50 uA.
+     - Block figures off the lane's operating point.
+     - One bias table, ``circuits/bias.spice``, included by the ctle and slicer benches and the lane.
+       The slicer bench takes its common level from an equaliser at each corner.
+     - The slicer bench at tt and ss, 20 samples each (offset -13.5 to 15.6 mV at tt, clk-to-q 286 ps
+       at ss at a common level of 1.54 V, schematic).
+   * - L5
+     - LFIVE
+     - Read margin.
+     - LFIVEFIX
+     - LFIVETEST
+   * - L6
+     - A finger a unit gave 2.5 pF at the pin.
+     - Pin capacitance.
+     - Segmented legs, one poly body a segment, the 32 and 16 built from copies of the 8-unit segment.
+     - The legs bench prints the pin capacitance (1.19 pF at tt, still over the 600 fF budget and
+       listed in ``signoff/pending``).
+   * - L7
+     - The strobe termination draws 18.6 mA, and a 6 pF decap hid the equaliser's tail kick.
+     - Energy.
+     - The termination stays. The lane measures the strobe path on supplies of its own and prints the
+       energy of a DQ of the byte beside the row's figure. The decap is 1.2 pF after L3.
+     - The lane prints energy_pj_per_bit and energy_byte_pj_per_bit. The ctle bench's large-signal
+       case sized the decap.
+   * - L8
+     - Figures in the README and the open items that the runs did not show.
+     - Trust in the record.
+     - Every figure names its run. The README's figures are those of the CI run it names.
+     - README and ``signoff/pending``, rewritten from the CI run.
+   * - L9
+     - The sampling phase came from six transitions after runs of zeros.
+     - Sampling margin.
+     - The timing deck sends 48 bits from bit 640, with 18 transitions after its settling time.
+     - The lane prints the eye centre and strobe phases it used.
+   * - L10
+     - Routine and wrong comments on the devices.
+     - Readability.
+     - Comments stand only beside chosen sizes. The serializer, pad, receive and ladder circuits keep
+       the same netlist with every comment stripped.
+     - Read through once. Not checked by a test.
+   * - L11
+     - A 20 ps step left the strobe 15 ps late, and the 32 leg instances took half the lane's CPU.
+     - Strobe timing, CI time.
+     - A 7 ps maximum step. Identical legs are one instance with ``m``, after the poly carries ``m=1``.
+     - Strobe-path development runs against a 5 ps, reltol 1e-4 reference: 3.7 ps at 10 ps, 2.0 ps at
+       8 ps, 1.2 ps at 7 ps. ``make lane-step`` records the whole lane against the reference. The
+       legmerge bench holds merged against separate legs within 1 ps (0 ps at tt, ss and ff).
+
+Review of the plan's changes
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - CI does not close on 30 minutes with a finer step and the lane's own training.
+     - CI time.
+     - Merged legs (L11). The ff lane split over three runs and the flow on two cores are not built yet.
+       Faults aim at short benches once they are built.
+     - The CI time is recorded in the README and, while over 30 minutes, in ``signoff/pending``.
+   * - P2
+     - Supply noise folded into the margin rows.
+     - Margin rows.
+     - The margins keep the specification's assumptions. The strobe path's supply sensitivity is
+       printed on its own.
+     - The delay bench prints the sensitivity at codes 0 and 255. The timing budget is not built yet.
+   * - P3
+     - 240 ohm at n = 128 at ss left no room for a 20 mV comparator offset.
+     - ZQ at ss.
+     - 240 ohm at n = 84 and 85 at ff and n = 121 and 123 at ss.
+     - Rows leg_code240_pullup, leg_code240_pulldown, leg_code0 and leg_code63 at every corner.
+       The crossed corners are recorded by ``make crossed``. zq_cal is not built yet.
+   * - P4
+     - Committed model parameters would go stale.
+     - Model agreement.
+     - The logic bench makes its own parameter files at each corner.
+     - Not built yet (model, logic bench).
+   * - P5
+     - Binary legs step down in mismatch at the 31 to 32 transition.
+     - ZQ monotonicity.
+     - The 32 and 16 segments are copies of the 8-unit segment, sized for 0.6 % sigma.
+     - Row leg_monotonic: the smallest step at least 0.7 ohm in ten fixed-seed samples at every corner.

@@ -14,11 +14,10 @@ DQS_OHM = 34
 DQS_EDGE = 100e-12
 DIE_PAD = 200e-15
 PARENTS = ("circuits/serializer.spice", "circuits/pod_driver.spice", "circuits/dq_io.spice",
-           "circuits/dqs_io.spice", "channel/channel.spice")
+           "circuits/dqs_io.spice", "circuits/dqs_select.spice", "channel/channel.spice")
+STROBE_SELECT = " ".join(f"strobe_sel{index}" for index in reversed(range(256)))
 
-# Bench currents into the ibias pins
-CTLE_BIAS = 100e-6
-DQS_BIAS = 100e-6
+BIAS_TABLE = "circuits/bias.spice"  # ctle_bias and dqs_bias, shared with the block benches
 
 # Serializer timing: ck200 rises at CLOCK_START, ck400 rises CLOCK_LEAD before every ck200 edge and ck800
 # CLOCK_LEAD before every ck400 edge; each word goes to the word inputs WORD_OFFSET after a rising edge of ck200.
@@ -30,7 +29,8 @@ WORD_OFFSET = 1.25e-9
 # iterations of the lane by a factor of four.
 OPTIONS = ".options klu vntol=1e-4 abstol=1e-9 reltol=2e-3"
 
-SUPPLIES = ("vdd_far", "vddq_far", "vdd_near", "vddq_near")
+SUPPLIES = ("vdd_far", "vddq_far", "vdd_near", "vddq_near", "vdd_strobe", "vddq_strobe")
+STROBE_SUPPLIES = ("vdd_strobe", "vddq_strobe")  # pads, termination, receiver and delay line, one a byte
 RECORDED = ("ctle_diff", "far_pad", "near_pad", "strobe_out", "strobe_outb", "wclk",
             "qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3")
 
@@ -52,7 +52,7 @@ class Stimulus:
     dqs_delay: float
     reset_release: float
     stop: float
-    step: float = 10e-12
+    step: float = 7e-12
 
 
 def bus(code, width, high):
@@ -60,9 +60,9 @@ def bus(code, width, high):
     return " ".join(high if code >> index & 1 else "0" for index in reversed(range(width)))
 
 
-def thermometer(code, high):
-    """sel255 .. sel0 with the first CODE units switched in."""
-    return " ".join(high if index < code else "0" for index in reversed(range(256)))
+def select_inputs(code, high):
+    """d255 .. d0 of the select registers, low where the unit is switched in."""
+    return " ".join("0" if index < code else high for index in reversed(range(256)))
 
 
 def square(name, node, period, delay, low, high, invert=False, ohm=SOURCE_OHM, edge=BENCH_EDGE):
@@ -95,7 +95,7 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
     vdd, vddq = corner.vdd, corner.vddq
     pu, pd = bus(codes.pullup, 6, "vdd_f"), bus(codes.pulldown, 6, "vdd_f")
     pu_near, pd_near = bus(codes.pullup, 6, "vdd_n"), bus(codes.pulldown, 6, "vdd_n")
-    lines = ["* burlap-strobe lane", spice.includes(corner, PARENTS)]
+    lines = ["* burlap-strobe lane", spice.includes(corner, PARENTS), f".include {spice.ROOT / BIAS_TABLE}"]
     recorded, supplies = [], []
 
     lines += ["", "* SUPPLIES", f"vdd_far vdd_f 0 {vdd}", f"vddq_far vddq_f 0 {vddq}"]
@@ -139,12 +139,13 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
                   f"xfar 0 0 vdd_f {pu} {pd} vref_f {bus(codes.boost, 3, 'vdd_f')} ibias_f outp outn far_pad vdd_f vddq_f 0 dq_io",
                   f"xvref_far {bus(codes.vref, 6, 'vdd_f')} vref_f vhalf_f vddq_f 0 vref_ladder",
                   "cw_vref_f vref_f 0 15f $ ~100 um to the equaliser",
-                  f"ictle_far vdd_f ibias_f {CTLE_BIAS}",
+                  "ictle_far vdd_f ibias_f {ctle_bias}",
                   "cw_outp outp 0 7.5f $ ~50 um to both slicers",
                   "cw_outn outn 0 7.5f $ ~50 um to both slicers"]
         recorded += ["ctle_diff", "far_pad", "near_pad"]
     else:
-        lines += ["", "* SLICER INPUTS HELD", f"vhold_p outp 0 {0.75 * vdd}", f"vhold_n outn 0 {0.73 * vdd}"]
+        # Near the equaliser's output common level, 1.54 to 1.78 V over the corners
+        lines += ["", "* SLICER INPUTS HELD", f"vhold_p outp 0 {vdd - 0.13:.4g}", f"vhold_n outn 0 {vdd - 0.15:.4g}"]
 
     if "strobe" in parts:
         lines += ["", "* STROBE SOURCE"]
@@ -154,14 +155,16 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
         lines += [f"cpad_dqs_t_n dqs_t_n 0 {DIE_PAD}", f"cpad_dqs_c_n dqs_c_n 0 {DIE_PAD}",
                   "xstrobe_channel dqs_t_n dqs_c_n dqs_t_f dqs_c_f channel_dqs"]
 
-        lines += ["", "* STROBE PATH",
-                  f"xdqs dqs_t_f dqs_c_f {pu} ibias_s strobe vdd_f vddq_f 0 dqs_io",
-                  f"idqs vdd_f ibias_s {DQS_BIAS}",
+        lines += ["", "* STROBE PATH", f"vdd_strobe vdd_s 0 {vdd}", f"vddq_strobe vddq_s 0 {vddq}",
+                  f"xdqs dqs_t_f dqs_c_f {pu} ibias_s strobe vdd_s vddq_s 0 dqs_io",
+                  "idqs vdd_s ibias_s {dqs_bias}",
                   "cw_strobe strobe 0 7.5f $ ~50 um to the delay line",
-                  f"xline strobe {thermometer(codes.delay, 'vdd_f')} strobe_out strobe_outb vdd_f 0 dqs_delay_line",
+                  f"xselect {select_inputs(codes.delay, 'vdd_s')} {STROBE_SELECT} vdd_s 0 dqs_select",
+                  f"xline strobe {STROBE_SELECT} strobe_out strobe_outb vdd_s 0 dqs_delay_line",
                   "cw_strobe_out strobe_out 0 15f $ ~100 um to the slicer and the divider",
                   "cw_strobe_outb strobe_outb 0 15f $ ~100 um to the slicer and the divider"]
         recorded += ["strobe_out", "strobe_outb"]
+        supplies += ["vdd_strobe", "vddq_strobe"]
     else:
         lines += ["", "* SLICER CLOCKS HELD", "vhold_clock strobe_out 0 0", "vhold_clockb strobe_outb 0 0"]
 

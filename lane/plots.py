@@ -9,7 +9,7 @@ from matplotlib import pyplot  # noqa: E402
 
 from lane import deck, measure  # noqa: E402
 from lane.prbs import prbs  # noqa: E402
-from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, SEEDS, SETTLE  # noqa: E402
+from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, RUNS, SEEDS, SETTLE  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent.parent / "doc" / "img"
 
@@ -21,7 +21,7 @@ def read_eye(folder, corner):
     t, v = t[keep], waves["ctle_diff"][keep]
     grid = numpy.arange(t[0], t[-1], 2e-12)
     volts = measure.sample(t, v, grid)
-    found = measure.eye(t, v, deck.UI, 0.0, prbs(15, BITS_PER_RUN, SEEDS["dq"]), max_latency=EYE_LATENCY_BITS)
+    found = measure.eye(t, v, deck.UI, 0.0, prbs(15, BITS_PER_RUN[RUNS.get(corner, 2)], SEEDS["dq"]), max_latency=EYE_LATENCY_BITS)
     centre = (found.latency + found.phase_ui) * deck.UI
     phase = (grid - centre + deck.UI) % (2 * deck.UI)
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)

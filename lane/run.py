@@ -9,8 +9,9 @@ from lane import codes, deck, measure, spice
 from lane.prbs import prbs
 
 TARGET_OHM = 240.0
-RUNS = 2
-BITS_PER_RUN = 320
+# The ff lane is the slowest, so its bits are split over three runs.
+RUNS = {"tt": 2, "ss": 2, "ff": 3}
+BITS_PER_RUN = {2: 312, 3: 216}
 TIMING_FIRST = 640          # a busy stretch of the PRBS: 18 transitions after the settling time
 TIMING_BITS = 48
 TIMING_SETTLE = 12e-9       # data through the channel and strobe through the line at every corner
@@ -19,6 +20,7 @@ RESET_RELEASE = 14e-9
 DQS_DELAY = 0.0
 SEEDS = {"dq": 1, "neighbour_a": 0x2A5, "neighbour_b": 0x5A3}
 MAX_OFFSET_BITS = 64
+DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
 
 
@@ -47,8 +49,12 @@ def far_levels(corner, pullup, pulldown):
 
 
 def start_delay_table(corner):
-    """Run the delay bench's own deck at this corner for the delay of the strobe line against code."""
+    """Run the delay bench's own deck at this corner for the delay of the strobe line against code,
+    without its supply steps."""
     body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
+    if ".csparam supply_steps=1" not in body:
+        raise spice.SimulationError("the delay bench has no supply_steps switch")
+    body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
     return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
 
 
@@ -100,10 +106,15 @@ def measure_run(corner, folder, sent, vref_volts):
     read = measure.eye(t[window], waves["ctle_diff"][window], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
     write = measure.eye(t[window], waves["far_pad"][window] - vref_volts, deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
 
-    supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in deck.SUPPLIES}
+    # The strobe path serves the whole byte, so a DQ of the byte carries an eighth of it.
     bits = int((t[-1] - SETTLE) / deck.UI)
-    energy = measure.energy_per_bit(t, supplies, SETTLE, SETTLE + bits * deck.UI, bits)
-    return {"compared": compared, "errors": errors, "offset": offset, "read": read, "write": write, "energy": energy}
+    energy = {}
+    for group in ("data", "strobe"):
+        names = [name for name in deck.SUPPLIES if (name in deck.STROBE_SUPPLIES) == (group == "strobe")]
+        supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in names}
+        energy[group] = measure.energy_per_bit(t, supplies, SETTLE, SETTLE + bits * deck.UI, bits)
+    return {"compared": compared, "errors": errors, "offset": offset, "read": read, "write": write,
+            "energy": energy["data"] + energy["strobe"], "energy_byte": energy["data"] + energy["strobe"] / DQ_PER_STROBE}
 
 
 def sampling_code(corner, codes_found):
@@ -174,13 +185,14 @@ def main():
     lane_codes, found = find_codes(corner)
 
     # LANE RUNS
+    runs = RUNS.get(corner.name, 2)
     jobs, sent = [], []
-    for part in range(RUNS):
-        drive = stimulus(corner, part * BITS_PER_RUN, BITS_PER_RUN)
+    for part in range(runs):
+        drive = stimulus(corner, part * BITS_PER_RUN[runs], BITS_PER_RUN[runs])
         sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
         jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
     finish_lane(jobs)
-    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], found["vref_v"]) for part in range(RUNS)]
+    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], found["vref_v"]) for part in range(runs)]
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = {
@@ -192,6 +204,7 @@ def main():
         "read_eye_height_mv": 1e3 * min(result["read"].height for result in results),
         "write_eye_height_mv": 1e3 * min(result["write"].height for result in results),
         "energy_pj_per_bit": 1e12 * sum(result["energy"] for result in results) / len(results),
+        "energy_byte_pj_per_bit": 1e12 * sum(result["energy_byte"] for result in results) / len(results),
         "cpu_seconds": cpu,
         "cpu_seconds_per_bit": cpu / sum(result["compared"] for result in results),
     }

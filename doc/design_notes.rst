@@ -137,7 +137,7 @@ Equaliser pair in triode at the pad's high level
 Slow falls in the large-signal case
   Only the tails pull the source nodes down when the pad falls. Tails of 600/0.3 um under a 200 um pair
   made the crossing-delay difference 55 ps at ss. A 60 um pair, 200/0.15 um tails and degeneration
-  capacitors cut to about 0.57 pF at the top code bring it to 14.0 ps at ss and 9.1 ps at ff, of
+  capacitors cut to about 0.57 pF at the top code bring it to 14.0 ps at ss and 9.0 ps at ff, of
   which 13.2 ps at ss is the equaliser's own linear spread at the top code.
 
 Mirror decap
@@ -278,6 +278,26 @@ Pulse collapse at full code
   An early sizing loaded each node more than its inverter could drive at ss. Units are sized for about
   9 ps at ss with 1 um and 3 um inverters.
 
+Select lines pulled by the units
+  Each unit's channel couples its node's edges into its select line, and a weak driver lets the line
+  follow, which lowers the unit's load. A minimum output stage with 15 fF of wire cut the code-255
+  delay at ff by 92 ps (development runs, ideal lines as reference). The select lines are driven by the
+  output stage of a dfxtp_4 flop, which leaves 19 ps, and that remainder is in every delay figure.
+
+Late select edges at ss
+  With the drivers in the delay bench the ss step rose to 14.3 ps, with 3.6 and 14 ps steps alternating
+  near the pair boundaries. A driver takes about 70 ps, so each select edge ended just as the node's
+  next edge began. The bench's code sources now switch 70 ps earlier, and the ss step is 12.3 ps.
+
+Delay bench run time
+  The 512 driver devices tripled the device evaluation of a delay run. KLU brought the tt run from 17.3
+  to 11.0 CPU minutes. The lane takes the bench's body for its delay table with the supply steps
+  switched off.
+
+Supply sensitivity and the select level
+  With the select lines held at a fixed level, code 255 moved 5.0 ps/mV at tt. Driven lines follow VDD
+  and give 3.6 ps/mV, which is the figure the bench prints.
+
 Compressed pulses after a code jump
   With every select line falling together from code 255 to 0 at ss while edges are in the line, the next
   eight output edges leave 281 to 364 ps apart instead of 625 ps (development run of the line alone).
@@ -302,6 +322,11 @@ Sampling phase from an idle stretch
   The strobe delay code took the eye centre from the first 40 PRBS15 bits, which are mostly the long
   runs of zeros after the seed and hold six transitions. The timing deck now sends 48 bits from bit 640,
   a busy stretch with 18 transitions after the settling time.
+
+Time step of the strobe path
+  Against a reference run at 5 ps and reltol 1e-4, a 10 ps maximum step left the strobe output 3.7 ps
+  off (strobe-path development runs at tt), while the pad and the equaliser output stayed within 1.3 ps.
+  A tighter reltol did not help, 8 ps gave 2.0 ps and 7 ps gave 1.2 ps. The lane runs at 7 ps.
 
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the

@@ -50,11 +50,12 @@ First review of the plan
      - The CTLE input range left out the pad's own levels, so its DQ-side tail falls into triode on
        long runs of zeros.
      - Costs eye width and model agreement.
-     - Input range 0.55 V to VDDQ + 0.3 V, the DQ device may cut off on a zero while its tail is fed
-       from the reference side through the degeneration.
+     - Input range 0.55 V to VDDQ + 0.3 V with the pair and both tails saturated at vref = 0.7 x VDDQ
+       at every corner (since L3).
      - ``make review-r5`` runs the large-signal case of the ctle bench at ss and ff. The crossing-delay
-       difference is 43.7 ps at ss and 25.7 ps at ff against its 5 ps target, most of it the equaliser's
-       own linear spread at top code; it stands in ``signoff/pending``.
+       difference is 14.0 ps at ss and 9.0 ps at ff against its 5 ps target (43.7 and 25.7 ps in the
+       first cut), most of it the equaliser's own linear spread at top code; it stands in
+       ``signoff/pending``.
    * - R6
      - IBIS tables built at a fixed code give RON near 53 ohm at ss.
      - Costs write-eye agreement.
@@ -68,8 +69,10 @@ First review of the plan
    * - R8
      - CI time did not close on 30 minutes.
      - Costs CI time.
-     - The lane is the critical path and splits its bits over two ngspice runs of one thread each.
-     - The CI time is recorded in the README.
+     - The lane is the critical path and splits its bits over two ngspice runs of one thread each
+       (three at ff).
+     - The CI time is recorded in the README: 79 minutes for the lane at a 7 ps step, listed in
+       ``signoff/pending`` while over 30 minutes.
 
 Second review of the plan
 -------------------------
@@ -153,10 +156,12 @@ Review of the first lane
      - The slicer bench at tt and ss, 20 samples each (offset -13.5 to 15.6 mV at tt, clk-to-q 286 ps
        at ss at a common level of 1.54 V, schematic).
    * - L5
-     - LFIVE
+     - The strobe path moves 3 to 5 ps per mV of VDD, and its select lines were ideal nodes.
      - Read margin.
-     - LFIVEFIX
-     - LFIVETEST
+     - Each select line is driven by the output stage of a flop (sel_driver, the size of a dfxtp_4
+       output) with 15 fF of wire, in the delay bench and the lane. The insertion delay is not cut yet.
+     - The delay bench prints the supply sensitivity at codes 0 and 255 (2.1 and 3.6 ps/mV at tt,
+       3.1 and 4.9 ps/mV at ss, schematic). The cost stands in ``signoff/pending`` until it is cut.
    * - L6
      - A finger a unit gave 2.5 pF at the pin.
      - Pin capacitance.

@@ -16,48 +16,69 @@ file and the layout of the strobe delay line follow in later work and are listed
  read    q[3:0] x2 <- demux4 x2 <- strongarm x2 <- ctle <- dq_pad + 60 ohm ODT (pull-up legs)
                         ^              ^  ^          ^
                  strobe_divider <- dqs_delay_line   vref_ladder
-                                        ^
-                  dqs pads + ODT -> dqs_receiver
+                                     ^        ^
+                  dqs pads + ODT -> dqs_receiver   dqs_select (256 sel_driver)
 ```
 
 The strobe delay line is monotonic by construction. Its fine loads are one thermometer of 256 unit
 capacitors spread over all the stages and alternating between the two nodes of each inverter pair, so
 every code adds exactly one load, there is no coarse-to-fine boundary, and the duty cycle does not
-move with the code.
+move with the code. Each select line is driven by a flop's output stage with its wire.
+
+The driver legs are segmented: 70 always-on units and trim segments of 32, 16, 8, 4, 2 and 1 units,
+each segment one poly body with a switch of at most 10 % of it. The equaliser, the strobe receiver and
+the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
 All figures come from the schematic (junction areas and estimated wire loads, nothing drawn) at the
-locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C). None comes from the
-real-number model, which is not built yet. Open rows stand in `signoff/pending` with their reasons.
+locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C). They were printed by
+one run of `.ci/run` on a clean clone of commit 898d86a with an empty HOME on this machine (8 cores),
+2026-12-20. None comes from the real-number model, which is not built yet. Open rows stand in
+`signoff/pending` with their reasons.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| PRBS bit errors, tt | 0 | 200 errors in 505 bits compared | lane, tt |
-| PRBS bit errors, every corner | 0 | ss: 190 in 491 bits, ff: not measured yet in not measured yet bits | lane, ss and ff |
-| Read eye width at the equaliser output | at least 0.60 UI at ss | ss: 0.73 UI (tt 0.75, ff not measured yet) | lane |
-| Read eye height at the equaliser output | at least 120 mVppd at ss | ss: 993 mV (tt 1139, ff not measured yet) | lane |
-| Energy per bit | at most 55 pJ/b at tt | 61.3 pJ/b | lane, tt |
-| Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 8.54 dB | ctle, ss |
-| Strobe delay fine step | at most 15 ps | 12.45 ps worst (ss), 9.66 ps at ff | delay |
-| Strobe delay monotonic span | at least 625 ps | 1466 ps (ff) to 2275 ps (ss) | delay |
-| Span in 10 mismatch samples | at least 625 ps | 1800 to 1817 ps | delay, tt samples |
-| StrongARM offset, 3 sigma | within ±20 mV | -15.3 to 13.3 mV | slicer, 20 tt samples |
-| Word pairing (review R4) | 0 | 0 at ss and ff | `make review-r4` |
+| PRBS bit errors, tt | 0 | 0 errors in 546 bits compared | lane, tt |
+| PRBS bit errors, every corner | 0 | 0 in 546 (tt), 560 (ss) and 552 (ff) bits | lane |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.875 UI at ss (0.844 tt, 0.813 ff) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | 433 mV at ss (403 tt, 365 ff) | lane |
+| Read eye width at tt (stretch) | at least 0.70 UI | 0.844 UI | lane, tt |
+| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.6 pJ/b (37.3 ss, 43.9 ff) | lane |
+| Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB | ctle, ss |
+| Strobe delay fine step | at most 15 ps | 12.32 ps at ss, 11.02 tt, 10.90 ff | delay |
+| Strobe delay monotonic span | at least 625 ps | 1448 ps at ff, 1790 tt, 2253 ss | delay |
+| Span in 10 mismatch samples | at least 625 ps | 1782 to 1799 ps | delay, tt samples |
+| StrongARM offset, mean and 3 sigma | within ±20 mV | -13.5 to 15.6 mV | slicer, 20 tt samples |
 
-The lane and block benches above ran under `signoff run signoff/slice.toml` and `signoff sim
-signoff/slice.toml BENCH --corner C` on this machine on 2026-12-19. The lane ran about 4,400 CPU seconds
-at tt for 505 compared bits, about 9 CPU seconds per bit. The whole of CI on 8 cores is
-estimated at about an hour with the lane as the critical path (about 45 minutes); a first CI run stopped
-the lane at its former 40-minute limit, and the measured time of a complete CI run is not recorded yet.
+Rows of the project's own configuration, from the same run:
 
-Codes found by the lane from block simulations at each corner:
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Smallest leg step in 10 mismatch samples | at least 0.7 ohm | 1.36 ohm | legs, tt samples |
+| Leg step beside 240 ohm | at most 1.25 % | 1.21 % at ff, 1.00 tt, 0.83 ss | legs |
+| Leg at code 0, higher leg | at most 458 ohm | 422 ohm at ss | legs |
+| Leg at code 63, lower leg | at least 126 ohm | 151 ohm at ff | legs |
+| Code nearest 240 ohm, pull-up and pull-down | at most 56 | 51 and 53 at ss, 31 and 31 tt, 15 and 14 ff | legs |
+| Merged legs against separate legs | at most 1 ps | 0 ps at every corner | legmerge |
+
+The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 20.1 pJ/b at tt.
+The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
+
+The whole of CI took 4741 s (79 minutes) of wall clock on 8 cores, against an aim of 30 minutes. The lane
+is the critical path: it spent 11.1 CPU seconds a compared bit at tt, 10.5 at ss and 12.9 at ff, with a
+7 ps maximum step and the select-line drivers of the delay line, and the ff lane started about 30 minutes
+into the run behind the delay bench's mismatch samples. The overrun stands in `signoff/pending`.
+
+Codes found by the lane from block simulations at each corner (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 34 | 32 | 29 | 85 |
-| ss | 52 | 52 | 29 | 56 |
-| ff | 19 | 17 | not recorded | not recorded |
+| tt | 31 | 31 | 29 | 76 |
+| ss | 51 | 53 | 29 | 57 |
+| ff | 15 | 14 | 29 | 61 |
+
+![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 
 ![Channel loss and crosstalk](doc/img/channel_loss.png)
 
@@ -74,19 +95,23 @@ from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item i
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make review-r4`, `make review-r5` | the pairing deck and the large-signal equaliser case at ss and ff, recorded in `doc/records/` |
-| `make channel`, `make plots` | regenerate `channel/channel.spice` and the channel plot |
+| `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
+| `make crossed` | the legs bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
+| `make channel`, `make delay-line`, `make plots` | regenerate the channel netlist, the delay line with its select drivers and delay bench, and the plots |
 
-`.ci/run` installs what it uses, regenerates the channel netlist and compares it with the committed one,
-runs `make test`, prints the open items and runs `signoff run` on each configuration.
+`.ci/run` installs what it uses, regenerates the channel netlist, the delay line and the delay bench and
+compares them with the committed ones, runs `make test`, prints the open items and runs `signoff run`
+on each configuration in `signoff/`. The recorded make targets use `benches/records.toml`, which CI
+does not run.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one leaf block a file, and the parents (serializer, pod_driver, dq_io, dqs_io) |
+| `circuits/` | one leaf block a file, the parents (serializer, pod_driver, dq_io, dqs_io, dqs_select) and the bias table |
 | `channel/` | the channel generator, its netlist (generated), its Python line model and the plot script |
-| `benches/` | ngspice decks of the ctle, delay, slicer and pairing benches |
-| `lane/` | the lane bench: codes from block simulations, the lane deck, the measurement code |
+| `benches/` | ngspice decks of the ctle, delay, slicer, pairing, legs and legmerge benches, and the configuration of the recorded runs |
+| `lane/` | the lane bench: codes from block simulations, the lane deck, the measurement code, the time-step check |
 | `tests/` | pytest tests of the channel and the measurement code |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | datasheet, design review, design notes, plots and recorded runs |

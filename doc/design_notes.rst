@@ -326,7 +326,8 @@ Sampling phase from an idle stretch
 Time step of the strobe path
   Against a reference run at 5 ps and reltol 1e-4, a 10 ps maximum step left the strobe output 3.7 ps
   off (strobe-path development runs at tt), while the pad and the equaliser output stayed within 1.3 ps.
-  A tighter reltol did not help, 8 ps gave 2.0 ps and 7 ps gave 1.2 ps. The lane runs at 7 ps.
+  A tighter reltol did not help, 8 ps gave 2.0 ps and 7 ps gave 1.2 ps. The lane runs at 7 ps, and the
+  whole lane at tt then stays within 1.0 ps of the reference at the strobe (``make lane-step``).
 
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the

@@ -78,6 +78,11 @@ Poly ratio drift
   segment widths (1 um for one unit, 1.2 um for two, 1.5 um for four and eight, 6 um for the 70)
   keep every step within 2 % of a unit.
 
+Leg switch at a crossed corner
+  At ss transistors with low resistors and -40 C the pull-up switch is 12 % of its segment against the
+  10 % rule (8.4 % at ss), because cold poly and a slow pfet pull the two shares apart. Not fixed yet: it
+  stands in the open items.
+
 Unbalanced break-before-make
   The pull-up came on 138 ps after the pull-down went off on rising edges but only 7 ps before it on
   falling edges, and finger gates took 130 to 180 ps. The pull-up leg has one more logic stage and

@@ -80,8 +80,8 @@ Poly ratio drift
 
 Leg switch at a crossed corner
   At ss transistors with low resistors and -40 C the pull-up switch is 12 % of its segment against the
-  10 % rule (8.4 % at ss), because cold poly and a slow pfet pull the two shares apart. Not fixed yet: it
-  stands in the open items.
+  10 % rule (8.4 % at ss), because the poly sits at its low corner while the switch keeps the resistance
+  of a slow device. Not fixed yet: it stands in the open items.
 
 Unbalanced break-before-make
   The pull-up came on 138 ps after the pull-down went off on rising edges but only 7 ps before it on

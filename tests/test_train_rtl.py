@@ -1,0 +1,287 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+CASES = ROOT / "tests" / "cases"
+
+LINE = re.compile(r"^(\w+) = (-?\d+)$")
+FLAT = "0,0,0,0,0,0,0,0"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def compile_bench(folder, module):
+    image = folder / f"{module}_tb.vvp"
+    sources = [RTL / f"{module}.sv", BENCHES / f"{module}_tb.sv"]
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    return image
+
+
+def parse(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            values[match.group(1)] = int(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"bench printed no {', '.join(missing)}")
+    return values
+
+
+def run(image, names, **plusargs):
+    command = [tool("vvp"), "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"vvp stopped with {result.returncode}: {result.stdout}{result.stderr}")
+    return parse(result.stdout, names)
+
+
+# ZQ CALIBRATION
+
+ZQ_NAMES = ["finished", "cycles", "pu_code", "pd_code", "out_of_range", "timeout", "busy",
+            "strobes", "settle_violations"]
+
+
+@pytest.fixture(scope="module")
+def zq_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("zq_cal"), "zq_cal")
+
+
+def zq(image, pu_cross, pd_cross, offset_mv=0, stuck=-1):
+    return run(image, ZQ_NAMES, pu_cross=pu_cross, pd_cross=pd_cross, step_mv=5,
+               offset_mv=offset_mv, stuck=stuck)
+
+
+def assert_clean_finish(result, strobes=24):
+    assert result["finished"] == 1 and result["busy"] == 0
+    assert result["out_of_range"] == 0 and result["timeout"] == 0
+    assert result["strobes"] == strobes
+    assert result["settle_violations"] == 0
+
+
+@pytest.mark.parametrize("pu_cross, pd_cross, pu_code, pd_code",
+                         [(37.3, 41.6, 37, 41), (52.8, 20.2, 52, 19)])
+def test_zq_offset_free_codes(zq_bench, pu_cross, pd_cross, pu_code, pd_code):
+    result = zq(zq_bench, pu_cross, pd_cross)
+    assert_clean_finish(result)
+    assert (result["pu_code"], result["pd_code"]) == (pu_code, pd_code)
+
+
+# At 5 mV a code, one search with 20 mV of offset lands 4 codes off.
+@pytest.mark.parametrize("offset_mv", [20, -20])
+@pytest.mark.parametrize("pu_cross, pd_cross", [(37.3, 41.6), (52.8, 20.2), (61.5, 5.5)])
+def test_zq_swapped_searches_cancel_offset(zq_bench, pu_cross, pd_cross, offset_mv):
+    reference = zq(zq_bench, pu_cross, pd_cross)
+    result = zq(zq_bench, pu_cross, pd_cross, offset_mv)
+    assert_clean_finish(result)
+    assert abs(result["pu_code"] - reference["pu_code"]) <= 1
+    assert abs(result["pd_code"] - reference["pd_code"]) <= 1
+
+
+# 22 mV splits the pull-up searches into 32 and 41 and the pull-down searches into 45 and 36.
+def test_zq_average_rounds_half_up(zq_bench):
+    result = zq(zq_bench, 37.3, 41.6, 22)
+    assert_clean_finish(result)
+    assert (result["pu_code"], result["pd_code"]) == (37, 41)
+
+
+@pytest.mark.parametrize("offset_mv", [0, 20, -20])
+@pytest.mark.parametrize("pu_cross, pu_code", [(80.0, 63), (-20.0, 0)])
+def test_zq_pull_up_out_of_reach_flags(zq_bench, pu_cross, pu_code, offset_mv):
+    result = zq(zq_bench, pu_cross, 30.2, offset_mv)
+    assert result["finished"] == 1 and result["out_of_range"] == 1 and result["timeout"] == 0
+    assert result["pu_code"] == pu_code
+    assert result["strobes"] == 12
+
+
+@pytest.mark.parametrize("pd_cross, pd_code", [(90.0, 63), (-30.0, 0)])
+def test_zq_pull_down_out_of_reach_flags(zq_bench, pd_cross, pd_code):
+    result = zq(zq_bench, 37.3, pd_cross, 20)
+    assert result["finished"] == 1 and result["out_of_range"] == 1 and result["timeout"] == 0
+    assert result["pd_code"] == pd_code
+    assert result["strobes"] == 24
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_zq_stuck_comparator_times_out(zq_bench, stuck):
+    result = zq(zq_bench, 37.3, 41.6, stuck=stuck)
+    assert result["finished"] == 1 and result["busy"] == 0
+    assert result["timeout"] == 1 and result["out_of_range"] == 0
+    assert 4096 <= result["cycles"] <= 4110
+
+
+def test_zq_bench_missing_plusarg_fails(zq_bench):
+    with pytest.raises(RuntimeError, match="missing"):
+        run(zq_bench, ZQ_NAMES, pu_cross=37.3, pd_cross=41.6, step_mv=5, offset_mv=0)
+
+
+def test_parse_missing_name_fails():
+    with pytest.raises(ValueError, match="timeout"):
+        parse("finished = 1\npu_code = 3\n", ["finished", "timeout"])
+
+
+# READ TRAINING
+
+TRAIN_NAMES = ["finished", "cycles", "fail", "timeout", "busy", "vref_code", "delay_code", "points",
+               "passing_points", "clears", "unheld_changes", "short_holds", "align_starts",
+               "align_early", "map_errors", "tx_mode_errors", "div_rst"]
+
+
+@pytest.fixture(scope="module")
+def train_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("read_train"), "read_train")
+
+
+def train(image, regions, skew_delay=FLAT, skew_vref=FLAT, align=0):
+    plusargs = {"regions": len(regions), "skew_delay": skew_delay, "skew_vref": skew_vref,
+                "align": align}
+    for index, region in enumerate(regions):
+        plusargs[f"region{index}"] = ",".join(map(str, region))
+    return run(image, TRAIN_NAMES, **plusargs)
+
+
+def assert_sequence(result, aligned=True):
+    assert result["finished"] == 1 and result["busy"] == 0 and result["timeout"] == 0
+    assert result["unheld_changes"] == 0
+    assert result["short_holds"] == 0
+    assert result["align_starts"] == (1 if aligned else 0)
+    assert result["align_early"] == 0
+    assert result["map_errors"] == 0
+    assert result["tx_mode_errors"] == 0
+    assert result["points"] == result["clears"]
+    assert result["div_rst"] == 0
+
+
+def diamond(vref, delay, half_vref, half_delay):
+    return (0, vref, delay, half_vref, half_delay)
+
+
+def box(vref, delay, half_vref, half_delay):
+    return (1, vref, delay, half_vref, half_delay)
+
+
+@pytest.mark.parametrize("region", [diamond(30, 120, 8, 40), diamond(45, 190, 5, 24),
+                                    diamond(12, 70, 6, 30)])
+def test_train_centres_on_region(train_bench, region):
+    result = train(train_bench, [region])
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert abs(result["vref_code"] - region[1]) <= 1
+    assert abs(result["delay_code"] - region[2]) <= 1
+
+
+def test_train_fits_time_budget(train_bench):
+    result = train(train_bench, [diamond(30, 120, 8, 40)])
+    assert 512 < result["points"] < 600
+    assert result["cycles"] < 20000
+
+
+@pytest.mark.parametrize("regions, delay", [
+    ([box(30, 60, 6, 20), box(30, 180, 6, 35)], 180),
+    ([box(30, 60, 6, 35), box(30, 180, 6, 20)], 60),
+])
+def test_train_picks_widest_region_in_either_order(train_bench, regions, delay):
+    result = train(train_bench, regions)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert (result["vref_code"], result["delay_code"]) == (30, delay)
+
+
+@pytest.mark.parametrize("regions, delay", [
+    ([box(30, 20, 6, 30), box(30, 150, 6, 20)], 150),
+    ([box(30, 235, 6, 30), box(30, 100, 6, 15)], 100),
+])
+def test_train_rejects_region_at_end_of_line(train_bench, regions, delay):
+    result = train(train_bench, regions)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert (result["vref_code"], result["delay_code"]) == (30, delay)
+
+
+@pytest.mark.parametrize("regions", [[], [box(30, 10, 6, 30), box(30, 240, 6, 25)]])
+def test_train_fails_without_bounded_region(train_bench, regions):
+    result = train(train_bench, regions)
+    assert_sequence(result, aligned=False)
+    assert result["fail"] == 1
+    assert result["points"] == 512
+
+
+# The byte's region is the intersection of the eight lanes, whichever lane limits each edge.
+@pytest.mark.parametrize("skew_delay, skew_vref", [
+    ("0,3,-2,5,1,-4,2,0", "0,1,-1,2,0,-2,1,0"),
+    ("0,2,-4,1,5,-2,3,0", "0,1,-2,0,2,-1,1,0"),
+])
+def test_train_uses_every_lane(train_bench, skew_delay, skew_vref):
+    delays = [int(value) for value in skew_delay.split(",")]
+    vrefs = [int(value) for value in skew_vref.split(",")]
+    result = train(train_bench, [box(30, 120, 6, 30)], skew_delay, skew_vref)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    low, high = 120 + max(delays) - 30, 120 + min(delays) + 30
+    assert result["delay_code"] == (low + high + 1) // 2
+    low, high = 30 + max(vrefs) - 6, 30 + min(vrefs) + 6
+    assert result["vref_code"] == (low + high + 1) // 2
+
+
+def test_train_alignment_failure_fails(train_bench):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], align=1)
+    assert_sequence(result)
+    assert result["fail"] == 1
+    assert abs(result["delay_code"] - 120) <= 1
+
+
+def test_train_silent_aligner_times_out(train_bench):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], align=2)
+    assert result["finished"] == 1 and result["busy"] == 0
+    assert result["timeout"] == 1 and result["fail"] == 0
+    assert result["align_starts"] == 1
+
+
+def test_train_bench_garbled_region_fails(train_bench):
+    with pytest.raises(RuntimeError, match="garbled"):
+        run(train_bench, TRAIN_NAMES, regions=1, region0="1,30,120", skew_delay=FLAT,
+            skew_vref=FLAT, align=0)
+
+
+# SYNTHESIS
+
+def synthesise(source, top, parameters=()):
+    script = (f"read_slang {' '.join(parameters)} {source}; hierarchy -check -top {top}; proc; "
+              "select -assert-none t:$dlatch; "
+              f"synth -top {top}; select -assert-none t:$dlatch t:$_DLATCH*; stat")
+    return subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("module", ["zq_cal", "read_train"])
+def test_synthesis_without_latch(module):
+    result = synthesise(RTL / f"{module}.sv", module)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ERROR" not in result.stdout + result.stderr
+
+
+def test_synthesis_check_catches_latch():
+    result = synthesise(CASES / "latch_sample.sv", "latch_sample")
+    assert result.returncode != 0
+    assert "Assertion failed" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("module, parameter", [("zq_cal", "SETTLE_CYCLES=15"),
+                                               ("read_train", "LINE_FLUSH_CYCLES=7"),
+                                               ("read_train", "VREF_SETTLE_CYCLES=9")])
+def test_synthesis_refuses_short_waits(module, parameter):
+    result = synthesise(RTL / f"{module}.sv", module, [f"-G {parameter}"])
+    assert result.returncode != 0
+    assert "must" in result.stdout + result.stderr or "needs" in result.stdout + result.stderr

@@ -337,3 +337,13 @@ Time step of the strobe path
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
   window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.
+
+Logic
+-----
+
+Stuck ZQ comparator read as a good code
+  With the comparator output held at 0 or at 1, the two swapped searches of a leg saturated at
+  opposite ends (0 and 63). No end was shared, so nothing was flagged, and the average set both codes
+  to 32 (zq_cal unit bench, both stuck levels). zq_cal now repeats the pair of searches when their
+  codes differ by more than 24, which is far beyond the 8 codes that a 20 mV offset spreads them at
+  5 mV a code. A stuck comparator therefore ends in the time-out.

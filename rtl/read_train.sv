@@ -290,13 +290,9 @@ module read_train #(
                                     next_vref <= vref_code + 1'b1;
                                 end else if (!vref_found) begin
                                     state <= GIVE_UP;
-                                end else if (best_vref != 6'd0) begin
-                                    phase     <= VREF_DOWN;
-                                    next_vref <= best_vref - 1'b1;
                                 end else begin
-                                    phase      <= LOW_COARSE;
-                                    next_vref  <= vref_sum[6:1];
-                                    next_delay <= step_down(probe_delay);
+                                    phase     <= VREF_DOWN;
+                                    next_vref <= best_vref;
                                 end
                             end
 

@@ -189,22 +189,14 @@ def test_train_fits_time_budget(train_bench):
     assert result["cycles"] < 20000
 
 
+# Wider region first and second, and a wider region that touches either end of the line.
 @pytest.mark.parametrize("regions, delay", [
     ([box(30, 60, 6, 20), box(30, 180, 6, 35)], 180),
     ([box(30, 60, 6, 35), box(30, 180, 6, 20)], 60),
-])
-def test_train_picks_widest_region_in_either_order(train_bench, regions, delay):
-    result = train(train_bench, regions)
-    assert_sequence(result)
-    assert result["fail"] == 0
-    assert (result["vref_code"], result["delay_code"]) == (30, delay)
-
-
-@pytest.mark.parametrize("regions, delay", [
     ([box(30, 20, 6, 30), box(30, 150, 6, 20)], 150),
     ([box(30, 235, 6, 30), box(30, 100, 6, 15)], 100),
 ])
-def test_train_rejects_region_at_end_of_line(train_bench, regions, delay):
+def test_train_picks_widest_bounded_region(train_bench, regions, delay):
     result = train(train_bench, regions)
     assert_sequence(result)
     assert result["fail"] == 0

@@ -203,6 +203,22 @@ def test_train_picks_widest_bounded_region(train_bench, regions, delay):
     assert (result["vref_code"], result["delay_code"]) == (30, delay)
 
 
+# The eye repeats every UI along the line (125 codes at ff, 48 at ss), and a strobe phase stepped
+# over one UI in 16 steps cuts it at either end. Training must centre on a whole eye.
+@pytest.mark.parametrize("ui_codes, half_delay", [(125, 47), (48, 14)])
+@pytest.mark.parametrize("step", range(16))
+def test_train_strobe_phase_sweep(train_bench, ui_codes, half_delay, step):
+    phase = step * ui_codes // 16
+    centres = [phase + ui_codes * k for k in range(-1, 256 // ui_codes + 2)]
+    centres = [centre for centre in centres if -half_delay <= centre <= 255 + half_delay]
+    result = train(train_bench, [diamond(30, centre, 8, half_delay) for centre in centres])
+    assert_sequence(result)
+    assert result["fail"] == 0
+    whole = [centre for centre in centres if half_delay < centre < 255 - half_delay]
+    assert min(abs(result["delay_code"] - centre) for centre in whole) <= 1
+    assert abs(result["vref_code"] - 30) <= 1
+
+
 @pytest.mark.parametrize("regions", [[], [box(30, 10, 6, 30), box(30, 240, 6, 25)]])
 def test_train_fails_without_bounded_region(train_bench, regions):
     result = train(train_bench, regions)

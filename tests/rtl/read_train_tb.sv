@@ -8,7 +8,7 @@ module read_train_tb;
     localparam int VREF_SETTLE = 10;
     localparam int LOCK_CYCLES = 6;      // release to the first valid checker word
     localparam int LIMIT       = 200000;
-    localparam int MAX_REGIONS = 4;
+    localparam int MAX_REGIONS = 8;
 
     logic          clk = 1'b0;
     logic          rst_n = 1'b0;
@@ -84,18 +84,22 @@ module read_train_tb;
     // A failing DQ shows either as a checker that never locks or as errors on a locked one. Words
     // before LOCK_CYCLES are garbage and set the error flag, which chk_clear must then clear.
     int since_release = 0;
-    bit good, fail_locked;
+    bit [DQ-1:0] good;
+    bit          fail_locked;
+
+    always @(vref_code or delay_code)
+        for (int i = 0; i < DQ; i++) good[i] = passes(i, vref_code, delay_code);
+
     always @(posedge clk) begin
         since_release <= div_rst ? 0 : since_release + 1;
         for (int i = 0; i < DQ; i++) begin
-            good = passes(i, vref_code, delay_code);
             fail_locked = (vref_code + delay_code + i) % 2;
             if (div_rst || since_release < LOCK_CYCLES) begin
                 chk_locked[i] <= 1'b0;
                 if (!div_rst) chk_error[i] <= 1'b1;
             end else begin
-                chk_locked[i] <= good || fail_locked;
-                if (!good && fail_locked) chk_error[i] <= 1'b1;
+                chk_locked[i] <= good[i] || fail_locked;
+                if (!good[i] && fail_locked) chk_error[i] <= 1'b1;
             end
             if (chk_clear) chk_error[i] <= 1'b0;
         end

@@ -345,5 +345,5 @@ Stuck ZQ comparator read as a good code
   With the comparator output held at 0 or at 1, the two swapped searches of a leg saturated at
   opposite ends (0 and 63). No end was shared, so nothing was flagged, and the average set both codes
   to 32 (zq_cal unit bench, both stuck levels). zq_cal now repeats the pair of searches when their
-  codes differ by more than 24, which is far beyond the 8 codes that a 20 mV offset spreads them at
-  5 mV a code. A stuck comparator therefore ends in the time-out.
+  codes differ by more than 32. A 20 mV offset spreads them by about 11 codes at the smallest ss step
+  (3.7 mV a code), so only a broken comparator repeats, and a stuck one ends in the time-out.

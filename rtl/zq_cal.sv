@@ -4,7 +4,7 @@
 module zq_cal #(
     parameter int SETTLE_CYCLES  = 16,
     parameter int TIMEOUT_CYCLES = 4096,
-    parameter int MAX_SPREAD     = 24    // codes allowed between the two swapped searches
+    parameter int MAX_SPREAD     = 32    // codes allowed between the two swapped searches
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -91,6 +91,15 @@ def test_zq_swapped_searches_cancel_offset(zq_bench, pu_cross, pd_cross, offset_
     assert abs(result["pd_code"] - reference["pd_code"]) <= 1
 
 
+# 60 mV spreads the two searches by 24 codes, still inside MAX_SPREAD, and 90 mV by 36.
+def test_zq_large_offset_calibrates_until_spread_limit(zq_bench):
+    result = zq(zq_bench, 30.3, 33.6, 60)
+    assert_clean_finish(result)
+    assert (result["pu_code"], result["pd_code"]) == (30, 33)
+    result = zq(zq_bench, 30.3, 33.6, 90)
+    assert result["timeout"] == 1 and result["out_of_range"] == 0
+
+
 # 22 mV splits the pull-up searches into 32 and 41 and the pull-down searches into 45 and 36.
 def test_zq_average_rounds_half_up(zq_bench):
     result = zq(zq_bench, 37.3, 41.6, 22)

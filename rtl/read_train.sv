@@ -89,19 +89,20 @@ module read_train #(
     logic       run_wider;
     logic [8:0] delay_ahead;
     logic [6:0] vref_ahead;
-    logic [6:0] vref_sum;
-    logic [8:0] best_sum;
-    logic [8:0] edge_sum;
+    logic [5:0] vref_centre;
+    logic [7:0] best_centre;
+    logic [7:0] delay_centre;
     logic [8:0] probe_ahead;
 
-    assign pass        = &(chk_locked & ~chk_error);
-    assign run_wider   = !best_valid || (delay_code - run_first > best_last + 8'(DELAY_STRIDE) - best_first);
-    assign delay_ahead = {1'b0, delay_code} + 9'(DELAY_STRIDE);
-    assign vref_ahead  = {1'b0, vref_code} + 7'(VREF_STRIDE);
-    assign vref_sum    = {1'b0, vref_low} + {1'b0, vref_high} + 7'd1;
-    assign best_sum    = {1'b0, best_first} + {1'b0, best_last} + 9'd1;
-    assign edge_sum    = {1'b0, delay_low} + {1'b0, delay_code} + 9'd1;
-    assign probe_ahead = {1'b0, probe_delay} + 9'(DELAY_STRIDE);
+    assign pass         = &(chk_locked & ~chk_error);
+    assign run_wider    = !best_valid ||
+                          (delay_code - run_first > best_last + 8'(DELAY_STRIDE) - best_first);
+    assign delay_ahead  = {1'b0, delay_code} + 9'(DELAY_STRIDE);
+    assign vref_ahead   = {1'b0, vref_code} + 7'(VREF_STRIDE);
+    assign vref_centre  = 6'((7'(vref_low) + 7'(vref_high) + 7'd1) >> 1);
+    assign best_centre  = 8'((9'(best_first) + 9'(best_last) + 9'd1) >> 1);
+    assign delay_centre = 8'((9'(delay_low) + 9'(delay_code) + 9'd1) >> 1);
+    assign probe_ahead  = {1'b0, probe_delay} + 9'(DELAY_STRIDE);
 
     function automatic logic [7:0] step_down(input logic [7:0] code);
         return (code >= 8'(DELAY_STRIDE)) ? code - 8'(DELAY_STRIDE) : 8'd0;
@@ -273,8 +274,8 @@ module read_train #(
                                         next_vref <= vref_ahead[5:0];
                                     end else if (best_valid) begin
                                         phase       <= VREF_UP;
-                                        probe_delay <= best_sum[8:1];
-                                        next_delay  <= best_sum[8:1];
+                                        probe_delay <= best_centre;
+                                        next_delay  <= best_centre;
                                         next_vref   <= best_vref;
                                         vref_found  <= 1'b0;
                                         vref_low    <= best_vref;
@@ -301,7 +302,7 @@ module read_train #(
                                     next_vref <= vref_code - 1'b1;
                                 end else begin
                                     phase      <= LOW_COARSE;
-                                    next_vref  <= vref_sum[6:1];
+                                    next_vref  <= vref_centre;
                                     next_delay <= step_down(probe_delay);
                                 end
                             end
@@ -342,7 +343,7 @@ module read_train #(
                             HIGH_FINE: begin
                                 if (last_pass) begin
                                     phase      <= FINAL;
-                                    next_delay <= edge_sum[8:1];
+                                    next_delay <= delay_centre;
                                     tx_mode    <= MODE_MARKER;
                                 end else if (delay_code <= probe_delay) begin
                                     state <= GIVE_UP;

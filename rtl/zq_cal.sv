@@ -42,7 +42,7 @@ module zq_cal #(
     logic       keep;
     logic [5:0] trial;
     logic [5:0] result;
-    logic [6:0] sum;
+    logic [5:0] average;
     logic [5:0] spread;
     logic       saturated;
 
@@ -56,7 +56,7 @@ module zq_cal #(
         result[bit_index] = keep;
     end
 
-    assign sum       = {1'b0, first_code} + {1'b0, result} + 7'd1;
+    assign average   = 6'((7'(first_code) + 7'(result) + 7'd1) >> 1);
     assign spread    = (first_code > result) ? first_code - result : result - first_code;
     assign saturated = (first_code == 6'd0  && result == 6'd0) ||
                        (first_code == 6'd63 && result == 6'd63);
@@ -152,13 +152,13 @@ module zq_cal #(
                             else        pu_code <= 6'd32;
                         end else if (!zq_sel) begin
                             // pull-down search at the averaged pull-up code
-                            pu_code   <= sum[6:1];
+                            pu_code   <= average;
                             pd_code   <= 6'd32;
                             zq_sel    <= 1'b1;
                             zq_swap   <= 1'b0;
                             bit_index <= 3'd5;
                         end else begin
-                            pd_code <= sum[6:1];
+                            pd_code <= average;
                             busy    <= 1'b0;
                             done    <= 1'b1;
                             state   <= IDLE;

@@ -105,7 +105,7 @@ module read_train #(
     assign probe_ahead  = {1'b0, probe_delay} + 9'(DELAY_STRIDE);
 
     function automatic logic [7:0] step_down(input logic [7:0] code);
-        return (code >= 8'(DELAY_STRIDE)) ? code - 8'(DELAY_STRIDE) : 8'd0;
+        step_down = (code >= 8'(DELAY_STRIDE)) ? code - 8'(DELAY_STRIDE) : 8'd0;
     endfunction
 
     // SEQUENCER

@@ -1,0 +1,102 @@
+// Self-synchronising PRBS checker, sixteen bits a clock.
+`timescale 1ps/1fs
+
+module prbs_check import phy_pkg::*; #(
+  parameter int LOCK_WORDS = 3      // clean words before locked
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [1:0]  order,
+  input  logic        clear,
+  input  logic [15:0] data,         // bit 0 first in time
+  output logic        locked,
+  output logic        error,        // sticky since clear
+  output logic [15:0] error_count   // saturating
+);
+
+  // Each bit is predicted from the received bits length and tap places before it, so the check
+  // needs no seed and heals 31 bits after a slip. An isolated bit error therefore shows as three
+  // mismatches, and an all-zero stream satisfies the recursion, so it never counts as clean.
+  logic [30:0] history;             // bit 30 newest
+  logic [46:0] stream;
+  logic [15:0] mismatches;
+  logic [4:0]  mismatch_total;
+  logic        silent;
+
+  assign stream = {data, history};
+
+  // PREDICTION
+  function automatic logic [15:0] compare(input logic [46:0] bits, input int length, input int tap);
+    for (int k = 0; k < 16; k++)
+      compare[k] = bits[31 + k] ^ bits[31 + k - length] ^ bits[31 + k - tap];
+  endfunction
+
+  logic [15:0] mismatch7, mismatch15, mismatch31;
+
+  assign mismatch7  = compare(stream, prbs_length(PRBS7),  prbs_tap(PRBS7));
+  assign mismatch15 = compare(stream, prbs_length(PRBS15), prbs_tap(PRBS15));
+  assign mismatch31 = compare(stream, prbs_length(PRBS31), prbs_tap(PRBS31));
+
+  always_comb begin
+    case (order)
+      PRBS7:   mismatches = mismatch7;
+      PRBS15:  mismatches = mismatch15;
+      default: mismatches = mismatch31;
+    endcase
+    mismatch_total = '0;
+    for (int k = 0; k < 16; k++)
+      mismatch_total = mismatch_total + 5'(mismatches[k]);
+  end
+
+  assign silent = ~|stream[46:16];
+
+  // LOCK
+  // Lock is lost on a silent stream or a word with more than a quarter of its bits wrong, which
+  // random data gives most of the time and a few bit errors never do.
+  localparam int COUNT_WIDTH = $clog2(LOCK_WORDS + 1);
+
+  logic [COUNT_WIDTH-1:0] clean_words;
+  logic [1:0]             order_q;
+  logic                   lost;
+
+  assign lost = silent || mismatch_total > 5'd4 || order != order_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      history     <= '0;
+      order_q     <= PRBS7;
+      clean_words <= '0;
+      locked      <= 1'b0;
+    end else begin
+      history <= stream[46:16];
+      order_q <= order;
+      if (lost) begin
+        clean_words <= '0;
+        locked      <= 1'b0;
+      end else if (mismatch_total != 5'd0) begin
+        clean_words <= '0;
+      end else if (clean_words != COUNT_WIDTH'(LOCK_WORDS)) begin
+        clean_words <= clean_words + 1'b1;
+      end else begin
+        locked <= 1'b1;
+      end
+    end
+
+  // ERRORS WHILE LOCKED
+  logic [16:0] count_sum;
+
+  assign count_sum = {1'b0, error_count} + 17'(mismatch_total);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error       <= 1'b0;
+      error_count <= '0;
+    end else if (clear) begin
+      error       <= 1'b0;
+      error_count <= '0;
+    end else if (locked && mismatch_total != 5'd0) begin
+      error       <= 1'b1;
+      error_count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
+    end
+
+endmodule

@@ -58,7 +58,7 @@ module byte_phy import phy_pkg::*; #(
   logic [1:0]      tx_mode_value;
   logic            prbs_clear;
   logic [31:0]     zq_limit, train_limit;
-  logic [14:0]     status;
+  logic [15:0]     status;
   logic [DQ-1:0]   chk_locked, chk_error;
   logic [16*DQ-1:0] chk_count;
   logic [4*DQ-1:0] slip;
@@ -114,7 +114,11 @@ module byte_phy import phy_pkg::*; #(
     .map_valid, .map_vref, .map_delay, .map_pass
   );
 
-  assign status = {step, 2'b00, flags[5:4], align_fail, flags[3:0], fail, done, bringup_busy};
+
+  // STATUS
+  always_comb
+    status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail, done,
+              bringup_busy};
 
   // DATAPATH RESETS
   // fifo_hold_n leaves a register, so it can clear the FIFOs of the wclk domains asynchronously

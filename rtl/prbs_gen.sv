@@ -12,8 +12,9 @@ module prbs_gen import phy_pkg::*; #(
 
   logic [30:0] state;                  // bit 0 newest
   logic [1:0]  order_q;
+  logic        loaded;
 
-  // NEXT WORD
+  // SIXTEEN STEPS
   // Each order is unrolled with constant taps and the result selected, which keeps the variable
   // order out of the shift network.
   function automatic logic [46:0] advance(input logic [30:0] from, input int length, input int tap);
@@ -27,6 +28,7 @@ module prbs_gen import phy_pkg::*; #(
     return {shift, bits};
   endfunction
 
+  // NEXT WORD
   logic [46:0] next7, next15, next31, next_word;
 
   assign next7  = advance(state, prbs_length(PRBS7),  prbs_tap(PRBS7));
@@ -40,30 +42,39 @@ module prbs_gen import phy_pkg::*; #(
       default: next_word = next31;
     endcase
 
-  // SEED MASKED TO THE ORDER
-  logic [30:0] seed_state;
+  // FIRST WORD FROM THE SEED
+  // Reset and a change of order restart from the seed without a gap, so the first word is always
+  // the first of the sequence.
+  localparam logic [46:0] FIRST7  = advance({24'd0, SEED[6:0]},  prbs_length(PRBS7),  prbs_tap(PRBS7));
+  localparam logic [46:0] FIRST15 = advance({16'd0, SEED[14:0]}, prbs_length(PRBS15), prbs_tap(PRBS15));
+  localparam logic [46:0] FIRST31 = advance(SEED,                prbs_length(PRBS31), prbs_tap(PRBS31));
+
+  logic [46:0] first_word;
 
   always_comb
     case (order)
-      PRBS7:   seed_state = {24'd0, SEED[6:0]};
-      PRBS15:  seed_state = {16'd0, SEED[14:0]};
-      default: seed_state = SEED;
+      PRBS7:   first_word = FIRST7;
+      PRBS15:  first_word = FIRST15;
+      default: first_word = FIRST31;
     endcase
 
   // REGISTER
-  // A change of order reloads the seed, so the first word after it starts the new sequence.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state   <= {24'd0, SEED[6:0]};
+      state   <= '0;
       order_q <= PRBS7;
-      data    <= '0;
-    end else if (order != order_q) begin
-      state   <= seed_state;
-      order_q <= order;
+      loaded  <= 1'b0;
       data    <= '0;
     end else begin
-      state <= next_word[46:16];
-      data  <= next_word[15:0];
+      order_q <= order;
+      loaded  <= 1'b1;
+      if (!loaded || order != order_q) begin
+        state <= first_word[46:16];
+        data  <= first_word[15:0];
+      end else begin
+        state <= next_word[46:16];
+        data  <= next_word[15:0];
+      end
     end
 
 endmodule

@@ -25,7 +25,7 @@ module regs #(
   output logic [31:0]     train_limit,
 
   // STATUS
-  input  logic [14:0]     status,
+  input  logic [15:0]     status,
   input  logic [DQ-1:0]   prbs_locked,
   input  logic [DQ-1:0]   prbs_error,
   input  logic [16*DQ-1:0] prbs_error_count,
@@ -135,7 +135,7 @@ module regs #(
     read_value = '0;
     case (reg_addr)
       CONTROL:      read_value = {26'd0, tx_mode_value, tx_mode_override, prbs_order, start};
-      STATUS:       read_value = {17'd0, status};
+      STATUS:       read_value = {16'd0, status};
       PRBS_STATUS:  read_value = 32'({prbs_error, prbs_locked});
       SLIP:         read_value = 32'(slip);
       WORD_DELAY:   read_value = 32'(word_delay);

@@ -1,0 +1,256 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lane.prbs import prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+BENCHES = ROOT / "tests" / "rtl"
+RESET_TB = ROOT / "tb" / "reset_tb.sv"
+PACKAGE = "phy_pkg.sv"
+TIME_LIMIT = 600
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def rtl_sources(folder=RTL):
+    files = sorted(Path(folder).glob("*.sv"))
+    names = [file.name for file in files]
+    if PACKAGE not in names:
+        pytest.fail(f"{PACKAGE} is missing from {folder}")
+    for module in ("byte_phy", "zq_cal", "read_train"):
+        if f"{module}.sv" not in names:
+            pytest.fail(f"{module}.sv is missing from {folder}")
+    return [Path(folder) / PACKAGE] + [file for file in files if file.name != PACKAGE]
+
+
+def run(command, cwd):
+    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True,
+                            text=True, timeout=TIME_LIMIT)
+    if result.returncode != 0:
+        pytest.fail(f"{command[0]} failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
+    return result.stdout
+
+
+def compile_bench(tmp_path, sources, name="bench", parameters=()):
+    output = tmp_path / f"{name}.vvp"
+    options = [f"-P{parameter}" for parameter in parameters]
+    run([tool("iverilog"), "-g2012", *options, "-o", output, *sources], tmp_path)
+    return output
+
+
+def simulate(tmp_path, vvp, *plusargs):
+    return run([tool("vvp"), "-n", vvp, *plusargs], tmp_path)
+
+
+def values(text, name):
+    found = re.findall(rf"^{name} = (.+)$", text, re.MULTILINE)
+    if not found:
+        pytest.fail(f"{name} is missing from the bench output:\n{text}")
+    return [value.strip() for value in found]
+
+
+def value(text, name):
+    found = values(text, name)
+    if len(found) != 1:
+        pytest.fail(f"{name} is printed {len(found)} times")
+    return int(found[0])
+
+
+# SYNTHESIS
+
+def synthesise(tmp_path, sources, top):
+    script = tmp_path / "synth.ys"
+    log = tmp_path / "synth.log"
+    script.write_text("\n".join([
+        f"read_slang {' '.join(str(source) for source in sources)} --top {top}",
+        f"hierarchy -check -top {top}",
+        "proc",
+        "check -assert",
+        "select -assert-none t:$dlatch t:$_DLATCH*",
+        f"synth -top {top} -flatten",
+        "check -assert",
+        "select -assert-none t:$dlatch t:$_DLATCH*",
+        "stat",
+    ]) + "\n")
+    result = subprocess.run([tool("yosys"), "-q", "-l", str(log), "-s", str(script)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=TIME_LIMIT)
+    return result.returncode, log.read_text() if log.exists() else ""
+
+
+def test_byte_phy_synthesises_without_latches(tmp_path):
+    code, log = synthesise(tmp_path, rtl_sources(), "byte_phy")
+    assert code == 0, log[-3000:]
+    assert "ERROR" not in log
+    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", log, re.MULTILINE))
+    assert flops > 1000
+
+
+# An incomplete always_comb reaches Yosys as a logic loop and an incomplete always @* as a latch.
+@pytest.mark.parametrize("process", ["always_comb", "always @*"])
+def test_latch_check_catches_a_latch(tmp_path, process):
+    design = tmp_path / "latch.sv"
+    design.write_text(
+        "module latch (input logic enable, input logic d, output logic q);\n"
+        f"  {process} if (enable) q = d;\n"
+        "endmodule\n"
+    )
+    code, log = synthesise(tmp_path, [design], "latch")
+    assert code != 0
+    assert "ERROR" in log
+
+
+# RESET
+
+def reset_unknown_bits(tmp_path, folder):
+    vvp = compile_bench(tmp_path, [*rtl_sources(folder), RESET_TB], "reset")
+    return value(simulate(tmp_path, vvp), "reset_unknown_bits")
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert reset_unknown_bits(tmp_path, RTL) == 0
+
+
+def test_reset_test_catches_a_register_without_reset(tmp_path):
+    planted = tmp_path / "planted"
+    shutil.copytree(RTL, planted)
+    gearbox = planted / "tx_gearbox.sv"
+    text = gearbox.read_text()
+    line = "      high_q      <= '0;\n"
+    assert text.count(line) == 1
+    gearbox.write_text("// Deliberate test bug: high_q has no reset value.\n" + text.replace(line, ""))
+    assert reset_unknown_bits(tmp_path, planted) > 0
+
+
+# PRBS
+
+@pytest.mark.parametrize("order, code, seed", [(7, 0, 0x5A), (15, 1, 0x1), (31, 2, 0x2545F491)])
+def test_prbs_generator_matches_reference(tmp_path, order, code, seed):
+    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    vvp = compile_bench(tmp_path, sources, parameters=[f"prbs_tb.SEED=31'h{seed:x}"])
+    words = [int(word, 16) for word in values(simulate(tmp_path, vvp, f"+order={code}"), "word")]
+    assert len(words) == 40
+    bits = prbs(order, 16 * len(words), seed=seed & (2**order - 1))
+    expected = [sum(int(bit) << k for k, bit in enumerate(bits[16 * n:16 * n + 16]))
+                for n in range(len(words))]
+    assert words == expected
+
+
+@pytest.mark.parametrize("code", [0, 1, 2])
+def test_prbs_checker_locks_and_flags_a_flipped_bit(tmp_path, code):
+    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    vvp = compile_bench(tmp_path, sources, parameters=["prbs_tb.SEED=31'h1357"])
+    text = simulate(tmp_path, vvp, f"+order={code}")
+    assert 4 <= value(text, "locked_after_words") <= 8
+    assert value(text, "error_clean") == 0
+    assert value(text, "count_clean") == 0
+    assert value(text, "error_flipped") == 1
+    assert value(text, "count_flipped") == 3
+    assert value(text, "locked_flipped") == 1
+    assert value(text, "error_cleared") == 0
+    assert value(text, "count_cleared") == 0
+    assert value(text, "locked_cleared") == 1
+    assert value(text, "locked_silent") == 0
+    assert value(text, "locked_wrong_order") == 0
+
+
+def test_prbs_bench_needs_its_order(tmp_path):
+    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    vvp = compile_bench(tmp_path, sources)
+    result = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=TIME_LIMIT)
+    assert result.returncode != 0
+    assert "+order is missing" in result.stdout + result.stderr
+
+
+# TX GEARBOX
+
+def test_tx_gearbox_sends_low_byte_first_on_clk100_edges(tmp_path):
+    vvp = compile_bench(tmp_path, [RTL / "tx_gearbox.sv", BENCHES / "tx_gearbox_tb.sv"])
+    text = simulate(tmp_path, vvp)
+    words = {int(time): int(word, 16) for time, word in map(str.split, values(text, "word"))}
+    captures = {int(time): int(byte, 16) for time, byte in map(str.split, values(text, "ser"))}
+    checked = 0
+    for time, word in words.items():
+        if time + 25 in captures:
+            assert time + 20 in words, "the low byte must be taken on a clk100 edge"
+            assert captures[time + 20] == word & 0xFF
+            assert captures[time + 25] == word >> 8
+            checked += 1
+    assert checked >= 30
+
+
+# RX GEARBOX AND WORD ALIGNMENT
+
+UI = 625
+PHASES = [[700, 1311, 1922, 2533, 3144, 3755, 4366, 4977],
+          [4977, 300, 2533, 1200, 4000, 3755, 150, 2000]]
+
+
+@pytest.fixture(scope="module")
+def alignment_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("alignment")
+    sources = [RTL / PACKAGE, RTL / "reset_sync.sv", RTL / "bit_sync.sv", RTL / "rx_gearbox.sv",
+               RTL / "word_align.sv", BENCHES / "rx_align_tb.sv"]
+    return folder, compile_bench(folder, sources)
+
+
+def align(bench, latencies, phases, silent=-1):
+    folder, vvp = bench
+    plusargs = [f"+latency{i}={latency}" for i, latency in enumerate(latencies)]
+    plusargs += [f"+phase{i}={phase}" for i, phase in enumerate(phases)] + [f"+silent={silent}"]
+    text = simulate(folder, vvp, *plusargs)
+    return {
+        "done": value(text, "align_done"),
+        "fail": value(text, "align_fail"),
+        "slips": [value(text, f"slip{i}") for i in range(8)],
+        "delays": [value(text, f"word_delay{i}") for i in range(8)],
+        "errors": value(text, "data_errors"),
+    }
+
+
+def test_rx_alignment_at_every_slip_and_word_delay(alignment_bench):
+    slips, delays = set(), set()
+    for step in range(16):
+        latencies = [100 + (step + (3 * i) % 8) * UI for i in range(8)]
+        result = align(alignment_bench, latencies, PHASES[step % 2])
+        assert (result["done"], result["fail"], result["errors"]) == (1, 0, 0), (step, result)
+        slips.update(result["slips"])
+        delays.update(result["delays"])
+    assert slips == set(range(16))
+    assert delays == {0, 1}
+
+
+def test_rx_alignment_across_a_word_of_skew(alignment_bench):
+    result = align(alignment_bench, [100 + (i % 2) * 20 * UI for i in range(8)], PHASES[0])
+    assert (result["done"], result["fail"], result["errors"]) == (1, 0, 0)
+    assert result["delays"] == [1, 0] * 4
+
+
+def test_rx_alignment_fails_when_the_marker_spreads_over_three_words(alignment_bench):
+    result = align(alignment_bench, [100 + 6 * i * UI for i in range(8)], PHASES[0])
+    assert (result["done"], result["fail"]) == (0, 1)
+    assert result["errors"] > 0
+
+
+def test_rx_alignment_fails_when_one_dq_is_silent(alignment_bench):
+    result = align(alignment_bench, [100 + i * UI for i in range(8)], PHASES[1], silent=3)
+    assert (result["done"], result["fail"]) == (0, 1)
+
+
+def test_rx_alignment_bench_needs_every_plusarg(alignment_bench):
+    folder, vvp = alignment_bench
+    plusargs = [f"+latency{i}=100" for i in range(8)] + [f"+phase{i}=700" for i in range(8)]
+    result = subprocess.run([tool("vvp"), "-n", str(vvp), *plusargs], cwd=folder,
+                            capture_output=True, text=True, timeout=TIME_LIMIT)
+    assert result.returncode != 0
+    assert "+silent is missing" in result.stdout + result.stderr

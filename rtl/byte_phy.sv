@@ -116,9 +116,8 @@ module byte_phy import phy_pkg::*; #(
 
 
   // STATUS
-  always_comb
-    status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail, done,
-              bringup_busy};
+  assign status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail,
+                   done, bringup_busy};
 
   // DATAPATH RESETS
   // fifo_hold_n leaves a register, so it can clear the FIFOs of the wclk domains asynchronously

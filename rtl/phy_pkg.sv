@@ -13,20 +13,29 @@ package phy_pkg;
   localparam logic [1:0] PRBS15 = 2'd1;
   localparam logic [1:0] PRBS31 = 2'd2;
 
-  // Polynomial x^length + x^tap + 1. Order code 3 is taken as PRBS31.
-  function automatic int prbs_length(input logic [1:0] order);
+  // Next sixteen bits of x^7 + x^6 + 1, x^15 + x^14 + 1 or x^31 + x^28 + 1 after the last 31 bits
+  // (bit 30 the newest). Bit n is bit n-length xor bit n-tap, and a block no longer than the tap
+  // depends only on bits already made, so PRBS7 takes three blocks and PRBS15 two. Order code 3
+  // is taken as PRBS31.
+  function automatic logic [15:0] prbs_word(input logic [30:0] history, input logic [1:0] order);
+    logic [5:0]  first7, second7;
+    logic [3:0]  third7;
+    logic [13:0] first15;
+    logic [1:0]  second15;
     case (order)
-      PRBS7:   prbs_length = 7;
-      PRBS15:  prbs_length = 15;
-      default: prbs_length = 31;
-    endcase
-  endfunction
-
-  function automatic int prbs_tap(input logic [1:0] order);
-    case (order)
-      PRBS7:   prbs_tap = 6;
-      PRBS15:  prbs_tap = 14;
-      default: prbs_tap = 28;
+      PRBS7: begin
+        first7   = history[29:24] ^ history[30:25];
+        second7  = {first7[4:0], history[30]} ^ first7;
+        third7   = {second7[2:0], first7[5]} ^ second7[3:0];
+        prbs_word = {third7, second7, first7};
+      end
+      PRBS15: begin
+        first15   = history[29:16] ^ history[30:17];
+        second15  = {first15[0], history[30]} ^ first15[1:0];
+        prbs_word = {second15, first15};
+      end
+      default:
+        prbs_word = history[15:0] ^ history[18:3];
     endcase
   endfunction
 

@@ -14,9 +14,9 @@ module prbs_check import phy_pkg::*; #(
   output logic [15:0] error_count   // saturating
 );
 
-  // Each bit is predicted from the received bits length and tap places before it, so the check
-  // needs no seed and heals 31 bits after a slip. An isolated bit error therefore shows as three
-  // mismatches, and an all-zero stream satisfies the recursion, so it never counts as clean.
+  // Each bit is predicted from the bits received 7 and 6, 15 and 14, or 31 and 28 places before it,
+  // so the check needs no seed and recovers 31 bits after a slip. An isolated bit error shows as
+  // three mismatches. An all-zero stream satisfies the recursion, so it never counts as clean.
   logic [30:0] history;             // bit 30 newest
   logic [46:0] stream;
   logic [15:0] mismatches;
@@ -26,29 +26,21 @@ module prbs_check import phy_pkg::*; #(
   assign stream = {data, history};
 
   // PREDICTION
-  function automatic logic [15:0] compare(input logic [46:0] bits, input int length, input int tap);
-    for (int k = 0; k < 16; k++)
-      compare[k] = bits[31 + k] ^ bits[31 + k - length] ^ bits[31 + k - tap];
-  endfunction
-
   logic [15:0] mismatch7, mismatch15, mismatch31;
 
-  assign mismatch7  = compare(stream, prbs_length(PRBS7),  prbs_tap(PRBS7));
-  assign mismatch15 = compare(stream, prbs_length(PRBS15), prbs_tap(PRBS15));
-  assign mismatch31 = compare(stream, prbs_length(PRBS31), prbs_tap(PRBS31));
+  assign mismatch7  = data ^ stream[39:24] ^ stream[40:25];
+  assign mismatch15 = data ^ stream[31:16] ^ stream[32:17];
+  assign mismatch31 = data ^ stream[15:0]  ^ stream[18:3];
 
-  always_comb begin
+  always_comb
     case (order)
       PRBS7:   mismatches = mismatch7;
       PRBS15:  mismatches = mismatch15;
       default: mismatches = mismatch31;
     endcase
-    mismatch_total = '0;
-    for (int k = 0; k < 16; k++)
-      mismatch_total = mismatch_total + 5'(mismatches[k]);
-  end
 
-  assign silent = ~|stream[46:16];
+  assign mismatch_total = 5'($countones(mismatches));
+  assign silent         = ~|stream[46:16];
 
   // LOCK
   // Lock is lost on a silent stream or a word with more than a quarter of its bits wrong, which

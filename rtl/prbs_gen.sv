@@ -10,70 +10,60 @@ module prbs_gen import phy_pkg::*; #(
   output logic [15:0] data             // bit 0 first in time
 );
 
-  logic [30:0] state;                  // bit 0 newest
-  logic [1:0]  order_q;
-  logic        loaded;
-
-  // SIXTEEN STEPS
-  // Each order is unrolled with constant taps and the result selected, which keeps the variable
-  // order out of the shift network.
-  function automatic logic [46:0] advance(input logic [30:0] from, input int length, input int tap);
-    logic [30:0] shift;
-    logic [15:0] bits;
-    shift = from;
-    for (int k = 0; k < 16; k++) begin
-      bits[k] = shift[length - 1] ^ shift[tap - 1];
-      shift   = {shift[29:0], bits[k]};
-    end
-    return {shift, bits};
+  // The register holds the last 31 bits sent, bit 30 the newest, and the seed enters it with its
+  // bit 0 newest. Word after word this gives the same sequence as a Fibonacci register that
+  // starts at the seed.
+  function automatic logic [30:0] seed_history(input int length);
+    seed_history = '0;
+    for (int m = 0; m < length; m++)
+      seed_history[30 - m] = SEED[m];
   endfunction
 
-  // NEXT WORD
-  logic [46:0] next7, next15, next31, next_word;
+  localparam logic [30:0] HISTORY7  = seed_history(7);
+  localparam logic [30:0] HISTORY15 = seed_history(15);
+  localparam logic [30:0] HISTORY31 = seed_history(31);
 
-  assign next7  = advance(state, prbs_length(PRBS7),  prbs_tap(PRBS7));
-  assign next15 = advance(state, prbs_length(PRBS15), prbs_tap(PRBS15));
-  assign next31 = advance(state, prbs_length(PRBS31), prbs_tap(PRBS31));
-
-  always_comb
-    case (order)
-      PRBS7:   next_word = next7;
-      PRBS15:  next_word = next15;
-      default: next_word = next31;
-    endcase
-
-  // FIRST WORD FROM THE SEED
-  // Reset and a change of order restart from the seed without a gap, so the first word is always
-  // the first of the sequence.
-  localparam logic [46:0] FIRST7  = advance({24'd0, SEED[6:0]},  prbs_length(PRBS7),  prbs_tap(PRBS7));
-  localparam logic [46:0] FIRST15 = advance({16'd0, SEED[14:0]}, prbs_length(PRBS15), prbs_tap(PRBS15));
-  localparam logic [46:0] FIRST31 = advance(SEED,                prbs_length(PRBS31), prbs_tap(PRBS31));
-
-  logic [46:0] first_word;
-
-  always_comb
-    case (order)
-      PRBS7:   first_word = FIRST7;
-      PRBS15:  first_word = FIRST15;
-      default: first_word = FIRST31;
-    endcase
+  localparam logic [15:0] FIRST7  = prbs_word(HISTORY7, PRBS7);
+  localparam logic [15:0] FIRST15 = prbs_word(HISTORY15, PRBS15);
+  localparam logic [15:0] FIRST31 = prbs_word(HISTORY31, PRBS31);
 
   // REGISTER
+  // Reset and a change of order restart from the seed without a gap, so the first word is always
+  // the first of the sequence.
+  logic [30:0] history;
+  logic [1:0]  order_q;
+  logic        loaded;
+  logic [15:0] next_data;
+
+  assign next_data = prbs_word(history, order);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state   <= '0;
+      history <= '0;
       order_q <= PRBS7;
       loaded  <= 1'b0;
       data    <= '0;
     end else begin
       order_q <= order;
       loaded  <= 1'b1;
-      if (!loaded || order != order_q) begin
-        state <= first_word[46:16];
-        data  <= first_word[15:0];
-      end else begin
-        state <= next_word[46:16];
-        data  <= next_word[15:0];
+      if (!loaded || order != order_q)
+        case (order)
+          PRBS7: begin
+            history <= {FIRST7, HISTORY7[30:16]};
+            data    <= FIRST7;
+          end
+          PRBS15: begin
+            history <= {FIRST15, HISTORY15[30:16]};
+            data    <= FIRST15;
+          end
+          default: begin
+            history <= {FIRST31, HISTORY31[30:16]};
+            data    <= FIRST31;
+          end
+        endcase
+      else begin
+        history <= {next_data, history[30:16]};
+        data    <= next_data;
       end
     end
 

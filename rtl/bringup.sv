@@ -27,36 +27,57 @@ module bringup #(
   output logic        busy,
   output logic        done,
   output logic        fail,
-  output logic [2:0]  step,
+  output logic [2:0]  step,             // idle, hold, zq, training, passed, failed
   output logic [5:0]  flags,            // zq range, zq timeout, train fail, train timeout, zq step, train step
   output logic [31:0] zq_cycles,
   output logic [31:0] train_cycles
 );
 
-  typedef enum logic [2:0] {
-    IDLE, HOLD, ZQ_START, ZQ_WAIT, TRAIN_START, TRAIN_WAIT, PASSED, FAILED
-  } state_t;
+  typedef enum logic [2:0] {IDLE, HOLD, LAUNCH, WAIT, PASSED, FAILED} state_t;
 
   state_t      state;
+  logic        training;                // second stage
   logic        start_q;
   logic [31:0] cycles;
-  logic        zq_end, train_end;
 
-  assign step        = state;
   assign hold        = state == HOLD;
-  assign zq_start    = state == ZQ_START;
-  assign train_start = state == TRAIN_START;
-  assign busy        = state != IDLE && state != PASSED && state != FAILED;
+  assign zq_start    = state == LAUNCH && !training;
+  assign train_start = state == LAUNCH && training;
+  assign busy        = state == HOLD || state == LAUNCH || state == WAIT;
 
+  // STEP CODE
+  always_comb
+    case (state)
+      HOLD:         step = 3'd1;
+      LAUNCH, WAIT: step = training ? 3'd3 : 3'd2;
+      PASSED:       step = 3'd4;
+      FAILED:       step = 3'd5;
+      default:      step = 3'd0;
+    endcase
+
+  // STAGE END
   // A leaf's end flags are ignored for two cycles after its start, to avoid taking the last run's
   // held flags as the end of this one.
-  assign zq_end    = cycles >= 32'd2 && (zq_done || zq_out_of_range || zq_timeout);
-  assign train_end = cycles >= 32'd2 && (train_done || train_fail || train_timeout);
+  logic        stage_end;
+  logic        stage_failed;
+  logic [31:0] limit;
+
+  always_comb
+    if (training) begin
+      stage_end    = train_done || train_fail || train_timeout;
+      stage_failed = !train_done || train_fail || train_timeout;
+      limit        = train_limit;
+    end else begin
+      stage_end    = zq_done || zq_out_of_range || zq_timeout;
+      stage_failed = zq_out_of_range || zq_timeout;
+      limit        = zq_limit;
+    end
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state        <= IDLE;
+      training     <= 1'b0;
       start_q      <= 1'b0;
       cycles       <= '0;
       done         <= 1'b0;
@@ -72,6 +93,7 @@ module bringup #(
         IDLE, PASSED, FAILED:
           if (start && !start_q) begin
             state        <= HOLD;
+            training     <= 1'b0;
             cycles       <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -82,50 +104,34 @@ module bringup #(
 
         HOLD:
           if (cycles == 32'(HOLD_CYCLES - 1))
-            state <= ZQ_START;
+            state <= LAUNCH;
 
-        ZQ_START: begin
-          state  <= ZQ_WAIT;
+        LAUNCH: begin
+          state  <= WAIT;
           cycles <= '0;
         end
 
-        ZQ_WAIT: begin
-          zq_cycles <= cycles;
-          if (zq_end) begin
-            flags[1:0] <= {zq_timeout, zq_out_of_range};
-            if (zq_timeout || zq_out_of_range) begin
+        WAIT: begin
+          if (training) train_cycles <= cycles;
+          else          zq_cycles    <= cycles;
+
+          if (cycles >= 32'd2 && stage_end) begin
+            if (training) flags[3:2] <= {train_timeout, train_fail};
+            else          flags[1:0] <= {zq_timeout, zq_out_of_range};
+            if (stage_failed) begin
               state <= FAILED;
               fail  <= 1'b1;
-            end else begin
-              state <= TRAIN_START;
-            end
-          end else if (cycles == zq_limit) begin
-            flags[4] <= 1'b1;
-            state    <= FAILED;
-            fail     <= 1'b1;
-          end
-        end
-
-        TRAIN_START: begin
-          state  <= TRAIN_WAIT;
-          cycles <= '0;
-        end
-
-        TRAIN_WAIT: begin
-          train_cycles <= cycles;
-          if (train_end) begin
-            flags[3:2] <= {train_timeout, train_fail};
-            if (train_done && !train_fail && !train_timeout) begin
+            end else if (training) begin
               state <= PASSED;
               done  <= 1'b1;
             end else begin
-              state <= FAILED;
-              fail  <= 1'b1;
+              state    <= LAUNCH;
+              training <= 1'b1;
             end
-          end else if (cycles == train_limit) begin
-            flags[5] <= 1'b1;
-            state    <= FAILED;
-            fail     <= 1'b1;
+          end else if (cycles == limit) begin
+            flags[training ? 5 : 4] <= 1'b1;
+            state <= FAILED;
+            fail  <= 1'b1;
           end
         end
 

@@ -254,3 +254,53 @@ def test_rx_alignment_bench_needs_every_plusarg(alignment_bench):
                             capture_output=True, text=True, timeout=TIME_LIMIT)
     assert result.returncode != 0
     assert "+silent is missing" in result.stdout + result.stderr
+
+
+# BRING-UP
+
+@pytest.fixture(scope="module")
+def bringup_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bringup")
+    return folder, compile_bench(folder, [RTL / "bringup.sv", BENCHES / "bringup_tb.sv"])
+
+
+@pytest.mark.parametrize("scenario, done, fail, flags, step, zq_starts, train_starts", [
+    ("pass", 1, 0, 0, 4, 1, 1),
+    ("zq_range", 0, 1, 0b000001, 5, 1, 0),
+    ("zq_hang", 0, 1, 0b010000, 5, 1, 0),
+    ("train_fail", 0, 1, 0b000100, 5, 1, 1),
+    ("train_hang", 0, 1, 0b100000, 5, 1, 1),
+    ("restart", 1, 0, 0, 4, 2, 2),
+])
+def test_bringup_sequence(bringup_bench, scenario, done, fail, flags, step, zq_starts, train_starts):
+    folder, vvp = bringup_bench
+    text = simulate(folder, vvp, f"+case={scenario}")
+    assert value(text, "done") == done
+    assert value(text, "fail") == fail
+    assert value(text, "flags") == flags
+    assert value(text, "step") == step
+    assert value(text, "zq_starts") == zq_starts
+    assert value(text, "train_starts") == train_starts
+    assert value(text, "hold_cycles") == 16 * zq_starts
+    assert value(text, "zq_cycles") == (400 if scenario == "zq_hang" else 50)
+    if train_starts:
+        assert value(text, "train_cycles") == (400 if scenario == "train_hang" else 80)
+
+
+# REGISTERS
+
+def test_registers(tmp_path):
+    vvp = compile_bench(tmp_path, [RTL / "regs.sv", BENCHES / "regs_tb.sv"])
+    text = simulate(tmp_path, vvp)
+    expected = {
+        "control_reset": 1, "boost_reset": 0x0707, "boost_driven_reset": 7,
+        "zq_limit_reset": 0x0010_0000, "train_limit_reset": 0x0400_0000,
+        "status": 0xA5C3, "prbs_status": 0x815A, "slip": 0x7654_3210, "word_delay": 0x42,
+        "zq_cycles": 1234, "train_cycles": 56789, "errors0": 7, "errors7": 7007, "unused": 0,
+        "pu_found": 21, "delay_found": 177, "pu_driven_found": 21, "delay_driven_found": 177,
+        "pu_driven": 9, "pd_driven": 5, "vref_driven": 63, "delay_driven": 200, "boost_driven": 3,
+        "pu_word": 0x1_0909, "delay_word": 0x1_C8C8, "delay_released": 177,
+        "start": 0, "prbs_order": 2, "tx_mode_override": 1, "tx_mode_value": 3, "clears": 1,
+        "control": 0x3C, "train_limit": 777,
+    }
+    assert {name: value(text, name) for name in expected} == expected

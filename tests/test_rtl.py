@@ -304,3 +304,48 @@ def test_registers(tmp_path):
         "control": 0x3C, "train_limit": 777,
     }
     assert {name: value(text, name) for name in expected} == expected
+
+
+# BYTE LOOPBACK
+
+@pytest.fixture(scope="module")
+def loop_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop")
+    return folder, compile_bench(folder, [*rtl_sources(), BENCHES / "byte_loop_tb.sv"])
+
+
+def loop(bench, window, pu_trip):
+    folder, vvp = bench
+    text = simulate(folder, vvp, f"+window={window}", f"+pu_trip={pu_trip}")
+    names = ("done", "fail", "pu_code", "pd_code", "vref_code", "delay_code", "points", "status",
+             "mission_errors")
+    return {name: value(text, name) for name in names}
+
+
+def test_byte_loop_trains_to_the_window_centre(loop_bench):
+    result = loop(loop_bench, window=1, pu_trip=40)
+    assert (result["done"], result["fail"]) == (1, 0)
+    assert result["pu_code"] in (40, 41)
+    assert result["pd_code"] in (29, 30)
+    assert abs(result["vref_code"] - 32) <= 2
+    assert abs(result["delay_code"] - 100) <= 4
+    assert result["points"] > 0
+    assert result["status"] >> 13 == 4
+    assert result["status"] & 0xFF == 0b010
+    assert result["mission_errors"] == 0
+
+
+def test_byte_loop_fails_without_an_eye(loop_bench):
+    result = loop(loop_bench, window=0, pu_trip=40)
+    assert (result["done"], result["fail"]) == (0, 1)
+    assert result["status"] >> 13 == 5
+    assert result["status"] & 0b101000 == 0b100000
+    assert result["points"] > 0
+
+
+def test_byte_loop_flags_zq_out_of_range(loop_bench):
+    result = loop(loop_bench, window=1, pu_trip=70)
+    assert (result["done"], result["fail"]) == (0, 1)
+    assert result["status"] >> 13 == 5
+    assert result["status"] & 0b1000 == 0b1000
+    assert result["points"] == 0

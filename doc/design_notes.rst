@@ -337,3 +337,18 @@ Time step of the strobe path
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
   window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.
+
+Byte logic
+----------
+
+Latch check blind to always_comb
+  An incomplete ``always_comb`` reaches Yosys through read_slang as a combinational loop, not as a
+  latch cell, so a search for latch cells after ``proc`` passed it. The synthesis test now also runs
+  ``check -assert`` after ``proc`` and after ``synth``, and one incomplete block of each kind
+  (``always_comb`` and ``always @*``) must fail it.
+
+PRBS logic slow in Icarus
+  The first generator and checker stepped sixteen bits in a loop inside a function. On a loopback
+  bench of byte_phy, 20 us of simulated time took 7.8 s of CPU, against 2.0 s with the PRBS logic
+  taken out. Each tap length is now written as vector equations on the last 31 bits, in blocks no
+  longer than the tap, and the same run takes 2.6 s.

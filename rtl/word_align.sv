@@ -6,15 +6,15 @@ module word_align import phy_pkg::*; #(
   parameter int SETTLE_CYCLES = 3,    // slip change to the first word that shows it
   parameter int LIMIT_CYCLES  = 512
 ) (
-  input  logic            clk,
-  input  logic            rst_n,
-  input  logic            start,
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             start,
   input  logic [16*DQ-1:0] data,
-  output logic [4*DQ-1:0] slip,
-  output logic [DQ-1:0]   word_delay,
-  output logic            busy,
-  output logic            done,
-  output logic            fail
+  output logic [4*DQ-1:0]  slip,
+  output logic [DQ-1:0]    word_delay,
+  output logic             busy,
+  output logic             done,
+  output logic             fail
 );
 
   localparam int DWELL_CYCLES = SETTLE_CYCLES + 3;

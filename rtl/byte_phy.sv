@@ -1,7 +1,7 @@
 // Logic of one DDR4-style byte: bring-up, ZQ, read training, gearboxes, PRBS and registers.
 `timescale 1ps/1fs
 
-module byte_phy import phy_pkg::*; #(
+module byte_phy #(
   parameter int DQ = 8
 ) (
   input  logic            clk100,
@@ -148,17 +148,17 @@ module byte_phy import phy_pkg::*; #(
 
   always_comb
     case (marker_index)
-      2'd0:    marker = MARKER0;
-      2'd1:    marker = MARKER1;
-      default: marker = MARKER2;
+      2'd0:    marker = phy_pkg::MARKER0;
+      2'd1:    marker = phy_pkg::MARKER1;
+      default: marker = phy_pkg::MARKER2;
     endcase
 
   always_comb
     for (int i = 0; i < DQ; i++)
       case (tx_mode)
-        TX_PRBS:   tx_word[16*i +: 16] = prbs_data[16*i +: 16];
-        TX_MARKER: tx_word[16*i +: 16] = marker;
-        default:   tx_word[16*i +: 16] = tx_data[16*i +: 16];
+        phy_pkg::TX_PRBS:   tx_word[16*i +: 16] = prbs_data[16*i +: 16];
+        phy_pkg::TX_MARKER: tx_word[16*i +: 16] = marker;
+        default:            tx_word[16*i +: 16] = tx_data[16*i +: 16];
       endcase
 
   // WORD ALIGNMENT

@@ -1,7 +1,7 @@
 // Self-synchronising PRBS checker, sixteen bits a clock.
 `timescale 1ps/1fs
 
-module prbs_check import phy_pkg::*; #(
+module prbs_check #(
   parameter int LOCK_WORDS = 3      // clean words before locked
 ) (
   input  logic        clk,
@@ -34,9 +34,9 @@ module prbs_check import phy_pkg::*; #(
 
   always_comb
     case (order)
-      PRBS7:   mismatches = mismatch7;
-      PRBS15:  mismatches = mismatch15;
-      default: mismatches = mismatch31;
+      phy_pkg::PRBS7:  mismatches = mismatch7;
+      phy_pkg::PRBS15: mismatches = mismatch15;
+      default:         mismatches = mismatch31;
     endcase
 
   assign mismatch_total = 5'($countones(mismatches));
@@ -56,7 +56,7 @@ module prbs_check import phy_pkg::*; #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history     <= '0;
-      order_q     <= PRBS7;
+      order_q     <= phy_pkg::PRBS7;
       clean_words <= '0;
       locked      <= 1'b0;
     end else begin

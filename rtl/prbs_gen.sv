@@ -1,7 +1,7 @@
 // PRBS7, PRBS15 and PRBS31 generator, sixteen bits a clock.
 `timescale 1ps/1fs
 
-module prbs_gen import phy_pkg::*; #(
+module prbs_gen #(
   parameter logic [30:0] SEED = 31'h1   // low bits of the order must not all be zero
 ) (
   input  logic        clk,
@@ -23,9 +23,9 @@ module prbs_gen import phy_pkg::*; #(
   localparam logic [30:0] HISTORY15 = seed_history(15);
   localparam logic [30:0] HISTORY31 = seed_history(31);
 
-  localparam logic [15:0] FIRST7  = prbs_word(HISTORY7, PRBS7);
-  localparam logic [15:0] FIRST15 = prbs_word(HISTORY15, PRBS15);
-  localparam logic [15:0] FIRST31 = prbs_word(HISTORY31, PRBS31);
+  localparam logic [15:0] FIRST7  = phy_pkg::prbs_word(HISTORY7, phy_pkg::PRBS7);
+  localparam logic [15:0] FIRST15 = phy_pkg::prbs_word(HISTORY15, phy_pkg::PRBS15);
+  localparam logic [15:0] FIRST31 = phy_pkg::prbs_word(HISTORY31, phy_pkg::PRBS31);
 
   // REGISTER
   // Reset and a change of order restart from the seed without a gap, so the first word is always
@@ -35,12 +35,12 @@ module prbs_gen import phy_pkg::*; #(
   logic        loaded;
   logic [15:0] next_data;
 
-  assign next_data = prbs_word(history, order);
+  assign next_data = phy_pkg::prbs_word(history, order);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
-      order_q <= PRBS7;
+      order_q <= phy_pkg::PRBS7;
       loaded  <= 1'b0;
       data    <= '0;
     end else begin
@@ -48,11 +48,11 @@ module prbs_gen import phy_pkg::*; #(
       loaded  <= 1'b1;
       if (!loaded || order != order_q)
         case (order)
-          PRBS7: begin
+          phy_pkg::PRBS7: begin
             history <= {FIRST7, HISTORY7[30:16]};
             data    <= FIRST7;
           end
-          PRBS15: begin
+          phy_pkg::PRBS15: begin
             history <= {FIRST15, HISTORY15[30:16]};
             data    <= FIRST15;
           end

@@ -1,7 +1,7 @@
 // Word alignment of the byte on the repeated three-word marker.
 `timescale 1ps/1fs
 
-module word_align import phy_pkg::*; #(
+module word_align #(
   parameter int DQ            = 8,
   parameter int SETTLE_CYCLES = 3,    // slip change to the first word that shows it
   parameter int LIMIT_CYCLES  = 512
@@ -35,9 +35,9 @@ module word_align import phy_pkg::*; #(
 
   always_comb
     for (int i = 0; i < DQ; i++) begin
-      hit0[i] = data[16*i +: 16] == MARKER0;
-      hit1[i] = data[16*i +: 16] == MARKER1;
-      hit2[i] = data[16*i +: 16] == MARKER2;
+      hit0[i] = data[16*i +: 16] == phy_pkg::MARKER0;
+      hit1[i] = data[16*i +: 16] == phy_pkg::MARKER1;
+      hit2[i] = data[16*i +: 16] == phy_pkg::MARKER2;
     end
 
   // SEARCH PROGRESS

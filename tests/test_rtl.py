@@ -68,11 +68,12 @@ def value(text, name):
 
 # SYNTHESIS
 
-def synthesise(tmp_path, sources, top):
+def synthesise(tmp_path, sources, top, frontend="slang"):
     script = tmp_path / "synth.ys"
     log = tmp_path / "synth.log"
+    files = " ".join(str(source) for source in sources)
     script.write_text("\n".join([
-        f"read_slang {' '.join(str(source) for source in sources)} --top {top}",
+        f"read_slang {files} --top {top}" if frontend == "slang" else f"read_verilog -sv {files}",
         f"hierarchy -check -top {top}",
         "proc",
         "check -assert",
@@ -87,8 +88,10 @@ def synthesise(tmp_path, sources, top):
     return result.returncode, log.read_text() if log.exists() else ""
 
 
-def test_byte_phy_synthesises_without_latches(tmp_path):
-    code, log = synthesise(tmp_path, rtl_sources(), "byte_phy")
+# The flow can read the logic with either of Yosys's own front ends.
+@pytest.mark.parametrize("frontend", ["slang", "verilog"])
+def test_byte_phy_synthesises_without_latches(tmp_path, frontend):
+    code, log = synthesise(tmp_path, rtl_sources(), "byte_phy", frontend)
     assert code == 0, log[-3000:]
     assert "ERROR" not in log
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", log, re.MULTILINE))

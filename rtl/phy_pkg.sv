@@ -4,15 +4,16 @@
 package phy_pkg;
 
   // TX MODES
-  localparam logic [1:0] TX_MISSION = 2'd0;
-  localparam logic [1:0] TX_PRBS    = 2'd1;
-  localparam logic [1:0] TX_MARKER  = 2'd2;
+  // Code 0 (mission) and the unused code 3 send tx_data.
+  localparam logic [1:0] TX_PRBS   = 2'd1;
+  localparam logic [1:0] TX_MARKER = 2'd2;
 
   // PRBS ORDERS
   localparam logic [1:0] PRBS7  = 2'd0;
   localparam logic [1:0] PRBS15 = 2'd1;
   localparam logic [1:0] PRBS31 = 2'd2;
 
+  // PRBS STEP
   // Next sixteen bits of x^7 + x^6 + 1, x^15 + x^14 + 1 or x^31 + x^28 + 1 after the last 31 bits
   // (bit 30 the newest). Bit n is bit n-length xor bit n-tap, and a block no longer than the tap
   // depends only on bits already made, so PRBS7 takes three blocks and PRBS15 two. Order code 3
@@ -24,9 +25,9 @@ package phy_pkg;
     logic [1:0]  second15;
     case (order)
       PRBS7: begin
-        first7   = history[29:24] ^ history[30:25];
-        second7  = {first7[4:0], history[30]} ^ first7;
-        third7   = {second7[2:0], first7[5]} ^ second7[3:0];
+        first7    = history[29:24] ^ history[30:25];
+        second7   = {first7[4:0], history[30]} ^ first7;
+        third7    = {second7[2:0], first7[5]} ^ second7[3:0];
         prbs_word = {third7, second7, first7};
       end
       PRBS15: begin
@@ -39,9 +40,10 @@ package phy_pkg;
     endcase
   endfunction
 
-  // Alignment marker, sent as MARKER0, MARKER1, MARKER2 over and over. MARKER1 is the complement of
-  // MARKER0, and MARKER0 differs in at least 6 bits from every other 16-bit slice of the 48-bit cycle,
-  // so a single bit error can't make a wrong slip look right. Runs are at most 4 bits.
+  // ALIGNMENT MARKER
+  // Sent as MARKER0, MARKER1, MARKER2 over and over. MARKER1 is the complement of MARKER0, and
+  // MARKER0 differs in at least 6 bits from every other 16-bit slice of the 48-bit cycle, so a few
+  // bit errors can't make a wrong slip look right. Runs are at most 4 bits.
   localparam logic [15:0] MARKER0 = 16'hF537;
   localparam logic [15:0] MARKER1 = 16'h0AC8;
   localparam logic [15:0] MARKER2 = 16'h2BC3;

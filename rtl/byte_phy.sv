@@ -114,7 +114,6 @@ module byte_phy #(
     .map_valid, .map_vref, .map_delay, .map_pass
   );
 
-
   // STATUS
   assign status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail,
                    done, bringup_busy};

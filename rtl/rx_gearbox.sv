@@ -39,10 +39,10 @@ module rx_gearbox (
 
   // FIFO READ
   // wclk and clk200 have the same frequency and an unknown phase. Reading starts when the
-  // synchronised writing flag arrives, so the read pointer trails the write pointer by more than
-  // two and at most three entries (four with a late synchroniser), and every entry is stable for at
-  // least one clk200 period on both sides of its read. No pointer crosses, and the entries to
-  // byte_q paths are constrained as a maximum delay of one clk200 period instead of timed.
+  // synchronised writing flag arrives, so an entry is read more than two and at most three wclk
+  // periods after it was written (a little more if the synchroniser resolves late) and at least
+  // nearly one period before it is written again. No pointer crosses, and the entries to byte_q
+  // paths are constrained as a maximum delay of one clk200 period instead of timed.
   logic       reading;
   logic [1:0] read_pointer;
   logic [7:0] byte_q;

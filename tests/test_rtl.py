@@ -352,3 +352,19 @@ def test_byte_loop_flags_zq_out_of_range(loop_bench):
     assert result["status"] >> 13 == 5
     assert result["status"] & 0b1000 == 0b1000
     assert result["points"] == 0
+
+
+# MARKER
+
+def test_marker_is_unique_over_its_cycle():
+    text = (RTL / PACKAGE).read_text()
+    words = [int(re.search(rf"MARKER{k}\s*=\s*16'h([0-9A-Fa-f]+);", text).group(1), 16)
+             for k in range(3)]
+    assert words[1] == words[0] ^ 0xFFFF
+    cycle = [(word >> bit) & 1 for word in words for bit in range(16)]
+    first = cycle[:16]
+    for shift in range(1, 48):
+        turned = (cycle[shift:] + cycle[:shift])[:16]
+        assert sum(a != b for a, b in zip(turned, first)) >= 6
+    runs = "".join(map(str, cycle * 2))
+    assert "00000" not in runs and "11111" not in runs

@@ -132,41 +132,33 @@ module byte_phy #(
       fifo_hold_n <= !(fifo_rst || hold);
     end
 
-  // TRANSMIT SOURCE
-  logic [1:0]       tx_mode;
-  logic [1:0]       marker_index;
+  // WORD ALIGNMENT
+  logic [16*DQ-1:0] aligned;
   logic [15:0]      marker;
+
+  word_align #(.DQ(DQ)) aligner (
+    .clk(clk100), .rst_n(rst100_n), .start(align_start), .data(aligned),
+    .slip, .word_delay, .marker, .busy(align_busy), .done(align_done), .fail(align_fail)
+  );
+
+  // TRANSMIT SOURCE
+  // Modes 0 (mission) and 3 send tx_data.
+  localparam logic [1:0] TX_PRBS   = 2'd1;
+  localparam logic [1:0] TX_MARKER = 2'd2;
+
+  logic [1:0]       tx_mode;
   logic [16*DQ-1:0] prbs_data;
   logic [16*DQ-1:0] tx_word;
 
   assign tx_mode = tx_mode_override ? tx_mode_value : train_tx_mode;
 
-  always_ff @(posedge clk100 or negedge rst100_n)
-    if (!rst100_n) marker_index <= '0;
-    else           marker_index <= (marker_index == 2'd2) ? 2'd0 : marker_index + 2'd1;
-
-  always_comb
-    case (marker_index)
-      2'd0:    marker = phy_pkg::MARKER0;
-      2'd1:    marker = phy_pkg::MARKER1;
-      default: marker = phy_pkg::MARKER2;
-    endcase
-
   always_comb
     for (int i = 0; i < DQ; i++)
       case (tx_mode)
-        phy_pkg::TX_PRBS:   tx_word[16*i +: 16] = prbs_data[16*i +: 16];
-        phy_pkg::TX_MARKER: tx_word[16*i +: 16] = marker;
-        default:            tx_word[16*i +: 16] = tx_data[16*i +: 16];
+        TX_PRBS:   tx_word[16*i +: 16] = prbs_data[16*i +: 16];
+        TX_MARKER: tx_word[16*i +: 16] = marker;
+        default:   tx_word[16*i +: 16] = tx_data[16*i +: 16];
       endcase
-
-  // WORD ALIGNMENT
-  logic [16*DQ-1:0] aligned;
-
-  word_align #(.DQ(DQ)) aligner (
-    .clk(clk100), .rst_n(rst100_n), .start(align_start), .data(aligned),
-    .slip, .word_delay, .busy(align_busy), .done(align_done), .fail(align_fail)
-  );
 
   // LANES
   // Seeds differ per DQ so that neighbours never carry the same bits.

@@ -14,6 +14,9 @@ module prbs_check #(
   output logic [15:0] error_count   // saturating
 );
 
+  localparam logic [1:0] PRBS7  = 2'd0;
+  localparam logic [1:0] PRBS15 = 2'd1;  // 2 and 3 are PRBS31
+
   // Each bit is predicted from the bits received 7 and 6, 15 and 14, or 31 and 28 places before it,
   // so the check needs no seed and recovers 31 bits after a slip. An isolated bit error shows as
   // three mismatches. An all-zero stream satisfies the recursion, so it never counts as clean.
@@ -34,8 +37,8 @@ module prbs_check #(
 
   always_comb
     case (order)
-      phy_pkg::PRBS7:  mismatches = mismatch7;
-      phy_pkg::PRBS15: mismatches = mismatch15;
+      PRBS7:  mismatches = mismatch7;
+      PRBS15: mismatches = mismatch15;
       default:         mismatches = mismatch31;
     endcase
 
@@ -56,7 +59,7 @@ module prbs_check #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history     <= '0;
-      order_q     <= phy_pkg::PRBS7;
+      order_q     <= PRBS7;
       clean_words <= '0;
       locked      <= 1'b0;
     end else begin

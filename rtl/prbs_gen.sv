@@ -10,6 +10,37 @@ module prbs_gen #(
   output logic [15:0] data             // bit 0 first in time
 );
 
+  localparam logic [1:0] PRBS7  = 2'd0;
+  localparam logic [1:0] PRBS15 = 2'd1;
+  localparam logic [1:0] PRBS31 = 2'd2;   // and code 3
+
+  // PRBS STEP
+  // Next sixteen bits of x^7 + x^6 + 1, x^15 + x^14 + 1 or x^31 + x^28 + 1 after the last 31 bits
+  // (bit 30 the newest). Bit n is bit n-length xor bit n-tap, and a block no longer than the tap
+  // depends only on bits already made, so PRBS7 takes three blocks and PRBS15 two.
+  function automatic logic [15:0] prbs_word(input logic [30:0] bits, input logic [1:0] code);
+    logic [5:0]  first7, second7;
+    logic [3:0]  third7;
+    logic [13:0] first15;
+    logic [1:0]  second15;
+    case (code)
+      PRBS7: begin
+        first7    = bits[29:24] ^ bits[30:25];
+        second7   = {first7[4:0], bits[30]} ^ first7;
+        third7    = {second7[2:0], first7[5]} ^ second7[3:0];
+        prbs_word = {third7, second7, first7};
+      end
+      PRBS15: begin
+        first15   = bits[29:16] ^ bits[30:17];
+        second15  = {first15[0], bits[30]} ^ first15[1:0];
+        prbs_word = {second15, first15};
+      end
+      default:
+        prbs_word = bits[15:0] ^ bits[18:3];
+    endcase
+  endfunction
+
+  // SEED
   // The register holds the last 31 bits sent, bit 30 the newest, and the seed enters it with its
   // bit 0 newest. Word after word this gives the same sequence as a Fibonacci register that
   // starts at the seed.
@@ -23,9 +54,9 @@ module prbs_gen #(
   localparam logic [30:0] HISTORY15 = seed_history(15);
   localparam logic [30:0] HISTORY31 = seed_history(31);
 
-  localparam logic [15:0] FIRST7  = phy_pkg::prbs_word(HISTORY7, phy_pkg::PRBS7);
-  localparam logic [15:0] FIRST15 = phy_pkg::prbs_word(HISTORY15, phy_pkg::PRBS15);
-  localparam logic [15:0] FIRST31 = phy_pkg::prbs_word(HISTORY31, phy_pkg::PRBS31);
+  localparam logic [15:0] FIRST7  = prbs_word(HISTORY7, PRBS7);
+  localparam logic [15:0] FIRST15 = prbs_word(HISTORY15, PRBS15);
+  localparam logic [15:0] FIRST31 = prbs_word(HISTORY31, PRBS31);
 
   // REGISTER
   // Reset and a change of order restart from the seed without a gap, so the first word is always
@@ -35,12 +66,12 @@ module prbs_gen #(
   logic        loaded;
   logic [15:0] next_data;
 
-  assign next_data = phy_pkg::prbs_word(history, order);
+  assign next_data = prbs_word(history, order);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
-      order_q <= phy_pkg::PRBS7;
+      order_q <= PRBS7;
       loaded  <= 1'b0;
       data    <= '0;
     end else begin
@@ -48,11 +79,11 @@ module prbs_gen #(
       loaded  <= 1'b1;
       if (!loaded || order != order_q)
         case (order)
-          phy_pkg::PRBS7: begin
+          PRBS7: begin
             history <= {FIRST7, HISTORY7[30:16]};
             data    <= FIRST7;
           end
-          phy_pkg::PRBS15: begin
+          PRBS15: begin
             history <= {FIRST15, HISTORY15[30:16]};
             data    <= FIRST15;
           end

@@ -1,4 +1,4 @@
-// Word alignment of the byte on the repeated three-word marker.
+// Word alignment of the byte on a repeated three-word marker, which it also supplies to the transmitters.
 `timescale 1ps/1fs
 
 module word_align #(
@@ -12,10 +12,19 @@ module word_align #(
   input  logic [16*DQ-1:0] data,
   output logic [4*DQ-1:0]  slip,
   output logic [DQ-1:0]    word_delay,
+  output logic [15:0]      marker,
   output logic             busy,
   output logic             done,
   output logic             fail
 );
+
+  // MARKER
+  // Sent as MARKER0, MARKER1, MARKER2 over and over. MARKER1 is the complement of MARKER0, and
+  // MARKER0 differs in at least 6 bits from every other 16-bit slice of the 48-bit cycle, so a few
+  // bit errors can't make a wrong slip look right. Runs are at most 4 bits.
+  localparam logic [15:0] MARKER0 = 16'hF537;
+  localparam logic [15:0] MARKER1 = 16'h0AC8;
+  localparam logic [15:0] MARKER2 = 16'h2BC3;
 
   localparam int DWELL_CYCLES = SETTLE_CYCLES + 3;
   localparam int TIMER_WIDTH  = $clog2(LIMIT_CYCLES + 1);
@@ -30,14 +39,21 @@ module word_align #(
   logic [2*DQ-1:0]        phase;
   logic [1:0]             expect_word;
 
+  always_comb
+    case (tick)
+      2'd0:    marker = MARKER0;
+      2'd1:    marker = MARKER1;
+      default: marker = MARKER2;
+    endcase
+
   // MARKER HITS
   logic [DQ-1:0] hit0, hit1, hit2;
 
   always_comb
     for (int i = 0; i < DQ; i++) begin
-      hit0[i] = data[16*i +: 16] == phy_pkg::MARKER0;
-      hit1[i] = data[16*i +: 16] == phy_pkg::MARKER1;
-      hit2[i] = data[16*i +: 16] == phy_pkg::MARKER2;
+      hit0[i] = data[16*i +: 16] == MARKER0;
+      hit1[i] = data[16*i +: 16] == MARKER1;
+      hit2[i] = data[16*i +: 16] == MARKER2;
     end
 
   // SEARCH PROGRESS

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 RESET_TB = ROOT / "tb" / "reset_tb.sv"
-PACKAGE = "phy_pkg.sv"
 TIME_LIMIT = 600
 
 
@@ -25,12 +24,10 @@ def tool(name):
 def rtl_sources(folder=RTL):
     files = sorted(Path(folder).glob("*.sv"))
     names = [file.name for file in files]
-    if PACKAGE not in names:
-        pytest.fail(f"{PACKAGE} is missing from {folder}")
     for module in ("byte_phy", "zq_cal", "read_train"):
         if f"{module}.sv" not in names:
             pytest.fail(f"{module}.sv is missing from {folder}")
-    return [Path(folder) / PACKAGE] + [file for file in files if file.name != PACKAGE]
+    return files
 
 
 def run(command, cwd):
@@ -138,7 +135,7 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
 
 @pytest.mark.parametrize("order, code, seed", [(7, 0, 0x5A), (15, 1, 0x1), (31, 2, 0x2545F491)])
 def test_prbs_generator_matches_reference(tmp_path, order, code, seed):
-    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    sources = [RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
     vvp = compile_bench(tmp_path, sources, parameters=[f"prbs_tb.SEED=31'h{seed:x}"])
     words = [int(word, 16) for word in values(simulate(tmp_path, vvp, f"+order={code}"), "word")]
     assert len(words) == 40
@@ -150,7 +147,7 @@ def test_prbs_generator_matches_reference(tmp_path, order, code, seed):
 
 @pytest.mark.parametrize("code", [0, 1, 2])
 def test_prbs_checker_locks_and_flags_a_flipped_bit(tmp_path, code):
-    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    sources = [RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
     vvp = compile_bench(tmp_path, sources, parameters=["prbs_tb.SEED=31'h1357"])
     text = simulate(tmp_path, vvp, f"+order={code}")
     assert 4 <= value(text, "locked_after_words") <= 8
@@ -167,7 +164,7 @@ def test_prbs_checker_locks_and_flags_a_flipped_bit(tmp_path, code):
 
 
 def test_prbs_bench_needs_its_order(tmp_path):
-    sources = [RTL / PACKAGE, RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
+    sources = [RTL / "prbs_gen.sv", RTL / "prbs_check.sv", BENCHES / "prbs_tb.sv"]
     vvp = compile_bench(tmp_path, sources)
     result = subprocess.run([tool("vvp"), "-n", str(vvp)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=TIME_LIMIT)
@@ -202,7 +199,7 @@ PHASES = [[700, 1311, 1922, 2533, 3144, 3755, 4366, 4977],
 @pytest.fixture(scope="module")
 def alignment_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("alignment")
-    sources = [RTL / PACKAGE, RTL / "reset_sync.sv", RTL / "bit_sync.sv", RTL / "rx_gearbox.sv",
+    sources = [RTL / "reset_sync.sv", RTL / "bit_sync.sv", RTL / "rx_gearbox.sv",
                RTL / "word_align.sv", BENCHES / "rx_align_tb.sv"]
     return folder, compile_bench(folder, sources)
 
@@ -357,7 +354,7 @@ def test_byte_loop_flags_zq_out_of_range(loop_bench):
 # MARKER
 
 def test_marker_is_unique_over_its_cycle():
-    text = (RTL / PACKAGE).read_text()
+    text = (RTL / "word_align.sv").read_text()
     words = [int(re.search(rf"MARKER{k}\s*=\s*16'h([0-9A-Fa-f]+);", text).group(1), 16)
              for k in range(3)]
     assert words[1] == words[0] ^ 0xFFFF

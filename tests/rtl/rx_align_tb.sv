@@ -1,7 +1,7 @@
 // Unit bench of eight rx_gearbox lanes and word_align on the repeated marker.
 `timescale 1ps/1fs
 
-module rx_align_tb import phy_pkg::*;;
+module rx_align_tb;
 
   localparam int DQ          = 8;
   localparam int UI          = 625;
@@ -43,9 +43,9 @@ module rx_align_tb import phy_pkg::*;;
     if (index < 0) return 16'h0000;
     if (index < DATA_WORD)
       case (index % 3)
-        0:       return MARKER0;
-        1:       return MARKER1;
-        default: return MARKER2;
+        0:       return aligner.MARKER0;
+        1:       return aligner.MARKER1;
+        default: return aligner.MARKER2;
       endcase
     return 16'(index * 16'h9E37 + 16'h1234);
   endfunction

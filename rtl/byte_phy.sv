@@ -64,6 +64,7 @@ module byte_phy #(
   logic [4*DQ-1:0] slip;
   logic [DQ-1:0]   word_delay;
   logic [31:0]     zq_cycles, train_cycles;
+  logic [31:0]     prbs_words;
   logic [5:0]      pu_found, pd_found, vref_found;
   logic [7:0]      delay_found;
 
@@ -72,7 +73,7 @@ module byte_phy #(
     .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .start, .prbs_order, .tx_mode_override, .tx_mode_value, .prbs_clear, .zq_limit, .train_limit,
     .status, .prbs_locked(chk_locked), .prbs_error(chk_error), .prbs_error_count(chk_count),
-    .slip, .word_delay, .zq_cycles, .train_cycles,
+    .slip, .word_delay, .zq_cycles, .train_cycles, .prbs_words,
     .pu_found, .pd_found, .vref_found, .delay_found,
     .pu_code, .pd_code, .vref_code, .delay_code, .boost
   );
@@ -186,6 +187,17 @@ module byte_phy #(
       .error_count(chk_count[16*i +: 16])
     );
   end
+
+  // WORDS CHECKED
+  // Words in which every DQ was locked, since the last clear, for the bit count behind an error
+  // rate. It stops at its top value.
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n)
+      prbs_words <= '0;
+    else if (chk_clear || prbs_clear)
+      prbs_words <= '0;
+    else if (&chk_locked && !(&prbs_words))
+      prbs_words <= prbs_words + 32'd1;
 
   // MISSION READ DATA
   always_ff @(posedge clk100 or negedge rst100_n)

@@ -33,6 +33,7 @@ module regs #(
   input  logic [DQ-1:0]   word_delay,
   input  logic [31:0]     zq_cycles,
   input  logic [31:0]     train_cycles,
+  input  logic [31:0]     prbs_words,
 
   // CODES FOUND AND CODES DRIVEN
   input  logic [5:0]      pu_found,
@@ -61,6 +62,7 @@ module regs #(
   localparam logic [7:0] TRAIN_LIMIT  = 8'h2C;
   localparam logic [7:0] ZQ_CYCLES    = 8'h30;
   localparam logic [7:0] TRAIN_CYCLES = 8'h34;
+  localparam logic [7:0] PRBS_WORDS   = 8'h38;
   localparam logic [7:0] PRBS_ERRORS  = 8'h40;   // one word a DQ
 
   localparam logic [2:0] BOOST_FOUND = 3'd7;
@@ -148,6 +150,7 @@ module regs #(
       TRAIN_LIMIT:  read_value = train_limit;
       ZQ_CYCLES:    read_value = zq_cycles;
       TRAIN_CYCLES: read_value = train_cycles;
+      PRBS_WORDS:   read_value = prbs_words;
       default:
         for (int i = 0; i < DQ; i++)
           if (reg_addr == PRBS_ERRORS + 8'(4 * i))

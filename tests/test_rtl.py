@@ -296,7 +296,8 @@ def test_registers(tmp_path):
         "control_reset": 1, "boost_reset": 0x0707, "boost_driven_reset": 7,
         "zq_limit_reset": 0x0010_0000, "train_limit_reset": 0x0400_0000,
         "status": 0xA5C3, "prbs_status": 0x815A, "slip": 0x7654_3210, "word_delay": 0x42,
-        "zq_cycles": 1234, "train_cycles": 56789, "errors0": 7, "errors7": 7007, "unused": 0,
+        "zq_cycles": 1234, "train_cycles": 56789, "prbs_words": 98765,
+        "errors0": 7, "errors7": 7007, "unused": 0,
         "pu_found": 21, "delay_found": 177, "pu_driven_found": 21, "delay_driven_found": 177,
         "pu_driven": 9, "pd_driven": 5, "vref_driven": 63, "delay_driven": 200, "boost_driven": 3,
         "pu_word": 0x1_0909, "delay_word": 0x1_C8C8, "delay_released": 177,
@@ -318,8 +319,10 @@ def loop(bench, window, pu_trip):
     folder, vvp = bench
     text = simulate(folder, vvp, f"+window={window}", f"+pu_trip={pu_trip}")
     names = ("done", "fail", "pu_code", "pd_code", "vref_code", "delay_code", "points", "status",
-             "mission_errors")
-    return {name: value(text, name) for name in names}
+             "mission_errors", "prbs_words", "prbs_status")
+    result = {name: value(text, name) for name in names}
+    result["prbs_errors"] = [value(text, f"prbs_errors{i}") for i in range(8)]
+    return result
 
 
 def test_byte_loop_trains_to_the_window_centre(loop_bench):
@@ -333,6 +336,9 @@ def test_byte_loop_trains_to_the_window_centre(loop_bench):
     assert result["status"] >> 13 == 4
     assert result["status"] & 0xFF == 0b010
     assert result["mission_errors"] == 0
+    assert 180 <= result["prbs_words"] <= 202
+    assert result["prbs_status"] == 0x08FF
+    assert result["prbs_errors"] == [0, 0, 0, 3, 0, 0, 0, 0]
 
 
 def test_byte_loop_fails_without_an_eye(loop_bench):

@@ -34,6 +34,7 @@ module byte_loop_tb;
   int latency [DQ] = '{300, 900, 1700, 2100, 2900, 3300, 4100, 4800};   // ps
   int phase [DQ]   = '{700, 1311, 1922, 2533, 3144, 3755, 4366, 4977};  // ps of the first wclk
   int window;
+  logic inject = 1'b0;              // flips one bit on DQ 3
   int pu_trip;                      // the ZQ pin rises above vhalf above this pull-up code
   int points = 0;
 
@@ -83,6 +84,10 @@ module byte_loop_tb;
       newest = ($time + 2500 - latency[i]) / UI - 1;
       top    = (sent_time + 5000) / UI - 1;
       flips  = good_point() ? 8'h00 : 8'($urandom & $urandom);
+      if (i == 3 && inject) begin
+        flips[4] = ~flips[4];
+        inject   = 1'b0;
+      end
       rx_word[8*i +: 8] = stream[i][HISTORY - 8 - (top - newest) +: 8] ^ flips;
     end
   end
@@ -93,6 +98,13 @@ module byte_loop_tb;
 
   always @(posedge clk100)
     if (map_valid) points++;
+
+  task automatic read_register(input string name, input logic [7:0] address);
+    @(negedge clk100);
+    reg_addr = address;
+    repeat (2) @(negedge clk100);
+    $display("%s = %0d", name, reg_rdata);
+  endtask
 
   // SEQUENCE
   initial begin
@@ -136,6 +148,23 @@ module byte_loop_tb;
       end
     end
     $display("mission_errors = %0d", errors);
+
+    // PRBS THROUGH THE LOOP
+    // The register override sends PRBS7 and clears the checkers, with start kept high so that
+    // bring-up does not run again. One bit is flipped on DQ 3 halfway.
+    @(negedge clk100);
+    reg_addr  = 8'h00;
+    reg_wdata = 32'h0000_0119;
+    reg_write = 1'b1;
+    @(negedge clk100);
+    reg_write = 1'b0;
+    repeat (100) @(negedge clk100);
+    inject = 1'b1;
+    repeat (100) @(negedge clk100);
+    read_register("prbs_words", 8'h38);
+    read_register("prbs_status", 8'h08);
+    for (int i = 0; i < DQ; i++)
+      read_register($sformatf("prbs_errors%0d", i), 8'(8'h40 + 4 * i));
     $finish;
   end
 

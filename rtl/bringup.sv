@@ -1,4 +1,4 @@
-// Bring-up sequencer: datapath reset, ZQ calibration, read training, then done or fail.
+// Bring-up sequencer of the byte, with a time-out on each step.
 `timescale 1ps/1fs
 
 module bringup #(

@@ -1,4 +1,4 @@
-// Logic of one DDR4-style byte: bring-up, ZQ, read training, gearboxes, PRBS and registers.
+// Top of the logic for one byte of eight DQ and a strobe.
 `timescale 1ps/1fs
 
 module byte_phy #(

@@ -1,4 +1,4 @@
-// Word alignment of the byte on a repeated three-word marker, which it also supplies to the transmitters.
+// Word alignment of the byte, and the marker that it looks for.
 `timescale 1ps/1fs
 
 module word_align #(

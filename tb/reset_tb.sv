@@ -1,4 +1,4 @@
-// Reset test of byte_phy: counts output bits that are unknown after reset.
+// Reset test of byte_phy with every input driven.
 `timescale 1ps/1fs
 
 module reset_tb;

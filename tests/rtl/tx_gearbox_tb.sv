@@ -1,4 +1,4 @@
-// Unit bench of tx_gearbox: words in, serializer words out.
+// Unit bench of tx_gearbox.
 `timescale 1ps/1fs
 
 module tx_gearbox_tb;

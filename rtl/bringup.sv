@@ -28,7 +28,7 @@ module bringup #(
   output logic        done,
   output logic        fail,
   output logic [2:0]  step,             // idle, hold, zq, training, passed, failed
-  output logic [5:0]  flags,            // ZQ range and time-out, training fail and time-out, step limits
+  output logic [5:0]  flags,  // ZQ range, ZQ time-out, training fail and time-out, step limits
   output logic [31:0] zq_cycles,
   output logic [31:0] train_cycles
 );

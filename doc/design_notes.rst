@@ -347,3 +347,15 @@ Stuck ZQ comparator read as a good code
   to 32 (zq_cal unit bench, both stuck levels). zq_cal now repeats the pair of searches when their
   codes differ by more than 32. A 20 mV offset spreads them by about 11 codes at the smallest ss step
   (3.7 mV a code), so only a broken comparator repeats, and a stuck one ends in the time-out.
+
+Latch check blind to always_comb
+  An incomplete ``always_comb`` reaches Yosys through read_slang as a combinational loop, not as a
+  latch cell, so a search for latch cells after ``proc`` passed it. The synthesis test now also runs
+  ``check -assert`` after ``proc`` and after ``synth``, and one incomplete block of each kind
+  (``always_comb`` and ``always @*``) must fail it.
+
+PRBS logic slow in Icarus
+  The first generator and checker stepped sixteen bits in a loop inside a function. On a loopback
+  bench of byte_phy, 20 us of simulated time took 7.8 s of CPU, against 2.0 s with the PRBS logic
+  taken out. Each tap length is now written as vector equations on the last 31 bits, in blocks no
+  longer than the tap, and the same run takes 2.6 s.

@@ -1,0 +1,142 @@
+// Bring-up sequencer of the byte, with a time-out on each step.
+`timescale 1ps/1fs
+
+module bringup #(
+  parameter int HOLD_CYCLES = 16
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,            // a rising level starts a run
+  input  logic [31:0] zq_limit,
+  input  logic [31:0] train_limit,
+
+  // ZQ CALIBRATION
+  output logic        zq_start,
+  input  logic        zq_done,
+  input  logic        zq_out_of_range,
+  input  logic        zq_timeout,
+
+  // READ TRAINING
+  output logic        train_start,
+  input  logic        train_done,
+  input  logic        train_fail,
+  input  logic        train_timeout,
+
+  // STATUS
+  output logic        hold,             // holds the dividers and FIFOs
+  output logic        busy,
+  output logic        done,
+  output logic        fail,
+  output logic [2:0]  step,             // idle, hold, zq, training, passed, failed
+  output logic [5:0]  flags,  // ZQ range, ZQ time-out, training fail and time-out, step limits
+  output logic [31:0] zq_cycles,
+  output logic [31:0] train_cycles
+);
+
+  typedef enum logic [2:0] {IDLE, HOLD, LAUNCH, WAIT, PASSED, FAILED} state_t;
+
+  state_t      state;
+  logic        training;                // second stage
+  logic        start_q;
+  logic [31:0] cycles;
+
+  assign hold        = state == HOLD;
+  assign zq_start    = state == LAUNCH && !training;
+  assign train_start = state == LAUNCH && training;
+  assign busy        = state == HOLD || state == LAUNCH || state == WAIT;
+
+  // STEP CODE
+  always_comb
+    case (state)
+      HOLD:         step = 3'd1;
+      LAUNCH, WAIT: step = training ? 3'd3 : 3'd2;
+      PASSED:       step = 3'd4;
+      FAILED:       step = 3'd5;
+      default:      step = 3'd0;
+    endcase
+
+  // STAGE END
+  // A leaf's end flags are ignored for two cycles after its start, to avoid taking the last run's
+  // held flags as the end of this one.
+  logic        stage_end;
+  logic        stage_failed;
+  logic [31:0] limit;
+
+  always_comb
+    if (training) begin
+      stage_end    = train_done || train_fail || train_timeout;
+      stage_failed = !train_done || train_fail || train_timeout;
+      limit        = train_limit;
+    end else begin
+      stage_end    = zq_done || zq_out_of_range || zq_timeout;
+      stage_failed = zq_out_of_range || zq_timeout;
+      limit        = zq_limit;
+    end
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      training     <= 1'b0;
+      start_q      <= 1'b0;
+      cycles       <= '0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      flags        <= '0;
+      zq_cycles    <= '0;
+      train_cycles <= '0;
+    end else begin
+      start_q <= start;
+      cycles  <= cycles + 32'd1;
+
+      case (state)
+        IDLE, PASSED, FAILED:
+          if (start && !start_q) begin
+            state        <= HOLD;
+            training     <= 1'b0;
+            cycles       <= '0;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            flags        <= '0;
+            zq_cycles    <= '0;
+            train_cycles <= '0;
+          end
+
+        HOLD:
+          if (cycles == 32'(HOLD_CYCLES - 1))
+            state <= LAUNCH;
+
+        LAUNCH: begin
+          state  <= WAIT;
+          cycles <= '0;
+        end
+
+        WAIT: begin
+          if (training) train_cycles <= cycles;
+          else          zq_cycles    <= cycles;
+
+          if (cycles >= 32'd2 && stage_end) begin
+            if (training) flags[3:2] <= {train_timeout, train_fail};
+            else          flags[1:0] <= {zq_timeout, zq_out_of_range};
+            if (stage_failed) begin
+              state <= FAILED;
+              fail  <= 1'b1;
+            end else if (training) begin
+              state <= PASSED;
+              done  <= 1'b1;
+            end else begin
+              state    <= LAUNCH;
+              training <= 1'b1;
+            end
+          end else if (cycles == limit) begin
+            flags[training ? 5 : 4] <= 1'b1;
+            state <= FAILED;
+            fail  <= 1'b1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

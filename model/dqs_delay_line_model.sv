@@ -1,0 +1,32 @@
+// Strobe delay line: every edge leaves after the insertion delay of the code it entered with.
+`timescale 1ps/1fs
+
+module dqs_delay_line_model (
+  input  logic       in,
+  input  logic [7:0] code,
+  output logic       out,
+  output logic       outb
+);
+
+  import model_params::*;
+
+  real exit_ps, last_exit_ps;
+
+  initial begin
+    out = 1'b0;
+    outb = 1'b1;
+    last_exit_ps = -1.0e12;
+  end
+
+  // An edge that would leave before the one ahead of it is lost, which is what the stages do when
+  // the code falls with edges in flight.
+  always @(in) begin
+    exit_ps = $realtime + delay_ps(code);
+    if (exit_ps > last_exit_ps) begin
+      last_exit_ps = exit_ps;
+      out <= #(exit_ps - $realtime) in;
+      outb <= #(exit_ps - $realtime) !in;
+    end
+  end
+
+endmodule

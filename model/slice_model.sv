@@ -1,0 +1,82 @@
+// Analog front end of the byte: ZQ replica, vref ladder, strobe path and eight DQ read channels.
+`timescale 1ps/1fs
+
+module slice_model #(
+  parameter int DQ_COUNT = 8
+) (
+  input  logic                  clk200,
+  input  logic [8*DQ_COUNT-1:0] ser_data,
+  input  logic                  div_rst,
+  input  logic [5:0]            pu_code,
+  input  logic [5:0]            pd_code,
+  input  logic [5:0]            vref_code,
+  input  logic [7:0]            delay_code,
+  input  logic                  zq_sel,
+  input  logic                  zq_swap,
+  input  logic                  zq_clk,
+  input  logic                  dqs,                // sign of dqs_t - dqs_c at the pads
+  input  real                   rzq_ohm,
+  input  real                   zq_extra_offset_mv,
+  input  logic [4*DQ_COUNT-1:0] divider_phases,     // extra strobe periods before each divider release
+  output logic                  zq_cmp,
+  output logic [DQ_COUNT-1:0]   wclk,
+  output logic [8*DQ_COUNT-1:0] rx_word
+);
+
+  import model_params::*;
+
+  real vref, vhalf, slicer_offset;
+  logic strobe, strobe_out, strobe_outb;
+
+  initial begin
+    wait (loaded);
+    slicer_offset = -slicer_offset_mv;
+  end
+
+  // REFERENCES AND ZQ
+  vref_ladder_model ladder (.code(vref_code), .vref(vref), .vhalf(vhalf));
+
+  zq_replica_model zq (
+    .pu_code(pu_code), .pd_code(pd_code), .sel(zq_sel), .swap(zq_swap), .clk(zq_clk),
+    .rzq_ohm(rzq_ohm), .extra_offset_mv(zq_extra_offset_mv), .vhalf(vhalf), .cmp(zq_cmp)
+  );
+
+  // STROBE PATH
+  dqs_receiver_model receiver (.dqs(dqs), .strobe(strobe));
+  dqs_delay_line_model delay_line (.in(strobe), .code(delay_code), .out(strobe_out), .outb(strobe_outb));
+
+  // DQ READ CHANNELS
+  for (genvar i = 0; i < DQ_COUNT; i++) begin : lane
+    logic [7:0] word_a, word_b;
+    real y_even_mv, y_odd_mv, y_probe_mv;
+    logic qe, qo, even_run, odd_run;
+    logic [1:0] even_slot, odd_slot;
+    logic [3:0] even_word, odd_word;
+
+    assign word_a = i > 0 ? ser_data[8*i-8 +: 8] : 8'd0;
+    assign word_b = i < DQ_COUNT - 1 ? ser_data[8*i+8 +: 8] : 8'd0;
+
+    dq_channel_model channel (
+      .clk200(clk200), .word(ser_data[8*i +: 8]), .word_a(word_a), .word_b(word_b), .vref(vref),
+      .sample_even(strobe_out), .sample_odd(strobe_outb), .probe(1'b0),
+      .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv(y_probe_mv)
+    );
+
+    strongarm_model slicer_even (.clk(strobe_out), .inp(1.0e-3 * y_even_mv), .inn(0.0), .offset_mv(slicer_offset), .q(qe));
+    strongarm_model slicer_odd (.clk(strobe_outb), .inp(1.0e-3 * y_odd_mv), .inn(0.0), .offset_mv(slicer_offset), .q(qo));
+
+    strobe_divider_model divider (
+      .strobe(strobe_out), .strobeb(strobe_outb), .rst(div_rst), .extra_periods(divider_phases[4*i +: 4]),
+      .even_run(even_run), .even_slot(even_slot), .odd_run(odd_run), .odd_slot(odd_slot), .wclk(wclk[i])
+    );
+
+    demux4_model demux_even (.d(qe), .clk(strobe_out), .run(even_run), .slot(even_slot), .q(even_word));
+    demux4_model demux_odd (.d(qo), .clk(strobe_outb), .run(odd_run), .slot(odd_slot), .q(odd_word));
+
+    for (genvar s = 0; s < 4; s++) begin : pair
+      assign rx_word[8*i + 2*s] = even_word[s];
+      assign rx_word[8*i + 2*s + 1] = odd_word[s];
+    end
+  end
+
+endmodule

@@ -16,8 +16,9 @@ module demux4_model (
     q = '0;
   end
 
-  // The slicer has resolved by the falling edge, and the word goes out once its last slot is in.
-  always @(negedge clk) if (run) begin
+  // The slicer resolves by the falling edge, so a sample is taken on the next rising edge into the
+  // slot that it was fired in, and the word goes out once its last slot is in.
+  always @(posedge clk) if (run) begin
     samples[slot] = d;
     if (slot == 2'd3) q <= samples;
   end

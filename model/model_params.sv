@@ -23,6 +23,14 @@ package model_params;
   real delay_table_ps [0:DELAY_ROWS-1];
   real step_mv [0:2][0:STEP_ROWS-1];
 
+  // ISI tables of the even and odd slicers, from one bit ahead to 22 behind in groups of eight
+  localparam int GROUPS = 3;
+  localparam int TABLE_SIZE = 3 * GROUPS * 256;
+  localparam real SAME_FRACTION_PS = 1.0e-3;
+
+  real group_mv [0:2*TABLE_SIZE-1];
+  real table_fraction_ps [0:1] = '{-1.0, -1.0};
+
   // SCALARS OF VALUES.TXT
   real vdd, vddq, ui_ps, vhalf_v;
   real zq_offset_mv, slicer_offset_mv, slicer_offset_3sigma_mv;
@@ -186,6 +194,7 @@ package model_params;
     read_step(dir);
     read_values(dir);
     step_scale = 1.0;
+    table_fraction_ps = '{-1.0, -1.0};
     loaded = 1;
   endtask
 
@@ -219,8 +228,28 @@ package model_params;
     return step_at(stream, t_ps) - step_at(stream, t_ps - ui_ps);
   endfunction
 
-  function automatic real step_span_ps();
-    return STEP_FIRST_PS + (STEP_ROWS - 1) * STEP_PITCH_PS;
+  // Tap k of a stream is its pulse response k bits after a reference time plus the fraction.
+  function automatic real tap_mv(input int stream, input real fraction_ps, input int k);
+    return pulse_at(stream, fraction_ps + k * ui_ps);
+  endfunction
+
+  // ISI TABLES
+  // Entry v of a group is the sum of the taps of the set bits of v, bit 7 the newest, for DQ, NBR_A
+  // and NBR_B in turn.
+  function automatic void build_tables(input int slot, input real fraction_ps);
+    int first;
+    real tap;
+    for (int stream = DQ; stream <= NBR_B; stream++)
+      for (int group = 0; group < GROUPS; group++) begin
+        first = slot * TABLE_SIZE + (stream * GROUPS + group) * 256;
+        group_mv[first] = 0.0;
+        for (int position = 0; position < 8; position++) begin
+          tap = tap_mv(stream, fraction_ps, 8 * group + 6 - position);
+          for (int value = 0; value < (1 << position); value++)
+            group_mv[first + value + (1 << position)] = group_mv[first + value] + tap;
+        end
+      end
+    table_fraction_ps[slot] = fraction_ps;
   endfunction
 
 endpackage

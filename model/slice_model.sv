@@ -57,7 +57,7 @@ module slice_model #(
     assign word_b = i < DQ_COUNT - 1 ? ser_data[8*i+8 +: 8] : 8'd0;
 
     dq_channel_model channel (
-      .clk200(clk200), .word(ser_data[8*i +: 8]), .word_a(word_a), .word_b(word_b), .vref(vref),
+      .clk200(clk200), .word(ser_data[8*i +: 8]), .word_a(word_a), .word_b(word_b), .vref(vref), .active(!div_rst),
       .sample_even(strobe_out), .sample_odd(strobe_outb), .probe(1'b0),
       .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv(y_probe_mv)
     );

@@ -28,37 +28,32 @@ module strobe_divider_model #(
     wclk = 1'b0;
   end
 
-  // RESET RELEASE
-  // Two flops on the delayed strobe, plus the extra periods of a test case; the odd half follows one
-  // strobeb edge later, so qo of a slot is always the sample after qe.
-  always @(posedge strobe or posedge rst)
-    if (rst) release_chain <= '1;
-    else release_chain <= {release_chain[MAX_EXTRA:0], 1'b0};
-
+  // RESET RELEASE AND WORD SLOTS
+  // Two flops on the delayed strobe, plus the extra periods of a test case, release the even half.
+  // The odd half follows one strobeb edge later, so qo of a slot is always the sample after qe.
   assign even_rst = release_chain[1 + extra_periods];
 
-  always @(posedge strobeb or posedge rst)
-    if (rst) odd_rst <= 1'b1;
-    else odd_rst <= even_rst;
-
-  // WORD SLOTS
   always @(posedge strobe or posedge rst)
-    if (rst || even_rst) begin
+    if (rst) begin
+      release_chain <= '1;
       even_run <= 1'b0;
       even_slot <= 2'd0;
       wclk <= 1'b0;
     end else begin
-      even_run <= 1'b1;
+      release_chain <= {release_chain[MAX_EXTRA:0], 1'b0};
+      even_run <= !even_rst;
       even_slot <= even_run ? even_slot + 2'd1 : 2'd0;
       wclk <= even_run && (even_slot == 2'd1 || even_slot == 2'd2);
     end
 
   always @(posedge strobeb or posedge rst)
-    if (rst || odd_rst) begin
+    if (rst) begin
+      odd_rst <= 1'b1;
       odd_run <= 1'b0;
       odd_slot <= 2'd0;
     end else begin
-      odd_run <= 1'b1;
+      odd_rst <= even_rst;
+      odd_run <= !odd_rst;
       odd_slot <= odd_run ? odd_slot + 2'd1 : 2'd0;
     end
 

@@ -96,7 +96,7 @@ module eye_tb;
   dqs_delay_line_model delay_line (.in(strobe), .code(delay_code_bus), .out(strobe_out), .outb(strobe_outb));
 
   dq_channel_model channel (
-    .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref),
+    .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref), .active(1'b1),
     .sample_even(strobe_out), .sample_odd(strobe_outb), .probe(probe),
     .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv(y_probe_mv)
   );
@@ -104,7 +104,7 @@ module eye_tb;
   // TABLES AGAINST THE DIRECT SUM
   // A second channel sums the taps directly at every even slicer instant.
   dq_channel_model direct (
-    .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref),
+    .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref), .active(1'b1),
     .sample_even(1'b0), .sample_odd(1'b0), .probe(strobe_out),
     .y_even_mv(unused_even_mv), .y_odd_mv(unused_odd_mv), .y_probe_mv(direct_even_mv)
   );

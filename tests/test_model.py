@@ -1,0 +1,276 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SYNTHETIC = ROOT / "tests/cases/model_synthetic"
+EYE_BITS = ROOT / "tests/cases/model_eye_bits.txt"
+UI = 625.0
+
+
+def model_sources():
+    package = ROOT / "model/model_params.sv"
+    return [package] + sorted(path for path in (ROOT / "model").glob("*.sv") if path != package)
+
+
+def rtl_sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    assert files, "rtl/ holds no SystemVerilog"
+    return sorted(files, key=lambda path: not path.stem.endswith("_pkg"))
+
+
+def compile_bench(folder, top, extra=()):
+    output = folder / f"{top}.vvp"
+    sources = [*extra, *model_sources(), ROOT / "tb" / f"{top}.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(output), *map(str, sources)],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return output
+
+
+def run(vvp, folder, **plusargs):
+    arguments = [f"+{name}={value}" for name, value in plusargs.items()]
+    return subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=folder, capture_output=True, text=True,
+                          timeout=600)
+
+
+def figures(result, names):
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
+    missing = [name for name in names if name not in found]
+    assert not missing, f"missing {missing} in:\n{result.stdout}"
+    return found
+
+
+@pytest.fixture(scope="session")
+def benches(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    return {top: compile_bench(folder, top) for top in ("eye_tb", "zq_replica_tb", "delay_line_tb")}
+
+
+def write_bits(path, rows):
+    path.write_text("".join(f"{dq} {a} {b}\n" for dq, a, b in rows))
+    return path
+
+
+def eye(benches, folder, bits, vref_code=28, delay_code=10, params=SYNTHETIC):
+    result = run(benches["eye_tb"], folder, params=params, vref_code=vref_code, delay_code=delay_code,
+                 bits_file=bits)
+    values = figures(result, ["sample_even_ps", "sample_odd_ps", "table_error_mv"])
+    table = np.loadtxt(folder / "eye.txt")
+    return values, table
+
+
+def level_at(table, t_ps):
+    row = int(round(t_ps / 5.0))
+    assert table[row, 0] == pytest.approx(t_ps)
+    return table[row, 1]
+
+
+# REFERENCE EQUATION
+
+def synthetic_reference(bits, vref_code, times):
+    step = np.loadtxt(SYNTHETIC / "step.txt", skiprows=1)
+    vref = np.loadtxt(SYNTHETIC / "vref.txt", skiprows=1)[:, 1]
+    values = {key: float(value) for key, value in
+              (line.split() for line in (SYNTHETIC / "values.txt").read_text().splitlines()[1:])}
+    level = values["ctle_zero_mv"] + 1000 * values["ctle_vref_gain"] * (vref[vref_code] - values["vref_step_v"])
+    level = np.full(len(times), level)
+    for column, stream in ((1, bits[:, 0]), (2, bits[:, 1]), (3, bits[:, 2])):
+        changes = np.diff(np.concatenate([[0], stream]))
+        for index in np.flatnonzero(changes):
+            level += changes[index] * np.interp(times - index * UI, step[:, 0], step[:, column],
+                                                left=0.0, right=step[-1, column])
+    return level
+
+
+# EQUALISER OUTPUT
+
+def test_isolated_one_on_dq(benches, tmp_path):
+    bits = write_bits(tmp_path / "bits.txt", [(1 if index == 4 else 0, 0, 0) for index in range(12)])
+    _, table = eye(benches, tmp_path, bits)
+    assert level_at(table, 100.0) == pytest.approx(-200.0, abs=1e-3)
+    # 600 ps into bit 4: 360 mV of the fast ramp, 100/1500 of the 40 mV tail, nothing yet from bit 5
+    assert level_at(table, 4 * UI + 600.0) == pytest.approx(-200.0 + 360.0 + 40.0 * 100.0 / 1500.0, abs=1e-3)
+    assert level_at(table, 5 * UI + 600.0) == pytest.approx(-200.0 + 40.0 * 725.0 / 1500.0 - 40.0 * 100.0 / 1500.0,
+                                                            abs=1e-3)
+
+
+@pytest.mark.parametrize("stream, expected_mv", [(1, -200.0 + 30.0 - 25.0 * 100.0 / 1000.0), (2, -215.0)])
+def test_neighbour_crosstalk(benches, tmp_path, stream, expected_mv):
+    rows = [[0, 0, 0] for _ in range(12)]
+    rows[4][stream] = 1
+    _, table = eye(benches, tmp_path, write_bits(tmp_path / "bits.txt", rows))
+    assert level_at(table, 4 * UI + 600.0) == pytest.approx(expected_mv, abs=1e-3)
+
+
+@pytest.mark.parametrize("vref_code, expected_mv", [(38, -200.0 - 93.6), (18, -200.0 + 93.6)])
+def test_vref_moves_the_level(benches, tmp_path, vref_code, expected_mv):
+    bits = write_bits(tmp_path / "bits.txt", [(0, 0, 0)] * 8)
+    _, table = eye(benches, tmp_path, bits, vref_code=vref_code)
+    assert level_at(table, 1000.0) == pytest.approx(expected_mv, abs=1e-3)
+
+
+def test_eye_matches_equation(benches, tmp_path):
+    bits = np.loadtxt(EYE_BITS, dtype=int)
+    values, table = eye(benches, tmp_path, EYE_BITS, vref_code=21)
+    assert table.shape == (len(bits) * 125, 2)
+    expected = synthetic_reference(bits, 21, table[:, 0])
+    assert np.max(np.abs(table[:, 1] - expected)) < 1e-3
+    assert float(values["table_error_mv"]) < 1e-6
+
+
+# SLICER INSTANTS
+
+@pytest.mark.parametrize("delay_code, even_ps, odd_ps", [(0, 137.5, 770.0), (10, 197.5, 830.0), (200, 87.5, 720.0)])
+def test_sample_instants(benches, tmp_path, delay_code, even_ps, odd_ps):
+    bits = write_bits(tmp_path / "bits.txt", [(1, 0, 1), (0, 1, 0)] * 4)
+    values, _ = eye(benches, tmp_path, bits, delay_code=delay_code)
+    assert float(values["sample_even_ps"]) == pytest.approx(even_ps, abs=1e-3)
+    assert float(values["sample_odd_ps"]) == pytest.approx(odd_ps, abs=1e-3)
+
+
+# ZQ REPLICA AND COMPARATOR
+
+@pytest.mark.parametrize("rzq, offset, sel, swap, pu_code, first_one, last_one", [
+    (240, 0, 0, 0, 0, 61, 63),
+    (240, 5, 0, 0, 0, 59, 63),
+    (240, -5, 0, 0, 0, 62, 63),
+    (240, 5, 0, 1, 0, 0, 61),
+    (240, -5, 0, 1, 0, 0, 58),
+    (240, 0, 1, 0, 60, 0, 47),
+    (240, 0, 1, 1, 60, 49, 63),
+    (480, 0, 0, 0, 0, 0, 63),
+    (120, 0, 0, 0, 0, None, None),
+])
+def test_zq_divider_and_comparator(benches, tmp_path, rzq, offset, sel, swap, pu_code, first_one, last_one):
+    result = run(benches["zq_replica_tb"], tmp_path, params=SYNTHETIC, rzq=rzq, extra_offset_mv=offset,
+                 sel=sel, swap=swap, pu_code=pu_code)
+    decisions = figures(result, ["cmp_by_code"])["cmp_by_code"]
+    assert len(decisions) == 64
+    ones = [code for code, decision in enumerate(decisions) if decision == "1"]
+    if first_one is None:
+        assert not ones
+    else:
+        assert ones == list(range(first_one, last_one + 1))
+
+
+# DELAY LINE
+
+@pytest.mark.parametrize("before, after, edges_out, shortest_low", [(255, 0, 62, 345.0), (0, 255, 64, 625.0)])
+def test_delay_line_code_change(benches, tmp_path, before, after, edges_out, shortest_low):
+    result = run(benches["delay_line_tb"], tmp_path, params=SYNTHETIC, code_before=before, code_after=after,
+                 switch_ps=10100)
+    values = figures(result, ["edges_in", "edges_out", "shortest_high_ps", "shortest_low_ps", "outb_mismatches"])
+    assert int(values["edges_in"]) == 64
+    assert int(values["edges_out"]) == edges_out
+    assert float(values["shortest_low_ps"]) == pytest.approx(shortest_low, abs=1e-3)
+    assert float(values["shortest_high_ps"]) == pytest.approx(625.0, abs=1e-3)
+    assert int(values["outb_mismatches"]) == 0
+
+
+# PARAMETER FILES
+
+def replace_line(name, row, text):
+    def change(folder):
+        path = folder / name
+        lines = path.read_text().splitlines(keepends=True)
+        lines[row] = text
+        path.write_text("".join(lines))
+    return change
+
+
+def drop_last(name):
+    def change(folder):
+        path = folder / name
+        path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    return change
+
+
+def append(name, text):
+    def change(folder):
+        with open(folder / name, "a") as handle:
+            handle.write(text)
+    return change
+
+
+def remove(name):
+    return lambda folder: (folder / name).unlink()
+
+
+@pytest.mark.parametrize("name, change", [
+    ("delay.txt", remove("delay.txt")),
+    ("vref.txt", replace_line("vref.txt", 13, "12 abc\n")),
+    ("vref.txt", replace_line("vref.txt", 13, "12 1.076 7\n")),
+    ("leg_pu.txt", drop_last("leg_pu.txt")),
+    ("step.txt", append("step.txt", "12805 400 5 -15\n")),
+    ("step.txt", replace_line("step.txt", 100, "300 1 2\n")),
+    ("step.txt", replace_line("step.txt", 100, "301 0 0 0\n")),
+    ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pu synthetic\n")),
+    ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd tt\n")),
+    ("leg_pd.txt", replace_line("leg_pd.txt", 5, "5 -10\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "8 2042\n")),
+    ("values.txt", replace_line("values.txt", 3, "ui 625\n")),
+    ("values.txt", replace_line("values.txt", 3, "vdd 1.8\n")),
+    ("values.txt", drop_last("values.txt")),
+    ("values.txt", replace_line("values.txt", 2, "vddq\n")),
+])
+def test_bad_parameter_file_stops_the_model(benches, tmp_path, name, change):
+    params = tmp_path / "params"
+    shutil.copytree(SYNTHETIC, params)
+    change(params)
+    bits = write_bits(tmp_path / "bits.txt", [(1, 0, 0)] * 8)
+    result = run(benches["eye_tb"], tmp_path, params=params, vref_code=28, delay_code=0, bits_file=bits)
+    assert result.returncode != 0
+    assert f"{params}/{name}" in result.stdout + result.stderr
+    assert "sample_even_ps" not in result.stdout
+
+
+def test_missing_plusarg_stops_the_bench(benches, tmp_path):
+    result = run(benches["eye_tb"], tmp_path, params=SYNTHETIC, vref_code=28, delay_code=0)
+    assert result.returncode != 0
+    assert "+bits_file" in result.stdout + result.stderr
+
+
+# BYTE ON THE MODEL
+
+BYTE_FIGURES = ["pu_code", "pd_code", "zq_out_of_range", "zq_timeout", "ron_pu_model_ohm", "ron_pd_model_ohm",
+                "converged", "train_fail", "train_timeout", "vref_code", "delay_code", "training_time_us",
+                "prbs_bits", "prbs_errors", "failures"]
+
+
+@pytest.fixture(scope="session")
+def byte_bench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("byte"), "byte_tb", rtl_sources())
+
+
+def run_byte(vvp, folder, **changes):
+    plusargs = dict(params=SYNTHETIC, rzq=240, zq_extra_offset_mv=0, mode="zq", strobe_shift_ps=0,
+                    divider_phases="00000000", start_delay_code=0, no_eye=0, expect="converge", prbs_words=64)
+    plusargs.update(changes)
+    return figures(run(vvp, folder, **plusargs), BYTE_FIGURES)
+
+
+def test_byte_zq_on_synthetic_legs(byte_bench, tmp_path):
+    values = run_byte(byte_bench, tmp_path)
+    assert (int(values["pu_code"]), int(values["pd_code"])) == (60, 48)
+    assert float(values["ron_pu_model_ohm"]) == pytest.approx(40.0, abs=1e-3)
+    assert float(values["ron_pd_model_ohm"]) == pytest.approx(40.0, abs=1e-3)
+    assert int(values["failures"]) == 0
+
+
+@pytest.mark.parametrize("rzq", [120, 480])
+def test_byte_zq_flags_resistor_out_of_range(byte_bench, tmp_path, rzq):
+    values = run_byte(byte_bench, tmp_path, rzq=rzq, expect="zq_flag")
+    assert int(values["zq_out_of_range"]) == 1
+    assert int(values["failures"]) == 0
+
+
+def test_byte_zq_flag_expected_but_not_raised(byte_bench, tmp_path):
+    values = run_byte(byte_bench, tmp_path, expect="zq_flag")
+    assert int(values["zq_out_of_range"]) == 0
+    assert int(values["failures"]) >= 1

@@ -23,22 +23,20 @@ module dq_channel_model (
   localparam int ODD = 1;
   localparam real SAME_PS = 1.0e-3;  // on the 1 fs grid
 
-  logic [HISTORY-1:0] history_dq, history_a, history_b;  // the top bit is the latest bit received
+  // DQ, NBR_A and NBR_B side by side, the top bit of each the latest bit received
+  logic [3*HISTORY-1:0] history, window;
   int last_bit;
   real first_ref_ps;
   bit started = 0;
 
-  initial begin
-    history_dq = '0;
-    history_a = '0;
-    history_b = '0;
-  end
+  initial history = '0;
 
   // WORD CAPTURE
   // The serializer takes its word at the rising edge of clk200, and the word input changes only just
   // after that edge. Reading it at the falling edge, half a period ahead, keeps the bits that the
   // step responses see before their reference time available at every slicer instant.
-  always @(posedge clk200) if (!started) begin
+  initial begin
+    @(posedge clk200);
     started = 1;
     first_ref_ps = $realtime;
     last_bit = 7;
@@ -48,42 +46,18 @@ module dq_channel_model (
     if ($realtime - (first_ref_ps + (last_bit + 1) * ui_ps - 4.0 * ui_ps) > SAME_PS
         || (first_ref_ps + (last_bit + 1) * ui_ps - 4.0 * ui_ps) - $realtime > SAME_PS)
       $fatal(1, "dq_channel_model: clk200 is off its 5 ns grid at %0t", $realtime);
-    history_dq = {word, history_dq[HISTORY-1:8]};
-    history_a = {word_a, history_a[HISTORY-1:8]};
-    history_b = {word_b, history_b[HISTORY-1:8]};
+    history = {word_b, history[3*HISTORY-1:2*HISTORY+8], word_a, history[2*HISTORY-1:HISTORY+8],
+               word, history[HISTORY-1:8]};
     last_bit += 8;
   end
 
   // LEVEL AT THE SLICER INSTANT
   real offset_mv;
 
-  always @(vref) offset_mv = ctle_zero_mv + 1000.0 * ctle_vref_gain * (vref - vref_step_v);
+  int slot, latest, first;
+  real time_ps, fraction_ps, level;
 
-  // Static and inlined, because this runs at every slicer instant of the byte. The tables are shared
-  // by the byte, since every DQ samples at the same fraction of a bit.
-  function real level_mv(input int slot);
-    real time_ps, fraction_ps, sum;
-    int latest, base, first;
-    if (!started) return offset_mv;
-    time_ps = $realtime - first_ref_ps;
-    latest = $rtoi(time_ps / ui_ps);
-    fraction_ps = time_ps - latest * ui_ps;
-    if (fraction_ps - table_fraction_ps[slot] > SAME_FRACTION_PS || table_fraction_ps[slot] - fraction_ps > SAME_FRACTION_PS)
-      build_tables(slot, fraction_ps);
-    base = HISTORY - 7 - last_bit + latest;
-    first = slot * TABLE_SIZE;
-    sum = offset_mv
-      + group_mv[first + history_dq[base +: 8]]
-      + group_mv[first + 256 + history_dq[base - 8 +: 8]]
-      + group_mv[first + 512 + history_dq[base - 16 +: 8]]
-      + group_mv[first + 768 + history_a[base +: 8]]
-      + group_mv[first + 1024 + history_a[base - 8 +: 8]]
-      + group_mv[first + 1280 + history_a[base - 16 +: 8]]
-      + group_mv[first + 1536 + history_b[base +: 8]]
-      + group_mv[first + 1792 + history_b[base - 8 +: 8]]
-      + group_mv[first + 2048 + history_b[base - 16 +: 8]];
-    return sum;
-  endfunction
+  always @(vref) offset_mv = ctle_zero_mv + 1000.0 * ctle_vref_gain * (vref - vref_step_v);
 
   // The probe sums the taps directly, for eyes at any instant without rebuilding the tables.
   function automatic real probe_mv();
@@ -95,16 +69,43 @@ module dq_channel_model (
     fraction_ps = time_ps - latest * ui_ps;
     base = HISTORY - last_bit + latest;
     sum = offset_mv;
-    for (int k = -1; k < 8 * GROUPS - 1; k++) begin
-      if (history_dq[base - 1 - k]) sum += tap_mv(DQ, fraction_ps, k);
-      if (history_a[base - 1 - k]) sum += tap_mv(NBR_A, fraction_ps, k);
-      if (history_b[base - 1 - k]) sum += tap_mv(NBR_B, fraction_ps, k);
-    end
+    for (int k = -1; k < 8 * GROUPS - 1; k++)
+      for (int stream = DQ; stream <= NBR_B; stream++)
+        if (history[stream * HISTORY + base - 1 - k]) sum += tap_mv(stream, fraction_ps, k);
     return sum;
   endfunction
 
-  always @(posedge sample_even) if (active) y_even_mv = level_mv(EVEN);
-  always @(posedge sample_odd) if (active) y_odd_mv = level_mv(ODD);
+  // One block, written out in line, serves both slicers because it runs at every slicer instant of
+  // the byte. The delay line moves both strobes in one event, so the level of sample_even tells which
+  // edge this is. The tables are shared by the byte, since every DQ samples at the same fraction of
+  // a bit. One shift brings the bits of all three streams to fixed places, which costs far less in
+  // Icarus than a part-select with a variable base for each group.
+  always @(posedge sample_even or posedge sample_odd) if (active) begin
+    slot = sample_even ? EVEN : ODD;
+    if (!started) level = offset_mv;
+    else begin
+      time_ps = $realtime - first_ref_ps;
+      latest = $rtoi(time_ps / ui_ps);
+      fraction_ps = time_ps - latest * ui_ps;
+      if (fraction_ps - table_fraction_ps[slot] > SAME_FRACTION_PS || table_fraction_ps[slot] - fraction_ps > SAME_FRACTION_PS)
+        build_tables(slot, fraction_ps);
+      window = history >> (HISTORY - 23 - last_bit + latest);
+      first = slot * TABLE_SIZE;
+      level = offset_mv
+        + group_mv[first + window[23:16]]
+        + group_mv[first + 256 + window[15:8]]
+        + group_mv[first + 512 + window[7:0]]
+        + group_mv[first + 768 + window[HISTORY+23:HISTORY+16]]
+        + group_mv[first + 1024 + window[HISTORY+15:HISTORY+8]]
+        + group_mv[first + 1280 + window[HISTORY+7:HISTORY]]
+        + group_mv[first + 1536 + window[2*HISTORY+23:2*HISTORY+16]]
+        + group_mv[first + 1792 + window[2*HISTORY+15:2*HISTORY+8]]
+        + group_mv[first + 2048 + window[2*HISTORY+7:2*HISTORY]];
+    end
+    if (slot == EVEN) y_even_mv = level;
+    else y_odd_mv = level;
+  end
+
   always @(posedge probe) y_probe_mv = probe_mv();
 
 endmodule

@@ -19,13 +19,12 @@ module dqs_delay_line_model (
   end
 
   // An edge that would leave before the one ahead of it is lost, which is what the stages do when
-  // the code falls with edges in flight.
+  // the code falls with edges in flight. Both outputs move in one event.
   always @(in) begin
     exit_ps = $realtime + delay_ps(code);
     if (exit_ps > last_exit_ps) begin
       last_exit_ps = exit_ps;
-      out <= #(exit_ps - $realtime) in;
-      outb <= #(exit_ps - $realtime) !in;
+      {out, outb} <= #(exit_ps - $realtime) {in, !in};
     end
   end
 

@@ -55,7 +55,7 @@ package model_params;
     if (fd == 0) $fatal(1, "model_params: cannot open %s", path);
     if ($fgets(line, fd) == 0) $fatal(1, "model_params: %s is empty", path);
     fields = $sscanf(line, "# %s %s %s %s", tag, name, file_corner, rest);
-    if (fields != 3 || tag != "burlap-strobe" || name != block || line.substr(0, 1) != "# ")
+    if (fields != 3 || line != {"# burlap-strobe ", block, " ", file_corner, "\n"})
       $fatal(1, "model_params: %s does not begin with '# burlap-strobe %s CORNER'", path, block);
     if (corner == "") corner = file_corner;
     else if (file_corner != corner)
@@ -74,7 +74,7 @@ package model_params;
   endfunction
 
   function automatic void garbled(input string path, input int row, input string line);
-    $fatal(1, "model_params: %s row %0d does not parse: %s", path, row + 1, line);
+    $fatal(1, "model_params: %s line %0d does not parse: %s", path, row + 2, line);
   endfunction
 
   // CODE TABLES
@@ -154,7 +154,7 @@ package model_params;
       fields = $sscanf(line, "%s %f %s", key, value, rest);
       if (fields != 2 || !finite(value)) garbled(path, row, line);
       index = key_index(key);
-      if (index < 0) $fatal(1, "model_params: %s row %0d has an unknown key %s", path, row + 1, key);
+      if (index < 0) $fatal(1, "model_params: %s line %0d has an unknown key %s", path, row + 2, key);
       case (index)
         0: vdd = value;
         1: vddq = value;

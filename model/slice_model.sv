@@ -49,9 +49,7 @@ module slice_model #(
   for (genvar i = 0; i < DQ_COUNT; i++) begin : lane
     logic [7:0] word_a, word_b;
     real y_even_mv, y_odd_mv, y_probe_mv;
-    logic qe, qo, even_run, odd_run;
-    logic [1:0] even_slot, odd_slot;
-    logic [3:0] even_word, odd_word;
+    logic qe, qo;
 
     assign word_a = i > 0 ? ser_data[8*i-8 +: 8] : 8'd0;
     assign word_b = i < DQ_COUNT - 1 ? ser_data[8*i+8 +: 8] : 8'd0;
@@ -62,21 +60,13 @@ module slice_model #(
       .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv(y_probe_mv)
     );
 
-    strongarm_model slicer_even (.clk(strobe_out), .inp(1.0e-3 * y_even_mv), .inn(0.0), .offset_mv(slicer_offset), .q(qe));
-    strongarm_model slicer_odd (.clk(strobe_outb), .inp(1.0e-3 * y_odd_mv), .inn(0.0), .offset_mv(slicer_offset), .q(qo));
+    strongarm_model slicer_even (.clk(strobe_out), .inp_mv(y_even_mv), .inn_mv(0.0), .offset_mv(slicer_offset), .q(qe));
+    strongarm_model slicer_odd (.clk(strobe_outb), .inp_mv(y_odd_mv), .inn_mv(0.0), .offset_mv(slicer_offset), .q(qo));
 
-    strobe_divider_model divider (
+    divider_demux_model divider (
       .strobe(strobe_out), .strobeb(strobe_outb), .rst(div_rst), .extra_periods(divider_phases[4*i +: 4]),
-      .even_run(even_run), .even_slot(even_slot), .odd_run(odd_run), .odd_slot(odd_slot), .wclk(wclk[i])
+      .qe(qe), .qo(qo), .wclk(wclk[i]), .word(rx_word[8*i +: 8])
     );
-
-    demux4_model demux_even (.d(qe), .clk(strobe_out), .run(even_run), .slot(even_slot), .q(even_word));
-    demux4_model demux_odd (.d(qo), .clk(strobe_outb), .run(odd_run), .slot(odd_slot), .q(odd_word));
-
-    for (genvar s = 0; s < 4; s++) begin : pair
-      assign rx_word[8*i + 2*s] = even_word[s];
-      assign rx_word[8*i + 2*s + 1] = odd_word[s];
-    end
   end
 
 endmodule

@@ -3,9 +3,9 @@
 
 module strongarm_model (
   input  logic clk,
-  input  real  inp,        // volts
-  input  real  inn,        // volts
-  input  real  offset_mv,  // added to inp - inn
+  input  real  inp_mv,
+  input  real  inn_mv,
+  input  real  offset_mv,  // added to inp_mv - inn_mv
   output logic q
 );
 
@@ -13,6 +13,6 @@ module strongarm_model (
 
   // q follows at the falling edge, which stands for the resolution time. The inputs are read there
   // too, so a source that samples on the rising edge must hold its value until the next one.
-  always @(negedge clk) q = inp - inn + 1.0e-3 * offset_mv > 0.0;
+  always @(negedge clk) q = inp_mv - inn_mv + offset_mv > 0.0;
 
 endmodule

@@ -16,7 +16,7 @@ module zq_replica_model (
   import model_params::*;
 
   real pu_ohm, pd_ohm;
-  real zq_pin, pulldown_node, sensed, inp, inn, offset_mv;
+  real zq_pin, pulldown_node, sensed, inp_mv, inn_mv, offset_mv;
 
   pod_leg_model #(.PULL_UP(1)) replica_pu (.code(pu_code), .ohm(pu_ohm));
   pod_leg_model #(.PULL_UP(0)) replica_pd (.code(pd_code), .ohm(pd_ohm));
@@ -26,11 +26,11 @@ module zq_replica_model (
     zq_pin = vddq * rzq_ohm / (rzq_ohm + pu_ohm);
     pulldown_node = vddq * pd_ohm / (pu_ohm + pd_ohm);
     sensed = sel ? pulldown_node : zq_pin;
-    inp = swap ? vhalf : sensed;
-    inn = swap ? sensed : vhalf;
+    inp_mv = 1000.0 * (swap ? vhalf : sensed);
+    inn_mv = 1000.0 * (swap ? sensed : vhalf);
     offset_mv = zq_offset_mv + extra_offset_mv;
   end
 
-  strongarm_model comparator (.clk(clk), .inp(inp), .inn(inn), .offset_mv(offset_mv), .q(cmp));
+  strongarm_model comparator (.clk(clk), .inp_mv(inp_mv), .inn_mv(inn_mv), .offset_mv(offset_mv), .q(cmp));
 
 endmodule

@@ -212,6 +212,8 @@ def remove(name):
     ("step.txt", replace_line("step.txt", 100, "301 0 0 0\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pu synthetic\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd tt\n")),
+    ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd synthetic extra\n")),
+    ("leg_pd.txt", replace_line("leg_pd.txt", 0, "#burlap-strobe leg_pd synthetic\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 5, "5 -10\n")),
     ("delay.txt", replace_line("delay.txt", 7, "8 2042\n")),
     ("values.txt", replace_line("values.txt", 3, "ui 625\n")),

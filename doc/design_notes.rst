@@ -337,3 +337,18 @@ Time step of the strobe path
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
   window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.
+
+Model
+-----
+
+Keys of values.txt in a case statement
+  Icarus stopped in the parameter reader with "%cmp/u operand width mismatch" at a ``case`` on the
+  key strings of values.txt. The reader now looks the key up in a list of names with ``==``.
+
+Bring-up too slow on the model
+  The first byte bring-up on the synthetic parameters took 180 s of CPU for 169 us of model time.
+  Every channel evaluated its level at every strobe edge, also while the dividers were held through
+  the whole ZQ calibration, every DQ rebuilt its own ISI tables after each code change, and a
+  part-select with a variable base for each group cost more than the table lookups. The channels now
+  evaluate only while div_rst is low, the byte shares one set of tables because all DQ sample at the
+  same fraction of a bit, and one shift lines up the bits of the three streams.

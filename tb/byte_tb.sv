@@ -9,7 +9,7 @@ module byte_tb;
   localparam real CLK100_PS = 10000.0;
   localparam real STROBE_PS = 1250.0;
   localparam int RESET_CYCLES = 8;
-  localparam real BRINGUP_LIMIT_PS = 2.0e9;  // past every time-out of the logic
+  localparam real BRINGUP_LIMIT_PS = 1.0e9;  // past the time-outs of zq_cal and read_train
   localparam int FLUSH_WORDS = 16;
   localparam int SETTLE_CYCLES = 16;
   localparam int PRBS_LENGTH = 15;
@@ -18,8 +18,16 @@ module byte_tb;
   localparam real RON_HIGH_OHM = 44.0;
   localparam int LEGS = 6;
 
-  // REGISTER ADDRESSES
+  // STATUS REGISTER
   localparam logic [7:0] STATUS = 8'h04;
+  localparam int STEP_LSB = 13;                  // three bits, 3 while training
+  localparam logic [2:0] STEP_TRAINING = 3'd3;
+  localparam int ZQ_RANGE_BIT = 3;
+  localparam int ZQ_TIMEOUT_BIT = 4;
+  localparam int TRAIN_FAIL_BIT = 5;
+  localparam int TRAIN_TIMEOUT_BIT = 6;
+  localparam int ZQ_LIMIT_BIT = 8;
+  localparam int TRAIN_LIMIT_BIT = 9;
 
   // PLUSARGS
   string params_dir, mode, expect_outcome, phases_text;
@@ -223,16 +231,16 @@ module byte_tb;
     while (!ended && $realtime - release_ps < BRINGUP_LIMIT_PS) begin
       repeat (16) @(posedge clk100);
       read_register(STATUS, status);
-      ended = done || fail || (mode == "zq" && status[14:12] >= 3'd4);
+      ended = done || fail || (mode == "zq" && status[STEP_LSB +: 3] >= STEP_TRAINING);
     end
     end_ps = $realtime;
     training_time_us = (end_ps - release_ps) * 1.0e-6;
     read_register(STATUS, status);
 
-    zq_out_of_range = status[3];
-    zq_timeout = status[4] || status[8];
-    train_fail = status[5];
-    train_timeout = status[6] || status[9];
+    zq_out_of_range = status[ZQ_RANGE_BIT];
+    zq_timeout = status[ZQ_TIMEOUT_BIT] || status[ZQ_LIMIT_BIT];
+    train_fail = status[TRAIN_FAIL_BIT];
+    train_timeout = status[TRAIN_TIMEOUT_BIT] || status[TRAIN_LIMIT_BIT];
     converged = done && !fail && mode == "full";
     ron_pu_ohm = leg_ohm(1, pu_code) / LEGS;
     ron_pd_ohm = leg_ohm(0, pd_code) / LEGS;

@@ -49,7 +49,7 @@ def figures(result, names):
 @pytest.fixture(scope="session")
 def benches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
-    return {top: compile_bench(folder, top) for top in ("eye_tb", "zq_replica_tb", "delay_line_tb")}
+    return {top: compile_bench(folder, top) for top in ("eye_tb", "zq_replica_tb", "delay_line_tb", "front_end_tb")}
 
 
 def write_bits(path, rows):
@@ -171,6 +171,54 @@ def test_delay_line_code_change(benches, tmp_path, before, after, edges_out, sho
     assert float(values["shortest_low_ps"]) == pytest.approx(shortest_low, abs=1e-3)
     assert float(values["shortest_high_ps"]) == pytest.approx(625.0, abs=1e-3)
     assert int(values["outb_mismatches"]) == 0
+
+
+# DIVIDERS AND DEMULTIPLEXERS
+
+def streams(path, received):
+    bits = {dq: [] for dq in range(8)}
+    for line in path.read_text().splitlines():
+        if received:
+            dq, value = line.split()
+            bits[int(dq)] += [(int(value, 16) >> k) & 1 for k in range(8)]
+        else:
+            word = int(line, 16)
+            for dq in range(8):
+                bits[dq] += [(word >> (8 * dq + k)) & 1 for k in range(8)]
+    return {dq: np.array(stream) for dq, stream in bits.items()}
+
+
+def offsets(folder):
+    sent, received = streams(folder / "sent.txt", False), streams(folder / "received.txt", True)
+    found = {}
+    for dq in range(8):
+        window = received[dq][16:416]
+        assert len(window) == 400
+        found[dq] = [offset for offset in range(len(sent[dq]) - len(window))
+                     if np.array_equal(sent[dq][offset:offset + len(window)], window)]
+    return found
+
+
+@pytest.mark.parametrize("phases", ["00000000", "01230123", "30000002"])
+def test_divider_release_sets_word_boundary(benches, tmp_path, phases):
+    result = run(benches["front_end_tb"], tmp_path, params=SYNTHETIC, vref_code=28, delay_code=70,
+                 divider_phases=phases)
+    figures(result, ["words"])
+    found = offsets(tmp_path)
+    assert all(len(found[dq]) == 1 for dq in range(8)), found
+    for dq in range(8):
+        assert found[dq][0] - found[0][0] == 2 * (int(phases[dq]) - int(phases[0]))
+
+
+def test_slicer_stuck_high_loses_the_stream(benches, tmp_path):
+    params = tmp_path / "params"
+    shutil.copytree(SYNTHETIC, params)
+    values = (params / "values.txt").read_text().replace("ctle_zero_mv -200", "ctle_zero_mv 300")
+    (params / "values.txt").write_text(values)
+    result = run(benches["front_end_tb"], tmp_path, params=params, vref_code=28, delay_code=70,
+                 divider_phases="00000000")
+    figures(result, ["words"])
+    assert all(not hits for hits in offsets(tmp_path).values())
 
 
 # PARAMETER FILES

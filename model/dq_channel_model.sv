@@ -26,7 +26,7 @@ module dq_channel_model (
   // DQ, NBR_A and NBR_B side by side, the top bit of each the latest bit received
   logic [3*HISTORY-1:0] history, window;
   int last_bit;
-  real first_ref_ps;
+  real first_ref_ps, expected_ps;
   bit started = 0;
 
   initial history = '0;
@@ -43,8 +43,8 @@ module dq_channel_model (
   end
 
   always @(negedge clk200) if (started) begin
-    if ($realtime - (first_ref_ps + (last_bit + 1) * ui_ps - 4.0 * ui_ps) > SAME_PS
-        || (first_ref_ps + (last_bit + 1) * ui_ps - 4.0 * ui_ps) - $realtime > SAME_PS)
+    expected_ps = first_ref_ps + (last_bit - 3) * ui_ps;
+    if ($realtime - expected_ps > SAME_PS || expected_ps - $realtime > SAME_PS)
       $fatal(1, "dq_channel_model: clk200 is off its 5 ns grid at %0t", $realtime);
     history = {word_b, history[3*HISTORY-1:2*HISTORY+8], word_a, history[2*HISTORY-1:HISTORY+8],
                word, history[HISTORY-1:8]};
@@ -75,11 +75,9 @@ module dq_channel_model (
     return sum;
   endfunction
 
-  // One block, written out in line, serves both slicers because it runs at every slicer instant of
-  // the byte. The delay line moves both strobes in one event, so the level of sample_even tells which
-  // edge this is. The tables are shared by the byte, since every DQ samples at the same fraction of
-  // a bit. One shift brings the bits of all three streams to fixed places, which costs far less in
-  // Icarus than a part-select with a variable base for each group.
+  // Written out in line for speed, because it runs at every slicer instant of the byte. The delay
+  // line moves both strobes in one event, so sample_even tells which edge this is. One shift lines up
+  // the three streams, which costs far less in Icarus than a variable part-select for each group.
   always @(posedge sample_even or posedge sample_odd) if (active) begin
     slot = sample_even ? EVEN : ODD;
     if (!started) level = offset_mv;

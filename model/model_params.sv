@@ -23,7 +23,8 @@ package model_params;
   real delay_table_ps [0:DELAY_ROWS-1];
   real step_mv [0:2][0:STEP_ROWS-1];
 
-  // ISI tables of the even and odd slicers, from one bit ahead to 22 behind in groups of eight
+  // ISI tables of the even and odd slicers, from one bit ahead to 22 behind in groups of eight. The
+  // byte shares them, because every DQ samples at the same fraction of a bit.
   localparam int GROUPS = 3;
   localparam int TABLE_SIZE = 3 * GROUPS * 256;
   localparam real SAME_FRACTION_PS = 1.0e-3;

@@ -7,6 +7,7 @@ module eye_tb;
 
   localparam real FIRST_REF_PS = 20000.0;
   localparam real WORD_PS = 5000.0;
+  localparam real STROBE_PS = 1250.0;
   localparam real PROBE_PS = 5.0;
   localparam int MAX_BITS = 4096;
 
@@ -68,10 +69,10 @@ module eye_tb;
   endfunction
 
   // CLOCKS AND WORDS
-  // clk200 rises on FIRST_REF_PS and every 5 ns after, and the word for an edge is set just after the
-  // edge before it, as the serializer's word register does.
+  // clk200 and the pad strobe rise on bit reference times, and the word for a clk200 edge is set just
+  // after the edge before it, as the serializer's word register does.
   always #(WORD_PS / 2.0) clk200 = !clk200;
-  always #(ui_ps > 0.0 ? ui_ps : 625.0) dqs = !dqs;
+  always #(STROBE_PS / 2.0) dqs = !dqs;
 
   initial begin
     int word_index;
@@ -121,7 +122,7 @@ module eye_tb;
   function automatic real phase_ps(input realtime edge_ps);
     real offset_ps;
     offset_ps = edge_ps - FIRST_REF_PS;
-    return offset_ps - 2.0 * ui_ps * $floor(offset_ps / (2.0 * ui_ps));
+    return offset_ps - STROBE_PS * $floor(offset_ps / STROBE_PS);
   endfunction
 
   initial begin

@@ -51,8 +51,18 @@ module slice_model #(
     real y_even_mv, y_odd_mv, y_probe_mv;
     logic qe, qo;
 
-    assign word_a = i > 0 ? ser_data[8*i-8 +: 8] : 8'd0;
-    assign word_b = i < DQ_COUNT - 1 ? ser_data[8*i+8 +: 8] : 8'd0;
+    // A DQ at the edge of the byte has one neighbour.
+    if (i > 0) begin : lower
+      assign word_a = ser_data[8*i-8 +: 8];
+    end else begin : lower_edge
+      assign word_a = 8'd0;
+    end
+
+    if (i < DQ_COUNT - 1) begin : upper
+      assign word_b = ser_data[8*i+8 +: 8];
+    end else begin : upper_edge
+      assign word_b = 8'd0;
+    end
 
     dq_channel_model channel (
       .clk200(clk200), .word(ser_data[8*i +: 8]), .word_a(word_a), .word_b(word_b), .vref(vref), .active(!div_rst),

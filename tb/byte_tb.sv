@@ -122,7 +122,7 @@ module byte_tb;
   // ASSERTIONS
   bit released = 0;
   int assertion_failures = 0;
-  realtime zq_change_ps = 0.0;
+  realtime zq_change_ps = 0.0, edge_ps;
 
   task automatic assertion(input string message);
     assertion_failures++;
@@ -132,10 +132,13 @@ module byte_tb;
   // The ZQ model has no settling, so the comparator may only be fired on a settled node.
   always @(pu_code or pd_code or zq_sel or zq_swap) zq_change_ps = $realtime;
 
-  always @(posedge zq_clk)
-    if (rst_n && $realtime - zq_change_ps < SETTLE_CYCLES * CLK100_PS)
-      assertion($sformatf("zq_clk rose %0.1f ns after a code, sel or swap change",
-                          ($realtime - zq_change_ps) / 1000.0));
+  // Checked 1 ps late, so that a change on the same edge as zq_clk counts.
+  always @(posedge zq_clk) begin
+    edge_ps = $realtime;
+    #1;
+    if (rst_n && edge_ps - zq_change_ps < SETTLE_CYCLES * CLK100_PS)
+      assertion($sformatf("zq_clk rose %0.1f ns after a code, sel or swap change", (edge_ps - zq_change_ps) / 1000.0));
+  end
 
   // The step responses hold for the top boost only.
   always @(posedge clk100)

@@ -210,15 +210,21 @@ def test_divider_release_sets_word_boundary(benches, tmp_path, phases):
         assert found[dq][0] - found[0][0] == 2 * (int(phases[dq]) - int(phases[0]))
 
 
-def test_slicer_stuck_high_loses_the_stream(benches, tmp_path):
+# At ctle_zero_mv = -100 the eye lies between -100 and +300 mV, so the stream comes through with a
+# slicer offset of +150 mV and not with -150 mV.
+@pytest.mark.parametrize("zero_mv, offset_mv, found", [(-200, 5, True), (300, 5, False), (-100, 150, True),
+                                                       (-100, -150, False)])
+def test_slicer_threshold(benches, tmp_path, zero_mv, offset_mv, found):
     params = tmp_path / "params"
     shutil.copytree(SYNTHETIC, params)
-    values = (params / "values.txt").read_text().replace("ctle_zero_mv -200", "ctle_zero_mv 300")
+    values = (params / "values.txt").read_text()
+    values = values.replace("ctle_zero_mv -200", f"ctle_zero_mv {zero_mv}")
+    values = values.replace("slicer_offset_mv 5", f"slicer_offset_mv {offset_mv}")
     (params / "values.txt").write_text(values)
     result = run(benches["front_end_tb"], tmp_path, params=params, vref_code=28, delay_code=70,
                  divider_phases="00000000")
     figures(result, ["words"])
-    assert all(not hits for hits in offsets(tmp_path).values())
+    assert all(len(hits) == (1 if found else 0) for hits in offsets(tmp_path).values())
 
 
 # PARAMETER FILES

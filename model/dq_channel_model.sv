@@ -54,8 +54,9 @@ module dq_channel_model (
   // LEVEL AT THE SLICER INSTANT
   real offset_mv;
 
-  int slot, latest, first;
+  int slot, latest, set, first;
   real time_ps, fraction_ps, level;
+  int slot_set [0:1] = '{0, 0};
 
   always @(vref) offset_mv = ctle_zero_mv + 1000.0 * ctle_vref_gain * (vref - vref_step_v);
 
@@ -85,10 +86,13 @@ module dq_channel_model (
       time_ps = $realtime - first_ref_ps;
       latest = $rtoi(time_ps / ui_ps);
       fraction_ps = time_ps - latest * ui_ps;
-      if (fraction_ps - table_fraction_ps[slot] > SAME_FRACTION_PS || table_fraction_ps[slot] - fraction_ps > SAME_FRACTION_PS)
-        build_tables(slot, fraction_ps);
+      set = slot_set[slot];
+      if (fraction_ps - set_fraction_ps[set] > SAME_FRACTION_PS || set_fraction_ps[set] - fraction_ps > SAME_FRACTION_PS) begin
+        set = table_set(fraction_ps);
+        slot_set[slot] = set;
+      end
+      first = set * TABLE_SIZE;
       window = history >> (HISTORY - 23 - last_bit + latest);
-      first = slot * TABLE_SIZE;
       level = offset_mv
         + group_mv[first + window[23:16]]
         + group_mv[first + 256 + window[15:8]]

@@ -23,14 +23,17 @@ package model_params;
   real delay_table_ps [0:DELAY_ROWS-1];
   real step_mv [0:2][0:STEP_ROWS-1];
 
-  // ISI tables of the even and odd slicers, from one bit ahead to 22 behind in groups of eight. The
-  // byte shares them, because every DQ samples at the same fraction of a bit.
+  // ISI tables from one bit ahead to 22 behind in groups of eight, one set for each sampling fraction
+  // met so far. The byte shares them, because every DQ samples at the same fraction of a bit, and
+  // training comes back to the same delay codes row after row.
   localparam int GROUPS = 3;
   localparam int TABLE_SIZE = 3 * GROUPS * 256;
+  localparam int TABLE_SETS = 256;
   localparam real SAME_FRACTION_PS = 1.0e-3;
 
-  real group_mv [0:2*TABLE_SIZE-1];
-  real table_fraction_ps [0:1] = '{-1.0, -1.0};
+  real group_mv [0:TABLE_SETS*TABLE_SIZE-1];
+  real set_fraction_ps [0:TABLE_SETS-1];
+  int sets_built, last_set;
 
   // SCALARS OF VALUES.TXT
   real vdd, vddq, ui_ps, vhalf_v;
@@ -40,7 +43,7 @@ package model_params;
   real strobe_supply_ps_per_mv_code0, strobe_supply_ps_per_mv_code255, vref_step_mv;
 
   string corner;
-  real step_scale;  // 0 removes the eye altogether
+  real step_scale;  // 0 removes the eye, set before the first slicer instant
   bit loaded = 0;
 
   // FILE HANDLING
@@ -195,7 +198,9 @@ package model_params;
     read_step(dir);
     read_values(dir);
     step_scale = 1.0;
-    table_fraction_ps = '{-1.0, -1.0};
+    sets_built = 0;
+    last_set = 0;
+    set_fraction_ps[0] = -1.0;
     loaded = 1;
   endtask
 
@@ -237,12 +242,12 @@ package model_params;
   // ISI TABLES
   // Entry v of a group is the sum of the taps of the set bits of v, bit 7 the newest, for DQ, NBR_A
   // and NBR_B in turn.
-  function automatic void build_tables(input int slot, input real fraction_ps);
+  function automatic void build_set(input int set, input real fraction_ps);
     int first;
     real tap;
     for (int stream = DQ; stream <= NBR_B; stream++)
       for (int group = 0; group < GROUPS; group++) begin
-        first = slot * TABLE_SIZE + (stream * GROUPS + group) * 256;
+        first = set * TABLE_SIZE + (stream * GROUPS + group) * 256;
         group_mv[first] = 0.0;
         for (int position = 0; position < 8; position++) begin
           tap = tap_mv(stream, fraction_ps, 8 * group + 6 - position);
@@ -250,7 +255,28 @@ package model_params;
             group_mv[first + value + (1 << position)] = group_mv[first + value] + tap;
         end
       end
-    table_fraction_ps[slot] = fraction_ps;
+    set_fraction_ps[set] = fraction_ps;
+  endfunction
+
+  function automatic bit same_fraction(input real a_ps, input real b_ps);
+    return a_ps - b_ps < SAME_FRACTION_PS && b_ps - a_ps < SAME_FRACTION_PS;
+  endfunction
+
+  // Table set of a fraction. A new fraction gets a set of its own, and once all are taken the oldest
+  // is built over, so a user must check set_fraction_ps of its set before every use.
+  function automatic int table_set(input real fraction_ps);
+    int set;
+    if (same_fraction(set_fraction_ps[last_set], fraction_ps)) return last_set;
+    for (set = 0; set < sets_built && set < TABLE_SETS; set++)
+      if (same_fraction(set_fraction_ps[set], fraction_ps)) begin
+        last_set = set;
+        return set;
+      end
+    set = sets_built % TABLE_SETS;
+    build_set(set, fraction_ps);
+    sets_built++;
+    last_set = set;
+    return set;
   endfunction
 
 endpackage

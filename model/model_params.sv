@@ -28,7 +28,7 @@ package model_params;
   // training comes back to the same delay codes row after row.
   localparam int GROUPS = 3;
   localparam int TABLE_SIZE = 3 * GROUPS * 256;
-  localparam int TABLE_SETS = 256;
+  localparam int TABLE_SETS = 512;  // both slicers at every delay code
   localparam real SAME_FRACTION_PS = 1.0e-3;
 
   real group_mv [0:TABLE_SETS*TABLE_SIZE-1];

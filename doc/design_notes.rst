@@ -352,5 +352,6 @@ Bring-up too slow on the model
   part-select with a variable base for each group cost more than the table lookups. The channels now
   evaluate only while div_rst is low, the byte shares one set of tables because all DQ sample at the
   same fraction of a bit, and one shift lines up the bits of the three streams. The same bring-up then
-  took 66 s, and a bring-up on the tt parameters with the current logic takes 33 s of CPU for 180 us of
-  model time.
+  took 66 s. Training comes back to the same delay codes on every vref row, so the tables are now kept
+  for each sampling fraction, and a bring-up on the tt parameters with the current logic takes 28 s of
+  CPU for 180 us of model time.

@@ -31,8 +31,11 @@ package model_params;
   localparam int TABLE_SETS = 512;  // both slicers at every delay code
   localparam real SAME_FRACTION_PS = 1.0e-3;
 
+  localparam int HASH_SIZE = 2 * TABLE_SETS;
+
   real group_mv [0:TABLE_SETS*TABLE_SIZE-1];
   real set_fraction_ps [0:TABLE_SETS-1];
+  int hash_set [0:HASH_SIZE-1];  // set of a fraction in femtoseconds, by open addressing
   int sets_built, last_set;
 
   // SCALARS OF VALUES.TXT
@@ -198,9 +201,7 @@ package model_params;
     read_step(dir);
     read_values(dir);
     step_scale = 1.0;
-    sets_built = 0;
-    last_set = 0;
-    set_fraction_ps[0] = -1.0;
+    forget_sets();
     loaded = 1;
   endtask
 
@@ -262,19 +263,35 @@ package model_params;
     return a_ps - b_ps < SAME_FRACTION_PS && b_ps - a_ps < SAME_FRACTION_PS;
   endfunction
 
-  // Table set of a fraction. A new fraction gets a set of its own, and once all are taken the oldest
-  // is built over, so a user must check set_fraction_ps of its set before every use.
+  function automatic void forget_sets();
+    foreach (hash_set[index]) hash_set[index] = -1;
+    sets_built = 0;
+    last_set = 0;
+    set_fraction_ps[0] = -1.0;
+  endfunction
+
+  // Table set of a fraction, built when the fraction is new. Once every set is taken they are all
+  // forgotten and built again as needed, so a user must check set_fraction_ps of its set before
+  // every use.
   function automatic int table_set(input real fraction_ps);
-    int set;
+    int index, set;
     if (same_fraction(set_fraction_ps[last_set], fraction_ps)) return last_set;
-    for (set = 0; set < sets_built && set < TABLE_SETS; set++)
-      if (same_fraction(set_fraction_ps[set], fraction_ps)) begin
-        last_set = set;
-        return set;
+    index = $rtoi(fraction_ps * 1000.0 + 0.5) % HASH_SIZE;
+    while (hash_set[index] >= 0) begin
+      if (same_fraction(set_fraction_ps[hash_set[index]], fraction_ps)) begin
+        last_set = hash_set[index];
+        return last_set;
       end
-    set = sets_built % TABLE_SETS;
-    build_set(set, fraction_ps);
+      index = (index + 1) % HASH_SIZE;
+    end
+    if (sets_built == TABLE_SETS) begin
+      forget_sets();
+      index = $rtoi(fraction_ps * 1000.0 + 0.5) % HASH_SIZE;
+    end
+    set = sets_built;
     sets_built++;
+    build_set(set, fraction_ps);
+    hash_set[index] = set;
     last_set = set;
     return set;
   endfunction

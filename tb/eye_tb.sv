@@ -24,8 +24,8 @@ module eye_tb;
   logic [5:0] vref_code_bus;
   logic [7:0] delay_code_bus;
   logic strobe, strobe_out, strobe_outb;
-  real vref, vhalf, y_even_mv, y_odd_mv, y_probe_mv;
-  real direct_even_mv, unused_even_mv, unused_odd_mv, table_error_mv;
+  real vref, vhalf, y_even_mv, y_odd_mv, eye_mv;
+  real direct_even_mv, table_error_mv;
 
   // PLUSARGS AND BITS
   initial begin
@@ -98,16 +98,23 @@ module eye_tb;
 
   dq_channel_model channel (
     .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref), .active(1'b1),
-    .sample_even(strobe_out), .sample_odd(strobe_outb), .probe(probe),
-    .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv(y_probe_mv)
+    .sample_even(strobe_out), .sample_odd(strobe_outb), .probe(1'b0),
+    .y_even_mv(y_even_mv), .y_odd_mv(y_odd_mv), .y_probe_mv()
+  );
+
+  // The eye comes from a channel whose even slicer fires on the probe.
+  dq_channel_model eye (
+    .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref), .active(1'b1),
+    .sample_even(probe), .sample_odd(1'b0), .probe(1'b0),
+    .y_even_mv(eye_mv), .y_odd_mv(), .y_probe_mv()
   );
 
   // TABLES AGAINST THE DIRECT SUM
-  // A second channel sums the taps directly at every even slicer instant.
+  // Another channel sums the taps directly at every even slicer instant.
   dq_channel_model direct (
     .clk200(clk200), .word(word_dq), .word_a(word_a), .word_b(word_b), .vref(vref), .active(1'b1),
     .sample_even(1'b0), .sample_odd(1'b0), .probe(strobe_out),
-    .y_even_mv(unused_even_mv), .y_odd_mv(unused_odd_mv), .y_probe_mv(direct_even_mv)
+    .y_even_mv(), .y_odd_mv(), .y_probe_mv(direct_even_mv)
   );
 
   initial table_error_mv = 0.0;
@@ -136,7 +143,7 @@ module eye_tb;
       #(FIRST_REF_PS + point * PROBE_PS - $realtime);
       probe = 1'b1;
       #(PROBE_PS / 2.0);
-      $fdisplay(fd, "%.1f %.4f", point * PROBE_PS, y_probe_mv);
+      $fdisplay(fd, "%.1f %.4f", point * PROBE_PS, eye_mv);
       probe = 1'b0;
     end
     $fclose(fd);

@@ -359,3 +359,21 @@ PRBS logic slow in Icarus
   bench of byte_phy, 20 us of simulated time took 7.8 s of CPU, against 2.0 s with the PRBS logic
   taken out. Each tap length is now written as vector equations on the last 31 bits, in blocks no
   longer than the tap, and the same run takes 2.6 s.
+
+Model
+-----
+
+Keys of values.txt in a case statement
+  Icarus stopped in the parameter reader with "%cmp/u operand width mismatch" at a ``case`` on the
+  key strings of values.txt. The reader now looks the key up in a list of names with ``==``.
+
+Bring-up too slow on the model
+  The first byte bring-up on the synthetic parameters took 180 s of CPU for 169 us of model time.
+  Every channel evaluated its level at every strobe edge, also while the dividers were held through
+  the whole ZQ calibration, every DQ rebuilt its own ISI tables after each code change, and a
+  part-select with a variable base for each group cost more than the table lookups. The channels now
+  evaluate only while div_rst is low, the byte shares one set of tables because all DQ sample at the
+  same fraction of a bit, and one shift lines up the bits of the three streams. The same bring-up then
+  took 66 s. Training comes back to the same delay codes on every vref row, so the tables are now kept
+  for each sampling fraction, and a bring-up on the tt parameters with the current logic takes 28 s of
+  CPU for 180 us of model time.

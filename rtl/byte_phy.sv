@@ -94,8 +94,10 @@ module byte_phy #(
 
   // ZQ CALIBRATION
   // zq_cmp is not synchronised. The comparator is fired by zq_clk, a clk100 register, and zq_cal
-  // reads it two clk100 cycles later, so the return is timed as a two-cycle path.
-  zq_cal zq (
+  // reads it two clk100 cycles later, so the return is timed as a two-cycle path. The codes reach the
+  // legs through the code registers one cycle after zq_cal sets them, so its settling count is two
+  // cycles over the 16 that the replica needs.
+  zq_cal #(.SETTLE_CYCLES(18)) zq (
     .clk(clk100), .rst_n(rst100_n), .start(zq_start), .zq_cmp,
     .busy(zq_busy), .done(zq_done), .out_of_range(zq_out_of_range), .timeout(zq_timeout),
     .pu_code(pu_found), .pd_code(pd_found), .zq_sel, .zq_swap, .zq_clk
@@ -106,7 +108,9 @@ module byte_phy #(
   logic       align_start, align_busy, align_done, align_fail;
   logic [1:0] train_tx_mode;
 
-  read_train #(.DQ(DQ)) training (
+  // The coarse grid steps every 4th delay code, so that a failing zone of 55 ps between two eyes at ss
+  // (8.8 ps a code) is never stepped over, and every 8th vref code, to keep 512 points.
+  read_train #(.DQ(DQ), .VREF_STRIDE(8), .DELAY_STRIDE(4)) training (
     .clk(clk100), .rst_n(rst100_n), .start(train_start),
     .chk_locked, .chk_error, .align_done, .align_fail,
     .busy(train_busy), .done(train_done), .fail(train_fail), .timeout(train_timeout),

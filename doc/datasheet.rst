@@ -2,9 +2,9 @@ burlap-strobe datasheet
 =======================
 
 burlap-strobe is one DQ pin with its strobe of a DDR4-style byte slice at 1.6 Gb/s per pin, on the
-SKY130 PDK with 1.8 V devices. This sheet covers the transistor write and read data paths. Every figure names the run that made it and comes from the schematic with junction areas and
-estimated wire loads. Nothing is drawn yet, and nothing here comes from the real-number model, which
-is not built yet.
+SKY130 PDK with 1.8 V devices. This sheet covers the transistor write and read data paths, the byte
+logic and its real-number model. Every figure names the run that made it and says whether it comes from
+the schematic (junction areas and estimated wire loads) or from the model. Nothing is drawn yet.
 
 Operating conditions
 --------------------
@@ -205,3 +205,166 @@ Blocks (same run):
 .. image:: img/read_eye_tt.png
 
 .. image:: img/delay_code_tt.png
+
+Byte logic
+----------
+
+``byte_phy`` (``rtl/``) serves eight DQ and one DQS. After reset it calibrates the driver against the
+ZQ resistor, trains the read path and raises ``done`` or ``fail``. ZQ calibration runs a successive
+approximation on the pull-up leg against the ZQ pin, then on the pull-down leg against a replica
+pull-up at the found code. Each search runs twice, with the comparator inputs swapped, and the two
+codes are averaged, so the comparator offset cancels to within a code. Both searches of a leg ending
+at the same end of the range (0 or 63) raise the out-of-range flag.
+
+Read training scans the Vref code against the strobe delay code on PRBS bursts, first on a coarse grid
+(every 8th Vref code, every 4th delay code), then at the chosen point it finds the Vref range and both
+delay edges code by code and takes their centre. A passing region must have failing codes on both
+sides in delay, so an eye cut by the end of the delay range is never taken. The strobe dividers and
+FIFOs are held in reset across every code change until the line has flushed. Word alignment uses a
+marker that is unique over several words and ends when the marker stands on all eight DQ in the same
+clk100 cycle; it runs only after the last release.
+
+.. list-table:: Ports of byte_phy (DQ = 8)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - clk100, clk200
+     - in
+     - 1, 1
+     -
+     - word clock, serializer word clock with rising edges aligned
+   * - rst_n
+     - in
+     - 1
+     - async
+     - reset, released synchronously inside
+   * - reg_addr, reg_write, reg_wdata, reg_rdata
+     - in, in, in, out
+     - 8, 1, 32, 32
+     - clk100
+     - register port, read data one cycle after the address
+   * - tx_data, rx_data, rx_valid
+     - in, out, out
+     - 128, 128, 1
+     - clk100
+     - mission data, DQ i on bits 16i + 15 to 16i, bit 0 first
+   * - done, fail
+     - out
+     - 1, 1
+     - clk100
+     - bring-up status
+   * - ser_data
+     - out
+     - 64
+     - clk200
+     - serializer words, DQ i on bits 8i + 7 to 8i, bit 0 first
+   * - wclk, rx_word
+     - in, in
+     - 8, 64
+     - wclk[i]
+     - demultiplexer words (qe0 qo0 qe1 qo1 qe2 qo2 qe3 qo3)
+   * - div_rst
+     - out
+     - 1
+     - clk100
+     - holds every strobe divider in reset
+   * - pu_code, pd_code, vref_code, delay_code, boost
+     - out
+     - 6, 6, 6, 8, 3
+     - clk100
+     - codes to the legs, the ladder, the delay line and the equaliser
+   * - zq_sel, zq_swap, zq_clk, zq_cmp
+     - out, out, out, in
+     - 1 each
+     - clk100
+     - ZQ replica node, comparator input swap, comparator clock and result
+   * - map_valid, map_vref, map_delay, map_pass
+     - out
+     - 1, 6, 8, 1
+     - clk100
+     - one pulse per training point, for the training trace
+
+.. list-table:: Registers (32 bits, clk100)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [0] start, [2:1] PRBS order (0 PRBS7, 1 PRBS15, 2 and 3 PRBS31), [3] tx_mode override,
+       [5:4] tx_mode (0 mission, 1 PRBS, 2 marker), [8] clear the PRBS counters
+     - start 1, others 0
+     - RW, [8] write 1 to pulse
+   * - 0x04
+     - STATUS
+     - [0] busy, [1] done, [2] fail, [3] ZQ out of range, [4] ZQ time-out, [5] training failed,
+       [6] training time-out, [7] alignment failed, [8] ZQ step limit, [9] training step limit,
+       [10] ZQ busy, [11] training busy, [12] alignment busy, [15:13] step (0 idle, 1 hold, 2 ZQ,
+       3 training, 4 passed, 5 failed)
+     - 0
+     - RO
+   * - 0x08
+     - PRBS_STATUS
+     - [7:0] locked per DQ, [15:8] sticky error per DQ
+     - 0
+     - RO
+   * - 0x0C
+     - SLIP
+     - [4i + 3:4i] bit slip of DQ i
+     - 0
+     - RO
+   * - 0x10
+     - WORD_DELAY
+     - [7:0] whole-word delay per DQ
+     - 0
+     - RO
+   * - 0x14, 0x18, 0x1C
+     - PU, PD, VREF
+     - [5:0] code driven, [13:8] override value, [16] override enable
+     - 0
+     - [5:0] RO, others RW
+   * - 0x20
+     - DELAY
+     - [7:0] code driven, [15:8] override value, [16] override enable
+     - 0
+     - [7:0] RO, others RW
+   * - 0x24
+     - BOOST
+     - [2:0] code driven, [10:8] override value, [16] override enable
+     - 7, 7, 0
+     - [2:0] RO, others RW
+   * - 0x28
+     - ZQ_LIMIT
+     - ZQ step time-out in clk100 cycles
+     - 0x0010_0000
+     - RW
+   * - 0x2C
+     - TRAIN_LIMIT
+     - training step time-out in clk100 cycles
+     - 0x0400_0000
+     - RW
+   * - 0x30, 0x34
+     - ZQ_CYCLES, TRAIN_CYCLES
+     - cycles that the last ZQ and training steps took
+     - 0
+     - RO
+   * - 0x38
+     - PRBS_WORDS
+     - clk100 words with every DQ locked since the last clear
+     - 0
+     - RO
+   * - 0x40 + 4i
+     - PRBS_ERRORS_i
+     - [15:0] saturating mismatch count of DQ i
+     - 0
+     - RO
+
+The PRBS checker predicts each bit from the bits received, so one flipped bit counts as three
+mismatches. It locks after four clean words and counts only while locked.

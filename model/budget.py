@@ -41,6 +41,7 @@ class SlicerEye:
 
 @dataclass(frozen=True)
 class Budget:
+    ui_ps: float
     margin_left_ui: float
     margin_right_ui: float
     threshold_mv: float  # nominal slicer threshold at ctle_diff
@@ -194,7 +195,7 @@ def margins(eye_t_ps, eye_y_mv, bits, sample_phases_ps, values, vref_table):
             margin_left_ui=margin_ui(left, ui_ps), margin_right_ui=margin_ui(right, ui_ps),
             bathtub_phase_ps=phase + relative, bathtub_ber=bathtub(relative, left, right)))
     return Budget(
-        margin_left_ui=min(slicer.margin_left_ui for slicer in slicers),
+        ui_ps=ui_ps, margin_left_ui=min(slicer.margin_left_ui for slicer in slicers),
         margin_right_ui=min(slicer.margin_right_ui for slicer in slicers),
         threshold_mv=nominal, threshold_shift_mv=shift, vref_error_mv=vref_error, slicers=tuple(slicers))
 

@@ -66,7 +66,7 @@ $(addprefix crossed-,$(CROSSED_BENCHES)): crossed-%: deps
 	  echo "$$command"; \
 	  $$command || echo "exit status $$?"; \
 	done | tee doc/records/crossed_$*.txt
-	test $$(grep -c -E '^$* (ss_cold|ff_hot): ' doc/records/crossed_$*.txt) -eq 2
+	test $$(grep -c -E '^$* (ss_cold|ff_hot): [a-z0-9_]+=' doc/records/crossed_$*.txt) -eq 2
 
 clean:
 	rm -rf build

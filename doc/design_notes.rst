@@ -337,3 +337,29 @@ Time step of the strobe path
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
   window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.
+
+Crossed corners
+---------------
+
+The entries below come from ``make crossed`` (ss_cold is ss at 1.71 V and -40 C with low resistors
+and capacitors, ff_hot is ff at 1.71 V and 125 C with high ones), one run a bench without mismatch.
+
+Equaliser boost at the crossed corners
+  The top code gave 4.24 dB at ss_cold and 5.89 dB at ff_hot (ctle bench, schematic). The row holds at
+  ss alone. The boost follows the resistor corner and the temperature, as ff (-40 C, low resistors)
+  already showed with 4.14 dB. No change was made.
+
+Equaliser DQ device in triode at ff_hot
+  With the pad at VDDQ + 0.3 V the DQ device's VDS was 23 mV below its VDSAT at ff_hot (ctle bench,
+  and a copy of its operating-point loop that printed each device). At ss, with the same temperature
+  and resistors, it keeps 73 mV, so the lower ff threshold, which lifts the source node under a 2.01 V
+  gate, takes the rest. The tails and the reference device stay saturated. It is left open.
+
+No clk-to-q from the slicer at ss_cold
+  With 5 mV over the searched offset, q did not rise after the second clock edge, and the bench
+  reported no clk-to-q. The common level there is 1.62 V. In copies of the deck with a longer transient
+  q never rose at 5 mV, rose 265 ps after the clock at 10 mV and 218 ps after it at 35 mV. At 5 mV the
+  latch nodes resolved the wrong way, while dp and dn had reset to within 2 mV of each other. The
+  search reads a decision that follows one of the same sign and the clk-to-q case one that follows an
+  opposite decision, so both results fit a memory of 5 to 10 mV of the previous decision at ss_cold.
+  It is left open.

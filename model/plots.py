@@ -32,8 +32,8 @@ def bathtub(folder, corner, images=IMAGES):
     axes.set_ylim(1e-18, 1)
     axes.set_xlabel("sampling phase after a bit reference time (UI)")
     axes.set_ylabel("estimated BER")
-    axes.set_title(f"Read bathtub, {corner}, model: margins {result.margin_left_ui:.3f} and "
-                   f"{result.margin_right_ui:.3f} UI, supply cost {supply_cost:.3f} UI not in them", fontsize=9)
+    axes.set_title(f"Read bathtub, {corner}, model\nmargins {result.margin_left_ui:.3f} and "
+                   f"{result.margin_right_ui:.3f} UI, supply cost {supply_cost:.3f} UI (not in the margins)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3, which="both")
     return save(figure, Path(images) / f"bathtub_{corner}.png")

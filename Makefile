@@ -42,7 +42,7 @@ review-r4: deps
 	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner || exit 1; done | tee doc/records/review_r4.txt
 
 review-r5: deps
-	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner; done | tee doc/records/review_r5.txt
+	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner || echo "exit status $$?"; done | tee doc/records/review_r5.txt
 	@# The boost row belongs to ss, so signoff sim reports it missed at ff; the target checks that both
 	@# corners printed their large-signal figures instead of taking the exit status.
 	test $$(grep -c 'r5_delay_diff_ps=' doc/records/review_r5.txt) -eq 2

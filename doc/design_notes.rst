@@ -345,7 +345,7 @@ The entries below come from ``make crossed`` (ss_cold is ss at 1.71 V and -40 C 
 and capacitors, ff_hot is ff at 1.71 V and 125 C with high ones), one run a bench without mismatch.
 
 Equaliser boost at the crossed corners
-  The top code gave 4.24 dB at ss_cold and 5.89 dB at ff_hot (ctle bench, schematic). The row holds at
+  The top code gave 4.25 dB at ss_cold and 5.89 dB at ff_hot (ctle bench, schematic). The row holds at
   ss alone. The boost follows the resistor corner and the temperature, as ff (-40 C, low resistors)
   already showed with 4.14 dB. No change was made.
 
@@ -355,11 +355,12 @@ Equaliser DQ device in triode at ff_hot
   and resistors, it keeps 73 mV, so the lower ff threshold, which lifts the source node under a 2.01 V
   gate, takes the rest. The tails and the reference device stay saturated. It is left open.
 
-No clk-to-q from the slicer at ss_cold
-  With 5 mV over the searched offset, q did not rise after the second clock edge, and the bench
-  reported no clk-to-q. The common level there is 1.62 V. In copies of the deck with a longer transient
-  q never rose at 5 mV, rose 265 ps after the clock at 10 mV and 218 ps after it at 35 mV. At 5 mV the
-  latch nodes resolved the wrong way, while dp and dn had reset to within 2 mV of each other. The
-  search reads a decision that follows one of the same sign and the clk-to-q case one that follows an
-  opposite decision, so both results fit a memory of 5 to 10 mV of the previous decision at ss_cold.
-  It is left open.
+Slicer memory at ss_cold
+  With 5 mV over the searched offset q never rose after the second clock edge at ss_cold, so the bench
+  reported no clk-to-q. In copies of the deck q rose 265 ps after the clock at 10 mV and stayed low at
+  5 mV, with the latch resolving the wrong way. The 1.5 um reset pfets left dp at 0.78 V 300 ps into
+  the reset phase, and dp and dn still about 100 mV below VDD 50 ps before its end, 4 to 21 mV apart
+  depending on the previous decision. The offset search reads a decision that follows one on the same
+  input, so it did not see this memory. The dp and dn reset pfets are now 3 um. The bench then gives
+  271 ps at ss_cold, and at ss 274 ps with 266 to 276 ps over 20 fixed-seed samples (offset -13.4 to
+  15.0 mV at 3 sigma).

@@ -363,4 +363,4 @@ Slicer memory at ss_cold
   depending on the previous decision. The offset search reads a decision that follows one on the same
   input, so it did not see this memory. The dp and dn reset pfets are now 3 um. The bench then gives
   271 ps at ss_cold, and at ss 274 ps with 266 to 276 ps over 20 fixed-seed samples (offset -13.4 to
-  15.0 mV at 3 sigma).
+  15.0 mV at 3 sigma). The lane at tt then compared 546 bits with no error and a 0.844 UI read eye.

@@ -377,3 +377,30 @@ Bring-up too slow on the model
   took 66 s. Training comes back to the same delay codes on every vref row, so the tables are now kept
   for each sampling fraction, and a bring-up on the tt parameters with the current logic takes 28 s of
   CPU for 180 us of model time.
+
+Crossed corners
+---------------
+
+The entries below come from ``make crossed`` (ss_cold is ss at 1.71 V and -40 C with low resistors
+and capacitors, ff_hot is ff at 1.71 V and 125 C with high ones), one run a bench without mismatch.
+
+Equaliser boost at the crossed corners
+  The top code gave 4.25 dB at ss_cold and 5.89 dB at ff_hot (ctle bench, schematic). The row holds at
+  ss alone. The boost follows the resistor corner and the temperature, as ff (-40 C, low resistors)
+  already showed with 4.14 dB. No change was made.
+
+Equaliser DQ device in triode at ff_hot
+  With the pad at VDDQ + 0.3 V the DQ device's VDS was 23 mV below its VDSAT at ff_hot (ctle bench,
+  and a copy of its operating-point loop that printed each device). At ss, with the same temperature
+  and resistors, it keeps 73 mV, so the lower ff threshold, which lifts the source node under a 2.01 V
+  gate, takes the rest. The tails and the reference device stay saturated. It is left open.
+
+Slicer memory at ss_cold
+  With 5 mV over the searched offset q never rose after the second clock edge at ss_cold, so the bench
+  reported no clk-to-q. In copies of the deck q rose 265 ps after the clock at 10 mV and stayed low at
+  5 mV, with the latch resolving the wrong way. The 1.5 um reset pfets left dp at 0.78 V 300 ps into
+  the reset phase, and dp and dn still about 100 mV below VDD 50 ps before its end, 4 to 21 mV apart
+  depending on the previous decision. The offset search reads a decision that follows one on the same
+  input, so it did not see this memory. The dp and dn reset pfets are now 3 um. The bench then gives
+  271 ps at ss_cold, and at ss 274 ps with 266 to 276 ps over 20 fixed-seed samples (offset -13.4 to
+  15.0 mV at 3 sigma). The lane at tt then compared 546 bits with no error and a 0.844 UI read eye.

@@ -48,13 +48,14 @@ def far_levels(corner, pullup, pulldown):
     return found[0], found[1]
 
 
-def start_delay_table(corner):
+def start_delay_table(corner, supply_steps=False):
     """Run the delay bench's own deck at this corner for the delay of the strobe line against code,
-    without its supply steps."""
+    with or without its supply steps."""
     body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
     if ".csparam supply_steps=1" not in body:
         raise spice.SimulationError("the delay bench has no supply_steps switch")
-    body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
+    if not supply_steps:
+        body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
     return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
 
 

@@ -1,0 +1,166 @@
+import numpy
+import pytest
+
+from lane import deck, measure
+from train import params
+
+UI_PS = 625
+
+
+def write_record(path, t, columns):
+    names = list(columns)
+    lines = [" ".join(["time", *names])]
+    for index, time in enumerate(t):
+        lines.append(" ".join(f"{value:.9e}" for value in [time, *(columns[name][index] for name in names)]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def values_example():
+    return {key: float(index) for index, key in enumerate(params.VALUE_KEYS)}
+
+
+# FILES
+
+def test_table_round_trip(tmp_path):
+    table = {code: 300.0 - code for code in range(64)}
+    params.write_file(tmp_path, "leg_pu", "tt", params.code_rows(table, 4))
+    assert (tmp_path / "leg_pu.txt").read_text().splitlines()[0] == "# burlap-strobe leg_pu tt"
+    read = params.read_table(tmp_path, "leg_pu", "tt")
+    assert read.shape == (64, 2)
+    assert read[10, 1] == pytest.approx(290.0)
+
+
+def test_title_with_another_block_or_corner_fails(tmp_path):
+    params.write_file(tmp_path, "leg_pu", "tt", params.code_rows({code: 1.0 for code in range(64)}, 4))
+    (tmp_path / "leg_pu.txt").rename(tmp_path / "leg_pd.txt")
+    with pytest.raises(params.ParameterError, match="leg_pd.txt"):
+        params.read_table(tmp_path, "leg_pd", "tt")
+    params.write_file(tmp_path, "vref", "ss", params.code_rows({code: 1.0 for code in range(64)}, 6))
+    with pytest.raises(params.ParameterError, match="first line"):
+        params.read_table(tmp_path, "vref", "tt")
+
+
+def test_short_long_and_garbled_tables_fail(tmp_path):
+    rows = params.code_rows({code: 1.0 for code in range(64)}, 6)
+    params.write_file(tmp_path, "vref", "tt", rows[:-1])
+    with pytest.raises(params.ParameterError, match="63 rows"):
+        params.read_table(tmp_path, "vref", "tt")
+    params.write_file(tmp_path, "vref", "tt", rows + [(64, "1.0")])
+    with pytest.raises(params.ParameterError, match="65 rows"):
+        params.read_table(tmp_path, "vref", "tt")
+    params.write_file(tmp_path, "vref", "tt", rows[:-1] + [(63, "1.0x")])
+    with pytest.raises(params.ParameterError, match="not a number"):
+        params.read_table(tmp_path, "vref", "tt")
+    params.write_file(tmp_path, "vref", "tt", rows[:-1] + [(63,)])
+    with pytest.raises(params.ParameterError, match="2 finite"):
+        params.read_table(tmp_path, "vref", "tt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParameterError, match="delay.txt"):
+        params.read_table(tmp_path, "delay", "tt")
+
+
+def test_values_round_trip_and_every_key(tmp_path):
+    params.write_values(tmp_path, "ff", values_example())
+    found = params.read_values(tmp_path, "ff")
+    assert found == values_example()
+    assert len((tmp_path / "values.txt").read_text().splitlines()) == 1 + len(params.VALUE_KEYS)
+
+
+def test_values_with_a_key_missing_repeated_or_unknown_fail(tmp_path):
+    values = values_example()
+    del values["zq_offset_mv"]
+    with pytest.raises(params.ParameterError, match="zq_offset_mv"):
+        params.write_values(tmp_path, "tt", values)
+    rows = [(key, 1.0) for key in params.VALUE_KEYS]
+    params.write_file(tmp_path, "values", "tt", rows + [("vdd", 1.0)])
+    with pytest.raises(params.ParameterError, match="unexpected row 'vdd 1.0'"):
+        params.read_values(tmp_path, "tt")
+    params.write_file(tmp_path, "values", "tt", rows[1:] + [("vdd_volts", 1.0)])
+    with pytest.raises(params.ParameterError, match="vdd_volts"):
+        params.read_values(tmp_path, "tt")
+    params.write_file(tmp_path, "values", "tt", rows[1:])
+    with pytest.raises(params.ParameterError, match="no vdd"):
+        params.read_values(tmp_path, "tt")
+
+
+# STEP DECKS
+
+def test_step_stimulus_steps_only_the_named_stream():
+    stimulus = params.step_stimulus("nbr_a")
+    assert stimulus.bits == [0] * len(stimulus.bits) and stimulus.neighbour_b == [0] * len(stimulus.bits)
+    assert stimulus.neighbour_a[params.STEP_BIT - 1:params.STEP_BIT + 1] == [0, 1]
+    assert sum(stimulus.neighbour_a) == len(stimulus.neighbour_a) - params.STEP_BIT
+    assert len(stimulus.bits) % 8 == 0
+    assert len(stimulus.bits) * deck.UI >= stimulus.stop - deck.CLOCK_START
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    assert stimulus.stop > reference + params.STEP_LAST_PS * 1e-12
+
+
+def step_record(tmp_path, delay, height, zero, launch):
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    t = numpy.arange(0, reference + 13.5e-9, 5e-12)
+    ctle = zero + height * numpy.clip((t - reference - delay) / 100e-12, 0, 1)
+    near = 0.6 + 1.0 * numpy.clip((t - reference - launch) / 100e-12 + 0.5, 0, 1)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": near})
+    return reference
+
+
+def test_step_column_known_answer(tmp_path):
+    reference = step_record(tmp_path, delay=1.5e-9, height=0.3, zero=-0.04, launch=400e-12)
+    column, zero_mv, record = params.step_column(tmp_path, reference)
+    grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
+    assert column.size == grid.size == 2601
+    assert zero_mv == pytest.approx(-40.0, abs=1e-6)
+    assert column[0] == pytest.approx(0.0, abs=1e-6)
+    assert column[grid == 1550][0] == pytest.approx(150.0, abs=0.01)
+    assert column[-1] == pytest.approx(300.0, abs=1e-6)
+    assert 1e12 * params.launch_time(record, reference) == pytest.approx(400.0, abs=0.5)
+
+
+def test_step_column_of_a_short_record_fails(tmp_path):
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    t = numpy.arange(0, reference + 5e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        params.step_column(tmp_path, reference)
+
+
+def test_step_column_without_its_column_fails(tmp_path):
+    t = numpy.arange(0, 30e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"near_pad": 0 * t})
+    with pytest.raises(measure.MeasureError, match="ctle_diff"):
+        params.step_column(tmp_path, deck.CLOCK_START + params.STEP_BIT * deck.UI)
+
+
+# STROBE PHASES
+
+def strobe_record(tmp_path, rise_ps, riseb_ps):
+    t = numpy.arange(0, 30e-9, 2e-12)
+    period = deck.STROBE_PERIOD
+
+    def square(phase_ps):
+        position = ((t - deck.CLOCK_START - phase_ps * 1e-12) % period) / period
+        return numpy.where(position < 0.5, 1.8, 0.0)
+
+    write_record(tmp_path / "lane.txt", t, {"strobe_out": square(rise_ps), "strobe_outb": square(riseb_ps)})
+
+
+@pytest.mark.parametrize("rise_ps, riseb_ps", [(300.0, 925.0), (925.0, 300.0), (1200.0, 575.0)])
+def test_strobe_phases_known_answer_in_both_orders(tmp_path, rise_ps, riseb_ps):
+    strobe_record(tmp_path, rise_ps, riseb_ps)
+    rise, riseb = params.strobe_phases(tmp_path)
+    assert 1e12 * rise == pytest.approx(rise_ps, abs=2.0)
+    assert 1e12 * riseb == pytest.approx(riseb_ps, abs=2.0)
+
+
+# ZQ COMPARATOR
+
+@pytest.mark.parametrize("offset, error", [(0.005, 0.0), (-0.005, 0.0), (0.003, -0.001), (-0.001, 0.003)])
+def test_comparator_offset_separates_offset_from_path_error(offset, error):
+    # cmp = inp - inn + offset > 0: the pin trips at vhalf + error - offset with swap low and at
+    # vhalf + error + offset with swap high.
+    found = params.comparator_offset(error - offset, error + offset)
+    assert found[0] == pytest.approx(offset)
+    assert found[1] == pytest.approx(error)

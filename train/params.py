@@ -1,0 +1,445 @@
+import os
+import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from lane import codes, deck, measure, run as lane_run, spice
+
+TARGET_OHM = 240.0
+STEP_BIT = 16               # the stepping bit, 10 ns after the clocks start
+STEP_FIRST_PS = -200
+STEP_LAST_PS = 12800
+STEP_GRID_PS = 5
+BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to just before the step
+VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
+SLICER_3SIGMA_MV = 20.0
+ZQ_PIN_OHM = 240.0
+ZQ_SEARCH_STEPS = 14
+ZQ_SEARCH_SPAN = 0.3        # volts each side of 0 for the return level of the ZQ resistor
+
+VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_mv", "slicer_offset_3sigma_mv",
+              "ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps",
+              "strobe_supply_ps_per_mv_code0", "strobe_supply_ps_per_mv_code255", "vref_step_mv")
+CHANNEL_KEYS = ("ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps")
+TABLES = {"leg_pu": (64, 2), "leg_pd": (64, 2), "vref": (64, 2), "delay": (256, 2),
+          "step": ((STEP_LAST_PS - STEP_FIRST_PS) // STEP_GRID_PS + 1, 4)}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+# FILES
+
+def write_file(folder, block, corner_name, rows):
+    """Write BLOCK.txt with its title line. The file appears whole, because a model may read the folder
+    while the other blocks are still running."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"# burlap-strobe {block} {corner_name}"] + [" ".join(str(item) for item in row) for row in rows]
+    partial = folder / f".{block}.txt.partial"
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, folder / f"{block}.txt")
+
+
+def read_lines(folder, block, corner_name):
+    path = Path(folder) / f"{block}.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: cannot read ({error})") from None
+    title = f"# burlap-strobe {block} {corner_name}"
+    if not lines or lines[0].strip() != title:
+        raise ParameterError(f"{path}: the first line is not '{title}'")
+    return path, [line.split() for line in lines[1:] if line.strip()]
+
+
+def read_table(folder, block, corner_name):
+    """Rows of a table file as a float array, checked for its row and column count."""
+    path, rows = read_lines(folder, block, corner_name)
+    count, columns = TABLES[block]
+    if len(rows) != count:
+        raise ParameterError(f"{path}: {len(rows)} rows, {count} expected")
+    try:
+        table = numpy.array([[float(item) for item in row] for row in rows if len(row) == columns])
+    except ValueError:
+        raise ParameterError(f"{path}: a row holds something that is not a number") from None
+    if table.shape != (count, columns) or not numpy.all(numpy.isfinite(table)):
+        raise ParameterError(f"{path}: every row must hold {columns} finite numbers")
+    return table
+
+
+def read_values(folder, corner_name):
+    path, rows = read_lines(folder, "values", corner_name)
+    found = {}
+    for row in rows:
+        if len(row) != 2 or row[0] not in VALUE_KEYS or row[0] in found:
+            raise ParameterError(f"{path}: unexpected row '{' '.join(row)}'")
+        try:
+            found[row[0]] = float(row[1])
+        except ValueError:
+            raise ParameterError(f"{path}: {row[0]} is not a number") from None
+    missing = [key for key in VALUE_KEYS if key not in found]
+    if missing:
+        raise ParameterError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def write_values(folder, corner_name, values):
+    missing = [key for key in VALUE_KEYS if key not in values]
+    if missing:
+        raise ParameterError(f"values.txt would lack {', '.join(missing)}")
+    write_file(folder, "values", corner_name, [(key, f"{values[key]:.6g}") for key in VALUE_KEYS])
+
+
+def code_rows(table, digits):
+    return [(code, f"{table[code]:.{digits}f}") for code in sorted(table)]
+
+
+# RUNS
+
+class Runner:
+    """Starts block simulations on threads while at most JOBS ngspice processes run at once, and keeps
+    the CPU seconds of each one."""
+
+    def __init__(self, jobs):
+        if jobs < 1:
+            raise ValueError("jobs must be at least 1")
+        self.gate = threading.Semaphore(jobs)
+        self.pool = ThreadPoolExecutor(max_workers=16)
+        self.cpu = {}
+
+    def deck(self, name, deck_text, folder):
+        """Run one deck and return its log, counting the CPU of its own ngspice process."""
+        with self.gate:
+            job = spice.start(deck_text, folder, name)
+            self.cpu[f"{folder.name}/{name}"] = finish_counted(job)
+            return spice.finish(job)
+
+    def call(self, label, function, *arguments):
+        """Run a lane helper that starts its own ngspice. Its wall time stands for its CPU time, since it
+        runs one single-threaded process."""
+        with self.gate:
+            began = time.monotonic()
+            result = function(*arguments)
+            self.cpu[label] = time.monotonic() - began
+            return result
+
+    def submit(self, function, *arguments):
+        return self.pool.submit(function, *arguments)
+
+
+def finish_counted(job):
+    """Reap the ngspice process of JOB and return its CPU seconds; spice.finish then reads the exit code."""
+    process = job[0]
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def delay_table(runner, corner):
+    with runner.gate:
+        job = lane_run.start_delay_table(corner, supply_steps=True)
+        runner.cpu["delay/delay"] = finish_counted(job)
+        text = spice.finish(job)
+    found = spice.values(text)
+    missing = [name for name in ("supply_code0_ps_per_mv", "supply_code255_ps_per_mv") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the delay bench printed no {', '.join(missing)}")
+    return lane_run.read_delay_table(corner), found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
+
+
+def slicer_offset(runner, corner):
+    """The slicer bench's own deck at this corner, nominal sample."""
+    body = (spice.ROOT / "benches" / "slicer.sp").read_text().split("\n", 1)[1]
+    body = body.replace("$ROOT", str(spice.ROOT))
+    text = runner.deck("slicer", "* slicer offset\n" + spice.includes(corner) + "\n" + body, corner.folder / "slicer")
+    return spice.value(text, "offset_mv")
+
+
+def zq_offset_deck(corner, code):
+    """Binary search of the comparator's threshold in zq_replica, with the ZQ pin selected and both swap
+    settings. The off-chip resistor returns to a bench level that the search moves."""
+    pu = deck.bus(code, 6, "vdd")
+    lines = ["* zq comparator offset", spice.includes(corner, ("circuits/zq_replica.spice",)),
+             f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}",
+             "xladder 0 0 0 0 0 0 vref vhalf vddq 0 vref_ladder",
+             "cw_vref vref 0 15f",
+             "cw_vhalf vhalf 0 15f $ ~100 um from the ladder",
+             "vsel sel_source 0 0", "rsel sel_source sel 50",
+             "vswap swap_source 0 0", "rswap swap_source swap 50",
+             f"vclock clock_source 0 pulse(0 {corner.vdd} 2n 60p 60p 4.94n 10n)", "rclock clock_source clock 50",
+             "vreturn zq_return 0 0", f"rzq zq zq_return {ZQ_PIN_OHM}",
+             f"xzq zq sel swap clock {pu} {pu} vhalf cmp vdd vddq 0 zq_replica",
+             ".options klu",
+             ".control", "set num_threads=1",
+             f"let supply = {corner.vdd}",
+             "let side = 0",
+             "while side lt 2",
+             f"  alter vswap dc = $&side*{corner.vdd}",
+             f"  let low = -{ZQ_SEARCH_SPAN}",
+             f"  let high = {ZQ_SEARCH_SPAN}",
+             "  let step = 0",
+             "  let undecided = 0",
+             f"  while step lt {ZQ_SEARCH_STEPS}",
+             "    let middle = (low + high) / 2",
+             "    alter vreturn dc = $&middle",
+             "    destroy all",
+             "    tran 20p 13.8n",
+             "    let last = v(cmp)[length(v(cmp)) - 1]",
+             "    if abs(last - supply / 2) lt 0.4 * supply",
+             "      let undecided = undecided + 1",
+             "    end",
+             # cmp high means inp above inn. With swap low inp is the pin, so a high cmp asks for a lower pin.
+             "    let pin_high = (last gt supply / 2) eq (side lt 0.5)",
+             "    if pin_high gt 0",
+             "      let high = middle",
+             "    else",
+             "      let low = middle",
+             "    end",
+             "    let step = step + 1",
+             "  end",
+             "  let middle = (low + high) / 2",
+             "  alter vreturn dc = $&middle",
+             "  destroy all",
+             "  op",
+             "  let difference = v(zq) - v(vhalf)",
+             "  let half = v(vhalf)",
+             "  echo \"zq $&side $&difference $&half $&undecided\" >> zq_offset.txt",
+             "  let side = side + 1",
+             "end",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_offset(trip_swap_low, trip_swap_high):
+    """Offset (cmp = inp - inn + offset > 0) and path error from the pin's trip points against the tap
+    (pin - vhalf, volts) with swap low and high. The offset changes sign with the swap; an error on
+    either path (kickback into unequal source impedances) does not, so it moves the reference instead."""
+    return (trip_swap_high - trip_swap_low) / 2, (trip_swap_high + trip_swap_low) / 2
+
+
+def zq_offset(runner, corner, code):
+    """Comparator offset in mV and the reference that the sensed node meets, in volts."""
+    folder = corner.folder / "zq_offset"
+    runner.deck("zq_offset", zq_offset_deck(corner, code), folder)
+    path = folder / "zq_offset.txt"
+    text = path.read_text() if path.is_file() else ""
+    rows = re.findall(rf"(?m)^zq ([01]) ({spice.NUMBER}) ({spice.NUMBER}) (\d+)\s*$", text)
+    if sorted(row[0] for row in rows) != ["0", "1"]:
+        raise spice.SimulationError(f"the zq offset search gave {len(rows)} of 2 results")
+    by_swap = {int(row[0]): (float(row[1]), float(row[2]), int(row[3])) for row in rows}
+    if any(undecided for _, _, undecided in by_swap.values()):
+        raise spice.SimulationError("the zq comparator left a decision unresolved in the offset search")
+    offset, path_error = comparator_offset(by_swap[0][0], by_swap[1][0])
+    return {"offset_mv": 1e3 * offset, "path_error_mv": 1e3 * path_error, "tap_v": by_swap[0][1],
+            "reference_v": by_swap[0][1] + path_error}
+
+
+def gain_deck(corner, pullup, pulldown, ladder_codes, pad_volts):
+    """Far-end receivers with the pad held at the zero level, one for each vref code."""
+    pu, pd = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
+    boost = deck.bus(deck.Codes.boost, 3, "vdd")
+    lines = ["* equaliser against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
+             f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
+    for index, code in enumerate(ladder_codes):
+        lines += [f"vpad{index} pad{index} 0 {pad_volts}",
+                  f"xfar{index} 0 0 vdd {pu} {pd} vref{index} {boost} ibias{index} outp{index} outn{index} pad{index}"
+                  " vdd vddq 0 dq_io",
+                  f"xladder{index} {deck.bus(code, 6, 'vdd')} vref{index} vhalf{index} vddq 0 vref_ladder",
+                  f"ibias{index} vdd ibias{index} {{ctle_bias}}"]
+    echo = " ".join(f"$&v(vref{index}) $&v(outp{index}) $&v(outn{index})" for index in range(len(ladder_codes)))
+    lines += [".control", "set num_threads=1", "op", f"echo {echo} > gain.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
+    """d(ctle_diff)/d(vref) from codes VREF_SPAN either side of the step deck's code."""
+    low, high = max(0, vref_code - VREF_SPAN), min(63, vref_code + VREF_SPAN)
+    folder = corner.folder / "gain"
+    runner.deck("gain", gain_deck(corner, pullup, pulldown, (low, vref_code, high), pad_volts), folder)
+    try:
+        found = [float(item) for item in (folder / "gain.txt").read_text().split()]
+    except (OSError, ValueError):
+        found = []
+    if len(found) != 9:
+        raise spice.SimulationError("the equaliser gain deck printed no operating point")
+    vref = found[0::3]
+    difference = [p - n for p, n in zip(found[1::3], found[2::3])]
+    if vref[2] - vref[0] < 0.5 * (ladder[high] - ladder[low]):
+        raise spice.SimulationError("the vref codes of the gain deck gave no spread of vref")
+    return (difference[2] - difference[0]) / (vref[2] - vref[0]), 1e3 * difference[1]
+
+
+def step_stimulus(stepping):
+    """Every stream zero, and the stream named STEPPING all ones from bit STEP_BIT on."""
+    stop = deck.CLOCK_START + STEP_BIT * deck.UI + (STEP_LAST_PS + 400) * 1e-12
+    count = 8 * int(numpy.ceil(((stop - deck.CLOCK_START) / deck.UI + 8) / 8))
+    step = [0] * STEP_BIT + [1] * (count - STEP_BIT)
+    zero = [0] * count
+    streams = {name: (step if name == stepping else zero) for name in ("dq", "nbr_a", "nbr_b")}
+    return deck.Stimulus(streams["dq"], streams["nbr_a"], streams["nbr_b"], lane_run.DQS_DELAY,
+                         lane_run.RESET_RELEASE, stop)
+
+
+def step_column(folder, reference):
+    """ctle_diff on the step grid after the zero level is taken off, in mV, with that zero level."""
+    t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
+    quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 300e-12)
+    if not quiet.any():
+        raise measure.MeasureError(f"{folder}: no samples before the step")
+    zero = float(numpy.mean(waves["ctle_diff"][quiet]))
+    grid = reference + numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS) * 1e-12
+    if t[-1] < grid[-1]:
+        raise measure.MeasureError(f"{folder}: the record ends before the last step row")
+    return 1e3 * (numpy.interp(grid, t, waves["ctle_diff"]) - zero), 1e3 * zero, (t, waves, quiet)
+
+
+def launch_time(record, reference):
+    """From the stepping bit's reference time to the 50 % crossing of the near pad."""
+    t, waves, quiet = record
+    low = float(numpy.mean(waves["near_pad"][quiet]))
+    high = float(waves["near_pad"][-1])
+    after = t > reference - 200e-12
+    return measure.crossing_times(t[after], waves["near_pad"][after], (low + high) / 2, "rise")[0] - reference
+
+
+def strobe_phases(folder):
+    """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe period."""
+    t, waves = measure.read_wrdata(folder / "lane.txt", ["strobe_out", "strobe_outb"])
+    late = t > lane_run.TIMING_SETTLE
+    phases = []
+    for name in ("strobe_out", "strobe_outb"):
+        wave = waves[name][late]
+        edges = measure.crossing_times(t[late], wave, 0.5 * (wave.max() + wave.min()), "rise")
+        phases.append(lane_run.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD))
+    return phases
+
+
+def codes_nearest(pullup_table, pulldown_table):
+    return codes.nearest(pullup_table, TARGET_OHM), codes.nearest(pulldown_table, TARGET_OHM)
+
+
+def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
+    """Step responses, equaliser zero level and gain, strobe phases and launch time at the ZQ codes given.
+    Writes step.txt and returns the values of CHANNEL_KEYS."""
+    high, low = runner.call("levels/levels", lane_run.far_levels, corner, pullup, pulldown)
+    vref_code = codes.nearest(ladder, 0.5 * (high + low))
+
+    def lane_deck(label, stimulus, parts, delay=0):
+        lane_codes = deck.Codes(pullup, pulldown, vref_code, delay)
+        return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
+
+    steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name), ("write",))
+             for name in ("dq", "nbr_a", "nbr_b")}
+    strobe = runner.submit(lane_deck, "strobe", lane_run.stimulus(corner, 0, 16), ("strobe",))
+    gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, low)
+
+    reference = deck.CLOCK_START + STEP_BIT * deck.UI
+    columns, zeros = {}, {}
+    for name, future in steps.items():
+        future.result()
+        columns[name], zeros[name], record = step_column(corner.folder / f"step_{name}", reference)
+        if name == "dq":
+            launch = launch_time(record, reference)
+    grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
+    write_file(folder, "step", corner.name,
+               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("dq", "nbr_a", "nbr_b")))
+                for index, t_ps in enumerate(grid)])
+
+    strobe.result()
+    rise, riseb = strobe_phases(corner.folder / "strobe")
+    gain_value, gain_zero_mv = gain.result()
+    return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
+            "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
+            "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_zero_mv": gain_zero_mv,
+            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"]}
+
+
+def write_parameters(corner, folder, zq_codes=None, jobs=2):
+    """Run the block simulations at CORNER and write every parameter file into FOLDER. The step
+    responses run at ZQ_CODES (pull-up, pull-down) when given, else at the codes nearest 240 ohm.
+    Returns the codes used, the figures beside the files and the CPU seconds of each simulation."""
+    folder = Path(folder)
+    runner = Runner(jobs)
+    try:
+        delay = runner.submit(delay_table, runner, corner)
+        slicer = runner.submit(slicer_offset, runner, corner)
+
+        pullup_table, pulldown_table = runner.call("codes/legs", codes.zq_codes, corner)
+        write_file(folder, "leg_pu", corner.name, code_rows(pullup_table, 4))
+        write_file(folder, "leg_pd", corner.name, code_rows(pulldown_table, 4))
+        nearest = codes_nearest(pullup_table, pulldown_table)
+        pullup, pulldown = zq_codes if zq_codes is not None else nearest
+        zq = runner.submit(zq_offset, runner, corner, nearest[0])
+
+        ladder = runner.call("codes/ladder", codes.vref_table, corner)
+        write_file(folder, "vref", corner.name, code_rows(ladder, 6))
+
+        channel = channel_parameters(runner, corner, folder, pullup, pulldown, ladder)
+
+        delays, supply_code0, supply_code255 = delay.result()
+        write_file(folder, "delay", corner.name, [(code, f"{1e12 * delays[code]:.3f}") for code in range(256)])
+        comparator = zq.result()
+        slicer_mv = slicer.result()
+    finally:
+        runner.pool.shutdown(wait=True)
+
+    # vhalf_v is the level that the sensed node must cross with the offset taken out, so the model's
+    # comparator also carries the kickback error that the swap does not cancel.
+    values = {"vdd": corner.vdd, "vddq": corner.vddq, "ui_ps": 1e12 * deck.UI, "vhalf_v": comparator["reference_v"],
+              "zq_offset_mv": comparator["offset_mv"], "slicer_offset_mv": slicer_mv,
+              "slicer_offset_3sigma_mv": SLICER_3SIGMA_MV,
+              "strobe_supply_ps_per_mv_code0": supply_code0, "strobe_supply_ps_per_mv_code255": supply_code255,
+              "vref_step_mv": 1e3 * (ladder[63] - ladder[0]) / 63,
+              **{key: channel[key] for key in CHANNEL_KEYS}}
+    write_values(folder, corner.name, values)
+    return {"pullup": pullup, "pulldown": pulldown, "nearest_pullup": nearest[0], "nearest_pulldown": nearest[1],
+            "values": values, "channel": channel, "comparator": comparator, "cpu_seconds": dict(runner.cpu)}
+
+
+def rewrite_channel(corner, folder, zq_codes, jobs=2):
+    """Step responses and the values that hang on the ZQ codes, again at ZQ_CODES, into a folder that
+    write_parameters filled."""
+    values = read_values(folder, corner.name)
+    vref = read_table(folder, "vref", corner.name)
+    ladder = {int(code): volts for code, volts in vref}
+    runner = Runner(jobs)
+    try:
+        channel = channel_parameters(runner, corner, Path(folder), *zq_codes, ladder)
+    finally:
+        runner.pool.shutdown(wait=True)
+    values.update({key: channel[key] for key in CHANNEL_KEYS})
+    write_values(folder, corner.name, values)
+    return {"values": values, "channel": channel, "cpu_seconds": dict(runner.cpu)}
+
+
+def main(arguments):
+    """python3 -m train.params CORNER FOLDER WORK [JOBS]: the corner's files in FOLDER, outside sign-off,
+    with the simulations run in WORK."""
+    from train import corners
+
+    if len(arguments) not in (3, 4):
+        print("usage: python3 -m train.params CORNER FOLDER WORK [JOBS]", file=sys.stderr)
+        return 2
+    name, folder, work = arguments[0], Path(arguments[1]).resolve(), Path(arguments[2]).resolve()
+    jobs = int(arguments[3]) if len(arguments) == 4 else 2
+    corner = corners.prepare(work, [name])[name]
+    result = write_parameters(corner, folder, jobs=jobs)
+    for key, number in {"pullup_code": result["pullup"], "pulldown_code": result["pulldown"],
+                        **result["values"], "vref_code": result["channel"]["vref_code"],
+                        "zq_path_error_mv": result["comparator"]["path_error_mv"],
+                        "vhalf_tap_v": result["comparator"]["tap_v"]}.items():
+        print(f"{key} = {number:.6g}")
+    for label, seconds in sorted(result["cpu_seconds"].items()):
+        print(f"cpu_seconds {label} {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

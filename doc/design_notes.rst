@@ -337,3 +337,20 @@ Time step of the strobe path
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the
   window was given as a fraction of a UI. The window is now a whole number of UI from the settling time.
+
+ZQ replica
+----------
+
+Kickback on the reference tap
+  With 0.2 pF of MIM on vhalf, the offset search at tt (schematic, no mismatch) found the ZQ pin
+  tripping 1.19 mV below the tap whichever way the inputs were swapped, while the comparator's own
+  offset was 0.04 mV. The StrongARM's kickback settles within a few tens of picoseconds on the 120 ohm
+  pin but takes about 0.5 ns on the 2.5 kohm ladder tap, and the swap does not cancel an error that
+  belongs to a path. With 1 pF the error is 0.49 mV. The parameter files carry the remainder in
+  ``vhalf_v``, the level that the sensed node must cross once the offset is taken out.
+
+Launch ahead of the reference time
+  The near pad crosses its midpoint 0.21 ns before the reference time of its bit at tt, because the
+  last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
+  the crossing only from 0.2 ns before the reference time and found none. The crossing search and the
+  zero levels of the step table now end two bits before the step.

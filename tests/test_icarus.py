@@ -79,3 +79,13 @@ def test_compile_error_fails(project):
 
 def test_results_take_the_last_line_of_a_name():
     assert icarus.results("a = 1\na = 2\n", ["a"]) == {"a": 2.0}
+
+
+def test_packages_compile_ahead_of_their_users(project):
+    (project / "rtl" / "zz_pkg.sv").write_text("`timescale 1ps/1fs\npackage zz_pkg;\n  localparam int ANSWER = 21;\nendpackage\n")
+    (project / "rtl" / "counter.sv").write_text("`timescale 1ps/1fs\nmodule counter(output int value);\n"
+                                                "  import zz_pkg::*;\n  assign value = ANSWER;\nendmodule\n")
+    names = [path.name for path in icarus.sources("printer_tb", project)]
+    assert set(names[:2]) == {"zz_pkg.sv", "model_params.sv"} and names[-1] == "printer_tb.sv"
+    program = icarus.build("printer_tb", project / "build", root=project)
+    assert icarus.simulate(program, project / "run", {"extra": 1}, ["doubled"])["doubled"] == 42

@@ -8,17 +8,21 @@ PACKAGE = "model_params.sv"
 PROBLEM = re.compile(r"(?m)^(?:FATAL|ERROR|Error)\b.*$")
 
 
+def declares_package(path):
+    return re.search(r"(?m)^\s*package\s+\w+\s*;", path.read_text(errors="replace")) is not None
+
+
 def sources(top, root=ROOT):
-    """RTL, then the models with their parameter package first, then the testbench TOP."""
-    rtl = sorted((root / "rtl").glob("*.sv"))
-    models = sorted((root / "model").glob("*.sv"), key=lambda path: (path.name != PACKAGE, path.name))
+    """RTL and models, every file that declares a package ahead of the rest, then the testbench TOP.
+    Icarus needs a package compiled before the first file that imports it."""
+    files = sorted((root / "rtl").glob("*.sv")) + sorted((root / "model").glob("*.sv"))
     bench = root / "tb" / f"{top}.sv"
     missing = [str(path) for path in (root / "model" / PACKAGE, bench) if not path.is_file()]
-    if not rtl:
+    if not any(path.parent.name == "rtl" for path in files):
         missing.append(str(root / "rtl" / "*.sv"))
     if missing:
         raise SimulationError(f"the {top} testbench lacks {', '.join(missing)}")
-    return [*rtl, *models, bench]
+    return sorted(files, key=lambda path: not declares_package(path)) + [bench]
 
 
 def build(top, folder, root=ROOT):

@@ -15,7 +15,7 @@ STEP_BIT = 16               # the stepping bit, 10 ns after the clocks start
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
 STEP_GRID_PS = 5
-BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to just before the step
+BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 SLICER_3SIGMA_MV = 20.0
 ZQ_PIN_OHM = 240.0
@@ -290,7 +290,9 @@ def step_stimulus(stepping):
 def step_column(folder, reference):
     """ctle_diff on the step grid after the zero level is taken off, in mV, with that zero level."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
-    quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 300e-12)
+    # The near pad leaves its zero level about 0.2 ns before the reference time, so the quiet window
+    # ends two bits early.
+    quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 2 * deck.UI)
     if not quiet.any():
         raise measure.MeasureError(f"{folder}: no samples before the step")
     zero = float(numpy.mean(waves["ctle_diff"][quiet]))
@@ -305,7 +307,7 @@ def launch_time(record, reference):
     t, waves, quiet = record
     low = float(numpy.mean(waves["near_pad"][quiet]))
     high = float(waves["near_pad"][-1])
-    after = t > reference - 200e-12
+    after = t > reference - 2 * deck.UI
     return measure.crossing_times(t[after], waves["near_pad"][after], (low + high) / 2, "rise")[0] - reference
 
 
@@ -388,7 +390,7 @@ def write_parameters(corner, folder, zq_codes=None, jobs=2):
         comparator = zq.result()
         slicer_mv = slicer.result()
     finally:
-        runner.pool.shutdown(wait=True)
+        runner.pool.shutdown(wait=True, cancel_futures=True)
 
     # vhalf_v is the level that the sensed node must cross with the offset taken out, so the model's
     # comparator also carries the kickback error that the swap does not cancel.
@@ -413,7 +415,7 @@ def rewrite_channel(corner, folder, zq_codes, jobs=2):
     try:
         channel = channel_parameters(runner, corner, Path(folder), *zq_codes, ladder)
     finally:
-        runner.pool.shutdown(wait=True)
+        runner.pool.shutdown(wait=True, cancel_futures=True)
     values.update({key: channel[key] for key in CHANNEL_KEYS})
     write_values(folder, corner.name, values)
     return {"values": values, "channel": channel, "cpu_seconds": dict(runner.cpu)}

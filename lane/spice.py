@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -99,6 +100,17 @@ def value(text, name):
     if name.lower() not in found:
         raise SimulationError(f"ngspice printed no value for {name}")
     return found[name.lower()]
+
+
+def numbers(path, count, what):
+    """The COUNT numbers that a deck echoed into PATH."""
+    try:
+        found = [float(item) for item in Path(path).read_text().split()]
+    except (OSError, ValueError):
+        found = []
+    if len(found) != count or not all(math.isfinite(number) for number in found):
+        raise SimulationError(f"{what} did not print {count} numbers into {Path(path).name}")
+    return found
 
 
 def pwl(points):

@@ -31,3 +31,18 @@ def test_driver_deck_drives_one_pad_high_and_one_low():
     assert "xhigh vdd vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd vdd 0 pad_high vdd vddq 0 pod_driver" in lines
     assert "xlow 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd vdd vdd vdd 0 pad_low vdd vddq 0 pod_driver" in lines
     assert "vhigh pad_high 0 0.9" in lines and "set num_threads=1" in lines
+
+
+def test_driver_numbers_must_all_be_there(tmp_path):
+    from lane import spice
+
+    (tmp_path / "driver.txt").write_text("0.0225 -0.0225\n")
+    assert spice.numbers(tmp_path / "driver.txt", 2, "the driver deck") == [0.0225, -0.0225]
+    (tmp_path / "driver.txt").write_text("0.0225\n")
+    with pytest.raises(SimulationError, match="did not print 2 numbers"):
+        spice.numbers(tmp_path / "driver.txt", 2, "the driver deck")
+    (tmp_path / "driver.txt").write_text("0.0225 nan\n")
+    with pytest.raises(SimulationError, match="did not print 2 numbers"):
+        spice.numbers(tmp_path / "driver.txt", 2, "the driver deck")
+    with pytest.raises(SimulationError, match="did not print"):
+        spice.numbers(tmp_path / "missing.txt", 2, "the driver deck")

@@ -263,12 +263,7 @@ def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
     low, high = max(0, vref_code - VREF_SPAN), min(63, vref_code + VREF_SPAN)
     folder = corner.folder / "gain"
     runner.deck("gain", gain_deck(corner, pullup, pulldown, (low, vref_code, high), pad_volts), folder)
-    try:
-        found = [float(item) for item in (folder / "gain.txt").read_text().split()]
-    except (OSError, ValueError):
-        found = []
-    if len(found) != 9:
-        raise spice.SimulationError("the equaliser gain deck printed no operating point")
+    found = spice.numbers(folder / "gain.txt", 9, "the equaliser gain deck")
     vref = found[0::3]
     difference = [p - n for p, n in zip(found[1::3], found[2::3])]
     if vref[2] - vref[0] < 0.5 * (ladder[high] - ladder[low]):

@@ -25,10 +25,4 @@ def impedances(vddq, high_current, low_current):
 def driver_impedance(corner, pullup, pulldown, folder=None):
     folder = folder or corner.folder / "ron"
     spice.run(driver_deck(corner, pullup, pulldown), folder, "ron")
-    try:
-        currents = [float(item) for item in (folder / "driver.txt").read_text().split()]
-    except (OSError, ValueError):
-        currents = []
-    if len(currents) != 2:
-        raise spice.SimulationError("the driver deck printed no currents")
-    return impedances(corner.vddq, *currents)
+    return impedances(corner.vddq, *spice.numbers(folder / "driver.txt", 2, "the driver deck"))

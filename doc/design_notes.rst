@@ -344,13 +344,13 @@ ZQ replica
 Kickback on the reference tap
   With 0.2 pF of MIM on vhalf, the offset search at tt (schematic, no mismatch) found the ZQ pin
   tripping 1.19 mV below the tap whichever way the inputs were swapped, while the comparator's own
-  offset was 0.04 mV. The StrongARM's kickback settles within a few tens of picoseconds on the 120 ohm
-  pin but takes about 0.5 ns on the 2.5 kohm ladder tap, and the swap does not cancel an error that
-  belongs to a path. With 1 pF the error is 0.49 mV. The parameter files carry the remainder in
+  offset was 0.04 mV. The kickback of the StrongARM's input pair lands on a 120 ohm node on the pin
+  side and on the 2.5 kohm ladder tap on the other, and the swap does not cancel an error that belongs
+  to a path. With 1 pF the error is 0.49 mV at tt, 0.26 mV at ss and 0.27 mV at ff. The parameter files carry the remainder in
   ``vhalf_v``, the level that the sensed node must cross once the offset is taken out.
 
 Launch ahead of the reference time
   The near pad crosses its midpoint 0.21 ns before the reference time of its bit at tt, because the
   last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
-  the crossing only from 0.2 ns before the reference time and found none. The crossing search and the
-  zero levels of the step table now end two bits before the step.
+  the crossing only from 0.2 ns before the reference time and found none. The crossing search now
+  starts two bits before the step, where the averaging window of the zero levels ends.

@@ -37,6 +37,13 @@ plots: deps
 	$(PYTHON) -m channel.plot
 	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER)
 
+# Model parameter files of every corner, outside sign-off
+.PHONY: params
+params: deps
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m train.params $$corner build/params/$$corner build/params/runs || exit 1; \
+	done
+
 # REVIEW FINDINGS
 review-r4: deps
 	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner || exit 1; done | tee doc/records/review_r4.txt

@@ -114,12 +114,15 @@ class Runner:
         self.pool = ThreadPoolExecutor(max_workers=16)
         self.cpu = {}
 
-    def deck(self, name, deck_text, folder):
-        """Run one deck and return its log, counting the CPU of its own ngspice process."""
+    def launch(self, label, start):
+        """Start one ngspice run with START and return its log, counting the CPU of its own process."""
         with self.gate:
-            job = spice.start(deck_text, folder, name)
-            self.cpu[f"{folder.name}/{name}"] = finish_counted(job)
+            job = start()
+            self.cpu[label] = finish_counted(job)
             return spice.finish(job)
+
+    def deck(self, name, deck_text, folder):
+        return self.launch(f"{folder.name}/{name}", lambda: spice.start(deck_text, folder, name))
 
     def call(self, label, function, *arguments):
         """Run a lane helper that starts its own ngspice. Its wall time stands for its CPU time, since it
@@ -143,10 +146,7 @@ def finish_counted(job):
 
 
 def delay_table(runner, corner):
-    with runner.gate:
-        job = lane_run.start_delay_table(corner, supply_steps=True)
-        runner.cpu["delay/delay"] = finish_counted(job)
-        text = spice.finish(job)
+    text = runner.launch("delay/delay", lambda: lane_run.start_delay_table(corner, supply_steps=True))
     found = spice.values(text)
     missing = [name for name in ("supply_code0_ps_per_mv", "supply_code255_ps_per_mv") if name not in found]
     if missing:

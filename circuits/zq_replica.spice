@@ -29,7 +29,6 @@ cw_sense sense vss 5f
 
 * REFERENCE PATH
 * An always-on gate stands for the selector in the reference path to keep the two inputs symmetric.
-xdecap_vhalf vhalf vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, since 0.2 pF left 1.2 mV of kickback error on the 2.5 kohm ladder tap
 xrefn vhalf vdd reference vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefp vhalf vss reference vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_reference reference vss 5f
@@ -43,6 +42,8 @@ xrefnn reference swapb inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xrefnp reference swap inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsensenn sense swap inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsensenp sense swapb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_inp inp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the input pair's gate kick to a common-mode step that both inputs share
+xhold_inn inn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 cw_inp inp vss 5f
 cw_inn inn vss 5f
 

@@ -341,13 +341,18 @@ Energy measurement
 ZQ replica
 ----------
 
-Kickback on the reference tap
-  With 0.2 pF of MIM on vhalf, the offset search at tt (schematic, no mismatch) found the ZQ pin
-  tripping 1.19 mV below the tap whichever way the inputs were swapped, while the comparator's own
-  offset was 0.04 mV. The kickback of the StrongARM's input pair lands on a 120 ohm node on the pin
-  side and on the 2.5 kohm ladder tap on the other, and the swap does not cancel an error that belongs
-  to a path. With 1 pF the error is 0.49 mV at tt, 0.26 mV at ss and 0.27 mV at ff. The parameter files carry the remainder in
-  ``vhalf_v``, the level that the sensed node must cross once the offset is taken out.
+Kickback of the comparator's input pair
+  The first replica fed the StrongARM's gates through two transmission gates (about 3 kohm) with only
+  5 fF of wire on each input. At tt (schematic, no mismatch) every evaluation pulled both inputs down by
+  about 190 mV, and the pin side, behind 120 ohm, recovered faster than the side of the 2.5 kohm ladder
+  tap. During the evaluation the difference between the inputs swung by more than 10 mV against a DC
+  difference of 2 mV, and with a comparator clock of 10 ns or of 160 ns the decisions were not monotonic
+  in the pin voltage, so a first offset search gave a meaningless trip point. Each input now carries 1 pF of MIM,
+  which leaves a common-mode step of about 20 mV and a differential input within 0.2 mV of its DC value
+  until the latch regenerates. The offset search clocks the comparator every 160 ns, the logic's settling
+  count, and finds the trip point within 0.15 mV of the tap for both swap settings. The parameter files
+  carry that remainder in ``vhalf_v``, the level that the sensed node must cross once the offset is taken
+  out.
 
 Launch ahead of the reference time
   The near pad crosses its midpoint 0.21 ns before the reference time of its bit at tt, because the

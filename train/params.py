@@ -173,7 +173,9 @@ def zq_offset_deck(corner, code):
              "cw_vhalf vhalf 0 15f $ ~100 um from the ladder",
              "vsel sel_source 0 0", "rsel sel_source sel 50",
              "vswap swap_source 0 0", "rswap swap_source swap 50",
-             f"vclock clock_source 0 pulse(0 {corner.vdd} 2n 60p 60p 4.94n 10n)", "rclock clock_source clock 50",
+             # The clock repeats every 160 ns, the logic's settling count, so that the second decision
+             # starts from inputs that have recovered from the first one's kick.
+             f"vclock clock_source 0 pulse(0 {corner.vdd} 2n 60p 60p 9.94n 160n)", "rclock clock_source clock 50",
              "vreturn zq_return 0 0", f"rzq zq zq_return {ZQ_PIN_OHM}",
              f"xzq zq sel swap clock {pu} {pu} vhalf cmp vdd vddq 0 zq_replica",
              ".options klu",
@@ -190,7 +192,7 @@ def zq_offset_deck(corner, code):
              "    let middle = (low + high) / 2",
              "    alter vreturn dc = $&middle",
              "    destroy all",
-             "    tran 20p 13.8n",
+             "    tran 20p 163.5n 0 100p",
              "    let last = v(cmp)[length(v(cmp)) - 1]",
              "    if abs(last - supply / 2) lt 0.4 * supply",
              "      let undecided = undecided + 1",

@@ -21,7 +21,7 @@ cw_swapb swapb vss 5f
 * NODE SELECTOR
 * Every switch is the same transmission gate, so both comparator inputs see the same series
 * resistance and the same charge injection whichever way the swap is set.
-xselzqn zq selb sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 kohm with the pfet, settles the input pair in under 1 ns
+xselzqn zq selb sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 kohm with the pfet, so the inputs settle well inside the 160 ns that the logic waits
 xselzqp zq sel sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts near VDDQ/2 at ss, where the nfet is weak
 xselpdn pdnode sel sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xselpdp pdnode selb sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -404,3 +404,25 @@ Slicer memory at ss_cold
   input, so it did not see this memory. The dp and dn reset pfets are now 3 um. The bench then gives
   271 ps at ss_cold, and at ss 274 ps with 266 to 276 ps over 20 fixed-seed samples (offset -13.4 to
   15.0 mV at 3 sigma). The lane at tt then compared 546 bits with no error and a 0.844 UI read eye.
+
+ZQ replica
+----------
+
+Kickback of the comparator's input pair
+  The first replica fed the StrongARM's gates through two transmission gates (about 3 kohm) with only
+  5 fF of wire on each input. At tt (schematic, no mismatch) every evaluation pulled both inputs down by
+  about 190 mV, and the pin side, behind 120 ohm, recovered faster than the side of the 2.5 kohm ladder
+  tap. During the evaluation the difference between the inputs swung by more than 10 mV against a DC
+  difference of 2 mV, and with a comparator clock of 10 ns or of 160 ns the decisions were not monotonic
+  in the pin voltage, so a first offset search gave a meaningless trip point. Each input now carries 1 pF of MIM,
+  which leaves a common-mode step of about 20 mV and a differential input within 0.2 mV of its DC value
+  until the latch regenerates. The offset search clocks the comparator every 160 ns, the logic's settling
+  count, and finds the trip point within 0.15 mV of the tap for both swap settings. The parameter files
+  carry that remainder in ``vhalf_v``, the level that the sensed node must cross once the offset is taken
+  out.
+
+Launch ahead of the reference time
+  The near pad crosses its midpoint 0.21 ns before the reference time of its bit at tt, because the
+  last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
+  the crossing only from 0.2 ns before the reference time and found none. The crossing search now
+  starts two bits before the step, where the averaging window of the zero levels ends.

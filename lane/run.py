@@ -5,10 +5,9 @@ import sys
 
 import numpy
 
-from lane import codes, deck, measure, spice
+from lane import deck, measure, spice
 from lane.prbs import prbs
 
-TARGET_OHM = 240.0
 # The ff lane is the slowest, so its bits are split over three runs.
 RUNS = {"tt": 2, "ss": 2, "ff": 3}
 BITS_PER_RUN = {2: 312, 3: 216}
@@ -118,49 +117,40 @@ def measure_run(corner, folder, sent, vref_volts):
             "energy": energy["data"] + energy["strobe"], "energy_byte": energy["data"] + energy["strobe"] / DQ_PER_STROBE}
 
 
-def sampling_code(corner, codes_found):
-    """Delay code that puts both slicer clocks in the middle of the eye at the equaliser output. The data
-    path, the strobe path at code 0 and the delay against code are simulated side by side."""
-    data = stimulus(corner, TIMING_FIRST, TIMING_BITS)
-    strobe = stimulus(corner, 0, 16)
-    jobs = [start_delay_table(corner),
-            spice.start(deck.lane(corner, codes_found, data, ("write",)), corner.folder / "timing_dq", "lane"),
-            spice.start(deck.lane(corner, codes_found, strobe, ("strobe",)), corner.folder / "timing_dqs", "lane")]
-    for job in jobs:
-        spice.finish(job)
-    delays = read_delay_table(corner)
+def trained_codes(corner, jobs=2):
+    """Codes that the logic found on the model filled at this corner: the train bench's own run."""
+    from train import run as train_run
 
-    t, waves = measure.read_wrdata(corner.folder / "timing_dq" / "lane.txt", ["ctle_diff"])
-    late = t > TIMING_SETTLE
-    crossings = measure.crossing_times(t[late], waves["ctle_diff"][late], 0.0, "both")
-    centre = (circular_phase(crossings, deck.UI) + deck.UI / 2) % deck.UI
-
-    t, waves = measure.read_wrdata(corner.folder / "timing_dqs" / "lane.txt", ["strobe_out", "strobe_outb"])
-    late = t > TIMING_SETTLE
-    edges = numpy.concatenate([measure.crossing_times(t[late], waves[name][late], 0.5 * corner.vdd, "rise")
-                               for name in ("strobe_out", "strobe_outb")])
-    sampling = circular_phase(edges, deck.UI)
-
-    wanted = (centre - sampling) % deck.UI
-    return int(numpy.argmin(numpy.abs(delays - delays[0] - wanted))), centre, sampling
+    figures, model, eye_tb = train_run.train(corner, jobs)
+    ladder = {int(code): volts for code, volts in params_table(model, "vref", corner.name)}
+    found = deck.Codes(int(figures["pu_code"]), int(figures["pd_code"]), int(figures["vref_code"]),
+                       int(figures["delay_code"]))
+    return found, {**figures, "vref_v": ladder[found.vref]}, model, eye_tb
 
 
-def find_codes(corner):
-    """Driver, reference and strobe delay codes from block simulations at this corner."""
-    pullup_table, pulldown_table = codes.zq_codes(corner)
-    pullup, pulldown = codes.nearest(pullup_table, TARGET_OHM), codes.nearest(pulldown_table, TARGET_OHM)
-    high, low = far_levels(corner, pullup, pulldown)
-    ladder = codes.vref_table(corner)
-    vref = codes.nearest(ladder, 0.5 * (high + low))
-    delay_code, centre, sampling = sampling_code(corner, deck.Codes(pullup, pulldown, vref, 0))
-    found = {
-        "zq_code_pullup": pullup, "zq_code_pulldown": pulldown,
-        "leg_pullup_ohm": pullup_table[pullup], "leg_pulldown_ohm": pulldown_table[pulldown],
-        "vref_code": vref, "vref_v": ladder[vref], "delay_code": delay_code,
-        "eye_centre_phase_ps": 1e12 * centre, "strobe_phase_ps": 1e12 * sampling,
-        "far_high_v": high, "far_low_v": low,
-    }
-    return deck.Codes(pullup, pulldown, vref, delay_code), found
+def params_table(model, block, corner_name):
+    from train import params
+
+    return params.read_table(model, block, corner_name)
+
+
+def model_eye(corner, model, eye_tb, lane_codes, count):
+    """Read eye at the equaliser output of the model, at the lane's codes, over the lane's own streams."""
+    from train import icarus, run as train_run
+
+    folder = corner.folder / "model_eye"
+    folder.mkdir(parents=True, exist_ok=True)
+    train_run.write_bits(folder / "bits.txt", count)
+    icarus.simulate(eye_tb, folder, {"params": model, "vref_code": lane_codes.vref, "delay_code": lane_codes.delay,
+                                     "bits_file": folder / "bits.txt"}, ("sample_even_ps", "sample_odd_ps"))
+    try:
+        table = numpy.loadtxt(folder / "eye.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"the model's eye record is unreadable: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 100 or not numpy.all(numpy.isfinite(table)):
+        raise spice.SimulationError("the model's eye record is not rows of time and level")
+    sent = prbs(15, count, SEEDS["dq"])
+    return measure.eye(1e-12 * table[:, 0], 1e-3 * table[:, 1], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
 
 
 def finish_lane(jobs):
@@ -183,7 +173,7 @@ def finish_lane(jobs):
 
 def main():
     corner = spice.Corner.from_environment()
-    lane_codes, found = find_codes(corner)
+    lane_codes, found, model, eye_tb = trained_codes(corner)
 
     # LANE RUNS
     runs = RUNS.get(corner.name, 2)
@@ -195,14 +185,21 @@ def main():
     finish_lane(jobs)
     results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], found["vref_v"]) for part in range(runs)]
 
+    # MODEL AGAINST TRANSISTORS
+    width = min(result["read"].width_ui for result in results)
+    modelled = model_eye(corner, model, eye_tb, lane_codes, runs * BITS_PER_RUN[runs])
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures = {
         **found,
         **{f"received_offset_bits_{part}": result["offset"] for part, result in enumerate(results)},
         "bits_compared": sum(result["compared"] for result in results),
         "bit_errors": sum(result["errors"] for result in results),
-        "read_eye_width_ui": min(result["read"].width_ui for result in results),
+        "read_eye_width_ui": width,
         "read_eye_height_mv": 1e3 * min(result["read"].height for result in results),
+        "model_read_eye_width_ui": modelled.width_ui,
+        "model_read_eye_height_mv": 1e3 * modelled.height,
+        "read_eye_width_error_pct": 100 * abs(modelled.width_ui - width) / width,
         "write_eye_height_mv": 1e3 * min(result["write"].height for result in results),
         "energy_pj_per_bit": 1e12 * sum(result["energy"] for result in results) / len(results),
         "energy_byte_pj_per_bit": 1e12 * sum(result["energy_byte"] for result in results) / len(results),

@@ -4,7 +4,7 @@ import sys
 import numpy
 
 from lane import deck, measure, spice
-from lane.run import TIMING_BITS, TIMING_FIRST, TIMING_SETTLE, find_codes, finish_lane, stimulus
+from lane.run import TIMING_BITS, TIMING_FIRST, TIMING_SETTLE, finish_lane, stimulus, trained_codes
 
 REFERENCE_OPTIONS = ".options klu vntol=1e-4 abstol=1e-9 reltol=1e-4"
 REFERENCE_STEP = 5e-12
@@ -24,7 +24,7 @@ def worst_shift(lane_times, reference_times):
 
 def main():
     corner = spice.Corner.from_environment()
-    codes, found = find_codes(corner)
+    codes, found, _, _ = trained_codes(corner)
     drive = stimulus(corner, TIMING_FIRST, TIMING_BITS)
     reference = dataclasses.replace(drive, step=REFERENCE_STEP)
     finish_lane([spice.start(deck.lane(corner, codes, drive), corner.folder / "step_lane", "lane"),

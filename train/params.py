@@ -244,7 +244,7 @@ def zq_offset(runner, corner, code):
 
 
 def gain_deck(corner, pullup, pulldown, ladder_codes, pad_volts):
-    """Far-end receivers with the pad held at the zero level, one for each vref code."""
+    """Far-end receivers with the pad held at PAD_VOLTS, one for each vref code."""
     pu, pd = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
     boost = deck.bus(deck.Codes.boost, 3, "vdd")
     lines = ["* equaliser against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
@@ -337,7 +337,9 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name), ("write",))
              for name in ("dq", "nbr_a", "nbr_b")}
     strobe = runner.submit(lane_deck, "strobe", lane_run.stimulus(corner, 0, 16), ("strobe",))
-    gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, low)
+    # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
+    # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
+    gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))
 
     reference = deck.CLOCK_START + STEP_BIT * deck.UI
     columns, zeros = {}, {}
@@ -356,7 +358,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     gain_value, gain_zero_mv = gain.result()
     return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
-            "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_zero_mv": gain_zero_mv,
+            "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_middle_mv": gain_zero_mv,
             "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"]}
 
 

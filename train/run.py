@@ -49,18 +49,11 @@ def read_margins(model):
     return result.margin_left_ui, result.margin_right_ui, supply_cost
 
 
-def main():
-    corner = spice.Corner.from_environment()
-    work = corner.folder
+def fill_model(corner, work, byte_tb, jobs):
+    """Block simulations at the corner into WORK/model, with the step responses at the codes that ZQ
+    calibration finds on the model. Returns the folder, the first pass's figures and the ZQ codes."""
     model = work / "model"
-    jobs = int(os.environ.get("TRAIN_JOBS", "2"))
-
-    # BLOCK SIMULATIONS
     first = params.write_parameters(corner, model, jobs=jobs)
-    byte_tb = icarus.build("byte_tb", work / "icarus")
-    eye_tb = icarus.build("eye_tb", work / "icarus")
-
-    # ZQ CALIBRATION
     found = calibrate(byte_tb, model, work, ZQ_OHM, "converge")
     if found["failures"] != 0 or found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
         raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm failed on the model: {found}")
@@ -69,6 +62,16 @@ def main():
     # The step responses hang on the driver and termination codes, so they run again at the found ones.
     if codes != (first["pullup"], first["pulldown"]):
         params.rewrite_channel(corner, model, codes, jobs=jobs)
+    return model, first, codes
+
+
+def train(corner, jobs):
+    """ZQ calibration and read training on the model filled at CORNER, the resistor cases, the driver at
+    the codes found and the read margins. Returns the figures of the train bench and the model folder."""
+    work = corner.folder
+    byte_tb = icarus.build("byte_tb", work / "icarus")
+    eye_tb = icarus.build("eye_tb", work / "icarus")
+    model, first, codes = fill_model(corner, work, byte_tb, jobs)
 
     # TRAINING
     trained = icarus.simulate(byte_tb, model, byte_plusargs(model, ZQ_OHM, "full", "converge"), FULL_RESULTS)
@@ -93,7 +96,6 @@ def main():
                     ("sample_even_ps", "sample_odd_ps"))
     margin_left, margin_right, supply_cost = read_margins(model)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {
         "ron_pu_ohm": ron_pu, "ron_pd_ohm": ron_pd, "converged": converged, "zq_faults_flagged": flagged,
         "margin_left_ui": margin_left, "margin_right_ui": margin_right,
@@ -101,8 +103,17 @@ def main():
         "pu_code": codes[0], "pd_code": codes[1], "nearest_pu_code": first["nearest_pullup"],
         "nearest_pd_code": first["nearest_pulldown"], "vref_code": trained["vref_code"],
         "delay_code": trained["delay_code"], "prbs_bits": trained["prbs_bits"], "prbs_errors": trained["prbs_errors"],
-        "model_failures": trained["failures"], "cpu_seconds": cpu.ru_utime + cpu.ru_stime,
+        "model_failures": trained["failures"],
+        "ctle_vref_gain": params.read_values(model, corner.name)["ctle_vref_gain"],
     }
+    return figures, model, eye_tb
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    figures, _, _ = train(corner, int(os.environ.get("TRAIN_JOBS", "2")))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = cpu.ru_utime + cpu.ru_stime
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

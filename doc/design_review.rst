@@ -26,19 +26,27 @@ First review of the plan
      - 70 always-on units and a 6-bit trim, each segment its own poly with a switch of at most 10 %
        of it (pod_leg_pu, pod_leg_pd, segmented since L6).
      - The legs bench prints the code nearest 240 ohm and the resistance at codes 0 and 63 at each
-       corner, held by the rows leg_code0 and leg_code63 of the configuration. The train bench with
-       zq_faults_flagged is not built yet.
+       corner, held by the rows leg_code0 and leg_code63 of the configuration. The train bench runs
+       zq_cal on the model with 120 ohm and 480 ohm and prints zq_faults_flagged (row
+       zq_out_of_range_flagged), and prints ron_pu_ohm and ron_pd_ohm on transistor legs at the codes
+       found (rows ron_pullup and ron_pulldown).
    * - R2
      - The ZQ comparator offset was budgeted at 10 mV against 20 mV of the slicer row.
      - Costs RON margin.
-     - Budget 20 mV, swap the comparator inputs and average the two searches.
-     - Not built yet (zq_replica, zq_cal).
+     - Budget 20 mV. In zq_replica the ZQ pin and the pull-down node reach the same comparator input
+       through a selector, and a swap switch exchanges the inputs. zq_cal runs each search with both
+       swap settings and averages the codes.
+     - The zq_cal unit bench (tests/rtl, +20 and -20 mV, the average within a code of the offset-free
+       search). The logic bench cases zq_offset_plus20 and zq_offset_minus20 at tt, ss and ff check that
+       the model's driver impedance stays within 36 to 44 ohm.
    * - R3
      - A delay span of one UI cuts the eye in two at ff, and training centres on the larger piece.
      - Blocks the margin rows at ff.
      - 256 units, at most 13 ps at ss and at least 1250 ps at ff.
-     - The delay bench prints monotonic_span_ps at each corner. The phase-step case of the logic bench
-       is not built yet.
+     - The delay bench prints monotonic_span_ps at each corner. read_train takes only a region with
+       failing codes on both sides (read_train unit bench, a region cut at either end is refused). The
+       logic bench case strobe_phase steps the strobe over one UI in 16 steps at ff and expects
+       convergence with no PRBS error at every step.
    * - R4
      - One divider in each demux4 lets the reset phase pair the two halves wrongly.
      - Blocks the PRBS rows.
@@ -92,8 +100,10 @@ Second review of the plan
      - Blocks byte reads.
      - Align on a marker unique over several words, add a whole-word delay per DQ and require the
        marker on all eight DQ in one clk100 cycle.
-     - Not built yet (rx_gearbox). The pairing deck already shows the word boundary moving by one
-       strobe period with the reset phase.
+     - rx_gearbox and word_align. The rx_align unit bench (tests/rtl) aligns every slip from 0 to 15 and
+       both word delays with unequal word-clock phases, and fails with the marker spread over three
+       words or a silent DQ. The logic bench case divider_phases releases the eight dividers up to three
+       strobe periods apart at ss and expects convergence with no PRBS error.
    * - S2
      - A large delay-code change compresses the strobe pulses already in the line, so the running
        dividers can miss edges.
@@ -102,20 +112,25 @@ Second review of the plan
        align words after the last release.
      - A development run of the delay line alone at ss, every select line falling from code 255 to 0
        while edges were in the line, gave output edges 281 to 364 ps apart instead of 625 ps and lost no
-       edge. The reset rule belongs to read_train, which is not built yet.
+       edge. read_train holds div_rst and fifo_rst across every code change and aligns words only after
+       the last release (read_train unit bench checks both). The model's delay line loses an edge that
+       would leave before the one ahead of it, and the logic bench case code_255_to_0 starts training
+       with the line at code 255.
    * - S3
      - A 20 mV ZQ comparator offset pushes the pull-up search past code 63 at ss.
      - Blocks ZQ at ss.
      - The segmented legs put 240 ohm at n = 121 (pull-up) and 123 (pull-down) at ss, under the
        limit of n = 126 (P3).
      - The rows leg_code240_pullup and leg_code240_pulldown hold the code at 56 or less at every
-       corner. The zq_cal case at +20 and -20 mV is not built yet.
+       corner. The logic bench cases zq_offset_plus20 and zq_offset_minus20 run at ss too.
    * - S4
      - The timing margin used the full half eye, which exists only at zero slicer offset.
      - Costs read margin at ss.
      - The margins shift the slicer threshold by the 3-sigma offset plus the Vref error in both
        directions.
-     - Not built yet (model).
+     - model/budget.py, tested in tests/test_budget.py with an asymmetric eye in both orders and with
+       a shift in one direction only, which must fail. The train bench prints margin_left_ui and
+       margin_right_ui from it.
 
 Review of the first lane
 ------------------------
@@ -161,7 +176,9 @@ Review of the first lane
      - Each select line is driven by the output stage of a flop (sel_driver, the size of a dfxtp_4
        output) with 15 fF of wire, in the delay bench and the lane. The insertion delay is not cut yet.
      - The delay bench prints the supply sensitivity at codes 0 and 255 (2.1 and 3.6 ps/mV at tt,
-       3.1 and 4.9 ps/mV at ss, schematic). The cost stands in ``signoff/pending`` until it is cut.
+       3.1 and 4.9 ps/mV at ss, schematic). The train bench prints supply_cost_ui, the strobe's
+       movement for 1 % of VDD at the trained code, beside the margins. The cost stands in
+       ``signoff/pending`` until it is cut.
    * - L6
      - A finger a unit gave 2.5 pF at the pin.
      - Pin capacitance.
@@ -183,8 +200,10 @@ Review of the first lane
    * - L9
      - The sampling phase came from six transitions after runs of zeros.
      - Sampling margin.
-     - The timing deck sends 48 bits from bit 640, with 18 transitions after its settling time.
-     - The lane prints the eye centre and strobe phases it used.
+     - The lane now runs on the codes that read_train found on the model filled at its corner, and the
+       timing decks are gone from the lane.
+     - The lane prints the codes and the model's read eye width against its own
+       (read_eye_width_error_pct, row model_read_eye_width).
    * - L10
      - Routine and wrong comments on the devices.
      - Readability.
@@ -223,18 +242,23 @@ Review of the plan's changes
      - Margin rows.
      - The margins keep the specification's assumptions. The strobe path's supply sensitivity is
        printed on its own.
-     - The delay bench prints the sensitivity at codes 0 and 255. The timing budget is not built yet.
+     - The delay bench prints the sensitivity at codes 0 and 255. The train bench prints
+       supply_cost_ui beside the margins, and model/budget.py keeps it out of them.
    * - P3
      - 240 ohm at n = 128 at ss left no room for a 20 mV comparator offset.
      - ZQ at ss.
      - 240 ohm at n = 84 and 85 at ff and n = 121 and 123 at ss.
      - Rows leg_code240_pullup, leg_code240_pulldown, leg_code0 and leg_code63 at every corner.
-       The crossed corners are recorded by ``make crossed``. zq_cal is not built yet.
+       The crossed corners are recorded by ``make crossed``. zq_cal flags out of range only when both
+       swapped searches saturate at the same end (zq_cal unit bench, logic bench cases rzq_120 and
+       rzq_480 at every corner).
    * - P4
      - Committed model parameters would go stale.
      - Model agreement.
      - The logic bench makes its own parameter files at each corner.
-     - Not built yet (model, logic bench).
+     - The logic bench reads the corners from the locked limits, writes each corner's header as
+       signoff writes it (tests/test_corners.py) and fills the model from block simulations in its own
+       run. tests/cases/logic_cases.toml describes only the synthetic cases.
    * - P5
      - Binary legs step down in mismatch at the 31 to 32 transition.
      - ZQ monotonicity.

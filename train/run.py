@@ -61,9 +61,10 @@ def main():
     eye_tb = icarus.build("eye_tb", work / "icarus")
 
     # ZQ CALIBRATION
+    # A failed self-check leaves the codes usable, so the run goes on and converged reports it.
     found = calibrate(byte_tb, model, work, ZQ_OHM, "converge")
-    if found["failures"] != 0 or found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
-        raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm failed on the model: {found}")
+    if found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
+        raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm found no codes on the model: {found}")
     codes = (int(found["pu_code"]), int(found["pd_code"]))
 
     # The step responses hang on the driver and termination codes, so they run again at the found ones.
@@ -75,7 +76,7 @@ def main():
     if (int(trained["pu_code"]), int(trained["pd_code"])) != codes:
         raise spice.SimulationError(f"bring-up found codes {trained['pu_code']:g}, {trained['pd_code']:g} "
                                     f"against {codes} from ZQ calibration alone")
-    converged = int(trained["converged"] == 1 and trained["failures"] == 0)
+    converged = int(trained["converged"] == 1 and trained["failures"] == 0 and found["failures"] == 0)
 
     # RESISTOR OUT OF RANGE
     flagged = 0
@@ -101,7 +102,8 @@ def main():
         "pu_code": codes[0], "pd_code": codes[1], "nearest_pu_code": first["nearest_pullup"],
         "nearest_pd_code": first["nearest_pulldown"], "vref_code": trained["vref_code"],
         "delay_code": trained["delay_code"], "prbs_bits": trained["prbs_bits"], "prbs_errors": trained["prbs_errors"],
-        "model_failures": trained["failures"], "cpu_seconds": cpu.ru_utime + cpu.ru_stime,
+        "model_failures": trained["failures"], "zq_model_failures": found["failures"],
+        "cpu_seconds": cpu.ru_utime + cpu.ru_stime,
     }
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -54,15 +54,16 @@ def fill_model(corner, work, byte_tb, jobs):
     calibration finds on the model. Returns the folder, the first pass's figures and the ZQ codes."""
     model = work / "model"
     first = params.write_parameters(corner, model, jobs=jobs)
+    # A failed self-check leaves the codes usable, so the run goes on and converged reports it.
     found = calibrate(byte_tb, model, work, ZQ_OHM, "converge")
-    if found["failures"] != 0 or found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
-        raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm failed on the model: {found}")
+    if found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
+        raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm found no codes on the model: {found}")
     codes = (int(found["pu_code"]), int(found["pd_code"]))
 
     # The step responses hang on the driver and termination codes, so they run again at the found ones.
     if codes != (first["pullup"], first["pulldown"]):
         params.rewrite_channel(corner, model, codes, jobs=jobs)
-    return model, first, codes
+    return model, first, codes, int(found["failures"])
 
 
 def train(corner, jobs):
@@ -71,14 +72,14 @@ def train(corner, jobs):
     work = corner.folder
     byte_tb = icarus.build("byte_tb", work / "icarus")
     eye_tb = icarus.build("eye_tb", work / "icarus")
-    model, first, codes = fill_model(corner, work, byte_tb, jobs)
+    model, first, codes, zq_failures = fill_model(corner, work, byte_tb, jobs)
 
     # TRAINING
     trained = icarus.simulate(byte_tb, model, byte_plusargs(model, ZQ_OHM, "full", "converge"), FULL_RESULTS)
     if (int(trained["pu_code"]), int(trained["pd_code"])) != codes:
         raise spice.SimulationError(f"bring-up found codes {trained['pu_code']:g}, {trained['pd_code']:g} "
                                     f"against {codes} from ZQ calibration alone")
-    converged = int(trained["converged"] == 1 and trained["failures"] == 0)
+    converged = int(trained["converged"] == 1 and trained["failures"] == 0 and zq_failures == 0)
 
     # RESISTOR OUT OF RANGE
     flagged = 0
@@ -103,7 +104,7 @@ def train(corner, jobs):
         "pu_code": codes[0], "pd_code": codes[1], "nearest_pu_code": first["nearest_pullup"],
         "nearest_pd_code": first["nearest_pulldown"], "vref_code": trained["vref_code"],
         "delay_code": trained["delay_code"], "prbs_bits": trained["prbs_bits"], "prbs_errors": trained["prbs_errors"],
-        "model_failures": trained["failures"],
+        "model_failures": trained["failures"], "zq_model_failures": zq_failures,
         "ctle_vref_gain": params.read_values(model, corner.name)["ctle_vref_gain"],
     }
     return figures, model, eye_tb

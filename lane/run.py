@@ -117,7 +117,7 @@ def measure_run(corner, folder, sent, vref_volts):
             "energy": energy["data"] + energy["strobe"], "energy_byte": energy["data"] + energy["strobe"] / DQ_PER_STROBE}
 
 
-def trained_codes(corner, jobs=2):
+def trained_codes(corner, jobs=3):
     """Codes that the logic found on the model filled at this corner: the train bench's own run."""
     from train import run as train_run
 

@@ -112,7 +112,7 @@ def train(corner, jobs):
 
 def main():
     corner = spice.Corner.from_environment()
-    figures, _, _ = train(corner, int(os.environ.get("TRAIN_JOBS", "2")))
+    figures, _, _ = train(corner, int(os.environ.get("TRAIN_JOBS", "3")))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = cpu.ru_utime + cpu.ru_stime
     for name, number in figures.items():

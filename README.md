@@ -3,8 +3,11 @@
 burlap-strobe is a DDR4-style data byte slice for the DRAM interface of a memory controller: one DQ pin
 with its strobe at 1.6 Gb/s per pin (UI 625 ps, strobe 800 MHz), designed at transistor level on the
 SKY130 PDK with 1.8 V devices, VDD = VDDQ = 1.8 V ±5 %, -40 to 125 °C. The circuits are hand-written
-SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS), the real-number models, the IBIS
-file and the layout of the strobe delay line follow in later work and are listed as open items.
+SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS) is synthesisable SystemVerilog, and
+it trains itself on real-number models of the blocks whose parameters come from block simulations at
+the same corner in the same run. The transistor lane then runs on the codes that the logic found. The
+IBIS file, the OpenROAD flow of the logic and the layout of the strobe delay line follow in later work
+and are listed as open items.
 
 ## Block diagram
 
@@ -24,6 +27,14 @@ The strobe delay line is monotonic by construction. Its fine loads are one therm
 capacitors spread over all the stages and alternating between the two nodes of each inverter pair, so
 every code adds exactly one load, there is no coarse-to-fine boundary, and the duty cycle does not
 move with the code. Each select line is driven by a flop's output stage with its wire.
+
+ZQ calibration and read training run in the logic (`rtl/zq_cal.sv`, `rtl/read_train.sv`). The ZQ
+search is made twice for each leg with the comparator inputs swapped and the two codes averaged, and an
+out-of-range resistor is flagged when both searches end at the same end of the code range. Read
+training scans the Vref code against the strobe delay code and takes the centre of a passing region
+that has failing codes on both sides. The model (`model/`) reads like its equations: leg resistance
+and Vref against code, delay against code, the equaliser output as a sum of step responses of the DQ
+and its two neighbours, and the slicer and comparator offsets.
 
 The driver legs are segmented: 70 always-on units and trim segments of 32, 16, 8, 4, 2 and 1 units,
 each segment one poly body with a switch of at most 10 % of it. The equaliser, the strobe receiver and
@@ -84,8 +95,8 @@ Codes found by the lane from block simulations at each corner (same run):
 
 ## Set-up and use
 
-The project needs ngspice (45 or later), Python 3.11 with pip, GNU make, the SKY130 PDK under
-`PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS`
+The project needs ngspice (45 or later), Icarus Verilog (13), Yosys with read_slang, Python 3.11 with
+pip, GNU make, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is in
 `signoff/pending`.
 
@@ -96,7 +107,8 @@ from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item i
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make review-r4`, `make review-r5` | the pairing deck and the large-signal equaliser case at ss and ff, recorded in `doc/records/` |
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
-| `make crossed` | the legs bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
+| `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
+| `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |
 | `make channel`, `make delay-line`, `make plots` | regenerate the channel netlist, the delay line with its select drivers and delay bench, and the plots |
 
 `.ci/run` installs what it uses, regenerates the channel netlist, the delay line and the delay bench and
@@ -111,7 +123,11 @@ does not run.
 | `circuits/` | one leaf block a file, the parents (serializer, pod_driver, dq_io, dqs_io, dqs_select) and the bias table |
 | `channel/` | the channel generator, its netlist (generated), its Python line model and the plot script |
 | `benches/` | ngspice decks of the ctle, delay, slicer, pairing, legs and legmerge benches, and the configuration of the recorded runs |
-| `lane/` | the lane bench: codes from block simulations, the lane deck, the measurement code, the time-step check |
-| `tests/` | pytest tests of the channel and the measurement code |
+| `lane/` | the lane bench: the lane deck on the trained codes, the measurement code, the time-step check |
+| `rtl/` | the byte logic, one module a file (byte_phy and its blocks) |
+| `model/` | the real-number models, one a block, the timing budget and its plots |
+| `tb/` | the byte, eye and reset testbenches that the train and logic benches run in Icarus |
+| `train/` | the train and logic benches: block simulations that fill the model, corner headers, the Icarus runner, the driver impedance |
+| `tests/` | pytest tests of the channel, the measurement code, the budget, the model and the logic, and the unit benches of the logic (`tests/rtl/`) |
 | `signoff/` | the locked limits, the configuration and the open items |
 | `doc/` | datasheet, design review, design notes, plots and recorded runs |

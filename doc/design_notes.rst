@@ -242,6 +242,34 @@ Multiplier on a leg instance
   schematic), which a row of the configuration holds. The driver writes its legs as three instances
   (m=4, 2 and 6) and each strobe pin's termination as one (m=4).
 
+Breakpoints of the bench sources
+  In the 48-bit lane deck at tt, 74 % of the time points sat at the 7 ps cap and no point was rejected,
+  so the cap sets the step. The rest came from breakpoints. Every corner of a PULSE or PWL source is a
+  breakpoint, after which ngspice restarts at a tenth of the step and doubles it back, and the clocks,
+  the strobe, the neighbours and the word sources put about 430 corners into 47 ns. The bench sources
+  are now B sources that follow the same points with ``pwl(time, ...)``, which sets no breakpoint. The
+  deck went from 8047 to 6759 time points and from 25476 to 22015 Newton iterations. The step errors
+  against the reference run moved from 0.46, 0.65 and 0.99 ps to 0.70, 0.86 and 1.36 ps (far pad,
+  equaliser output, strobe) and from 0.59 to 0.57 mV at the sampled equaliser output. The function
+  extrapolates its end segments, so each source holds its ends with a point one second away.
+
+Device bypass
+  ``bypass=1`` cut the load time of the 48-bit deck by 12 % but left the strobe 4.6 ps and the
+  equaliser output 2.9 ps off the reference, with 4.6 mV at the sampled output. A device is skipped
+  while its terminal voltages move less than reltol times their value plus vntol, about 3.7 mV at the
+  lane's reltol, so slow nodes of the equaliser and the delay line lag. The lane does not use bypass.
+
+Looser relative tolerance
+  With the step held by the cap, reltol mainly sets the Newton iterations. 5e-3 in place of 2e-3 cut
+  them by 2.5 % and left the step errors unchanged, which is inside the spread of CPU time between
+  runs on a shared machine, so the lane keeps 2e-3.
+
+Gear integration
+  ``method=gear`` at the same cap took 1 % more Newton iterations and 13 rejected points, and left the
+  strobe 5.2 ps, the equaliser output 3.2 ps and the far pad 2.1 ps off the reference. The second-order
+  Gear formula carries about three times the truncation error of the trapezoidal rule at one step, and
+  the cap, not the error estimate, sets the step here. The lane stays on the trapezoidal rule.
+
 Strobe delay line
 -----------------
 

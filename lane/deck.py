@@ -65,17 +65,20 @@ def select_inputs(code, high):
     return " ".join("0" if index < code else high for index in reversed(range(256)))
 
 
-def square(name, node, period, delay, low, high, invert=False, ohm=SOURCE_OHM, edge=BENCH_EDGE):
-    """A bench clock whose 50% crossing (rising, or falling when inverted) is at DELAY."""
+def square(name, node, period, delay, low, high, stop, invert=False, ohm=SOURCE_OHM, edge=BENCH_EDGE):
+    """A bench clock whose 50% crossing (rising, or falling when inverted) is at DELAY, written out to STOP."""
     first, second = (high, low) if invert else (low, high)
-    width = period / 2 - edge
-    return [f"v{name} {node}_src 0 pulse({first} {second} {delay - edge / 2:.6g} {edge:.3g} {edge:.3g} {width:.6g} {period:.6g})",
-            f"r{name} {node}_src {node} {ohm}"]
+    start = delay - edge / 2
+    points = [(0.0, first)]
+    for cycle in range(int((stop - start) / period) + 1):
+        at = start + cycle * period
+        points += [(at, first), (at + edge, second), (at + period / 2, second), (at + period / 2 + edge, first)]
+    return [f"b{name} {node}_src 0 {spice.pwl(points)}", f"r{name} {node}_src {node} {ohm}"]
 
 
 def nrz(name, node, bits, unit, delay, low, high, ohm, edge):
     points = spice.bit_wave(bits, unit, edge, low, high, delay - edge / 2)
-    return [f"v{name} {node}_src 0 {spice.pwl(points)}", f"r{name} {node}_src {node} {ohm}"]
+    return [f"b{name} {node}_src 0 {spice.pwl(points)}", f"r{name} {node}_src {node} {ohm}"]
 
 
 def word_sources(bits, low, high):
@@ -92,7 +95,7 @@ def word_sources(bits, low, high):
 def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPTIONS):
     """The loopback deck. PARTS picks the write path, the strobe path and the read back end; the timing decks
     use one path each, with the other path's inputs at the slicers held by bench levels."""
-    vdd, vddq = corner.vdd, corner.vddq
+    vdd, vddq, stop = corner.vdd, corner.vddq, stimulus.stop
     pu, pd = bus(codes.pullup, 6, "vdd_f"), bus(codes.pulldown, 6, "vdd_f")
     pu_near, pd_near = bus(codes.pullup, 6, "vdd_n"), bus(codes.pulldown, 6, "vdd_n")
     lines = ["* burlap-strobe lane", spice.includes(corner, PARENTS), f".include {spice.ROOT / BIAS_TABLE}"]
@@ -106,12 +109,12 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
         supplies += ["vdd_near", "vddq_near"]
 
         lines += ["", "* BENCH CLOCKS"]
-        lines += square("ck800", "ck800", STROBE_PERIOD, CLOCK_START - 2 * CLOCK_LEAD, 0, vdd)
-        lines += square("ck800b", "ck800b", STROBE_PERIOD, CLOCK_START - 2 * CLOCK_LEAD, 0, vdd, invert=True)
-        lines += square("ck400", "ck400", 2 * STROBE_PERIOD, CLOCK_START - CLOCK_LEAD, 0, vdd)
-        lines += square("ck400b", "ck400b", 2 * STROBE_PERIOD, CLOCK_START - CLOCK_LEAD, 0, vdd, invert=True)
-        lines += square("ck200", "ck200", WORD, CLOCK_START, 0, vdd)
-        lines += square("ck200b", "ck200b", WORD, CLOCK_START, 0, vdd, invert=True)
+        lines += square("ck800", "ck800", STROBE_PERIOD, CLOCK_START - 2 * CLOCK_LEAD, 0, vdd, stop)
+        lines += square("ck800b", "ck800b", STROBE_PERIOD, CLOCK_START - 2 * CLOCK_LEAD, 0, vdd, stop, invert=True)
+        lines += square("ck400", "ck400", 2 * STROBE_PERIOD, CLOCK_START - CLOCK_LEAD, 0, vdd, stop)
+        lines += square("ck400b", "ck400b", 2 * STROBE_PERIOD, CLOCK_START - CLOCK_LEAD, 0, vdd, stop, invert=True)
+        lines += square("ck200", "ck200", WORD, CLOCK_START, 0, vdd, stop)
+        lines += square("ck200b", "ck200b", WORD, CLOCK_START, 0, vdd, stop, invert=True)
 
         lines += ["", "* WORD SOURCES"]
         lines += word_sources(stimulus.bits, 0, vdd)
@@ -149,8 +152,8 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
 
     if "strobe" in parts:
         lines += ["", "* STROBE SOURCE"]
-        lines += square("dqs_t", "dqs_t_n", STROBE_PERIOD, CLOCK_START + stimulus.dqs_delay, 0, vddq, ohm=DQS_OHM, edge=DQS_EDGE)
-        lines += square("dqs_c", "dqs_c_n", STROBE_PERIOD, CLOCK_START + stimulus.dqs_delay, 0, vddq, invert=True,
+        lines += square("dqs_t", "dqs_t_n", STROBE_PERIOD, CLOCK_START + stimulus.dqs_delay, 0, vddq, stop, ohm=DQS_OHM, edge=DQS_EDGE)
+        lines += square("dqs_c", "dqs_c_n", STROBE_PERIOD, CLOCK_START + stimulus.dqs_delay, 0, vddq, stop, invert=True,
                         ohm=DQS_OHM, edge=DQS_EDGE)
         lines += [f"cpad_dqs_t_n dqs_t_n 0 {DIE_PAD}", f"cpad_dqs_c_n dqs_c_n 0 {DIE_PAD}",
                   "xstrobe_channel dqs_t_n dqs_c_n dqs_t_f dqs_c_f channel_dqs"]

@@ -102,15 +102,20 @@ def value(text, name):
 
 
 def pwl(points):
-    """A PWL source body from (time, volts) pairs, wrapped for ngspice."""
-    words = [f"{time:.6g} {volts:.6g}" for time, volts in points]
-    lines, line = [], "pwl("
+    """A behavioural voltage that follows (time, volts) pairs, for a B source.
+
+    A PWL source would set a breakpoint at every corner, and after each one ngspice restarts at a tenth
+    of the step, which cost the lane about one time point in six. The function sets none."""
+    # pwl() extrapolates its end segments, so both ends are held by a point one second away.
+    points = [(points[0][0] - 1.0, points[0][1]), *points, (points[-1][0] + 1.0, points[-1][1])]
+    words = [f"{time:.9g}, {volts:.6g}" for time, volts in points]
+    lines, line = [], "v=pwl(time, "
     for word in words:
         if len(line) > 200:
-            lines.append(line)
+            lines.append(line.rstrip())
             line = "+ "
-        line += word + " "
-    return "\n".join(lines + [line.rstrip() + ")"])
+        line += word + ", "
+    return "\n".join(lines + [line.rstrip(", ") + ")"])
 
 
 def bit_wave(bits, unit, edge, low, high, delay=0.0):

@@ -248,10 +248,12 @@ Breakpoints of the bench sources
   breakpoint, after which ngspice restarts at a tenth of the step and doubles it back, and the clocks,
   the strobe, the neighbours and the word sources put about 430 corners into 47 ns. The bench sources
   are now B sources that follow the same points with ``pwl(time, ...)``, which sets no breakpoint. The
-  deck went from 8047 to 6759 time points and from 25476 to 22015 Newton iterations. The step errors
-  against the reference run moved from 0.46, 0.65 and 0.99 ps to 0.70, 0.86 and 1.36 ps (far pad,
-  equaliser output, strobe) and from 0.59 to 0.57 mV at the sampled equaliser output. The function
-  extrapolates its end segments, so each source holds its ends with a point one second away.
+  deck went from 8047 to 6759 time points and from 25476 to 22015 Newton iterations, and the timing
+  decks that find the codes took 155 and 91 CPU seconds in place of 191 and 107. Against a reference
+  run with the same sources, the step errors are 0.61, 0.78 and 1.19 ps (far pad, equaliser output,
+  strobe) and 0.43 mV at the sampled equaliser output, where the breakpoints gave 0.46, 0.65 and
+  0.99 ps and 0.59 mV. The function extrapolates its end segments, so each source holds its ends with
+  a point one second away.
 
 Device bypass
   ``bypass=1`` cut the load time of the 48-bit deck by 12 % but left the strobe 4.6 ps and the
@@ -269,6 +271,12 @@ Gear integration
   strobe 5.2 ps, the equaliser output 3.2 ps and the far pad 2.1 ps off the reference. The second-order
   Gear formula carries about three times the truncation error of the trapezoidal rule at one step, and
   the cap, not the error estimate, sets the step here. The lane stays on the trapezoidal rule.
+
+Operating point of the lane
+  The lane's operating point takes about 1500 Newton iterations of dynamic gmin stepping, because
+  direct Newton fails with the channels in the deck (62 iterations without them). That is 4 % of the
+  48-bit deck and under 1 % of a CI lane run. ``rshunt=1e12`` did not let direct Newton converge and
+  left the transient unchanged, so the lane keeps it only for the operating-point retry.
 
 Strobe delay line
 -----------------
@@ -360,7 +368,7 @@ Time step of the strobe path
   Against a reference run at 5 ps and reltol 1e-4, a 10 ps maximum step left the strobe output 3.7 ps
   off (strobe-path development runs at tt), while the pad and the equaliser output stayed within 1.3 ps.
   A tighter reltol did not help, 8 ps gave 2.0 ps and 7 ps gave 1.2 ps. The lane runs at 7 ps, and the
-  whole lane at tt then stays within 1.0 ps of the reference at the strobe (``make lane-step``).
+  whole lane at tt then stays within 1.2 ps of the reference at the strobe (``make lane-step``).
 
 Energy measurement
   The first lane runs stopped in the energy measurement, which takes a whole number of bits, because the

@@ -253,7 +253,8 @@ Breakpoints of the bench sources
   run with the same sources, the step errors are 0.61, 0.78 and 1.19 ps (far pad, equaliser output,
   strobe) and 0.43 mV at the sampled equaliser output, where the breakpoints gave 0.46, 0.65 and
   0.99 ps and 0.59 mV. The function extrapolates its end segments, so each source holds its ends with
-  a point one second away.
+  a point one second away. With these sources a cap of 7.5 ps left the strobe 1.50 ps off and 8 ps
+  left it 1.93 ps off, for 5 % and 10 % fewer iterations, so the cap stays at 7 ps.
 
 Device bypass
   ``bypass=1`` cut the load time of the 48-bit deck by 12 % but left the strobe 4.6 ps and the

@@ -8,8 +8,8 @@ import numpy
 from lane import deck, measure, spice
 from lane.prbs import prbs
 
-# The ff lane is the slowest, so its bits are split over three runs.
-RUNS = {"tt": 2, "ss": 2, "ff": 3}
+# Three runs a corner keep the lane's wall clock near that of one 216-bit run.
+RUNS = {"tt": 3, "ss": 3, "ff": 3}
 BITS_PER_RUN = {2: 312, 3: 216}
 TIMING_FIRST = 640          # a busy stretch of the PRBS: 18 transitions after the settling time
 TIMING_BITS = 48

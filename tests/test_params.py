@@ -164,3 +164,21 @@ def test_comparator_offset_separates_offset_from_path_error(offset, error):
     found = params.comparator_offset(error - offset, error + offset)
     assert found[0] == pytest.approx(offset)
     assert found[1] == pytest.approx(error)
+
+
+def test_expected_codes_stay_at_or_above_the_target():
+    from train.params import codes_expected
+
+    # 245 ohm at code 50 and 239 at 51: the nearest is 51, but the search stops at 50
+    pullup = {code: 245.0 - 6.0 * (code - 50) for code in range(64)}
+    pulldown = {code: 250.0 - 2.0 * (code - 50) for code in range(64)}
+    assert codes_expected(pullup, pulldown) == (50, 52)
+
+
+def test_expected_pulldown_follows_the_replica_pullup():
+    from train.params import codes_expected
+
+    pullup = {code: 300.0 - 2.0 * code for code in range(64)}      # 240 ohm at code 30
+    pulldown = {code: 280.0 - 2.0 * code for code in range(64)}    # 240 ohm at code 20
+    assert codes_expected(pullup, pulldown) == (30, 20)
+    assert codes_expected(pulldown, pullup) == (20, 30)

@@ -19,7 +19,7 @@ BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 SLICER_3SIGMA_MV = 20.0
 ZQ_PIN_OHM = 240.0
-ZQ_SEARCH_STEPS = 14
+ZQ_SEARCH_STEPS = 10       # 0.3 mV at the pin, well inside a code
 ZQ_SEARCH_SPAN = 0.3        # volts each side of 0 for the return level of the ZQ resistor
 
 VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_mv", "slicer_offset_3sigma_mv",
@@ -324,6 +324,16 @@ def codes_nearest(pullup_table, pulldown_table):
     return codes.nearest(pullup_table, TARGET_OHM), codes.nearest(pulldown_table, TARGET_OHM)
 
 
+def codes_expected(pullup_table, pulldown_table):
+    """The codes that ZQ calibration should find. The successive approximation settles on the highest
+    code whose leg is still at or above its target: 240 ohm for the pull-up, and the replica pull-up at
+    that code for the pull-down. The step responses start at these codes, and run again only where the
+    logic finds others."""
+    pullup = max([code for code, ohm in pullup_table.items() if ohm >= TARGET_OHM], default=0)
+    target = pullup_table[pullup]
+    return pullup, max([code for code, ohm in pulldown_table.items() if ohm >= target], default=0)
+
+
 def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     """Step responses, equaliser zero level and gain, strobe phases and launch time at the ZQ codes given.
     Writes step.txt and returns the values of CHANNEL_KEYS."""
@@ -364,7 +374,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
 
 def write_parameters(corner, folder, zq_codes=None, jobs=2):
     """Run the block simulations at CORNER and write every parameter file into FOLDER. The step
-    responses run at ZQ_CODES (pull-up, pull-down) when given, else at the codes nearest 240 ohm.
+    responses run at ZQ_CODES (pull-up, pull-down) when given, else at the codes that calibration should find.
     Returns the codes used, the figures beside the files and the CPU seconds of each simulation."""
     folder = Path(folder)
     runner = Runner(jobs)
@@ -376,7 +386,7 @@ def write_parameters(corner, folder, zq_codes=None, jobs=2):
         write_file(folder, "leg_pu", corner.name, code_rows(pullup_table, 4))
         write_file(folder, "leg_pd", corner.name, code_rows(pulldown_table, 4))
         nearest = codes_nearest(pullup_table, pulldown_table)
-        pullup, pulldown = zq_codes if zq_codes is not None else nearest
+        pullup, pulldown = zq_codes if zq_codes is not None else codes_expected(pullup_table, pulldown_table)
         zq = runner.submit(zq_offset, runner, corner, nearest[0])
 
         ladder = runner.call("codes/ladder", codes.vref_table, corner)

@@ -397,6 +397,19 @@ PRBS logic slow in Icarus
   taken out. Each tap length is now written as vector equations on the last 31 bits, in blocks no
   longer than the tap, and the same run takes 2.6 s.
 
+ZQ comparator clocked one cycle early at the pins
+  byte_tb counted 22 failed checks on every bring-up at tt and ff: zq_clk rose 150 ns after a code
+  change at byte_phy's pins, against the 160 ns that the replica needs. zq_cal waits 16 cycles from its
+  own change, but the code registers put the codes on the pins one cycle later. byte_phy now sets
+  zq_cal's settling count to 18 cycles, and the checks pass (byte_tb at tt and ss, model).
+
+Training converged on a crossing at ss
+  The model's eye at ss leaves a failing zone of about 55 ps between two eyes, and a coarse scan of every
+  8th delay code (71 ps at 8.8 ps a code) stepped over it on some Vref rows. The scan then saw one passing
+  region about two UI wide, took its centre on a crossing and failed alignment (byte_tb at ss, model). The
+  coarse grid is now every 4th delay code and every 8th Vref code, which keeps 512 points and 180 us of
+  training, and ss converges with no PRBS error.
+
 Model
 -----
 
@@ -414,6 +427,22 @@ Bring-up too slow on the model
   took 66 s. Training comes back to the same delay codes on every vref row, so the tables are now kept
   for each sampling fraction, and a bring-up on the tt parameters with the current logic takes 28 s of
   CPU for 180 us of model time.
+
+Equaliser gain to Vref at the zero level
+  The first parameter files gave a gain from Vref to the equaliser output of -0.25 at tt and -0.40 at ss.
+  The operating point held the pad at its zero level, where the DQ side of the pair is starved, so the
+  whole ladder moved the output by about 90 mV against an eye of about 500 mVpp and every Vref code
+  passed. The gain is now taken with the pad between its two levels, where the slicer decides, and reads
+  -0.60 at tt, -0.61 at ss and -0.64 at ff (train bench, schematic). The eye at the chosen delay is
+  still taller than the ladder's reach, so training passes every Vref code there and sets the middle of
+  that range (training trace at ss).
+
+Step responses simulated twice
+  The channel decks ran first at the codes nearest 240 ohm and again at the codes that ZQ calibration
+  found on the model, which differed by one code on the pull-down leg at every corner and by one on the
+  pull-up leg at ss. The successive approximation settles on the highest code whose leg is still at or
+  above its target, 240 ohm for the pull-up and the replica pull-up for the pull-down, so the first
+  pass now starts at those codes (31 and 30 at tt, 50 and 52 at ss, 15 and 13 at ff, the codes found).
 
 Crossed corners
 ---------------

@@ -368,3 +368,103 @@ clk100 cycle; it runs only after the last release.
 
 The PRBS checker predicts each bit from the bits received, so one flipped bit counts as three
 mismatches. It locks after four clean words and counts only while locked.
+
+Real-number model
+-----------------
+
+The models in ``model/`` read their parameters from files that block simulations at the same corner
+write in the bench's run folder (``train/params.py``). A missing, short or garbled file stops the model
+with a message that names it.
+
+.. list-table:: Parameter files
+   :header-rows: 1
+
+   * - File
+     - Contents
+     - Simulation
+   * - leg_pu.txt, leg_pd.txt
+     - leg resistance at VDDQ/2 against code
+     - operating points of pod_leg_pu and pod_leg_pd at 64 codes
+   * - vref.txt
+     - Vref against code
+     - operating points of vref_ladder
+   * - delay.txt
+     - insertion delay against code, mean of both edges
+     - the delay bench's deck, with its supply steps
+   * - step.txt
+     - change of the equaliser output for a step of the DQ stream and of each neighbour, 5 ps grid
+     - write path of the lane deck (serializer, driver, channel, equaliser) at the ZQ codes
+   * - values.txt
+     - vhalf and the ZQ comparator offset, the slicer offset, the equaliser zero level and gain to
+       Vref, the strobe phases at code 0, the strobe's supply sensitivity
+     - zq_replica search, slicer bench deck, equaliser operating points, strobe path of the lane deck
+
+The equaliser output of DQ i at a slicer instant is the zero level, plus the gain to Vref times the
+change of Vref from the step decks' level, plus the DQ's own step response summed over its transitions,
+plus the step responses of its two neighbours in the byte. The even slicer fires on the rising edges of
+the delayed strobe and the odd slicer on those of its complement, at the phase of code 0 plus the
+delay table's change. The ZQ pin is a divider of the off-chip resistor against the pull-up leg, and the
+pull-down node a divider of the pull-down leg against a replica pull-up, each compared with vhalf plus
+the comparator offset.
+
+The timing budget (``model/budget.py``) takes the model's waveform at the trained codes, shifts the
+slicer threshold by the 3-sigma offset (20 mV, the bound that the slicer_offset row holds) plus half a
+Vref step in both directions, and gives each side's margin after 25 ps of DQ skew and 7.03 times 4 ps
+rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
+the trained code is printed beside the margins and never folded into them.
+
+Training on the model, development runs of ``signoff sim signoff/slice.toml train --corner C`` on the
+schematic blocks, 2026-12-20 (driver impedance on transistor legs, the rest from the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pull-up and pull-down codes found
+     -
+     - 31, 30
+     - 50, 52
+     - 15, 13
+   * - driver impedance at VDDQ/2, pull-up and pull-down (ohm)
+     - 36 to 44
+     - 40.19, 40.46
+     - 40.30, 40.41
+     - 40.06, 40.32
+   * - out-of-range resistors flagged (120 and 480 ohm)
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Vref and delay codes found
+     -
+     - 34, 81
+     - 32, 57
+     - 37, 182
+   * - read margin left and right at 1e-12 (UI)
+     - at least 0.15
+     - 0.373, 0.362
+     - 0.358, 0.359
+     - 0.355, 0.353
+   * - strobe movement for 1 % of VDD (UI, not in the margins)
+     -
+     - 0.075
+     - 0.096
+     - 0.067
+   * - training time (us of model time)
+     - at most 200 (stretch)
+     - 180.6
+     - 180.9
+     - 178.0
+
+.. image:: img/bathtub_ss.png
+
+.. image:: img/training_ss.png
+
+The logic bench (``signoff sim signoff/slice.toml logic``, development run, model) ran 37 cases with no
+failure: each corner, 120 and 480 ohm at every corner, +20 and -20 mV of ZQ comparator offset at every
+corner, the strobe phase in 16 steps over one UI at ff, unequal divider phases at ss, a delay-code
+change from 255 to 0 and a channel with no eye. The reset test in Icarus left no unknown output bit.

@@ -444,6 +444,17 @@ Step responses simulated twice
   above its target, 240 ohm for the pull-up and the replica pull-up for the pull-down, so the first
   pass now starts at those codes (31 and 30 at tt, 50 and 52 at ss, 15 and 13 at ff, the codes found).
 
+Model's read eye wider than the transistors'
+  The model gives a read eye of 0.9375 UI at every corner. The transistor lane at the trained codes gave
+  0.797 UI at tt (signoff sim of the lane, 17.6 %), 0.891 UI at ss and 0.719 UI at ff (development runs
+  of 216 bits, 5.3 % and 30 %), against at most 20 %. Training placed Vref at codes 34, 32 and 37, where
+  the first lane had used 29 from the midpoint of the far pad's levels at every corner, and the first
+  lane's eye at code 29 was 0.844 UI at tt and 0.813 UI at ff. The model moves the whole equaliser output
+  with one gain to Vref (-0.60 to -0.64, taken with the pad between its levels), but with the pad at its
+  zero level the starved side of the pair moves by about a third of that, so the model's eye is centred
+  on a higher Vref than the transistors' and stays as wide there. A gain to Vref at each pad level, or
+  step responses taken at the trained Vref, is the next attempt. The row stands in the open items.
+
 Crossed corners
 ---------------
 

@@ -32,10 +32,12 @@ delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
 
-# Lane plots read the run folder that `make lane` leaves.
+# Lane plots read the run folder that `make lane` leaves, and the bathtub and training trace read the
+# one that `signoff sim signoff/slice.toml train --corner ss` leaves.
 plots: deps
 	$(PYTHON) -m channel.plot
 	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER)
+	$(PYTHON) -m model.plots build/signoff/slice.sim.train/spec/train/ss/model ss
 
 # Model parameter files of every corner, outside sign-off
 .PHONY: params

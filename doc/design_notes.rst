@@ -447,13 +447,15 @@ Step responses simulated twice
 Model's read eye wider than the transistors'
   The model gives a read eye of 0.9375 UI at every corner. The transistor lane at the trained codes gave
   0.797 UI at tt (signoff sim of the lane, 17.6 %), 0.891 UI at ss and 0.719 UI at ff (development runs
-  of 216 bits, 5.3 % and 30 %), against at most 20 %. Training placed Vref at codes 34, 32 and 37, where
-  the first lane had used 29 from the midpoint of the far pad's levels at every corner, and the first
-  lane's eye at code 29 was 0.844 UI at tt and 0.813 UI at ff. The model moves the whole equaliser output
-  with one gain to Vref (-0.60 to -0.64, taken with the pad between its levels), but with the pad at its
-  zero level the starved side of the pair moves by about a third of that, so the model's eye is centred
-  on a higher Vref than the transistors' and stays as wide there. A gain to Vref at each pad level, or
-  step responses taken at the trained Vref, is the next attempt. The row stands in the open items.
+  of 216 bits, 5.3 % and 30 %), against at most 20 %. So the model's crossings spread over 0.06 UI while
+  the transistors' spread over 0.11 to 0.28 UI. Training placed Vref at codes 34, 32 and 37, and the
+  first lane's eye at code 29 was 0.844 UI at tt and 0.813 UI at ff, so the transistors' eye narrows as
+  Vref rises while the model's does not move. Operating points of the far end at tt show why the model
+  can't follow: over Vref codes 20 to 40 the equaliser output moves by -0.26 V/V with the pad at its zero
+  level and by -0.40 V/V at its one level, while the model moves its whole output by the -0.60 V/V
+  taken with the pad between the levels, and a single rising step stands for both edges. The next
+  attempt takes rising and falling step responses and the zero and one levels against Vref code from
+  the block simulations. The row stands in the open items.
 
 Crossed corners
 ---------------

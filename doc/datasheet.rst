@@ -112,12 +112,13 @@ One table, ``circuits/bias.spice``, sets the bench currents for the block benche
 Results
 -------
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 898d86a,
-2026-12-20, schematic. The lane is the loopback fixture: the near-end DQ I/O drives PRBS15 through the
-controller package, the channel and the DRAM package into the far-end DQ I/O, which terminates with four
-pull-up legs and receives. Both neighbours switch with PRBS15 of other seeds and terminate to a bench
-supply. The strobe comes from a 34 ohm bench source through the differential copy of the channel. Two
-ngspice runs of 312 bits each carry the stream at tt and ss, three of 216 bits at ff.
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit b767239,
+2026-12-20, schematic, on the codes that the logic found on the model in the same run. The lane is the
+loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
+DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
+neighbours switch with PRBS15 of other seeds and terminate to a bench supply. The strobe comes from a
+34 ohm bench source through the differential copy of the channel. Three ngspice runs of 216 bits each
+carry the stream at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -126,42 +127,50 @@ ngspice runs of 312 bits each carry the stream at tt and ss, three of 216 bits a
      - tt
      - ss
      - ff
+   * - codes: pull-up, pull-down, Vref, strobe delay
+     - 31, 30, 34, 81
+     - 50, 52, 32, 57
+     - 15, 13, 37, 182
    * - bits compared
-     - 546
-     - 560
+     - 531
      - 552
+     - 531
    * - bit errors
      - 0
      - 0
      - 0
    * - read eye width at the equaliser output (UI)
-     - 0.844
-     - 0.875
      - 0.813
+     - 0.859
+     - 0.703
+   * - read eye width of the model at the same codes (UI)
+     - 0.9375
+     - 0.9375
+     - 0.9375
    * - read eye height at the equaliser output (mVppd)
-     - 403
-     - 433
-     - 365
-   * - write eye height at the far pad against vref (mV)
-     - 372
+     - 395
+     - 416
      - 333
-     - 407
+   * - write eye height at the far pad against vref (mV)
+     - 393
+     - 362
+     - 404
    * - energy, one DQ with the whole strobe path (pJ/b)
-     - 40.6
-     - 37.3
-     - 43.9
+     - 40.3
+     - 36.9
+     - 44.4
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
-     - 20.1
-     - 18.7
-     - 21.3
+     - 19.8
+     - 18.4
+     - 21.4
    * - far pad high and low (V, DC)
-     - 1.80 / 0.748
-     - 1.71 / 0.713
-     - 1.89 / 0.784
+     - 1.80 / 0.752
+     - 1.71 / 0.712
+     - 1.89 / 0.789
    * - leg at the chosen code, pull-up and pull-down (ohm)
-     - 241.2 / 240.3
-     - 239.8 / 240.5
-     - 240.4 / 239.0
+     - 241.2 / 242.7
+     - 241.8 / 242.4
+     - 240.4 / 241.9
 
 Blocks (same run):
 
@@ -191,7 +200,7 @@ Blocks (same run):
      - 2.12 and 3.64 ps/mV at tt, 3.11 and 4.91 at ss, 1.49 and 2.51 at ff
    * - StrongARM offset, mean and 3 sigma of 20 samples at tt
      - within ±20 mV
-     - -13.5 to 15.6 mV
+     - -13.1 to 15.2 mV
    * - driver pin capacitance, all legs off
      - 600 fF budget
      - 1.19 pF at tt, 1.31 pF at ss, 1.05 pF at ff (open)
@@ -200,7 +209,9 @@ Blocks (same run):
      - 0 at ss and ff
    * - large-signal equaliser crossing-delay difference (``make review-r5``)
      - 5 ps target
-     - 14.0 ps at ss, 9.0 ps at ff (open)
+     - 13.4 ps at ss, 11.3 ps at ff (open)
+
+The read eye plot below is of the lane at tt in the run of commit 898d86a, before training set the codes.
 
 .. image:: img/read_eye_tt.png
 
@@ -413,8 +424,8 @@ Vref step in both directions, and gives each side's margin after 25 ps of DQ ske
 rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.
 
-Training on the model, development runs of ``signoff sim signoff/slice.toml train --corner C`` on the
-schematic blocks, 2026-12-20 (driver impedance on transistor legs, the rest from the model):
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit b767239; driver
+impedance on transistor legs, the rest from the model):
 
 .. list-table::
    :header-rows: 1
@@ -460,11 +471,14 @@ schematic blocks, 2026-12-20 (driver impedance on transistor legs, the rest from
      - 180.9
      - 178.0
 
+The bathtub and the training trace at ss below come from a development run of ``signoff sim
+signoff/slice.toml train --corner ss`` (``make plots``), which gave the same codes and margins.
+
 .. image:: img/bathtub_ss.png
 
 .. image:: img/training_ss.png
 
-The logic bench (``signoff sim signoff/slice.toml logic``, development run, model) ran 37 cases with no
+The logic bench (same run of ``.ci/run``, model) ran 34 cases with no
 failure: each corner, 120 and 480 ohm at every corner, +20 and -20 mV of ZQ comparator offset at every
 corner, the strobe phase in 16 steps over one UI at ff, unequal divider phases at ss, a delay-code
 change from 255 to 0 and a channel with no eye. The reset test in Icarus left no unknown output bit.

@@ -77,10 +77,11 @@ First review of the plan
    * - R8
      - CI time did not close on 30 minutes.
      - Costs CI time.
-     - The lane is the critical path and splits its bits over two ngspice runs of one thread each
-       (three at ff).
-     - The CI time is recorded in the README: 79 minutes for the lane at a 7 ps step, listed in
-       ``signoff/pending`` while over 30 minutes.
+     - The lane is the critical path and splits its bits over three ngspice runs of one thread each at
+       every corner. Its bench sources set no breakpoints, which cut its CPU by about 15 %.
+     - The CI time is recorded in the README: 72 minutes on a clean clone of b767239, with the lane's
+       own training and the train and logic benches, listed in ``signoff/pending`` while over 30
+       minutes.
 
 Second review of the plan
 -------------------------
@@ -234,8 +235,8 @@ Review of the plan's changes
    * - P1
      - CI does not close on 30 minutes with a finer step and the lane's own training.
      - CI time.
-     - Merged legs (L11). The ff lane split over three runs and the flow on two cores are not built yet.
-       Faults aim at short benches once they are built.
+     - Merged legs (L11), breakpoint-free bench sources, three lane runs at every corner. The flow on
+       two cores is not built yet. Faults aim at short benches once they are built.
      - The CI time is recorded in the README and, while over 30 minutes, in ``signoff/pending``.
    * - P2
      - Supply noise folded into the margin rows.

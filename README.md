@@ -42,54 +42,76 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-All figures come from the schematic (junction areas and estimated wire loads, nothing drawn) at the
-locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, -40 °C). They were printed by
-one run of `.ci/run` on a clean clone of commit 898d86a with an empty HOME on this machine (8 cores),
-2026-12-20. None comes from the real-number model, which is not built yet. Open rows stand in
-`signoff/pending` with their reasons.
+The figures come from one run of `.ci/run` on a clean clone of commit b767239 with an empty HOME on this
+machine (8 cores), 2026-12-20, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
+(1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads,
+nothing drawn), and training figures from the real-number model filled at the same corner in the same
+run. The lane ran on the codes that the logic found on the model. Open rows stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| PRBS bit errors, tt | 0 | 0 errors in 546 bits compared | lane, tt |
-| PRBS bit errors, every corner | 0 | 0 in 546 (tt), 560 (ss) and 552 (ff) bits | lane |
-| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.875 UI at ss (0.844 tt, 0.813 ff) | lane |
-| Read eye height at the equaliser output | at least 120 mVppd at ss | 433 mV at ss (403 tt, 365 ff) | lane |
-| Read eye width at tt (stretch) | at least 0.70 UI | 0.844 UI | lane, tt |
-| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.6 pJ/b (37.3 ss, 43.9 ff) | lane |
-| Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB | ctle, ss |
-| Strobe delay fine step | at most 15 ps | 12.32 ps at ss, 11.02 tt, 10.90 ff | delay |
-| Strobe delay monotonic span | at least 625 ps | 1448 ps at ff, 1790 tt, 2253 ss | delay |
+| PRBS bit errors, tt | 0 | 0 errors in 531 bits compared (transistors) | lane, tt |
+| PRBS bit errors, every corner | 0 | 0 in 531 (tt), 552 (ss) and 531 (ff) bits (transistors) | lane |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.859 UI at ss (0.813 tt, 0.703 ff, transistors) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | 416 mV at ss (395 tt, 333 ff, transistors) | lane |
+| Read eye width at tt (stretch) | at least 0.70 UI | 0.813 UI (transistors) | lane, tt |
+| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.3 pJ/b (36.9 ss, 44.4 ff, transistors) | lane |
+| Driver impedance at VDDQ/2 after ZQ, pull-up | 36 to 44 ohm | 40.06 to 40.30 ohm (transistor legs at the codes found) | train |
+| Driver impedance at VDDQ/2 after ZQ, pull-down | 36 to 44 ohm | 40.32 to 40.46 ohm (transistor legs at the codes found) | train |
+| Training converged | 1 at every corner | 1 (model) | train |
+| Out-of-range ZQ resistor flagged (120 and 480 ohm) | 2 | 2 at every corner (model) | train |
+| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.355 UI at ff (0.373 tt, 0.358 ss, model) | train |
+| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.353 UI at ff (0.362 tt, 0.359 ss, model) | train |
+| Training time (stretch) | at most 200 us | 178.0 to 180.9 us of model time | train |
+| Model against transistors, read eye width | at most 20 % | 15.4 % tt, 9.1 % ss, 33.3 % ff (open) | lane |
+| Logic bench failures | 0 | 0 in 34 cases | logic |
+| Output bits unknown after reset | 0 | 0 (Icarus) | logic |
+| Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
+| Strobe delay fine step | at most 15 ps | 12.32 ps at ss, 10.90 to 11.02 ps elsewhere (transistors) | delay |
+| Strobe delay monotonic span | at least 625 ps | 1448 ps at ff, up to 2253 ps at ss (transistors) | delay |
 | Span in 10 mismatch samples | at least 625 ps | 1782 to 1799 ps | delay, tt samples |
-| StrongARM offset, mean and 3 sigma | within ±20 mV | -13.5 to 15.6 mV | slicer, 20 tt samples |
+| StrongARM offset, mean and 3 sigma | within ±20 mV | -13.1 to 15.2 mV | slicer, 20 tt samples |
+
+The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
+its 20 mV 3-sigma offset plus half a Vref step in both directions. Beside them the train bench prints
+what 1 % of VDD between trainings moves the strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which
+the margins leave out and `signoff/pending` lists. The write comparison with the model waits for the
+IBIS driver.
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | Smallest leg step in 10 mismatch samples | at least 0.7 ohm | 1.36 ohm | legs, tt samples |
-| Leg step beside 240 ohm | at most 1.25 % | 1.21 % at ff, 1.00 tt, 0.83 ss | legs |
+| Leg step beside 240 ohm | at most 1.25 % | 1.21 % at ff | legs |
 | Leg at code 0, higher leg | at most 458 ohm | 422 ohm at ss | legs |
 | Leg at code 63, lower leg | at least 126 ohm | 151 ohm at ff | legs |
-| Code nearest 240 ohm, pull-up and pull-down | at most 56 | 51 and 53 at ss, 31 and 31 tt, 15 and 14 ff | legs |
+| Code nearest 240 ohm, pull-up and pull-down | at most 56 | 51 and 53 at ss | legs |
 | Merged legs against separate legs | at most 1 ps | 0 ps at every corner | legmerge |
 
-The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 20.1 pJ/b at tt.
-The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
-
-The whole of CI took 4741 s (79 minutes) of wall clock on 8 cores, against an aim of 30 minutes. The lane
-is the critical path: it spent 11.1 CPU seconds a compared bit at tt, 10.5 at ss and 12.9 at ff, with a
-7 ps maximum step and the select-line drivers of the delay line, and the ff lane started about 30 minutes
-into the run behind the delay bench's mismatch samples. The overrun stands in `signoff/pending`.
-
-Codes found by the lane from block simulations at each corner (same run):
+Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 31 | 29 | 76 |
-| ss | 51 | 53 | 29 | 57 |
-| ff | 15 | 14 | 29 | 61 |
+| tt | 31 | 30 | 34 | 81 |
+| ss | 50 | 52 | 32 | 57 |
+| ff | 15 | 13 | 37 | 182 |
+
+The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 19.8 pJ/b at tt.
+The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
+
+The whole of CI took 4302 s (72 minutes) of wall clock on 8 cores, against an aim of 30 minutes. The
+lanes spent 8.3, 7.6 and 9.3 CPU seconds a compared bit at tt, ss and ff with a 7 ps maximum step, and
+each lane first repeats the training of the train bench (about 15 minutes). The ff lane started 32
+minutes into the run, behind the delay bench's mismatch samples and the train bench, and ran 38.5
+minutes. The overrun stands in `signoff/pending`.
 
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
+
+![Read bathtub at ss, model](doc/img/bathtub_ss.png)
+
+![Read training at ss, model](doc/img/training_ss.png)
 
 ![Channel loss and crosstalk](doc/img/channel_loss.png)
 

@@ -216,8 +216,9 @@ Review of the first lane
      - Strobe timing, CI time.
      - A 7 ps maximum step. Identical legs are one instance with ``m``, after the poly carries ``m=1``.
      - Strobe-path development runs against a 5 ps, reltol 1e-4 reference: 3.7 ps at 10 ps, 2.0 ps at
-       8 ps, 1.2 ps at 7 ps. ``make lane-step`` ran the whole lane at tt against the reference: 0.46 ps
-       at the far pad, 0.65 ps at the equaliser output and 0.99 ps at the strobe (schematic). The
+       8 ps, 1.2 ps at 7 ps. The lane-step check ran the whole lane at tt against the reference with
+       the breakpoint-free bench sources: 0.61 ps at the far pad, 0.78 ps at the equaliser output and
+       1.19 ps at the strobe (doc/records/lane_step_tt.txt, schematic). The
        legmerge bench holds merged against separate legs within 1 ps (0 ps at tt, ss and ff).
 
 Review of the plan's changes

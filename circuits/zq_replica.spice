@@ -50,7 +50,9 @@ cw_inn inn vss 5f
 * COMPARATOR
 xcomparator inp inn clk cmp cmpb vdd vss strongarm
 cw_clk clk vss 15f $ ~100 um from the logic
-cw_cmp cmp vss 15f $ ~100 um to the logic's synchroniser
+cw_cmp cmp vss 15f $ ~100 um to the logic's register
+xload_cmpn load_cmp cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ register input
+xload_cmpp load_cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 cw_cmpb cmpb vss 5f
 
 .ends zq_replica

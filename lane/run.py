@@ -119,19 +119,13 @@ def measure_run(corner, folder, sent, vref_volts):
 
 def trained_codes(corner, jobs=3):
     """Codes that the logic found on the model filled at this corner: the train bench's own run."""
-    from train import run as train_run
+    from train import params, run as train_run
 
     figures, model, eye_tb = train_run.train(corner, jobs)
-    ladder = {int(code): volts for code, volts in params_table(model, "vref", corner.name)}
+    ladder = {int(code): volts for code, volts in params.read_table(model, "vref", corner.name)}
     found = deck.Codes(int(figures["pu_code"]), int(figures["pd_code"]), int(figures["vref_code"]),
                        int(figures["delay_code"]))
     return found, {**figures, "vref_v": ladder[found.vref]}, model, eye_tb
-
-
-def params_table(model, block, corner_name):
-    from train import params
-
-    return params.read_table(model, block, corner_name)
 
 
 def model_eye(corner, model, eye_tb, lane_codes, count):

@@ -107,6 +107,11 @@ each lane first repeats the training of the train bench (about 15 minutes). The 
 minutes into the run, behind the delay bench's mismatch samples and the train bench, and ran 38.5
 minutes. The overrun stands in `signoff/pending`.
 
+The read eye plot is of the lane at tt in the CI run of commit 898d86a, before training set the codes
+(schematic). The bathtub and the training trace come from the model in a development run of
+`signoff sim signoff/slice.toml train --corner ss` (`make plots`), which gave the same codes and
+margins as the CI run above.
+
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 
 ![Read bathtub at ss, model](doc/img/bathtub_ss.png)

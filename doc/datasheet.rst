@@ -403,16 +403,30 @@ with a message that names it.
      - insertion delay against code, mean of both edges
      - the delay bench's deck, with its supply steps
    * - step.txt
-     - change of the equaliser output for a step of the DQ stream and of each neighbour, 5 ps grid
+     - change of the DQ's equaliser output for a step of each neighbour, 5 ps grid
      - write path of the lane deck (serializer, driver, channel, equaliser) at the ZQ codes
+   * - edges.txt
+     - change of the equaliser output for a rising and for a falling step of the DQ, at Vref codes 0,
+       8, 16, 24, 32, 40, 48, 56 and 63, 5 ps grid
+     - the far pad of a rising and of a falling write-path deck, replayed into one equaliser for each
+       edge and code, each with its slicers and wires; a further equaliser at the step decks' own code
+       must meet the whole deck's rising step within 10 mV
+   * - levels.txt
+     - the settled zero and one of the equaliser output at the same codes, with their Vref
+     - the same replays, before their steps
    * - values.txt
-     - vhalf and the ZQ comparator offset, the slicer offset, the equaliser zero level and gain to
-       Vref, the strobe phases at code 0, the strobe's supply sensitivity
+     - vhalf and the ZQ comparator offset, the slicer offset, the equaliser's level and gain to Vref
+       at the step decks' code, the strobe phases at code 0, the strobe's supply sensitivity
      - zq_replica search, slicer bench deck, equaliser operating points, strobe path of the lane deck
 
-The equaliser output of DQ i at a slicer instant is the zero level, plus the gain to Vref times the
-change of Vref from the step decks' level, plus the DQ's own step response summed over its transitions,
-plus the step responses of its two neighbours in the byte. The even slicer fires on the rising edges of
+The equaliser output of DQ i at a slicer instant is its zero level at the Vref in use, plus the DQ's
+own response, plus the step responses of its two neighbours in the byte. The DQ's own response is the
+odd half of its two edges, (rise - fall) / 2, summed as a linear step response over its transitions,
+plus the even half, (rise + fall) / 2, at each transition: the part in which the equaliser treats a
+rising edge unlike a falling one. The even half is kept for one bit after the rising edge's half-swing
+crossing and faded out over the next bit, because beyond that the two edges share their slow settling,
+and a sum of it over every transition would drift. Both halves and the zero level are linear in Vref
+between the tabulated codes. The even slicer fires on the rising edges of
 the delayed strobe and the odd slicer on those of its complement, at the phase of code 0 plus the
 delay table's change. The ZQ pin is a divider of the off-chip resistor against the pull-up leg, and the
 pull-down node a divider of the pull-down leg against a replica pull-up, each compared with vhalf plus

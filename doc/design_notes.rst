@@ -457,6 +457,26 @@ Model's read eye wider than the transistors'
   attempt takes rising and falling step responses and the zero and one levels against Vref code from
   the block simulations. The row stands in the open items.
 
+Model's read eye, second attempt: both edges against Vref
+  In the CI run's ff lane (Vref code 37) the falling edges crossed the threshold 0.15 UI ahead of the
+  rising ones on average and the rising crossings spread over 0.17 UI, against 0.03 and 0.05 UI in the
+  model. Development runs at ff at the same driver codes (pull-up 15, pull-down 13) took a rising and a
+  falling step of the write-path deck at Vref codes 29 and 37. Summed as edges on the lane's first 216
+  bits (a Python development script), the two steps
+  at code 37 gave a closed eye: their even half, (rise + fall) / 2, carries the slow settling after
+  each edge, which in a sum over every transition drifts by some 100 mV. Kept to one bit after the
+  rising edge's crossing and faded over the next, it gave 0.75 UI (0.734 UI over 648 bits) against the
+  transistors' 0.703 to 0.719 UI in the three lane runs of the CI run; the rising step alone gave
+  0.922 UI. The steps of code 29 moved to code 37 by the levels of an operating-point table still gave
+  0.875 UI, so the edges must be taken near the trained code, and training needs them at every code.
+  A full write-path deck per code would cost two minutes of CPU each; the step at the far pad does
+  not depend on Vref, so the pad's recorded rising and falling steps are replayed into one equaliser
+  per edge and code. With a vref_ladder instance on each, 20 replicas had not finished after 15
+  minutes of CPU; with a source at the ladder's own voltage they took 88 s, and the replayed step stayed within 3.4 mV of the whole
+  deck's at codes 29 and 37 (0.6 mV with the ladder). The model now reads the two edges at Vref codes
+  0, 8 .. 56 and 63 and interpolates between them; on the development run's ff parameters, eye_tb gives
+  0.891, 0.828, 0.734 and 0.563 UI at codes 29, 33, 37 and 45, the same as the Python sum.
+
 Crossed corners
 ---------------
 

@@ -1,4 +1,5 @@
 // Read channel of one DQ: driver, channel and equaliser as sums of step responses, with both neighbours.
+// The DQ's own response is that of its rising and falling edges at the vref in use.
 `timescale 1ps/1fs
 
 module dq_channel_model (
@@ -58,7 +59,10 @@ module dq_channel_model (
   real time_ps, fraction_ps, level;
   int slot_set [0:1] = '{0, 0};
 
-  always @(vref) offset_mv = ctle_zero_mv + 1000.0 * ctle_vref_gain * (vref - vref_step_v);
+  always @(vref) if (loaded) begin
+    use_vref(vref);
+    offset_mv = zero_level_mv();
+  end
 
   // The probe sums the taps directly, for eyes at any instant without rebuilding the tables.
   function automatic real probe_mv();
@@ -70,15 +74,19 @@ module dq_channel_model (
     fraction_ps = time_ps - latest * ui_ps;
     base = HISTORY - last_bit + latest;
     sum = offset_mv;
-    for (int k = -1; k < 8 * GROUPS - 1; k++)
+    for (int k = -1; k < 8 * GROUPS - 1; k++) begin
       for (int stream = DQ; stream <= NBR_B; stream++)
         if (history[stream * HISTORY + base - 1 - k]) sum += tap_mv(stream, fraction_ps, k);
+      if (history[base - 1 - k] != history[base - 2 - k]) sum += edge_tap_mv(fraction_ps, k);
+    end
     return sum;
   endfunction
 
   // Written out in line for speed, because it runs at every slicer instant of the byte. The delay
   // line moves both strobes in one event, so sample_even tells which edge this is. One shift lines up
   // the three streams, which costs far less in Icarus than a variable part-select for each group.
+  // Window bit 24 is the bit one ahead of the latest reference time, and each DQ group takes the bit
+  // before its own eight as well.
   always @(posedge sample_even or posedge sample_odd) if (active) begin
     slot = sample_even ? EVEN : ODD;
     if (!started) level = offset_mv;
@@ -92,17 +100,17 @@ module dq_channel_model (
         slot_set[slot] = set;
       end
       first = set * TABLE_SIZE;
-      window = history >> (HISTORY - 23 - last_bit + latest);
+      window = history >> (HISTORY - 24 - last_bit + latest);
       level = offset_mv
-        + group_mv[first + window[23:16]]
-        + group_mv[first + 256 + window[15:8]]
-        + group_mv[first + 512 + window[7:0]]
-        + group_mv[first + 768 + window[HISTORY+23:HISTORY+16]]
-        + group_mv[first + 1024 + window[HISTORY+15:HISTORY+8]]
-        + group_mv[first + 1280 + window[HISTORY+7:HISTORY]]
-        + group_mv[first + 1536 + window[2*HISTORY+23:2*HISTORY+16]]
-        + group_mv[first + 1792 + window[2*HISTORY+15:2*HISTORY+8]]
-        + group_mv[first + 2048 + window[2*HISTORY+7:2*HISTORY]];
+        + group_mv[first + window[24:16]]
+        + group_mv[first + 512 + window[16:8]]
+        + group_mv[first + 1024 + window[8:0]]
+        + group_mv[first + 1536 + window[HISTORY+24:HISTORY+17]]
+        + group_mv[first + 1792 + window[HISTORY+16:HISTORY+9]]
+        + group_mv[first + 2048 + window[HISTORY+8:HISTORY+1]]
+        + group_mv[first + 2304 + window[2*HISTORY+24:2*HISTORY+17]]
+        + group_mv[first + 2560 + window[2*HISTORY+16:2*HISTORY+9]]
+        + group_mv[first + 2816 + window[2*HISTORY+8:2*HISTORY+1]];
     end
     if (slot == EVEN) y_even_mv = level;
     else y_odd_mv = level;

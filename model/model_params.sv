@@ -11,23 +11,48 @@ package model_params;
   localparam real STEP_PITCH_PS = 5.0;
   localparam int VALUE_KEYS = 16;
 
-  // STREAMS OF STEP.TXT
+  // STREAMS: DQ from edges.txt, the neighbours from step.txt
   localparam int DQ = 0;
   localparam int NBR_A = 1;
   localparam int NBR_B = 2;
+
+  // DQ EDGES OF EDGES.TXT: a rising and a falling step at each of EDGE_CODES vref codes, 0, 8, .. 56 and 63
+  localparam int EDGE_CODES = 9;
+  localparam int RISE = 0;
+  localparam int FALL = 1;
 
   // TABLES
   real leg_pu_ohm [0:LEG_ROWS-1];
   real leg_pd_ohm [0:LEG_ROWS-1];
   real vref_table_v [0:VREF_ROWS-1];
   real delay_table_ps [0:DELAY_ROWS-1];
-  real step_mv [0:2][0:STEP_ROWS-1];
+  real step_mv [NBR_A:NBR_B][0:STEP_ROWS-1];
+  real edge_mv [0:EDGE_CODES-1][RISE:FALL][0:STEP_ROWS-1];
+  real level_vref_v [0:EDGE_CODES-1];
+  real level_zero_mv [0:EDGE_CODES-1];
+
+  // The DQ stream is a linear pulse response plus an edge term. Its linear part is the odd half of
+  // the two edges, (rise - fall) / 2, which is the whole of a linear channel. The even half,
+  // (rise + fall) / 2, is how the equaliser treats a rising edge unlike a falling one; it is kept
+  // for one bit after the rising edge's half-swing crossing and faded out over the next bit, so that
+  // the slow settling after the edge, which the two edges share, is not summed once per edge.
+  real odd_mv [0:EDGE_CODES-1][0:STEP_ROWS-1];
+  real even_mv [0:EDGE_CODES-1][0:STEP_ROWS-1];
+
+  // Vref of the tables in use: the two tabulated codes around it and the weight of the upper one.
+  real tables_vref_v;
+  int edge_low, edge_high;
+  real edge_weight;
 
   // ISI tables from one bit ahead to 22 behind in groups of eight, one set for each sampling fraction
-  // met so far. The byte shares them, because every DQ samples at the same fraction of a bit, and
-  // training comes back to the same delay codes row after row.
+  // met so far at the vref in use. The byte shares them, because every DQ samples at the same fraction
+  // of a bit, and training comes back to the same delay codes row after row. A DQ group is indexed by
+  // its eight bits and the bit before them, which tells whether its oldest bit is an edge.
   localparam int GROUPS = 3;
-  localparam int TABLE_SIZE = 3 * GROUPS * 256;
+  localparam int DQ_GROUP_SIZE = 512;
+  localparam int NBR_GROUP_SIZE = 256;
+  localparam int NBR_FIRST = GROUPS * DQ_GROUP_SIZE;
+  localparam int TABLE_SIZE = GROUPS * DQ_GROUP_SIZE + 2 * GROUPS * NBR_GROUP_SIZE;
   localparam int TABLE_SETS = 512;  // both slicers at every delay code
   localparam real SAME_FRACTION_PS = 1.0e-3;
 
@@ -116,24 +141,72 @@ package model_params;
     check_end(fd, path, rows);
   endtask
 
+  function automatic bit on_grid(input real t_ps, input int row);
+    return t_ps - (STEP_FIRST_PS + row * STEP_PITCH_PS) < 1.0e-3 && (STEP_FIRST_PS + row * STEP_PITCH_PS) - t_ps < 1.0e-3;
+  endfunction
+
+  // Crosstalk: the DQ's equaliser output when one neighbour steps up, the others quiet.
   task automatic read_step(input string dir);
     string path, line, rest;
     int fd, row, fields;
-    real t_ps, dq_mv, nbr_a_mv, nbr_b_mv;
+    real t_ps, nbr_a_mv, nbr_b_mv;
     path = {dir, "/step.txt"};
     fd = open_table(dir, "step");
     for (row = 0; row < STEP_ROWS; row++) begin
       if ($fgets(line, fd) == 0) short_file(path, row, STEP_ROWS);
-      fields = $sscanf(line, "%f %f %f %f %s", t_ps, dq_mv, nbr_a_mv, nbr_b_mv, rest);
-      if (fields != 4 || t_ps - (STEP_FIRST_PS + row * STEP_PITCH_PS) > 1.0e-3
-          || (STEP_FIRST_PS + row * STEP_PITCH_PS) - t_ps > 1.0e-3
-          || !finite(dq_mv) || !finite(nbr_a_mv) || !finite(nbr_b_mv))
-        garbled(path, row, line);
-      step_mv[DQ][row] = dq_mv;
+      fields = $sscanf(line, "%f %f %f %s", t_ps, nbr_a_mv, nbr_b_mv, rest);
+      if (fields != 3 || !on_grid(t_ps, row) || !finite(nbr_a_mv) || !finite(nbr_b_mv)) garbled(path, row, line);
       step_mv[NBR_A][row] = nbr_a_mv;
       step_mv[NBR_B][row] = nbr_b_mv;
     end
     check_end(fd, path, STEP_ROWS);
+  endtask
+
+  function automatic int edge_code(input int index);
+    return index == EDGE_CODES - 1 ? 63 : 8 * index;
+  endfunction
+
+  // The DQ's own rising and falling steps at each tabulated vref code, each from its settled level.
+  task automatic read_edges(input string dir);
+    string path, line, rest;
+    int fd, row, fields, code;
+    real t_ps;
+    real column [0:2*EDGE_CODES-1];
+    path = {dir, "/edges.txt"};
+    fd = open_table(dir, "edges");
+    for (row = 0; row < STEP_ROWS; row++) begin
+      if ($fgets(line, fd) == 0) short_file(path, row, STEP_ROWS);
+      fields = $sscanf(line, "%f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %s", t_ps,
+                       column[0], column[1], column[2], column[3], column[4], column[5], column[6], column[7], column[8], column[9],
+                       column[10], column[11], column[12], column[13], column[14], column[15], column[16], column[17], rest);
+      if (fields != 1 + 2 * EDGE_CODES || !on_grid(t_ps, row)) garbled(path, row, line);
+      for (code = 0; code < EDGE_CODES; code++) begin
+        if (!finite(column[2*code]) || !finite(column[2*code+1])) garbled(path, row, line);
+        edge_mv[code][RISE][row] = column[2*code];
+        edge_mv[code][FALL][row] = column[2*code+1];
+      end
+    end
+    check_end(fd, path, STEP_ROWS);
+  endtask
+
+  // Settled zero and one at the equaliser output against vref, at the tabulated codes. The sums
+  // start from the zero, and the one is only checked to lie above it.
+  task automatic read_levels(input string dir);
+    string path, line, rest;
+    int fd, row, fields, code;
+    real vref_v, zero_mv, one_mv;
+    path = {dir, "/levels.txt"};
+    fd = open_table(dir, "levels");
+    for (row = 0; row < EDGE_CODES; row++) begin
+      if ($fgets(line, fd) == 0) short_file(path, row, EDGE_CODES);
+      fields = $sscanf(line, "%d %f %f %f %s", code, vref_v, zero_mv, one_mv, rest);
+      if (fields != 4 || code != edge_code(row) || !finite(vref_v) || !finite(zero_mv) || !finite(one_mv)
+          || !(one_mv > zero_mv) || (row > 0 && !(vref_v > level_vref_v[row-1])))
+        garbled(path, row, line);
+      level_vref_v[row] = vref_v;
+      level_zero_mv[row] = zero_mv;
+    end
+    check_end(fd, path, EDGE_CODES);
   endtask
 
   // VALUES
@@ -199,9 +272,13 @@ package model_params;
     read_code_table(dir, VREF);
     read_code_table(dir, DELAY);
     read_step(dir);
+    read_edges(dir);
+    read_levels(dir);
     read_values(dir);
+    split_edges();
     step_scale = 1.0;
-    forget_sets();
+    tables_vref_v = -1.0;
+    use_vref(level_vref_v[0]);
     loaded = 1;
   endtask
 
@@ -218,20 +295,52 @@ package model_params;
     return delay_table_ps[code];
   endfunction
 
-  // Linear between rows, zero before the first row and held after the last.
-  function automatic real step_at(input int stream, input real t_ps);
-    real position, fraction;
-    int row;
+  // Row position of a time in the step tables, 0 at the first row and held at the last.
+  function automatic real row_position(input real t_ps);
+    real position;
     position = (t_ps - STEP_FIRST_PS) / STEP_PITCH_PS;
-    if (position <= 0.0) return 0.0;
-    if (position >= STEP_ROWS - 1) return step_scale * step_mv[stream][STEP_ROWS-1];
-    row = $rtoi(position);
-    fraction = position - row;
-    return step_scale * ((1.0 - fraction) * step_mv[stream][row] + fraction * step_mv[stream][row+1]);
+    return position >= STEP_ROWS - 1 ? STEP_ROWS - 1 : position;
   endfunction
 
-  // Response to a single one at the bit whose reference time is t = 0.
+  function automatic real interpolate(input real at_low, input real at_high, input real fraction);
+    return (1.0 - fraction) * at_low + fraction * at_high;
+  endfunction
+
+  // Linear between rows, zero before the first row and held after the last.
+  function automatic real step_at(input int stream, input real t_ps);
+    int row, next;
+    real position, fraction;
+    position = row_position(t_ps);
+    if (position <= 0.0) return 0.0;
+    row = $rtoi(position);
+    next = row < STEP_ROWS - 1 ? row + 1 : row;
+    fraction = position - row;
+    return step_scale * interpolate(step_mv[stream][row], step_mv[stream][next], fraction);
+  endfunction
+
+  // Odd (EVEN_HALF = 0) or even (EVEN_HALF = 1) half of the DQ edges at the vref in use.
+  function automatic real dq_half_at(input bit even_half, input real t_ps);
+    int row, next;
+    real position, fraction, low, high;
+    position = row_position(t_ps);
+    if (position <= 0.0) return 0.0;
+    row = $rtoi(position);
+    next = row < STEP_ROWS - 1 ? row + 1 : row;
+    fraction = position - row;
+    if (even_half) begin
+      low = interpolate(even_mv[edge_low][row], even_mv[edge_low][next], fraction);
+      high = interpolate(even_mv[edge_high][row], even_mv[edge_high][next], fraction);
+    end else begin
+      low = interpolate(odd_mv[edge_low][row], odd_mv[edge_low][next], fraction);
+      high = interpolate(odd_mv[edge_high][row], odd_mv[edge_high][next], fraction);
+    end
+    return step_scale * interpolate(low, high, edge_weight);
+  endfunction
+
+  // Response to a single one at the bit whose reference time is t = 0: the linear part of the DQ, or
+  // a neighbour's crosstalk.
   function automatic real pulse_at(input int stream, input real t_ps);
+    if (stream == DQ) return dq_half_at(0, t_ps) - dq_half_at(0, t_ps - ui_ps);
     return step_at(stream, t_ps) - step_at(stream, t_ps - ui_ps);
   endfunction
 
@@ -240,15 +349,78 @@ package model_params;
     return pulse_at(stream, fraction_ps + k * ui_ps);
   endfunction
 
+  // Edge term of a DQ bit that differs from the one before it, k bits after its reference time.
+  function automatic real edge_tap_mv(input real fraction_ps, input int k);
+    return dq_half_at(1, fraction_ps + k * ui_ps);
+  endfunction
+
+  // ODD AND EVEN HALVES
+  task automatic split_edges();
+    real swing_mv, cross_ps, keep;
+    int row;
+    for (int code = 0; code < EDGE_CODES; code++) begin
+      swing_mv = edge_mv[code][RISE][STEP_ROWS-1];
+      if (!(swing_mv > 0.0) || !(edge_mv[code][FALL][STEP_ROWS-1] < 0.0))
+        $fatal(1, "model_params: the edges of vref code %0d do not rise and fall", edge_code(code));
+      row = 0;
+      while (row < STEP_ROWS - 1 && edge_mv[code][RISE][row] < 0.5 * swing_mv) row++;
+      cross_ps = STEP_FIRST_PS + row * STEP_PITCH_PS;
+      for (row = 0; row < STEP_ROWS; row++) begin
+        keep = (cross_ps + 2.0 * ui_ps - (STEP_FIRST_PS + row * STEP_PITCH_PS)) / ui_ps;
+        keep = keep > 1.0 ? 1.0 : (keep < 0.0 ? 0.0 : keep);
+        odd_mv[code][row] = 0.5 * (edge_mv[code][RISE][row] - edge_mv[code][FALL][row]);
+        even_mv[code][row] = keep * 0.5 * (edge_mv[code][RISE][row] + edge_mv[code][FALL][row]);
+      end
+    end
+  endtask
+
+  // VREF
+  // The tables follow vref between the tabulated codes, linear in volts and held beyond the ends.
+  // A new vref drops every table set.
+  function automatic void use_vref(input real vref);
+    if (vref == tables_vref_v) return;
+    tables_vref_v = vref;
+    edge_low = 0;
+    while (edge_low < EDGE_CODES - 2 && vref > level_vref_v[edge_low + 1]) edge_low++;
+    edge_high = edge_low + 1;
+    edge_weight = (vref - level_vref_v[edge_low]) / (level_vref_v[edge_high] - level_vref_v[edge_low]);
+    edge_weight = edge_weight > 1.0 ? 1.0 : (edge_weight < 0.0 ? 0.0 : edge_weight);
+    forget_sets();
+  endfunction
+
+  // Settled zero at the equaliser output, the level that the sums of the step responses start from.
+  function automatic real zero_level_mv();
+    return interpolate(level_zero_mv[edge_low], level_zero_mv[edge_high], edge_weight);
+  endfunction
+
   // ISI TABLES
-  // Entry v of a group is the sum of the taps of the set bits of v, bit 7 the newest, for DQ, NBR_A
-  // and NBR_B in turn.
+  // Group sums, bit 7 the newest. A DQ entry v holds the group's bits in v[8:1] and the bit before
+  // them in v[0]: the linear taps of its ones, plus the edge taps where a bit differs from the one
+  // before it, which v ^ (v >> 1) marks.
   function automatic void build_set(input int set, input real fraction_ps);
-    int first;
-    real tap;
-    for (int stream = DQ; stream <= NBR_B; stream++)
+    int first, k;
+    real tap, edge_tap;
+    real ones [0:255];
+    real transitions [0:255];
+    for (int group = 0; group < GROUPS; group++) begin
+      ones[0] = 0.0;
+      transitions[0] = 0.0;
+      for (int position = 0; position < 8; position++) begin
+        k = 8 * group + 6 - position;
+        tap = tap_mv(DQ, fraction_ps, k);
+        edge_tap = edge_tap_mv(fraction_ps, k);
+        for (int value = 0; value < (1 << position); value++) begin
+          ones[value + (1 << position)] = ones[value] + tap;
+          transitions[value + (1 << position)] = transitions[value] + edge_tap;
+        end
+      end
+      first = set * TABLE_SIZE + group * DQ_GROUP_SIZE;
+      for (int value = 0; value < DQ_GROUP_SIZE; value++)
+        group_mv[first + value] = ones[value >> 1] + transitions[(value ^ (value >> 1)) & 255];
+    end
+    for (int stream = NBR_A; stream <= NBR_B; stream++)
       for (int group = 0; group < GROUPS; group++) begin
-        first = set * TABLE_SIZE + (stream * GROUPS + group) * 256;
+        first = set * TABLE_SIZE + NBR_FIRST + ((stream - NBR_A) * GROUPS + group) * NBR_GROUP_SIZE;
         group_mv[first] = 0.0;
         for (int position = 0; position < 8; position++) begin
           tap = tap_mv(stream, fraction_ps, 8 * group + 6 - position);
@@ -265,9 +437,9 @@ package model_params;
 
   function automatic void forget_sets();
     foreach (hash_set[index]) hash_set[index] = -1;
+    foreach (set_fraction_ps[index]) set_fraction_ps[index] = -1.0;
     sets_built = 0;
     last_set = 0;
-    set_fraction_ps[0] = -1.0;
   endfunction
 
   // Table set of a fraction, built when the fraction is new. Once every set is taken they are all

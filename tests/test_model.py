@@ -72,15 +72,37 @@ def level_at(table, t_ps):
 
 
 # REFERENCE EQUATION
+# Written from the equations, not from the model's tables: each DQ edge adds the odd half of the two
+# steps with its sign and the even half kept to one bit after the rising step's half-swing crossing and
+# faded over the next; both halves, and the zero level, are linear in vref between the tabulated codes.
+
+def edge_halves(vref_code, folder=SYNTHETIC):
+    edges = np.loadtxt(folder / "edges.txt", skiprows=1)
+    levels = np.loadtxt(folder / "levels.txt", skiprows=1)
+    vref = np.loadtxt(folder / "vref.txt", skiprows=1)[:, 1][vref_code]
+    low = min(max(int(np.searchsorted(levels[:, 1], vref)) - 1, 0), len(levels) - 2)
+    weight = float(np.clip((vref - levels[low, 1]) / (levels[low + 1, 1] - levels[low, 1]), 0.0, 1.0))
+    t = edges[:, 0]
+    halves = []
+    for index in (low, low + 1):
+        rise, fall = edges[:, 1 + 2 * index], edges[:, 2 + 2 * index]
+        crossing = t[np.argmax(rise >= 0.5 * rise[-1])]
+        keep = np.clip((crossing + 2 * UI - t) / UI, 0.0, 1.0)
+        halves.append((0.5 * (rise - fall), keep * 0.5 * (rise + fall), levels[index, 2]))
+    (odd_low, even_low, zero_low), (odd_high, even_high, zero_high) = halves
+    return (t, (1 - weight) * odd_low + weight * odd_high, (1 - weight) * even_low + weight * even_high,
+            (1 - weight) * zero_low + weight * zero_high)
+
 
 def synthetic_reference(bits, vref_code, times):
     step = np.loadtxt(SYNTHETIC / "step.txt", skiprows=1)
-    vref = np.loadtxt(SYNTHETIC / "vref.txt", skiprows=1)[:, 1]
-    values = {key: float(value) for key, value in
-              (line.split() for line in (SYNTHETIC / "values.txt").read_text().splitlines()[1:])}
-    level = values["ctle_zero_mv"] + 1000 * values["ctle_vref_gain"] * (vref[vref_code] - values["vref_step_v"])
-    level = np.full(len(times), level)
-    for column, stream in ((1, bits[:, 0]), (2, bits[:, 1]), (3, bits[:, 2])):
+    t, odd, even, zero = edge_halves(vref_code)
+    level = np.full(len(times), zero)
+    changes = np.diff(np.concatenate([[0], bits[:, 0]]))
+    for index in np.flatnonzero(changes):
+        level += changes[index] * np.interp(times - index * UI, t, odd, left=0.0, right=odd[-1])
+        level += np.interp(times - index * UI, t, even, left=0.0, right=even[-1])
+    for column, stream in ((1, bits[:, 1]), (2, bits[:, 2])):
         changes = np.diff(np.concatenate([[0], stream]))
         for index in np.flatnonzero(changes):
             level += changes[index] * np.interp(times - index * UI, step[:, 0], step[:, column],
@@ -115,13 +137,29 @@ def test_vref_moves_the_level(benches, tmp_path, vref_code, expected_mv):
     assert level_at(table, 1000.0) == pytest.approx(expected_mv, abs=1e-3)
 
 
-def test_eye_matches_equation(benches, tmp_path):
+# Code 21 lies between two codes whose edges are mirror images, 44 between two whose falling edge is
+# the faster, and 36 between one of each.
+@pytest.mark.parametrize("vref_code", [21, 36, 44])
+def test_eye_matches_equation(benches, tmp_path, vref_code):
     bits = np.loadtxt(EYE_BITS, dtype=int)
-    values, table = eye(benches, tmp_path, EYE_BITS, vref_code=21)
+    values, table = eye(benches, tmp_path, EYE_BITS, vref_code=vref_code)
     assert table.shape == (len(bits) * 125, 2)
-    expected = synthetic_reference(bits, 21, table[:, 0])
+    expected = synthetic_reference(bits, vref_code, table[:, 0])
     assert np.max(np.abs(table[:, 1] - expected)) < 1e-3
     assert float(values["table_error_mv"]) < 1e-6
+
+
+# At code 48 the falling edge is faster: a lone one ends early, and its fall is a
+# full swing 300 ps after the bit boundary, while its rise is not.
+def test_falling_edge_of_its_own(benches, tmp_path):
+    bits = write_bits(tmp_path / "bits.txt", [(1 if index == 4 else 0, 0, 0) for index in range(12)])
+    _, table = eye(benches, tmp_path, bits, vref_code=48)
+    zero = -200.0 - 0.8 * 20 * 11.7
+    rise_at_500 = 360.0
+    assert level_at(table, 4 * UI + 500.0) == pytest.approx(zero + rise_at_500, abs=1e-3)
+    # 350 ps after its edge the fall has swung 360 mV; the rise had 40 * 475 / 1500 mV more by then.
+    after = level_at(table, 5 * UI + 350.0)
+    assert after == pytest.approx(zero + 360.0 + 40.0 * 475.0 / 1500.0 - 360.0, abs=1e-3)
 
 
 # SLICER INSTANTS
@@ -210,15 +248,15 @@ def test_divider_release_sets_word_boundary(benches, tmp_path, phases):
         assert found[dq][0] - found[0][0] == 2 * (int(phases[dq]) - int(phases[0]))
 
 
-# At ctle_zero_mv = -100 the eye lies between -100 and +300 mV, so the stream comes through with a
-# slicer offset of +150 mV and not with -150 mV.
+# With the zero level at -100 mV at code 28 the eye lies between -100 and +300 mV, so the stream comes
+# through with a slicer offset of +150 mV and not with -150 mV.
 @pytest.mark.parametrize("zero_mv, offset_mv, found", [(-200, 5, True), (300, 5, False), (-100, 150, True),
                                                        (-100, -150, False)])
 def test_slicer_threshold(benches, tmp_path, zero_mv, offset_mv, found):
     params = tmp_path / "params"
     shutil.copytree(SYNTHETIC, params)
+    shift_levels(params, zero_mv + 200.0)
     values = (params / "values.txt").read_text()
-    values = values.replace("ctle_zero_mv -200", f"ctle_zero_mv {zero_mv}")
     values = values.replace("slicer_offset_mv 5", f"slicer_offset_mv {offset_mv}")
     (params / "values.txt").write_text(values)
     result = run(benches["front_end_tb"], tmp_path, params=params, vref_code=28, delay_code=70,
@@ -228,6 +266,14 @@ def test_slicer_threshold(benches, tmp_path, zero_mv, offset_mv, found):
 
 
 # PARAMETER FILES
+
+def shift_levels(folder, shift_mv):
+    """Both levels of every row of levels.txt moved by SHIFT_MV."""
+    lines = (folder / "levels.txt").read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    lines[1:] = [f"{code} {vref} {float(zero) + shift_mv:g} {float(one) + shift_mv:g}" for code, vref, zero, one in rows]
+    (folder / "levels.txt").write_text("\n".join(lines) + "\n")
+
 
 def replace_line(name, row, text):
     def change(folder):
@@ -261,9 +307,15 @@ def remove(name):
     ("vref.txt", replace_line("vref.txt", 13, "12 abc\n")),
     ("vref.txt", replace_line("vref.txt", 13, "12 1.076 7\n")),
     ("leg_pu.txt", drop_last("leg_pu.txt")),
-    ("step.txt", append("step.txt", "12805 400 5 -15\n")),
-    ("step.txt", replace_line("step.txt", 100, "300 1 2\n")),
-    ("step.txt", replace_line("step.txt", 100, "301 0 0 0\n")),
+    ("step.txt", append("step.txt", "12805 5 -15\n")),
+    ("step.txt", replace_line("step.txt", 100, "300 1\n")),
+    ("step.txt", replace_line("step.txt", 100, "301 0 0\n")),
+    ("edges.txt", remove("edges.txt")),
+    ("edges.txt", replace_line("edges.txt", 100, "300" + " 1" * 17 + "\n")),
+    ("edges.txt", drop_last("edges.txt")),
+    ("levels.txt", replace_line("levels.txt", 3, "17 1.1232 -87.68 312.32\n")),
+    ("levels.txt", replace_line("levels.txt", 3, "16 1.0 -87.68 312.32\n")),
+    ("levels.txt", replace_line("levels.txt", 3, "16 1.1232 312.32 -87.68\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pu synthetic\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd tt\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd synthetic extra\n")),

@@ -98,6 +98,91 @@ def test_step_stimulus_steps_only_the_named_stream():
     assert stimulus.stop > reference + params.STEP_LAST_PS * 1e-12
 
 
+def test_falling_step_stimulus_falls_on_the_dq_alone():
+    stimulus = params.step_stimulus("dq", falling=True)
+    assert stimulus.bits[:params.STEP_BIT] == [1] * params.STEP_BIT
+    assert stimulus.bits[params.STEP_BIT:] == [0] * (len(stimulus.bits) - params.STEP_BIT)
+    assert not any(stimulus.neighbour_a) and not any(stimulus.neighbour_b)
+
+
+# DQ EDGES AGAINST VREF
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.name, self.vdd, self.vddq, self.folder = "tt", 1.8, 1.8, folder
+        self.header, self.netlist = folder / "header.spice", folder / "cells.spice"
+
+
+LADDER = {code: 0.9 + 0.01 * code for code in range(64)}
+
+
+def test_replay_deck_has_an_equaliser_for_every_edge_and_code(tmp_path):
+    t = numpy.arange(0, 30e-9, 1e-9)
+    records = {"rise": (t, 0.8 + 0 * t), "fall": (t, 1.8 + 0 * t)}
+    text, replicas, names = params.replay_deck(FakeCorner(tmp_path), records, LADDER, 29)
+    assert replicas == [(edge, code) for edge in ("rise", "fall") for code in params.EDGE_CODES] + [("rise", 29)]
+    assert len(names) == len(set(names)) == 2 * len(params.EDGE_CODES) + 1
+    equalisers = [line.split() for line in text.splitlines() if line.startswith("xequaliser_")]
+    assert [fields[1] for fields in equalisers] == [f"pad_{edge}" for edge, _ in replicas]
+    sources = {fields[0]: float(fields[3]) for fields in (line.split() for line in text.splitlines() if line)
+               if fields[0].startswith("vref_")}
+    assert [sources[f"vref_{name}"] for name in names] == [pytest.approx(LADDER[code]) for _, code in replicas]
+    assert "wrdata replay.txt " + " ".join(names) in text
+
+
+def fake_edges(tmp_path, check_shift_mv):
+    """Step decks and a replay whose equalisers give a 100 ps ramp of 300 mV, rising from -100 - code mV
+    and falling from 200 - code mV; the check replica is CHECK_SHIFT_MV off the rising deck's own column."""
+    corner = FakeCorner(tmp_path)
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    t = numpy.arange(0, reference + 13.5e-9, 5e-12)
+    ramp = numpy.clip((t - reference - 1e-9) / 100e-12, 0, 1)
+    for edge in ("rise", "fall"):
+        (tmp_path / f"step_dq_{edge}").mkdir()
+        write_record(tmp_path / f"step_dq_{edge}" / "lane.txt", t, {"far_pad": 0.8 + ramp})
+
+    class Runner:
+        def deck(self, name, text, folder):
+            folder.mkdir(parents=True, exist_ok=True)
+            columns = {}
+            for index, (edge, code) in enumerate(replicas_of(29)):
+                if edge == "rise":
+                    shift = check_shift_mv if index == 2 * len(params.EDGE_CODES) else 0.0
+                    columns[f"{edge}{index}"] = 1e-3 * (-100 - code + 300 * ramp + shift * ramp)
+                else:
+                    columns[f"{edge}{index}"] = 1e-3 * (200 - code - 300 * ramp)
+            write_record(folder / "replay.txt", t, columns)
+
+    direct = 300.0 * numpy.clip((numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + 5, 5) - 1000) / 100, 0, 1)
+    return corner, Runner(), direct
+
+
+def replicas_of(check_code):
+    return [(edge, code) for edge in ("rise", "fall") for code in params.EDGE_CODES] + [("rise", check_code)]
+
+
+def test_dq_edges_known_answer(tmp_path):
+    corner, runner, direct = fake_edges(tmp_path, 0.0)
+    error = params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct)
+    assert error == pytest.approx(0.0, abs=1e-3)
+    edges = params.read_table(tmp_path / "model", "edges", "tt")
+    levels = params.read_table(tmp_path / "model", "levels", "tt")
+    grid = edges[:, 0]
+    assert list(levels[:, 0]) == list(params.EDGE_CODES)
+    for index, code in enumerate(params.EDGE_CODES):
+        assert levels[index, 1] == pytest.approx(LADDER[code])
+        assert levels[index, 2] == pytest.approx(-100 - code, abs=1e-3)
+        assert levels[index, 3] == pytest.approx(200 - code, abs=1e-3)
+        assert edges[grid == 1050, 1 + 2 * index][0] == pytest.approx(150.0, abs=0.01)
+        assert edges[grid == 1050, 2 + 2 * index][0] == pytest.approx(-150.0, abs=0.01)
+
+
+def test_dq_edges_stop_where_the_replay_misses_the_whole_deck(tmp_path):
+    corner, runner, direct = fake_edges(tmp_path, 2 * params.REPLAY_TOLERANCE_MV)
+    with pytest.raises(params.spice.SimulationError, match="replayed rising step at vref code 29"):
+        params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct)
+
+
 def step_record(tmp_path, delay, height, zero, launch):
     reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
     t = numpy.arange(0, reference + 13.5e-9, 5e-12)

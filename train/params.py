@@ -17,6 +17,8 @@ STEP_LAST_PS = 12800
 STEP_GRID_PS = 5
 BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
+EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
+REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
 SLICER_3SIGMA_MV = 20.0
 ZQ_PIN_OHM = 240.0
 ZQ_SEARCH_STEPS = 10       # 0.3 mV at the pin, well inside a code
@@ -26,8 +28,9 @@ VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_
               "ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps",
               "strobe_supply_ps_per_mv_code0", "strobe_supply_ps_per_mv_code255", "vref_step_mv")
 CHANNEL_KEYS = ("ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps")
-TABLES = {"leg_pu": (64, 2), "leg_pd": (64, 2), "vref": (64, 2), "delay": (256, 2),
-          "step": ((STEP_LAST_PS - STEP_FIRST_PS) // STEP_GRID_PS + 1, 4)}
+STEP_ROWS = (STEP_LAST_PS - STEP_FIRST_PS) // STEP_GRID_PS + 1
+TABLES = {"leg_pu": (64, 2), "leg_pd": (64, 2), "vref": (64, 2), "delay": (256, 2), "step": (STEP_ROWS, 3),
+          "edges": (STEP_ROWS, 1 + 2 * len(EDGE_CODES)), "levels": (len(EDGE_CODES), 4)}
 
 
 class ParameterError(ValueError):
@@ -273,30 +276,102 @@ def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
     return (difference[2] - difference[0]) / (vref[2] - vref[0]), 1e3 * difference[1]
 
 
-def step_stimulus(stepping):
-    """Every stream zero, and the stream named STEPPING all ones from bit STEP_BIT on."""
+def step_stimulus(stepping, falling=False):
+    """Every stream zero, and the stream named STEPPING all ones from bit STEP_BIT on; with FALLING, the
+    DQ all ones up to bit STEP_BIT and zero after it."""
     stop = deck.CLOCK_START + STEP_BIT * deck.UI + (STEP_LAST_PS + 400) * 1e-12
     count = 8 * int(numpy.ceil(((stop - deck.CLOCK_START) / deck.UI + 8) / 8))
     step = [0] * STEP_BIT + [1] * (count - STEP_BIT)
+    if falling:
+        step = [1 - bit for bit in step]
     zero = [0] * count
     streams = {name: (step if name == stepping else zero) for name in ("dq", "nbr_a", "nbr_b")}
     return deck.Stimulus(streams["dq"], streams["nbr_a"], streams["nbr_b"], lane_run.DQS_DELAY,
                          lane_run.RESET_RELEASE, stop)
 
 
-def step_column(folder, reference):
-    """ctle_diff on the step grid after the zero level is taken off, in mV, with that zero level."""
-    t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
+def settled_column(t, wave, reference, what):
+    """WAVE on the step grid after its level before the step is taken off, in mV, with that level."""
     # The near pad leaves its zero level about 0.2 ns before the reference time, so the quiet window
     # ends two bits early.
     quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 2 * deck.UI)
     if not quiet.any():
-        raise measure.MeasureError(f"{folder}: no samples before the step")
-    zero = float(numpy.mean(waves["ctle_diff"][quiet]))
+        raise measure.MeasureError(f"{what}: no samples before the step")
+    before = float(numpy.mean(wave[quiet]))
     grid = reference + numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS) * 1e-12
     if t[-1] < grid[-1]:
-        raise measure.MeasureError(f"{folder}: the record ends before the last step row")
-    return 1e3 * (numpy.interp(grid, t, waves["ctle_diff"]) - zero), 1e3 * zero, (t, waves, quiet)
+        raise measure.MeasureError(f"{what}: the record ends before the last step row")
+    return 1e3 * (numpy.interp(grid, t, wave) - before), 1e3 * before, quiet
+
+
+def step_column(folder, reference):
+    """ctle_diff on the step grid after the zero level is taken off, in mV, with that zero level."""
+    t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
+    column, zero, quiet = settled_column(t, waves["ctle_diff"], reference, folder)
+    return column, zero, (t, waves, quiet)
+
+
+def replay_deck(corner, records, ladder, check_code):
+    """The far pad's recorded rising and falling steps replayed into one equaliser per edge and vref
+    code, each loaded as in the lane, and one more on the rising step at CHECK_CODE. The step at the pad
+    does not depend on vref, so one whole deck per edge serves every code. Vref comes from a source at
+    the ladder's voltage for the code, with the wire of the lane; against the ladder itself this moved the
+    steps by at most 3.4 mV in a development run at ff, and the check replica bounds it in every run."""
+    boost = deck.bus(deck.Codes.boost, 3, "vdd")
+    lines = ["* DQ edges against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
+             f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ slicers idle, as in the step decks"]
+    replicas = [(edge, code) for edge in ("rise", "fall") for code in EDGE_CODES] + [("rise", check_code)]
+    for edge, (t, pad) in records.items():
+        lines.append(f"b{edge} pad_{edge} 0 {spice.pwl(list(zip(t, pad)))}")
+    for index, (edge, code) in enumerate(replicas):
+        name = f"{edge}{index}"
+        lines += [f"xequaliser_{name} pad_{edge} vref_{name} {boost} ibias_{name} outp_{name} outn_{name} vdd 0 ctle",
+                  f"ibias_{name} vdd ibias_{name} {{ctle_bias}}",
+                  f"vref_{name} vref_{name} 0 {ladder[code]:.6f}",
+                  f"cw_vref_{name} vref_{name} 0 15f $ ~100 um to the equaliser",
+                  f"cw_outp_{name} outp_{name} 0 7.5f $ ~50 um to both slicers",
+                  f"cw_outn_{name} outn_{name} 0 7.5f $ ~50 um to both slicers",
+                  f"xslicer_even_{name} outp_{name} outn_{name} clock qe_{name} qeb_{name} vdd 0 strongarm",
+                  f"xslicer_odd_{name} outp_{name} outn_{name} clock qo_{name} qob_{name} vdd 0 strongarm"]
+    names = [f"{edge}{index}" for index, (edge, _) in enumerate(replicas)]
+    stop = min(t[-1] for t, _ in records.values())
+    lines += ["", deck.OPTIONS, f".save {' '.join(f'v(outp_{name}) v(outn_{name})' for name in names)}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 7p {stop:.6g}",
+              *(f"let {name} = v(outp_{name}) - v(outn_{name})" for name in names),
+              f"wrdata replay.txt {' '.join(names)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", replicas, names
+
+
+def dq_edges(runner, corner, folder, ladder, check_code, direct):
+    """Rising and falling DQ steps at every code of EDGE_CODES from the two step decks' far pads. Writes
+    edges.txt and levels.txt. DIRECT is the rising step deck's own column at CHECK_CODE, which the
+    replay must meet within REPLAY_TOLERANCE_MV."""
+    reference = deck.CLOCK_START + STEP_BIT * deck.UI
+    records = {}
+    for edge in ("rise", "fall"):
+        t, waves = measure.read_wrdata(corner.folder / f"step_dq_{edge}" / "lane.txt", ["far_pad"])
+        records[edge] = (t, waves["far_pad"])
+    text, replicas, names = replay_deck(corner, records, ladder, check_code)
+    runner.deck("replay", text, corner.folder / "replay")
+    t, waves = measure.read_wrdata(corner.folder / "replay" / "replay.txt", names)
+    columns, levels = [], []
+    for name, (edge, code) in zip(names, replicas):
+        column, before, _ = settled_column(t, waves[name], reference, f"replay {name}")
+        columns.append(column)
+        levels.append(before)
+    error = float(numpy.max(numpy.abs(columns[-1] - direct)))
+    if error > REPLAY_TOLERANCE_MV:
+        raise spice.SimulationError(f"the replayed rising step at vref code {check_code} is {error:.1f} mV from "
+                                    f"the whole deck's, more than {REPLAY_TOLERANCE_MV} mV")
+    count = len(EDGE_CODES)
+    grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
+    write_file(folder, "edges", corner.name,
+               [(int(t_ps), *(f"{columns[edge * count + index][row]:.4f}" for index in range(count) for edge in (0, 1)))
+                for row, t_ps in enumerate(grid)])
+    write_file(folder, "levels", corner.name,
+               [(code, f"{ladder[code]:.6f}", f"{levels[index]:.4f}", f"{levels[count + index]:.4f}")
+                for index, code in enumerate(EDGE_CODES)])
+    return error
 
 
 def launch_time(record, reference):
@@ -344,8 +419,9 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
         lane_codes = deck.Codes(pullup, pulldown, vref_code, delay)
         return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
 
-    steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name), ("write",))
-             for name in ("dq", "nbr_a", "nbr_b")}
+    steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name.replace("_rise", "")), ("write",))
+             for name in ("dq_rise", "nbr_a", "nbr_b")}
+    falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus("dq", falling=True), ("write",))
     strobe = runner.submit(lane_deck, "strobe", lane_run.stimulus(corner, 0, 16), ("strobe",))
     # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
@@ -356,20 +432,22 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     for name, future in steps.items():
         future.result()
         columns[name], zeros[name], record = step_column(corner.folder / f"step_{name}", reference)
-        if name == "dq":
+        if name == "dq_rise":
             launch = launch_time(record, reference)
     grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
     write_file(folder, "step", corner.name,
-               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("dq", "nbr_a", "nbr_b")))
+               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
                 for index, t_ps in enumerate(grid)])
+    falling.result()
+    replay_error = dq_edges(runner, corner, folder, ladder, vref_code, columns["dq_rise"])
 
     strobe.result()
     rise, riseb = strobe_phases(corner.folder / "strobe")
     gain_value, gain_zero_mv = gain.result()
-    return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
+    return {"ctle_zero_mv": zeros["dq_rise"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
             "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_middle_mv": gain_zero_mv,
-            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"]}
+            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error}
 
 
 def write_parameters(corner, folder, zq_codes=None, jobs=2):

@@ -33,8 +33,8 @@ search is made twice for each leg with the comparator inputs swapped and the two
 out-of-range resistor is flagged when both searches end at the same end of the code range. Read
 training scans the Vref code against the strobe delay code and takes the centre of a passing region
 that has failing codes on both sides. The model (`model/`) reads like its equations: leg resistance
-and Vref against code, delay against code, the equaliser output as a sum of step responses of the DQ
-and its two neighbours, and the slicer and comparator offsets.
+and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling
+steps at the Vref in use and of its two neighbours' steps, and the slicer and comparator offsets.
 
 The driver legs are segmented: 70 always-on units and trim segments of 32, 16, 8, 4, 2 and 1 units,
 each segment one poly body with a switch of at most 10 % of it. The equaliser, the strobe receiver and

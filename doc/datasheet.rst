@@ -112,7 +112,7 @@ One table, ``circuits/bias.spice``, sets the bench currents for the block benche
 Results
 -------
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit b767239,
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 47c7e1e,
 2026-12-20, schematic, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
@@ -128,11 +128,11 @@ carry the stream at every corner.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 34, 81
+     - 31, 30, 33, 168
      - 50, 52, 32, 57
-     - 15, 13, 37, 182
+     - 15, 13, 33, 176
    * - bits compared
-     - 531
+     - 552
      - 552
      - 531
    * - bit errors
@@ -142,21 +142,21 @@ carry the stream at every corner.
    * - read eye width at the equaliser output (UI)
      - 0.813
      - 0.859
-     - 0.703
+     - 0.781
    * - read eye width of the model at the same codes (UI)
-     - 0.9375
-     - 0.9375
-     - 0.9375
+     - 0.875
+     - 0.906
+     - 0.828
    * - read eye height at the equaliser output (mVppd)
-     - 395
+     - 396
      - 416
-     - 333
+     - 350
    * - write eye height at the far pad against vref (mV)
      - 393
      - 362
      - 404
    * - energy, one DQ with the whole strobe path (pJ/b)
-     - 40.3
+     - 40.6
      - 36.9
      - 44.4
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
@@ -438,7 +438,7 @@ Vref step in both directions, and gives each side's margin after 25 ps of DQ ske
 rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.
 
-Training on the model, from the train bench in the same run of ``.ci/run`` (commit b767239; driver
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit 47c7e1e; driver
 impedance on transistor legs, the rest from the model):
 
 .. list-table::
@@ -466,27 +466,26 @@ impedance on transistor legs, the rest from the model):
      - 2
    * - Vref and delay codes found
      -
-     - 34, 81
+     - 33, 168
      - 32, 57
-     - 37, 182
+     - 33, 176
    * - read margin left and right at 1e-12 (UI)
      - at least 0.15
-     - 0.373, 0.362
-     - 0.358, 0.359
-     - 0.355, 0.353
+     - 0.341, 0.316
+     - 0.338, 0.346
+     - 0.307, 0.295
    * - strobe movement for 1 % of VDD (UI, not in the margins)
      -
-     - 0.075
+     - 0.090
      - 0.096
-     - 0.067
+     - 0.066
    * - training time (us of model time)
      - at most 200 (stretch)
-     - 180.6
-     - 180.9
-     - 178.0
+     - 179.7
+     - 181.3
+     - 178.8
 
-The bathtub and the training trace at ss below come from a development run of ``signoff sim
-signoff/slice.toml train --corner ss`` (``make plots``), which gave the same codes and margins.
+The bathtub and the training trace at ss below come from the train bench at ss in the same run.
 
 .. image:: img/bathtub_ss.png
 

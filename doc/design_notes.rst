@@ -233,6 +233,14 @@ Lane time limit
   The first CI run stopped the lane at the 40-minute limit of its bench while it shared eight cores with
   the other benches. The limit is 100 minutes, inside the 120 minutes of CI.
 
+Lane first in the bench list
+  Moving the lane bench to the head of the configuration's bench list left the ff lane starting 47
+  minutes into the next run of ``.ci/run`` (commit 47c7e1e), against 32 minutes before. The runs appear
+  to start in the order of the rows of the locked limits file, where the ff lane first serves
+  prbs_corners, after the rows of the train bench, the delay bench's mismatch samples and the slicer
+  samples, and the two new step decks of every training made that queue longer. The list is back in
+  its first order.
+
 Multiplier on a leg instance
   Collapsing the six legs of a driver into instances with ``m`` matched the separate legs at DC but made
   the pad edge 200 ps slower in transient. ngspice carries a parent's ``m`` into a kit subcircuit only
@@ -476,6 +484,11 @@ Model's read eye, second attempt: both edges against Vref
   deck's at codes 29 and 37 (0.6 mV with the ladder). The model now reads the two edges at Vref codes
   0, 8 .. 56 and 63 and interpolates between them; on the development run's ff parameters, eye_tb gives
   0.891, 0.828, 0.734 and 0.563 UI at codes 29, 33, 37 and 45, the same as the Python sum.
+  With the eye of the model now closing as Vref rises, training chose codes 33, 32 and 33 at tt, ss and
+  ff (34, 32 and 37 before), and the lane bench (signoff sim at each corner, schematic and model) gave
+  the transistors 0.813, 0.859 and 0.781 UI against the model's 0.875, 0.906 and 0.828 UI, errors of
+  7.7, 5.5 and 6.0 %, with no bit error in 552, 552 and 531 bits. The CI run of commit 47c7e1e gave
+  the same codes and figures.
 
 Crossed corners
 ---------------

@@ -79,7 +79,7 @@ First review of the plan
      - Costs CI time.
      - The lane is the critical path and splits its bits over three ngspice runs of one thread each at
        every corner. Its bench sources set no breakpoints, which cut its CPU by about 15 %.
-     - The CI time is recorded in the README: 72 minutes on a clean clone of b767239, with the lane's
+     - The CI time is recorded in the README: 87 minutes on a clean clone of 47c7e1e, with the lane's
        own training and the train and logic benches, listed in ``signoff/pending`` while over 30
        minutes.
 

@@ -42,7 +42,7 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit b767239 with an empty HOME on this
+The figures come from one run of `.ci/run` on a clean clone of commit 47c7e1e with an empty HOME on this
 machine (8 cores), 2026-12-20, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
 (1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads,
 nothing drawn), and training figures from the real-number model filled at the same corner in the same
@@ -51,20 +51,20 @@ with their reasons.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| PRBS bit errors, tt | 0 | 0 errors in 531 bits compared (transistors) | lane, tt |
-| PRBS bit errors, every corner | 0 | 0 in 531 (tt), 552 (ss) and 531 (ff) bits (transistors) | lane |
-| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.859 UI at ss (0.813 tt, 0.703 ff, transistors) | lane |
-| Read eye height at the equaliser output | at least 120 mVppd at ss | 416 mV at ss (395 tt, 333 ff, transistors) | lane |
+| PRBS bit errors, tt | 0 | 0 errors in 552 bits compared (transistors) | lane, tt |
+| PRBS bit errors, every corner | 0 | 0 in 552 (tt), 552 (ss) and 531 (ff) bits (transistors) | lane |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.859 UI at ss (0.813 tt, 0.781 ff, transistors) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | 416 mV at ss (396 tt, 350 ff, transistors) | lane |
 | Read eye width at tt (stretch) | at least 0.70 UI | 0.813 UI (transistors) | lane, tt |
-| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.3 pJ/b (36.9 ss, 44.4 ff, transistors) | lane |
+| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.6 pJ/b (36.9 ss, 44.4 ff, transistors) | lane |
 | Driver impedance at VDDQ/2 after ZQ, pull-up | 36 to 44 ohm | 40.06 to 40.30 ohm (transistor legs at the codes found) | train |
 | Driver impedance at VDDQ/2 after ZQ, pull-down | 36 to 44 ohm | 40.32 to 40.46 ohm (transistor legs at the codes found) | train |
 | Training converged | 1 at every corner | 1 (model) | train |
 | Out-of-range ZQ resistor flagged (120 and 480 ohm) | 2 | 2 at every corner (model) | train |
-| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.355 UI at ff (0.373 tt, 0.358 ss, model) | train |
-| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.353 UI at ff (0.362 tt, 0.359 ss, model) | train |
-| Training time (stretch) | at most 200 us | 178.0 to 180.9 us of model time | train |
-| Model against transistors, read eye width | at most 20 % | 15.4 % tt, 9.1 % ss, 33.3 % ff (open) | lane |
+| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.307 UI at ff (0.341 tt, 0.338 ss, model) | train |
+| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.295 UI at ff (0.316 tt, 0.346 ss, model) | train |
+| Training time (stretch) | at most 200 us | 178.8 to 181.3 us of model time | train |
+| Model against transistors, read eye width | at most 20 % | 7.7 % tt, 5.5 % ss, 6.0 % ff | lane |
 | Logic bench failures | 0 | 0 in 34 cases | logic |
 | Output bits unknown after reset | 0 | 0 (Icarus) | logic |
 | Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
@@ -75,7 +75,7 @@ with their reasons.
 
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
 its 20 mV 3-sigma offset plus half a Vref step in both directions. Beside them the train bench prints
-what 1 % of VDD between trainings moves the strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which
+what 1 % of VDD between trainings moves the strobe: 0.090, 0.096 and 0.066 UI at tt, ss and ff, which
 the margins leave out and `signoff/pending` lists. The write comparison with the model waits for the
 IBIS driver.
 
@@ -94,23 +94,22 @@ Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 34 | 81 |
+| tt | 31 | 30 | 33 | 168 |
 | ss | 50 | 52 | 32 | 57 |
-| ff | 15 | 13 | 37 | 182 |
+| ff | 15 | 13 | 33 | 176 |
 
 The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 19.8 pJ/b at tt.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
-The whole of CI took 4302 s (72 minutes) of wall clock on 8 cores, against an aim of 30 minutes. The
-lanes spent 8.3, 7.6 and 9.3 CPU seconds a compared bit at tt, ss and ff with a 7 ps maximum step, and
-each lane first repeats the training of the train bench (about 15 minutes). The ff lane started 32
-minutes into the run, behind the delay bench's mismatch samples and the train bench, and ran 38.5
+The whole of CI took 5223 s (87 minutes) of wall clock on 8 cores, against an aim of 30 minutes, and
+574 minutes of CPU. The lanes spent 9.9, 9.6 and 10.2 CPU seconds a compared bit at tt, ss and ff with
+a 7 ps maximum step, counting the training that each lane first repeats. The ff lane started 47
+minutes into the run, behind the rows that come before prbs_corners in the limits file, and ran 41
 minutes. The overrun stands in `signoff/pending`.
 
 The read eye plot is of the lane at tt in the CI run of commit 898d86a, before training set the codes
-(schematic). The bathtub and the training trace come from the model in a development run of
-`signoff sim signoff/slice.toml train --corner ss` (`make plots`), which gave the same codes and
-margins as the CI run above.
+(schematic). The bathtub and the training trace come from the model of the train bench at ss in the
+CI run of commit 47c7e1e above, drawn by `python3 -m model.plots` from that run folder.
 
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 

@@ -149,14 +149,13 @@ def test_eye_matches_equation(benches, tmp_path, vref_code):
     assert float(values["table_error_mv"]) < 1e-6
 
 
-# At code 48 the falling edge is faster: a lone one ends early, and its fall is a
-# full swing 300 ps after the bit boundary, while its rise is not.
+# At code 48 the falling edge is the faster one: 350 ps after its bit's reference time it has swung
+# 360 mV, which the rising edge reaches only at 500 ps.
 def test_falling_edge_of_its_own(benches, tmp_path):
     bits = write_bits(tmp_path / "bits.txt", [(1 if index == 4 else 0, 0, 0) for index in range(12)])
     _, table = eye(benches, tmp_path, bits, vref_code=48)
     zero = -200.0 - 0.8 * 20 * 11.7
-    rise_at_500 = 360.0
-    assert level_at(table, 4 * UI + 500.0) == pytest.approx(zero + rise_at_500, abs=1e-3)
+    assert level_at(table, 4 * UI + 500.0) == pytest.approx(zero + 360.0, abs=1e-3)
     # 350 ps after its edge the fall has swung 360 mV; the rise had 40 * 475 / 1500 mV more by then.
     after = level_at(table, 5 * UI + 350.0)
     assert after == pytest.approx(zero + 360.0 + 40.0 * 475.0 / 1500.0 - 360.0, abs=1e-3)

@@ -105,7 +105,8 @@ The whole of CI took 5223 s (87 minutes) of wall clock on 8 cores, against an ai
 574 minutes of CPU. The lanes spent 9.9, 9.6 and 10.2 CPU seconds a compared bit at tt, ss and ff with
 a 7 ps maximum step, counting the training that each lane first repeats. The ff lane started 47
 minutes into the run, behind the rows that come before prbs_corners in the limits file, and ran 41
-minutes. The overrun stands in `signoff/pending`.
+minutes. A second run on a clean clone of e2a42c3 gave the same figures in 4750 s (79 minutes) and
+520 CPU minutes. The overrun stands in `signoff/pending`.
 
 The read eye plot is of the lane at tt in the CI run of commit 898d86a, before training set the codes
 (schematic). The bathtub and the training trace come from the model of the train bench at ss in the

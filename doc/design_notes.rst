@@ -479,7 +479,7 @@ Model's read eye, second attempt: both edges against Vref
   0.875 UI, so the edges must be taken near the trained code, and training needs them at every code.
   A full write-path deck per code would cost two minutes of CPU each; the step at the far pad does
   not depend on Vref, so the pad's recorded rising and falling steps are replayed into one equaliser
-  per edge and code. With a vref_ladder instance on each, 20 replicas had not finished after 15
+  per edge and code. With a vref_ladder instance on each, 20 replicas had not finished after 5
   minutes of CPU; with a source at the ladder's own voltage they took 88 s, and the replayed step stayed within 3.4 mV of the whole
   deck's at codes 29 and 37 (0.6 mV with the ladder). The model now reads the two edges at Vref codes
   0, 8 .. 56 and 63 and interpolates between them; on the development run's ff parameters, eye_tb gives

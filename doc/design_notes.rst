@@ -466,7 +466,7 @@ Model's read eye wider than the transistors'
   the block simulations. The row stands in the open items.
 
 Model's read eye, second attempt: both edges against Vref
-  In the CI run's ff lane (Vref code 37) the falling edges crossed the threshold 0.15 UI ahead of the
+  In the ff lane of the CI run of b767239 (Vref code 37, schematic) the falling edges crossed the threshold 0.15 UI ahead of the
   rising ones on average and the rising crossings spread over 0.17 UI, against 0.03 and 0.05 UI in the
   model. Development runs at ff at the same driver codes (pull-up 15, pull-down 13) took a rising and a
   falling step of the write-path deck at Vref codes 29 and 37. Summed as edges on the lane's first 216
@@ -474,7 +474,7 @@ Model's read eye, second attempt: both edges against Vref
   at code 37 gave a closed eye: their even half, (rise + fall) / 2, carries the slow settling after
   each edge, which in a sum over every transition drifts by some 100 mV. Kept to one bit after the
   rising edge's crossing and faded over the next, it gave 0.75 UI (0.734 UI over 648 bits) against the
-  transistors' 0.703 to 0.719 UI in the three lane runs of the CI run; the rising step alone gave
+  transistors' 0.703 to 0.719 UI in the three lane runs of that CI run; the rising step alone gave
   0.922 UI. The steps of code 29 moved to code 37 by the levels of an operating-point table still gave
   0.875 UI, so the edges must be taken near the trained code, and training needs them at every code.
   A full write-path deck per code would cost two minutes of CPU each; the step at the far pad does

@@ -103,14 +103,14 @@ module dq_channel_model (
       window = history >> (HISTORY - 24 - last_bit + latest);
       level = offset_mv
         + group_mv[first + window[24:16]]
-        + group_mv[first + 512 + window[16:8]]
-        + group_mv[first + 1024 + window[8:0]]
-        + group_mv[first + 1536 + window[HISTORY+24:HISTORY+17]]
-        + group_mv[first + 1792 + window[HISTORY+16:HISTORY+9]]
-        + group_mv[first + 2048 + window[HISTORY+8:HISTORY+1]]
-        + group_mv[first + 2304 + window[2*HISTORY+24:2*HISTORY+17]]
-        + group_mv[first + 2560 + window[2*HISTORY+16:2*HISTORY+9]]
-        + group_mv[first + 2816 + window[2*HISTORY+8:2*HISTORY+1]];
+        + group_mv[first + DQ_GROUP_SIZE + window[16:8]]
+        + group_mv[first + 2 * DQ_GROUP_SIZE + window[8:0]]
+        + group_mv[first + NBR_FIRST + window[HISTORY+24:HISTORY+17]]
+        + group_mv[first + NBR_FIRST + NBR_GROUP_SIZE + window[HISTORY+16:HISTORY+9]]
+        + group_mv[first + NBR_FIRST + 2 * NBR_GROUP_SIZE + window[HISTORY+8:HISTORY+1]]
+        + group_mv[first + NBR_FIRST + 3 * NBR_GROUP_SIZE + window[2*HISTORY+24:2*HISTORY+17]]
+        + group_mv[first + NBR_FIRST + 4 * NBR_GROUP_SIZE + window[2*HISTORY+16:2*HISTORY+9]]
+        + group_mv[first + NBR_FIRST + 5 * NBR_GROUP_SIZE + window[2*HISTORY+8:2*HISTORY+1]];
     end
     if (slot == EVEN) y_even_mv = level;
     else y_odd_mv = level;

@@ -190,7 +190,8 @@ package model_params;
   endtask
 
   // Settled zero and one at the equaliser output against vref, at the tabulated codes. The sums
-  // start from the zero, and the one is only checked to lie above it.
+  // start from the zero, and the one is only checked to lie above it. Vref must be the ladder's own,
+  // because the tables are placed by it.
   task automatic read_levels(input string dir);
     string path, line, rest;
     int fd, row, fields, code;
@@ -203,6 +204,8 @@ package model_params;
       if (fields != 4 || code != edge_code(row) || !finite(vref_v) || !finite(zero_mv) || !finite(one_mv)
           || !(one_mv > zero_mv) || (row > 0 && !(vref_v > level_vref_v[row-1])))
         garbled(path, row, line);
+      if (vref_v - vref_table_v[code] > 1.0e-5 || vref_table_v[code] - vref_v > 1.0e-5)
+        $fatal(1, "model_params: %s gives vref %f V at code %0d, vref.txt %f V", path, vref_v, code, vref_table_v[code]);
       level_vref_v[row] = vref_v;
       level_zero_mv[row] = zero_mv;
     end

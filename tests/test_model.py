@@ -314,6 +314,7 @@ def remove(name):
     ("edges.txt", drop_last("edges.txt")),
     ("levels.txt", replace_line("levels.txt", 3, "17 1.1232 -87.68 312.32\n")),
     ("levels.txt", replace_line("levels.txt", 3, "16 1.0 -87.68 312.32\n")),
+    ("levels.txt", replace_line("levels.txt", 3, "16 1.13 -87.68 312.32\n")),
     ("levels.txt", replace_line("levels.txt", 3, "16 1.1232 312.32 -87.68\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pu synthetic\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd tt\n")),

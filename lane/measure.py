@@ -1,4 +1,5 @@
 import io
+import math
 import warnings
 from pathlib import Path
 from typing import NamedTuple
@@ -162,6 +163,13 @@ def crossing_times(t, v, level, edge="rise"):
 
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def circular_phase(times, period):
+    """Mean phase of event times within one period, in seconds."""
+    angles = 2 * math.pi * (np.asarray(times) % period) / period
+    mean = math.atan2(np.sin(angles).mean(), np.cos(angles).mean())
+    return (mean % (2 * math.pi)) * period / (2 * math.pi)
 
 
 # BIT COMPARISON

@@ -9,7 +9,8 @@ from matplotlib import pyplot  # noqa: E402
 
 from lane import deck, measure  # noqa: E402
 from lane.prbs import prbs  # noqa: E402
-from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, RUNS, SEEDS, SETTLE  # noqa: E402
+from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, RUNS, SETTLE  # noqa: E402
+from lane.stimulus import SEEDS  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent.parent / "doc" / "img"
 

@@ -1,4 +1,3 @@
-import math
 import re
 import resource
 import sys
@@ -7,80 +6,15 @@ import numpy
 
 from lane import deck, measure, spice
 from lane.prbs import prbs
+from lane.stimulus import SEEDS, stimulus
 
 # Three runs a corner keep the lane's wall clock near that of one 216-bit run.
 RUNS = {"tt": 3, "ss": 3, "ff": 3}
 BITS_PER_RUN = {2: 312, 3: 216}
-TIMING_FIRST = 640          # a busy stretch of the PRBS: 18 transitions after the settling time
-TIMING_BITS = 48
-TIMING_SETTLE = 12e-9       # data through the channel and strobe through the line at every corner
 SETTLE = 32e-9              # strobe running, divider released and the first words flushed
-RESET_RELEASE = 14e-9
-DQS_DELAY = 0.0
-SEEDS = {"dq": 1, "neighbour_a": 0x2A5, "neighbour_b": 0x5A3}
 MAX_OFFSET_BITS = 64
 DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
-
-
-def far_levels(corner, pullup, pulldown):
-    """DC levels at the far pad for a one and a zero: near driver, channel, far termination."""
-    pu_near, pd_near = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
-    lines = ["* far pad levels", spice.includes(corner, deck.PARENTS), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
-    for name, data in (("one", "vdd"), ("zero", "0")):
-        lines += [
-            f"xnear_{name} {data} vdd 0 {pu_near} {pd_near} vref_{name} 0 0 0 0 np_{name} nn_{name} near_{name} vdd vddq 0 dq_io",
-            f"xfar_{name} 0 0 vdd {pu_near} {pd_near} vref_{name} 0 0 0 0 fp_{name} fn_{name} far_{name} vdd vddq 0 dq_io",
-            f"vref_{name} vref_{name} 0 {0.7 * corner.vddq}",
-            f"xchannel_{name} a_{name} near_{name} b_{name} fa_{name} far_{name} fb_{name} channel_dq",
-            f"ra_{name} a_{name} vddq 40", f"rb_{name} b_{name} vddq 40",
-            f"rfa_{name} fa_{name} vddq 60", f"rfb_{name} fb_{name} vddq 60",
-        ]
-    lines += [".control", "set num_threads=1", "op", "echo $&v(far_one) $&v(far_zero) > levels.txt", ".endc", ".end"]
-    spice.run("\n".join(lines), corner.folder / "levels", "levels")
-    try:
-        found = [float(value) for value in (corner.folder / "levels" / "levels.txt").read_text().split()]
-    except (OSError, ValueError):
-        found = []
-    if len(found) != 2 or not found[0] > found[1] > 0:
-        raise spice.SimulationError(f"the far pad levels are not a one above a zero: {found}")
-    return found[0], found[1]
-
-
-def start_delay_table(corner, supply_steps=False):
-    """Run the delay bench's own deck at this corner for the delay of the strobe line against code,
-    with or without its supply steps."""
-    body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
-    if ".csparam supply_steps=1" not in body:
-        raise spice.SimulationError("the delay bench has no supply_steps switch")
-    if not supply_steps:
-        body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
-    return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
-
-
-def read_delay_table(corner):
-    try:
-        table = numpy.loadtxt(corner.folder / "delay" / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise spice.SimulationError(f"the delay table is unreadable: {error}") from None
-    if table.shape != (256, 3) or not numpy.all(numpy.isfinite(table)) or list(table[:, 0]) != list(range(256)):
-        raise spice.SimulationError("the delay table does not hold codes 0 to 255 with two finite delays each")
-    return 0.5 * (table[:, 1] + table[:, 2]) * 1e-12
-
-
-def circular_phase(times, period):
-    """Mean phase of event times within one period, in seconds."""
-    angles = 2 * math.pi * (numpy.asarray(times) % period) / period
-    mean = math.atan2(numpy.sin(angles).mean(), numpy.cos(angles).mean())
-    return (mean % (2 * math.pi)) * period / (2 * math.pi)
-
-
-def stimulus(corner, first, count):
-    stream = prbs(15, first + count, SEEDS["dq"])[first:]
-    neighbour_a = prbs(15, first + count + 16, SEEDS["neighbour_a"])[first:]
-    neighbour_b = prbs(15, first + count + 16, SEEDS["neighbour_b"])[first:]
-    stop = deck.CLOCK_START + deck.WORD_OFFSET + count * deck.UI + 14e-9
-    return deck.Stimulus(list(stream), list(neighbour_a), list(neighbour_b), DQS_DELAY, RESET_RELEASE, stop)
 
 
 def received_stream(t, waves):

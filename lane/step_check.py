@@ -4,7 +4,11 @@ import sys
 import numpy
 
 from lane import deck, measure, spice
-from lane.run import TIMING_BITS, TIMING_FIRST, TIMING_SETTLE, finish_lane, stimulus, trained_codes
+from lane.run import finish_lane, trained_codes
+from lane.stimulus import TIMING_SETTLE, stimulus
+
+TIMING_FIRST = 640          # a busy stretch of the PRBS: 18 transitions after the settling time
+TIMING_BITS = 48
 
 REFERENCE_OPTIONS = ".options klu vntol=1e-4 abstol=1e-9 reltol=1e-4"
 REFERENCE_STEP = 5e-12

@@ -3,7 +3,8 @@ import pytest
 
 from lane import deck, measure
 from lane.codes import nearest
-from lane.run import SETTLE, circular_phase, received_stream
+from lane.measure import circular_phase
+from lane.run import SETTLE, received_stream
 
 UI = deck.UI
 

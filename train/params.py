@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from lane import codes, deck, measure, run as lane_run, spice
+from lane import codes, deck, measure, spice, stimulus
 
 TARGET_OHM = 240.0
 STEP_BIT = 16               # the stepping bit, 10 ns after the clocks start
@@ -148,13 +148,56 @@ def finish_counted(job):
     return usage.ru_utime + usage.ru_stime
 
 
+def far_levels(corner, pullup, pulldown):
+    """DC levels at the far pad for a one and a zero: near driver, channel, far termination."""
+    pu_near, pd_near = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
+    lines = ["* far pad levels", spice.includes(corner, deck.PARENTS), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
+    for name, data in (("one", "vdd"), ("zero", "0")):
+        lines += [
+            f"xnear_{name} {data} vdd 0 {pu_near} {pd_near} vref_{name} 0 0 0 0 np_{name} nn_{name} near_{name} vdd vddq 0 dq_io",
+            f"xfar_{name} 0 0 vdd {pu_near} {pd_near} vref_{name} 0 0 0 0 fp_{name} fn_{name} far_{name} vdd vddq 0 dq_io",
+            f"vref_{name} vref_{name} 0 {0.7 * corner.vddq}",
+            f"xchannel_{name} a_{name} near_{name} b_{name} fa_{name} far_{name} fb_{name} channel_dq",
+            f"ra_{name} a_{name} vddq 40", f"rb_{name} b_{name} vddq 40",
+            f"rfa_{name} fa_{name} vddq 60", f"rfb_{name} fb_{name} vddq 60",
+        ]
+    lines += [".control", "set num_threads=1", "op", "echo $&v(far_one) $&v(far_zero) > levels.txt", ".endc", ".end"]
+    spice.run("\n".join(lines), corner.folder / "levels", "levels")
+    try:
+        found = [float(value) for value in (corner.folder / "levels" / "levels.txt").read_text().split()]
+    except (OSError, ValueError):
+        found = []
+    if len(found) != 2 or not found[0] > found[1] > 0:
+        raise spice.SimulationError(f"the far pad levels are not a one above a zero: {found}")
+    return found[0], found[1]
+
+def start_delay_table(corner, supply_steps=False):
+    """Run the delay bench's own deck at this corner for the delay of the strobe line against code,
+    with or without its supply steps."""
+    body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
+    if ".csparam supply_steps=1" not in body:
+        raise spice.SimulationError("the delay bench has no supply_steps switch")
+    if not supply_steps:
+        body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
+    return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
+
+def read_delay_table(corner):
+    try:
+        table = numpy.loadtxt(corner.folder / "delay" / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"the delay table is unreadable: {error}") from None
+    if table.shape != (256, 3) or not numpy.all(numpy.isfinite(table)) or list(table[:, 0]) != list(range(256)):
+        raise spice.SimulationError("the delay table does not hold codes 0 to 255 with two finite delays each")
+    return 0.5 * (table[:, 1] + table[:, 2]) * 1e-12
+
+
 def delay_table(runner, corner):
-    text = runner.launch("delay/delay", lambda: lane_run.start_delay_table(corner, supply_steps=True))
+    text = runner.launch("delay/delay", lambda: start_delay_table(corner, supply_steps=True))
     found = spice.values(text)
     missing = [name for name in ("supply_code0_ps_per_mv", "supply_code255_ps_per_mv") if name not in found]
     if missing:
         raise spice.SimulationError(f"the delay bench printed no {', '.join(missing)}")
-    return lane_run.read_delay_table(corner), found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
+    return read_delay_table(corner), found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
 
 
 def slicer_offset(runner, corner):
@@ -286,8 +329,8 @@ def step_stimulus(stepping, falling=False):
         step = [1 - bit for bit in step]
     zero = [0] * count
     streams = {name: (step if name == stepping else zero) for name in ("dq", "nbr_a", "nbr_b")}
-    return deck.Stimulus(streams["dq"], streams["nbr_a"], streams["nbr_b"], lane_run.DQS_DELAY,
-                         lane_run.RESET_RELEASE, stop)
+    return deck.Stimulus(streams["dq"], streams["nbr_a"], streams["nbr_b"], stimulus.DQS_DELAY,
+                         stimulus.RESET_RELEASE, stop)
 
 
 def settled_column(t, wave, reference, what):
@@ -386,12 +429,12 @@ def launch_time(record, reference):
 def strobe_phases(folder):
     """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe period."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["strobe_out", "strobe_outb"])
-    late = t > lane_run.TIMING_SETTLE
+    late = t > stimulus.TIMING_SETTLE
     phases = []
     for name in ("strobe_out", "strobe_outb"):
         wave = waves[name][late]
         edges = measure.crossing_times(t[late], wave, 0.5 * (wave.max() + wave.min()), "rise")
-        phases.append(lane_run.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD))
+        phases.append(measure.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD))
     return phases
 
 
@@ -412,7 +455,7 @@ def codes_expected(pullup_table, pulldown_table):
 def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     """Step responses, equaliser zero level and gain, strobe phases and launch time at the ZQ codes given.
     Writes step.txt and returns the values of CHANNEL_KEYS."""
-    high, low = runner.call("levels/levels", lane_run.far_levels, corner, pullup, pulldown)
+    high, low = runner.call("levels/levels", far_levels, corner, pullup, pulldown)
     vref_code = codes.nearest(ladder, 0.5 * (high + low))
 
     def lane_deck(label, stimulus, parts, delay=0):
@@ -422,7 +465,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name.replace("_rise", "")), ("write",))
              for name in ("dq_rise", "nbr_a", "nbr_b")}
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus("dq", falling=True), ("write",))
-    strobe = runner.submit(lane_deck, "strobe", lane_run.stimulus(corner, 0, 16), ("strobe",))
+    strobe = runner.submit(lane_deck, "strobe", stimulus.stimulus(corner, 0, 16), ("strobe",))
     # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
     gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))

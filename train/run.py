@@ -3,7 +3,7 @@ import resource
 import sys
 
 from lane import spice
-from lane.run import SEEDS
+from lane.stimulus import SEEDS
 from lane.prbs import prbs
 from train import icarus, params, ron
 

@@ -150,7 +150,7 @@ does not run.
 | `circuits/` | one leaf block a file, the parents (serializer, pod_driver, dq_io, dqs_io, dqs_select) and the bias table |
 | `channel/` | the channel generator, its netlist (generated), its Python line model and the plot script |
 | `benches/` | ngspice decks of the ctle, delay, slicer, pairing, legs and legmerge benches, and the configuration of the recorded runs |
-| `lane/` | the lane bench: the lane deck on the trained codes, the measurement code, the time-step check |
+| `lane/` | the lane bench: the lane deck on the trained codes, its stimulus and seeds, the measurement code, the time-step check |
 | `rtl/` | the byte logic, one module a file (byte_phy and its blocks) |
 | `model/` | the real-number models, one a block, the timing budget and its plots |
 | `tb/` | the byte, eye and reset testbenches that the train and logic benches run in Icarus |

@@ -4,11 +4,11 @@
 * The source nodes follow the pad, and the overlap charge of the tails kicks the mirror gate. The
 * capacitor was sized on the large-signal case of the equaliser testbench. A larger one moves the
 * first edge after a run of ones earlier at ss, and a smaller one moves it later at ff.
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:10 to each tail
+xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:10 by width to each tail (9.0 by current at balance, 6.3 to 12.4 over the swing)
 xdecap ibias vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
 
 * TAILS
-xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ saturated with the dq device off at 0.55 V, ss
+xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ saturated with the pad at 0.55 V at ss only for vref codes 17 and up (1.07 V)
 xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58
 
 * INPUT PAIR

@@ -1,7 +1,7 @@
 .subckt strongarm inp inn clk q qb vdd vss
 
 * INPUT PAIR AND TAIL
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 286 ps clk-to-q at ss with 5 mV in
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 274 ps clk-to-q at ss with 5 mV in (slicer bench)
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for 3 sigma offset
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -433,7 +433,8 @@ pull-down node a divider of the pull-down leg against a replica pull-up, each co
 the comparator offset.
 
 The timing budget (``model/budget.py``) takes the model's waveform at the trained codes, shifts the
-slicer threshold by the 3-sigma offset (20 mV, the bound that the slicer_offset row holds) plus half a
+slicer threshold by the 3-sigma offset (20 mV, the bound that the slicer_offset row holds on 20 samples
+at tt alone, taken here at every corner) plus half a
 Vref step in both directions, and gives each side's margin after 25 ps of DQ skew and 7.03 times 4 ps
 rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.

@@ -142,8 +142,10 @@ Equaliser pair in triode at the pad's high level
 Slow falls in the large-signal case
   Only the tails pull the source nodes down when the pad falls. Tails of 600/0.3 um under a 200 um pair
   made the crossing-delay difference 55 ps at ss. A 60 um pair, 200/0.15 um tails and degeneration
-  capacitors cut to about 0.57 pF at the top code bring it to 14.0 ps at ss and 9.0 ps at ff, of
-  which 13.2 ps at ss is the equaliser's own linear spread at the top code.
+  capacitors cut to about 0.57 pF at the top code bring it to 13.4 ps at ss and 11.3 ps at ff
+  (``make review-r5``, ``doc/records/review_r5.txt``, schematic). The linear spread at the top code is
+  5.5 ps of the ss figure and 0.3 ps of the ff one. The rest is large-signal error, because the DQ
+  device is driven far past the pair's linear range on every zero.
 
 Mirror decap
   With the pair saturated the tail kick is small. 0.2 pF left the first fall after a run of ones

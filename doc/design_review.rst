@@ -61,9 +61,10 @@ First review of the plan
      - Input range 0.55 V to VDDQ + 0.3 V with the pair and both tails saturated at vref = 0.7 x VDDQ
        at every corner (since L3).
      - ``make review-r5`` runs the large-signal case of the ctle bench at ss and ff. The crossing-delay
-       difference is 14.0 ps at ss and 9.0 ps at ff against its 5 ps target (43.7 and 25.7 ps in the
-       first cut), most of it the equaliser's own linear spread at top code; it stands in
-       ``signoff/pending``.
+       difference is 13.4 ps at ss and 11.3 ps at ff against its 5 ps target (43.7 and 25.7 ps in the
+       first cut). The linear spread at the top code is 5.5 ps of it at ss and 0.3 ps at ff, and the
+       rest is large-signal error of the overdriven DQ device (M9), recorded in
+       ``doc/records/review_r5.txt`` (schematic). It stands in ``signoff/pending``.
    * - R6
      - IBIS tables built at a fixed code give RON near 53 ohm at ss.
      - Costs write-eye agreement.
@@ -169,7 +170,7 @@ Review of the first lane
      - Block figures off the lane's operating point.
      - One bias table, ``circuits/bias.spice``, included by the ctle and slicer benches and the lane.
        The slicer bench takes its common level from an equaliser at each corner.
-     - The slicer bench at tt and ss, 20 samples each (offset -13.5 to 15.6 mV at tt, clk-to-q 286 ps
+     - The slicer bench at tt and ss, 20 samples each (offset -13.5 to 15.6 mV at tt, clk-to-q 273.5 ps
        at ss at a common level of 1.54 V, schematic).
    * - L5
      - The strobe path moves 3 to 5 ps per mV of VDD, and its select lines were ideal nodes.

@@ -278,7 +278,7 @@ package model_params;
     read_edges(dir);
     read_levels(dir);
     read_values(dir);
-    split_edges();
+    split_edges({dir, "/edges.txt"});
     step_scale = 1.0;
     tables_vref_v = -1.0;
     use_vref(level_vref_v[0]);
@@ -358,13 +358,13 @@ package model_params;
   endfunction
 
   // ODD AND EVEN HALVES
-  task automatic split_edges();
+  task automatic split_edges(input string path);
     real swing_mv, cross_ps, keep;
     int row;
     for (int code = 0; code < EDGE_CODES; code++) begin
       swing_mv = edge_mv[code][RISE][STEP_ROWS-1];
       if (!(swing_mv > 0.0) || !(edge_mv[code][FALL][STEP_ROWS-1] < 0.0))
-        $fatal(1, "model_params: the edges of vref code %0d do not rise and fall", edge_code(code));
+        $fatal(1, "model_params: %s: the edges of vref code %0d do not rise and fall", path, edge_code(code));
       row = 0;
       while (row < STEP_ROWS - 1 && edge_mv[code][RISE][row] < 0.5 * swing_mv) row++;
       cross_ps = STEP_FIRST_PS + row * STEP_PITCH_PS;

@@ -64,7 +64,7 @@ with their reasons.
 | Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.307 UI at ff (0.341 tt, 0.338 ss, model) | train |
 | Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.295 UI at ff (0.316 tt, 0.346 ss, model) | train |
 | Training time (stretch) | at most 200 us | 178.8 to 181.3 us of model time | train |
-| Model against transistors, read eye width | at most 20 % | 7.7 % tt, 5.5 % ss, 6.0 % ff | lane |
+| Model against transistors, read eye width | at most 20 % | 7.7 % tt, 5.5 % ss, 6.0 % ff, the model's eye the wider at each | lane |
 | Logic bench failures | 0 | 0 in 34 cases | logic |
 | Output bits unknown after reset | 0 | 0 (Icarus) | logic |
 | Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
@@ -74,7 +74,8 @@ with their reasons.
 | StrongARM offset, mean and 3 sigma | within ±20 mV | -13.1 to 15.2 mV | slicer, 20 tt samples |
 
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
-its 20 mV 3-sigma offset plus half a Vref step in both directions. Beside them the train bench prints
+its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone) plus half a Vref step
+in both directions. Beside them the train bench prints
 what 1 % of VDD between trainings moves the strobe: 0.090, 0.096 and 0.066 UI at tt, ss and ff, which
 the margins leave out and `signoff/pending` lists. The write comparison with the model waits for the
 IBIS driver.

@@ -15,12 +15,15 @@ module bringup #(
   input  logic        zq_done,
   input  logic        zq_out_of_range,
   input  logic        zq_timeout,
+  input  logic        zq_fault,
 
   // READ TRAINING
   output logic        train_start,
   input  logic        train_done,
   input  logic        train_fail,
   input  logic        train_timeout,
+  input  logic        align_start,
+  input  logic        align_fail,
 
   // STATUS
   output logic        hold,             // holds the dividers and FIFOs
@@ -28,15 +31,21 @@ module bringup #(
   output logic        done,
   output logic        fail,
   output logic [2:0]  step,             // idle, hold, zq, training, passed, failed
-  output logic [5:0]  flags,  // ZQ range, ZQ time-out, training fail and time-out, step limits
+  output logic [7:0]  flags,            // see FLAGS
   output logic [31:0] zq_cycles,
   output logic [31:0] train_cycles
 );
 
   typedef enum logic [2:0] {IDLE, HOLD, LAUNCH, WAIT, PASSED, FAILED} state_t;
 
+  // FLAGS
+  // [0] ZQ out of range, [1] ZQ time-out, [2] training failed, [3] training time-out, [4] ZQ step
+  // limit, [5] training step limit, [6] alignment failed, [7] ZQ comparator fault
+  localparam int ALIGN_FLAG = 6;
+
   state_t      state;
   logic        training;                // second stage
+  logic        aligning;                // alignment started in this run
   logic        start_q;
   logic [31:0] cycles;
 
@@ -68,8 +77,8 @@ module bringup #(
       stage_failed = !train_done || train_fail || train_timeout;
       limit        = train_limit;
     end else begin
-      stage_end    = zq_done || zq_out_of_range || zq_timeout;
-      stage_failed = zq_out_of_range || zq_timeout;
+      stage_end    = zq_done || zq_out_of_range || zq_timeout || zq_fault;
+      stage_failed = zq_out_of_range || zq_timeout || zq_fault;
       limit        = zq_limit;
     end
 
@@ -78,6 +87,7 @@ module bringup #(
     if (!rst_n) begin
       state        <= IDLE;
       training     <= 1'b0;
+      aligning     <= 1'b0;
       start_q      <= 1'b0;
       cycles       <= '0;
       done         <= 1'b0;
@@ -89,11 +99,17 @@ module bringup #(
       start_q <= start;
       cycles  <= cycles + 32'd1;
 
+      // The aligner holds its fail flag until it starts again, so a flag is taken only from an
+      // alignment of this run, to avoid reporting the last run's failure.
+      if (align_start) aligning <= 1'b1;
+      flags[ALIGN_FLAG] <= aligning && align_fail;
+
       case (state)
         IDLE, PASSED, FAILED:
           if (start && !start_q) begin
             state        <= HOLD;
             training     <= 1'b0;
+            aligning     <= 1'b0;
             cycles       <= '0;
             done         <= 1'b0;
             fail         <= 1'b0;
@@ -117,7 +133,7 @@ module bringup #(
 
           if (cycles >= 32'd2 && stage_end) begin
             if (training) flags[3:2] <= {train_timeout, train_fail};
-            else          flags[1:0] <= {zq_timeout, zq_out_of_range};
+            else          {flags[7], flags[1:0]} <= {zq_fault, zq_timeout, zq_out_of_range};
             if (stage_failed) begin
               state <= FAILED;
               fail  <= 1'b1;

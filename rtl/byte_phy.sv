@@ -58,7 +58,7 @@ module byte_phy #(
   logic [1:0]      tx_mode_value;
   logic            prbs_clear;
   logic [31:0]     zq_limit, train_limit;
-  logic [15:0]     status;
+  logic [31:0]     status;
   logic [DQ-1:0]   chk_locked, chk_error;
   logic [16*DQ-1:0] chk_count;
   logic [4*DQ-1:0] slip;
@@ -67,6 +67,7 @@ module byte_phy #(
   logic [31:0]     prbs_words;
   logic [5:0]      pu_found, pd_found, vref_found;
   logic [7:0]      delay_found;
+  logic            pu_override, pd_override;
 
   regs #(.DQ(DQ)) registers (
     .clk(clk100), .rst_n(rst100_n),
@@ -75,20 +76,22 @@ module byte_phy #(
     .status, .prbs_locked(chk_locked), .prbs_error(chk_error), .prbs_error_count(chk_count),
     .slip, .word_delay, .zq_cycles, .train_cycles, .prbs_words,
     .pu_found, .pd_found, .vref_found, .delay_found,
-    .pu_code, .pd_code, .vref_code, .delay_code, .boost
+    .pu_code, .pd_code, .vref_code, .delay_code, .boost, .pu_override, .pd_override
   );
 
   // BRING-UP
-  logic       zq_start, zq_busy, zq_done, zq_out_of_range, zq_timeout;
+  logic       zq_start, zq_busy, zq_done, zq_out_of_range, zq_timeout, zq_fault;
+  logic       pu_overridden, pd_overridden;
   logic       train_start, train_busy, train_done, train_fail, train_timeout;
+  logic       align_start, align_fail;
   logic       hold, bringup_busy;
   logic [2:0] step;
-  logic [5:0] flags;
+  logic [7:0] flags;
 
   bringup sequencer (
     .clk(clk100), .rst_n(rst100_n), .start, .zq_limit, .train_limit,
-    .zq_start, .zq_done, .zq_out_of_range, .zq_timeout,
-    .train_start, .train_done, .train_fail, .train_timeout,
+    .zq_start, .zq_done, .zq_out_of_range, .zq_timeout, .zq_fault,
+    .train_start, .train_done, .train_fail, .train_timeout, .align_start, .align_fail,
     .hold, .busy(bringup_busy), .done, .fail, .step, .flags, .zq_cycles, .train_cycles
   );
 
@@ -98,14 +101,15 @@ module byte_phy #(
   // legs through the code registers one cycle after zq_cal sets them, so its settling count is two
   // cycles over the 16 that the replica needs.
   zq_cal #(.SETTLE_CYCLES(18)) zq (
-    .clk(clk100), .rst_n(rst100_n), .start(zq_start), .zq_cmp,
-    .busy(zq_busy), .done(zq_done), .out_of_range(zq_out_of_range), .timeout(zq_timeout),
+    .clk(clk100), .rst_n(rst100_n), .start(zq_start), .zq_cmp, .pu_override, .pd_override,
+    .busy(zq_busy), .done(zq_done), .out_of_range(zq_out_of_range), .fault(zq_fault),
+    .timeout(zq_timeout), .pu_overridden, .pd_overridden,
     .pu_code(pu_found), .pd_code(pd_found), .zq_sel, .zq_swap, .zq_clk
   );
 
   // READ TRAINING
   logic       train_div_rst, fifo_rst, chk_clear;
-  logic       align_start, align_busy, align_done, align_fail;
+  logic       align_busy, align_done;
   logic [1:0] train_tx_mode;
 
   // The coarse grid steps every 4th delay code, so that a failing zone of 55 ps between two eyes at ss
@@ -120,8 +124,8 @@ module byte_phy #(
   );
 
   // STATUS
-  assign status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail,
-                   done, bringup_busy};
+  assign status = {13'd0, pd_overridden, pu_overridden, flags[7], step, align_busy, train_busy,
+                   zq_busy, flags[5:4], flags[6], flags[3:0], fail, done, bringup_busy};
 
   // DATAPATH RESETS
   // fifo_hold_n leaves a register, so it can clear the FIFOs of the wclk domains asynchronously

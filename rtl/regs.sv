@@ -25,7 +25,7 @@ module regs #(
   output logic [31:0]     train_limit,
 
   // STATUS
-  input  logic [15:0]     status,
+  input  logic [31:0]     status,
   input  logic [DQ-1:0]   prbs_locked,
   input  logic [DQ-1:0]   prbs_error,
   input  logic [16*DQ-1:0] prbs_error_count,
@@ -44,7 +44,9 @@ module regs #(
   output logic [5:0]      pd_code,
   output logic [5:0]      vref_code,
   output logic [7:0]      delay_code,
-  output logic [2:0]      boost
+  output logic [2:0]      boost,
+  output logic            pu_override,
+  output logic            pd_override
 );
 
   // ADDRESSES
@@ -71,7 +73,7 @@ module regs #(
   logic [5:0] pu_value, pd_value, vref_value;
   logic [7:0] delay_value;
   logic [2:0] boost_value;
-  logic       pu_override, pd_override, vref_override, delay_override, boost_override;
+  logic       vref_override, delay_override, boost_override;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -131,20 +133,22 @@ module regs #(
     end
 
   // READ
+  // A code word returns the code found beside the override, so that a calibration or training result
+  // stays readable while its override is set.
   logic [31:0] read_value;
 
   always_comb begin
     read_value = '0;
     case (reg_addr)
       CONTROL:      read_value = {26'd0, tx_mode_value, tx_mode_override, prbs_order, start};
-      STATUS:       read_value = {16'd0, status};
+      STATUS:       read_value = status;
       PRBS_STATUS:  read_value = 32'({prbs_error, prbs_locked});
       SLIP:         read_value = 32'(slip);
       WORD_DELAY:   read_value = 32'(word_delay);
-      PU:           read_value = {15'd0, pu_override, 2'd0, pu_value, 2'd0, pu_code};
-      PD:           read_value = {15'd0, pd_override, 2'd0, pd_value, 2'd0, pd_code};
-      VREF:         read_value = {15'd0, vref_override, 2'd0, vref_value, 2'd0, vref_code};
-      DELAY:        read_value = {15'd0, delay_override, delay_value, delay_code};
+      PU:           read_value = {15'd0, pu_override, 2'd0, pu_value, 2'd0, pu_found};
+      PD:           read_value = {15'd0, pd_override, 2'd0, pd_value, 2'd0, pd_found};
+      VREF:         read_value = {15'd0, vref_override, 2'd0, vref_value, 2'd0, vref_found};
+      DELAY:        read_value = {15'd0, delay_override, delay_value, delay_found};
       BOOST:        read_value = {15'd0, boost_override, 5'd0, boost_value, 5'd0, boost};
       ZQ_LIMIT:     read_value = zq_limit;
       TRAIN_LIMIT:  read_value = train_limit;

@@ -264,13 +264,18 @@ def bringup_bench(tmp_path_factory):
     return folder, compile_bench(folder, [RTL / "bringup.sv", BENCHES / "bringup_tb.sv"])
 
 
+# Flags: [0] ZQ out of range, [1] ZQ time-out, [2] training failed, [3] training time-out, [4] ZQ step
+# limit, [5] training step limit, [6] alignment failed, [7] ZQ comparator fault.
 @pytest.mark.parametrize("scenario, done, fail, flags, step, zq_starts, train_starts", [
     ("pass", 1, 0, 0, 4, 1, 1),
-    ("zq_range", 0, 1, 0b000001, 5, 1, 0),
-    ("zq_hang", 0, 1, 0b010000, 5, 1, 0),
-    ("train_fail", 0, 1, 0b000100, 5, 1, 1),
-    ("train_hang", 0, 1, 0b100000, 5, 1, 1),
+    ("zq_range", 0, 1, 0b00000001, 5, 1, 0),
+    ("zq_fault", 0, 1, 0b10000000, 5, 1, 0),
+    ("zq_hang", 0, 1, 0b00010000, 5, 1, 0),
+    ("train_fail", 0, 1, 0b00000100, 5, 1, 1),
+    ("train_hang", 0, 1, 0b00100000, 5, 1, 1),
+    ("align_fail", 0, 1, 0b01000100, 5, 1, 1),
     ("restart", 1, 0, 0, 4, 2, 2),
+    ("align_restart", 1, 0, 0, 4, 2, 2),
 ])
 def test_bringup_sequence(bringup_bench, scenario, done, fail, flags, step, zq_starts, train_starts):
     folder, vvp = bringup_bench
@@ -285,22 +290,27 @@ def test_bringup_sequence(bringup_bench, scenario, done, fail, flags, step, zq_s
     assert value(text, "zq_cycles") == (400 if scenario == "zq_hang" else 50)
     if train_starts:
         assert value(text, "train_cycles") == (400 if scenario == "train_hang" else 80)
+    if "restart" in scenario:
+        assert value(text, "flags_at_restart") == 0
 
 
 # REGISTERS
 
+# Code words read back the code found (pu 21, pd 42, vref 33, delay 177) under an override.
 def test_registers(tmp_path):
     vvp = compile_bench(tmp_path, [RTL / "regs.sv", BENCHES / "regs_tb.sv"])
     text = simulate(tmp_path, vvp)
     expected = {
         "control_reset": 1, "boost_reset": 0x0707, "boost_driven_reset": 7,
         "zq_limit_reset": 0x0010_0000, "train_limit_reset": 0x0400_0000,
-        "status": 0xA5C3, "prbs_status": 0x815A, "slip": 0x7654_3210, "word_delay": 0x42,
+        "status": 0x7_A5C3, "prbs_status": 0x815A, "slip": 0x7654_3210, "word_delay": 0x42,
         "zq_cycles": 1234, "train_cycles": 56789, "prbs_words": 98765,
         "errors0": 7, "errors7": 7007, "unused": 0,
         "pu_found": 21, "delay_found": 177, "pu_driven_found": 21, "delay_driven_found": 177,
         "pu_driven": 9, "pd_driven": 5, "vref_driven": 63, "delay_driven": 200, "boost_driven": 3,
-        "pu_word": 0x1_0909, "delay_word": 0x1_C8C8, "delay_released": 177,
+        "pu_override_reset": 0, "pu_override_set": 1, "pd_override_set": 1,
+        "pu_word": 0x1_0915, "pd_word": 0x1_052A, "vref_word": 0x1_3F21, "delay_word": 0x1_C8B1,
+        "delay_released": 177, "pu_released": 21, "pu_override_released": 0,
         "start": 0, "prbs_order": 2, "tx_mode_override": 1, "tx_mode_value": 3, "clears": 1,
         "control": 0x3C, "train_limit": 777,
     }

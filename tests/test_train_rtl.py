@@ -51,8 +51,13 @@ def run(image, names, **plusargs):
 
 # ZQ CALIBRATION
 
-ZQ_NAMES = ["finished", "cycles", "pu_code", "pd_code", "out_of_range", "timeout", "busy",
-            "strobes", "settle_violations"]
+ZQ_NAMES = ["finished", "cycles", "pu_code", "pd_code", "out_of_range", "fault", "timeout", "busy",
+            "pu_overridden", "pd_overridden", "strobes", "settle_violations"]
+ZQ_DEFAULTS = {"step_mv": 5, "offset_mv": 0, "comparator": "linear", "seed": 1, "pu_override": -1,
+               "pd_override": -1, "runs": 1}
+
+# A search is six firings and its confirmation four, and every leg is searched twice.
+SEARCH_STROBES = 10
 
 
 @pytest.fixture(scope="module")
@@ -60,15 +65,23 @@ def zq_bench(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("zq_cal"), "zq_cal")
 
 
-def zq(image, pu_cross, pd_cross, offset_mv=0, stuck=-1):
-    return run(image, ZQ_NAMES, pu_cross=pu_cross, pd_cross=pd_cross, step_mv=5,
-               offset_mv=offset_mv, stuck=stuck)
+def zq(image, pu_cross, pd_cross, **plusargs):
+    arguments = {**ZQ_DEFAULTS, **plusargs}
+    names = ZQ_NAMES + (["first_pu_code", "first_pd_code"] if arguments["runs"] == 2 else [])
+    return run(image, names, pu_cross=pu_cross, pd_cross=pd_cross, **arguments)
 
 
-def assert_clean_finish(result, strobes=24):
+def assert_clean_finish(result, strobes=4 * SEARCH_STROBES):
     assert result["finished"] == 1 and result["busy"] == 0
-    assert result["out_of_range"] == 0 and result["timeout"] == 0
+    assert result["out_of_range"] == 0 and result["fault"] == 0 and result["timeout"] == 0
     assert result["strobes"] == strobes
+    assert result["settle_violations"] == 0
+
+
+def assert_fault(result):
+    assert result["finished"] == 1 and result["busy"] == 0
+    assert result["fault"] == 1
+    assert result["out_of_range"] == 0 and result["timeout"] == 0
     assert result["settle_violations"] == 0
 
 
@@ -78,6 +91,7 @@ def test_zq_offset_free_codes(zq_bench, pu_cross, pd_cross, pu_code, pd_code):
     result = zq(zq_bench, pu_cross, pd_cross)
     assert_clean_finish(result)
     assert (result["pu_code"], result["pd_code"]) == (pu_code, pd_code)
+    assert (result["pu_overridden"], result["pd_overridden"]) == (0, 0)
 
 
 # At 5 mV a code, one search with 20 mV of offset lands 4 codes off.
@@ -85,56 +99,126 @@ def test_zq_offset_free_codes(zq_bench, pu_cross, pd_cross, pu_code, pd_code):
 @pytest.mark.parametrize("pu_cross, pd_cross", [(37.3, 41.6), (52.8, 20.2), (61.5, 5.5)])
 def test_zq_swapped_searches_cancel_offset(zq_bench, pu_cross, pd_cross, offset_mv):
     reference = zq(zq_bench, pu_cross, pd_cross)
-    result = zq(zq_bench, pu_cross, pd_cross, offset_mv)
+    result = zq(zq_bench, pu_cross, pd_cross, offset_mv=offset_mv)
     assert_clean_finish(result)
     assert abs(result["pu_code"] - reference["pu_code"]) <= 1
     assert abs(result["pd_code"] - reference["pd_code"]) <= 1
 
 
-# 60 mV spreads the two searches by 24 codes, still inside MAX_SPREAD, and 90 mV by 36.
-def test_zq_large_offset_calibrates_until_spread_limit(zq_bench):
-    result = zq(zq_bench, 30.3, 33.6, 60)
+# At 5 mV a code, 35 mV spreads the two searches by 14 codes, the most that is accepted, and 37.5 mV
+# by 15. The fault comes from the first pair, so the pull-down is never searched.
+@pytest.mark.parametrize("offset_mv", [35, -35])
+def test_zq_offset_at_spread_limit_calibrates(zq_bench, offset_mv):
+    result = zq(zq_bench, 30.3, 33.6, offset_mv=offset_mv)
     assert_clean_finish(result)
     assert (result["pu_code"], result["pd_code"]) == (30, 33)
-    result = zq(zq_bench, 30.3, 33.6, 90)
-    assert result["timeout"] == 1 and result["out_of_range"] == 0
+
+
+@pytest.mark.parametrize("offset_mv", [37.5, -37.5])
+def test_zq_offset_past_spread_limit_is_a_fault(zq_bench, offset_mv):
+    result = zq(zq_bench, 30.3, 33.6, offset_mv=offset_mv)
+    assert_fault(result)
+    assert result["strobes"] == 2 * SEARCH_STROBES
+    assert (result["pu_code"], result["pd_code"]) == (32, 32)
 
 
 # 22 mV splits the pull-up searches into 32 and 41 and the pull-down searches into 45 and 36.
 def test_zq_average_rounds_half_up(zq_bench):
-    result = zq(zq_bench, 37.3, 41.6, 22)
+    result = zq(zq_bench, 37.3, 41.6, offset_mv=22)
     assert_clean_finish(result)
     assert (result["pu_code"], result["pd_code"]) == (37, 41)
+
+
+# Searches that end next to or at either end of the range, where the confirmation fires at 62 and 63,
+# or at 0 and 1. With 20 mV one search of each pair saturates and the other does not, so the average
+# is taken: 58 and 63 give 61, and 0 and 5 give 3.
+@pytest.mark.parametrize("pu_cross, offset_mv, pu_code", [(62.5, 0, 62), (62.0, 20, 61), (1.5, 20, 3)])
+def test_zq_codes_at_the_ends_are_confirmed(zq_bench, pu_cross, offset_mv, pu_code):
+    result = zq(zq_bench, pu_cross, 30.2, offset_mv=offset_mv)
+    assert_clean_finish(result)
+    assert result["pu_code"] == pu_code
 
 
 @pytest.mark.parametrize("offset_mv", [0, 20, -20])
 @pytest.mark.parametrize("pu_cross, pu_code", [(80.0, 63), (-20.0, 0)])
 def test_zq_pull_up_out_of_reach_flags(zq_bench, pu_cross, pu_code, offset_mv):
-    result = zq(zq_bench, pu_cross, 30.2, offset_mv)
-    assert result["finished"] == 1 and result["out_of_range"] == 1 and result["timeout"] == 0
+    result = zq(zq_bench, pu_cross, 30.2, offset_mv=offset_mv)
+    assert result["finished"] == 1 and result["out_of_range"] == 1
+    assert result["fault"] == 0 and result["timeout"] == 0
     assert result["pu_code"] == pu_code
-    assert result["strobes"] == 12
+    assert result["strobes"] == 2 * SEARCH_STROBES
 
 
 @pytest.mark.parametrize("pd_cross, pd_code", [(90.0, 63), (-30.0, 0)])
 def test_zq_pull_down_out_of_reach_flags(zq_bench, pd_cross, pd_code):
-    result = zq(zq_bench, 37.3, pd_cross, 20)
-    assert result["finished"] == 1 and result["out_of_range"] == 1 and result["timeout"] == 0
+    result = zq(zq_bench, 37.3, pd_cross, offset_mv=20)
+    assert result["finished"] == 1 and result["out_of_range"] == 1
+    assert result["fault"] == 0 and result["timeout"] == 0
     assert result["pd_code"] == pd_code
-    assert result["strobes"] == 24
+    assert result["strobes"] == 4 * SEARCH_STROBES
 
 
-@pytest.mark.parametrize("stuck", [0, 1])
-def test_zq_stuck_comparator_times_out(zq_bench, stuck):
-    result = zq(zq_bench, 37.3, 41.6, stuck=stuck)
-    assert result["finished"] == 1 and result["busy"] == 0
-    assert result["timeout"] == 1 and result["out_of_range"] == 0
-    assert 4096 <= result["cycles"] <= 4110
+# A stuck comparator and one that toggles every clk100 cycle (seen at an even count of cycles, so
+# alike at every firing) pass their confirmations at opposite ends, and the pair's spread of 63 codes
+# is the fault. One that flips at every firing fails the first confirmation.
+@pytest.mark.parametrize("comparator, strobes", [("stuck0", 20), ("stuck1", 20),
+                                                 ("flip_cycle", 20), ("flip_firing", 10)])
+def test_zq_broken_comparator_is_a_fault(zq_bench, comparator, strobes):
+    result = zq(zq_bench, 37.3, 41.6, comparator=comparator)
+    assert_fault(result)
+    assert result["strobes"] == strobes
+    assert result["cycles"] < 1000
+
+
+@pytest.mark.parametrize("seed", range(1, 21))
+def test_zq_random_comparator_is_a_fault(zq_bench, seed):
+    result = zq(zq_bench, 37.3, 41.6, comparator="random", seed=seed)
+    assert_fault(result)
+
+
+# OVERRIDES
+# The pull-down search runs against the override value of the pull-up, so at pull-up code 45 it
+# crosses at 41.6 + 45 - 37.3 = 49.3.
+def test_zq_pull_up_override_skips_its_search(zq_bench):
+    result = zq(zq_bench, 37.3, 41.6, pu_override=45, runs=2)
+    assert_clean_finish(result, strobes=2 * SEARCH_STROBES)
+    assert (result["first_pu_code"], result["first_pd_code"]) == (37, 41)
+    assert (result["pu_overridden"], result["pd_overridden"]) == (1, 0)
+    assert result["pu_code"] == 37
+    assert result["pd_code"] == 49
+
+
+def test_zq_pull_down_override_skips_its_search(zq_bench):
+    result = zq(zq_bench, 52.8, 20.2, pd_override=5, runs=2)
+    assert_clean_finish(result, strobes=2 * SEARCH_STROBES)
+    assert (result["pu_overridden"], result["pd_overridden"]) == (0, 1)
+    assert (result["pu_code"], result["pd_code"]) == (52, 19)
+
+
+def test_zq_both_overrides_skip_calibration(zq_bench):
+    result = zq(zq_bench, 37.3, 41.6, pu_override=9, pd_override=5, runs=2)
+    assert_clean_finish(result, strobes=0)
+    assert (result["pu_overridden"], result["pd_overridden"]) == (1, 1)
+    assert (result["pu_code"], result["pd_code"]) == (37, 41)
+
+
+# Without a first run the overridden leg keeps its reset code.
+def test_zq_override_after_reset_keeps_reset_code(zq_bench):
+    result = zq(zq_bench, 37.3, 41.6, pu_override=37)
+    assert_clean_finish(result, strobes=2 * SEARCH_STROBES)
+    assert (result["pu_code"], result["pd_code"]) == (32, 41)
 
 
 def test_zq_bench_missing_plusarg_fails(zq_bench):
+    plusargs = dict(ZQ_DEFAULTS)
+    del plusargs["comparator"]
     with pytest.raises(RuntimeError, match="missing"):
-        run(zq_bench, ZQ_NAMES, pu_cross=37.3, pd_cross=41.6, step_mv=5, offset_mv=0)
+        run(zq_bench, ZQ_NAMES, pu_cross=37.3, pd_cross=41.6, **plusargs)
+
+
+def test_zq_bench_unknown_comparator_fails(zq_bench):
+    with pytest.raises(RuntimeError, match="unknown"):
+        zq(zq_bench, 37.3, 41.6, comparator="noisy")
 
 
 def test_parse_missing_name_fails():

@@ -14,7 +14,7 @@ module regs_tb;
   logic             start, tx_mode_override, prbs_clear;
   logic [1:0]       prbs_order, tx_mode_value;
   logic [31:0]      zq_limit, train_limit;
-  logic [15:0]      status = 16'hA5C3;
+  logic [31:0]      status = 32'h0007_A5C3;
   logic [DQ-1:0]    prbs_locked = 8'h5A, prbs_error = 8'h81, word_delay = 8'h42;
   logic [16*DQ-1:0] prbs_error_count;
   logic [4*DQ-1:0]  slip = 32'h76543210;
@@ -24,6 +24,7 @@ module regs_tb;
   logic [5:0]       pu_code, pd_code, vref_code;
   logic [7:0]       delay_code;
   logic [2:0]       boost;
+  logic             pu_override, pd_override;
   int               clears = 0;
 
   for (genvar i = 0; i < DQ; i++) begin : count
@@ -81,6 +82,7 @@ module regs_tb;
     read("delay_found", 8'h20);
     $display("pu_driven_found = %0d", pu_code);
     $display("delay_driven_found = %0d", delay_code);
+    $display("pu_override_reset = %0d", pu_override);
     write(8'h14, 32'h0001_0900);
     write(8'h18, 32'h0001_0500);
     write(8'h1C, 32'h0001_3F00);
@@ -92,11 +94,19 @@ module regs_tb;
     $display("vref_driven = %0d", vref_code);
     $display("delay_driven = %0d", delay_code);
     $display("boost_driven = %0d", boost);
+    $display("pu_override_set = %0d", pu_override);
+    $display("pd_override_set = %0d", pd_override);
     read("pu_word", 8'h14);
+    read("pd_word", 8'h18);
+    read("vref_word", 8'h1C);
     read("delay_word", 8'h20);
     write(8'h20, 32'h0000_C800);
     repeat (2) @(negedge clk);
     $display("delay_released = %0d", delay_code);
+    write(8'h14, 32'h0000_0900);
+    repeat (2) @(negedge clk);
+    $display("pu_released = %0d", pu_code);
+    $display("pu_override_released = %0d", pu_override);
 
     // CONTROL
     write(8'h00, 32'h0000_013C);

@@ -227,6 +227,24 @@ pull-up at the found code. Each search runs twice, with the comparator inputs sw
 codes are averaged, so the comparator offset cancels to within a code. Both searches of a leg ending
 at the same end of the range (0 or 63) raise the out-of-range flag.
 
+Every search is confirmed before it is used. The comparator is fired twice at the code found and twice
+at the next code, and it must give the same decision within each pair and keep the first code but not
+the second (at code 63 it must keep 62 and 63). The two swapped searches of a leg may differ by at most
+14 codes. Twice the 20 mV offset bound over the smallest node step (3.22 mV a code at ss, from the leg
+table of an ss model fill of commit 6df2eee at VDDQ 1.71 V) is 12.4 codes, so the rounded codes of a
+good comparator are at most 13 apart, and one code is kept as margin. A failed confirmation or a wider
+spread stops the calibration with the comparator-fault flag and leaves the searched leg at code 32. In
+the zq_cal unit bench a comparator stuck at either level, one that toggles at every firing or every
+clk100 cycle, and one that decides at random (20 seeds) all end with this flag. The confirmations add
+16 firings of 20 cycles each to a calibration, 3.2 us at 100 MHz.
+
+A leg whose override is enabled when calibration starts is not searched. It keeps the code found by
+the last calibration, and its overridden bit in STATUS is set until the next run. The pull-down is
+then searched against the pull-up code that is driven, the override value when the pull-up is
+overridden, so an override far from the calibrated code can leave the pull-down out of range.
+Overrides are meant to be written before a run or after it, because a code changed during a search
+moves the node under the comparator.
+
 Read training scans the Vref code against the strobe delay code on PRBS bursts, first on a coarse grid
 (every 8th Vref code, every 4th delay code), then at the chosen point it finds the Vref range and both
 delay edges code by code and takes their centre. A passing region must have failing codes on both
@@ -316,9 +334,10 @@ clk100 cycle; it runs only after the last release.
    * - 0x04
      - STATUS
      - [0] busy, [1] done, [2] fail, [3] ZQ out of range, [4] ZQ time-out, [5] training failed,
-       [6] training time-out, [7] alignment failed, [8] ZQ step limit, [9] training step limit,
-       [10] ZQ busy, [11] training busy, [12] alignment busy, [15:13] step (0 idle, 1 hold, 2 ZQ,
-       3 training, 4 passed, 5 failed)
+       [6] training time-out, [7] alignment failed in this run, [8] ZQ step limit, [9] training
+       step limit, [10] ZQ busy, [11] training busy, [12] alignment busy, [15:13] step (0 idle,
+       1 hold, 2 ZQ, 3 training, 4 passed, 5 failed), [16] ZQ comparator fault, [17] pull-up
+       overridden (not searched), [18] pull-down overridden (not searched)
      - 0
      - RO
    * - 0x08
@@ -338,12 +357,12 @@ clk100 cycle; it runs only after the last release.
      - RO
    * - 0x14, 0x18, 0x1C
      - PU, PD, VREF
-     - [5:0] code driven, [13:8] override value, [16] override enable
+     - [5:0] code found, [13:8] override value, [16] override enable
      - 0
      - [5:0] RO, others RW
    * - 0x20
      - DELAY
-     - [7:0] code driven, [15:8] override value, [16] override enable
+     - [7:0] code found, [15:8] override value, [16] override enable
      - 0
      - [7:0] RO, others RW
    * - 0x24
@@ -377,6 +396,9 @@ clk100 cycle; it runs only after the last release.
      - 0
      - RO
 
+The fault, limit and alignment flags of STATUS are cleared when a run starts, and the overridden bits
+are taken again when its calibration starts. The code registers return the code found by
+calibration or training, and the code driven is the override value while the override is enabled.
 The PRBS checker predicts each bit from the bits received, so one flipped bit counts as three
 mismatches. It locks after four clean words and counts only while locked.
 

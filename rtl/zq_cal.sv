@@ -5,9 +5,9 @@ module zq_cal #(
     parameter int SETTLE_CYCLES  = 16,
     parameter int TIMEOUT_CYCLES = 4096,
     // Two searches of one leg with the inputs swapped land 2 x 20 mV apart on the sensed node for a
-    // comparator at the 20 mV offset bound. The smallest node step at ss is 3.38 mV a code (pull-up at
-    // code 62 to 63 against 240 ohm), which gives 11.8 codes. Two codes are added, one for the rounding
-    // of each search, and a wider spread is a comparator fault.
+    // comparator at the 20 mV offset bound. The smallest node step is 3.22 mV a code at ss (VDDQ 1.71 V,
+    // pull-up from code 62 to 63 against 240 ohm), so the searches are 12.4 codes apart and their
+    // rounded codes at most 13. One code of margin is added, and a wider spread is a comparator fault.
     parameter int MAX_SPREAD     = 14
 ) (
     input  logic       clk,

@@ -30,7 +30,11 @@ move with the code. Each select line is driven by a flop's output stage with its
 
 ZQ calibration and read training run in the logic (`rtl/zq_cal.sv`, `rtl/read_train.sv`). The ZQ
 search is made twice for each leg with the comparator inputs swapped and the two codes averaged, and an
-out-of-range resistor is flagged when both searches end at the same end of the code range. Read
+out-of-range resistor is flagged when both searches end at the same end of the code range. Each search
+is confirmed by two firings at its code and two at the next code, and a comparator whose decisions do
+not repeat or do not change there, or whose two searches differ by more than 14 codes, is flagged as a
+comparator fault (STATUS bit 16) with no code accepted. A leg with its override enabled is not
+searched and is reported in STATUS bit 17 (pull-up) or 18 (pull-down). Read
 training scans the Vref code against the strobe delay code and takes the centre of a passing region
 that has failing codes on both sides. The model (`model/`) reads like its equations: leg resistance
 and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling

@@ -538,3 +538,37 @@ Launch ahead of the reference time
   last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
   the crossing only from 0.2 ns before the reference time and found none. The crossing search now
   starts two bits before the step, where the averaging window of the zero levels ends.
+
+ZQ comparator checks and overrides
+----------------------------------
+
+Comparator that ignores its input accepted
+  With the old zq_cal, a comparator whose output flipped at every firing ended with both codes at 32,
+  no flag and no time-out after 486 cycles, and one that decided at random was accepted in 60 of 60
+  seeds (zq_cal unit bench copied with a settling count of 18, as byte_phy sets it). Repeating a pair
+  of searches until two landed within 32 codes let any comparator through in the end. zq_cal now fires
+  twice at the code of each search and twice at the next code, and flags a comparator fault when a
+  pair of decisions does not repeat or the code is not kept with the next one rejected, or when the
+  swapped searches of a leg differ by more than 14 codes. In the same copied bench the flipping,
+  stuck and clk100-toggling comparators end with the fault after 207 to 407 cycles, random decisions
+  are flagged in 60 of 60 seeds, and a good comparator takes 807 cycles instead of 486. On the model
+  (tt and ss parameter files of commit 6df2eee) the codes found at 240 ohm with 0 and with ±20 mV of
+  added offset, and the out-of-range flags at 120 and 480 ohm, are the same as before.
+
+Pull-up override read as a resistor out of range
+  A pull-up override written during the bring-up hold held the replica at the override code, so both
+  swapped searches saturated and bring-up ended FAILED with STATUS 0xA00C (a copy of the byte loopback
+  bench with the write added, old RTL). zq_cal now takes the override enables at its start, skips the
+  search of an overridden leg and reports it in STATUS bits 17 and 18. The same copy now trains and
+  ends with STATUS 0x28002, and the PU word reads the code found beside the override. Two more faults
+  of the status were found by reading the RTL, not by a run of the old logic. The code words returned
+  the driven code, which hid the code found under an override, so they now return the code found. Bit
+  7 came straight from the aligner, which holds its fail flag until it starts again, so a new run
+  showed the last run's failure. bringup now takes the flag only from an alignment started in the
+  current run and clears it when a run starts (bringup unit bench, case align_restart).
+
+Comparator kind as a string in the unit bench
+  The first run of the new zq_cal unit bench flagged a fault on the good comparator, because its
+  comparator never changed. Icarus compiled the ``case`` on a string plusarg into a width mismatch at
+  run time and took no branch. The bench now turns the name into an index at the start and switches
+  on that.

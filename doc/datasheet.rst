@@ -239,9 +239,10 @@ clk100 cycle, and one that decides at random (20 seeds) all end with this flag. 
 16 firings of 20 cycles each to a calibration, 3.2 us at 100 MHz.
 
 A leg whose override is enabled when calibration starts is not searched. It keeps the code found by
-the last calibration, and its overridden bit in STATUS is set until the next run. The pull-down is
-then searched against the pull-up code that is driven, the override value when the pull-up is
-overridden, so an override far from the calibrated code can leave the pull-down out of range.
+the last calibration, and its overridden bit in STATUS stays set until the next calibration starts.
+The pull-down is then searched against the pull-up code that is driven, which is the override value
+when the pull-up is overridden, so an override far from the calibrated code can leave the pull-down
+out of range.
 Overrides are meant to be written before a run or after it, because a code changed during a search
 moves the node under the comparator.
 

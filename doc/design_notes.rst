@@ -552,8 +552,11 @@ Comparator that ignores its input accepted
   swapped searches of a leg differ by more than 14 codes. In the same copied bench the flipping,
   stuck and clk100-toggling comparators end with the fault after 207 to 407 cycles, random decisions
   are flagged in 60 of 60 seeds, and a good comparator takes 807 cycles instead of 486. On the model
-  (tt and ss parameter files of commit 6df2eee) the codes found at 240 ohm with 0 and with ±20 mV of
-  added offset, and the out-of-range flags at 120 and 480 ohm, are the same as before.
+  (byte_tb in ZQ mode on tt, ss and ff parameter files made from commit 6df2eee) the codes found at
+  240 ohm with 0 and with ±20 mV of added offset are the same as before, and 120 and 480 ohm still end
+  out of range, with and without ±20 mV. The widest spread of a swapped pair with ±20 mV was 12 codes
+  at ss (9 at tt, 7 at ff). The full bring-up at tt on the same files took 183.1 us of model time
+  against 179.7 us before.
 
 Pull-up override read as a resistor out of range
   A pull-up override written during the bring-up hold held the replica at the override code, so both

@@ -144,7 +144,8 @@ def test_parse_missing_name_fails():
 
 # READ TRAINING
 
-TRAIN_NAMES = ["finished", "cycles", "fail", "timeout", "busy", "vref_code", "delay_code", "points",
+TRAIN_NAMES = ["finished", "cycles", "fail", "timeout", "busy", "trained_vref", "trained_delay",
+               "vref_code", "delay_code", "points",
                "passing_points", "clears", "unheld_changes", "short_holds", "align_starts",
                "align_early", "map_errors", "tx_mode_errors", "div_rst"]
 
@@ -154,19 +155,19 @@ def train_bench(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("read_train"), "read_train")
 
 
-def train(image, regions, skew_delay=FLAT, skew_vref=FLAT, align=0):
+def train(image, regions, skew_delay=FLAT, skew_vref=FLAT, align=0, override=-1, override_at=0):
     plusargs = {"regions": len(regions), "skew_delay": skew_delay, "skew_vref": skew_vref,
-                "align": align}
+                "align": align, "override": override, "override_at": override_at}
     for index, region in enumerate(regions):
         plusargs[f"region{index}"] = ",".join(map(str, region))
     return run(image, TRAIN_NAMES, **plusargs)
 
 
-def assert_sequence(result, aligned=True):
+def assert_sequence(result, aligned=True, alignments=1):
     assert result["finished"] == 1 and result["busy"] == 0 and result["timeout"] == 0
     assert result["unheld_changes"] == 0
     assert result["short_holds"] == 0
-    assert result["align_starts"] == (1 if aligned else 0)
+    assert result["align_starts"] == (alignments if aligned else 0)
     assert result["align_early"] == 0
     assert result["map_errors"] == 0
     assert result["tx_mode_errors"] == 0
@@ -228,6 +229,46 @@ def test_train_strobe_phase_sweep(train_bench, ui_codes, half_delay, step):
     assert abs(result["vref_code"] - 30) <= 1
 
 
+# Every vref code passes at the centre delay, and the delay window is widest at vref 23 or 45, off
+# the coarse rows. Training must take the widest window's code, not the middle of the ladder.
+@pytest.mark.parametrize("region", [diamond(23, 120, 80, 40), diamond(45, 130, 90, 45),
+                                    diamond(41, 90, 70, 30)])
+def test_train_vref_at_widest_delay_window(train_bench, region):
+    result = train(train_bench, [region])
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert abs(result["vref_code"] - region[1]) <= 1
+    assert abs(result["delay_code"] - region[2]) <= 1
+
+
+# An overridden delay keeps its code, and vref takes the centre of the codes passing there.
+@pytest.mark.parametrize("override, vref", [(120, 30), (100, 30), (150, 30)])
+def test_train_overridden_delay_scans_vref_only(train_bench, override, vref):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], override=override)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert result["delay_code"] == override
+    assert abs(result["vref_code"] - vref) <= 1
+    assert result["points"] < 40
+
+
+def test_train_overridden_delay_outside_eye_fails(train_bench):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], override=20)
+    assert_sequence(result, aligned=False)
+    assert result["fail"] == 1
+    assert result["delay_code"] == 20
+
+
+# A delay written after training moves the line under a hold and aligns the words again.
+@pytest.mark.parametrize("override", [100, 0, 255])
+def test_train_delay_write_after_training_is_held_and_aligned(train_bench, override):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], override=override, override_at=1)
+    assert_sequence(result, alignments=2)
+    assert result["fail"] == 0
+    assert (result["trained_vref"], result["trained_delay"]) == (30, 120)
+    assert (result["vref_code"], result["delay_code"]) == (30, override)
+
+
 @pytest.mark.parametrize("regions", [[], [box(30, 10, 6, 30), box(30, 240, 6, 25)]])
 def test_train_fails_without_bounded_region(train_bench, regions):
     result = train(train_bench, regions)
@@ -270,6 +311,12 @@ def test_train_silent_aligner_times_out(train_bench):
 def test_train_bench_garbled_region_fails(train_bench):
     with pytest.raises(RuntimeError, match="garbled"):
         run(train_bench, TRAIN_NAMES, regions=1, region0="1,30,120", skew_delay=FLAT,
+            skew_vref=FLAT, align=0, override=-1, override_at=0)
+
+
+def test_train_bench_missing_override_fails(train_bench):
+    with pytest.raises(RuntimeError, match="missing"):
+        run(train_bench, TRAIN_NAMES, regions=1, region0="1,30,120,6,30", skew_delay=FLAT,
             skew_vref=FLAT, align=0)
 
 

@@ -13,6 +13,8 @@ module read_train_tb;
     logic          clk = 1'b0;
     logic          rst_n = 1'b0;
     logic          start = 1'b0;
+    logic          delay_override = 1'b0;
+    logic [7:0]    delay_request = 8'd0;
     logic [DQ-1:0] chk_locked = '0;
     logic [DQ-1:0] chk_error = '0;
     logic          align_done = 1'b1;    // stale status from an earlier run
@@ -27,6 +29,7 @@ module read_train_tb;
     logic [7:0]    map_delay;
     logic          map_pass;
 
+    // The strides are left at their defaults, which byte_phy uses too.
     read_train #(.DQ(DQ), .LINE_FLUSH_CYCLES(LINE_FLUSH), .VREF_SETTLE_CYCLES(VREF_SETTLE),
                  .TIMEOUT_CYCLES(40000)) dut (.*);
 
@@ -43,6 +46,8 @@ module read_train_tb;
     int skew_delay [DQ];
     int skew_vref [DQ];
     int align_mode;     // 0 done, 1 fail, 2 never answers
+    int override_code;  // -1 for none
+    int override_at;    // 0 before the start, 1 after training
     string text;
 
     initial begin
@@ -64,6 +69,9 @@ module read_train_tb;
                     skew_vref[3], skew_vref[4], skew_vref[5], skew_vref[6], skew_vref[7]) != 8)
             $fatal(1, "garbled +skew_vref");
         if (!$value$plusargs("align=%d", align_mode)) $fatal(1, "missing +align");
+        if (!$value$plusargs("override=%d", override_code)) $fatal(1, "missing +override");
+        if (!$value$plusargs("override_at=%d", override_at)) $fatal(1, "missing +override_at");
+        if (override_code > 255 || override_at < 0 || override_at > 1) $fatal(1, "garbled +override");
     end
 
     function automatic bit passes(int lane, int vref, int delay);
@@ -139,6 +147,7 @@ module read_train_tb;
     logic [5:0] vref_before;
     logic [7:0] delay_before;
     logic       div_before = 1'b1;
+    logic       busy_before = 1'b0;
     logic       fifo_before = 1'b1;
 
     always @(posedge clk) begin
@@ -147,6 +156,8 @@ module read_train_tb;
         delay_before <= delay_code;
         div_before   <= div_rst;
         fifo_before  <= fifo_rst;
+        busy_before  <= busy;
+        if (busy && !busy_before) last_align = -1;
 
         // codes move only inside a hold that began earlier
         if (cycle > 0 && (vref_code !== vref_before || delay_code !== delay_before)) begin
@@ -183,20 +194,44 @@ module read_train_tb;
 
     // RUN
     int start_cycle;
+    int apply_cycle;
+    int trained_vref;
+    int trained_delay;
     initial begin
+        #1;
+        if (override_code >= 0 && override_at == 0) begin
+            delay_request  = 8'(override_code);
+            delay_override = 1'b1;
+        end
         repeat (3) @(posedge clk);
         rst_n <= 1'b1;
         repeat (2) @(posedge clk);
         start <= 1'b1;
         start_cycle = cycle;
         while (!done && cycle - start_cycle < LIMIT) @(posedge clk);
+        trained_vref  = vref_code;
+        trained_delay = delay_code;
+
+        // DELAY WRITE AFTER TRAINING
+        if (override_code >= 0 && override_at == 1) begin
+            repeat (20) @(posedge clk);
+            delay_request  <= 8'(override_code);
+            delay_override <= 1'b1;
+            apply_cycle = cycle;
+            repeat (2) @(posedge clk);
+            while ((busy || !done) && cycle - apply_cycle < LIMIT) @(posedge clk);
+            $display("apply_cycles = %0d", cycle - apply_cycle);
+        end
+
         repeat (4) @(posedge clk);
         if (tx_mode != 2'd0) tx_mode_errors++;
         $display("finished = %0d", done);
-        $display("cycles = %0d", cycle - start_cycle);
+        $display("cycles = %0d", (override_at == 1 ? apply_cycle : cycle) - start_cycle);
         $display("fail = %0d", fail);
         $display("timeout = %0d", timeout);
         $display("busy = %0d", busy);
+        $display("trained_vref = %0d", trained_vref);
+        $display("trained_delay = %0d", trained_delay);
         $display("vref_code = %0d", vref_code);
         $display("delay_code = %0d", delay_code);
         $display("points = %0d", points);

@@ -67,6 +67,7 @@ module byte_phy #(
   logic [31:0]     prbs_words;
   logic [5:0]      pu_found, pd_found, vref_found;
   logic [7:0]      delay_found;
+  logic [7:0]      delay_register;   // regs' choice, read back only
 
   regs #(.DQ(DQ)) registers (
     .clk(clk100), .rst_n(rst100_n),
@@ -75,8 +76,25 @@ module byte_phy #(
     .status, .prbs_locked(chk_locked), .prbs_error(chk_error), .prbs_error_count(chk_count),
     .slip, .word_delay, .zq_cycles, .train_cycles, .prbs_words,
     .pu_found, .pd_found, .vref_found, .delay_found,
-    .pu_code, .pd_code, .vref_code, .delay_code, .boost
+    .pu_code, .pd_code, .vref_code, .delay_code(delay_register), .boost
   );
+
+  // DELAY OVERRIDE
+  // The DELAY register's override fields are decoded here as well, so that read_train, not regs,
+  // moves the line and can hold the dividers across the step.
+  localparam logic [7:0] DELAY_ADDRESS = 8'h20;
+
+  logic       delay_override;
+  logic [7:0] delay_request;
+
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) begin
+      delay_override <= 1'b0;
+      delay_request  <= 8'd0;
+    end else if (reg_write && reg_addr == DELAY_ADDRESS) begin
+      delay_override <= reg_wdata[16];
+      delay_request  <= reg_wdata[15:8];
+    end
 
   // BRING-UP
   logic       zq_start, zq_busy, zq_done, zq_out_of_range, zq_timeout;
@@ -108,10 +126,8 @@ module byte_phy #(
   logic       align_start, align_busy, align_done, align_fail;
   logic [1:0] train_tx_mode;
 
-  // The coarse grid steps every 4th delay code, so that a failing zone of 55 ps between two eyes at ss
-  // (8.8 ps a code) is never stepped over, and every 8th vref code, to keep 512 points.
-  read_train #(.DQ(DQ), .VREF_STRIDE(8), .DELAY_STRIDE(4)) training (
-    .clk(clk100), .rst_n(rst100_n), .start(train_start),
+  read_train #(.DQ(DQ)) training (
+    .clk(clk100), .rst_n(rst100_n), .start(train_start), .delay_override, .delay_request,
     .chk_locked, .chk_error, .align_done, .align_fail,
     .busy(train_busy), .done(train_done), .fail(train_fail), .timeout(train_timeout),
     .vref_code(vref_found), .delay_code(delay_found), .div_rst(train_div_rst), .fifo_rst,
@@ -119,9 +135,23 @@ module byte_phy #(
     .map_valid, .map_vref, .map_delay, .map_pass
   );
 
+  // Same stage as the other code registers.
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) delay_code <= 8'd0;
+    else           delay_code <= delay_found;
+
   // STATUS
-  assign status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail, flags[3:0], fail,
-                   done, bringup_busy};
+  // The aligner keeps its fail flag until it is started again, so the flag is masked from the start
+  // of a run until the run's own alignment.
+  logic align_current;
+
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n)        align_current <= 1'b0;
+    else if (align_start) align_current <= 1'b1;
+    else if (hold)        align_current <= 1'b0;
+
+  assign status = {step, align_busy, train_busy, zq_busy, flags[5:4], align_fail && align_current,
+                   flags[3:0], fail, done, bringup_busy};
 
   // DATAPATH RESETS
   // fifo_hold_n leaves a register, so it can clear the FIFOs of the wclk domains asynchronously

@@ -228,12 +228,25 @@ codes are averaged, so the comparator offset cancels to within a code. Both sear
 at the same end of the range (0 or 63) raise the out-of-range flag.
 
 Read training scans the Vref code against the strobe delay code on PRBS bursts, first on a coarse grid
-(every 8th Vref code, every 4th delay code), then at the chosen point it finds the Vref range and both
-delay edges code by code and takes their centre. A passing region must have failing codes on both
-sides in delay, so an eye cut by the end of the delay range is never taken. The strobe dividers and
-FIFOs are held in reset across every code change until the line has flushed. Word alignment uses a
-marker that is unique over several words and ends when the marker stands on all eight DQ in the same
-clk100 cycle; it runs only after the last release.
+(every 8th Vref code, every 4th delay code), and keeps the widest delay region with failing codes on
+both sides, so an eye cut by the end of the delay range is never taken. At that region's centre it
+searches the Vref range. When both Vref edges fail inside the ladder, Vref is the centre of that range
+and both delay edges are searched there. Otherwise Vref is trained for the widest delay window: the
+window is measured at the best coarse row and at codes 4, 2 and 1 above and below, moving to a wider
+one at each step, and the delay is the centre of the widest window found. Edge searches step by the
+coarse stride and then halve the bracket down to adjacent codes.
+
+If a delay edge at the final Vref still passes at code 0 or 255, that region is dropped, one coarse
+delay row is scanned again at the final Vref, and its widest bounded region is taken. Training fails
+when that row holds no bounded region. At an overridden delay, training keeps the override's code and
+takes the centre of the widest run of passing Vref codes.
+
+The strobe dividers and FIFOs are held in reset across every code change until the line has flushed.
+A delay override written once the dividers run takes the same path: read_train holds the dividers and
+FIFOs, moves the line, releases them after the flush and runs word alignment again, with training busy
+raised meanwhile. Before the first training the dividers are still held and the code moves at once.
+Word alignment uses a marker that is unique over several words and ends when the marker stands on all
+eight DQ in the same clk100 cycle; it runs only after the last release.
 
 .. list-table:: Ports of byte_phy (DQ = 8)
    :header-rows: 1
@@ -262,7 +275,8 @@ clk100 cycle; it runs only after the last release.
      - in, out, out
      - 128, 128, 1
      - clk100
-     - mission data, DQ i on bits 16i + 15 to 16i, bit 0 first
+     - mission data, DQ i on bits 16i + 15 to 16i, bit 0 first, rx_valid low while a delay override
+       is applied
    * - done, fail
      - out
      - 1, 1
@@ -316,7 +330,8 @@ clk100 cycle; it runs only after the last release.
    * - 0x04
      - STATUS
      - [0] busy, [1] done, [2] fail, [3] ZQ out of range, [4] ZQ time-out, [5] training failed,
-       [6] training time-out, [7] alignment failed, [8] ZQ step limit, [9] training step limit,
+       [6] training time-out, [7] alignment failed (cleared when a run starts), [8] ZQ step limit,
+       [9] training step limit,
        [10] ZQ busy, [11] training busy, [12] alignment busy, [15:13] step (0 idle, 1 hold, 2 ZQ,
        3 training, 4 passed, 5 failed)
      - 0

@@ -240,7 +240,7 @@ module byte_phy #(
       rx_valid <= 1'b0;
     end else begin
       rx_data  <= aligned;
-      rx_valid <= done;
+      rx_valid <= done && !train_busy;
     end
 
 endmodule

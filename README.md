@@ -31,8 +31,11 @@ move with the code. Each select line is driven by a flop's output stage with its
 ZQ calibration and read training run in the logic (`rtl/zq_cal.sv`, `rtl/read_train.sv`). The ZQ
 search is made twice for each leg with the comparator inputs swapped and the two codes averaged, and an
 out-of-range resistor is flagged when both searches end at the same end of the code range. Read
-training scans the Vref code against the strobe delay code and takes the centre of a passing region
-that has failing codes on both sides. The model (`model/`) reads like its equations: leg resistance
+training scans the Vref code against the strobe delay code and picks the widest delay region that has
+failing codes on both sides. Vref is then trained for the widest delay window, comparing the window at
+neighbouring codes, and the centre of the vertical window is taken only where both of its edges fail
+inside the ladder. If the delay edges at the final Vref run off the line, a coarse row is rescanned there
+and its widest bounded region is taken instead. The model (`model/`) reads like its equations: leg resistance
 and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling
 steps at the Vref in use and of its two neighbours' steps, and the slicer and comparator offsets.
 

@@ -64,11 +64,11 @@ module read_train #(
     typedef enum logic [3:0] {IDLE, CHANGE, FLUSH, FILL, BURST, JUDGE, PLAN, ALIGN, ALIGN_WAIT,
                               GIVE_UP} state_t;
 
-    // The coarse grid finds the widest delay region with failing codes on both sides. The vref
-    // range is then searched at its centre. If both vref edges fail inside the ladder, the delay
-    // edges are searched at the centre of that range. Otherwise vref climbs to the code of the
-    // widest delay window. A window that runs off the line at the final vref is dropped for the
-    // widest bounded one of a coarse row rescanned there. An overridden delay scans vref only.
+    // The coarse grid finds the widest delay region with failing codes on both sides, and the vref
+    // range is searched at its centre. Vref then climbs to the code of the widest delay window,
+    // from the centre of that range if both its edges fail inside the ladder, else from the best
+    // coarse row. A window that runs off the line there is dropped for the widest bounded one of a
+    // coarse row rescanned at the same vref. An overridden delay scans vref only.
     typedef enum logic [3:0] {COARSE, VREF_SCAN, VREF_UP, VREF_DOWN, LOW_EDGE, HIGH_EDGE, CLIMB,
                               RESCAN, FINAL} phase_t;
 
@@ -112,6 +112,8 @@ module read_train #(
     logic [5:0]             vref_high;
     logic                   vref_open;      // a vref edge reached the end of the ladder
     logic [7:0]             window_low;
+    logic [8:0]             reach;          // high edge of a trial as wide as the base window
+    logic                   threshold;      // the high search of a trial starts at reach
 
     logic [5:0]             base_vref;
     logic [7:0]             base_low;
@@ -233,6 +235,8 @@ module read_train #(
         end
     end
 
+    assign reach = 9'(bracket_pass) + 9'(base_high - base_low) + 9'd1;
+
     // SEQUENCER
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -267,6 +271,7 @@ module read_train #(
             vref_high     <= 6'd0;
             vref_open     <= 1'b0;
             window_low    <= 8'd0;
+            threshold     <= 1'b0;
             base_vref     <= 6'd0;
             base_low      <= 8'd0;
             base_high     <= 8'd0;
@@ -507,7 +512,15 @@ module read_train #(
                                 if (vertical) next_vref  <= edge_next[5:0];
                                 else          next_delay <= edge_next;
 
-                                if (edge_lost || (edge_found && edge_open && !vertical)) begin
+                                if (threshold && search == SEED && !last_pass) begin
+                                    // no wider than the base window
+                                    phase <= CLIMB;
+                                    state <= PLAN;
+                                    if (trial_up) begin
+                                        climb_up   <= 1'b0;
+                                        climb_step <= climb_step >> 1;
+                                    end
+                                end else if (edge_lost || (edge_found && edge_open && !vertical)) begin
                                     // window lost or cut by the end of the line
                                     if (phase == VREF_UP || goal != GOAL_TRIAL) begin
                                         if (rescanned) begin
@@ -548,7 +561,7 @@ module read_train #(
                                                                   7'(vref_high) + 7'd1) >> 1);
                                             end else if (!vref_open && !edge_open) begin
                                                 phase      <= LOW_EDGE;
-                                                goal       <= GOAL_FINAL;
+                                                goal       <= GOAL_BASE;
                                                 search     <= SEED;
                                                 next_vref  <= 6'((7'(bracket_pass[5:0]) +
                                                                   7'(vref_high) + 7'd1) >> 1);
@@ -573,12 +586,24 @@ module read_train #(
                                         LOW_EDGE: begin
                                             phase      <= HIGH_EDGE;
                                             window_low <= bracket_pass;
+                                            threshold  <= 1'b0;
                                             if (seed_known) begin
                                                 search     <= BISECT;
                                                 edge_pass  <= seed_high;
                                                 edge_fail  <= seed_high + 8'(DELAY_STRIDE);
                                                 next_delay <= halfway(seed_high,
                                                                       seed_high + 8'(DELAY_STRIDE));
+                                            end else if (goal == GOAL_TRIAL && reach[8]) begin
+                                                phase <= CLIMB;
+                                                state <= PLAN;
+                                                if (trial_up) begin
+                                                    climb_up   <= 1'b0;
+                                                    climb_step <= climb_step >> 1;
+                                                end
+                                            end else if (goal == GOAL_TRIAL && reach[7:0] > probe) begin
+                                                search     <= SEED;
+                                                threshold  <= 1'b1;
+                                                next_delay <= reach[7:0];
                                             end else begin
                                                 search     <= SEED;
                                                 next_delay <= seed_high;

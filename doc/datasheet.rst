@@ -230,15 +230,15 @@ at the same end of the range (0 or 63) raise the out-of-range flag.
 Read training scans the Vref code against the strobe delay code on PRBS bursts, first on a coarse grid
 (every 8th Vref code, every 4th delay code), and keeps the widest delay region with failing codes on
 both sides, so an eye cut by the end of the delay range is never taken. At that region's centre it
-searches the Vref range. When both Vref edges fail inside the ladder, Vref is the centre of that range
-and both delay edges are searched there. Otherwise Vref is trained for the widest delay window: the
-window is measured at the best coarse row and at codes 4, 2 and 1 above and below, moving to a wider
-one at each step, and the delay is the centre of the widest window found. Edge searches step by the
-coarse stride and then halve the bracket down to adjacent codes.
+searches the Vref range. Vref is then trained for the widest delay window. The window is measured at a
+base code, which is the centre of the Vref range when both of its edges fail inside the ladder and the
+best coarse row otherwise. It is then measured 4, 2 and 1 codes below and above the base, and the base
+moves to any strictly wider window. The delay is the centre of the last base window. Edge searches step
+by the coarse stride and then halve the bracket down to adjacent codes.
 
-If a delay edge at the final Vref still passes at code 0 or 255, that region is dropped, one coarse
-delay row is scanned again at the final Vref, and its widest bounded region is taken. Training fails
-when that row holds no bounded region. At an overridden delay, training keeps the override's code and
+If a delay edge at the base Vref still passes at code 0 or 255, that region is dropped, one coarse
+delay row is scanned again at that Vref, and its widest bounded region is taken without further Vref
+steps. Training fails when that row holds no bounded region. At an overridden delay, training keeps the override's code and
 takes the centre of the widest run of passing Vref codes.
 
 The strobe dividers and FIFOs are held in reset across every code change until the line has flushed.

@@ -538,3 +538,45 @@ Launch ahead of the reference time
   last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
   the crossing only from 0.2 ns before the reference time and found none. The crossing search now
   starts two bits before the step, where the averaging window of the zero levels ends.
+
+Read training
+-------------
+
+Whole eye dropped at byte_phy's strides
+  The unit bench ran read_train at a Vref stride of 4 and a delay stride of 8, while byte_phy used 8
+  and 4. At byte_phy's strides the strobe phase sweep failed at step 4 of the 48-code UI and at steps 5
+  and 6 of the 125-code UI. The coarse row at Vref 28 held a region with failing codes on both sides,
+  but at the final Vref of 30 the same eye reached past code 0, so the low edge search still passed at
+  code 0 and training gave up. The strides are now read_train's parameter defaults, which byte_phy and
+  the unit bench both take. When a delay edge at the final Vref still passes at code 0 or 255, one
+  coarse delay row is scanned again at that Vref and its widest bounded region is taken. Every step of
+  both sweeps now passes (read_train unit bench).
+
+Vref at the middle of the ladder
+  On a synthetic pass map whose delay window is widest at Vref 23 and where every Vref code passes at
+  the centre delay, training returned Vref 32 (read_train unit bench at byte_phy's strides). With no
+  failing code on either side, the centre of the vertical range is only the centre of the ladder. Vref
+  now moves from the best coarse row to the code with the widest delay window, in steps of 4, 2 and 1
+  codes. The same map trains Vref 23, and maps widest at 41 and 45 train 41 and 45.
+
+Vertical centre narrower than its neighbours
+  The first version of that change kept the centre of the vertical range whenever both of its edges
+  failed inside the ladder. On the tt model (parameter folders made by main, byte_tb at 240 ohm) the
+  range at delay 168 ran from 5 to 59, so Vref stayed at 32 with a delay window of 81 codes, while the
+  window at code 30 is 84 codes. The vertical centre is now only the starting code of the same steps,
+  which stop on it when no neighbour is strictly wider, as on a box-shaped region. Vref then trains to
+  30 at tt and 29 at ff (98 codes against 91 at code 33).
+
+Unit bench over its point count
+  Climbing from the vertical centre as well took the centred diamond of the unit bench to 612 points
+  against its bound of 600. Most points went into the upper edges of trials that were narrower than the
+  base window. The upper search of a trial now starts at the code where the trial would first be wider,
+  its lower edge plus the base window's width plus one. A failing code there ends the trial at once.
+  The diamond then takes 580 points and 16913 cycles.
+
+Two alignments with the override set before training
+  With the delay override set before the first run, read_train applied it through a hold and a word
+  alignment before training started, because the driven code differed from the request. The unit bench
+  counted two alignments where one was expected. Before the first run the dividers are still held in
+  reset, so the code now moves at once in that case, and the hold and alignment are used only when the
+  dividers run.

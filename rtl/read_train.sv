@@ -127,7 +127,6 @@ module read_train #(
     logic       run_wider;
     logic [8:0] delay_ahead;
     logic [6:0] vref_ahead;
-    logic [5:0] vref_centre;
     logic [7:0] best_centre;
     logic [7:0] base_centre;
     logic [7:0] target;
@@ -137,7 +136,6 @@ module read_train #(
                          (delay_code - run_first > best_last + 8'(DELAY_STRIDE) - best_first);
     assign delay_ahead = {1'b0, delay_code} + 9'(DELAY_STRIDE);
     assign vref_ahead  = {1'b0, vref_code} + 7'(VREF_STRIDE);
-    assign vref_centre = 6'((7'(vref_low) + 7'(vref_high) + 7'd1) >> 1);
     assign best_centre = 8'((9'(best_first) + 9'(best_last) + 9'd1) >> 1);
     assign base_centre = 8'((9'(base_low) + 9'(base_high) + 9'd1) >> 1);
     assign target      = delay_override ? delay_request : delay_held;
@@ -512,7 +510,7 @@ module read_train #(
                                 if (vertical) next_vref  <= edge_next[5:0];
                                 else          next_delay <= edge_next;
 
-                                if (threshold && search == SEED && !last_pass) begin
+                                if (phase == HIGH_EDGE && threshold && search == SEED && !last_pass) begin
                                     // no wider than the base window
                                     phase <= CLIMB;
                                     state <= PLAN;

@@ -32,8 +32,8 @@ ZQ calibration and read training run in the logic (`rtl/zq_cal.sv`, `rtl/read_tr
 search is made twice for each leg with the comparator inputs swapped and the two codes averaged, and an
 out-of-range resistor is flagged when both searches end at the same end of the code range. Read
 training scans the Vref code against the strobe delay code and picks the widest delay region that has
-failing codes on both sides. Vref is then trained for the widest delay window, comparing the window at
-neighbouring codes, and the centre of the vertical window is taken only where both of its edges fail
+failing codes on both sides. Vref is then trained for the widest delay window by comparing the window
+at neighbouring codes, starting from the centre of the vertical window only where both of its edges fail
 inside the ladder. If the delay edges at the final Vref run off the line, a coarse row is rescanned there
 and its widest bounded region is taken instead. The model (`model/`) reads like its equations: leg resistance
 and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling

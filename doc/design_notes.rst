@@ -574,6 +574,14 @@ Unit bench over its point count
   its lower edge plus the base window's width plus one. A failing code there ends the trial at once.
   The diamond then takes 580 points and 16913 cycles.
 
+Threshold start left set for the next trial
+  The flag that starts a trial's upper search at its threshold code was cleared only when a lower edge
+  was found, and it was read in every phase. A trial whose lower seed failed was then taken as no wider
+  than the base window whenever the trial before it had passed its threshold. On a map whose window at
+  Vref 21 alone runs from 100 to 190, above the lower edge of 95 at every other code, training returned
+  Vref 20 and delay 130 instead of 21 and 145 (read_train unit bench). The flag is now read in the upper
+  search only, and that map is a unit-bench case.
+
 Two alignments with the override set before training
   With the delay override set before the first run, read_train applied it through a hold and a word
   alignment before training started, because the driven code differed from the request. The unit bench

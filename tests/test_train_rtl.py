@@ -147,7 +147,7 @@ def test_parse_missing_name_fails():
 TRAIN_NAMES = ["finished", "cycles", "fail", "timeout", "busy", "trained_vref", "trained_delay",
                "vref_code", "delay_code", "points",
                "passing_points", "clears", "unheld_changes", "short_holds", "align_starts",
-               "align_early", "map_errors", "tx_mode_errors", "div_rst"]
+               "align_early", "map_errors", "tx_mode_errors", "div_rst", "done_rises"]
 
 
 @pytest.fixture(scope="module")
@@ -241,6 +241,16 @@ def test_train_vref_at_widest_delay_window(train_bench, region):
     assert abs(result["delay_code"] - region[2]) <= 1
 
 
+# The window at vref 21 alone reaches from 100 to 190, above the lower edge of every other code (95),
+# after trials at 16 to 24 that were no wider than the base window at 20.
+def test_train_vref_at_widest_window_above_base_edge(train_bench):
+    regions = [box(32, 120, 31, 20), box(18, 130, 2, 35), box(23, 130, 1, 35), box(21, 150, 0, 40)]
+    result = train(train_bench, regions)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert (result["vref_code"], result["delay_code"]) == (21, 145)
+
+
 # An overridden delay keeps its code, and vref takes the centre of the codes passing there.
 @pytest.mark.parametrize("override, vref", [(120, 30), (100, 30), (150, 30)])
 def test_train_overridden_delay_scans_vref_only(train_bench, override, vref):
@@ -267,6 +277,16 @@ def test_train_delay_write_after_training_is_held_and_aligned(train_bench, overr
     assert result["fail"] == 0
     assert (result["trained_vref"], result["trained_delay"]) == (30, 120)
     assert (result["vref_code"], result["delay_code"]) == (30, override)
+    assert result["done_rises"] == 2
+
+
+def test_train_start_during_delay_write_waits_for_it(train_bench):
+    result = train(train_bench, [diamond(30, 120, 8, 40)], override=100, override_at=2)
+    assert_sequence(result, alignments=3)
+    assert result["fail"] == 0
+    assert result["done_rises"] == 2
+    assert result["delay_code"] == 100
+    assert abs(result["vref_code"] - 30) <= 1
 
 
 @pytest.mark.parametrize("regions", [[], [box(30, 10, 6, 30), box(30, 240, 6, 25)]])

@@ -47,7 +47,7 @@ module read_train_tb;
     int skew_vref [DQ];
     int align_mode;     // 0 done, 1 fail, 2 never answers
     int override_code;  // -1 for none
-    int override_at;    // 0 before the start, 1 after training
+    int override_at;    // 0 before the start, 1 after training, 2 after training with a new start
     string text;
 
     initial begin
@@ -71,7 +71,7 @@ module read_train_tb;
         if (!$value$plusargs("align=%d", align_mode)) $fatal(1, "missing +align");
         if (!$value$plusargs("override=%d", override_code)) $fatal(1, "missing +override");
         if (!$value$plusargs("override_at=%d", override_at)) $fatal(1, "missing +override_at");
-        if (override_code > 255 || override_at < 0 || override_at > 1) $fatal(1, "garbled +override");
+        if (override_code > 255 || override_at < 0 || override_at > 2) $fatal(1, "garbled +override");
     end
 
     function automatic bit passes(int lane, int vref, int delay);
@@ -148,6 +148,8 @@ module read_train_tb;
     logic [7:0] delay_before;
     logic       div_before = 1'b1;
     logic       busy_before = 1'b0;
+    logic       done_before = 1'b0;
+    int         done_rises = 0;
     logic       fifo_before = 1'b1;
 
     always @(posedge clk) begin
@@ -157,6 +159,8 @@ module read_train_tb;
         div_before   <= div_rst;
         fifo_before  <= fifo_rst;
         busy_before  <= busy;
+        done_before  <= done;
+        if (done && !done_before) done_rises++;
         if (busy && !busy_before) last_align = -1;
 
         // codes move only inside a hold that began earlier
@@ -213,12 +217,18 @@ module read_train_tb;
         trained_delay = delay_code;
 
         // DELAY WRITE AFTER TRAINING
-        if (override_code >= 0 && override_at == 1) begin
+        // A start that arrives while the write is applied must wait for it, with no done between.
+        if (override_code >= 0 && override_at >= 1) begin
             repeat (20) @(posedge clk);
             delay_request  <= 8'(override_code);
             delay_override <= 1'b1;
             apply_cycle = cycle;
-            repeat (2) @(posedge clk);
+            if (override_at == 2) begin
+                start <= 1'b0;
+                repeat (3) @(posedge clk);
+                start <= 1'b1;
+            end
+            repeat (4) @(posedge clk);
             while ((busy || !done) && cycle - apply_cycle < LIMIT) @(posedge clk);
             $display("apply_cycles = %0d", cycle - apply_cycle);
         end
@@ -226,7 +236,7 @@ module read_train_tb;
         repeat (4) @(posedge clk);
         if (tx_mode != 2'd0) tx_mode_errors++;
         $display("finished = %0d", done);
-        $display("cycles = %0d", (override_at == 1 ? apply_cycle : cycle) - start_cycle);
+        $display("cycles = %0d", (override_at >= 1 ? apply_cycle : cycle) - start_cycle);
         $display("fail = %0d", fail);
         $display("timeout = %0d", timeout);
         $display("busy = %0d", busy);
@@ -244,6 +254,7 @@ module read_train_tb;
         $display("map_errors = %0d", map_errors);
         $display("tx_mode_errors = %0d", tx_mode_errors);
         $display("div_rst = %0d", div_rst);
+        $display("done_rises = %0d", done_rises);
         $finish;
     end
 

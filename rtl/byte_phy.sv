@@ -135,7 +135,8 @@ module byte_phy #(
     .map_valid, .map_vref, .map_delay, .map_pass
   );
 
-  // Same stage as the other code registers.
+  // STROBE DELAY CODE
+  // One register stage, as regs gives the other codes, so the line still moves a cycle after the hold.
   always_ff @(posedge clk100 or negedge rst100_n)
     if (!rst100_n) delay_code <= 8'd0;
     else           delay_code <= delay_found;

@@ -247,12 +247,25 @@ Overrides are meant to be written before a run or after it, because a code chang
 moves the node under the comparator.
 
 Read training scans the Vref code against the strobe delay code on PRBS bursts, first on a coarse grid
-(every 8th Vref code, every 4th delay code), then at the chosen point it finds the Vref range and both
-delay edges code by code and takes their centre. A passing region must have failing codes on both
-sides in delay, so an eye cut by the end of the delay range is never taken. The strobe dividers and
-FIFOs are held in reset across every code change until the line has flushed. Word alignment uses a
-marker that is unique over several words and ends when the marker stands on all eight DQ in the same
-clk100 cycle; it runs only after the last release.
+(every 8th Vref code, every 4th delay code), and keeps the widest delay region with failing codes on
+both sides, so an eye cut by the end of the delay range is never taken. At that region's centre it
+searches the Vref range. Vref is then trained for the widest delay window. The window is measured at a
+base code, which is the centre of the Vref range when both of its edges fail inside the ladder and the
+best coarse row otherwise. It is then measured 4, 2 and 1 codes below and above the base, and the base
+moves to any strictly wider window. The delay is the centre of the last base window. Edge searches step
+by the coarse stride and then halve the bracket down to adjacent codes.
+
+If a delay edge at the base Vref still passes at code 0 or 255, that region is dropped, one coarse
+delay row is scanned again at that Vref, and its widest bounded region is taken without further Vref
+steps. Training fails when that row holds no bounded region. At an overridden delay, training keeps the override's code and
+takes the centre of the widest run of passing Vref codes.
+
+The strobe dividers and FIFOs are held in reset across every code change until the line has flushed.
+A delay override written once the dividers run takes the same path: read_train holds the dividers and
+FIFOs, moves the line, releases them after the flush and runs word alignment again, with training busy
+raised meanwhile. Before the first training the dividers are still held and the code moves at once.
+Word alignment uses a marker that is unique over several words and ends when the marker stands on all
+eight DQ in the same clk100 cycle; it runs only after the last release.
 
 .. list-table:: Ports of byte_phy (DQ = 8)
    :header-rows: 1
@@ -281,7 +294,8 @@ clk100 cycle; it runs only after the last release.
      - in, out, out
      - 128, 128, 1
      - clk100
-     - mission data, DQ i on bits 16i + 15 to 16i, bit 0 first
+     - mission data, DQ i on bits 16i + 15 to 16i, bit 0 first, rx_valid low while a delay override
+       is applied
    * - done, fail
      - out
      - 1, 1

@@ -68,6 +68,7 @@ module byte_phy #(
   logic [5:0]      pu_found, pd_found, vref_found;
   logic [7:0]      delay_found;
   logic            pu_override, pd_override;
+  logic [7:0]      delay_register;   // regs' choice, read back only
 
   regs #(.DQ(DQ)) registers (
     .clk(clk100), .rst_n(rst100_n),
@@ -76,8 +77,25 @@ module byte_phy #(
     .status, .prbs_locked(chk_locked), .prbs_error(chk_error), .prbs_error_count(chk_count),
     .slip, .word_delay, .zq_cycles, .train_cycles, .prbs_words,
     .pu_found, .pd_found, .vref_found, .delay_found,
-    .pu_code, .pd_code, .vref_code, .delay_code, .boost, .pu_override, .pd_override
+    .pu_code, .pd_code, .vref_code, .delay_code(delay_register), .boost, .pu_override, .pd_override
   );
+
+  // DELAY OVERRIDE
+  // The DELAY register's override fields are decoded here as well, so that read_train, not regs,
+  // moves the line and can hold the dividers across the step.
+  localparam logic [7:0] DELAY_ADDRESS = 8'h20;
+
+  logic       delay_override;
+  logic [7:0] delay_request;
+
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) begin
+      delay_override <= 1'b0;
+      delay_request  <= 8'd0;
+    end else if (reg_write && reg_addr == DELAY_ADDRESS) begin
+      delay_override <= reg_wdata[16];
+      delay_request  <= reg_wdata[15:8];
+    end
 
   // BRING-UP
   logic       zq_start, zq_busy, zq_done, zq_out_of_range, zq_timeout, zq_fault;
@@ -112,16 +130,20 @@ module byte_phy #(
   logic       align_busy, align_done;
   logic [1:0] train_tx_mode;
 
-  // The coarse grid steps every 4th delay code, so that a failing zone of 55 ps between two eyes at ss
-  // (8.8 ps a code) is never stepped over, and every 8th vref code, to keep 512 points.
-  read_train #(.DQ(DQ), .VREF_STRIDE(8), .DELAY_STRIDE(4)) training (
-    .clk(clk100), .rst_n(rst100_n), .start(train_start),
+  read_train #(.DQ(DQ)) training (
+    .clk(clk100), .rst_n(rst100_n), .start(train_start), .delay_override, .delay_request,
     .chk_locked, .chk_error, .align_done, .align_fail,
     .busy(train_busy), .done(train_done), .fail(train_fail), .timeout(train_timeout),
     .vref_code(vref_found), .delay_code(delay_found), .div_rst(train_div_rst), .fifo_rst,
     .chk_clear, .align_start, .tx_mode(train_tx_mode),
     .map_valid, .map_vref, .map_delay, .map_pass
   );
+
+  // STROBE DELAY CODE
+  // One register stage, as regs gives the other codes, so the line still moves a cycle after the hold.
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) delay_code <= 8'd0;
+    else           delay_code <= delay_found;
 
   // STATUS
   assign status = {13'd0, pd_overridden, pu_overridden, flags[7], step, align_busy, train_busy,
@@ -214,7 +236,7 @@ module byte_phy #(
       rx_valid <= 1'b0;
     end else begin
       rx_data  <= aligned;
-      rx_valid <= done;
+      rx_valid <= done && !train_busy;
     end
 
 endmodule

@@ -35,8 +35,11 @@ is confirmed by two firings at its code and two at the next code, and a comparat
 not repeat or do not change there, or whose two searches differ by more than 14 codes, is flagged as a
 comparator fault (STATUS bit 16) with no code accepted. A leg with its override enabled is not
 searched and is reported in STATUS bit 17 (pull-up) or 18 (pull-down). Read
-training scans the Vref code against the strobe delay code and takes the centre of a passing region
-that has failing codes on both sides. The model (`model/`) reads like its equations: leg resistance
+training scans the Vref code against the strobe delay code and picks the widest delay region that has
+failing codes on both sides. Vref is then trained for the widest delay window by comparing the window
+at neighbouring codes, starting from the centre of the vertical window only where both of its edges fail
+inside the ladder. If the delay edges at the final Vref run off the line, a coarse row is rescanned there
+and its widest bounded region is taken instead. The model (`model/`) reads like its equations: leg resistance
 and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling
 steps at the Vref in use and of its two neighbours' steps, and the slicer and comparator offsets.
 

@@ -30,6 +30,9 @@ s += "* braces around any token that names a parameter, so a net called vdd woul
 s += "vsupply supply 0 {vdd}\nvground vss 0 0\n.csparam vdd_level={vdd}\n"
 s += "* Set to 0 to skip the supply steps where only the delay table is wanted.\n"
 s += ".csparam supply_steps=1\n"
+s += "* Set to 1 to skip the sweep and its checks and keep only the arrivals at every stage node with\n"
+s += "* all units on and all units off (arrivals.txt), from which the fill builds its delay table.\n"
+s += ".csparam delay_structure=0\n"
 
 s += "\n* STROBE FROM THE RECEIVER\n"
 s += "vstrobe source vss pulse(0 {vdd} 400p 60p 60p 565p 1250p)\n"
@@ -98,6 +101,49 @@ while pair lt pairs
   let {state}_fall[2 * pair + 1] = b_fall - in_fall
   let pair = pair + 1
 end
+* Arrivals of the second edges, which enter a line that already carries one strobe period
+let in_rise = -1
+let in_fall = -1
+let out_rise = -1
+let out_fall = -1
+meas tran in_rise when v(in)=$&half rise=2 >> measures.log
+meas tran in_fall when v(in)=$&half fall=2 >> measures.log
+meas tran out_rise when v(out)=$&half rise=2 >> measures.log
+meas tran out_fall when v(out)=$&half fall=2 >> measures.log
+if in_rise le 0 or in_fall le 0 or out_rise le 0 or out_fall le 0
+  echo "{state} code: second strobe edge missing"
+  let failures = failures + 1
+end
+let arrival = (out_rise - in_rise) * 1e12
+echo "{state} rise out $&arrival" >> arrivals.txt
+let arrival = (out_fall - in_fall) * 1e12
+echo "{state} fall out $&arrival" >> arrivals.txt
+let pair = 0
+while pair lt pairs
+  let a_fall = -1
+  let a_rise = -1
+  let b_rise = -1
+  let b_fall = -1
+  meas tran a_fall when v(xline.a$&pair)=$&half fall=2 >> measures.log
+  meas tran a_rise when v(xline.a$&pair)=$&half rise=2 >> measures.log
+  meas tran b_rise when v(xline.b$&pair)=$&half rise=2 >> measures.log
+  meas tran b_fall when v(xline.b$&pair)=$&half fall=2 >> measures.log
+  if a_fall le 0 or a_rise le 0 or b_rise le 0 or b_fall le 0
+    echo "{state} code: second edge missing in pair $&pair"
+    let failures = failures + 1
+  end
+  let node = 2 * pair
+  let arrival = (a_fall - in_rise) * 1e12
+  echo "{state} rise $&node $&arrival" >> arrivals.txt
+  let arrival = (a_rise - in_fall) * 1e12
+  echo "{state} fall $&node $&arrival" >> arrivals.txt
+  let node = node + 1
+  let arrival = (b_rise - in_rise) * 1e12
+  echo "{state} rise $&node $&arrival" >> arrivals.txt
+  let arrival = (b_fall - in_fall) * 1e12
+  echo "{state} fall $&node $&arrival" >> arrivals.txt
+  let pair = pair + 1
+end
 destroy all
 """
 
@@ -124,6 +170,7 @@ let rise_delay = vector(codes) * 0
 let fall_delay = vector(codes) * 0
 let switch_time = vector(codes) * 0
 echo "measure log" > measures.log
+echo "state edge node arrival_ps" > arrivals.txt
 
 * EDGE ARRIVALS
 * The sweep is one transient at the strobe rate, one code per strobe period. Each select edge
@@ -183,6 +230,10 @@ if supply_steps gt 0
   alter vsupply dc = $&vdd_level
   alter vstrobe pulse = [ 0 $&vdd_level 400p 60p 60p 565p 1250p ]
 end
+
+if delay_structure gt 0
+  echo "sweep skipped, arrivals in arrivals.txt"
+else
 
 * SELECT EDGES
 let unit = 0
@@ -272,6 +323,7 @@ while unit lt codes - 1
   let worst_disturbance = max(worst_disturbance, disturbance)
   let unit = unit + 1
 end
+end
 
 if failures gt 0
   echo "delay bench failed with $&failures faults"
@@ -279,6 +331,7 @@ if failures gt 0
 end
 
 * FIGURES
+if delay_structure lt 0.5
 * The step is taken on each strobe edge and the span on the mean of the two edges.
 let delay = (rise_delay + fall_delay) / 2
 let fine_step_ps = 0
@@ -312,6 +365,7 @@ print fine_step_ps
 print monotonic_span_ps
 print delay_code0_ps
 print delay_code255_ps
+end
 if supply_steps gt 0
   let droop_mv = 0.02 * vdd_level * 1000
   let supply_code0_ps_per_mv = (supply_delay[0] - supply_delay[1]) * 1e12 / droop_mv

@@ -20,6 +20,8 @@ VREF_SPAN = 4               # codes each side of the step deck's vref code for t
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
 SLICER_3SIGMA_MV = 20.0
+ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
+UNITS_PER_PAIR = 16
 ZQ_PIN_OHM = 240.0
 ZQ_SEARCH_STEPS = 10       # 0.3 mV at the pin, well inside a code
 ZQ_SEARCH_SPAN = 0.3        # volts each side of 0 for the return level of the ZQ resistor
@@ -171,15 +173,19 @@ def far_levels(corner, pullup, pulldown):
         raise spice.SimulationError(f"the far pad levels are not a one above a zero: {found}")
     return found[0], found[1]
 
-def start_delay_table(corner, supply_steps=False):
-    """Run the delay bench's own deck at this corner for the delay of the strobe line against code,
-    with or without its supply steps."""
+def start_delay_table(corner, supply_steps=False, structure=True):
+    """Run the delay bench's own deck at this corner, with or without its supply steps. With STRUCTURE
+    the deck skips its sweep and leaves the all-on and all-off arrivals in arrivals.txt."""
     body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
-    if ".csparam supply_steps=1" not in body:
-        raise spice.SimulationError("the delay bench has no supply_steps switch")
+    for switch in (".csparam supply_steps=1", ".csparam delay_structure=0"):
+        if switch not in body:
+            raise spice.SimulationError(f"the delay bench has no '{switch}' line")
     if not supply_steps:
         body = body.replace(".csparam supply_steps=1", ".csparam supply_steps=0")
+    if structure:
+        body = body.replace(".csparam delay_structure=0", ".csparam delay_structure=1")
     return spice.start("* delay against code\n" + spice.includes(corner) + "\n" + body, corner.folder / "delay", "delay")
+
 
 def read_delay_table(corner):
     try:
@@ -191,13 +197,76 @@ def read_delay_table(corner):
     return 0.5 * (table[:, 1] + table[:, 2]) * 1e-12
 
 
+def read_arrivals(path):
+    """Arrival times in ps after the strobe edge at the line's input, as {(state, edge): (nodes, out)}
+    with the stage nodes a0, b0, a1 .. b15 in line order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise spice.SimulationError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0].split() != ["state", "edge", "node", "arrival_ps"]:
+        raise spice.SimulationError(f"{path}: the first line is not the arrivals header")
+    found = {}
+    for line in lines[1:]:
+        match = re.fullmatch(rf"\s*(full|empty) (rise|fall) (out|\d+) ({spice.NUMBER})\s*", line)
+        if not match:
+            raise spice.SimulationError(f"{path}: unexpected line '{line}'")
+        state, edge, node, value = match.groups()
+        key = (state, edge, node if node == "out" else int(node))
+        if key in found or (node != "out" and int(node) >= ARRIVAL_NODES):
+            raise spice.SimulationError(f"{path}: unexpected line '{line}'")
+        found[key] = float(value)
+    arrivals = {}
+    for state in ("full", "empty"):
+        for edge in ("rise", "fall"):
+            keys = [(state, edge, node) for node in range(ARRIVAL_NODES)] + [(state, edge, "out")]
+            missing = [key for key in keys if key not in found]
+            if missing:
+                raise spice.SimulationError(f"{path}: no arrival for {' '.join(map(str, missing[0]))}")
+            times = numpy.array([found[key] for key in keys])
+            if not numpy.all(numpy.isfinite(times)) or numpy.any(numpy.diff(numpy.concatenate(([0.0], times))) <= 0):
+                raise spice.SimulationError(f"{path}: the {state} {edge} arrivals do not rise along the line")
+            arrivals[(state, edge)] = (times[:-1], times[-1])
+    return arrivals
+
+
+def units_on(code):
+    """Units switched on at each stage node for CODE: unit u loads pair u // 16, node a for even u."""
+    counts = numpy.zeros(ARRIVAL_NODES)
+    for pair in range(ARRIVAL_NODES // 2):
+        used = min(max(code - UNITS_PER_PAIR * pair, 0), UNITS_PER_PAIR)
+        counts[2 * pair] = (used + 1) // 2
+        counts[2 * pair + 1] = used // 2
+    return counts
+
+
+def structural_delay(arrivals):
+    """Rise and fall delay in ps at codes 0 to 255. Each stage's own step and the output tail's step
+    are taken linearly between their all-off and all-on values by the units on at the stage's node;
+    the tail follows the last node's load, since it carries no units of its own."""
+    per_node = UNITS_PER_PAIR // 2
+    counts = numpy.array([units_on(code) for code in range(256)])
+    delays = []
+    for edge in ("rise", "fall"):
+        full_nodes, full_out = arrivals[("full", edge)]
+        empty_nodes, empty_out = arrivals[("empty", edge)]
+        full_steps = numpy.diff(numpy.concatenate(([0.0], full_nodes, [full_out])))
+        empty_steps = numpy.diff(numpy.concatenate(([0.0], empty_nodes, [empty_out])))
+        extra = (full_steps - empty_steps) / per_node
+        loads = numpy.concatenate((counts, counts[:, -1:]), axis=1)
+        delays.append(empty_out + loads @ extra)
+    return delays[0], delays[1]
+
+
 def delay_table(runner, corner):
     text = runner.launch("delay/delay", lambda: start_delay_table(corner, supply_steps=True))
     found = spice.values(text)
     missing = [name for name in ("supply_code0_ps_per_mv", "supply_code255_ps_per_mv") if name not in found]
     if missing:
         raise spice.SimulationError(f"the delay bench printed no {', '.join(missing)}")
-    return read_delay_table(corner), found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
+    rise, fall = structural_delay(read_arrivals(corner.folder / "delay" / "arrivals.txt"))
+    return 0.5 * (rise + fall) * 1e-12, found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
 
 
 def slicer_offset(runner, corner):

@@ -61,6 +61,20 @@ lane-step: deps
 	{ echo "signoff sim benches/records.toml lanestep --corner $(CORNER)"; \
 	  signoff sim benches/records.toml lanestep --corner $(CORNER); } | tee doc/records/lane_step_$(CORNER).txt
 
+# The fill's delay table from the line's all-on and all-off arrivals, against the full sweep of the
+# same run at every code
+DELAY_STRUCTURE_CORNERS := tt ss
+.PHONY: delay-structure $(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS))
+
+delay-structure: $(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS))
+
+$(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS)): delay-structure-%: deps
+	{ command="signoff sim signoff/slice.toml delay --corner $* --samples 0 --out build/signoff/delay_structure/$*"; \
+	  echo "$$command"; \
+	  $$command && \
+	  echo "$(PYTHON) -m train.delay_record build/signoff/delay_structure/$*/spec/delay/$*" && \
+	  $(PYTHON) -m train.delay_record build/signoff/delay_structure/$*/spec/delay/$*; } | tee doc/records/delay_structure_$*.txt
+
 # Block benches at the crossed corners
 # A row of another corner (ctle's boost belongs to ss) is reported missed here and signoff exits
 # non-zero, so each record is checked for the bench's figures at both corners instead.

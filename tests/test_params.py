@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from lane import deck, measure
+from lane import deck, measure, stimulus
 from train import params
 
 UI_PS = 625
@@ -221,12 +221,16 @@ def test_step_column_without_its_column_fails(tmp_path):
 
 # STROBE PHASES
 
-def strobe_record(tmp_path, rise_ps, riseb_ps):
-    t = numpy.arange(0, 30e-9, 2e-12)
+def strobe_record(tmp_path, rise_ps, riseb_ps, drift_ps=0.0, stop=30e-9):
+    """Square strobes rising at RISE_PS and RISEB_PS in the strobe period, each edge DRIFT_PS later than
+    the one before."""
+    t = numpy.arange(0, stop, 0.25e-12)
     period = deck.STROBE_PERIOD
 
     def square(phase_ps):
-        position = ((t - deck.CLOCK_START - phase_ps * 1e-12) % period) / period
+        shifted = t - deck.CLOCK_START - phase_ps * 1e-12
+        shifted = shifted - drift_ps * 1e-12 * numpy.floor(shifted / period)
+        position = (shifted % period) / period
         return numpy.where(position < 0.5, 1.8, 0.0)
 
     write_record(tmp_path / "lane.txt", t, {"strobe_out": square(rise_ps), "strobe_outb": square(riseb_ps)})
@@ -240,6 +244,23 @@ def test_strobe_phases_known_answer_in_both_orders(tmp_path, rise_ps, riseb_ps):
     assert 1e12 * riseb == pytest.approx(riseb_ps, abs=2.0)
 
 
+def test_strobe_phases_of_a_drifting_strobe_fail(tmp_path):
+    strobe_record(tmp_path, 300.0, 925.0, drift_ps=1.0)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        params.strobe_phases(tmp_path)
+
+
+def test_strobe_phases_with_too_few_edges_fail(tmp_path):
+    strobe_record(tmp_path, 300.0, 925.0, stop=stimulus.TIMING_SETTLE + 3 * deck.STROBE_PERIOD)
+    with pytest.raises(measure.MeasureError, match="5 needed"):
+        params.strobe_phases(tmp_path)
+
+
+def test_strobe_stimulus_stops_after_the_edges_it_needs(tmp_path):
+    stop = params.strobe_stimulus(FakeCorner(tmp_path)).stop
+    assert stimulus.TIMING_SETTLE + params.STROBE_EDGES * deck.STROBE_PERIOD < stop < stimulus.stimulus(None, 0, 16).stop
+
+
 # ZQ COMPARATOR
 
 @pytest.mark.parametrize("offset, error", [(0.005, 0.0), (-0.005, 0.0), (0.003, -0.001), (-0.001, 0.003)])
@@ -249,6 +270,48 @@ def test_comparator_offset_separates_offset_from_path_error(offset, error):
     found = params.comparator_offset(error - offset, error + offset)
     assert found[0] == pytest.approx(offset)
     assert found[1] == pytest.approx(error)
+
+
+class ZqRunner:
+    """Stands for ngspice: writes the given result rows where the offset deck would."""
+
+    def __init__(self, rows):
+        self.rows, self.text = rows, None
+
+    def deck(self, name, text, folder):
+        self.text = text
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "zq_offset.txt").write_text("".join(row + "\n" for row in self.rows))
+
+
+def zq_rows(middle=0.004, recovery=1e-6, sides=(0, 1)):
+    trips = {0: 0.002, 1: -0.001}
+    return [line for side in sides for line in (f"zq {side} {trips[side]} 0.9 0 {middle}", f"recovery {side} {recovery}")]
+
+
+def test_zq_offset_known_answer(tmp_path):
+    runner = ZqRunner(zq_rows())
+    found = params.zq_offset(runner, FakeCorner(tmp_path), 31)
+    assert found["offset_mv"] == pytest.approx(-1.5)
+    assert found["path_error_mv"] == pytest.approx(0.5)
+    assert found["reference_v"] == pytest.approx(0.9005)
+    runs = [line.split() for line in runner.text.splitlines() if line.strip().startswith("tran ")]
+    assert [run[2] for run in runs] == ["3.5n", "163.5n"]
+
+
+@pytest.mark.parametrize("rows, message", [
+    (zq_rows(middle=0.0749), "against its bracket"),
+    (zq_rows(middle=-0.0749), "against its bracket"),
+    (zq_rows(recovery=1e-4), "operating point"),
+    (zq_rows(recovery=-1e-4), "operating point"),
+    (zq_rows(sides=(0,)), "1 result rows and 1 recovery"),
+    (zq_rows(sides=(0, 0)), "2 result rows and 2 recovery"),
+    ([row.replace(" 0.9 ", " 0.9x ") for row in zq_rows()], "0 result rows"),
+    (zq_rows()[:-1], "2 result rows and 1 recovery"),
+])
+def test_zq_offset_of_a_bad_search_fails(tmp_path, rows, message):
+    with pytest.raises(params.spice.SimulationError, match=message):
+        params.zq_offset(ZqRunner(rows), FakeCorner(tmp_path), 31)
 
 
 def test_expected_codes_stay_at_or_above_the_target():
@@ -267,3 +330,50 @@ def test_expected_pulldown_follows_the_replica_pullup():
     pulldown = {code: 280.0 - 2.0 * code for code in range(64)}    # 240 ohm at code 20
     assert codes_expected(pullup, pulldown) == (30, 20)
     assert codes_expected(pulldown, pullup) == (20, 30)
+
+
+# STEP DECKS THAT STOP EARLY
+
+def early_record(tmp_path, creep_mv_per_ns, stop_ps):
+    """A 300 mV step 1 ns after the reference that settles with a 200 ps time constant, plus a creep of
+    CREEP_MV_PER_NS from the step on and a 10 mV ripple at the strobe rate; the record ends STOP_PS
+    after the reference."""
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    t = numpy.arange(0, reference + stop_ps * 1e-12 + 6e-12, 5e-12)
+    after = numpy.clip(t - reference - 1e-9, 0, None)
+    ctle = -0.04 + 0.3 * (1 - numpy.exp(-after / 200e-12)) + 1e-3 * creep_mv_per_ns * after * 1e9
+    ctle += 0.01 * numpy.sin(2 * numpy.pi * t / deck.STROBE_PERIOD)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    return reference
+
+
+def test_settled_step_holds_its_level_past_the_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
+    reference = early_record(tmp_path, 0.0, 6000)
+    column, zero_mv, _ = params.step_column(tmp_path, reference)
+    grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
+    assert column.size == grid.size
+    assert column[grid == 3000][0] == pytest.approx(300.0, abs=12.0)
+    assert numpy.all(column[grid > 6010] == column[-1])
+    assert column[-1] == pytest.approx(300.0, abs=1.0)
+
+
+def test_unsettled_step_that_stops_early_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
+    reference = early_record(tmp_path, 0.5, 6000)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        params.step_column(tmp_path, reference)
+
+
+def test_falling_unsettled_step_fails_too(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
+    reference = early_record(tmp_path, -0.5, 6000)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        params.step_column(tmp_path, reference)
+
+
+def test_step_record_short_of_the_stop_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
+    reference = early_record(tmp_path, 0.0, 5000)
+    with pytest.raises(measure.MeasureError, match="ends before 6000 ps"):
+        params.step_column(tmp_path, reference)

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import sys
@@ -15,6 +16,9 @@ STEP_BIT = 16               # the stepping bit, 10 ns after the clocks start
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
 STEP_GRID_PS = 5
+STEP_STOP_PS = 12800        # the step decks stop here; rows after it hold the settled level
+SETTLE_WINDOW_PS = 2500     # two strobe periods at the end of a step record
+SETTLE_MV = 1.0             # drift of a stopped step carried on to its last row
 BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
@@ -22,9 +26,14 @@ REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the ste
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
 UNITS_PER_PAIR = 16
+STROBE_EDGES = 5            # rising edges of each strobe phase after the settling time
+STROBE_SETTLE_PS = 1.0
 ZQ_PIN_OHM = 240.0
-ZQ_SEARCH_STEPS = 10       # 0.3 mV at the pin, well inside a code
-ZQ_SEARCH_SPAN = 0.3        # volts each side of 0 for the return level of the ZQ resistor
+ZQ_SEARCH_STEPS = 10        # 0.07 mV at the pin, well inside a code
+ZQ_SEARCH_SPAN = 0.075      # volts each side of 0 for the return level of the ZQ resistor
+ZQ_SETTLE_NS = 160          # the logic's settling count between firings
+ZQ_DECISION_NS = 1.5        # after the clock's rising edge
+ZQ_RECOVERY_MV = 0.05       # input difference at the second firing against the operating point
 
 VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_mv", "slicer_offset_3sigma_mv",
               "ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps",
@@ -150,7 +159,7 @@ def finish_counted(job):
     return usage.ru_utime + usage.ru_stime
 
 
-def far_levels(corner, pullup, pulldown):
+def far_levels(runner, corner, pullup, pulldown):
     """DC levels at the far pad for a one and a zero: near driver, channel, far termination."""
     pu_near, pd_near = deck.bus(pullup, 6, "vdd"), deck.bus(pulldown, 6, "vdd")
     lines = ["* far pad levels", spice.includes(corner, deck.PARENTS), f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}"]
@@ -164,7 +173,7 @@ def far_levels(corner, pullup, pulldown):
             f"rfa_{name} fa_{name} vddq 60", f"rfb_{name} fb_{name} vddq 60",
         ]
     lines += [".control", "set num_threads=1", "op", "echo $&v(far_one) $&v(far_zero) > levels.txt", ".endc", ".end"]
-    spice.run("\n".join(lines), corner.folder / "levels", "levels")
+    runner.deck("levels", "\n".join(lines), corner.folder / "levels")
     try:
         found = [float(value) for value in (corner.folder / "levels" / "levels.txt").read_text().split()]
     except (OSError, ValueError):
@@ -279,8 +288,12 @@ def slicer_offset(runner, corner):
 
 def zq_offset_deck(corner, code):
     """Binary search of the comparator's threshold in zq_replica, with the ZQ pin selected and both swap
-    settings. The off-chip resistor returns to a bench level that the search moves."""
+    settings. The off-chip resistor returns to a bench level that the search moves. Each step fires the
+    comparator once from the operating point, and a last run at each trip point fires it again after
+    the logic's settling count to show that its inputs return to that operating point."""
     pu = deck.bus(code, 6, "vdd")
+    decision = f"{2 + ZQ_DECISION_NS:g}n"
+    second = f"{2 + ZQ_SETTLE_NS + ZQ_DECISION_NS:g}n"
     lines = ["* zq comparator offset", spice.includes(corner, ("circuits/zq_replica.spice",)),
              f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}",
              "xladder 0 0 0 0 0 0 vref vhalf vddq 0 vref_ladder",
@@ -288,9 +301,8 @@ def zq_offset_deck(corner, code):
              "cw_vhalf vhalf 0 15f $ ~100 um from the ladder",
              "vsel sel_source 0 0", "rsel sel_source sel 50",
              "vswap swap_source 0 0", "rswap swap_source swap 50",
-             # The clock repeats every 160 ns, the logic's settling count, so that the second decision
-             # starts from inputs that have recovered from the first one's kick.
-             f"vclock clock_source 0 pulse(0 {corner.vdd} 2n 60p 60p 9.94n 160n)", "rclock clock_source clock 50",
+             f"vclock clock_source 0 pulse(0 {corner.vdd} 2n 60p 60p 9.94n {ZQ_SETTLE_NS}n)",
+             "rclock clock_source clock 50",
              "vreturn zq_return 0 0", f"rzq zq zq_return {ZQ_PIN_OHM}",
              f"xzq zq sel swap clock {pu} {pu} vhalf cmp vdd vddq 0 zq_replica",
              ".options klu",
@@ -307,7 +319,7 @@ def zq_offset_deck(corner, code):
              "    let middle = (low + high) / 2",
              "    alter vreturn dc = $&middle",
              "    destroy all",
-             "    tran 20p 163.5n 0 100p",
+             f"    tran 20p {decision} 0 100p",
              "    let last = v(cmp)[length(v(cmp)) - 1]",
              "    if abs(last - supply / 2) lt 0.4 * supply",
              "      let undecided = undecided + 1",
@@ -327,7 +339,17 @@ def zq_offset_deck(corner, code):
              "  op",
              "  let difference = v(zq) - v(vhalf)",
              "  let half = v(vhalf)",
-             "  echo \"zq $&side $&difference $&half $&undecided\" >> zq_offset.txt",
+             "  echo \"zq $&side $&difference $&half $&undecided $&middle\" >> zq_offset.txt",
+             "",
+             "  * RECOVERY",
+             "  destroy all",
+             f"  tran 20p {second} 0 100p",
+             *(f"  meas tran {name} find v(xzq.{node}) at={at} >> measures.log"
+               for name, node, at in (("before_p", "inp", "1.9n"), ("before_n", "inn", "1.9n"),
+                                      ("again_p", "inp", f"{ZQ_SETTLE_NS + 1.9:g}n"),
+                                      ("again_n", "inn", f"{ZQ_SETTLE_NS + 1.9:g}n"))),
+             "  let recovery = (again_p - again_n) - (before_p - before_n)",
+             "  echo \"recovery $&side $&recovery\" >> zq_offset.txt",
              "  let side = side + 1",
              "end",
              ".endc", ".end"]
@@ -341,18 +363,34 @@ def comparator_offset(trip_swap_low, trip_swap_high):
     return (trip_swap_high - trip_swap_low) / 2, (trip_swap_high + trip_swap_low) / 2
 
 
+def check_search(middles):
+    """Fail when a search ended against its bracket, where the trip point may lie outside it."""
+    final_step = 2 * ZQ_SEARCH_SPAN / 2 ** ZQ_SEARCH_STEPS
+    for middle in middles:
+        if abs(middle) > ZQ_SEARCH_SPAN - final_step:
+            raise spice.SimulationError(f"the zq offset search ended at {1e3 * middle:.2f} mV, against its "
+                                        f"bracket of ±{1e3 * ZQ_SEARCH_SPAN:g} mV")
+
+
 def zq_offset(runner, corner, code):
     """Comparator offset in mV and the reference that the sensed node meets, in volts."""
     folder = corner.folder / "zq_offset"
     runner.deck("zq_offset", zq_offset_deck(corner, code), folder)
     path = folder / "zq_offset.txt"
     text = path.read_text() if path.is_file() else ""
-    rows = re.findall(rf"(?m)^zq ([01]) ({spice.NUMBER}) ({spice.NUMBER}) (\d+)\s*$", text)
-    if sorted(row[0] for row in rows) != ["0", "1"]:
-        raise spice.SimulationError(f"the zq offset search gave {len(rows)} of 2 results")
+    rows = re.findall(rf"(?m)^zq ([01]) ({spice.NUMBER}) ({spice.NUMBER}) (\d+) ({spice.NUMBER})\s*$", text)
+    recoveries = re.findall(rf"(?m)^recovery ([01]) ({spice.NUMBER})\s*$", text)
+    if sorted(row[0] for row in rows) != ["0", "1"] or sorted(row[0] for row in recoveries) != ["0", "1"]:
+        raise spice.SimulationError(f"the zq offset search gave {len(rows)} result rows and {len(recoveries)} "
+                                    "recovery rows, not one of each for each swap setting")
     by_swap = {int(row[0]): (float(row[1]), float(row[2]), int(row[3])) for row in rows}
     if any(undecided for _, _, undecided in by_swap.values()):
         raise spice.SimulationError("the zq comparator left a decision unresolved in the offset search")
+    check_search(float(row[4]) for row in rows)
+    recovery_mv = 1e3 * max(abs(float(row[1])) for row in recoveries)
+    if recovery_mv > ZQ_RECOVERY_MV:
+        raise spice.SimulationError(f"the zq comparator's inputs were {recovery_mv:.3f} mV from their operating "
+                                    f"point at the second firing, more than {ZQ_RECOVERY_MV} mV")
     offset, path_error = comparator_offset(by_swap[0][0], by_swap[1][0])
     return {"offset_mv": 1e3 * offset, "path_error_mv": 1e3 * path_error, "tap_v": by_swap[0][1],
             "reference_v": by_swap[0][1] + path_error}
@@ -391,7 +429,7 @@ def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
 def step_stimulus(stepping, falling=False):
     """Every stream zero, and the stream named STEPPING all ones from bit STEP_BIT on; with FALLING, the
     DQ all ones up to bit STEP_BIT and zero after it."""
-    stop = deck.CLOCK_START + STEP_BIT * deck.UI + (STEP_LAST_PS + 400) * 1e-12
+    stop = deck.CLOCK_START + STEP_BIT * deck.UI + (STEP_STOP_PS + 20) * 1e-12
     count = 8 * int(numpy.ceil(((stop - deck.CLOCK_START) / deck.UI + 8) / 8))
     step = [0] * STEP_BIT + [1] * (count - STEP_BIT)
     if falling:
@@ -402,8 +440,34 @@ def step_stimulus(stepping, falling=False):
                          stimulus.RESET_RELEASE, stop)
 
 
+def strobe_stimulus(corner):
+    """The lane's stimulus, stopped once STROBE_EDGES strobe periods have passed after TIMING_SETTLE."""
+    stop = stimulus.TIMING_SETTLE + (STROBE_EDGES + 0.5) * deck.STROBE_PERIOD
+    return dataclasses.replace(stimulus.stimulus(corner, 0, 16), stop=stop)
+
+
+def settled_level(t, wave_mv, last_row, what):
+    """Level of the wave's last SETTLE_WINDOW_PS, which the rows after the record's end take, once the
+    drift between the window's two halves, carried on to LAST_ROW, is within SETTLE_MV. Each half is
+    one strobe period, so the serializer's clock ripple averages out."""
+    half = 0.5 * SETTLE_WINDOW_PS * 1e-12
+    end = t[-1]
+    first = (t >= end - 2 * half) & (t < end - half)
+    second = t >= end - half
+    if first.sum() < 2 or second.sum() < 2 or t[0] > end - 2 * half:
+        raise measure.MeasureError(f"{what}: too few samples in the last {SETTLE_WINDOW_PS} ps for a settled level")
+    early, late = float(numpy.mean(wave_mv[first])), float(numpy.mean(wave_mv[second]))
+    drift = abs(late - early) * (last_row - (end - half)) / half
+    if drift > SETTLE_MV:
+        raise measure.MeasureError(f"{what}: not settled when the record ends, {late - early:.3f} mV between the "
+                                   f"halves of its last {SETTLE_WINDOW_PS} ps, {drift:.2f} mV carried on to the "
+                                   f"last step row against {SETTLE_MV} mV")
+    return late
+
+
 def settled_column(t, wave, reference, what):
-    """WAVE on the step grid after its level before the step is taken off, in mV, with that level."""
+    """WAVE on the step grid after its level before the step is taken off, in mV, with that level. Rows
+    past the end of a record that stops early hold its settled level."""
     # The near pad leaves its zero level about 0.2 ns before the reference time, so the quiet window
     # ends two bits early.
     quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 2 * deck.UI)
@@ -411,9 +475,12 @@ def settled_column(t, wave, reference, what):
         raise measure.MeasureError(f"{what}: no samples before the step")
     before = float(numpy.mean(wave[quiet]))
     grid = reference + numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS) * 1e-12
+    if t[-1] < reference + STEP_STOP_PS * 1e-12:
+        raise measure.MeasureError(f"{what}: the record ends before {STEP_STOP_PS} ps after the step")
+    column = 1e3 * (numpy.interp(grid, t, wave) - before)
     if t[-1] < grid[-1]:
-        raise measure.MeasureError(f"{what}: the record ends before the last step row")
-    return 1e3 * (numpy.interp(grid, t, wave) - before), 1e3 * before, quiet
+        column[grid > t[-1]] = settled_level(t, 1e3 * (wave - before), grid[-1], what)
+    return column, 1e3 * before, quiet
 
 
 def step_column(folder, reference):
@@ -496,14 +563,23 @@ def launch_time(record, reference):
 
 
 def strobe_phases(folder):
-    """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe period."""
+    """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe
+    period. Every edge after TIMING_SETTLE must lie within STROBE_SETTLE_PS of their mean phase."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["strobe_out", "strobe_outb"])
     late = t > stimulus.TIMING_SETTLE
     phases = []
     for name in ("strobe_out", "strobe_outb"):
         wave = waves[name][late]
         edges = measure.crossing_times(t[late], wave, 0.5 * (wave.max() + wave.min()), "rise")
-        phases.append(measure.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD))
+        if len(edges) < STROBE_EDGES:
+            raise measure.MeasureError(f"{folder}: {len(edges)} rising edges of {name} after the settling time, "
+                                       f"{STROBE_EDGES} needed")
+        phase = measure.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD)
+        spread = (edges - deck.CLOCK_START - phase + deck.STROBE_PERIOD / 2) % deck.STROBE_PERIOD - deck.STROBE_PERIOD / 2
+        if numpy.max(numpy.abs(spread)) > STROBE_SETTLE_PS * 1e-12:
+            raise measure.MeasureError(f"{folder}: the edges of {name} are not settled, one lies "
+                                       f"{1e12 * numpy.max(numpy.abs(spread)):.2f} ps from their mean phase")
+        phases.append(phase)
     return phases
 
 
@@ -524,7 +600,7 @@ def codes_expected(pullup_table, pulldown_table):
 def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     """Step responses, equaliser zero level and gain, strobe phases and launch time at the ZQ codes given.
     Writes step.txt and returns the values of CHANNEL_KEYS."""
-    high, low = runner.call("levels/levels", far_levels, corner, pullup, pulldown)
+    high, low = far_levels(runner, corner, pullup, pulldown)
     vref_code = codes.nearest(ladder, 0.5 * (high + low))
 
     def lane_deck(label, stimulus, parts, delay=0):
@@ -534,7 +610,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name.replace("_rise", "")), ("write",))
              for name in ("dq_rise", "nbr_a", "nbr_b")}
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus("dq", falling=True), ("write",))
-    strobe = runner.submit(lane_deck, "strobe", stimulus.stimulus(corner, 0, 16), ("strobe",))
+    strobe = runner.submit(lane_deck, "strobe", strobe_stimulus(corner), ("strobe",))
     # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
     gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))

@@ -51,9 +51,11 @@ def read_margins(model):
 
 def fill_model(corner, work, byte_tb, jobs):
     """Block simulations at the corner into WORK/model, with the step responses at the codes that ZQ
-    calibration finds on the model. Returns the folder, the first pass's figures and the ZQ codes."""
+    calibration finds on the model. Returns the folder, the first pass's figures, the ZQ codes, the
+    calibration's failure count and the CPU seconds of every simulation of the fill by label."""
     model = work / "model"
     first = params.write_parameters(corner, model, jobs=jobs)
+    cpu = dict(first["cpu_seconds"])
     # A failed self-check leaves the codes usable, so the run goes on and converged reports it.
     found = calibrate(byte_tb, model, work, ZQ_OHM, "converge")
     if found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
@@ -62,8 +64,9 @@ def fill_model(corner, work, byte_tb, jobs):
 
     # The step responses hang on the driver and termination codes, so they run again at the found ones.
     if codes != (first["pullup"], first["pulldown"]):
-        params.rewrite_channel(corner, model, codes, jobs=jobs)
-    return model, first, codes, int(found["failures"])
+        again = params.rewrite_channel(corner, model, codes, jobs=jobs)
+        cpu.update({f"again/{label}": seconds for label, seconds in again["cpu_seconds"].items()})
+    return model, first, codes, int(found["failures"]), cpu
 
 
 def train(corner, jobs):
@@ -72,7 +75,7 @@ def train(corner, jobs):
     work = corner.folder
     byte_tb = icarus.build("byte_tb", work / "icarus")
     eye_tb = icarus.build("eye_tb", work / "icarus")
-    model, first, codes, zq_failures = fill_model(corner, work, byte_tb, jobs)
+    model, first, codes, zq_failures, fill_cpu = fill_model(corner, work, byte_tb, jobs)
 
     # TRAINING
     trained = icarus.simulate(byte_tb, model, byte_plusargs(model, ZQ_OHM, "full", "converge"), FULL_RESULTS)
@@ -106,7 +109,9 @@ def train(corner, jobs):
         "delay_code": trained["delay_code"], "prbs_bits": trained["prbs_bits"], "prbs_errors": trained["prbs_errors"],
         "model_failures": trained["failures"], "zq_model_failures": zq_failures,
         "ctle_vref_gain": params.read_values(model, corner.name)["ctle_vref_gain"],
+        "fill_cpu_seconds": sum(fill_cpu.values()),
     }
+    (work / "fill_cpu.txt").write_text("".join(f"{label} {seconds:.1f}\n" for label, seconds in sorted(fill_cpu.items())))
     return figures, model, eye_tb
 
 
@@ -117,6 +122,8 @@ def main():
     figures["cpu_seconds"] = cpu.ru_utime + cpu.ru_stime
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
+    for line in (corner.folder / "fill_cpu.txt").read_text().splitlines():
+        print(f"fill_cpu {line}")
     return 0
 
 

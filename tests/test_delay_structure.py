@@ -7,32 +7,42 @@ from train import delay_record, params
 NODES = params.ARRIVAL_NODES
 
 
-def unit_steps(edge):
-    """Extra delay in ps that one unit adds at each node: j + 1 on node j rising, twice that falling."""
+def effects(edge):
+    """Extra delay in ps that one unit on node j adds to its own stage (j + 1) and to the next stage
+    ((j + 1) / 2, the tail after the last node), twice that on a falling edge."""
     scale = 1.0 if edge == "rise" else 2.0
-    return scale * numpy.arange(1, NODES + 1)
+    own = scale * numpy.arange(1, NODES + 1)
+    return own, own / 2
 
 
-def write_arrivals(path, tail_extra=4.0, lines=None):
-    """Every stage 10 ps with its node empty, 8 units' worth more with it full; the tail 100 ps and
-    TAIL_EXTRA more behind a full last node."""
+def loads(state):
+    if state == "full":
+        return numpy.full(NODES, 8.0)
+    if state == "empty":
+        return numpy.zeros(NODES)
+    return numpy.where(numpy.arange(NODES) % 2 == 0, 8.0, 0.0)
+
+
+def write_arrivals(path, lines=None):
+    """Every stage 10 ps and the tail 100 ps with no units on, plus the units' own and next-stage parts."""
     rows = ["state edge node arrival_ps"]
-    for state in ("full", "empty"):
+    for state in ("full", "empty", "even"):
         for edge in ("rise", "fall"):
-            steps = 10.0 + 8 * unit_steps(edge) * (state == "full")
+            own, following = effects(edge)
+            load = loads(state)
+            steps = 10.0 + own * load + numpy.concatenate(([0.0], following[:-1] * load[:-1]))
             nodes = numpy.cumsum(steps)
-            out = nodes[-1] + 100.0 + (tail_extra if state == "full" else 0.0)
+            out = nodes[-1] + 100.0 + following[-1] * load[-1]
             rows.append(f"{state} {edge} out {out:.6f}")
             rows += [f"{state} {edge} {node} {nodes[node]:.6f}" for node in range(NODES)]
     path.write_text("\n".join(lines(rows) if lines else rows) + "\n")
 
 
-def expected(code, edge, tail_extra=4.0):
-    """Known answer: each unit u adds the step of its node, 2 (u // 16) + u % 2."""
-    steps = unit_steps(edge)
-    added = sum(steps[2 * (unit // 16) + unit % 2] for unit in range(code))
-    last_node = sum(1 for unit in range(code) if unit // 16 == 15 and unit % 2 == 1)
-    return NODES * 10.0 + 100.0 + added + tail_extra * last_node / 8
+def expected(code, edge):
+    """Known answer: unit u sits on node 2 (u // 16) + u % 2 and adds both of that node's parts."""
+    own, following = effects(edge)
+    nodes = [2 * (unit // 16) + unit % 2 for unit in range(code)]
+    return NODES * 10.0 + 100.0 + sum(own[node] + following[node] for node in nodes)
 
 
 # KNOWN ANSWER
@@ -53,11 +63,11 @@ def test_structural_delay_known_answer(tmp_path):
     for code in (0, 1, 2, 15, 16, 17, 100, 254, 255):
         assert rise[code] == pytest.approx(expected(code, "rise"), abs=1e-6)
         assert fall[code] == pytest.approx(expected(code, "fall"), abs=1e-6)
-    assert rise[1] - rise[0] == pytest.approx(1.0)
-    assert rise[2] - rise[1] == pytest.approx(2.0)
-    assert rise[17] - rise[16] == pytest.approx(3.0)
-    assert fall[255] - fall[254] == pytest.approx(2 * 31)
-    assert rise[254] - rise[253] == pytest.approx(32 + 4.0 / 8)
+    assert rise[1] - rise[0] == pytest.approx(1.5)
+    assert rise[2] - rise[1] == pytest.approx(3.0)
+    assert rise[17] - rise[16] == pytest.approx(4.5)
+    assert fall[255] - fall[254] == pytest.approx(2 * 1.5 * 31)
+    assert rise[254] - rise[253] == pytest.approx(1.5 * 32)
 
 
 def test_fill_delay_table_is_the_mean_of_rise_and_fall(tmp_path):
@@ -79,6 +89,7 @@ def test_missing_arrivals_file_fails(tmp_path):
     (lambda rows: [rows[0]] + [rows[1].replace("out", "out x")] + rows[2:], "unexpected line"),
     (lambda rows: [rows[0]] + [rows[1][:-3] + "abc"] + rows[2:], "unexpected line"),
     (lambda rows: rows + ["full rise 32 1.0"], "unexpected line"),
+    (lambda rows: [row for row in rows if not row.startswith("even fall 7 ")], "no arrival for even fall 7"),
     (lambda rows: rows[1:], "header"),
     (lambda rows: [row.replace("full rise 5 ", "full rise 5 -") for row in rows], "do not rise"),
 ])

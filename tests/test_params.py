@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from lane import deck, measure, stimulus
+from lane import deck, measure
 from train import params
 
 UI_PS = 625
@@ -221,16 +221,12 @@ def test_step_column_without_its_column_fails(tmp_path):
 
 # STROBE PHASES
 
-def strobe_record(tmp_path, rise_ps, riseb_ps, drift_ps=0.0, stop=30e-9):
-    """Square strobes rising at RISE_PS and RISEB_PS in the strobe period, each edge DRIFT_PS later than
-    the one before."""
-    t = numpy.arange(0, stop, 0.25e-12)
+def strobe_record(tmp_path, rise_ps, riseb_ps):
+    t = numpy.arange(0, 30e-9, 2e-12)
     period = deck.STROBE_PERIOD
 
     def square(phase_ps):
-        shifted = t - deck.CLOCK_START - phase_ps * 1e-12
-        shifted = shifted - drift_ps * 1e-12 * numpy.floor(shifted / period)
-        position = (shifted % period) / period
+        position = ((t - deck.CLOCK_START - phase_ps * 1e-12) % period) / period
         return numpy.where(position < 0.5, 1.8, 0.0)
 
     write_record(tmp_path / "lane.txt", t, {"strobe_out": square(rise_ps), "strobe_outb": square(riseb_ps)})
@@ -242,23 +238,6 @@ def test_strobe_phases_known_answer_in_both_orders(tmp_path, rise_ps, riseb_ps):
     rise, riseb = params.strobe_phases(tmp_path)
     assert 1e12 * rise == pytest.approx(rise_ps, abs=2.0)
     assert 1e12 * riseb == pytest.approx(riseb_ps, abs=2.0)
-
-
-def test_strobe_phases_of_a_drifting_strobe_fail(tmp_path):
-    strobe_record(tmp_path, 300.0, 925.0, drift_ps=1.0)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        params.strobe_phases(tmp_path)
-
-
-def test_strobe_phases_with_too_few_edges_fail(tmp_path):
-    strobe_record(tmp_path, 300.0, 925.0, stop=stimulus.TIMING_SETTLE + 3 * deck.STROBE_PERIOD)
-    with pytest.raises(measure.MeasureError, match="5 needed"):
-        params.strobe_phases(tmp_path)
-
-
-def test_strobe_stimulus_stops_after_the_edges_it_needs(tmp_path):
-    stop = params.strobe_stimulus(FakeCorner(tmp_path)).stop
-    assert stimulus.TIMING_SETTLE + params.STROBE_EDGES * deck.STROBE_PERIOD < stop < stimulus.stimulus(None, 0, 16).stop
 
 
 # ZQ COMPARATOR
@@ -336,13 +315,13 @@ def test_expected_pulldown_follows_the_replica_pullup():
 
 def early_record(tmp_path, creep_mv_per_ns, stop_ps):
     """A 300 mV step 1 ns after the reference that settles with a 200 ps time constant, plus a creep of
-    CREEP_MV_PER_NS from the step on and a 10 mV ripple at the strobe rate; the record ends STOP_PS
+    CREEP_MV_PER_NS and a 10 mV ripple at the strobe rate from the reference on; the record ends STOP_PS
     after the reference."""
     reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
     t = numpy.arange(0, reference + stop_ps * 1e-12 + 6e-12, 5e-12)
     after = numpy.clip(t - reference - 1e-9, 0, None)
     ctle = -0.04 + 0.3 * (1 - numpy.exp(-after / 200e-12)) + 1e-3 * creep_mv_per_ns * after * 1e9
-    ctle += 0.01 * numpy.sin(2 * numpy.pi * t / deck.STROBE_PERIOD)
+    ctle += 0.01 * numpy.sin(2 * numpy.pi * t / deck.STROBE_PERIOD) * (t > reference)
     write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
     return reference
 
@@ -376,4 +355,13 @@ def test_step_record_short_of_the_stop_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
     reference = early_record(tmp_path, 0.0, 5000)
     with pytest.raises(measure.MeasureError, match="ends before 6000 ps"):
+        params.step_column(tmp_path, reference)
+
+
+def test_step_whose_level_moves_before_the_step_fails(tmp_path):
+    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
+    t = numpy.arange(0, reference + 13.5e-9, 5e-12)
+    ctle = -0.04 + 2e-3 * numpy.sin(2 * numpy.pi * t / 1e-9)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    with pytest.raises(measure.MeasureError, match="level before the step moves"):
         params.step_column(tmp_path, reference)

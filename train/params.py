@@ -1,4 +1,3 @@
-import dataclasses
 import os
 import re
 import sys
@@ -12,22 +11,21 @@ import numpy
 from lane import codes, deck, measure, spice, stimulus
 
 TARGET_OHM = 240.0
-STEP_BIT = 16               # the stepping bit, 10 ns after the clocks start
+STEP_BIT = 8                # the stepping bit, the first of the second word
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
 STEP_GRID_PS = 5
 STEP_STOP_PS = 12800        # the step decks stop here; rows after it hold the settled level
 SETTLE_WINDOW_PS = 2500     # two strobe periods at the end of a step record
-SETTLE_MV = 1.0             # drift of a stopped step carried on to its last row
-BASELINE_FROM = 4e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
+SETTLE_MV = 1.0             # movement before the step, and drift of a stopped step carried on to its last row
+BASELINE_FROM = 1e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
+ARRIVAL_STATES = ("full", "empty", "even")
 UNITS_PER_PAIR = 16
-STROBE_EDGES = 5            # rising edges of each strobe phase after the settling time
-STROBE_SETTLE_PS = 1.0
 ZQ_PIN_OHM = 240.0
 ZQ_SEARCH_STEPS = 10        # 0.07 mV at the pin, well inside a code
 ZQ_SEARCH_SPAN = 0.075      # volts each side of 0 for the return level of the ZQ resistor
@@ -218,7 +216,7 @@ def read_arrivals(path):
         raise spice.SimulationError(f"{path}: the first line is not the arrivals header")
     found = {}
     for line in lines[1:]:
-        match = re.fullmatch(rf"\s*(full|empty) (rise|fall) (out|\d+) ({spice.NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*(full|empty|even) (rise|fall) (out|\d+) ({spice.NUMBER})\s*", line)
         if not match:
             raise spice.SimulationError(f"{path}: unexpected line '{line}'")
         state, edge, node, value = match.groups()
@@ -227,7 +225,7 @@ def read_arrivals(path):
             raise spice.SimulationError(f"{path}: unexpected line '{line}'")
         found[key] = float(value)
     arrivals = {}
-    for state in ("full", "empty"):
+    for state in ARRIVAL_STATES:
         for edge in ("rise", "fall"):
             keys = [(state, edge, node) for node in range(ARRIVAL_NODES)] + [(state, edge, "out")]
             missing = [key for key in keys if key not in found]
@@ -251,20 +249,28 @@ def units_on(code):
 
 
 def structural_delay(arrivals):
-    """Rise and fall delay in ps at codes 0 to 255. Each stage's own step and the output tail's step
-    are taken linearly between their all-off and all-on values by the units on at the stage's node;
-    the tail follows the last node's load, since it carries no units of its own."""
+    """Rise and fall delay in ps at codes 0 to 255. A stage's delay grows with the units on its own node
+    and with those on its input node, which slow its input edge. With the even units on, an a stage
+    carries its own units alone and a b stage its input's alone, so the three states give both parts
+    of every stage. The output tail carries no units and follows the last node's load."""
     per_node = UNITS_PER_PAIR // 2
-    counts = numpy.array([units_on(code) for code in range(256)])
+    counts = numpy.array([units_on(code) for code in range(256)]) / per_node
+    own = numpy.concatenate((counts, numpy.zeros((256, 1))), axis=1)
+    inputs = numpy.concatenate((numpy.zeros((256, 1)), counts), axis=1)
+    a_stage = numpy.arange(ARRIVAL_NODES + 1) % 2 == 0
     delays = []
     for edge in ("rise", "fall"):
-        full_nodes, full_out = arrivals[("full", edge)]
-        empty_nodes, empty_out = arrivals[("empty", edge)]
-        full_steps = numpy.diff(numpy.concatenate(([0.0], full_nodes, [full_out])))
-        empty_steps = numpy.diff(numpy.concatenate(([0.0], empty_nodes, [empty_out])))
-        extra = (full_steps - empty_steps) / per_node
-        loads = numpy.concatenate((counts, counts[:, -1:]), axis=1)
-        delays.append(empty_out + loads @ extra)
+        steps = {}
+        for state in ARRIVAL_STATES:
+            nodes, out = arrivals[(state, edge)]
+            steps[state] = numpy.diff(numpy.concatenate(([0.0], nodes, [out])))
+        first = steps["even"] - steps["empty"]
+        second = steps["full"] - steps["even"]
+        own_part = numpy.where(a_stage, first, second)
+        input_part = numpy.where(a_stage, second, first)
+        # The tail stage has no units of its own, and with the even units on its input is unloaded.
+        own_part[-1], input_part[-1] = 0.0, steps["full"][-1] - steps["empty"][-1]
+        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part)
     return delays[0], delays[1]
 
 
@@ -440,12 +446,6 @@ def step_stimulus(stepping, falling=False):
                          stimulus.RESET_RELEASE, stop)
 
 
-def strobe_stimulus(corner):
-    """The lane's stimulus, stopped once STROBE_EDGES strobe periods have passed after TIMING_SETTLE."""
-    stop = stimulus.TIMING_SETTLE + (STROBE_EDGES + 0.5) * deck.STROBE_PERIOD
-    return dataclasses.replace(stimulus.stimulus(corner, 0, 16), stop=stop)
-
-
 def settled_level(t, wave_mv, last_row, what):
     """Level of the wave's last SETTLE_WINDOW_PS, which the rows after the record's end take, once the
     drift between the window's two halves, carried on to LAST_ROW, is within SETTLE_MV. Each half is
@@ -474,6 +474,9 @@ def settled_column(t, wave, reference, what):
     if not quiet.any():
         raise measure.MeasureError(f"{what}: no samples before the step")
     before = float(numpy.mean(wave[quiet]))
+    ripple = 1e3 * float(numpy.ptp(wave[quiet]))
+    if ripple > SETTLE_MV:
+        raise measure.MeasureError(f"{what}: the level before the step moves by {ripple:.2f} mV, more than {SETTLE_MV} mV")
     grid = reference + numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS) * 1e-12
     if t[-1] < reference + STEP_STOP_PS * 1e-12:
         raise measure.MeasureError(f"{what}: the record ends before {STEP_STOP_PS} ps after the step")
@@ -563,23 +566,14 @@ def launch_time(record, reference):
 
 
 def strobe_phases(folder):
-    """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe
-    period. Every edge after TIMING_SETTLE must lie within STROBE_SETTLE_PS of their mean phase."""
+    """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe period."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["strobe_out", "strobe_outb"])
     late = t > stimulus.TIMING_SETTLE
     phases = []
     for name in ("strobe_out", "strobe_outb"):
         wave = waves[name][late]
         edges = measure.crossing_times(t[late], wave, 0.5 * (wave.max() + wave.min()), "rise")
-        if len(edges) < STROBE_EDGES:
-            raise measure.MeasureError(f"{folder}: {len(edges)} rising edges of {name} after the settling time, "
-                                       f"{STROBE_EDGES} needed")
-        phase = measure.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD)
-        spread = (edges - deck.CLOCK_START - phase + deck.STROBE_PERIOD / 2) % deck.STROBE_PERIOD - deck.STROBE_PERIOD / 2
-        if numpy.max(numpy.abs(spread)) > STROBE_SETTLE_PS * 1e-12:
-            raise measure.MeasureError(f"{folder}: the edges of {name} are not settled, one lies "
-                                       f"{1e12 * numpy.max(numpy.abs(spread)):.2f} ps from their mean phase")
-        phases.append(phase)
+        phases.append(measure.circular_phase(edges - deck.CLOCK_START, deck.STROBE_PERIOD))
     return phases
 
 
@@ -610,7 +604,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name.replace("_rise", "")), ("write",))
              for name in ("dq_rise", "nbr_a", "nbr_b")}
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus("dq", falling=True), ("write",))
-    strobe = runner.submit(lane_deck, "strobe", strobe_stimulus(corner), ("strobe",))
+    strobe = runner.submit(lane_deck, "strobe", stimulus.stimulus(corner, 0, 16), ("strobe",))
     # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
     gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))

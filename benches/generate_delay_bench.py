@@ -31,7 +31,8 @@ s += "vsupply supply 0 {vdd}\nvground vss 0 0\n.csparam vdd_level={vdd}\n"
 s += "* Set to 0 to skip the supply steps where only the delay table is wanted.\n"
 s += ".csparam supply_steps=1\n"
 s += "* Set to 1 to skip the sweep and its checks and keep only the arrivals at every stage node with\n"
-s += "* all units on, all off and the even units on (arrivals.txt), from which the fill builds its delay table.\n"
+s += "* all units on, all off, the even units on and the odd units on (arrivals.txt), from which the\n"
+s += "* fill builds its delay table.\n"
 s += ".csparam delay_structure=0\n"
 
 s += "\n* STROBE FROM THE RECEIVER\n"
@@ -167,6 +168,8 @@ let empty_rise = vector(2 * pairs) * 0
 let empty_fall = vector(2 * pairs) * 0
 let even_rise = vector(2 * pairs) * 0
 let even_fall = vector(2 * pairs) * 0
+let odd_rise = vector(2 * pairs) * 0
+let odd_fall = vector(2 * pairs) * 0
 let edges = vector(4) * 0
 let rise_delay = vector(codes) * 0
 let fall_delay = vector(codes) * 0
@@ -189,14 +192,23 @@ while unit lt 256
 end
 {arrivals("empty")}
 * EVEN UNITS ON
-* Node a of every pair loaded and node b not, which separates a node's own delay from the slower
-* input edge that it gives the next stage.
+* Node a of every pair loaded and node b not, and the other way round below. These separate a
+* stage's own load, the slower edge from its loaded input and the two together.
 let unit = 0
 while unit lt 256
   alter vd$&unit pwl = [ 0 0 1 0 ]
   let unit = unit + 2
 end
 {arrivals("even")}
+* ODD UNITS ON
+let unit = 0
+while unit lt 256
+  alter vd$&unit pwl = [ 0 $&vdd_level 1 $&vdd_level ]
+  let next = unit + 1
+  alter vd$&next pwl = [ 0 0 1 0 ]
+  let unit = unit + 2
+end
+{arrivals("odd")}
 * SUPPLY STEPS
 * Delay at codes 0 and 255 with the supply 1 % low and 1 % high. The second strobe edges are
 * taken, so each edge enters a line that has already carried one strobe period. The sweep

@@ -9,40 +9,45 @@ NODES = params.ARRIVAL_NODES
 
 def effects(edge):
     """Extra delay in ps that one unit on node j adds to its own stage (j + 1) and to the next stage
-    ((j + 1) / 2, the tail after the last node), twice that on a falling edge."""
+    ((j + 1) / 2, the tail after the last node), twice that on a falling edge. A stage whose node and
+    input are both full loses a further 4 ps."""
     scale = 1.0 if edge == "rise" else 2.0
     own = scale * numpy.arange(1, NODES + 1)
-    return own, own / 2
+    return own, own / 2, -4.0 * scale
 
 
 def loads(state):
-    if state == "full":
-        return numpy.full(NODES, 8.0)
-    if state == "empty":
-        return numpy.zeros(NODES)
-    return numpy.where(numpy.arange(NODES) % 2 == 0, 8.0, 0.0)
+    index = numpy.arange(NODES)
+    return {"full": numpy.full(NODES, 8.0), "empty": numpy.zeros(NODES),
+            "even": numpy.where(index % 2 == 0, 8.0, 0.0), "odd": numpy.where(index % 2 == 1, 8.0, 0.0)}[state]
+
+
+def stage_steps(load, edge):
+    """Stage delays a0 .. b15 and the tail with LOAD units on each node."""
+    own, following, both = effects(edge)
+    before = numpy.concatenate(([0.0], load))
+    node_load = numpy.concatenate((load, [0.0]))
+    extra = numpy.concatenate((own * load, [0.0])) + numpy.concatenate(([0.0], following * load))
+    return numpy.concatenate((numpy.full(NODES, 10.0), [100.0])) + extra + both * node_load * before / 64
 
 
 def write_arrivals(path, lines=None):
-    """Every stage 10 ps and the tail 100 ps with no units on, plus the units' own and next-stage parts."""
     rows = ["state edge node arrival_ps"]
-    for state in ("full", "empty", "even"):
+    for state in ("full", "empty", "even", "odd"):
         for edge in ("rise", "fall"):
-            own, following = effects(edge)
-            load = loads(state)
-            steps = 10.0 + own * load + numpy.concatenate(([0.0], following[:-1] * load[:-1]))
-            nodes = numpy.cumsum(steps)
-            out = nodes[-1] + 100.0 + following[-1] * load[-1]
-            rows.append(f"{state} {edge} out {out:.6f}")
-            rows += [f"{state} {edge} {node} {nodes[node]:.6f}" for node in range(NODES)]
+            times = numpy.cumsum(stage_steps(loads(state), edge))
+            rows.append(f"{state} {edge} out {times[-1]:.6f}")
+            rows += [f"{state} {edge} {node} {times[node]:.6f}" for node in range(NODES)]
     path.write_text("\n".join(lines(rows) if lines else rows) + "\n")
 
 
 def expected(code, edge):
-    """Known answer: unit u sits on node 2 (u // 16) + u % 2 and adds both of that node's parts."""
-    own, following = effects(edge)
-    nodes = [2 * (unit // 16) + unit % 2 for unit in range(code)]
-    return NODES * 10.0 + 100.0 + sum(own[node] + following[node] for node in nodes)
+    """Known answer: the stage delays summed with the units of CODE on their nodes, unit u on node
+    2 (u // 16) + u % 2."""
+    load = numpy.zeros(NODES)
+    for unit in range(code):
+        load[2 * (unit // 16) + unit % 2] += 1
+    return float(stage_steps(load, edge).sum())
 
 
 # KNOWN ANSWER
@@ -63,11 +68,11 @@ def test_structural_delay_known_answer(tmp_path):
     for code in (0, 1, 2, 15, 16, 17, 100, 254, 255):
         assert rise[code] == pytest.approx(expected(code, "rise"), abs=1e-6)
         assert fall[code] == pytest.approx(expected(code, "fall"), abs=1e-6)
+    assert rise[0] == pytest.approx(NODES * 10.0 + 100.0)
     assert rise[1] - rise[0] == pytest.approx(1.5)
-    assert rise[2] - rise[1] == pytest.approx(3.0)
-    assert rise[17] - rise[16] == pytest.approx(4.5)
-    assert fall[255] - fall[254] == pytest.approx(2 * 1.5 * 31)
-    assert rise[254] - rise[253] == pytest.approx(1.5 * 32)
+    assert rise[2] - rise[1] == pytest.approx(3.0 + 4.0 / 64 * -1)
+    assert rise[17] - rise[16] == pytest.approx(4.5 - 4.0 / 64 * 8)
+    assert fall[256 - 1] == pytest.approx(expected(255, "fall"))
 
 
 def test_fill_delay_table_is_the_mean_of_rise_and_fall(tmp_path):
@@ -89,7 +94,7 @@ def test_missing_arrivals_file_fails(tmp_path):
     (lambda rows: [rows[0]] + [rows[1].replace("out", "out x")] + rows[2:], "unexpected line"),
     (lambda rows: [rows[0]] + [rows[1][:-3] + "abc"] + rows[2:], "unexpected line"),
     (lambda rows: rows + ["full rise 32 1.0"], "unexpected line"),
-    (lambda rows: [row for row in rows if not row.startswith("even fall 7 ")], "no arrival for even fall 7"),
+    (lambda rows: [row for row in rows if not row.startswith("odd fall 7 ")], "no arrival for odd fall 7"),
     (lambda rows: rows[1:], "header"),
     (lambda rows: [row.replace("full rise 5 ", "full rise 5 -") for row in rows], "do not rise"),
 ])

@@ -24,7 +24,7 @@ EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's risin
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
-ARRIVAL_STATES = ("full", "empty", "even")
+ARRIVAL_STATES = ("full", "empty", "even", "odd")
 UNITS_PER_PAIR = 16
 ZQ_PIN_OHM = 240.0
 ZQ_SEARCH_STEPS = 10        # 0.07 mV at the pin, well inside a code
@@ -216,7 +216,7 @@ def read_arrivals(path):
         raise spice.SimulationError(f"{path}: the first line is not the arrivals header")
     found = {}
     for line in lines[1:]:
-        match = re.fullmatch(rf"\s*(full|empty|even) (rise|fall) (out|\d+) ({spice.NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*({'|'.join(ARRIVAL_STATES)}) (rise|fall) (out|\d+) ({spice.NUMBER})\s*", line)
         if not match:
             raise spice.SimulationError(f"{path}: unexpected line '{line}'")
         state, edge, node, value = match.groups()
@@ -249,10 +249,10 @@ def units_on(code):
 
 
 def structural_delay(arrivals):
-    """Rise and fall delay in ps at codes 0 to 255. A stage's delay grows with the units on its own node
-    and with those on its input node, which slow its input edge. With the even units on, an a stage
-    carries its own units alone and a b stage its input's alone, so the three states give both parts
-    of every stage. The output tail carries no units and follows the last node's load."""
+    """Rise and fall delay in ps at codes 0 to 255. A stage's delay grows with the units on its own node,
+    with those on its input node, which slow its input edge, and with the two together. The even units
+    load every a node and the odd units every b node, so the four states give the three parts of every
+    stage, each taken in proportion to the units on. The output tail has no units of its own."""
     per_node = UNITS_PER_PAIR // 2
     counts = numpy.array([units_on(code) for code in range(256)]) / per_node
     own = numpy.concatenate((counts, numpy.zeros((256, 1))), axis=1)
@@ -264,13 +264,11 @@ def structural_delay(arrivals):
         for state in ARRIVAL_STATES:
             nodes, out = arrivals[(state, edge)]
             steps[state] = numpy.diff(numpy.concatenate(([0.0], nodes, [out])))
-        first = steps["even"] - steps["empty"]
-        second = steps["full"] - steps["even"]
-        own_part = numpy.where(a_stage, first, second)
-        input_part = numpy.where(a_stage, second, first)
-        # The tail stage has no units of its own, and with the even units on its input is unloaded.
-        own_part[-1], input_part[-1] = 0.0, steps["full"][-1] - steps["empty"][-1]
-        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part)
+        own_part = numpy.where(a_stage, steps["even"], steps["odd"]) - steps["empty"]
+        input_part = numpy.where(a_stage, steps["odd"], steps["even"]) - steps["empty"]
+        both_part = steps["full"] - steps["empty"] - own_part - input_part
+        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part
+                      + (own * inputs) @ both_part)
     return delays[0], delays[1]
 
 

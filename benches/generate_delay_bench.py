@@ -65,7 +65,7 @@ s += "\n" + select
 
 def arrivals(state):
     return f"""save v(in) v(out) {nodes}
-tran {STEP} 9n
+tran {STEP} $&arrival_stop
 let in_rise = -1
 let in_fall = -1
 let out_rise = -1
@@ -82,6 +82,7 @@ let edges[0] = in_rise
 let edges[1] = in_fall
 let edges[2] = max(edges[2], out_rise - in_rise)
 let edges[3] = max(edges[3], out_fall - in_fall)
+let last_delay[0] = max(out_rise - in_rise, out_fall - in_fall)
 let pair = 0
 while pair lt pairs
   let a_fall = -1
@@ -171,6 +172,8 @@ let even_fall = vector(2 * pairs) * 0
 let odd_rise = vector(2 * pairs) * 0
 let odd_fall = vector(2 * pairs) * 0
 let edges = vector(4) * 0
+let last_delay = vector(2) * 0
+let arrival_stop = 9e-9
 let rise_delay = vector(codes) * 0
 let fall_delay = vector(codes) * 0
 let switch_time = vector(codes) * 0
@@ -184,6 +187,8 @@ echo "state edge node arrival_ps" > arrivals.txt
 
 * ALL UNITS ON
 {arrivals("full")}
+* The other states delay less, so their runs end half a nanosecond after the second edges of this one.
+let arrival_stop = edges[1] + period + max(edges[2], edges[3]) + 500e-12
 * ALL UNITS OFF
 let unit = 0
 while unit lt 256
@@ -191,6 +196,7 @@ while unit lt 256
   let unit = unit + 1
 end
 {arrivals("empty")}
+let empty_delay = last_delay[0]
 * EVEN UNITS ON
 * Node a of every pair loaded and node b not, and the other way round below. These separate a
 * stage's own load, the slower edge from its loaded input and the two together.
@@ -215,9 +221,12 @@ end
 * below sets every select source again.
 let supply_delay = vector(4) * 0
 if supply_steps gt 0
-  let step_stop = edges[1] + period + max(edges[2], edges[3]) + 500e-12
   let case = 0
   while case lt 4
+    let step_stop = edges[1] + period + max(edges[2], edges[3]) + 500e-12
+    if case lt 2
+      let step_stop = edges[1] + period + empty_delay + 500e-12
+    end
     if case eq 0 or case eq 2
       let unit = 0
       while unit lt 256

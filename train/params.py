@@ -182,7 +182,7 @@ def far_levels(runner, corner, pullup, pulldown):
 
 def start_delay_table(corner, supply_steps=False, structure=True):
     """Run the delay bench's own deck at this corner, with or without its supply steps. With STRUCTURE
-    the deck skips its sweep and leaves the all-on and all-off arrivals in arrivals.txt."""
+    the deck skips its sweep and leaves the arrivals of its four load states in arrivals.txt."""
     body = (spice.ROOT / "benches" / "delay.sp").read_text().split("\n", 1)[1]
     for switch in (".csparam supply_steps=1", ".csparam delay_structure=0"):
         if switch not in body:

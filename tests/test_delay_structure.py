@@ -9,11 +9,10 @@ NODES = params.ARRIVAL_NODES
 
 def effects(edge):
     """Extra delay in ps that one unit on node j adds to its own stage (j + 1) and to the next stage
-    ((j + 1) / 2, the tail after the last node), twice that on a falling edge. A stage whose node and
-    input are both full loses a further 4 ps."""
+    ((j + 1) / 2, the tail after the last node), twice that on a falling edge."""
     scale = 1.0 if edge == "rise" else 2.0
     own = scale * numpy.arange(1, NODES + 1)
-    return own, own / 2, -4.0 * scale
+    return own, own / 2
 
 
 def loads(state):
@@ -24,11 +23,9 @@ def loads(state):
 
 def stage_steps(load, edge):
     """Stage delays a0 .. b15 and the tail with LOAD units on each node."""
-    own, following, both = effects(edge)
-    before = numpy.concatenate(([0.0], load))
-    node_load = numpy.concatenate((load, [0.0]))
+    own, following = effects(edge)
     extra = numpy.concatenate((own * load, [0.0])) + numpy.concatenate(([0.0], following * load))
-    return numpy.concatenate((numpy.full(NODES, 10.0), [100.0])) + extra + both * node_load * before / 64
+    return numpy.concatenate((numpy.full(NODES, 10.0), [100.0])) + extra
 
 
 def write_arrivals(path, lines=None):
@@ -70,8 +67,9 @@ def test_structural_delay_known_answer(tmp_path):
         assert fall[code] == pytest.approx(expected(code, "fall"), abs=1e-6)
     assert rise[0] == pytest.approx(NODES * 10.0 + 100.0)
     assert rise[1] - rise[0] == pytest.approx(1.5)
-    assert rise[2] - rise[1] == pytest.approx(3.0 + 4.0 / 64 * -1)
-    assert rise[17] - rise[16] == pytest.approx(4.5 - 4.0 / 64 * 8)
+    assert rise[2] - rise[1] == pytest.approx(3.0)
+    assert rise[17] - rise[16] == pytest.approx(4.5)
+    assert fall[17] - fall[16] == pytest.approx(9.0)
     assert fall[256 - 1] == pytest.approx(expected(255, "fall"))
 
 
@@ -136,3 +134,16 @@ def test_record_of_a_short_sweep_fails(tmp_path):
     (tmp_path / "delay_table.txt").write_text("code rise_ps fall_ps\n0 1 1\n")
     with pytest.raises(spice.SimulationError, match="delay_table.txt"):
         delay_record.compare(tmp_path)
+
+
+def test_sweep_floors_are_zero_for_a_table_of_node_steps_and_see_a_single_bump():
+    sweep = numpy.array([expected(code, "rise") for code in range(256)])
+    fitted, eighth = delay_record.sweep_floors(sweep)
+    assert fitted == pytest.approx(0.0, abs=1e-6)
+    assert eighth > 0.5
+    bumped = sweep.copy()
+    bumped[100] += 3.0
+    fitted, _ = delay_record.sweep_floors(bumped)
+    assert 2.0 < fitted < 3.0
+    linear = 2000.0 + 7.0 * numpy.arange(256)
+    assert delay_record.sweep_floors(linear)[1] == pytest.approx(0.0, abs=1e-6)

@@ -27,6 +27,18 @@ def worst(structure, sweep):
     return code, float(difference[code])
 
 
+def sweep_floors(sweep):
+    """How far the sweep itself lies from the two smooth tables that could stand for it: the best fit of
+    a fixed step for each unit's node (least squares), and its own values at every eighth code and 255
+    with the codes between taken linearly. Worst differences in ps."""
+    loads = numpy.array([params.units_on(code) for code in range(256)])
+    design = numpy.hstack((numpy.ones((256, 1)), loads))
+    weights, *_ = numpy.linalg.lstsq(design, sweep, rcond=None)
+    knots = list(range(0, 256, 8)) + [255]
+    between = numpy.interp(numpy.arange(256), knots, sweep[knots])
+    return float(numpy.max(numpy.abs(sweep - design @ weights))), float(numpy.max(numpy.abs(sweep - between)))
+
+
 def compare(folder):
     """Lines of the record for one run folder of the delay bench, and whether every code is within
     LIMIT_PS."""
@@ -39,8 +51,10 @@ def compare(folder):
     for name, structure, sweep in rows:
         code, difference = worst(structure, sweep)
         met = met and abs(difference) <= LIMIT_PS
+        fitted, eighth = sweep_floors(sweep)
         lines.append(f"{name}: worst code {code}, structure {structure[code]:.2f} ps, sweep {sweep[code]:.2f} ps, "
-                     f"difference {difference:+.2f} ps")
+                     f"difference {difference:+.2f} ps; the sweep against its own fit of a step for each node "
+                     f"{fitted:.2f} ps, against its every eighth code {eighth:.2f} ps")
     verdict = "within" if met else "NOT within"
     lines.append(f"structural table {verdict} {LIMIT_PS:g} ps of the sweep at every code")
     return lines, met

@@ -249,10 +249,11 @@ def units_on(code):
 
 
 def structural_delay(arrivals):
-    """Rise and fall delay in ps at codes 0 to 255. A stage's delay grows with the units on its own node,
-    with those on its input node, which slow its input edge, and with the two together. The even units
-    load every a node and the odd units every b node, so the four states give the three parts of every
-    stage, each taken in proportion to the units on. The output tail has no units of its own."""
+    """Rise and fall delay in ps at codes 0 to 255. A stage slows with the units on its own node and with
+    those on its input node, whose edge they slow. The even units load the a nodes alone and the odd
+    units the b nodes alone, which gives each stage its own part, and the rest of its all-on step is
+    taken as its input's part. Each part goes in proportion to the units on. The output tail has no
+    units and follows the last node."""
     per_node = UNITS_PER_PAIR // 2
     counts = numpy.array([units_on(code) for code in range(256)]) / per_node
     own = numpy.concatenate((counts, numpy.zeros((256, 1))), axis=1)
@@ -265,10 +266,9 @@ def structural_delay(arrivals):
             nodes, out = arrivals[(state, edge)]
             steps[state] = numpy.diff(numpy.concatenate(([0.0], nodes, [out])))
         own_part = numpy.where(a_stage, steps["even"], steps["odd"]) - steps["empty"]
-        input_part = numpy.where(a_stage, steps["odd"], steps["even"]) - steps["empty"]
-        both_part = steps["full"] - steps["empty"] - own_part - input_part
-        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part
-                      + (own * inputs) @ both_part)
+        own_part[-1] = 0.0
+        input_part = steps["full"] - steps["empty"] - own_part
+        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part)
     return delays[0], delays[1]
 
 

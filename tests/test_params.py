@@ -265,7 +265,7 @@ class ZqRunner:
 
 def zq_rows(middle=0.004, recovery=1e-6, sides=(0, 1)):
     trips = {0: 0.002, 1: -0.001}
-    return [line for side in sides for line in (f"zq {side} {trips[side]} 0.9 0 {middle}", f"recovery {side} {recovery}")]
+    return [f"zq {side} {trips[side]} 0.9 0 {middle}" for side in sides] + [f"recovery {recovery}"]
 
 
 def test_zq_offset_known_answer(tmp_path):
@@ -283,10 +283,11 @@ def test_zq_offset_known_answer(tmp_path):
     (zq_rows(middle=-0.0749), "against its bracket"),
     (zq_rows(recovery=1e-4), "operating point"),
     (zq_rows(recovery=-1e-4), "operating point"),
-    (zq_rows(sides=(0,)), "1 result rows and 1 recovery"),
-    (zq_rows(sides=(0, 0)), "2 result rows and 2 recovery"),
+    (zq_rows(sides=(0,)), "1 result rows"),
+    (zq_rows(sides=(0, 0)), "2 result rows"),
     ([row.replace(" 0.9 ", " 0.9x ") for row in zq_rows()], "0 result rows"),
-    (zq_rows()[:-1], "2 result rows and 1 recovery"),
+    (zq_rows()[:-1], "0 recovery rows"),
+    (zq_rows() + ["recovery 1e-6"], "2 recovery rows"),
 ])
 def test_zq_offset_of_a_bad_search_fails(tmp_path, rows, message):
     with pytest.raises(params.spice.SimulationError, match=message):

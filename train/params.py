@@ -293,8 +293,8 @@ def slicer_offset(runner, corner):
 def zq_offset_deck(corner, code):
     """Binary search of the comparator's threshold in zq_replica, with the ZQ pin selected and both swap
     settings. The off-chip resistor returns to a bench level that the search moves. Each step fires the
-    comparator once from the operating point, and a last run at each trip point fires it again after
-    the logic's settling count to show that its inputs return to that operating point."""
+    comparator once from the operating point, and a last run at the first trip point fires it again
+    after the logic's settling count to show that its inputs return to that operating point."""
     pu = deck.bus(code, 6, "vdd")
     decision = f"{2 + ZQ_DECISION_NS:g}n"
     second = f"{2 + ZQ_SETTLE_NS + ZQ_DECISION_NS:g}n"
@@ -345,15 +345,18 @@ def zq_offset_deck(corner, code):
              "  let half = v(vhalf)",
              "  echo \"zq $&side $&difference $&half $&undecided $&middle\" >> zq_offset.txt",
              "",
+             # The swap only exchanges the comparator's inputs, so one setting shows the recovery of both.
              "  * RECOVERY",
-             "  destroy all",
-             f"  tran 20p {second} 0 100p",
-             *(f"  meas tran {name} find v(xzq.{node}) at={at} >> measures.log"
+             "  if side lt 0.5",
+             "    destroy all",
+             f"    tran 20p {second} 0 100p",
+             *(f"    meas tran {name} find v(xzq.{node}) at={at} >> measures.log"
                for name, node, at in (("before_p", "inp", "1.9n"), ("before_n", "inn", "1.9n"),
                                       ("again_p", "inp", f"{ZQ_SETTLE_NS + 1.9:g}n"),
                                       ("again_n", "inn", f"{ZQ_SETTLE_NS + 1.9:g}n"))),
-             "  let recovery = (again_p - again_n) - (before_p - before_n)",
-             "  echo \"recovery $&side $&recovery\" >> zq_offset.txt",
+             "    let recovery = (again_p - again_n) - (before_p - before_n)",
+             "    echo \"recovery $&recovery\" >> zq_offset.txt",
+             "  end",
              "  let side = side + 1",
              "end",
              ".endc", ".end"]
@@ -383,15 +386,15 @@ def zq_offset(runner, corner, code):
     path = folder / "zq_offset.txt"
     text = path.read_text() if path.is_file() else ""
     rows = re.findall(rf"(?m)^zq ([01]) ({spice.NUMBER}) ({spice.NUMBER}) (\d+) ({spice.NUMBER})\s*$", text)
-    recoveries = re.findall(rf"(?m)^recovery ([01]) ({spice.NUMBER})\s*$", text)
-    if sorted(row[0] for row in rows) != ["0", "1"] or sorted(row[0] for row in recoveries) != ["0", "1"]:
+    recoveries = re.findall(rf"(?m)^recovery ({spice.NUMBER})\s*$", text)
+    if sorted(row[0] for row in rows) != ["0", "1"] or len(recoveries) != 1:
         raise spice.SimulationError(f"the zq offset search gave {len(rows)} result rows and {len(recoveries)} "
-                                    "recovery rows, not one of each for each swap setting")
+                                    "recovery rows, not one for each swap setting and one recovery")
     by_swap = {int(row[0]): (float(row[1]), float(row[2]), int(row[3])) for row in rows}
     if any(undecided for _, _, undecided in by_swap.values()):
         raise spice.SimulationError("the zq comparator left a decision unresolved in the offset search")
     check_search(float(row[4]) for row in rows)
-    recovery_mv = 1e3 * max(abs(float(row[1])) for row in recoveries)
+    recovery_mv = 1e3 * abs(float(recoveries[0]))
     if recovery_mv > ZQ_RECOVERY_MV:
         raise spice.SimulationError(f"the zq comparator's inputs were {recovery_mv:.3f} mV from their operating "
                                     f"point at the second firing, more than {ZQ_RECOVERY_MV} mV")

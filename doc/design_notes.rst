@@ -538,3 +538,70 @@ Launch ahead of the reference time
   last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
   the crossing only from 0.2 ns before the reference time and found none. The crossing search now
   starts two bits before the step, where the averaging window of the zero levels ends.
+
+Model fill
+----------
+
+Fill cost
+  A fill of the model at one corner took 1499, 1566 and 2191 CPU seconds at tt, ss and ff in the
+  params runs of 7444963 (``python3 -m train.params``, schematic, on a loaded machine). The delay sweep
+  took 576, 550 and 812 s of that, the ZQ offset search 354 to 413 s, the four step decks 397 to
+  502 s, the strobe deck 103 to 134 s and the replay 89 to 105 s. CI makes nine fills, so we cut the
+  two largest parts and the idle start of the step decks:
+
+  * The delay table is built from the line's structure (next entry). The fill runs the delay bench's
+    deck with ``delay_structure`` set, which keeps the supply steps and four short arrival runs and
+    skips the 256-code sweep and its quiet-select-edge check.
+  * The ZQ offset search fires the comparator once from its operating point at each of ten steps over
+    a ±75 mV bracket of the return level, about 0.07 mV at the pin. One more run at the first trip
+    point fires it again after the logic's 160 ns, and the fill fails if the comparator's input
+    difference is then more than 0.05 mV from its operating point, or if a search ends against its
+    bracket.
+  * The step decks step at bit 8 instead of bit 16. Their level before the step was flat to 0.01 mV
+    from 0.5 ns on at tt and ss, and the fill now fails if it moves by more than 1 mV.
+  * The train bench prints ``fill_cpu_seconds``, the sum over every simulation of the fill including a
+    second pass of the channel decks, and a ``fill_cpu`` line for each simulation.
+
+Delay table from the all-on and all-off arrivals
+  The first structural table took each stage's delay linearly between its all-off and all-on values,
+  by the units on its own node. Against the sweep of the same tt run it was 17 ps low on rising and
+  24 ps low on falling edges for most codes, and close only near codes 0 and 255. A loaded node also
+  slows its edge into the next stage, so the stage after the last filled node was given none of the
+  delay of its loaded input. The deck now also runs with only the even units on and with only the odd
+  units on. These load the a nodes or the b nodes alone and give each stage its own part, and the rest
+  of its all-on step is given to its input. This left the mean table within 2.85 ps of the sweep at tt
+  and 2.51 ps at ss (``make delay-structure``), against 2 ps wanted. A bilinear split that also took a
+  product term from the four states did worse (6.5 and 7.9 ps), because a loaded node reaches two
+  stages ahead (the tail moved 3.5 ps with only the a nodes loaded).
+
+Delay table against the sweep at every code
+  The 2 ps is not met, and the records show why a smooth table can't meet it. The sweep's steps
+  between codes scatter from 3.4 to 11.0 ps on rising edges at tt for a mean of 7.0 ps, and from 5.1 to
+  9.2 ps for the mean of the two edges. The best least-squares table with
+  one step for each node's units misses the sweep itself by 2.50 ps (mean) at tt and 2.24 ps at ss, and
+  the sweep's own values at every eighth code with the codes between taken linearly miss it by 2.29 and
+  2.51 ps. Rise and fall alone miss by 5.3 to 6.6 ps with opposite signs, so the structure moves about
+  3 ps between the two edges while their mean holds. The fill uses only the mean. Runs at every eighth
+  code would be 33 transients of about 8 ns against the sweep's 320 ns, most of the sweep's cost, and
+  would still miss, so we kept the structure. The sweep's figures at tt were the same with two and with
+  four arrival states (11.024 ps fine step, 1790.4 ps span), and its supply figures match those of the
+  unchanged deck in the params run (2.1158 and 3.641 ps/mV).
+
+Step and strobe decks do not settle early
+  We meant to stop the step, strobe and replay decks once their waves settled, and to hold the last
+  rows of the step table at the settled level. At tt the DQ's rising step at the equaliser output still
+  moved 1.5 mV in the last strobe period before 12.8 ns, and the far pad 3.9 mV, so no deck can stop
+  before the table's last row at a 1 mV tolerance. The step decks now end 20 ps after that row. The
+  rising edges of strobe_out still moved by 12 ps between 12 and 27 ns at tt and ss (about 0.1 ps a
+  period at the end), so the strobe deck keeps the lane's full stimulus and the phase stays a mean over
+  that drift. The tail check stays in ``settled_column`` for a step deck that stops early.
+
+ZQ offset search from one firing
+  The old search took the second of two firings 160 ns apart in each step. A recorded wave at tt showed
+  the comparator's input difference back within 0.015 mV of its operating point after 160 ns, so a
+  single firing from the operating point decides the same. At tt the new search gave an offset of
+  0.00 mV and a reference of 0.899992 V, against -0.29 mV and 0.900029 V from the old one. The two swap
+  settings of the old search ended 0.59 mV apart at the pin, two of its final steps, where the new one
+  ends both at the same level, so the old offset carried about 0.3 mV of its own resolution. The new
+  search took 37 CPU s in the train bench at tt, against 354 s, with a recovery run at both swap
+  settings. One recovery run now serves both, because the swap only exchanges the comparator's inputs.

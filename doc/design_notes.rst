@@ -562,6 +562,45 @@ Fill cost
   * The train bench prints ``fill_cpu_seconds``, the sum over every simulation of the fill including a
     second pass of the channel decks, and a ``fill_cpu`` line for each simulation.
 
+  The train bench (``signoff sim signoff/slice.toml train``, schematic) then gave these fills:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Commit
+       - fill_cpu_seconds
+       - Delay deck (s)
+       - ZQ offset (s)
+       - Step decks, strobe and replay (s)
+     * - tt
+       - bc112e7
+       - 704
+       - 77
+       - 37
+       - 550
+     * - ss
+       - 73f0971
+       - 612
+       - 97
+       - 36
+       - 442
+     * - ff
+       - 73f0971
+       - 1060
+       - 126
+       - 81
+       - 745
+
+  The ff fill misses the 720 s wanted, because its channel decks alone took 745 s and its smaller decks
+  (levels, gain, slicer, legs) another 108 s. The channel decks cannot stop early (below), so ff stays
+  over until those decks get cheaper. The same deck's CPU time moved by up to 20 % with the machine's
+  load (the tt strobe deck took 115 and 134 s in two runs), so a fill near 720 s can land on either side.
+
+  No fill ran its channel decks twice, because the codes that calibration should find were the codes
+  found at every corner. Calibration on the model can't run before the channel decks, because byte_tb
+  loads every parameter file, the channel's included, in its zq mode too.
+
 Delay table from the all-on and all-off arrivals
   The first structural table took each stage's delay linearly between its all-off and all-on values,
   by the units on its own node. Against the sweep of the same tt run it was 17 ps low on rising and
@@ -577,10 +616,9 @@ Delay table from the all-on and all-off arrivals
 Delay table against the sweep at every code
   The 2 ps is not met, and the records show why a smooth table can't meet it. The sweep's steps
   between codes scatter from 3.4 to 11.0 ps on rising edges at tt for a mean of 7.0 ps, and from 5.1 to
-  9.2 ps for the mean of the two edges. The best least-squares table with
-  one step for each node's units misses the sweep itself by 2.50 ps (mean) at tt and 2.24 ps at ss, and
-  the sweep's own values at every eighth code with the codes between taken linearly miss it by 2.29 and
-  2.51 ps. Rise and fall alone miss by 5.3 to 6.6 ps with opposite signs, so the structure moves about
+  9.2 ps for the mean of the two edges. The best least-squares table with one step for each node's
+  units misses the sweep itself by 2.50 ps (mean) at tt and 2.24 ps at ss, and the sweep's own values
+  at every eighth code with the codes between taken linearly miss it by 2.29 and 2.51 ps. Rise and fall alone miss by 5.3 to 6.6 ps with opposite signs, so the structure moves about
   3 ps between the two edges while their mean holds. The fill uses only the mean. Runs at every eighth
   code would be 33 transients of about 8 ns against the sweep's 320 ns, most of the sweep's cost, and
   would still miss, so we kept the structure. The sweep's figures at tt were the same with two and with
@@ -597,11 +635,13 @@ Step and strobe decks do not settle early
   that drift. The tail check stays in ``settled_column`` for a step deck that stops early.
 
 ZQ offset search from one firing
-  The old search took the second of two firings 160 ns apart in each step. A recorded wave at tt showed
-  the comparator's input difference back within 0.015 mV of its operating point after 160 ns, so a
+  The old search took the second of two firings 160 ns apart in each step. In a development run at tt
+  the comparator's input difference was back within 0.015 mV of its operating point after 160 ns, so a
   single firing from the operating point decides the same. At tt the new search gave an offset of
   0.00 mV and a reference of 0.899992 V, against -0.29 mV and 0.900029 V from the old one. The two swap
   settings of the old search ended 0.59 mV apart at the pin, two of its final steps, where the new one
-  ends both at the same level, so the old offset carried about 0.3 mV of its own resolution. The new
+  ends both at the same level, so the old offset carried about 0.3 mV of its own resolution. At ss and
+  ff the reference moved by 0.04 and 0.07 mV and the offset by at most 0.04 mV (train bench against
+  the params runs). The new
   search took 37 CPU s in the train bench at tt, against 354 s, with a recovery run at both swap
   settings. One recovery run now serves both, because the swap only exchanges the comparator's inputs.

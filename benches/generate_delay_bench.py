@@ -198,8 +198,8 @@ end
 {arrivals("empty")}
 let empty_delay = last_delay[0]
 * EVEN UNITS ON
-* Node a of every pair loaded and node b not, and the other way round below. These separate a
-* stage's own load, the slower edge from its loaded input and the two together.
+* Node a of every pair loaded and node b not, and the other way round below. These give each
+* stage's own load apart from the slower edge that its loaded input sends it.
 let unit = 0
 while unit lt 256
   alter vd$&unit pwl = [ 0 0 1 0 ]

@@ -574,11 +574,11 @@ Fill cost
        - ZQ offset (s)
        - Step decks, strobe and replay (s)
      * - tt
-       - bc112e7
-       - 704
-       - 77
+       - 73f0971
+       - 713
+       - 92
        - 37
-       - 550
+       - 542
      * - ss
        - 73f0971
        - 612
@@ -595,7 +595,8 @@ Fill cost
   The ff fill misses the 720 s wanted, because its channel decks alone took 745 s and its smaller decks
   (levels, gain, slicer, legs) another 108 s. The channel decks cannot stop early (below), so ff stays
   over until those decks get cheaper. The same deck's CPU time moved by up to 20 % with the machine's
-  load (the tt strobe deck took 115 and 134 s in two runs), so a fill near 720 s can land on either side.
+  load (the tt strobe deck took 115 to 134 s in three runs, and the whole tt fill 704 s at bc112e7), so a
+  fill near 720 s can land on either side.
 
   No fill ran its channel decks twice, because the codes that calibration should find were the codes
   found at every corner. Calibration on the model can't run before the channel decks, because byte_tb

@@ -543,8 +543,9 @@ Model fill
 ----------
 
 Fill cost
-  A fill of the model at one corner took 1499, 1566 and 2191 CPU seconds at tt, ss and ff in the
-  params runs of 7444963 (``python3 -m train.params``, schematic, on a loaded machine). The delay sweep
+  A fill of the model at one corner took 1600, 1567 and 2092 CPU seconds at tt, ss and ff in the
+  params runs of 7444963 (``python3 -m train.params``, schematic, on a loaded machine, with the legs,
+  ladder and far pad levels counted by wall time). The delay sweep
   took 576, 550 and 812 s of that, the ZQ offset search 354 to 413 s, the four step decks 397 to
   502 s, the strobe deck 103 to 134 s and the replay 89 to 105 s. CI makes nine fills, so we cut the
   two largest parts and the idle start of the step decks:

@@ -11,6 +11,9 @@ ZQ_OHM = 240
 FAULT_OHM = (120, 480)
 PRBS_WORDS = 64
 EYE_BITS = 1024
+# Simulations at once in a fill. At CI's start the lanes, the train bench and the logic bench fill
+# their models side by side, and two a fill keep that first wave near twice the core count.
+FILL_JOBS = 2
 ZQ_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_timeout", "failures")
 FULL_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_timeout", "ron_pu_model_ohm", "ron_pd_model_ohm",
                 "converged", "train_fail", "train_timeout", "vref_code", "delay_code", "training_time_us",
@@ -117,7 +120,7 @@ def train(corner, jobs):
 
 def main():
     corner = spice.Corner.from_environment()
-    figures, _, _ = train(corner, int(os.environ.get("TRAIN_JOBS", "3")))
+    figures, _, _ = train(corner, int(os.environ.get("TRAIN_JOBS", str(FILL_JOBS))))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = cpu.ru_utime + cpu.ru_stime
     for name, number in figures.items():

@@ -14,6 +14,9 @@ module byte_tb;
   localparam int SETTLE_CYCLES = 16;
   localparam int PRBS_LENGTH = 15;
   localparam int PRBS_TAP = 14;
+  localparam int SENT_DEPTH = 64;                // words kept for the search of a received word
+  localparam int OVERRIDE_WAIT_CYCLES = 64;      // before the first status poll after a delay write
+  localparam int OVERRIDE_POLLS = 1000;
   localparam real RON_LOW_OHM = 36.0;
   localparam real RON_HIGH_OHM = 44.0;
   localparam int LEGS = 6;
@@ -28,6 +31,12 @@ module byte_tb;
   localparam int TRAIN_TIMEOUT_BIT = 6;
   localparam int ZQ_LIMIT_BIT = 8;
   localparam int TRAIN_LIMIT_BIT = 9;
+  localparam int TRAIN_BUSY_BIT = 11;
+  localparam int ALIGN_BUSY_BIT = 12;
+
+  // DELAY REGISTER
+  localparam logic [7:0] DELAY = 8'h20;
+  localparam int OVERRIDE_BIT = 16;
 
   // PLUSARGS
   string params_dir, mode, expect_outcome, phases_text;
@@ -96,7 +105,7 @@ module byte_tb;
   logic [DQ-1:0] wclk;
   logic div_rst;
   logic [5:0] pu_code, pd_code, vref_code;
-  logic [7:0] delay_code, line_code;
+  logic [7:0] delay_code;
   logic [2:0] boost;
   logic zq_sel, zq_swap, zq_clk, zq_cmp;
   logic map_valid, map_pass;
@@ -110,11 +119,8 @@ module byte_tb;
     .map_valid, .map_vref, .map_delay, .map_pass
   );
 
-  // The line runs at the start code until reset is released.
-  assign line_code = rst_n ? delay_code : 8'(start_delay_code);
-
   slice_model #(.DQ_COUNT(DQ)) front_end (
-    .clk200, .ser_data, .div_rst, .pu_code, .pd_code, .vref_code, .delay_code(line_code),
+    .clk200, .ser_data, .div_rst, .pu_code, .pd_code, .vref_code, .delay_code(delay_code),
     .zq_sel, .zq_swap, .zq_clk, .dqs, .rzq_ohm, .zq_extra_offset_mv, .divider_phases,
     .zq_cmp, .wclk, .rx_word
   );
@@ -162,51 +168,82 @@ module byte_tb;
   end
 
   // MISSION DATA
-  // Every DQ sends its own PRBS15 on tx_data once the byte is done, and the received words are
-  // checked by a self-synchronising checker.
+  // From the first done on, every DQ sends its own PRBS15 on tx_data, one numbered word a cycle. A
+  // received byte must be the byte sent some cycles before it, the same cycle for every DQ, and the
+  // next received byte the next one sent.
   logic [PRBS_LENGTH-1:0] tx_state [0:DQ-1];
-  logic [PRBS_LENGTH-1:0] rx_history [0:DQ-1];
-  int rx_seen [0:DQ-1];
-  bit checking = 0;
-  longint prbs_bits = 0, prbs_errors = 0, prbs_ones = 0;
+  logic [16*DQ-1:0] sent [0:SENT_DEPTH-1];
+  longint sent_count = 0;
+  bit sending = 0, checking = 0, locked = 0;
+  longint expected = 0, latency_words = -1;
+  int window_words = 0, word_errors = 0;
+  longint prbs_bits = 0, prbs_errors = 0;
 
-  initial for (int i = 0; i < DQ; i++) begin
-    tx_state[i] = PRBS_LENGTH'(32'h1 + 32'h0bad * i);
-    rx_history[i] = '0;
-    rx_seen[i] = 0;
-  end
+  initial for (int i = 0; i < DQ; i++) tx_state[i] = PRBS_LENGTH'(32'h1 + 32'h0bad * i);
 
-  always @(posedge clk100) if (done) begin
-    logic [15:0] word;
+  function automatic longint sent_index(input logic [16*DQ-1:0] byte_word);
+    for (longint index = sent_count - 1; index >= 0 && index > sent_count - SENT_DEPTH; index--)
+      if (sent[index % SENT_DEPTH] === byte_word) return index;
+    return -1;
+  endfunction
+
+  // Receive before send, so that both see the same sent_count.
+  always @(posedge clk100) begin
+    logic [16*DQ-1:0] byte_word;
     logic next_bit;
-    for (int i = 0; i < DQ; i++) begin
-      for (int position = 0; position < 16; position++) begin
-        next_bit = tx_state[i][PRBS_LENGTH-1] ^ tx_state[i][PRBS_TAP-1];
-        tx_state[i] = {tx_state[i][PRBS_LENGTH-2:0], next_bit};
-        word[position] = next_bit;
+    longint index;
+
+    if (checking) begin
+      window_words++;
+      prbs_bits += 16 * DQ;
+      index = rx_valid ? sent_index(rx_data) : -1;
+      if (!locked && index >= 0) begin
+        locked = 1;
+        expected = index;
+        latency_words = sent_count - index;
       end
-      tx_data[16*i +: 16] <= word;
+      if (!locked || !rx_valid) begin
+        word_errors++;
+        prbs_errors += 16 * DQ;
+      end else begin
+        if (rx_data !== sent[expected % SENT_DEPTH]) word_errors++;
+        for (int position = 0; position < 16 * DQ; position++)
+          if (rx_data[position] !== sent[expected % SENT_DEPTH][position]) prbs_errors++;
+        expected++;
+      end
+    end
+
+    if (done) sending = 1;
+    if (sending) begin
+      for (int i = 0; i < DQ; i++)
+        for (int position = 0; position < 16; position++) begin
+          next_bit = tx_state[i][PRBS_LENGTH-1] ^ tx_state[i][PRBS_TAP-1];
+          tx_state[i] = {tx_state[i][PRBS_LENGTH-2:0], next_bit};
+          byte_word[16*i + position] = next_bit;
+        end
+      tx_data <= byte_word;
+      sent[sent_count % SENT_DEPTH] = byte_word;
+      sent_count++;
     end
   end
 
-  // The first PRBS_LENGTH bits of a DQ fill the checker, and exactly prbs_words words follow.
-  always @(posedge clk100) if (checking && rx_valid) begin
-    logic received, predicted;
-    for (int i = 0; i < DQ; i++)
-      for (int position = 0; position < 16; position++) begin
-        received = rx_data[16*i + position];
-        predicted = rx_history[i][PRBS_LENGTH-1] ^ rx_history[i][PRBS_TAP-1];
-        if (rx_seen[i] >= PRBS_LENGTH && rx_seen[i] < PRBS_LENGTH + 16 * prbs_words) begin
-          prbs_bits++;
-          if (received !== predicted) prbs_errors++;
-          if (received === 1'b1) prbs_ones++;
-        end
-        rx_history[i] = {rx_history[i][PRBS_LENGTH-2:0], received};
-        rx_seen[i]++;
-      end
-  end
+  // Exactly prbs_words bytes after the FIFOs have flushed.
+  task automatic check_window(output int errors, output longint latency);
+    int errors_before;
+    errors_before = word_errors;
+    locked = 0;
+    latency_words = -1;
+    repeat (FLUSH_WORDS) @(posedge clk100);
+    @(negedge clk100) checking = 1;
+    repeat (prbs_words) @(posedge clk100);
+    @(negedge clk100) checking = 0;
+    errors = word_errors - errors_before;
+    latency = latency_words;
+  endtask
 
-  // REGISTER READ
+  // REGISTER ACCESS
+  logic [31:0] status;
+
   task automatic read_register(input logic [7:0] address, output logic [31:0] value);
     @(negedge clk100) reg_addr = address;
     @(posedge clk100);
@@ -214,12 +251,42 @@ module byte_tb;
     #1 value = reg_rdata;
   endtask
 
+  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+    @(negedge clk100) begin
+      reg_addr = address;
+      reg_wdata = value;
+      reg_write = 1'b1;
+    end
+    @(negedge clk100) reg_write = 1'b0;
+  endtask
+
+  // DELAY OVERRIDE
+  // The write moves the line with the dividers running unless the logic holds them, so the bench
+  // only waits until training and alignment are idle again with done raised.
+  task automatic override_delay(input int code, output bit settled);
+    logic [31:0] value;
+    value = '0;
+    value[OVERRIDE_BIT] = 1'b1;
+    value[15:8] = 8'(code);
+    write_register(DELAY, value);
+    repeat (OVERRIDE_WAIT_CYCLES) @(posedge clk100);
+    settled = 0;
+    for (int poll = 0; poll < OVERRIDE_POLLS && !settled; poll++) begin
+      read_register(STATUS, status);
+      settled = done && !fail && !status[TRAIN_BUSY_BIT] && !status[ALIGN_BUSY_BIT] && delay_code == 8'(code);
+    end
+  endtask
+
   // SEQUENCE
   realtime release_ps, end_ps;
-  logic [31:0] status;
   bit ended, zq_out_of_range, zq_timeout, train_fail, train_timeout, converged;
   real ron_pu_ohm, ron_pd_ohm, training_time_us;
   int failures;
+  localparam int WINDOWS = 3;                    // trained codes, the start code and code 0
+  int windows = 0;
+  int window_errors [0:WINDOWS-1];
+  longint window_latency [0:WINDOWS-1];
+  bit start_settled = 1, zero_settled = 1;
 
   initial begin
     wait (loaded);
@@ -248,12 +315,19 @@ module byte_tb;
     ron_pu_ohm = leg_ohm(1, pu_code) / LEGS;
     ron_pd_ohm = leg_ohm(0, pd_code) / LEGS;
 
-    // PRBS on the trained codes
+    // MISSION DATA ON THE TRAINED CODES
     if (converged) begin
-      repeat (FLUSH_WORDS) @(posedge clk100);
-      @(negedge clk100) checking = 1;
-      repeat (prbs_words + 2) @(posedge clk100);
-      @(negedge clk100) checking = 0;
+      check_window(window_errors[0], window_latency[0]);
+      windows = 1;
+    end
+
+    // DELAY STEP FROM THE START CODE TO 0
+    if (converged && start_delay_code != 0) begin
+      override_delay(start_delay_code, start_settled);
+      check_window(window_errors[1], window_latency[1]);
+      override_delay(0, zero_settled);
+      check_window(window_errors[2], window_latency[2]);
+      windows = 3;
     end
 
     failures = assertion_failures + outcome_failures();
@@ -274,6 +348,12 @@ module byte_tb;
     $display("prbs_bits = %0d", prbs_bits);
     $display("prbs_errors = %0d", prbs_errors);
     $display("map_points = %0d", map_points);
+    $display("word_errors = %0d", word_errors);
+    $display("latency_words = %0d", windows > 0 ? window_latency[0] : -1);
+    if (windows == WINDOWS) begin
+      $display("latency_words_start_code = %0d", window_latency[1]);
+      $display("latency_words_code0 = %0d", window_latency[2]);
+    end
     $display("failures = %0d", failures);
     $finish;
   end
@@ -291,9 +371,12 @@ module byte_tb;
       if (ron_pd_ohm < RON_LOW_OHM || ron_pd_ohm > RON_HIGH_OHM) count += miss("pull-down RON out of range");
       if (mode == "full") begin
         if (!converged || train_fail || train_timeout) count += miss("training did not converge");
-        if (prbs_bits != longint'(DQ) * 16 * prbs_words) count += miss("PRBS words missing");
-        if (prbs_errors != 0) count += miss("PRBS errors after training");
-        if (prbs_ones * 10 < prbs_bits * 4 || prbs_ones * 10 > prbs_bits * 6) count += miss("received stream is not PRBS");
+        if (prbs_bits != longint'(windows) * DQ * 16 * prbs_words) count += miss("mission words missing");
+        for (int window = 0; window < windows; window++)
+          if (window_errors[window] != 0 || window_latency[window] < 1)
+            count += miss($sformatf("%0d of %0d bytes lost, duplicated, mixed or wrong in window %0d (latency %0d words)",
+                                    window_errors[window], prbs_words, window, window_latency[window]));
+        if (!start_settled || !zero_settled) count += miss("a delay override did not settle with done raised");
       end
     end else if (expect_outcome == "zq_flag") begin
       if (!zq_out_of_range || !fail) count += miss("out-of-range resistor not flagged");

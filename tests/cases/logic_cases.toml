@@ -1,6 +1,7 @@
 # Synthetic cases of the logic bench. Every corner of the locked limits also runs with the off-chip
 # resistor at 240 ohm and no added offset; those cases are made from the corner list, not from this file.
-# Keys: corners, mode (zq or full), expect (converge, zq_flag or train_fail) and the plusargs of byte_tb.
+# Keys: corners, mode (zq or full), expect (converge, zq_flag or train_fail), same_codes_as and the
+# plusargs of byte_tb. The bench reads [[case]] tables only and stops on any other.
 
 [[case]]
 name = "rzq_120"
@@ -16,12 +17,14 @@ mode = "zq"
 expect = "zq_flag"
 rzq = 480
 
+# One search alone would stay inside 36 to 44 ohm, so the codes must be within one of the 0 mV codes
 [[case]]
 name = "zq_offset_plus20"
 corners = ["tt", "ss", "ff"]
 mode = "zq"
 expect = "converge"
 zq_extra_offset_mv = 20
+same_codes_as = "corner"
 
 [[case]]
 name = "zq_offset_minus20"
@@ -29,6 +32,7 @@ corners = ["tt", "ss", "ff"]
 mode = "zq"
 expect = "converge"
 zq_extra_offset_mv = -20
+same_codes_as = "corner"
 
 # The strobe phase over one UI in 16 steps at ff, where a line of one UI would cut the eye in two
 [[case]]

@@ -281,6 +281,8 @@ module byte_tb;
   realtime release_ps, end_ps;
   bit ended, zq_out_of_range, zq_timeout, train_fail, train_timeout, converged;
   real ron_pu_ohm, ron_pd_ohm, training_time_us;
+  logic [5:0] trained_vref;
+  logic [7:0] trained_delay;
   int failures;
   localparam int WINDOWS = 3;                    // trained codes, the start code and code 0
   int windows = 0;
@@ -314,6 +316,8 @@ module byte_tb;
     converged = done && !fail && mode == "full";
     ron_pu_ohm = leg_ohm(1, pu_code) / LEGS;
     ron_pd_ohm = leg_ohm(0, pd_code) / LEGS;
+    trained_vref = vref_code;
+    trained_delay = delay_code;
 
     // MISSION DATA ON THE TRAINED CODES
     if (converged) begin
@@ -342,8 +346,8 @@ module byte_tb;
     $display("converged = %0d", converged);
     $display("train_fail = %0d", train_fail);
     $display("train_timeout = %0d", train_timeout);
-    $display("vref_code = %0d", vref_code);
-    $display("delay_code = %0d", delay_code);
+    $display("vref_code = %0d", trained_vref);
+    $display("delay_code = %0d", trained_delay);
     $display("training_time_us = %.3f", training_time_us);
     $display("prbs_bits = %0d", prbs_bits);
     $display("prbs_errors = %0d", prbs_errors);

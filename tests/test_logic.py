@@ -76,7 +76,9 @@ def test_missing_case_file_stops(tmp_path):
 
 # CODES AGAINST THE REFERENCE CASE
 
-@pytest.mark.parametrize("pu, pd, misses", [(30, 41, 0), (31, 40, 0), (32, 41, 1), (30, 39, 1), (28, 43, 2)])
+@pytest.mark.parametrize("pu, pd, misses", [(30, 41, 0), (31, 40, 0), (29, 42, 0), (32, 41, 1), (30, 39, 1),
+                                             (30, 43, 1), (31, 43, 0), (29, 39, 0), (31, 44, 1), (28, 43, 1), (28, 44, 2),
+                                             (33, 38, 2)])
 def test_codes_within_one(pu, pd, misses):
     results = {"corner_tt": {"pu_code": 30.0, "pd_code": 41.0}}
     run = {"same_codes_as": "corner_tt"}

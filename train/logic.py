@@ -265,17 +265,32 @@ def model_misses(run, figures, pass_map):
     return misses
 
 
+def model_summary(run, figures, pass_map):
+    vref, delay = int(figures["vref_code"]), int(figures["delay_code"])
+    shift = float(run["strobe_shift_ps"])
+    widths = [pass_map.widest(code, shift) for code in range(VREF_CODES)]
+    eyes = whole_eyes(pass_map.passes(vref, shift))
+    return (f"Vref {vref} and delay {delay}; the model's whole eyes there {eyes}, its window {widths[vref]} "
+            f"codes, the widest {max(widths)} at Vref {int(np.argmax(widths))}")
+
+
 def code_misses(run, figures, results):
+    """ZQ codes against those of the reference case. The pull-down search runs against a replica pull-up
+    at the pull-up code found, so a pull-up code one off moves the pull-down code by about one as well."""
     reference = run.get("same_codes_as")
     if reference is None:
         return []
     if reference not in results:
         return [f"the reference case {reference} has no codes"]
     other = results[reference]
+    pullup = abs(figures["pu_code"] - other["pu_code"])
+    pulldown = abs(figures["pd_code"] - other["pd_code"])
     misses = []
-    for name in ("pu_code", "pd_code"):
-        if abs(figures[name] - other[name]) > 1:
-            misses.append(f"{name} {figures[name]:g} against {other[name]:g} in {reference}")
+    if pullup > 1:
+        misses.append(f"pu_code {figures['pu_code']:g} against {other['pu_code']:g} in {reference}")
+    if pulldown > 1 + min(pullup, 1):
+        misses.append(f"pd_code {figures['pd_code']:g} against {other['pd_code']:g} in {reference}, "
+                      f"with the pull-up {pullup:g} codes apart")
     return misses
 
 
@@ -302,6 +317,7 @@ def run_cases(byte_tb, eye_tb, folders, top, jobs=CASE_JOBS, path=CASES):
         result = figures[run["name"]]
         misses = code_misses(run, result, figures)
         if run["mode"] == "full" and run["expect"] == "converge" and result["converged"] == 1:
+            print(f"# case {run['name']}: {model_summary(run, result, maps[run['corner']])}")
             misses += model_misses(run, result, maps[run["corner"]])
         for miss in misses:
             print(f"# case {run['name']}: {miss}")

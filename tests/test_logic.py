@@ -1,3 +1,5 @@
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -28,6 +30,9 @@ def write(tmp_path, text):
 def test_project_cases_count():
     runs = logic.read_cases(logic.CASES, CORNERS)
     assert len(runs) == 34
+    rows = tomllib.loads((logic.spice.ROOT / "signoff" / "slice.toml").read_text())["spec"]
+    row = next(row for row in rows if row["figure"] == "logic.cases")
+    assert row["min"] == row["max"] == len(runs)
     assert len({run["name"] for run in runs}) == len(runs)
     offsets = [run for run in runs if run["name"].startswith("zq_offset_")]
     assert len(offsets) == 6

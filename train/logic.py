@@ -28,6 +28,9 @@ EYE_GRID_PS = 5.0
 LATENCY_UI = 32            # furthest bit behind a slicer instant that the map tries
 CHECK_VREF_CODE = 33       # between two tabulated codes, where the interpolation is checked
 LINEAR_TOLERANCE_MV = 0.01
+
+# The map judges one stream of 1024 bits and training bursts of 128 bits on eight DQ, so their eye
+# edges can land a code or two apart.
 DELAY_SLACK = 3            # codes from the centre of the model's whole eye
 WINDOW_SLACK = 3           # codes short of the model's widest window
 

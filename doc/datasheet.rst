@@ -491,7 +491,124 @@ The bathtub and the training trace at ss below come from the train bench at ss i
 
 .. image:: img/training_ss.png
 
-The logic bench (same run of ``.ci/run``, model) ran 34 cases with no
-failure: each corner, 120 and 480 ohm at every corner, +20 and -20 mV of ZQ comparator offset at every
-corner, the strobe phase in 16 steps over one UI at ff, unequal divider phases at ss, a delay-code
-change from 255 to 0 and a channel with no eye. The reset test in Icarus left no unknown output bit.
+Logic bench
+-----------
+
+The logic bench (``train/logic.py``) fills the model of each locked corner in its own run and runs
+``byte_tb`` on it, two simulations at a time. The synthetic cases are ``[[case]]`` tables in
+``tests/cases/logic_cases.toml``, and any other table, a case with no corner or a sweep over no value
+stops the bench. It prints the number of runs as ``cases``, and the row logic_cases holds that count
+at exactly 34, so a case that drops out is a failure and not a smaller bench.
+
+.. list-table:: Cases of the logic bench
+   :header-rows: 1
+
+   * - Case
+     - Corners and runs
+     - Set-up
+     - Passes when
+   * - corner
+     - tt, ss, ff (3)
+     - 240 ohm, no added offset
+     - RON of 36 to 44 ohm, training converges, mission data is whole and the trained codes sit on the
+       model's pass map
+   * - rzq_120, rzq_480
+     - tt, ss, ff (6)
+     - ZQ resistor of 120 or 480 ohm
+     - the out-of-range flag and ``fail`` are raised
+   * - zq_offset_plus20, zq_offset_minus20
+     - tt, ss, ff (6)
+     - 20 mV more ZQ comparator offset, either sign
+     - RON of 36 to 44 ohm, the pull-up code within one of the corner case's and the pull-down code
+       within one plus the pull-up's difference
+   * - strobe_phase
+     - ff (16)
+     - strobe moved over one UI in 16 steps
+     - as the corner case
+   * - divider_phases
+     - ss (1)
+     - dividers released up to three strobe periods apart
+     - as the corner case
+   * - code_255_to_0
+     - tt (1)
+     - after bring-up, delay overrides to code 255 and then to code 0 with the dividers running
+     - as the corner case, with mission data whole at code 255 and at code 0 as well
+   * - no_eye
+     - tt (1)
+     - no eye in the channel
+     - training raises its fail flag
+
+Without the comparison with the corner case, a single ZQ search with 20 mV of offset would still give
+36 to 44 ohm, so the offset cases would pass with the averaging removed. The pull-down search runs
+against a replica pull-up at the pull-up code found, which is why a pull-up one code off may move the
+pull-down code by one more.
+
+Mission data is checked against the words sent. From the first ``done`` on, every DQ sends its own
+PRBS15 on ``tx_data``, one word a clk100 cycle. After 16 words of flush, each of 64 received bytes must
+equal the byte sent a fixed number of cycles earlier, the same number for all eight DQ, and the next
+byte the next one sent, so no word is lost, repeated or taken from two words. A check of each DQ against
+its own bits would pass a byte whose DQ are a word apart. After an override the bench waits until
+training and alignment are idle with ``done`` raised before it checks again.
+
+The pass map comes from the model and not from the logic. For each corner the bench runs ``eye_tb`` on
+1024 bits of PRBS15 with both neighbours at the tabulated Vref codes (0, 8 .. 56 and 63) and
+interpolates the codes between them linearly, as the model does. A run at code 33 must agree within
+0.01 mV, or the bench stops. A 5 ps point of the UI is open where a slicer decides every bit right at
+one latency, and a delay code passes where the instants of both slicers are open. A whole eye is a run of
+passing codes with a failing code on each side inside the line. A converged run must meet two checks:
+
+- the trained Vref has a delay window no more than 3 codes narrower than the widest at any Vref code,
+- the trained delay lies within 3 codes of the centre of a whole eye at the trained Vref.
+
+The 3 codes allow for the map judging one 1024-bit stream while training judges 128-bit bursts on
+eight DQ, which can place an eye edge a code or two apart. A cut eye would be centred 70 ps (12 codes)
+late at ff. The case code_255_to_0 also needs both of its codes to pass in the model at the trained Vref,
+so that it keeps checking data at both.
+
+We ran all 34 cases on the parameter files of main at commit 6df2eee (model, outside CI), once with
+main's logic and once with the training and ZQ work of the logic item merged for a trial. The trained
+delay was within 1 code of the centre of the model's whole eye in all 22 converged runs.
+
+.. list-table:: Failed runs of the logic bench, model
+   :header-rows: 1
+
+   * - Case
+     - Runs
+     - Main's logic
+     - Trial merge
+     - Cause
+   * - corner
+     - 3
+     - 2
+     - 2
+     - Vref 33 at tt and ff, a window of 78 and 89 codes against 83 at code 29 and 97 at code 30
+   * - rzq_120, rzq_480, zq_offset_plus20, zq_offset_minus20
+     - 12
+     - 0
+     - 0
+     -
+   * - strobe_phase
+     - 16
+     - 16
+     - 16
+     - Vref 33, a window of 89 or 90 codes against 96 or 97 at codes 28 to 30
+   * - divider_phases
+     - 1
+     - 0
+     - 0
+     -
+   * - code_255_to_0
+     - 1
+     - 1
+     - 1
+     - Vref 33 as in corner tt, and on main's logic no byte whole at code 255
+   * - no_eye
+     - 1
+     - 0
+     - 0
+     -
+
+Each of those runs took 1079 to 1567 s of Icarus CPU time for the cases and the three pass maps, and
+570 to 807 s of wall clock, on a machine shared with other runs. In the CI run of commit 47c7e1e, with
+the earlier checks, the logic bench passed 34 cases, and the reset test in Icarus left no unknown
+output bit.

@@ -65,13 +65,23 @@ with their reasons.
 | Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.295 UI at ff (0.316 tt, 0.346 ss, model) | train |
 | Training time (stretch) | at most 200 us | 178.8 to 181.3 us of model time | train |
 | Model against transistors, read eye width | at most 20 % | 7.7 % tt, 5.5 % ss, 6.0 % ff | lane |
-| Logic bench failures | 0 | 0 in 34 cases | logic |
+| Logic bench failures | 0 | 0 in 34 cases, with the checks of that commit | logic |
 | Output bits unknown after reset | 0 | 0 (Icarus) | logic |
 | Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
 | Strobe delay fine step | at most 15 ps | 12.32 ps at ss, 10.90 to 11.02 ps elsewhere (transistors) | delay |
 | Strobe delay monotonic span | at least 625 ps | 1448 ps at ff, up to 2253 ps at ss (transistors) | delay |
 | Span in 10 mismatch samples | at least 625 ps | 1782 to 1799 ps | delay, tt samples |
 | StrongARM offset, mean and 3 sigma | within ±20 mV | -13.1 to 15.2 mV | slicer, 20 tt samples |
+
+The logic bench now checks more than it did in that run. Mission data must come back as the words
+sent, with one latency for the whole byte. The trained codes must sit on the model's own pass map, the
+delay within 3 codes of a whole eye's centre and the Vref with a delay window within 3 codes of the
+widest. The ZQ offset cases must find the 0 mV pull-up code within one code, and code_255_to_0 steps
+the line from 255 to 0 by delay overrides after bring-up. A row of the project's own configuration holds the bench at 34
+runs. Run on main's parameter files at commit 6df2eee outside CI (model), 19 of the 34 fail, every one
+because training leaves Vref at code 33 at tt and ff where code 29 or 30 gives a wider window, and one
+also because a delay override moves the line with the dividers running. They are listed in the
+datasheet's logic bench section.
 
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
 its 20 mV 3-sigma offset plus half a Vref step in both directions. Beside them the train bench prints

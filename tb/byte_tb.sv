@@ -17,6 +17,7 @@ module byte_tb;
   localparam int SENT_DEPTH = 64;                // words kept for the search of a received word
   localparam int OVERRIDE_WAIT_CYCLES = 64;      // before the first status poll after a delay write
   localparam int OVERRIDE_POLLS = 1000;
+  localparam int WINDOWS = 3;                    // trained codes, the start code and code 0
   localparam real RON_LOW_OHM = 36.0;
   localparam real RON_HIGH_OHM = 44.0;
   localparam int LEGS = 6;
@@ -176,7 +177,7 @@ module byte_tb;
   longint sent_count = 0;
   bit sending = 0, checking = 0, locked = 0;
   longint expected = 0, latency_words = -1;
-  int window_words = 0, word_errors = 0;
+  int word_errors = 0;
   longint prbs_bits = 0, prbs_errors = 0;
 
   initial for (int i = 0; i < DQ; i++) tx_state[i] = PRBS_LENGTH'(32'h1 + 32'h0bad * i);
@@ -194,7 +195,6 @@ module byte_tb;
     longint index;
 
     if (checking) begin
-      window_words++;
       prbs_bits += 16 * DQ;
       index = rx_valid ? sent_index(rx_data) : -1;
       if (!locked && index >= 0) begin
@@ -284,7 +284,6 @@ module byte_tb;
   logic [5:0] trained_vref;
   logic [7:0] trained_delay;
   int failures;
-  localparam int WINDOWS = 3;                    // trained codes, the start code and code 0
   int windows = 0;
   int window_errors [0:WINDOWS-1];
   longint window_latency [0:WINDOWS-1];

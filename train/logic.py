@@ -23,7 +23,6 @@ CASE_JOBS = 2
 
 # MODEL PASS MAP
 VREF_CODES = 64
-DELAY_CODES = 256
 EYE_GRID_PS = 5.0
 LATENCY_UI = 32            # furthest bit behind a slicer instant that the map tries
 CHECK_VREF_CODE = 33       # between two tabulated codes, where the interpolation is checked

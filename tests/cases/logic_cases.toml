@@ -51,7 +51,8 @@ mode = "full"
 expect = "converge"
 divider_phases = "02130213"
 
-# The line runs at code 255 with edges in flight when training sets its first code
+# After bring-up, delay overrides step the line to code 255 and then down to 0 with the dividers running.
+# Mission data is checked at both codes, which the model must pass at the trained Vref.
 [[case]]
 name = "code_255_to_0"
 corners = ["tt"]

@@ -77,8 +77,8 @@ The logic bench now checks more than it did in that run. Mission data must come 
 sent, with one latency for the whole byte. The trained codes must sit on the model's own pass map, the
 delay within 3 codes of a whole eye's centre and the Vref with a delay window within 3 codes of the
 widest. The ZQ offset cases must find the 0 mV pull-up code within one code, and code_255_to_0 steps
-the line from 255 to 0 by delay overrides after bring-up. A row of the project's own configuration holds the bench at 34
-runs. Run on main's parameter files at commit 6df2eee outside CI (model), 19 of the 34 fail, every one
+the line from 255 to 0 by delay overrides after bring-up. A row of the project's own configuration
+holds the bench at 34 runs. Run on main's parameter files at commit 6df2eee outside CI (model), 19 of the 34 fail, every one
 because training leaves Vref at code 33 at tt and ff where code 29 or 30 gives a wider window, and one
 also because a delay override moves the line with the dividers running. They are listed in the
 datasheet's logic bench section.

@@ -566,49 +566,52 @@ late at ff. The case code_255_to_0 also needs both of its codes to pass in the m
 so that it keeps checking data at both.
 
 We ran all 34 cases on the parameter files of main at commit 6df2eee (model, outside CI), once with
-main's logic and once with the training and ZQ work of the logic item merged for a trial. The trained
-delay was within 1 code of the centre of the model's whole eye in all 22 converged runs.
+the logic of that commit and once with the logic of commit 5150a65, which trains Vref for the widest
+delay window and holds the dividers across a delay override. The trained delay was within 1 code of
+the centre of the model's whole eye in every converged run of both.
 
 .. list-table:: Failed runs of the logic bench, model
    :header-rows: 1
 
    * - Case
      - Runs
-     - Main's logic
-     - Trial merge
-     - Cause
+     - Logic of 6df2eee
+     - Logic of 5150a65
    * - corner
      - 3
      - 2
-     - 2
-     - Vref 33 at tt and ff, a window of 78 and 89 codes against 83 at code 29 and 97 at code 30
+     - 0
    * - rzq_120, rzq_480, zq_offset_plus20, zq_offset_minus20
      - 12
      - 0
      - 0
-     -
    * - strobe_phase
      - 16
      - 16
-     - 16
-     - Vref 33, a window of 89 or 90 codes against 96 or 97 at codes 28 to 30
+     - 1
    * - divider_phases
      - 1
      - 0
      - 0
-     -
    * - code_255_to_0
      - 1
      - 1
-     - 1
-     - Vref 33 as in corner tt, and on main's logic no byte whole at code 255
+     - 0
    * - no_eye
      - 1
      - 0
      - 0
-     -
 
-Each of those runs took 1079 to 1567 s of Icarus CPU time for the cases and the three pass maps, and
-570 to 807 s of wall clock, on a machine shared with other runs. In the CI run of commit 47c7e1e, with
+With the logic of 6df2eee every failure is the Vref check. Training left Vref at code 33 at tt and ff,
+whose delay window is 78 and 89 codes in the model against 83 at code 29 and 97 at code 30. The
+override to code 255 in code_255_to_0 also left no byte whole, because the line moved with the
+dividers running. With the logic of 5150a65 Vref is 29 at tt and ff and 32 at ss. The one failure is
+the fourth strobe phase at ff, where training kept Vref 33 (89 codes against 96 at code 28). Its
+chosen eye ends at code 1 at Vref 33, and at codes 29 to 32 that eye passes at code 0, so the climb to
+a wider window stops there.
+
+The run with the logic of 6df2eee took 1567 s of Icarus CPU time and 807 s of wall clock, and the one
+with the logic of 5150a65 1248 s and 640 s, two simulations at a time on a machine shared with other
+runs. Each corner's pass map took about 65 s of that. In the CI run of commit 47c7e1e, with
 the earlier checks, the logic bench passed 34 cases, and the reset test in Icarus left no unknown
 output bit.

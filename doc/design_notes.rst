@@ -543,26 +543,32 @@ Logic bench
 -----------
 
 The entries below come from runs of the logic bench's 34 cases on the model parameter files of main at
-commit 6df2eee (tt, ss and ff, model), outside CI. The trial runs of the training and ZQ repairs used a
-scratch merge that is not on main.
+commit 6df2eee (tt, ss and ff, model), outside CI, with the logic of that commit and with the logic of
+commit 5150a65.
 
 Vref away from the widest delay window
-  At tt and ff the logic trained Vref code 33. The bench's pass map gives that code a delay window of
-  78 codes at tt and 89 codes at ff, against 83 codes at code 29 and 97 codes at code 30, which is
-  35 ps and 45 ps of window given away. corner_tt, corner_ff, code_255_to_0 and all 16 strobe_phase runs
-  therefore fail the Vref check. At ss code 32 has the widest window (63 codes) and passes. Read
-  training takes the centre of the vertical window at its chosen delay, and at tt and ff that window
-  is bounded inside the ladder (codes 10 to 55 at delay 180 at ff) but does not sit where the delay
-  window is widest. With the widest-window search of the training work merged for a trial, training
-  still gave 33 at both corners, because it keeps the centre of the vertical window whenever both of
-  its edges fail inside the ladder. The runs stay in and fail until Vref follows the widest window.
+  With the logic of 6df2eee, training gave Vref code 33 at tt and ff. The bench's pass map gives that
+  code a delay window of 78 codes at tt and 89 codes at ff, against 83 codes at code 29 and 97 codes
+  at code 30, which is 35 ps and 45 ps of window given away. corner_tt, corner_ff, code_255_to_0 and all
+  16 strobe_phase runs failed the Vref check, while ss passed with code 32 (63 codes, the widest).
+  Training took the centre of the vertical window at its chosen delay, which is bounded inside the
+  ladder at tt and ff (codes 10 to 55 at delay 180 at ff) but does not sit where the delay window is
+  widest. The logic of 5150a65 climbs to the widest window from there and trains 29 at tt and ff.
+
+Vref climb stopped by an eye at the end of the line
+  With the logic of 5150a65 the fourth strobe phase at ff (117 ps) still trained Vref 33, a window of
+  89 codes against 96 at code 28. The eye that training chose spans codes 1 to 89 at Vref 33, and at
+  codes 29 to 32 the same eye passes at code 0, so the climb takes those windows for cut ones and stops.
+  The whole eye one UI later is 96 codes wide at code 28. The run stays in and fails until the climb
+  can move to the other eye.
 
 Delay override with the dividers running
-  In code_255_to_0 the override to code 255 moved the line with the dividers running, and none of the
-  64 bytes checked at code 255 matched a byte sent, while ``done`` and ``rx_valid`` stayed high. regs
-  drives the written code straight to the line, with no hold, flush or alignment. The bytes at code 0
-  happened to come back whole, 9 words late as before. With the override routed through read_train's
-  hold and alignment (training work, trial merge) both windows were whole at 9 words.
+  In code_255_to_0 with the logic of 6df2eee, the override to code 255 moved the line with the
+  dividers running, and none of the 64 bytes checked at code 255 matched a byte sent, while ``done``
+  and ``rx_valid`` stayed high. regs drove the written code straight to the line, with no hold, flush
+  or alignment. The bytes at code 0 happened to come back whole, 9 words late as before. With the
+  logic of 5150a65, which takes the write through read_train's hold and alignment, both windows were
+  whole at 9 words.
 
 ZQ codes with 20 mV of added offset
   With both codes held within one of the 0 mV codes, the offset cases failed at tt: pull-up 32 and
@@ -570,8 +576,8 @@ ZQ codes with 20 mV of added offset
   pull-up at the pull-up code found, and one pull-up code (241.2 to 238.8 ohm at tt) moves the
   pull-down target by about one code before the pull-down's own rounding. The pull-down may now differ
   by one code plus the pull-up's difference. A single search 20 mV off lands about 4 codes away at
-  tt, so the check still fails without the averaging. The six offset cases pass with this rule, on
-  main's logic and with the ZQ work merged for a trial, which finds the same codes.
+  tt, so the check still fails without the averaging. The six offset cases pass with this rule on the
+  logic of both commits, which find the same codes.
 
 Trained delay of the step case
   The first run compared the delay of code_255_to_0 with the pass map after the overrides, so it took

@@ -78,10 +78,9 @@ sent, with one latency for the whole byte. The trained codes must sit on the mod
 delay within 3 codes of a whole eye's centre and the Vref with a delay window within 3 codes of the
 widest. The ZQ offset cases must find the 0 mV pull-up code within one code, and code_255_to_0 steps
 the line from 255 to 0 by delay overrides after bring-up. A row of the project's own configuration
-holds the bench at 34 runs. Run on main's parameter files at commit 6df2eee outside CI (model), 19 of the 34 fail, every one
-because training leaves Vref at code 33 at tt and ff where code 29 or 30 gives a wider window, and one
-also because a delay override moves the line with the dividers running. They are listed in the
-datasheet's logic bench section.
+holds the bench at 34 runs. On the parameter files of commit 6df2eee, outside CI (model), 19 of the 34
+runs fail with the logic of that commit and 1 with the logic of commit 5150a65, as the datasheet's
+logic bench section lists.
 
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
 its 20 mV 3-sigma offset plus half a Vref step in both directions. Beside them the train bench prints

@@ -1,6 +1,7 @@
 # Synthetic cases of the logic bench. Every corner of the locked limits also runs with the off-chip
 # resistor at 240 ohm and no added offset; those cases are made from the corner list, not from this file.
-# Keys: corners, mode (zq or full), expect (converge, zq_flag or train_fail) and the plusargs of byte_tb.
+# Keys: corners, mode (zq or full), expect (converge, zq_flag or train_fail), same_codes_as and the
+# plusargs of byte_tb. The bench reads [[case]] tables only and stops on any other.
 
 [[case]]
 name = "rzq_120"
@@ -16,12 +17,14 @@ mode = "zq"
 expect = "zq_flag"
 rzq = 480
 
+# One search alone would stay inside 36 to 44 ohm, so the codes must be within one of the 0 mV codes
 [[case]]
 name = "zq_offset_plus20"
 corners = ["tt", "ss", "ff"]
 mode = "zq"
 expect = "converge"
 zq_extra_offset_mv = 20
+same_codes_as = "corner"
 
 [[case]]
 name = "zq_offset_minus20"
@@ -29,6 +32,7 @@ corners = ["tt", "ss", "ff"]
 mode = "zq"
 expect = "converge"
 zq_extra_offset_mv = -20
+same_codes_as = "corner"
 
 # The strobe phase over one UI in 16 steps at ff, where a line of one UI would cut the eye in two
 [[case]]
@@ -47,7 +51,8 @@ mode = "full"
 expect = "converge"
 divider_phases = "02130213"
 
-# The line runs at code 255 with edges in flight when training sets its first code
+# After bring-up, delay overrides step the line to code 255 and then down to 0 with the dividers running.
+# Mission data is checked at both codes, which the model must pass at the trained Vref.
 [[case]]
 name = "code_255_to_0"
 corners = ["tt"]

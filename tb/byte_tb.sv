@@ -27,6 +27,7 @@ module byte_tb;
   localparam int STEP_LSB = 13;                  // three bits, 3 while training
   localparam logic [2:0] STEP_TRAINING = 3'd3;
   localparam int ZQ_RANGE_BIT = 3;
+  localparam int ZQ_FAULT_BIT = 16;
   localparam int ZQ_TIMEOUT_BIT = 4;
   localparam int TRAIN_FAIL_BIT = 5;
   localparam int TRAIN_TIMEOUT_BIT = 6;
@@ -279,7 +280,7 @@ module byte_tb;
 
   // SEQUENCE
   realtime release_ps, end_ps;
-  bit ended, zq_out_of_range, zq_timeout, train_fail, train_timeout, converged;
+  bit ended, zq_out_of_range, zq_fault, zq_timeout, train_fail, train_timeout, converged;
   real ron_pu_ohm, ron_pd_ohm, training_time_us;
   logic [5:0] trained_vref;
   logic [7:0] trained_delay;
@@ -309,6 +310,7 @@ module byte_tb;
     read_register(STATUS, status);
 
     zq_out_of_range = status[ZQ_RANGE_BIT];
+    zq_fault = status[ZQ_FAULT_BIT];
     zq_timeout = status[ZQ_TIMEOUT_BIT] || status[ZQ_LIMIT_BIT];
     train_fail = status[TRAIN_FAIL_BIT];
     train_timeout = status[TRAIN_TIMEOUT_BIT] || status[TRAIN_LIMIT_BIT];
@@ -339,6 +341,7 @@ module byte_tb;
     $display("pu_code = %0d", pu_code);
     $display("pd_code = %0d", pd_code);
     $display("zq_out_of_range = %0d", zq_out_of_range);
+    $display("zq_fault = %0d", zq_fault);
     $display("zq_timeout = %0d", zq_timeout);
     $display("ron_pu_model_ohm = %.3f", ron_pu_ohm);
     $display("ron_pd_model_ohm = %.3f", ron_pd_ohm);
@@ -369,7 +372,7 @@ module byte_tb;
       count++;
     end
     if (expect_outcome == "converge") begin
-      if (zq_out_of_range || zq_timeout) count += miss("ZQ flagged");
+      if (zq_out_of_range || zq_fault || zq_timeout) count += miss("ZQ flagged");
       if (ron_pu_ohm < RON_LOW_OHM || ron_pu_ohm > RON_HIGH_OHM) count += miss("pull-up RON out of range");
       if (ron_pd_ohm < RON_LOW_OHM || ron_pd_ohm > RON_HIGH_OHM) count += miss("pull-down RON out of range");
       if (mode == "full") begin
@@ -383,6 +386,7 @@ module byte_tb;
       end
     end else if (expect_outcome == "zq_flag") begin
       if (!zq_out_of_range || !fail) count += miss("out-of-range resistor not flagged");
+      if (zq_fault) count += miss("comparator fault raised for a resistor out of range");
     end else begin
       if (!fail || done || !(train_fail || train_timeout)) count += miss("training did not raise its fail flag");
     end

@@ -338,10 +338,11 @@ def main():
     reset_tb = icarus.build("reset_tb", top / "icarus")
 
     # MODEL PARAMETERS AT EVERY CORNER
-    # Each corner's model is filled as the train bench fills it, from block simulations in this run.
+    # Each corner's model is filled as the train bench fills it, from block simulations in this run, one
+    # simulation at a time a corner, because the lanes and the train bench fill theirs beside it.
     found = corners.prepare(top / "corners")
     with ThreadPoolExecutor(len(found)) as pool:
-        filled = {name: pool.submit(train_run.fill_model, corner, corner.folder, byte_tb, 2)
+        filled = {name: pool.submit(train_run.fill_model, corner, corner.folder, byte_tb, 1)
                   for name, corner in found.items()}
         folders = {name: future.result()[0] for name, future in filled.items()}
 

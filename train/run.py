@@ -14,8 +14,8 @@ EYE_BITS = 1024
 # Simulations at once in a fill. At CI's start the lanes, the train bench and the logic bench fill
 # their models side by side, and two a fill keep that first wave near twice the core count.
 FILL_JOBS = 2
-ZQ_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_timeout", "failures")
-FULL_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_timeout", "ron_pu_model_ohm", "ron_pd_model_ohm",
+ZQ_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_fault", "zq_timeout", "failures")
+FULL_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_fault", "zq_timeout", "ron_pu_model_ohm", "ron_pd_model_ohm",
                 "converged", "train_fail", "train_timeout", "vref_code", "delay_code", "training_time_us",
                 "prbs_bits", "prbs_errors", "failures")
 
@@ -61,7 +61,7 @@ def fill_model(corner, work, byte_tb, jobs):
     cpu = dict(first["cpu_seconds"])
     # A failed self-check leaves the codes usable, so the run goes on and converged reports it.
     found = calibrate(byte_tb, model, work, ZQ_OHM, "converge")
-    if found["zq_out_of_range"] != 0 or found["zq_timeout"] != 0:
+    if found["zq_out_of_range"] != 0 or found["zq_fault"] != 0 or found["zq_timeout"] != 0:
         raise spice.SimulationError(f"ZQ calibration at {ZQ_OHM} ohm found no codes on the model: {found}")
     codes = (int(found["pu_code"]), int(found["pd_code"]))
 

@@ -105,7 +105,8 @@ Second review of the plan
      - rx_gearbox and word_align. The rx_align unit bench (tests/rtl) aligns every slip from 0 to 15 and
        both word delays with unequal word-clock phases, and fails with the marker spread over three
        words or a silent DQ. The logic bench case divider_phases releases the eight dividers up to three
-       strobe periods apart at ss and expects convergence with no PRBS error.
+       strobe periods apart at ss and checks the mission data against the numbered words sent, with
+       one latency for the whole byte (M8).
    * - S2
      - A large delay-code change compresses the strobe pulses already in the line, so the running
        dividers can miss edges.
@@ -116,8 +117,9 @@ Second review of the plan
        while edges were in the line, gave output edges 281 to 364 ps apart instead of 625 ps and lost no
        edge. read_train holds div_rst and fifo_rst across every code change and aligns words only after
        the last release (read_train unit bench checks both). The model's delay line loses an edge that
-       would leave before the one ahead of it, and the logic bench case code_255_to_0 starts training
-       with the line at code 255.
+       would leave before the one ahead of it. The logic bench case code_255_to_0 steps the line from 255
+       to 0 by delay overrides after bring-up, with the dividers running, and checks the words at both
+       codes (M8).
    * - S3
      - A 20 mV ZQ comparator offset pushes the pull-up search past code 63 at ss.
      - Blocks ZQ at ss.

@@ -213,46 +213,94 @@ def align(sent, received, max_offset):
     return best, results[best][1]
 
 
+def compare_slots(sent, received, offset, first, stop):
+    """Errors over sent bits FIRST to STOP - 1 alone, each paired with its received bit at OFFSET."""
+    sent = as_bits(sent, "sent bits")
+    received = as_bits(received, "received bits")
+    if isinstance(offset, (bool, np.bool_)) or not isinstance(offset, (int, np.integer)):
+        raise MeasureError("offset must be an integer")
+    first = as_integer(first, "first slot", 0)
+    stop = as_integer(stop, "stop slot", first + 1)
+    if stop > sent.size:
+        raise MeasureError(f"compared slots end at {stop}, past the {sent.size} bits sent")
+    if first - offset < 0 or stop - offset > received.size:
+        raise MeasureError(f"received bits {first - offset} to {stop - offset - 1} are needed at offset {offset}, "
+                           f"the record holds 0 to {received.size - 1}")
+    errors = np.count_nonzero(received[first - offset:stop - offset] != sent[first:stop])
+    return stop - first, int(errors)
+
+
 # EYE
+
+class Record(NamedTuple):
+    t: object
+    v: object
+    t_start: float  # reference time of slot 0
+    bits: object  # sent bits, slot 0 first
+    first: int  # compared slots are first to stop - 1
+    stop: int
+
 
 def _runs(flags):
     edges = np.diff(np.concatenate(([0], flags.astype(np.int8), [0])))
     return zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1))
 
 
-def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
-    t = as_time(t)
-    v = as_array(v, "waveform", t.size)
-    ui = as_number(ui, "ui")
-    if ui <= 0:
-        raise MeasureError("ui must be positive")
-    t_start = as_number(t_start, "t_start")
-    threshold = as_number(threshold, "threshold")
-    steps = as_integer(steps, "steps", 2)
-    max_latency = as_integer(max_latency, "max_latency", 0)
-    bits = as_bits(bits, "bits")
-    if bits.size < MIN_COMPARED:
-        raise MeasureError(f"{bits.size} bits given, need {MIN_COMPARED}")
+def record_samples(record, ui, steps, max_latency):
+    """Labels of the compared slots, their samples at every slot and phase, and which lie in the record."""
+    t = as_time(record.t)
+    v = as_array(record.v, "waveform", t.size)
+    t_start = as_number(record.t_start, "t_start")
+    bits = as_bits(record.bits, "bits")
+    first = as_integer(record.first, "first slot", 0)
+    stop = as_integer(record.stop, "stop slot", first + 1)
+    if stop > bits.size:
+        raise MeasureError(f"compared slots end at {stop}, past the {bits.size} bits sent")
 
-    # Samples per slot and phase
-    slots = np.arange(bits.size + max_latency)
+    slots = np.arange(first, stop + max_latency)
     phases = np.arange(steps) / steps
     inside = (t_start + slots * ui >= t[0]) & (t_start + (slots + phases[-1]) * ui <= t[-1])
     samples = np.interp(t_start + (slots[None, :] + phases[:, None]) * ui, t, v)
+    return bits[first:stop], samples, inside
+
+
+def union_eye(records, ui, threshold=0.0, steps=64, max_latency=8, whole=True):
+    """One eye over the compared slots of every record, at a latency and phase common to all. With WHOLE,
+    a latency counts only where every compared slot lies inside its record; otherwise slots outside are
+    left out."""
+    ui = as_number(ui, "ui")
+    if ui <= 0:
+        raise MeasureError("ui must be positive")
+    threshold = as_number(threshold, "threshold")
+    steps = as_integer(steps, "steps", 2)
+    max_latency = as_integer(max_latency, "max_latency", 0)
+    if not records:
+        raise MeasureError("no records given")
+    prepared = [record_samples(record, ui, steps, max_latency) for record in records]
+    total = sum(labels.size for labels, _, _ in prepared)
+    if total < MIN_COMPARED:
+        raise MeasureError(f"{total} slots compared, need {MIN_COMPARED}")
 
     # Opening per latency and phase
     opening = np.full((max_latency + 1, steps), np.nan)
     is_open = np.zeros((max_latency + 1, steps), dtype=bool)
     for latency in range(max_latency + 1):
-        used = inside[latency:latency + bits.size]
-        labels = bits[used]
-        if labels.size < MIN_COMPARED or labels.all() or not labels.any():
-            continue
-        block = samples[:, latency:latency + bits.size][:, used]
-        lowest_one = block[:, labels == 1].min(axis=1)
-        highest_zero = block[:, labels == 0].max(axis=1)
-        opening[latency] = lowest_one - highest_zero
-        is_open[latency] = (lowest_one > threshold) & (highest_zero < threshold)
+        labels, blocks = [], []
+        for bits, samples, inside in prepared:
+            used = inside[latency:latency + bits.size]
+            if whole and not used.all():
+                break
+            labels.append(bits[used])
+            blocks.append(samples[:, latency:latency + bits.size][:, used])
+        else:
+            labels = np.concatenate(labels)
+            if labels.size < MIN_COMPARED or labels.all() or not labels.any():
+                continue
+            block = np.concatenate(blocks, axis=1)
+            lowest_one = block[:, labels == 1].min(axis=1)
+            highest_zero = block[:, labels == 0].max(axis=1)
+            opening[latency] = lowest_one - highest_zero
+            is_open[latency] = (lowest_one > threshold) & (highest_zero < threshold)
     if np.all(np.isnan(opening)):
         raise MeasureError(f"no latency up to {max_latency} UI has {MIN_COMPARED} bits of both values inside the record")
 
@@ -275,6 +323,14 @@ def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
     centre = (start + stop - 1) / 2 / steps
     latency = int(np.floor(centre))
     return Eye(float(min(length, steps) / steps), float(height), float(centre - latency), latency)
+
+
+def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
+    """Eye of one record over every bit sent, leaving out slots that fall outside it."""
+    bits = as_bits(bits, "bits")
+    if bits.size < MIN_COMPARED:
+        raise MeasureError(f"{bits.size} bits given, need {MIN_COMPARED}")
+    return union_eye([Record(t, v, t_start, bits, 0, bits.size)], ui, threshold, steps, max_latency, whole=False)
 
 
 # SUPPLY ENERGY
@@ -308,3 +364,50 @@ def energy_per_bit(t, supplies, t_from, t_to, bits):
     if total <= 0:
         raise MeasureError(f"net supply energy is {total:.4g} J, not positive; check the sign of each supply current")
     return total / bits
+
+
+def slot_energies(t, supplies, t_first, ui, count):
+    """Supply energy in each of COUNT consecutive slots of UI seconds from T_FIRST."""
+    t = as_time(t)
+    t_first = as_number(t_first, "t_first")
+    ui = as_number(ui, "ui")
+    if ui <= 0:
+        raise MeasureError("ui must be positive")
+    count = as_integer(count, "count", 1)
+    boundaries = t_first + ui * np.arange(count + 1)
+    if not t[0] <= boundaries[0] or not boundaries[-1] <= t[-1]:
+        raise MeasureError(f"slots {boundaries[0]:.6g} to {boundaries[-1]:.6g} s lie outside the record "
+                           f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    if not supplies:
+        raise MeasureError("no supplies given")
+
+    power = np.zeros(t.size)
+    for name, entry in supplies.items():
+        try:
+            volts, current = entry
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"supply {name} must be given as (volts, current)") from error
+        volts = as_number(volts, f"supply {name} voltage")
+        if volts <= 0:
+            raise MeasureError(f"supply {name} voltage is {volts:g} V, not positive")
+        power -= volts * as_array(current, f"supply {name} current", t.size)
+
+    # Energy at each boundary from the trapezoid rule, with the boundary points inserted
+    grid = np.union1d(t, boundaries)
+    level = np.interp(grid, t, power)
+    energy = np.concatenate(([0.0], np.cumsum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))))
+    return np.diff(np.interp(boundaries, grid, energy))
+
+
+def balanced_energy_per_bit(energies, bits):
+    """Energy a bit with ones and zeros weighted equally: the mean of the slot energies of each value."""
+    energies = as_array(energies, "slot energies")
+    bits = as_bits(bits, "bits")
+    if bits.size != energies.size:
+        raise MeasureError(f"{bits.size} bits against {energies.size} slot energies")
+    if bits.all() or not bits.any():
+        raise MeasureError("the slots hold one bit value only")
+    total = 0.5 * (energies[bits == 1].mean() + energies[bits == 0].mean())
+    if total <= 0:
+        raise MeasureError(f"net supply energy is {total:.4g} J a bit, not positive; check the sign of each supply current")
+    return float(total)

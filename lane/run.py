@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 import sys
@@ -8,13 +9,29 @@ from lane import deck, measure, spice
 from lane.prbs import prbs
 from lane.stimulus import SEEDS, stimulus
 
-# Three runs a corner keep the lane's wall clock near that of one 216-bit run.
-RUNS = {"tt": 3, "ss": 3, "ff": 3}
-BITS_PER_RUN = {2: 312, 3: 216}
+# Three runs a corner keep the lane's wall clock near that of one run. Each run starts cold, so it
+# repeats the last SETTLE_BITS + TAIL_BITS sent bits of the run before it and compares its own slots
+# from SETTLE_BITS on. TAIL_BITS are sent after a run's last compared slot, so that slot's eye closes on
+# the true next bit and not on the word that the serializer repeats once the stream ends.
+RUNS = 3
+BITS_PER_RUN = 224
 SETTLE = 32e-9              # strobe running, divider released and the first words flushed
+SETTLE_BITS = math.ceil(SETTLE / deck.UI)
+TAIL_BITS = 4
+STRIDE = BITS_PER_RUN - SETTLE_BITS - TAIL_BITS
 MAX_OFFSET_BITS = 64
 DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
+MODEL_TAIL_BITS = 48        # held past the last slot, so the model's record covers the eye's latency
+
+
+def run_starts(runs=RUNS):
+    return [part * STRIDE for part in range(runs)]
+
+
+def sent_bits(runs=RUNS):
+    """The DQ's PRBS over every slot that a run of the corner sends, first slot of the first run first."""
+    return numpy.array(prbs(15, run_starts(runs)[-1] + BITS_PER_RUN, SEEDS["dq"]), dtype=numpy.uint8)
 
 
 def received_stream(t, waves):
@@ -30,25 +47,65 @@ def received_stream(t, waves):
     return numpy.array(stream, dtype=numpy.uint8), edges
 
 
+def strobe_phases(t, waves, level, first, stop):
+    """Rising crossings of strobe_out and strobe_outb over the compared slots, after the bit reference grid."""
+    window = (t > deck.CLOCK_START + first * deck.UI) & (t < deck.CLOCK_START + stop * deck.UI)
+    return [measure.crossing_times(t[window], waves[name][window], level, "rise") - deck.CLOCK_START
+            for name in ("strobe_out", "strobe_outb")]
+
+
 def measure_run(corner, folder, sent, vref_volts):
+    """Bits, eye records and slicer instants of one run whose sent bits are SENT."""
     t, waves = measure.read_wrdata(folder / "lane.txt", [*deck.RECORDED, *deck.SUPPLIES])
     received, _ = received_stream(t, waves)
-    offset, errors = measure.align(sent, received, MAX_OFFSET_BITS)
-    compared, errors = measure.compare(sent, received, offset)
+    offset, _ = measure.align(sent, received, MAX_OFFSET_BITS)
+    first, stop = SETTLE_BITS, sent.size - TAIL_BITS
+    compared, errors = measure.compare_slots(sent, received, offset, first, stop)
 
-    window = t >= SETTLE
-    read = measure.eye(t[window], waves["ctle_diff"][window], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
-    write = measure.eye(t[window], waves["far_pad"][window] - vref_volts, deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
+    # Every run's first bit is at CLOCK_START, so all runs share one phase.
+    read = measure.Record(t, waves["ctle_diff"], deck.CLOCK_START, sent, first, stop)
+    write = measure.Record(t, waves["far_pad"] - vref_volts, deck.CLOCK_START, sent, first, stop)
+    strobe = strobe_phases(t, waves, 0.5 * corner.vdd, first, stop)
+    return {"t": t, "waves": waves, "compared": compared, "errors": errors, "offset": offset, "read": read,
+            "write": write, "strobe": strobe}
 
-    # The strobe path serves the whole byte, so a DQ of the byte carries an eighth of it.
-    bits = int((t[-1] - SETTLE) / deck.UI)
-    energy = {}
+
+def run_energy(corner, result, delay_ui):
+    """Energy of each compared slot, taken between the far pad's bit boundaries (DELAY_UI after the bit
+    reference times): the data path's and the strobe path's."""
+    read, t, waves = result["read"], result["t"], result["waves"]
+    start = deck.CLOCK_START + (read.first + delay_ui) * deck.UI
+    energies = {}
     for group in ("data", "strobe"):
         names = [name for name in deck.SUPPLIES if (name in deck.STROBE_SUPPLIES) == (group == "strobe")]
         supplies = {name: (corner.vddq if "vddq" in name else corner.vdd, waves[name]) for name in names}
-        energy[group] = measure.energy_per_bit(t, supplies, SETTLE, SETTLE + bits * deck.UI, bits)
-    return {"compared": compared, "errors": errors, "offset": offset, "read": read, "write": write,
-            "energy": energy["data"] + energy["strobe"], "energy_byte": energy["data"] + energy["strobe"] / DQ_PER_STROBE}
+        energies[group] = measure.slot_energies(t, supplies, start, deck.UI, read.stop - read.first)
+    return energies
+
+
+def transistor_margins(model, results, runs=RUNS):
+    """The budget's margins on the lane's own equaliser output at its own slicer instants, over the
+    compared slots of every run, with the model folder's slicer offset and Vref ladder."""
+    from model import budget
+
+    values = budget.read_values(model / "values.txt")
+    ladder = budget.read_rows(model / "vref.txt", 2, block="vref", rows=budget.VREF_CODES)
+    period_ps = 2e12 * deck.UI
+    phases = [1e12 * measure.circular_phase(numpy.concatenate([result["strobe"][side] for result in results]),
+                                            2 * deck.UI) for side in (0, 1)]
+    records = []
+    for start, result in zip(run_starts(runs), results):
+        read = result["read"]
+        t_ps = 1e12 * (result["t"] - read.t_start + start * deck.UI)
+        records.append((t_ps, 1e3 * read.v, numpy.arange(start + read.first, start + read.stop)))
+    found = budget.union_margins(records, sent_bits(runs), phases, values, ladder)
+    decided = sum(slicer.decided for slicer in found.slicers)
+    expected = sum(record[2].size for record in records)
+    parities = {(int(slicer.phase_ps // (1e12 * deck.UI)) - slicer.latency_ui) % 2 for slicer in found.slicers}
+    if decided != expected or len(parities) != 2:
+        raise measure.MeasureError(f"the two slicers decide {decided} bits of the {expected} compared, "
+                                   f"of {len(parities)} parities")
+    return found, [phase % period_ps for phase in phases]
 
 
 def trained_codes(corner, jobs=3):
@@ -62,23 +119,43 @@ def trained_codes(corner, jobs=3):
     return found, {**figures, "vref_v": ladder[found.vref]}, model, eye_tb
 
 
-def model_eye(corner, model, eye_tb, lane_codes, count):
-    """Read eye at the equaliser output of the model, at the lane's codes, over the lane's own streams."""
-    from train import icarus, run as train_run
+def model_eye(corner, model, eye_tb, lane_codes, runs=RUNS):
+    """Read eye of the model at the lane's codes over exactly the slots that the lane compares, and the
+    budget's margins there. The DQ then repeats its last word as the lane's serializer does."""
+    from model import budget
+    from train import icarus
 
     folder = corner.folder / "model_eye"
     folder.mkdir(parents=True, exist_ok=True)
-    train_run.write_bits(folder / "bits.txt", count)
-    icarus.simulate(eye_tb, folder, {"params": model, "vref_code": lane_codes.vref, "delay_code": lane_codes.delay,
-                                     "bits_file": folder / "bits.txt"}, ("sample_even_ps", "sample_odd_ps"))
+    sent = sent_bits(runs)
+    stream = numpy.concatenate([sent, numpy.tile(sent[-8:], MODEL_TAIL_BITS // 8)])
+    neighbours = [prbs(15, stream.size, SEEDS[name]) for name in ("neighbour_a", "neighbour_b")]
+    (folder / "bits.txt").write_text("".join(f"{a} {b} {c}\n" for a, b, c in zip(stream, *neighbours)))
+    printed = icarus.simulate(eye_tb, folder, {"params": model, "vref_code": lane_codes.vref,
+                                               "delay_code": lane_codes.delay, "bits_file": folder / "bits.txt"},
+                              ("sample_even_ps", "sample_odd_ps"))
     try:
         table = numpy.loadtxt(folder / "eye.txt", ndmin=2)
     except (OSError, ValueError) as error:
         raise spice.SimulationError(f"the model's eye record is unreadable: {error}") from None
     if table.shape[1] != 2 or table.shape[0] < 100 or not numpy.all(numpy.isfinite(table)):
         raise spice.SimulationError("the model's eye record is not rows of time and level")
-    sent = prbs(15, count, SEEDS["dq"])
-    return measure.eye(1e-12 * table[:, 0], 1e-3 * table[:, 1], deck.UI, 0.0, sent, max_latency=EYE_LATENCY_BITS)
+
+    first, stop = SETTLE_BITS, sent.size - TAIL_BITS
+    found = measure.union_eye([measure.Record(1e-12 * table[:, 0], 1e-3 * table[:, 1], 0.0, sent, first, stop)],
+                              deck.UI, max_latency=EYE_LATENCY_BITS)
+    phases = [printed["sample_even_ps"], printed["sample_odd_ps"]]
+    values = budget.read_values(model / "values.txt")
+    ladder = budget.read_rows(model / "vref.txt", 2, block="vref", rows=budget.VREF_CODES)
+    margins = budget.union_margins([(table[:, 0], table[:, 1], numpy.arange(first, stop))], sent, phases, values,
+                                   ladder)
+    return found, margins, phases
+
+
+def signed_offset_ps(model_ps, transistor_ps):
+    """MODEL_PS - TRANSISTOR_PS within one strobe period, from -1 UI up to 1 UI."""
+    period = 2e12 * deck.UI
+    return (model_ps - transistor_ps + period / 2) % period - period / 2
 
 
 def finish_lane(jobs):
@@ -99,41 +176,77 @@ def finish_lane(jobs):
         spice.finish(job)
 
 
+def start_runs(corner, lane_codes, runs=RUNS):
+    jobs = []
+    for part, first in enumerate(run_starts(runs)):
+        drive = stimulus(corner, first, BITS_PER_RUN)
+        jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
+    return jobs
+
+
+def lane_results(corner, vref_volts, runs=RUNS):
+    sent = sent_bits(runs)
+    return [measure_run(corner, corner.folder / f"lane{part}", sent[first:first + BITS_PER_RUN], vref_volts)
+            for part, first in enumerate(run_starts(runs))]
+
+
+def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
+    results = lane_results(corner, found["vref_v"], runs)
+
+    # UNION EYES
+    read = measure.union_eye([result["read"] for result in results], deck.UI, max_latency=EYE_LATENCY_BITS)
+    write = measure.union_eye([result["write"] for result in results], deck.UI, max_latency=EYE_LATENCY_BITS)
+
+    # ENERGY
+    # The termination draws current on a zero alone, and the compared slots hold more zeros than ones, so the
+    # slot energies of ones and of zeros are weighted equally, as a stream of half ones would.
+    # The strobe path serves the whole byte, so a DQ of the byte carries an eighth of it.
+    delay_ui = write.latency + write.phase_ui - 0.5
+    energies = [run_energy(corner, result, delay_ui) for result in results]
+    labels = numpy.concatenate([result["read"].bits[result["read"].first:result["read"].stop] for result in results])
+    data, strobe = (numpy.concatenate([energy[group] for energy in energies]) for group in ("data", "strobe"))
+
+    # MODEL AGAINST TRANSISTORS
+    margins, phases = transistor_margins(model, results, runs)
+    modelled, model_margins, model_phases = model_eye(corner, model, eye_tb, lane_codes, runs)
+
+    return {
+        **found,
+        **{f"received_offset_bits_{part}": result["offset"] for part, result in enumerate(results)},
+        "bits_compared": sum(result["compared"] for result in results),
+        "bit_errors": sum(result["errors"] for result in results),
+        "read_eye_width_ui": read.width_ui,
+        "read_eye_height_mv": 1e3 * read.height,
+        "model_read_eye_width_ui": modelled.width_ui,
+        "model_read_eye_height_mv": 1e3 * modelled.height,
+        "read_eye_width_error_pct": 100 * abs(modelled.width_ui - read.width_ui) / read.width_ui,
+        "read_eye_width_model_minus_transistors_pct": 100 * (modelled.width_ui - read.width_ui) / read.width_ui,
+        "write_eye_height_mv": 1e3 * write.height,
+        "transistor_margin_left_ui": margins.margin_left_ui,
+        "transistor_margin_right_ui": margins.margin_right_ui,
+        "model_margin_left_ui": model_margins.margin_left_ui,
+        "model_margin_right_ui": model_margins.margin_right_ui,
+        "transistor_sample_even_ps": phases[0],
+        "transistor_sample_odd_ps": phases[1],
+        "model_sample_offset_even_ps": signed_offset_ps(model_phases[0], phases[0]),
+        "model_sample_offset_odd_ps": signed_offset_ps(model_phases[1], phases[1]),
+        "energy_pj_per_bit": 1e12 * measure.balanced_energy_per_bit(data + strobe, labels),
+        "energy_byte_pj_per_bit": 1e12 * measure.balanced_energy_per_bit(data + strobe / DQ_PER_STROBE, labels),
+        "zeros_pct": 100 * (1 - labels.mean()),
+    }
+
+
 def main():
     corner = spice.Corner.from_environment()
     lane_codes, found, model, eye_tb = trained_codes(corner)
 
     # LANE RUNS
-    runs = RUNS.get(corner.name, 2)
-    jobs, sent = [], []
-    for part in range(runs):
-        drive = stimulus(corner, part * BITS_PER_RUN[runs], BITS_PER_RUN[runs])
-        sent.append(numpy.array(drive.bits, dtype=numpy.uint8))
-        jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
-    finish_lane(jobs)
-    results = [measure_run(corner, corner.folder / f"lane{part}", sent[part], found["vref_v"]) for part in range(runs)]
-
-    # MODEL AGAINST TRANSISTORS
-    width = min(result["read"].width_ui for result in results)
-    modelled = model_eye(corner, model, eye_tb, lane_codes, runs * BITS_PER_RUN[runs])
+    finish_lane(start_runs(corner, lane_codes))
+    figures = lane_figures(corner, lane_codes, found, model, eye_tb)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures = {
-        **found,
-        **{f"received_offset_bits_{part}": result["offset"] for part, result in enumerate(results)},
-        "bits_compared": sum(result["compared"] for result in results),
-        "bit_errors": sum(result["errors"] for result in results),
-        "read_eye_width_ui": width,
-        "read_eye_height_mv": 1e3 * min(result["read"].height for result in results),
-        "model_read_eye_width_ui": modelled.width_ui,
-        "model_read_eye_height_mv": 1e3 * modelled.height,
-        "read_eye_width_error_pct": 100 * abs(modelled.width_ui - width) / width,
-        "write_eye_height_mv": 1e3 * min(result["write"].height for result in results),
-        "energy_pj_per_bit": 1e12 * sum(result["energy"] for result in results) / len(results),
-        "energy_byte_pj_per_bit": 1e12 * sum(result["energy_byte"] for result in results) / len(results),
-        "cpu_seconds": cpu,
-        "cpu_seconds_per_bit": cpu / sum(result["compared"] for result in results),
-    }
+    figures["cpu_seconds"] = cpu
+    figures["cpu_seconds_per_bit"] = cpu / figures["bits_compared"]
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
     return 0

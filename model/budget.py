@@ -37,6 +37,7 @@ class SlicerEye:
     margin_right_ui: float
     bathtub_phase_ps: np.ndarray
     bathtub_ber: np.ndarray
+    decided: int = 0  # bits behind the opening
 
 
 @dataclass(frozen=True)
@@ -84,6 +85,8 @@ def slicer_phases(sample_phases_ps, ui_ps):
 
 
 # EYE AROUND ONE SLICER
+# A record is (t, y, slots): a waveform in ps on the bits' own time axis (bit k's reference time at
+# k UI) and the slots of the bits that it decides. Several records make one eye over all their slots.
 
 def decided_bits(bits, parity):
     index = np.arange(parity, bits.size, 2)
@@ -92,8 +95,12 @@ def decided_bits(bits, parity):
 
 def inner_levels(t, y, index, levels, offsets_ps, ui_ps):
     """Lowest level of the ones and highest of the zeros at each offset after the bits' reference times."""
-    times = index[None, :] * ui_ps + offsets_ps[:, None]
-    waves = np.interp(times, t, y)
+    return union_levels([(t, y, index)], levels, offsets_ps, ui_ps)
+
+
+def union_levels(chosen, levels, offsets_ps, ui_ps):
+    waves = np.concatenate([np.interp(index[None, :] * ui_ps + offsets_ps[:, None], t, y) for t, y, index in chosen],
+                           axis=1)
     ones = levels == 1
     return waves[:, ones].min(axis=1), waves[:, ~ones].max(axis=1)
 
@@ -115,7 +122,7 @@ def edge(offsets, opening, centre, step):
     return abs(crossing - offsets[centre])
 
 
-def slicer_eye(t, y, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
+def union_slicer_eye(records, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
     window = ui_ps + 2 * grid_ps
 
     # Decided bit
@@ -124,23 +131,25 @@ def slicer_eye(t, y, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
     for latency in range(LATENCY_UI_MAX + 1):
         offset = phase_ps % ui_ps + latency * ui_ps
         parity = (int(phase_ps // ui_ps) - latency) % 2
-        index, levels = decided_bits(bits, parity)
-        keep = usable(index, offset, window, t, ui_ps)
-        index, levels = index[keep], levels[keep]
-        if index.size == 0 or np.all(levels == levels[0]):
+        chosen = []
+        for t, y, slots in records:
+            index = slots[slots % 2 == parity]
+            chosen.append((t, y, index[usable(index, offset, window, t, ui_ps)]))
+        levels = bits[np.concatenate([index for _, _, index in chosen])]
+        if levels.size == 0 or np.all(levels == levels[0]):
             continue
-        low, high = inner_levels(t, y, index, levels, np.array([offset]), ui_ps)
+        low, high = union_levels(chosen, levels, np.array([offset]), ui_ps)
         opening = min(low[0] - nominal_mv, nominal_mv - high[0])
         if best is None or opening > best[0]:
-            best = (opening, latency, offset, index, levels)
+            best = (opening, latency, offset, chosen, levels)
     if best is None:
         raise BudgetError(f"the slicer at {phase_ps:g} ps finds no bits of both values a UI inside the record")
-    _, latency, offset, index, levels = best
+    _, latency, offset, chosen, levels = best
 
     # Edges at each threshold
     count = int(np.ceil(window / grid_ps))
     offsets = offset + grid_ps * np.arange(-count, count + 1)
-    low, high = inner_levels(t, y, index, levels, offsets, ui_ps)
+    low, high = union_levels(chosen, levels, offsets, ui_ps)
     lefts, rights = [], []
     for threshold in thresholds_mv:
         opening = np.minimum(low - threshold, threshold - high)
@@ -150,7 +159,12 @@ def slicer_eye(t, y, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
             continue
         lefts.append(edge(offsets, opening, count, -1))
         rights.append(edge(offsets, opening, count, 1))
-    return latency, min(lefts), min(rights), offsets - offset
+    return latency, min(lefts), min(rights), offsets - offset, levels.size
+
+
+def slicer_eye(t, y, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
+    records = [(t, y, np.arange(bits.size))]
+    return union_slicer_eye(records, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps)[:4]
 
 
 # MARGINS
@@ -166,16 +180,32 @@ def bathtub(relative_ps, left_ps, right_ps):
 
 
 def margins(eye_t_ps, eye_y_mv, bits, sample_phases_ps, values, vref_table):
-    t = as_time(eye_t_ps)
-    y = as_array(eye_y_mv, "eye waveform", t.size)
+    bits = as_bits(bits, "bits")
+    return union_margins([(eye_t_ps, eye_y_mv, np.arange(bits.size))], bits, sample_phases_ps, values, vref_table)
+
+
+def union_margins(records, bits, sample_phases_ps, values, vref_table):
+    """Margins of both slicers over the slots of every record, each record given as (t_ps, y_mv, slots)."""
     bits = as_bits(bits, "bits")
     if np.all(bits == bits[0]):
         raise BudgetError("the bits sent are all one value")
+    if not records:
+        raise BudgetError("no records given")
+    checked = []
+    for t, y, slots in records:
+        t = as_time(t)
+        y = as_array(y, "eye waveform", t.size)
+        slots = np.asarray(slots)
+        if slots.ndim != 1 or slots.size == 0 or not np.issubdtype(slots.dtype, np.integer):
+            raise BudgetError("the slots of a record must be a non-empty array of bit indices")
+        if slots.min() < 0 or slots.max() >= bits.size:
+            raise BudgetError(f"slots {slots.min()} to {slots.max()} lie outside the {bits.size} bits")
+        checked.append((t, y, slots))
     ui_ps = value(values, "ui_ps")
     if ui_ps <= 0:
         raise BudgetError(f"ui_ps is {ui_ps:g}")
     phases = slicer_phases(sample_phases_ps, ui_ps)
-    grid_ps = float(np.median(np.diff(t)))
+    grid_ps = float(np.median(np.concatenate([np.diff(t) for t, _, _ in checked])))
 
     # Slicer threshold
     # The 3-sigma offset and half a Vref step apply both ways, because the shared Vref is trained
@@ -189,11 +219,12 @@ def margins(eye_t_ps, eye_y_mv, bits, sample_phases_ps, values, vref_table):
 
     slicers = []
     for phase in phases:
-        latency, left, right, relative = slicer_eye(t, y, bits, phase, thresholds, nominal, ui_ps, grid_ps)
+        latency, left, right, relative, decided = union_slicer_eye(checked, bits, phase, thresholds, nominal, ui_ps,
+                                                                   grid_ps)
         slicers.append(SlicerEye(
             phase_ps=float(phase), latency_ui=latency, left_ps=left, right_ps=right,
             margin_left_ui=margin_ui(left, ui_ps), margin_right_ui=margin_ui(right, ui_ps),
-            bathtub_phase_ps=phase + relative, bathtub_ber=bathtub(relative, left, right)))
+            bathtub_phase_ps=phase + relative, bathtub_ber=bathtub(relative, left, right), decided=decided))
     return Budget(
         ui_ps=ui_ps, margin_left_ui=min(slicer.margin_left_ui for slicer in slicers),
         margin_right_ui=min(slicer.margin_right_ui for slicer in slicers),

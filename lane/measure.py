@@ -335,37 +335,6 @@ def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
 
 # SUPPLY ENERGY
 
-def energy_per_bit(t, supplies, t_from, t_to, bits):
-    t = as_time(t)
-    t_from = as_number(t_from, "t_from")
-    t_to = as_number(t_to, "t_to")
-    if not t[0] <= t_from < t_to <= t[-1]:
-        raise MeasureError(f"window {t_from:.6g} to {t_to:.6g} s is empty or outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
-    bits = as_integer(bits, "bits", 1)
-    if not supplies:
-        raise MeasureError("no supplies given")
-
-    window = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
-    total = 0.0
-    for name, entry in supplies.items():
-        try:
-            volts, current = entry
-        except (TypeError, ValueError) as error:
-            raise MeasureError(f"supply {name} must be given as (volts, current)") from error
-        volts = as_number(volts, f"supply {name} voltage")
-        if volts <= 0:
-            raise MeasureError(f"supply {name} voltage is {volts:g} V, not positive")
-        current = np.interp(window, t, as_array(current, f"supply {name} current", t.size))
-
-        # An ngspice source current is positive into its + node, so a delivering rail reads negative.
-        charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(window))
-        total -= volts * charge
-
-    if total <= 0:
-        raise MeasureError(f"net supply energy is {total:.4g} J, not positive; check the sign of each supply current")
-    return total / bits
-
-
 def slot_energies(t, supplies, t_first, ui, count):
     """Supply energy in each of COUNT consecutive slots of UI seconds from T_FIRST."""
     t = as_time(t)

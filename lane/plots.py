@@ -8,31 +8,38 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from lane import deck, measure  # noqa: E402
-from lane.prbs import prbs  # noqa: E402
-from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, RUNS, SETTLE  # noqa: E402
-from lane.stimulus import SEEDS  # noqa: E402
+from lane.run import BITS_PER_RUN, EYE_LATENCY_BITS, SETTLE_BITS, TAIL_BITS, run_starts, sent_bits  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent.parent / "doc" / "img"
 
 
 def read_eye(folder, corner):
-    """Eye diagram of the equaliser output, two UI wide, folded on the eye centre the measurement found."""
-    t, waves = measure.read_wrdata(folder / "lane0" / "lane.txt", ["ctle_diff"])
-    keep = t > SETTLE
-    t, v = t[keep], waves["ctle_diff"][keep]
-    grid = numpy.arange(t[0], t[-1], 2e-12)
-    volts = measure.sample(t, v, grid)
-    found = measure.eye(t, v, deck.UI, 0.0, prbs(15, BITS_PER_RUN[RUNS.get(corner, 2)], SEEDS["dq"]), max_latency=EYE_LATENCY_BITS)
+    """Eye diagram of the equaliser output over the compared slots of every run, two UI wide, folded on the
+    centre of the eye that the runs make together."""
+    sent = sent_bits()
+    records = []
+    for part, first in enumerate(run_starts()):
+        t, waves = measure.read_wrdata(folder / f"lane{part}" / "lane.txt", ["ctle_diff"])
+        records.append(measure.Record(t, waves["ctle_diff"], deck.CLOCK_START, sent[first:first + BITS_PER_RUN],
+                                      SETTLE_BITS, BITS_PER_RUN - TAIL_BITS))
+    found = measure.union_eye(records, deck.UI, max_latency=EYE_LATENCY_BITS)
     centre = (found.latency + found.phase_ui) * deck.UI
-    phase = (grid - centre + deck.UI) % (2 * deck.UI)
+
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(1e12 * phase, 1e3 * volts, ",", color="tab:blue", alpha=0.4)
+    for record in records:
+        grid = numpy.arange(record.t_start + record.first * deck.UI + centre - deck.UI / 2,
+                            record.t_start + record.stop * deck.UI + centre - deck.UI / 2, 2e-12)
+        volts = measure.sample(record.t, record.v, grid)
+        phase = (grid - record.t_start - centre + deck.UI) % (2 * deck.UI)
+        axes.plot(1e12 * phase, 1e3 * volts, ",", color="tab:blue", alpha=0.4)
+    axes.axvline(1e12 * deck.UI, color="black", linestyle=":", linewidth=0.8)
     axes.set_xlabel("time within two UI (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Read eye at the equaliser output, {corner}, schematic")
+    axes.set_title(f"Read eye at the equaliser output, {corner}, schematic, {len(records)} runs")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(IMAGES / f"read_eye_{corner}.png")
+    return found
 
 
 def delay_curve(folder, corner):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import budget
-from model.budget import BudgetError, margins, q_factor, supply_cost_ui
+from model.budget import BudgetError, margins, q_factor, supply_cost_ui, union_margins
 
 UI = 625.0
 DELAY = 1100.0  # first bit boundary of the synthetic eye
@@ -132,6 +132,69 @@ def test_bathtub_meets_margins():
     right = phase > slicer.phase_ps
     crossing = np.interp(np.log(budget.BER_TARGET), np.log(ber[right]), phase[right])
     assert crossing - slicer.phase_ps == pytest.approx(slicer.margin_right_ui * UI, abs=0.5)
+
+
+# SEVERAL RECORDS
+# Two records of one stream, each deciding its own half of the slots, with every edge of the second
+# LATE_PS later.
+
+LATE_PS = 50.0
+
+
+def split_records(bits, late_first):
+    t, y = trapezoid_eye(bits, 100.0, 100.0, 100.0)
+    half = bits.size // 2
+    early = (t, y, np.arange(0, half))
+    late = (t + LATE_PS, y, np.arange(half, bits.size))
+    return [late, early] if late_first else [early, late]
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_union_takes_each_record_on_its_worse_side(late_first):
+    bits = random_bits()
+    phases = [CENTRE + 10.0, CENTRE + UI + 10.0]
+    result = union_margins(split_records(bits, late_first), bits, phases, make_values(), vref_table())
+    loss = expected_losses(100.0, 100.0, 100.0)[0]
+    for slicer in result.slicers:
+        assert slicer.left_ps == pytest.approx(UI / 2 + 10.0 - LATE_PS - loss, abs=0.5)
+        assert slicer.right_ps == pytest.approx(UI / 2 - 10.0 - loss, abs=0.5)
+    assert [slicer.decided for slicer in result.slicers] == [bits.size // 2] * 2
+    assert result.margin_left_ui == pytest.approx((UI / 2 + 10.0 - LATE_PS - loss - SKEW - JITTER) / UI, abs=0.001)
+
+
+def test_union_of_one_record_is_the_plain_margins():
+    bits = random_bits()
+    t, y = trapezoid_eye(bits, 200.0, 100.0, 100.0)
+    phases = [CENTRE + 20.0, CENTRE + UI - 30.0]
+    plain = margins(t, y, bits, phases, make_values(), vref_table())
+    union = union_margins([(t, y, np.arange(bits.size))], bits, phases, make_values(), vref_table())
+    assert (plain.margin_left_ui, plain.margin_right_ui) == (union.margin_left_ui, union.margin_right_ui)
+
+
+def test_union_leaves_out_slots_of_no_record():
+    bits = random_bits()
+    t, y = trapezoid_eye(bits, 100.0, 100.0, 100.0)
+    spoiled = y.copy()
+    spoiled[(t > DELAY + 60 * UI) & (t < DELAY + 70 * UI)] = 0.0
+    phases = [CENTRE, CENTRE + UI]
+    kept = np.r_[np.arange(0, 55), np.arange(75, bits.size)]
+    clean = union_margins([(t, y, kept)], bits, phases, make_values(), vref_table())
+    result = union_margins([(t, spoiled, kept)], bits, phases, make_values(), vref_table())
+    assert result.margin_left_ui == pytest.approx(clean.margin_left_ui, abs=1e-9)
+    assert margins(t, spoiled, bits, phases, make_values(), vref_table()).margin_left_ui < 0
+
+
+@pytest.mark.parametrize("slots", [np.arange(0, 200), np.arange(-1, 10), np.arange(10) + 0.5, np.array([], int)])
+def test_union_bad_slots(slots):
+    bits = random_bits()
+    t, y = trapezoid_eye(bits, 100.0, 100.0, 100.0)
+    with pytest.raises(BudgetError):
+        union_margins([(t, y, slots)], bits, [CENTRE], make_values(), vref_table())
+
+
+def test_union_needs_records():
+    with pytest.raises(BudgetError):
+        union_margins([], random_bits(), [CENTRE], make_values(), vref_table())
 
 
 # SUPPLY COST

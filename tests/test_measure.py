@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane.measure import MeasureError, align, compare, crossing_times, energy_per_bit, eye, read_wrdata, sample
+from lane.measure import (MeasureError, Record, align, balanced_energy_per_bit, compare, compare_slots, crossing_times, eye,
+                          read_wrdata, sample, slot_energies, union_eye)
 from lane.prbs import prbs
 
 CASES = Path(__file__).parent / "cases"
@@ -242,39 +243,134 @@ def test_eye_bad_input():
         eye(t, v, -UI, 0.0, BITS)
 
 
+# EYE OVER COMPARED SLOTS AND OVER SEVERAL RECORDS
+
+def shifted_record(skew, first=8, stop=120, garbage=False):
+    """The trapezoid eye of BITS with every edge through zero SKEW UI late, compared over FIRST to STOP - 1."""
+    levels = np.where(BITS == 1, AMPLITUDE, -AMPLITUDE)
+    t, v = trapezoid(levels, delay=2.3 + skew, rise=0.3 * UI, skew=0.0)
+    if garbage:
+        # Slots outside the compared ones are flattened to zero, which closes any eye that holds them.
+        grid = np.arange(0, t[-1], UI / 64)
+        values = np.interp(grid, t, v)
+        slot = np.floor(grid / UI - 2.3 - skew).astype(int)
+        values[(slot < first) | (slot >= stop)] = 0.0
+        t, v = grid, values
+    return Record(t, v, 0.0, BITS, first, stop)
+
+
+def test_union_eye_known_eye_over_compared_slots():
+    record = shifted_record(0.0, first=20, stop=100, garbage=True)
+    found = union_eye([record], UI)
+    assert found.latency == 2
+    assert abs(found.width_ui - 1.0) <= 1 / 64
+    assert found.height == pytest.approx(2 * AMPLITUDE, rel=1e-6)
+    assert eye(record.t, record.v, UI, 0.0, BITS).width_ui == 0.0
+
+
+@pytest.mark.parametrize("skews", [(0.1, -0.15), (-0.15, 0.1)])
+def test_union_of_two_records_in_both_orders(skews):
+    early, late = (shifted_record(skew) for skew in skews)
+    alone = [union_eye([record], UI) for record in (early, late)]
+    both = union_eye([early, late], UI)
+    assert both == union_eye([late, early], UI)
+    assert both.width_ui <= min(found.width_ui for found in alone)
+    assert abs(both.width_ui - (1 - 0.25)) <= 1 / 64
+    assert all(abs(found.width_ui - 1.0) <= 1 / 64 for found in alone)
+    assert both.height == pytest.approx(2 * AMPLITUDE, rel=1e-6)
+
+
+def test_union_eye_needs_every_compared_slot_in_the_record():
+    record = shifted_record(0.0, first=8, stop=120)
+    short = record._replace(t=record.t[record.t < 110 * UI], v=record.v[record.t < 110 * UI])
+    with pytest.raises(MeasureError, match="no latency"):
+        union_eye([short], UI)
+    assert union_eye([short], UI, whole=False).width_ui > 0.9
+
+
+@pytest.mark.parametrize("change", [{"first": 100, "stop": 130}, {"stop": 140}, {"first": -1}, {"bits": BITS * 2}])
+def test_union_eye_bad_record(change):
+    with pytest.raises(MeasureError):
+        union_eye([shifted_record(0.0)._replace(**change)], UI)
+
+
+def test_union_eye_needs_records():
+    with pytest.raises(MeasureError):
+        union_eye([], UI)
+
+
+# BIT COMPARISON OVER COMPARED SLOTS
+
+@pytest.mark.parametrize("offset", [12, -12])
+def test_compare_slots_leading_and_lagging(offset):
+    sent = prbs(7, 127)
+    received = np.concatenate([np.zeros(max(-offset, 0), np.uint8), sent[max(offset, 0):]])
+    received[40 - offset] ^= 1  # compared
+    received[10 - offset] ^= 1 if offset < 10 else 0  # ahead of the compared slots
+    assert compare_slots(sent, received, offset, 30, 100) == (70, 1)
+
+
+@pytest.mark.parametrize("offset, first, stop", [(12, 5, 100), (-12, 30, 120), (0, 30, 200), (0, 30, 30)])
+def test_compare_slots_outside_the_record(offset, first, stop):
+    sent = prbs(7, 127)
+    received = sent[max(offset, 0):max(offset, 0) + 100]
+    with pytest.raises(MeasureError):
+        compare_slots(sent, received, offset, first, stop)
+
+
 # SUPPLY ENERGY
 
-def test_energy_per_bit_known_load():
+def test_slot_energies_known_load():
     t = np.linspace(0, 12e-9, 121)
     core = -(1e-3 + 1e-3 * t / 10e-9)  # delivering, ramps 1 to 2.2 mA
     returned = np.full(t.size, 0.5e-3)  # absorbing
-    energy = energy_per_bit(t, {"vdd": (1.8, core), "vddq": (1.8, returned)}, 0.33e-9, 10.33e-9, 16)
+    energies = slot_energies(t, {"vdd": (1.8, core), "vddq": (1.8, returned)}, 0.33e-9, 0.625e-9, 16)
     charge = 1e-3 * 10e-9 + 1e-3 * (10.33e-9**2 - 0.33e-9**2) / 2 / 10e-9
-    expected = 1.8 * (charge - 0.5e-3 * 10e-9) / 16
-    assert energy == pytest.approx(expected, rel=1e-3, abs=0)
+    assert energies.sum() == pytest.approx(1.8 * (charge - 0.5e-3 * 10e-9), rel=1e-9)
+    assert energies[1] - energies[0] == pytest.approx(1.8 * 1e-3 * 0.625e-9**2 / 10e-9, rel=1e-6)
 
 
-def test_energy_per_bit_ngspice_file():
+def test_slot_energies_ngspice_file():
     t, vectors = read_wrdata(CASES / "measure_wrdata_single.txt", ["i(vdd)"])
-    energy = energy_per_bit(t, {"vdd": (1.8, vectors["i(vdd)"])}, 1e-9, 3e-9, 2)
-    assert energy == pytest.approx(1.8 * 1.8e-3 * 2e-9 / 2, rel=1e-3, abs=0)
+    energies = slot_energies(t, {"vdd": (1.8, vectors["i(vdd)"])}, 1e-9, 1e-9, 2)
+    assert energies == pytest.approx([1.8 * 1.8e-3 * 1e-9] * 2, rel=1e-6)
 
 
 T = np.linspace(0, 10e-9, 11)
 LOAD = np.full(11, -1e-3)
 
 
-@pytest.mark.parametrize("supplies, t_from, t_to, bits", [
-    ({"vdd": (1.8, -LOAD)}, 1e-9, 9e-9, 8),
-    ({"vdd": (1.8, LOAD), "vddq": (1.8, -2 * LOAD)}, 1e-9, 9e-9, 8),
-    ({"vdd": (1.8, LOAD)}, 1e-9, 11e-9, 8),
-    ({"vdd": (1.8, LOAD)}, 5e-9, 5e-9, 8),
-    ({"vdd": (1.8, LOAD)}, 1e-9, 9e-9, 0),
-    ({"vdd": (1.8, LOAD[:5])}, 1e-9, 9e-9, 8),
-    ({"vdd": (1.8, np.r_[LOAD[:10], np.nan])}, 1e-9, 9e-9, 8),
-    ({"vdd": (-1.8, LOAD)}, 1e-9, 9e-9, 8),
-    ({}, 1e-9, 9e-9, 8),
+@pytest.mark.parametrize("supplies, t_first, ui, count", [
+    ({"vdd": (1.8, LOAD)}, 1e-9, 1e-9, 10),
+    ({"vdd": (1.8, LOAD)}, -1e-9, 1e-9, 2),
+    ({"vdd": (1.8, LOAD)}, 1e-9, 0.0, 8),
+    ({"vdd": (1.8, LOAD)}, 1e-9, 1e-9, 0),
+    ({"vdd": (1.8, LOAD[:5])}, 1e-9, 1e-9, 8),
+    ({"vdd": (1.8, np.r_[LOAD[:10], np.nan])}, 1e-9, 1e-9, 8),
+    ({"vdd": (-1.8, LOAD)}, 1e-9, 1e-9, 8),
+    ({"vdd": 1.8}, 1e-9, 1e-9, 8),
+    ({}, 1e-9, 1e-9, 8),
 ])
-def test_energy_per_bit_bad_input(supplies, t_from, t_to, bits):
+def test_slot_energies_bad_input(supplies, t_first, ui, count):
     with pytest.raises(MeasureError):
-        energy_per_bit(T, supplies, t_from, t_to, bits)
+        slot_energies(T, supplies, t_first, ui, count)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_balanced_energy_weights_ones_and_zeros_equally(order):
+    bits = np.array([0, 0, 0, 1, 0, 1, 0, 0, 1, 0])[::order]
+    energies = np.where(bits == 0, 3e-12, 1e-12)
+    assert balanced_energy_per_bit(energies, bits) == pytest.approx(2e-12)
+    assert energies.mean() == pytest.approx(2.4e-12)
+
+
+@pytest.mark.parametrize("energies, bits", [
+    (np.ones(4), np.ones(4)),
+    (np.ones(4), np.zeros(4)),
+    (np.ones(3), np.array([0, 1, 0, 1])),
+    (-np.ones(4), np.array([0, 1, 0, 1])),
+    (np.array([1.0, np.nan, 1.0, 1.0]), np.array([0, 1, 0, 1])),
+])
+def test_balanced_energy_bad_input(energies, bits):
+    with pytest.raises(MeasureError):
+        balanced_energy_per_bit(energies, bits)

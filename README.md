@@ -79,6 +79,15 @@ what 1 % of VDD between trainings moves the strobe: 0.090, 0.096 and 0.066 UI at
 the margins leave out and `signoff/pending` lists. The write comparison with the model waits for the
 IBIS driver.
 
+The lane sends the PRBS in three runs of 224 bits, which start cold and run in parallel. Each run
+repeats the last 56 bits of the run before it and compares its bits 52 to 219, so the 504 compared bits
+follow one another, each counted once and each with the history that the stream gave it. The read eye
+is one eye over the compared bits of all three runs at a common phase, and the model's eye is taken over
+exactly the same bits. The energy weights the slots of ones and of zeros equally, as a stream of half
+ones would, because the compared bits hold 61 % zeros and the termination draws current on a zero only.
+The lane also applies the timing budget to its own equaliser output at its own strobe crossings, and
+prints these transistor margins beside the model's sampling instants.
+
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Bench |

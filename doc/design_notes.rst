@@ -538,3 +538,60 @@ Launch ahead of the reference time
   last serializer stage passes an even bit while ck800 is low. The launch measurement first looked for
   the crossing only from 0.2 ns before the reference time and found none. The crossing search now
   starts two bits before the step, where the averaging window of the zero levels ends.
+
+Lane measurement
+----------------
+
+Overlapping runs
+  The lane sent 648 bits as three cold runs of 216 and measured each from 32 ns, so bits 0 to about 46
+  of every run never reached the eye. In PRBS15 from seed 1 those bits hold every run of 11 to 13 equal
+  bits, the equaliser's worst pattern. The runs are now 224 bits long and start 168 bits apart. Each
+  repeats the last 56 bits of the run before it, compares its bits 52 to 219 and sends four more, so
+  the last compared bit closes on its true successor and not on the word that the serializer repeats
+  once the stream ends. Bits 52 to 555 of the stream are compared, each once, and the lane simulates
+  672 bits in place of 648. The 52 bits ahead of the compared ones last at least the 32 ns settling
+  time.
+
+One eye at a common phase
+  Every run puts its first bit on the same clock edge, so the read and write eyes are taken over the
+  compared bits of all three runs at one latency and phase. The least of three per-run widths was wider
+  than that eye whenever the runs opened at different phases. A latency counts only where every compared
+  bit lies inside its run's record. The model's eye runs over the same 560 bits of the stream, followed
+  by six repeats of the last word as in the lane, and is measured over the same compared bits. The lane
+  prints the model's width error with its sign (read_eye_width_model_minus_transistors_pct) beside the
+  absolute error that the row holds.
+
+Energy on a stream of half ones
+  The termination draws current on a zero only, and the compared bits hold 61 % zeros. We first took
+  the energy over the longest stretch of compared bits with as many ones as zeros, but in the first run
+  that stretch is shorter than 64 bits, because the run's compared bits never return to balance for
+  long. The lane now takes the supply energy of every compared slot between the far pad's bit
+  boundaries and averages the mean slot energy of the ones with that of the zeros.
+
+Transistor margins
+  The timing budget now takes several records, each with the slots it decides. The lane passes it the
+  equaliser output of its three runs, the mean phase of the strobe_out and strobe_outb rising crossings
+  over the compared bits, and the slicer offset and Vref ladder of the model folder that training
+  filled, and checks that the two slicers decide every compared bit once between them. The model's
+  margins are taken in the same way on its eye over the same bits. The rows transistor_margin_left and
+  transistor_margin_right hold the transistor margins at 0.15 UI at every corner.
+
+  The lane bench at tt (``signoff sim``, schematic) gave the following figures.
+
+  ====================================  ===========  =======
+  Figure                                Transistors  Model
+  ====================================  ===========  =======
+  Bits compared, errors                 504, 0
+  Read eye width (UI)                   0.828        0.875
+  Read eye height (mV)                  389.7        398.9
+  Margin left (UI)                      0.310        0.342
+  Margin right (UI)                     0.293        0.318
+  Even slicer instant (ps after a bit)  357.8        360.7
+  Odd slicer instant (ps after a bit)   991.8        985.7
+  ====================================  ===========  =======
+
+  The model samples 2.9 ps later on the even slicer and 6.1 ps earlier on the odd one. Its width error
+  is +5.7 %, and it is 0.033 UI optimistic on the left margin and 0.025 UI on the right. The energy was
+  39.5 pJ/b over all three runs, and 18.6 pJ/b for a DQ of the byte with an eighth of the strobe path.
+  The lane took 5664 CPU seconds with its training, 11.2 a compared bit, on a machine shared with other
+  runs (load average 9 to 20 on 8 cores).

@@ -264,10 +264,9 @@ def record_samples(record, ui, steps, max_latency):
     return bits[first:stop], samples, inside
 
 
-def union_eye(records, ui, threshold=0.0, steps=64, max_latency=8, whole=True):
-    """One eye over the compared slots of every record, at a latency and phase common to all. With WHOLE,
-    a latency counts only where every compared slot lies inside its record; otherwise slots outside are
-    left out."""
+def union_eye(records, ui, threshold=0.0, steps=64, max_latency=8):
+    """One eye over the compared slots of every record, at a latency and phase common to all. A latency
+    counts only where every compared slot lies inside its record."""
     ui = as_number(ui, "ui")
     if ui <= 0:
         raise MeasureError("ui must be positive")
@@ -287,14 +286,13 @@ def union_eye(records, ui, threshold=0.0, steps=64, max_latency=8, whole=True):
     for latency in range(max_latency + 1):
         labels, blocks = [], []
         for bits, samples, inside in prepared:
-            used = inside[latency:latency + bits.size]
-            if whole and not used.all():
+            if not inside[latency:latency + bits.size].all():
                 break
-            labels.append(bits[used])
-            blocks.append(samples[:, latency:latency + bits.size][:, used])
+            labels.append(bits)
+            blocks.append(samples[:, latency:latency + bits.size])
         else:
             labels = np.concatenate(labels)
-            if labels.size < MIN_COMPARED or labels.all() or not labels.any():
+            if labels.all() or not labels.any():
                 continue
             block = np.concatenate(blocks, axis=1)
             lowest_one = block[:, labels == 1].min(axis=1)
@@ -323,14 +321,6 @@ def union_eye(records, ui, threshold=0.0, steps=64, max_latency=8, whole=True):
     centre = (start + stop - 1) / 2 / steps
     latency = int(np.floor(centre))
     return Eye(float(min(length, steps) / steps), float(height), float(centre - latency), latency)
-
-
-def eye(t, v, ui, t_start, bits, threshold=0.0, steps=64, max_latency=8):
-    """Eye of one record over every bit sent, leaving out slots that fall outside it."""
-    bits = as_bits(bits, "bits")
-    if bits.size < MIN_COMPARED:
-        raise MeasureError(f"{bits.size} bits given, need {MIN_COMPARED}")
-    return union_eye([Record(t, v, t_start, bits, 0, bits.size)], ui, threshold, steps, max_latency, whole=False)
 
 
 # SUPPLY ENERGY
@@ -378,5 +368,6 @@ def balanced_energy_per_bit(energies, bits):
         raise MeasureError("the slots hold one bit value only")
     total = 0.5 * (energies[bits == 1].mean() + energies[bits == 0].mean())
     if total <= 0:
-        raise MeasureError(f"net supply energy is {total:.4g} J a bit, not positive; check the sign of each supply current")
+        raise MeasureError(f"net supply energy is {total:.4g} J a bit, not positive; "
+                           "check the sign of each supply current")
     return float(total)

@@ -203,7 +203,8 @@ def test_lane_union_eye(figures):
     assert figures["write_eye_height_mv"] == pytest.approx(600.0, abs=0.01)
     assert figures["read_eye_width_model_minus_transistors_pct"] == pytest.approx(
         100 * (0.9 - figures["read_eye_width_ui"]) / figures["read_eye_width_ui"])
-    assert figures["read_eye_width_error_pct"] == pytest.approx(abs(figures["read_eye_width_model_minus_transistors_pct"]))
+    signed = figures["read_eye_width_model_minus_transistors_pct"]
+    assert figures["read_eye_width_error_pct"] == pytest.approx(abs(signed))
 
 
 def test_lane_energy_weights_ones_and_zeros_equally(figures):

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lane.measure import (MeasureError, Record, align, balanced_energy_per_bit, compare, compare_slots, crossing_times, eye,
+from lane.measure import (MeasureError, Record, align, balanced_energy_per_bit, compare, compare_slots, crossing_times,
                           read_wrdata, sample, slot_energies, union_eye)
 from lane.prbs import prbs
 
@@ -158,6 +158,10 @@ def test_compare_bad_offset():
 
 # EYE
 
+def eye(t, v, ui, t_start, bits, **options):
+    return union_eye([Record(t, v, t_start, bits, 0, len(bits))], ui, **options)
+
+
 def trapezoid(levels, delay, rise, skew):
     # Edges through zero alternate between skew early and skew late, so the eye at zero
     # is 1 - 2 * skew wide. Steps between levels of one sign stay centred on the boundary.
@@ -285,7 +289,7 @@ def test_union_eye_needs_every_compared_slot_in_the_record():
     short = record._replace(t=record.t[record.t < 110 * UI], v=record.v[record.t < 110 * UI])
     with pytest.raises(MeasureError, match="no latency"):
         union_eye([short], UI)
-    assert union_eye([short], UI, whole=False).width_ui > 0.9
+    assert union_eye([short._replace(stop=100)], UI).width_ui > 0.9
 
 
 @pytest.mark.parametrize("change", [{"first": 100, "stop": 130}, {"stop": 140}, {"first": -1}, {"bits": BITS * 2}])

@@ -576,22 +576,26 @@ Transistor margins
   margins are taken in the same way on its eye over the same bits. The rows transistor_margin_left and
   transistor_margin_right hold the transistor margins at 0.15 UI at every corner.
 
-  The lane bench at tt (``signoff sim``, schematic) gave the following figures.
+  The lane bench at tt and at ss (``signoff sim signoff/slice.toml lane``, schematic) gave these figures.
 
-  ====================================  ===========  =======
-  Figure                                Transistors  Model
-  ====================================  ===========  =======
-  Bits compared, errors                 504, 0
-  Read eye width (UI)                   0.828        0.875
-  Read eye height (mV)                  389.7        398.9
-  Margin left (UI)                      0.310        0.342
-  Margin right (UI)                     0.293        0.318
-  Even slicer instant (ps after a bit)  357.8        360.7
-  Odd slicer instant (ps after a bit)   991.8        985.7
-  ====================================  ===========  =======
+  ====================================  ========  ========  ========  ========
+  Figure                                tt        tt model  ss        ss model
+  ====================================  ========  ========  ========  ========
+  Bits compared                         504                 504
+  Bit errors                            0                   0
+  Read eye width (UI)                   0.828     0.875     0.859     0.906
+  Read eye height (mV)                  389.7     398.9     420.7     445.8
+  Margin left (UI)                      0.310     0.342     0.300     0.358
+  Margin right (UI)                     0.293     0.318     0.342     0.346
+  Even slicer instant (ps after a bit)  357.8     360.7     546.7     554.5
+  Odd slicer instant (ps after a bit)   991.8     985.7     1203.0    1196.4
+  Energy (pJ/b)                         39.5                35.8
+  CPU seconds a compared bit            11.2                11.7
+  ====================================  ========  ========  ========  ========
 
-  The model samples 2.9 ps later on the even slicer and 6.1 ps earlier on the odd one. Its width error
-  is +5.7 %, and it is 0.033 UI optimistic on the left margin and 0.025 UI on the right. The energy was
-  39.5 pJ/b over all three runs, and 18.6 pJ/b for a DQ of the byte with an eighth of the strobe path.
-  The lane took 5664 CPU seconds with its training, 11.2 a compared bit, on a machine shared with other
-  runs (load average 9 to 20 on 8 cores).
+  The model's width error is +5.7 % at tt and +5.5 % at ss. It is optimistic by 0.033 and 0.025 UI on
+  the left and right margins at tt, and by 0.057 and 0.004 UI at ss. Its even slicer samples 2.9 ps
+  (tt) and 7.8 ps (ss) later than the transistors' and its odd slicer 6.1 and 6.6 ps earlier. The
+  energy is for one DQ with the whole strobe path, and 18.6 and 17.3 pJ/b with an eighth of it. The
+  CPU time counts the training that each lane repeats (5664 and 5881 s), on a machine shared with
+  other runs (load average 6 to 20 on 8 cores).

@@ -781,3 +781,64 @@ Trained delay of the step case
   The first run compared the delay of code_255_to_0 with the pass map after the overrides, so it took
   code 0 for the trained code and reported it 78.5 codes from an eye centre. byte_tb now prints the
   codes that training found, read before any override.
+
+Lane measurement
+----------------
+
+Overlapping runs
+  The lane sent 648 bits as three cold runs of 216 and measured each from 32 ns, so bits 0 to about 46
+  of every run never reached the eye. In PRBS15 from seed 1 those bits hold every run of 11 to 13 equal
+  bits, the equaliser's worst pattern. The runs are now 224 bits long and start 168 bits apart. Each
+  repeats the last 56 bits of the run before it, compares its bits 52 to 219 and sends four more, so
+  the last compared bit closes on its true successor and not on the word that the serializer repeats
+  once the stream ends. Bits 52 to 555 of the stream are compared, each once, and the lane simulates
+  672 bits in place of 648. The 52 bits ahead of the compared ones last at least the 32 ns settling
+  time.
+
+One eye at a common phase
+  Every run puts its first bit on the same clock edge, so the read and write eyes are taken over the
+  compared bits of all three runs at one latency and phase. The least of three per-run widths was wider
+  than that eye whenever the runs opened at different phases. A latency counts only where every compared
+  bit lies inside its run's record. The model's eye runs over the same 560 bits of the stream, followed
+  by six repeats of the last word as in the lane, and is measured over the same compared bits. The lane
+  prints the model's width error with its sign (read_eye_width_model_minus_transistors_pct) beside the
+  absolute error that the row holds.
+
+Energy on a stream of half ones
+  The termination draws current on a zero only, and the compared bits hold 61 % zeros. We first took
+  the energy over the longest stretch of compared bits with as many ones as zeros, but in the first run
+  that stretch is shorter than 64 bits, because the run's compared bits never return to balance for
+  long. The lane now takes the supply energy of every compared slot between the far pad's bit
+  boundaries and averages the mean slot energy of the ones with that of the zeros.
+
+Transistor margins
+  The timing budget now takes several records, each with the slots it decides. The lane passes it the
+  equaliser output of its three runs, the mean phase of the strobe_out and strobe_outb rising crossings
+  over the compared bits, and the slicer offset and Vref ladder of the model folder that training
+  filled, and checks that the two slicers decide every compared bit once between them. The model's
+  margins are taken in the same way on its eye over the same bits. The rows transistor_margin_left and
+  transistor_margin_right hold the transistor margins at 0.15 UI at every corner.
+
+  The lane bench at tt and at ss (``signoff sim signoff/slice.toml lane``, schematic) gave these figures.
+
+  ====================================  ========  ========  ========  ========
+  Figure                                tt        tt model  ss        ss model
+  ====================================  ========  ========  ========  ========
+  Bits compared                         504                 504
+  Bit errors                            0                   0
+  Read eye width (UI)                   0.828     0.875     0.859     0.906
+  Read eye height (mV)                  389.7     398.9     420.7     445.8
+  Margin left (UI)                      0.310     0.342     0.300     0.358
+  Margin right (UI)                     0.293     0.318     0.342     0.346
+  Even slicer instant (ps after a bit)  357.8     360.7     546.7     554.5
+  Odd slicer instant (ps after a bit)   991.8     985.7     1203.0    1196.4
+  Energy (pJ/b)                         39.5                35.8
+  CPU seconds a compared bit            11.2                11.7
+  ====================================  ========  ========  ========  ========
+
+  The model's width error is +5.7 % at tt and +5.5 % at ss. It is optimistic by 0.033 and 0.025 UI on
+  the left and right margins at tt, and by 0.057 and 0.004 UI at ss. Its even slicer samples 2.9 ps
+  (tt) and 7.8 ps (ss) later than the transistors' and its odd slicer 6.1 and 6.6 ps earlier. The
+  energy is for one DQ with the whole strobe path, and 18.6 and 17.3 pJ/b with an eighth of it. The
+  CPU time counts the training that each lane repeats (5664 and 5881 s), on a machine shared with
+  other runs (load average 6 to 20 on 8 cores).

@@ -108,11 +108,11 @@ def transistor_margins(model, results, runs=RUNS):
     return found, [phase % period_ps for phase in phases]
 
 
-def trained_codes(corner, jobs=3):
+def trained_codes(corner, jobs=None):
     """Codes that the logic found on the model filled at this corner: the train bench's own run."""
     from train import params, run as train_run
 
-    figures, model, eye_tb = train_run.train(corner, jobs)
+    figures, model, eye_tb = train_run.train(corner, train_run.FILL_JOBS if jobs is None else jobs)
     ladder = {int(code): volts for code, volts in params.read_table(model, "vref", corner.name)}
     found = deck.Codes(int(figures["pu_code"]), int(figures["pd_code"]), int(figures["vref_code"]),
                        int(figures["delay_code"]))

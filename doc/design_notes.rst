@@ -842,3 +842,35 @@ Transistor margins
   energy is for one DQ with the whole strobe path, and 18.6 and 17.3 pJ/b with an eighth of it. The
   CPU time counts the training that each lane repeats (5664 and 5881 s), on a machine shared with
   other runs (load average 6 to 20 on 8 cores).
+
+Faults on short benches
+-----------------------
+
+Every fault reruns its row at every corner that the row holds, so each of the four faults is aimed at
+the shortest bench that shows it, never at the lane or the logic bench. The CPU figures are from
+development runs of this tree on the 8-core machine, with other runs beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Bench and row that catch it
+     - CPU a fault run
+   * - A circuit slip that moves a model row, for example a degeneration branch of the equaliser left
+       out
+     - train bench, rows read_margin_left and read_margin_right, at tt, ss and ff
+     - one fill of 612 to 1060 s and about 50 s of Icarus at each corner (``signoff sim signoff/slice.toml
+       train`` at tt, ss and ff after the cheaper fill), about 2600 s in all
+   * - A second circuit slip, for example the top capacitor of the equaliser's boost bank left
+       unconnected
+     - ctle bench, row ctle_boost, at ss alone
+     - 32 s (``signoff sim signoff/slice.toml ctle --corner ss``)
+   * - A logic slip, for example an off-by-one in read_train's region bound
+     - the read_train unit bench (60 cases) through a ``[[fault]]`` command
+     - 59 s (``pytest tests/test_train_rtl.py`` on its read_train cases)
+   * - A layout slip, for example one unit's select strap left unconnected
+     - LVS of the drawn delay line
+     - one extraction and LVS, to be measured when the line is drawn
+
+The train fault is the costly one, because the model's rows need a whole fill at each corner. It runs
+beside the other benches, so it adds CPU but not the critical path of the lanes.

@@ -269,3 +269,110 @@ Review of the plan's changes
      - ZQ monotonicity.
      - The 32 and 16 segments are copies of the 8-unit segment, sized for 0.6 % sigma.
      - Row leg_monotonic: the smallest step at least 0.7 ohm in ten fixed-seed samples at every corner.
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - CI took 79 to 87 minutes, and 109 minutes with a time-out of the delay bench at ff under load.
+       Nine model fills of 1958 to 2544 CPU s each and the delay sweep in every fill made most of it.
+     - Blocks every landing.
+     - The fill takes its delay table from the line's structure (four load states of second-edge
+       arrivals), searches the ZQ offset with one firing a step, and steps its decks at bit 8. The train
+       and lane benches fill with two simulations at once and the logic bench with one a corner. The
+       delay bench has 100 minutes, the lane and the logic bench 150. The locked rows start the lanes
+       first.
+     - The train bench prints fill_cpu_seconds (713, 612 and 1060 s at tt, ss and ff in development
+       runs, so ff is over its 720 s and listed). ``make delay-structure`` records the structural table
+       against the sweep at tt and ss (2.85 and 2.51 ps at the worst code against 2 ps, listed). The CI
+       time is in the README and ``signoff/pending``.
+   * - M2
+     - The model met the transistors on one width at 0 mV over other bits, and the margins came from the
+       model alone. Bits 0 to 46 of every lane run never reached the eye.
+     - Wrong figures; margin rows not tied to the transistors.
+     - The lane's runs overlap by their settling span and one eye is taken over all compared bits. The
+       model's eye runs over the same bits. The energy weights ones and zeros equally. The lane computes
+       the margins on its own equaliser output at its own strobe crossings with the budget's functions.
+     - Rows transistor_margin_left and transistor_margin_right at every corner. tests/test_lane.py,
+       tests/test_measure.py and tests/test_budget.py (a known eye, the union of two runs in both orders,
+       a leading and a lagging stream, a garbled record).
+   * - M3
+     - Crosstalk is added from the victim's least sensitive operating point and 0.34 UI late.
+     - Model optimistic.
+     - Not built yet: the neighbour responses are to be taken where the victim crosses and aligned with
+       its launch, with the equaliser work.
+     - Listed in ``signoff/pending`` (model_crosstalk).
+   * - M4
+     - Vref was the middle of the ladder whenever every code passed at the chosen delay.
+     - Costs margin; wrong claim.
+     - read_train trains Vref for the widest delay window, climbing 4, 2 and 1 codes either side, from
+       the vertical centre only where both of its edges fail inside the ladder.
+     - read_train unit bench (maps whose widest window is at Vref 23, 41 and 45 with every code passing
+       at the centre). The logic bench checks the trained Vref against the widest window of the model's
+       pass map.
+   * - M5
+     - read_train gave up on a whole eye at byte_phy's strides when an edge search passed at code 0.
+     - Blocks training for some strobe phases.
+     - The strides are read_train's own defaults, which byte_phy uses. A region whose edge runs off the
+       line is dropped and one coarse row is rescanned at that Vref.
+     - read_train unit bench at byte_phy's strides, strobe phase sweeps of 48 and 125 codes a UI. The
+       logic bench case strobe_phase at ff, 16 phases.
+   * - M6
+     - zq_cal accepted a comparator that ignored its input.
+     - Wrong codes with no flag.
+     - Each search is confirmed by two firings at its code and two at the next, and a spread over 14
+       codes between the swapped searches raises a comparator fault (STATUS bit 16).
+     - zq_cal unit bench: stuck at 0 and 1, flipping every firing, toggling every clk100 cycle and random
+       over 20 seeds, each ending with the fault flag. byte_tb and the train bench count the flag as a
+       miss.
+   * - M7
+     - Overrides turned bring-up into a false fault, and a delay override moved the line with the dividers
+       running.
+     - Wrong status; lost strobe periods.
+     - An overridden leg is not searched (STATUS bits 17 and 18). At an overridden delay training scans
+       Vref only. A delay write goes through read_train's hold, flush and alignment. STATUS bit 7 clears
+       when a run starts, and the codes found stay readable.
+     - zq_cal, regs and bringup unit benches. read_train unit bench (delay writes to 100, 0 and 255 with
+       two alignments each). The logic bench case code_255_to_0 steps the line by overrides.
+   * - M8
+     - Four logic-bench cases could not fail for their finding, and the case count was not held.
+     - Wrong claims of coverage.
+     - strobe_phase checks the trained codes on the model's pass map, divider_phases checks numbered
+       words with one latency for the byte, code_255_to_0 steps the code with the dividers running, and
+       the offset cases compare their codes with the 0 mV codes. read_cases rejects unknown tables and
+       empty corner lists.
+     - tests/test_logic.py. Row logic_cases holds the bench at 34 runs.
+   * - M9
+     - The equaliser's DQ device is overdriven on every zero, and its tails are not current sources.
+     - Costs margin; wrong claim.
+     - Not built yet: the pair's linear range and the tails come with the equaliser work. The R5 line
+       above and the open item now give the record's figures and cause.
+     - ``make review-r5`` (doc/records/review_r5.txt). Listed in ``signoff/pending`` (review_r5_delay,
+       ctle_input_range).
+   * - M10
+     - The margins leave out the slicer aperture and the strobe's duty error.
+     - Wrong figure.
+     - Not built yet: comes with the equaliser work.
+     - Listed in ``signoff/pending`` (margin_aperture_duty).
+   * - M11
+     - lane/run.py, train/params.py and train/run.py imported each other.
+     - Structure.
+     - The stimulus and seeds are in lane/stimulus.py. train imports lane, and only the lane's runner
+       imports train.
+     - tests/test_layers.py.
+   * - M12
+     - Claims that the runs contradicted (R5 figures and cause, clk-to-q, the equaliser's bias ratios,
+       the sign of the model's error, an unnamed file in a check).
+     - Wrong claims.
+     - Corrected in the open items, this table, the design notes, the circuit comments, the README and
+       the model's edges check.
+     - doc/records/review_r5.txt, the slicer bench, and the model's test of a garbled edges file.

@@ -312,6 +312,7 @@ def remove(name):
     ("edges.txt", remove("edges.txt")),
     ("edges.txt", replace_line("edges.txt", 100, "300" + " 1" * 17 + "\n")),
     ("edges.txt", drop_last("edges.txt")),
+    ("edges.txt", replace_line("edges.txt", 2601, "12800" + " -1" * 18 + "\n")),
     ("levels.txt", replace_line("levels.txt", 3, "17 1.1232 -87.68 312.32\n")),
     ("levels.txt", replace_line("levels.txt", 3, "16 1.0 -87.68 312.32\n")),
     ("levels.txt", replace_line("levels.txt", 3, "16 1.13 -87.68 312.32\n")),

@@ -160,6 +160,7 @@ from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item i
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` |
 | `make review-r4`, `make review-r5` | the pairing deck and the large-signal equaliser case at ss and ff, recorded in `doc/records/` |
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
+| `make delay-structure` | the full delay sweep at tt and ss against the fill's table from the line's structure (all units on, all off, even and odd units), recorded in `doc/records/` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |
 | `make channel`, `make delay-line`, `make plots` | regenerate the channel netlist, the delay line with its select drivers and delay bench, and the plots |

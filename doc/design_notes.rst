@@ -781,3 +781,28 @@ Trained delay of the step case
   The first run compared the delay of code_255_to_0 with the pass map after the overrides, so it took
   code 0 for the trained code and reported it 78.5 codes from an eye centre. byte_tb now prints the
   codes that training found, read before any override.
+
+Vref climb past a trial cut by the end of the line
+  The climb now measures the first trial whose window runs off the line on a coarse row rescanned at
+  the trial's Vref. The rescan starts at the base window's high edge when the trial passes at code 0,
+  and at code 0 when it passes at code 255, and the trial takes the widest bounded region found there.
+  Later trials that run off the line are dropped as before, because a second rescan would take the
+  training time too close to the specification's limit.
+
+  We ran the strobe_phase sweep at ff, the plain cases at tt, ss and ff and code_255_to_0 at tt on the
+  model parameter files of the params runs (model, outside CI), with the logic of 5150a65 and with this
+  change. Only strobe_phase_ff_3 moved, and every run now passes the window check.
+
+  ============================  ===========  ===========
+  strobe_phase_ff_3             before       after
+  ============================  ===========  ===========
+  trained Vref and delay codes  33 and 46    29 and 158
+  model window at that Vref     89 codes     96 codes
+  widest model window           96 codes     96 codes
+  training points               557          603
+  training_time_us              171.4        184.9
+  ============================  ===========  ===========
+
+  The other 19 runs kept their codes and times (172.6 to 173.7 us). In the unit bench the cut trial
+  case trains Vref 29 and delay 155 in 601 points and 17,521 cycles, where the old logic stayed at
+  Vref 33 and delay 46. The time budget case is unchanged at 580 points and 16,913 cycles.

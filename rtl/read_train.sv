@@ -68,7 +68,8 @@ module read_train #(
     // range is searched at its centre. Vref then climbs to the code of the widest delay window,
     // from the centre of that range if both its edges fail inside the ladder, else from the best
     // coarse row. A window that runs off the line there is dropped for the widest bounded one of a
-    // coarse row rescanned at the same vref. An overridden delay scans vref only.
+    // coarse row rescanned at the same vref. The first climb trial that runs off the line is
+    // measured the same way on the far side of the base window. An overridden delay scans vref only.
     typedef enum logic [3:0] {COARSE, VREF_SCAN, VREF_UP, VREF_DOWN, LOW_EDGE, HIGH_EDGE, CLIMB,
                               RESCAN, FINAL} phase_t;
 
@@ -88,6 +89,7 @@ module read_train #(
     logic                   applying;
     logic                   fixed;          // delay held at the override for this run
     logic                   rescanned;
+    logic                   climb_rescanned; // a climb trial has had its row rescanned
     logic [WAIT_WIDTH-1:0]  wait_count;
     logic [CYCLE_WIDTH-1:0] cycle_count;
     logic [5:0]             next_vref;
@@ -98,6 +100,7 @@ module read_train #(
     logic                   run_active;     // coarse run in the current row
     logic                   run_bounded;    // a failing code lies below the run
     logic [7:0]             run_first;
+    logic [7:0]             scan_first;     // first code of the row scan
     logic                   best_valid;
     logic [5:0]             best_vref;
     logic [7:0]             best_first;
@@ -247,6 +250,7 @@ module read_train #(
             applying      <= 1'b0;
             fixed         <= 1'b0;
             rescanned     <= 1'b0;
+            climb_rescanned <= 1'b0;
             wait_count    <= '0;
             cycle_count   <= '0;
             next_vref     <= VREF_FIRST;
@@ -256,6 +260,7 @@ module read_train #(
             run_active    <= 1'b0;
             run_bounded   <= 1'b0;
             run_first     <= 8'd0;
+            scan_first    <= 8'd0;
             best_valid    <= 1'b0;
             best_vref     <= 6'd0;
             best_first    <= 8'd0;
@@ -319,6 +324,8 @@ module read_train #(
                     run_active    <= 1'b0;
                     best_valid    <= 1'b0;
                     rescanned     <= 1'b0;
+                    climb_rescanned <= 1'b0;
+                    scan_first    <= 8'd0;
                     div_rst       <= 1'b1;
                     fifo_rst      <= 1'b1;
                     state         <= CHANGE;
@@ -411,7 +418,7 @@ module read_train #(
                             COARSE, RESCAN: begin
                                 if (pass && !run_active) begin
                                     run_active  <= 1'b1;
-                                    run_bounded <= (delay_code != 8'd0);
+                                    run_bounded <= (delay_code != scan_first);
                                     run_first   <= delay_code;
                                 end
                                 if (!pass) begin
@@ -459,8 +466,28 @@ module read_train #(
                                     next_delay <= 8'd0;
                                     if (phase == COARSE && vref_ahead <= 7'd63) begin
                                         next_vref <= vref_ahead[5:0];
+                                    end else if (climb_rescanned && !best_valid) begin
+                                        // no whole eye for the trial
+                                        phase <= CLIMB;
+                                        state <= PLAN;
+                                        if (trial_up) begin
+                                            climb_up   <= 1'b0;
+                                            climb_step <= climb_step >> 1;
+                                        end
                                     end else if (!best_valid) begin
                                         state <= GIVE_UP;
+                                    end else if (climb_rescanned) begin
+                                        // trial on the widest bounded region of its row
+                                        phase      <= LOW_EDGE;
+                                        goal       <= GOAL_TRIAL;
+                                        search     <= BISECT;
+                                        edge_pass  <= best_first;
+                                        edge_fail  <= best_first - 8'(DELAY_STRIDE);
+                                        next_delay <= halfway(best_first,
+                                                              best_first - 8'(DELAY_STRIDE));
+                                        probe      <= best_centre;
+                                        seed_high  <= best_last;
+                                        seed_known <= 1'b1;
                                     end else if (phase == COARSE) begin
                                         phase      <= VREF_UP;
                                         search     <= SEED;
@@ -527,9 +554,22 @@ module read_train #(
                                             phase      <= RESCAN;
                                             run_active <= 1'b0;
                                             best_valid <= 1'b0;
+                                            scan_first <= 8'd0;
                                             next_delay <= 8'd0;
                                             next_vref  <= vref_code;
                                         end
+                                    end else if (edge_open && !climb_rescanned) begin
+                                        // A trial cut by code 0 next to a base eye near code 0 can
+                                        // still have a wider whole eye one UI later, so its row is
+                                        // rescanned from the base high edge on. One trial only is
+                                        // rescanned, to hold the training time.
+                                        phase           <= RESCAN;
+                                        climb_rescanned <= 1'b1;
+                                        run_active      <= 1'b0;
+                                        best_valid      <= 1'b0;
+                                        scan_first      <= (phase == LOW_EDGE) ? base_high : 8'd0;
+                                        next_delay      <= (phase == LOW_EDGE) ? base_high : 8'd0;
+                                        next_vref       <= vref_code;
                                     end else begin
                                         phase <= CLIMB;
                                         state <= PLAN;

@@ -335,6 +335,19 @@ def test_train_vref_at_widest_window_above_base_edge(train_bench):
     assert (result["vref_code"], result["delay_code"]) == (21, 145)
 
 
+# The base eye at vref 33 spans codes 1 to 91, and the codes 26 to 32 also pass from 0 to 20, so
+# the trials below the base run off the line. The eye one UI later is 101 codes wide at vref 29 to 31,
+# off the coarse rows, which see it at 81 codes, narrower than the base eye.
+def test_train_climbs_to_whole_eye_past_cut_trial(train_bench):
+    regions = [box(33, 46, 12, 45), box(29, 10, 3, 10), box(33, 150, 12, 40), box(30, 155, 1, 50)]
+    result = train(train_bench, regions)
+    assert_sequence(result)
+    assert result["fail"] == 0
+    assert 29 <= result["vref_code"] <= 31
+    assert abs(result["delay_code"] - 155) <= 1
+    assert result["cycles"] < 20000
+
+
 # An overridden delay keeps its code, and vref takes the centre of the codes passing there.
 @pytest.mark.parametrize("override, vref", [(120, 30), (100, 30), (150, 30)])
 def test_train_overridden_delay_scans_vref_only(train_bench, override, vref):

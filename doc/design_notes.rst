@@ -758,7 +758,7 @@ Vref climb stopped by an eye at the end of the line
   89 codes against 96 at code 28. The eye that training chose spans codes 1 to 89 at Vref 33, and at
   codes 29 to 32 the same eye passes at code 0, so the climb takes those windows for cut ones and stops.
   The whole eye one UI later is 96 codes wide at code 28. The climb now rescans a coarse row at such a
-  trial (see the Vref climb note of the read training below), and the case passes.
+  trial (the note "Vref climb past a trial cut by the end of the line" below), and the case passes.
 
 Delay override with the dividers running
   In code_255_to_0 with the logic of 6df2eee, the override to code 255 moved the line with the
@@ -781,6 +781,31 @@ Trained delay of the step case
   The first run compared the delay of code_255_to_0 with the pass map after the overrides, so it took
   code 0 for the trained code and reported it 78.5 codes from an eye centre. byte_tb now prints the
   codes that training found, read before any override.
+
+Vref climb past a trial cut by the end of the line
+  The climb now measures the first trial whose window runs off the line on a coarse row rescanned at
+  the trial's Vref. The rescan starts at the base window's high edge when the trial passes at code 0,
+  and at code 0 when it passes at code 255, and the trial takes the widest bounded region found there.
+  Later trials that run off the line are dropped as before, because a second rescan would take the
+  training time too close to the specification's limit.
+
+  We ran the strobe_phase sweep at ff, the plain cases at tt, ss and ff and code_255_to_0 at tt on the
+  model parameter files of the params runs (model, outside CI), with the logic of 5150a65 and with this
+  change. Only strobe_phase_ff_3 moved, and every run now passes the window check.
+
+  ============================  ===========  ===========
+  strobe_phase_ff_3             before       after
+  ============================  ===========  ===========
+  trained Vref and delay codes  33 and 46    29 and 158
+  model window at that Vref     89 codes     96 codes
+  widest model window           96 codes     96 codes
+  training points               557          603
+  training_time_us              171.4        184.9
+  ============================  ===========  ===========
+
+  The other 19 runs kept their codes and times (172.6 to 173.7 us). In the unit bench the cut trial
+  case trains Vref 29 and delay 155 in 601 points and 17,521 cycles, where the old logic stayed at
+  Vref 33 and delay 46. The time budget case is unchanged at 580 points and 16,913 cycles.
 
 Lane measurement
 ----------------
@@ -875,28 +900,3 @@ development runs of this tree on the 8-core machine, with other runs beside them
 
 The train fault is the costly one, because the model's rows need a whole fill at each corner. It runs
 beside the other benches, so it adds CPU but not the critical path of the lanes.
-=======
-Vref climb past a trial cut by the end of the line
-  The climb now measures the first trial whose window runs off the line on a coarse row rescanned at
-  the trial's Vref. The rescan starts at the base window's high edge when the trial passes at code 0,
-  and at code 0 when it passes at code 255, and the trial takes the widest bounded region found there.
-  Later trials that run off the line are dropped as before, because a second rescan would take the
-  training time too close to the specification's limit.
-
-  We ran the strobe_phase sweep at ff, the plain cases at tt, ss and ff and code_255_to_0 at tt on the
-  model parameter files of the params runs (model, outside CI), with the logic of 5150a65 and with this
-  change. Only strobe_phase_ff_3 moved, and every run now passes the window check.
-
-  ============================  ===========  ===========
-  strobe_phase_ff_3             before       after
-  ============================  ===========  ===========
-  trained Vref and delay codes  33 and 46    29 and 158
-  model window at that Vref     89 codes     96 codes
-  widest model window           96 codes     96 codes
-  training points               557          603
-  training_time_us              171.4        184.9
-  ============================  ===========  ===========
-
-  The other 19 runs kept their codes and times (172.6 to 173.7 us). In the unit bench the cut trial
-  case trains Vref 29 and delay 155 in 601 points and 17,521 cycles, where the old logic stayed at
-  Vref 33 and delay 46. The time budget case is unchanged at 580 points and 16,913 cycles.

@@ -32,11 +32,12 @@ delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
 
-# Lane plots read the run folder that `make lane` leaves, and the bathtub and training trace read the
-# one that `signoff sim signoff/slice.toml train --corner ss` leaves.
+# Lane plots read the run folder that `make lane` leaves and the delay curve the one that `signoff sim
+# signoff/slice.toml delay --corner tt --samples 0` leaves, because the fill's table no longer sweeps the
+# line. The bathtub and training trace read the one that `signoff sim signoff/slice.toml train --corner ss` leaves.
 plots: deps
 	$(PYTHON) -m channel.plot
-	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER)
+	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER) build/signoff/slice.sim.delay/spec/delay/$(CORNER)
 	$(PYTHON) -m model.plots build/signoff/slice.sim.train/spec/train/ss/model ss
 
 # Model parameter files of every corner, outside sign-off

@@ -43,7 +43,7 @@ def read_eye(folder, corner):
 
 
 def delay_curve(folder, corner):
-    table = numpy.loadtxt(folder / "delay" / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
+    table = numpy.loadtxt(folder / "delay_table.txt", skiprows=1, max_rows=256, ndmin=2)
     delay = 0.5 * (table[:, 1] + table[:, 2])
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     top.plot(table[:, 0], delay - delay[0], color="tab:blue")
@@ -62,11 +62,11 @@ def delay_curve(folder, corner):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python3 -m lane.plots LANE_RUN_FOLDER CORNER")
-    folder, corner = Path(arguments[0]), arguments[1]
+    if len(arguments) != 3:
+        raise SystemExit("usage: python3 -m lane.plots LANE_RUN_FOLDER CORNER DELAY_RUN_FOLDER")
+    folder, corner, delay_folder = Path(arguments[0]), arguments[1], Path(arguments[2])
     read_eye(folder, corner)
-    delay_curve(folder, corner)
+    delay_curve(delay_folder, corner)
 
 
 if __name__ == "__main__":

@@ -49,8 +49,8 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 47c7e1e with an empty HOME on this
-machine (8 cores), 2026-12-20, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
+The figures come from one run of `.ci/run` on a clean clone of commit 467aebd with an empty HOME on this
+machine (8 cores), 2026-12-21, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
 (1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads,
 nothing drawn), and training figures from the real-number model filled at the same corner in the same
 run. The lane ran on the codes that the logic found on the model. Open rows stand in `signoff/pending`
@@ -58,21 +58,21 @@ with their reasons.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| PRBS bit errors, tt | 0 | 0 errors in 552 bits compared (transistors) | lane, tt |
-| PRBS bit errors, every corner | 0 | 0 in 552 (tt), 552 (ss) and 531 (ff) bits (transistors) | lane |
-| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.859 UI at ss (0.813 tt, 0.781 ff, transistors) | lane |
-| Read eye height at the equaliser output | at least 120 mVppd at ss | 416 mV at ss (396 tt, 350 ff, transistors) | lane |
-| Read eye width at tt (stretch) | at least 0.70 UI | 0.813 UI (transistors) | lane, tt |
-| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 40.6 pJ/b (36.9 ss, 44.4 ff, transistors) | lane |
+| PRBS bit errors, tt | 0 | 0 errors in 504 bits compared (transistors) | lane, tt |
+| PRBS bit errors, every corner | 0 | 0 in 504 bits at each of tt, ss and ff (transistors) | lane |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.875 UI at ss (0.844 tt, 0.766 ff, transistors) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | 427 mV at ss (400 tt, 359 ff, transistors) | lane |
+| Read eye width at tt (stretch) | at least 0.70 UI | 0.844 UI (transistors) | lane, tt |
+| Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 39.1 pJ/b (35.8 ss, 43.1 ff, transistors) | lane |
 | Driver impedance at VDDQ/2 after ZQ, pull-up | 36 to 44 ohm | 40.06 to 40.30 ohm (transistor legs at the codes found) | train |
 | Driver impedance at VDDQ/2 after ZQ, pull-down | 36 to 44 ohm | 40.32 to 40.46 ohm (transistor legs at the codes found) | train |
 | Training converged | 1 at every corner | 1 (model) | train |
 | Out-of-range ZQ resistor flagged (120 and 480 ohm) | 2 | 2 at every corner (model) | train |
-| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.307 UI at ff (0.341 tt, 0.338 ss, model) | train |
-| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.295 UI at ff (0.316 tt, 0.346 ss, model) | train |
-| Training time (stretch) | at most 200 us | 178.8 to 181.3 us of model time | train |
-| Model against transistors, read eye width | at most 20 % | 7.7 % tt, 5.5 % ss, 6.0 % ff, the model's eye the wider at each | lane |
-| Logic bench failures | 0 | 0 in 34 cases, with the checks of that commit | logic |
+| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.325 UI at ff (0.352 tt, 0.331 ss, model) | train |
+| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.318 UI at ff (0.344 tt, 0.346 ss, model) | train |
+| Training time (stretch) | at most 200 us | 171.9 to 173.5 us of model time | train |
+| Model against transistors, read eye width | at most 20 % | 9.3 % tt, 3.6 % ss, 16.3 % ff, the model's eye the wider at each | lane |
+| Logic bench failures | 0 | 0 in 34 runs | logic |
 | Output bits unknown after reset | 0 | 0 (Icarus) | logic |
 | Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
 | Strobe delay fine step | at most 15 ps | 12.32 ps at ss, 10.90 to 11.02 ps elsewhere (transistors) | delay |
@@ -80,21 +80,11 @@ with their reasons.
 | Span in 10 mismatch samples | at least 625 ps | 1782 to 1799 ps | delay, tt samples |
 | StrongARM offset, mean and 3 sigma | within ±20 mV | -13.1 to 15.2 mV | slicer, 20 tt samples |
 
-The logic bench now checks more than it did in that run. Mission data must come back as the words
-sent, with one latency for the whole byte. The trained codes must sit on the model's own pass map, the
-delay within 3 codes of a whole eye's centre and the Vref with a delay window within 3 codes of the
-widest. The ZQ offset cases must find the 0 mV pull-up code within one code, and code_255_to_0 steps
-the line from 255 to 0 by delay overrides after bring-up. A row of the project's own configuration
-holds the bench at 34 runs. On the parameter files of commit 6df2eee, outside CI (model), 19 of the 34
-runs fail with the logic of that commit and 1 with the logic of commit 5150a65, as the datasheet's
-logic bench section lists.
-
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
-its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone) plus half a Vref step
-in both directions. Beside them the train bench prints
-what 1 % of VDD between trainings moves the strobe: 0.090, 0.096 and 0.066 UI at tt, ss and ff, which
-the margins leave out and `signoff/pending` lists. The write comparison with the model waits for the
-IBIS driver.
+its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone) plus half a Vref
+step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
+strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
+lists. The write comparison with the model waits for the IBIS driver.
 
 The lane sends the PRBS in three runs of 224 bits, which start cold and run in parallel. Each run
 repeats the last 56 bits of the run before it and compares its bits 52 to 219, so the 504 compared bits
@@ -102,13 +92,15 @@ follow one another, each counted once and each with the history that the stream 
 is one eye over the compared bits of all three runs at a common phase, and the model's eye is taken over
 exactly the same bits. The energy weights the slots of ones and of zeros equally, as a stream of half
 ones would, because the compared bits hold 61 % zeros and the termination draws current on a zero only.
-The lane also applies the timing budget to its own equaliser output at its own strobe crossings, and
-prints these transistor margins beside the model's sampling instants.
+The lane also applies the timing budget to its own equaliser output at its own strobe crossings.
 
 Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
+| Read margin left on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.300 UI at tt (0.321 ss, 0.309 ff; the model on the same bits 0.352 tt, 0.351 ss, 0.340 ff) | lane |
+| Read margin right on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.238 UI at ff (0.306 tt, 0.327 ss; the model on the same bits 0.319 ff, 0.345 tt, 0.346 ss) | lane |
+| Logic bench runs | exactly 34 | 34 | logic |
 | Smallest leg step in 10 mismatch samples | at least 0.7 ohm | 1.36 ohm | legs, tt samples |
 | Leg step beside 240 ohm | at most 1.25 % | 1.21 % at ff | legs |
 | Leg at code 0, higher leg | at most 458 ohm | 422 ohm at ss | legs |
@@ -116,27 +108,33 @@ Rows of the project's own configuration, from the same run:
 | Code nearest 240 ohm, pull-up and pull-down | at most 56 | 51 and 53 at ss | legs |
 | Merged legs against separate legs | at most 1 ps | 0 ps at every corner | legmerge |
 
+The model's slicer instants fall within 12 ps of the transistors' (model minus transistors: even +2.7,
++5.4 and -2.0 ps, odd -4.4, -7.4 and -11.4 ps at tt, ss and ff). The model is optimistic by 0.02 to
+0.08 UI a side, most at ff on the right, where Vref training now takes code 29 and the model's eye is
+16 % wider than the transistors'.
+
 Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 33 | 168 |
-| ss | 50 | 52 | 32 | 57 |
-| ff | 15 | 13 | 33 | 176 |
+| tt | 31 | 30 | 29 | 80 |
+| ss | 50 | 52 | 30 | 58 |
+| ff | 15 | 13 | 29 | 179 |
 
-The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 19.8 pJ/b at tt.
+The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.6 pJ/b at tt.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
-The whole of CI took 5223 s (87 minutes) of wall clock on 8 cores, against an aim of 30 minutes, and
-574 minutes of CPU. The lanes spent 9.9, 9.6 and 10.2 CPU seconds a compared bit at tt, ss and ff with
-a 7 ps maximum step, counting the training that each lane first repeats. The ff lane started 47
-minutes into the run, behind the rows that come before prbs_corners in the limits file, and ran 41
-minutes. A second run on a clean clone of e2a42c3 gave the same figures in 4750 s (79 minutes) and
-520 CPU minutes. The overrun stands in `signoff/pending`.
+The whole of CI took 4601 s (77 minutes) of wall clock on 8 cores and 563 minutes of CPU, against an
+aim of 30 minutes. A model fill took 789 to 1113 CPU s under CI's load (1958 to 2544 s before its delay
+table came from the line's structure), and the logic bench's 34 runs passed in 57 minutes. The three
+lanes took 62 to 69 minutes each and 5389 to 6144 CPU s, 10.7 to 12.2 CPU seconds a compared bit
+counting the training that each lane first repeats, and they set the run's length. The overrun stands
+in `signoff/pending`.
 
-The read eye plot is of the lane at tt in the CI run of commit 898d86a, before training set the codes
-(schematic). The bathtub and the training trace come from the model of the train bench at ss in the
-CI run of commit 47c7e1e above, drawn by `python3 -m model.plots` from that run folder.
+The read eye plot is of the lane at tt, all three runs at the common phase, and the bathtub and the
+training trace come from the model of the train bench at ss, all from the CI run of commit 467aebd
+(schematic and model), drawn by `python3 -m lane.plots` and `python3 -m model.plots` from its run
+folders.
 
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 

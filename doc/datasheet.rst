@@ -112,13 +112,14 @@ One table, ``circuits/bias.spice``, sets the bench currents for the block benche
 Results
 -------
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 47c7e1e,
-2026-12-20, schematic, on the codes that the logic found on the model in the same run. The lane is the
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 467aebd,
+2026-12-21, schematic, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
 neighbours switch with PRBS15 of other seeds and terminate to a bench supply. The strobe comes from a
-34 ohm bench source through the differential copy of the channel. Three ngspice runs of 216 bits each
-carry the stream at every corner.
+34 ohm bench source through the differential copy of the channel. Three ngspice runs of 224 bits each
+carry the stream at every corner. Each repeats the last 56 bits of the one before it, and 504 bits are
+compared, each once, with one eye over all of them at a common phase.
 
 .. list-table::
    :header-rows: 1
@@ -128,46 +129,58 @@ carry the stream at every corner.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 33, 168
-     - 50, 52, 32, 57
-     - 15, 13, 33, 176
+     - 31, 30, 29, 80
+     - 50, 52, 30, 58
+     - 15, 13, 29, 179
    * - bits compared
-     - 552
-     - 552
-     - 531
+     - 504
+     - 504
+     - 504
    * - bit errors
      - 0
      - 0
      - 0
    * - read eye width at the equaliser output (UI)
-     - 0.813
-     - 0.859
-     - 0.781
-   * - read eye width of the model at the same codes (UI)
+     - 0.844
      - 0.875
+     - 0.766
+   * - read eye width of the model on the same bits (UI)
+     - 0.922
      - 0.906
-     - 0.828
+     - 0.891
    * - read eye height at the equaliser output (mVppd)
-     - 396
-     - 416
-     - 350
+     - 400
+     - 427
+     - 359
+   * - read margin left and right on the transistors at 1e-12 (UI)
+     - 0.300, 0.306
+     - 0.321, 0.327
+     - 0.309, 0.238
+   * - read margin left and right of the model on the same bits (UI)
+     - 0.352, 0.345
+     - 0.351, 0.346
+     - 0.340, 0.319
+   * - model's slicer instants against the transistors', even and odd (ps)
+     - +2.7, -4.4
+     - +5.4, -7.4
+     - -2.0, -11.4
    * - write eye height at the far pad against vref (mV)
-     - 393
-     - 362
-     - 404
-   * - energy, one DQ with the whole strobe path (pJ/b)
-     - 40.6
-     - 36.9
-     - 44.4
+     - 369
+     - 330
+     - 381
+   * - energy, one DQ with the whole strobe path, ones and zeros weighted equally (pJ/b)
+     - 39.1
+     - 35.8
+     - 43.1
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
-     - 19.8
-     - 18.4
-     - 21.4
-   * - far pad high and low (V, DC)
+     - 18.6
+     - 17.3
+     - 20.1
+   * - far pad high and low (V, DC, run of commit 47c7e1e at the same driver codes)
      - 1.80 / 0.752
      - 1.71 / 0.712
      - 1.89 / 0.789
-   * - leg at the chosen code, pull-up and pull-down (ohm)
+   * - leg at the chosen code, pull-up and pull-down (ohm, run of commit 47c7e1e at the same codes)
      - 241.2 / 242.7
      - 241.8 / 242.4
      - 240.4 / 241.9
@@ -211,7 +224,7 @@ Blocks (same run):
      - 5 ps target
      - 13.4 ps at ss, 11.3 ps at ff (open)
 
-The read eye plot below is of the lane at tt in the run of commit 898d86a, before training set the codes.
+The read eye plot below is of the lane at tt in the same run, all three runs at the common phase (schematic).
 
 .. image:: img/read_eye_tt.png
 
@@ -476,7 +489,7 @@ Vref step in both directions, and gives each side's margin after 25 ps of DQ ske
 rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.
 
-Training on the model, from the train bench in the same run of ``.ci/run`` (commit 47c7e1e; driver
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit 467aebd; driver
 impedance on transistor legs, the rest from the model):
 
 .. list-table::
@@ -504,24 +517,29 @@ impedance on transistor legs, the rest from the model):
      - 2
    * - Vref and delay codes found
      -
-     - 33, 168
-     - 32, 57
-     - 33, 176
+     - 29, 80
+     - 30, 58
+     - 29, 179
    * - read margin left and right at 1e-12 (UI)
      - at least 0.15
-     - 0.341, 0.316
-     - 0.338, 0.346
-     - 0.307, 0.295
+     - 0.352, 0.344
+     - 0.331, 0.346
+     - 0.325, 0.318
    * - strobe movement for 1 % of VDD (UI, not in the margins)
      -
-     - 0.090
+     - 0.075
      - 0.096
-     - 0.066
+     - 0.067
    * - training time (us of model time)
      - at most 200 (stretch)
-     - 179.7
-     - 181.3
-     - 178.8
+     - 173.0
+     - 171.9
+     - 173.5
+   * - model fill (CPU s, under CI's load)
+     - 720 (open)
+     - 816
+     - 789
+     - 1113
 
 The bathtub and the training trace at ss below come from the train bench at ss in the same run.
 
@@ -650,6 +668,6 @@ a wider window stops there.
 
 The run with the logic of 6df2eee took 1567 s of Icarus CPU time and 807 s of wall clock, and the one
 with the logic of 5150a65 1248 s and 640 s, two simulations at a time on a machine shared with other
-runs. Each corner's pass map took about 65 s of that. In the CI run of commit 47c7e1e, with
-the earlier checks, the logic bench passed 34 cases, and the reset test in Icarus left no unknown
-output bit.
+runs. Each corner's pass map took about 65 s of that. In the CI run of commit 467aebd, with the
+logic that also climbs past a cut trial, the logic bench passed all 34 runs with the checks above
+(1496 s of Icarus CPU time for the cases), and the reset test in Icarus left no unknown output bit.

@@ -291,10 +291,12 @@ Review of the logic, the model and the corners
        and lane benches fill with two simulations at once and the logic bench with one a corner. The
        delay bench has 100 minutes, the lane and the logic bench 150. The locked rows start the lanes
        first.
-     - The train bench prints fill_cpu_seconds (713, 612 and 1060 s at tt, ss and ff in development
-       runs, so ff is over its 720 s and listed). ``make delay-structure`` records the structural table
-       against the sweep at tt and ss (2.85 and 2.51 ps at the worst code against 2 ps, listed). The CI
-       time is in the README and ``signoff/pending``.
+     - The train bench prints fill_cpu_seconds (816, 789 and 1113 s at tt, ss and ff under the load of
+       the CI run of commit 467aebd, 713, 612 and 1060 s in quiet development runs, so the 720 s target
+       is missed and listed). ``make delay-structure`` records the structural table
+       against the sweep at tt and ss (2.85 and 2.51 ps at the worst code against 2 ps, listed). In that
+       CI run no bench came within a factor of two of its time-out, and the time-outs were then raised to
+       three times those runs. The CI time (77 minutes) is in the README and ``signoff/pending``.
    * - M2
      - The model met the transistors on one width at 0 mV over other bits, and the margins came from the
        model alone. Bits 0 to 46 of every lane run never reached the eye.

@@ -900,3 +900,16 @@ development runs of this tree on the 8-core machine, with other runs beside them
 
 The train fault is the costly one, because the model's rows need a whole fill at each corner. It runs
 beside the other benches, so it adds CPU but not the critical path of the lanes.
+
+CI time
+-------
+
+CI over its planned 60 minutes
+  The cheaper fills cut the nine model fills from about 330 to about 130 CPU minutes, yet the whole of
+  ``.ci/run`` on a clean clone of commit 467aebd took 77 minutes and 563 CPU minutes. The first wave held
+  about 15 simulations on 8 cores for an hour, and a deck that took 612 to 713 CPU s on a quiet machine
+  took 789 to 825 s in it, so CPU time itself grows under that load. The three lanes each took 62 to
+  69 minutes of wall clock, their fills first and then three runs of 224 bits at about half a core each,
+  and they set the run's length. The delay sweep at ff took 30 minutes and the logic bench 57. The time
+  stays listed. What remains is CPU, and most of it is in the lanes (about 300 CPU minutes with their
+  fills) and the delay bench's thirteen sweeps (about 130).

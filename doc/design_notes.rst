@@ -911,5 +911,5 @@ CI over its planned 60 minutes
   took 789 to 825 s in it, so CPU time itself grows under that load. The three lanes each took 62 to
   69 minutes of wall clock, their fills first and then three runs of 224 bits at about half a core each,
   and they set the run's length. The delay sweep at ff took 30 minutes and the logic bench 57. The time
-  stays listed. What remains is CPU, and most of it is in the lanes (about 300 CPU minutes with their
+  stays listed. What remains is CPU, and most of it is in the lanes (285 CPU minutes with their
   fills) and the delay bench's thirteen sweeps (about 130).

@@ -844,7 +844,9 @@ Transistor margins
   margins are taken in the same way on its eye over the same bits. The rows transistor_margin_left and
   transistor_margin_right hold the transistor margins at 0.15 UI at every corner.
 
-  The lane bench at tt and at ss (``signoff sim signoff/slice.toml lane``, schematic) gave these figures.
+  The lane bench at tt and at ss (``signoff sim signoff/slice.toml lane``, schematic, development runs
+  with the measurement code of commit 87cd095 and the fill and logic of commit 7444963) gave these
+  figures. The README gives those of the CI run of commit 467aebd.
 
   ====================================  ========  ========  ========  =
 

@@ -88,7 +88,7 @@ def test_values_with_a_key_missing_repeated_or_unknown_fail(tmp_path):
 # STEP DECKS
 
 def test_step_stimulus_steps_only_the_named_stream():
-    stimulus = params.step_stimulus("nbr_a")
+    stimulus = params.step_stimulus((("nbr_a", params.STEP_BIT, 1),))
     assert stimulus.bits == [0] * len(stimulus.bits) and stimulus.neighbour_b == [0] * len(stimulus.bits)
     assert stimulus.neighbour_a[params.STEP_BIT - 1:params.STEP_BIT + 1] == [0, 1]
     assert sum(stimulus.neighbour_a) == len(stimulus.neighbour_a) - params.STEP_BIT
@@ -99,10 +99,34 @@ def test_step_stimulus_steps_only_the_named_stream():
 
 
 def test_falling_step_stimulus_falls_on_the_dq_alone():
-    stimulus = params.step_stimulus("dq", falling=True)
+    stimulus = params.step_stimulus(params.FALLING_STEPS)
     assert stimulus.bits[:params.STEP_BIT] == [1] * params.STEP_BIT
     assert stimulus.bits[params.STEP_BIT:] == [0] * (len(stimulus.bits) - params.STEP_BIT)
     assert not any(stimulus.neighbour_a) and not any(stimulus.neighbour_b)
+
+
+def test_rising_deck_steps_each_stream_at_its_own_bit_and_way():
+    stimulus = params.step_stimulus((("nbr_a", 2, -1), ("nbr_b", 13, -1), ("dq", 24, 1)))
+    for stream, bit in ((stimulus.neighbour_a, 2), (stimulus.neighbour_b, 13)):
+        assert stream == [1] * bit + [0] * (len(stream) - bit)
+    assert stimulus.bits == [0] * 24 + [1] * (len(stimulus.bits) - 24)
+    assert len(stimulus.bits) % 8 == 0
+    assert stimulus.stop == pytest.approx(deck.CLOCK_START + 24 * deck.UI + (params.STEP_STOP_PS + 20) * 1e-12)
+
+
+@pytest.mark.parametrize("steps", [(), (("dq", 0, 1),), (("clock", 8, 1),), (("dq", 8, 0),),
+                                   (("dq", 8, 1), ("dq", 20, -1))])
+def test_step_stimulus_without_a_real_step_fails(steps):
+    with pytest.raises(ValueError):
+        params.step_stimulus(steps)
+
+
+def test_step_references_follow_the_bits_and_keep_their_order():
+    references = params.step_references((("nbr_a", 2, -1), ("dq", 24, 1)))
+    assert [name for name, _ in references] == ["nbr_a", "dq"]
+    assert references[1][1] - references[0][1] == pytest.approx(22 * deck.UI)
+    with pytest.raises(ValueError, match="time order"):
+        params.step_references((("dq", 24, 1), ("nbr_a", 2, -1)))
 
 
 # DQ EDGES AGAINST VREF
@@ -130,16 +154,21 @@ def test_replay_deck_has_an_equaliser_for_every_edge_and_code(tmp_path):
     assert "wrdata replay.txt " + " ".join(names) in text
 
 
+REFERENCES = {"rise": deck.CLOCK_START + 24 * deck.UI, "fall": deck.CLOCK_START + params.STEP_BIT * deck.UI}
+
+
 def fake_edges(tmp_path, check_shift_mv):
     """Step decks and a replay whose equalisers give a 100 ps ramp of 300 mV, rising from -100 - code mV
-    and falling from 200 - code mV; the check replica is CHECK_SHIFT_MV off the rising deck's own column."""
+    and falling from 200 - code mV; the check replica is CHECK_SHIFT_MV off the rising deck's own column.
+    The two decks step at different times, and the replay starts REPLAY_LEAD before its steps."""
     corner = FakeCorner(tmp_path)
-    reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
-    t = numpy.arange(0, reference + 13.5e-9, 5e-12)
-    ramp = numpy.clip((t - reference - 1e-9) / 100e-12, 0, 1)
-    for edge in ("rise", "fall"):
-        (tmp_path / f"step_dq_{edge}").mkdir()
-        write_record(tmp_path / f"step_dq_{edge}" / "lane.txt", t, {"far_pad": 0.8 + ramp})
+    for edge, reference in REFERENCES.items():
+        t = numpy.arange(0, reference + 13.5e-9, 5e-12)
+        (tmp_path / f"step_{edge}").mkdir()
+        write_record(tmp_path / f"step_{edge}" / "lane.txt", t,
+                     {"far_pad": 0.8 + numpy.clip((t - reference - 1e-9) / 100e-12, 0, 1)})
+    t = numpy.arange(0, params.REPLAY_LEAD + 13.5e-9, 5e-12)
+    ramp = numpy.clip((t - params.REPLAY_LEAD - 1e-9) / 100e-12, 0, 1)
 
     class Runner:
         def deck(self, name, text, folder):
@@ -161,9 +190,13 @@ def replicas_of(check_code):
     return [(edge, code) for edge in ("rise", "fall") for code in params.EDGE_CODES] + [("rise", check_code)]
 
 
+def sources():
+    return {edge: (f"step_{edge}", reference) for edge, reference in REFERENCES.items()}
+
+
 def test_dq_edges_known_answer(tmp_path):
     corner, runner, direct = fake_edges(tmp_path, 0.0)
-    error = params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct)
+    error = params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources())
     assert error == pytest.approx(0.0, abs=1e-3)
     edges = params.read_table(tmp_path / "model", "edges", "tt")
     levels = params.read_table(tmp_path / "model", "levels", "tt")
@@ -180,7 +213,26 @@ def test_dq_edges_known_answer(tmp_path):
 def test_dq_edges_stop_where_the_replay_misses_the_whole_deck(tmp_path):
     corner, runner, direct = fake_edges(tmp_path, 2 * params.REPLAY_TOLERANCE_MV)
     with pytest.raises(params.spice.SimulationError, match="replayed rising step at vref code 29"):
-        params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct)
+        params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources())
+
+
+def test_replay_record_starts_its_lead_before_the_step(tmp_path):
+    reference = REFERENCES["rise"]
+    t = numpy.arange(0, reference + 13.5e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"far_pad": 0.8 + numpy.clip((t - reference) / 100e-12, 0, 1)})
+    times, pad = params.replay_record(tmp_path / "lane.txt", reference)
+    assert times[0] == 0.0 and numpy.all(numpy.diff(times) > 0)
+    assert times[-1] == pytest.approx(t[-1] - reference + params.REPLAY_LEAD)
+    assert numpy.interp(params.REPLAY_LEAD - 10e-12, times, pad) == pytest.approx(0.8)
+    assert numpy.interp(params.REPLAY_LEAD + 50e-12, times, pad) == pytest.approx(1.3)
+
+
+def test_replay_record_that_starts_late_fails(tmp_path):
+    reference = REFERENCES["fall"]
+    t = numpy.arange(reference - 1e-9, reference + 13.5e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"far_pad": 0.8 + 0 * t})
+    with pytest.raises(measure.MeasureError, match="starts after"):
+        params.replay_record(tmp_path / "lane.txt", reference)
 
 
 def step_record(tmp_path, delay, height, zero, launch):
@@ -192,9 +244,14 @@ def step_record(tmp_path, delay, height, zero, launch):
     return reference
 
 
+def step_column(folder, reference):
+    columns, zeros, (t, waves, quiets) = params.step_columns(folder, [("dq", reference)])
+    return columns["dq"], zeros["dq"], (t, waves, quiets["dq"])
+
+
 def test_step_column_known_answer(tmp_path):
     reference = step_record(tmp_path, delay=1.5e-9, height=0.3, zero=-0.04, launch=400e-12)
-    column, zero_mv, record = params.step_column(tmp_path, reference)
+    column, zero_mv, record = step_column(tmp_path, reference)
     grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
     assert column.size == grid.size == 2601
     assert zero_mv == pytest.approx(-40.0, abs=1e-6)
@@ -209,14 +266,65 @@ def test_step_column_of_a_short_record_fails(tmp_path):
     t = numpy.arange(0, reference + 5e-9, 5e-12)
     write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="ends before"):
-        params.step_column(tmp_path, reference)
+        step_column(tmp_path, reference)
 
 
 def test_step_column_without_its_column_fails(tmp_path):
     t = numpy.arange(0, 30e-9, 5e-12)
     write_record(tmp_path / "lane.txt", t, {"near_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="ctle_diff"):
-        params.step_column(tmp_path, deck.CLOCK_START + params.STEP_BIT * deck.UI)
+        step_column(tmp_path, deck.CLOCK_START + params.STEP_BIT * deck.UI)
+
+
+def merged_record(tmp_path, settle_s=300e-12):
+    """Neighbour steps of 2 and -1 mV at bits 2 and 13, each a pulse that decays with SETTLE_S, then a
+    300 mV DQ ramp at bit 24, on a -40 mV zero level."""
+    references = params.step_references(params.RISING_STEPS)
+    last = references[-1][1]
+    t = numpy.arange(0, last + 13.5e-9, 5e-12)
+    ctle = -0.04 + 0 * t
+    for (name, reference), height in zip(references, (2e-3, -1e-3, None)):
+        after = numpy.clip(t - reference - 1e-9, 0, None)
+        if height is None:
+            ctle += 0.3 * numpy.clip(after / 100e-12, 0, 1)
+        else:
+            ctle += height * (after / settle_s) * numpy.exp(1 - after / settle_s)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    return references
+
+
+def test_merged_deck_gives_each_step_its_own_column(tmp_path):
+    references = merged_record(tmp_path)
+    columns, zeros, _ = params.step_columns(tmp_path, references)
+    grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
+    peak = grid == 1300
+    assert columns["nbr_a"][peak][0] == pytest.approx(2.0, abs=1e-3)
+    assert columns["nbr_b"][peak][0] == pytest.approx(-1.0, abs=1e-3)
+    assert abs(columns["nbr_a"][-1]) < 0.01 and abs(columns["nbr_b"][-1]) < 0.01
+    assert columns["dq"][grid == 1050][0] == pytest.approx(150.0, abs=0.01)
+    assert columns["dq"][-1] == pytest.approx(300.0, abs=0.01)
+    assert zeros["nbr_a"] == pytest.approx(-40.0, abs=1e-3)
+    assert zeros["dq"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_merged_deck_whose_neighbour_has_not_settled_fails(tmp_path):
+    references = merged_record(tmp_path, settle_s=3e-9)
+    with pytest.raises(measure.MeasureError, match="not settled|level before the step moves"):
+        params.step_columns(tmp_path, references)
+
+
+def test_steps_too_close_together_fail(tmp_path):
+    t = numpy.arange(0, 30e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    with pytest.raises(measure.MeasureError, match="less than"):
+        params.step_columns(tmp_path, [("nbr_a", 4e-9), ("dq", 5e-9)])
+
+
+def test_step_without_a_quiet_window_fails(tmp_path):
+    t = numpy.arange(0, 30e-9, 5e-12)
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        params.step_columns(tmp_path, [("nbr_a", 3 * deck.UI)])
 
 
 # STROBE PHASES
@@ -276,6 +384,7 @@ def test_zq_offset_known_answer(tmp_path):
     assert found["reference_v"] == pytest.approx(0.9005)
     runs = [line.split() for line in runner.text.splitlines() if line.strip().startswith("tran ")]
     assert [run[2] for run in runs] == ["3.5n", "163.5n"]
+    assert runs[1][4] == params.ZQ_IDLE_STEP == "1n"
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -330,7 +439,7 @@ def early_record(tmp_path, creep_mv_per_ns, stop_ps):
 def test_settled_step_holds_its_level_past_the_record(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
     reference = early_record(tmp_path, 0.0, 6000)
-    column, zero_mv, _ = params.step_column(tmp_path, reference)
+    column, zero_mv, _ = step_column(tmp_path, reference)
     grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
     assert column.size == grid.size
     assert column[grid == 3000][0] == pytest.approx(300.0, abs=12.0)
@@ -342,21 +451,21 @@ def test_unsettled_step_that_stops_early_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
     reference = early_record(tmp_path, 0.5, 6000)
     with pytest.raises(measure.MeasureError, match="not settled"):
-        params.step_column(tmp_path, reference)
+        step_column(tmp_path, reference)
 
 
 def test_falling_unsettled_step_fails_too(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
     reference = early_record(tmp_path, -0.5, 6000)
     with pytest.raises(measure.MeasureError, match="not settled"):
-        params.step_column(tmp_path, reference)
+        step_column(tmp_path, reference)
 
 
 def test_step_record_short_of_the_stop_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(params, "STEP_STOP_PS", 6000)
     reference = early_record(tmp_path, 0.0, 5000)
     with pytest.raises(measure.MeasureError, match="ends before 6000 ps"):
-        params.step_column(tmp_path, reference)
+        step_column(tmp_path, reference)
 
 
 def test_step_whose_level_moves_before_the_step_fails(tmp_path):
@@ -365,4 +474,4 @@ def test_step_whose_level_moves_before_the_step_fails(tmp_path):
     ctle = -0.04 + 2e-3 * numpy.sin(2 * numpy.pi * t / 1e-9)
     write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="level before the step moves"):
-        params.step_column(tmp_path, reference)
+        step_column(tmp_path, reference)

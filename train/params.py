@@ -1,5 +1,7 @@
+import dataclasses
 import os
 import re
+import resource
 import sys
 import threading
 import time
@@ -11,17 +13,23 @@ import numpy
 from lane import codes, deck, measure, spice, stimulus
 
 TARGET_OHM = 240.0
-STEP_BIT = 8                # the stepping bit, the first of the second word
+STEP_BIT = 8                # the falling step's bit, the first of the second word
+# Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order
+RISING_STEPS = (("nbr_a", 2, -1), ("nbr_b", 13, -1), ("dq", 24, 1))
+FALLING_STEPS = (("dq", STEP_BIT, -1),)
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
 STEP_GRID_PS = 5
 STEP_STOP_PS = 12800        # the step decks stop here; rows after it hold the settled level
 SETTLE_WINDOW_PS = 2500     # two strobe periods at the end of a step record
 SETTLE_MV = 1.0             # movement before the step, and drift of a stopped step carried on to its last row
-BASELINE_FROM = 1e-9        # after CLOCK_START; the zero level is averaged from here to two bits before the step
+QUIET_PS = 1250             # one strobe period, ending two bits before the step, gives the level before it
+STROBE_FROM = 14e-9         # the strobe phases are averaged over the rising edges from here to the stop
+STROBE_STOP = 22.2e-9
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
+REPLAY_LEAD = 2.75e-9       # of the pad record replayed before each step: two bits, QUIET_PS and 250 ps
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
 ARRIVAL_STATES = ("full", "empty", "even", "odd")
@@ -32,6 +40,8 @@ ZQ_SEARCH_SPAN = 0.075      # volts each side of 0 for the return level of the Z
 ZQ_SETTLE_NS = 160          # the logic's settling count between firings
 ZQ_DECISION_NS = 1.5        # after the clock's rising edge
 ZQ_RECOVERY_MV = 0.05       # input difference at the second firing against the operating point
+ZQ_IDLE_STEP = "1n"         # maximum step of the recovery run, which idles between its two firings
+REAP_POLL = 0.2             # seconds between looks for a finished ngspice
 
 VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_mv", "slicer_offset_3sigma_mv",
               "ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps",
@@ -123,6 +133,7 @@ class Runner:
         if jobs < 1:
             raise ValueError("jobs must be at least 1")
         self.gate = threading.Semaphore(jobs)
+        self.reaping = threading.Lock()
         self.pool = ThreadPoolExecutor(max_workers=16)
         self.cpu = {}
 
@@ -130,31 +141,36 @@ class Runner:
         """Start one ngspice run with START and return its log, counting the CPU of its own process."""
         with self.gate:
             job = start()
-            self.cpu[label] = finish_counted(job)
+            self.cpu[label] = self.reap(job)
             return spice.finish(job)
+
+    def reap(self, job):
+        """Wait for the ngspice process of JOB and return its CPU seconds; spice.finish then reads the exit
+        code. The wait polls under the reaping lock, which call() holds while it counts."""
+        process = job[0]
+        while True:
+            with self.reaping:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    return usage.ru_utime + usage.ru_stime
+            time.sleep(REAP_POLL)
 
     def deck(self, name, deck_text, folder):
         return self.launch(f"{folder.name}/{name}", lambda: spice.start(deck_text, folder, name))
 
     def call(self, label, function, *arguments):
-        """Run a lane helper that starts its own ngspice. Its wall time stands for its CPU time, since it
-        runs one single-threaded process."""
-        with self.gate:
-            began = time.monotonic()
+        """Run a lane helper that starts and reaps its own ngspice, and count the CPU of the children
+        reaped meanwhile. No other run is reaped while it runs, so that CPU is the helper's alone."""
+        with self.gate, self.reaping:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             result = function(*arguments)
-            self.cpu[label] = time.monotonic() - began
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu[label] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
             return result
 
     def submit(self, function, *arguments):
         return self.pool.submit(function, *arguments)
-
-
-def finish_counted(job):
-    """Reap the ngspice process of JOB and return its CPU seconds; spice.finish then reads the exit code."""
-    process = job[0]
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return usage.ru_utime + usage.ru_stime
 
 
 def far_levels(runner, corner, pullup, pulldown):
@@ -349,7 +365,7 @@ def zq_offset_deck(corner, code):
              "  * RECOVERY",
              "  if side lt 0.5",
              "    destroy all",
-             f"    tran 20p {second} 0 100p",
+             f"    tran 20p {second} 0 {ZQ_IDLE_STEP}",
              *(f"    meas tran {name} find v(xzq.{node}) at={at} >> measures.log"
                for name, node, at in (("before_p", "inp", "1.9n"), ("before_n", "inn", "1.9n"),
                                       ("again_p", "inp", f"{ZQ_SETTLE_NS + 1.9:g}n"),
@@ -433,18 +449,29 @@ def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
     return (difference[2] - difference[0]) / (vref[2] - vref[0]), 1e3 * difference[1]
 
 
-def step_stimulus(stepping, falling=False):
-    """Every stream zero, and the stream named STEPPING all ones from bit STEP_BIT on; with FALLING, the
-    DQ all ones up to bit STEP_BIT and zero after it."""
-    stop = deck.CLOCK_START + STEP_BIT * deck.UI + (STEP_STOP_PS + 20) * 1e-12
+def step_stimulus(steps):
+    """Each stream of STEPS, (stream, bit, direction) triples, steps at its bit, from zero to one or from
+    one to zero; the streams not named stay zero. The deck stops STEP_STOP_PS after the last step."""
+    names = [name for name, _, _ in steps]
+    if (not steps or len(set(names)) != len(names) or set(names) - {"dq", "nbr_a", "nbr_b"}
+            or any(bit < 1 or direction not in (1, -1) for _, bit, direction in steps)):
+        raise ValueError(f"steps must name dq, nbr_a or nbr_b once each, at bit 1 or later, rising or falling: {steps}")
+    stop = deck.CLOCK_START + max(bit for _, bit, _ in steps) * deck.UI + (STEP_STOP_PS + 20) * 1e-12
     count = 8 * int(numpy.ceil(((stop - deck.CLOCK_START) / deck.UI + 8) / 8))
-    step = [0] * STEP_BIT + [1] * (count - STEP_BIT)
-    if falling:
-        step = [1 - bit for bit in step]
-    zero = [0] * count
-    streams = {name: (step if name == stepping else zero) for name in ("dq", "nbr_a", "nbr_b")}
+    streams = {name: [0] * count for name in ("dq", "nbr_a", "nbr_b")}
+    for name, bit, direction in steps:
+        first, second = (0, 1) if direction > 0 else (1, 0)
+        streams[name] = [first] * bit + [second] * (count - bit)
     return deck.Stimulus(streams["dq"], streams["nbr_a"], streams["nbr_b"], stimulus.DQS_DELAY,
                          stimulus.RESET_RELEASE, stop)
+
+
+def step_references(steps):
+    """Reference times of the steps of a deck by stream, checked to rise in time order."""
+    references = [(name, deck.CLOCK_START + bit * deck.UI) for name, bit, _ in steps]
+    if any(later <= earlier for (_, earlier), (_, later) in zip(references, references[1:])):
+        raise ValueError(f"the steps of one deck must come in time order: {steps}")
+    return references
 
 
 def settled_level(t, wave_mv, last_row, what):
@@ -466,32 +493,45 @@ def settled_level(t, wave_mv, last_row, what):
     return late
 
 
-def settled_column(t, wave, reference, what):
+def settled_column(t, wave, reference, what, end=None):
     """WAVE on the step grid after its level before the step is taken off, in mV, with that level. Rows
-    past the end of a record that stops early hold its settled level."""
+    past the end of a record that stops early, or past END where the next step of the deck begins,
+    hold its settled level."""
     # The near pad leaves its zero level about 0.2 ns before the reference time, so the quiet window
     # ends two bits early.
-    quiet = (t >= deck.CLOCK_START + BASELINE_FROM) & (t <= reference - 2 * deck.UI)
-    if not quiet.any():
-        raise measure.MeasureError(f"{what}: no samples before the step")
+    quiet_end = reference - 2 * deck.UI
+    quiet = (t >= quiet_end - QUIET_PS * 1e-12) & (t <= quiet_end)
+    if t[0] > quiet_end - QUIET_PS * 1e-12 or quiet.sum() < 2:
+        raise measure.MeasureError(f"{what}: no record of the {QUIET_PS} ps before the step")
     before = float(numpy.mean(wave[quiet]))
     ripple = 1e3 * float(numpy.ptp(wave[quiet]))
     if ripple > SETTLE_MV:
         raise measure.MeasureError(f"{what}: the level before the step moves by {ripple:.2f} mV, more than {SETTLE_MV} mV")
     grid = reference + numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS) * 1e-12
-    if t[-1] < reference + STEP_STOP_PS * 1e-12:
-        raise measure.MeasureError(f"{what}: the record ends before {STEP_STOP_PS} ps after the step")
+    if end is None:
+        if t[-1] < reference + STEP_STOP_PS * 1e-12:
+            raise measure.MeasureError(f"{what}: the record ends before {STEP_STOP_PS} ps after the step")
+    else:
+        if end < reference + SETTLE_WINDOW_PS * 1e-12:
+            raise measure.MeasureError(f"{what}: the next step comes less than {SETTLE_WINDOW_PS} ps after this one")
+        t, wave = t[t <= end], wave[t <= end]
     column = 1e3 * (numpy.interp(grid, t, wave) - before)
     if t[-1] < grid[-1]:
         column[grid > t[-1]] = settled_level(t, 1e3 * (wave - before), grid[-1], what)
     return column, 1e3 * before, quiet
 
 
-def step_column(folder, reference):
-    """ctle_diff on the step grid after the zero level is taken off, in mV, with that zero level."""
+def step_columns(folder, references):
+    """ctle_diff on the step grid for each (stream, reference time) of a deck, in time order, after the
+    level before that step is taken off, in mV. Each column ends where the next step begins. Returns the
+    columns and the levels by stream, and the record with the quiet window of each step."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
-    column, zero, quiet = settled_column(t, waves["ctle_diff"], reference, folder)
-    return column, zero, (t, waves, quiet)
+    columns, zeros, quiets = {}, {}, {}
+    for index, (name, reference) in enumerate(references):
+        end = references[index + 1][1] if index + 1 < len(references) else None
+        columns[name], zeros[name], quiets[name] = settled_column(t, waves["ctle_diff"], reference,
+                                                                  f"{folder} {name}", end)
+    return columns, zeros, (t, waves, quiets)
 
 
 def replay_deck(corner, records, ladder, check_code):
@@ -525,21 +565,31 @@ def replay_deck(corner, records, ladder, check_code):
     return "\n".join(lines) + "\n", replicas, names
 
 
-def dq_edges(runner, corner, folder, ladder, check_code, direct):
-    """Rising and falling DQ steps at every code of EDGE_CODES from the two step decks' far pads. Writes
-    edges.txt and levels.txt. DIRECT is the rising step deck's own column at CHECK_CODE, which the
-    replay must meet within REPLAY_TOLERANCE_MV."""
-    reference = deck.CLOCK_START + STEP_BIT * deck.UI
-    records = {}
-    for edge in ("rise", "fall"):
-        t, waves = measure.read_wrdata(corner.folder / f"step_dq_{edge}" / "lane.txt", ["far_pad"])
-        records[edge] = (t, waves["far_pad"])
+def replay_record(path, reference):
+    """The far pad of a step deck from REPLAY_LEAD before its step on, with its time starting at 0."""
+    t, waves = measure.read_wrdata(path, ["far_pad"])
+    start = reference - REPLAY_LEAD
+    if t[0] > start:
+        raise measure.MeasureError(f"{path}: the record starts after {REPLAY_LEAD * 1e9:g} ns before the step")
+    kept = t > start
+    return (numpy.concatenate(([0.0], t[kept] - start)),
+            numpy.concatenate(([numpy.interp(start, t, waves["far_pad"])], waves["far_pad"][kept])))
+
+
+def dq_edges(runner, corner, folder, ladder, check_code, direct, sources):
+    """Rising and falling DQ steps at every code of EDGE_CODES from the far pads of the step decks that
+    SOURCES names ({edge: (folder name, reference time)}). Writes edges.txt and levels.txt. DIRECT is the
+    rising step deck's own column at CHECK_CODE, which the replay must meet within REPLAY_TOLERANCE_MV.
+    Each pad is replayed from REPLAY_LEAD before its step, because the equalisers start at their
+    operating point and the record before that is flat."""
+    records = {edge: replay_record(corner.folder / sources[edge][0] / "lane.txt", sources[edge][1])
+               for edge in ("rise", "fall")}
     text, replicas, names = replay_deck(corner, records, ladder, check_code)
     runner.deck("replay", text, corner.folder / "replay")
     t, waves = measure.read_wrdata(corner.folder / "replay" / "replay.txt", names)
     columns, levels = [], []
     for name, (edge, code) in zip(names, replicas):
-        column, before, _ = settled_column(t, waves[name], reference, f"replay {name}")
+        column, before, _ = settled_column(t, waves[name], REPLAY_LEAD, f"replay {name}")
         columns.append(column)
         levels.append(before)
     error = float(numpy.max(numpy.abs(columns[-1] - direct)))
@@ -566,10 +616,17 @@ def launch_time(record, reference):
     return measure.crossing_times(t[after], waves["near_pad"][after], (low + high) / 2, "rise")[0] - reference
 
 
+def strobe_stimulus(corner):
+    return dataclasses.replace(stimulus.stimulus(corner, 0, 16), stop=STROBE_STOP)
+
+
 def strobe_phases(folder):
     """Rising edges of strobe_out and strobe_outb against the bit reference grid, modulo one strobe period."""
     t, waves = measure.read_wrdata(folder / "lane.txt", ["strobe_out", "strobe_outb"])
-    late = t > stimulus.TIMING_SETTLE
+    if t[-1] < STROBE_STOP - 2 * deck.STROBE_PERIOD:
+        raise measure.MeasureError(f"{folder}: the strobe record ends at {t[-1] * 1e9:.2f} ns, before "
+                                   f"{(STROBE_STOP - 2 * deck.STROBE_PERIOD) * 1e9:.2f} ns")
+    late = t > STROBE_FROM
     phases = []
     for name in ("strobe_out", "strobe_outb"):
         wave = waves[name][late]
@@ -602,32 +659,36 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
         lane_codes = deck.Codes(pullup, pulldown, vref_code, delay)
         return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
 
-    steps = {name: runner.submit(lane_deck, f"step_{name}", step_stimulus(name.replace("_rise", "")), ("write",))
-             for name in ("dq_rise", "nbr_a", "nbr_b")}
-    falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus("dq", falling=True), ("write",))
-    strobe = runner.submit(lane_deck, "strobe", stimulus.stimulus(corner, 0, 16), ("strobe",))
+    # The neighbours step first in the rising deck, each settled before the next, with the DQ at its
+    # zero level. They fall, so that the DQ rises with both of them low as it falls in its own deck:
+    # held high they move its pad levels by about 2 mV and its rising edge by 1 ps at tt.
+    rising = runner.submit(lane_deck, "step_rise", step_stimulus(RISING_STEPS), ("write",))
+    falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus(FALLING_STEPS), ("write",))
+    strobe = runner.submit(lane_deck, "strobe", strobe_stimulus(corner), ("strobe",))
     # The slicer decides where the equaliser is balanced, so the gain to vref is taken with the pad
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
     gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))
 
-    reference = deck.CLOCK_START + STEP_BIT * deck.UI
-    columns, zeros = {}, {}
-    for name, future in steps.items():
-        future.result()
-        columns[name], zeros[name], record = step_column(corner.folder / f"step_{name}", reference)
-        if name == "dq_rise":
-            launch = launch_time(record, reference)
+    references = step_references(RISING_STEPS)
+    rising.result()
+    columns, zeros, (t, waves, quiets) = step_columns(corner.folder / "step_rise", references)
+    reference = dict(references)["dq"]
+    launch = launch_time((t, waves, quiets["dq"]), reference)
+    # The crosstalk table holds a neighbour's rising step, which a small signal through the linear
+    # channel gives as the falling one negated.
+    directions = {name: direction for name, _, direction in RISING_STEPS}
     grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
     write_file(folder, "step", corner.name,
-               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
+               [(int(t_ps), *(f"{directions[name] * columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
                 for index, t_ps in enumerate(grid)])
     falling.result()
-    replay_error = dq_edges(runner, corner, folder, ladder, vref_code, columns["dq_rise"])
+    sources = {"rise": ("step_rise", reference), "fall": ("step_dq_fall", step_references(FALLING_STEPS)[0][1])}
+    replay_error = dq_edges(runner, corner, folder, ladder, vref_code, columns["dq"], sources)
 
     strobe.result()
     rise, riseb = strobe_phases(corner.folder / "strobe")
     gain_value, gain_zero_mv = gain.result()
-    return {"ctle_zero_mv": zeros["dq_rise"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
+    return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
             "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_middle_mv": gain_zero_mv,
             "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error}

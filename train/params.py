@@ -15,7 +15,7 @@ from lane import codes, deck, measure, spice, stimulus
 TARGET_OHM = 240.0
 STEP_BIT = 8                # the falling step's bit, the first of the second word
 # Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order
-RISING_STEPS = (("nbr_a", 2, -1), ("nbr_b", 13, -1), ("dq", 24, 1))
+RISING_STEPS = (("nbr_a", 2, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
 FALLING_STEPS = (("dq", STEP_BIT, -1),)
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
@@ -659,9 +659,9 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
         lane_codes = deck.Codes(pullup, pulldown, vref_code, delay)
         return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
 
-    # The neighbours step first in the rising deck, each settled before the next, with the DQ at its
-    # zero level. They fall, so that the DQ rises with both of them low as it falls in its own deck:
-    # held high they move its pad levels by about 2 mV and its rising edge by 1 ps at tt.
+    # The neighbours step up first in the rising deck, each settled before the next, with the DQ at its
+    # zero level as in a deck of their own. They can't fall instead, because the equaliser at the zero
+    # level gives a falling neighbour a quarter less crosstalk than a rising one.
     rising = runner.submit(lane_deck, "step_rise", step_stimulus(RISING_STEPS), ("write",))
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus(FALLING_STEPS), ("write",))
     strobe = runner.submit(lane_deck, "strobe", strobe_stimulus(corner), ("strobe",))
@@ -674,12 +674,9 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     columns, zeros, (t, waves, quiets) = step_columns(corner.folder / "step_rise", references)
     reference = dict(references)["dq"]
     launch = launch_time((t, waves, quiets["dq"]), reference)
-    # The crosstalk table holds a neighbour's rising step, which a small signal through the linear
-    # channel gives as the falling one negated.
-    directions = {name: direction for name, _, direction in RISING_STEPS}
     grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
     write_file(folder, "step", corner.name,
-               [(int(t_ps), *(f"{directions[name] * columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
+               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
                 for index, t_ps in enumerate(grid)])
     falling.result()
     sources = {"rise": ("step_rise", reference), "fall": ("step_dq_fall", step_references(FALLING_STEPS)[0][1])}

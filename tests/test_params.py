@@ -475,3 +475,41 @@ def test_step_whose_level_moves_before_the_step_fails(tmp_path):
     write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="level before the step moves"):
         step_column(tmp_path, reference)
+
+
+# EQUALISER GAIN AGAINST VREF
+
+class GainRunner:
+    def __init__(self, text):
+        self.text, self.deck_text = text, None
+
+    def deck(self, name, deck_text, folder):
+        self.deck_text = deck_text
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "gain.txt").write_text(self.text)
+
+
+def test_vref_gain_known_answer(tmp_path):
+    # vref 1.15 and 1.23 V, ctle_diff 100 and 52 mV: -0.6 V/V
+    runner = GainRunner("1.15 1.30 1.20 1.23 1.276 1.224\n")
+    assert params.vref_gain(runner, FakeCorner(tmp_path), 31, 30, LADDER, 29, 1.3) == pytest.approx(-0.6)
+    receivers = [line.split() for line in runner.deck_text.splitlines() if line.startswith("xladder")]
+    assert [" ".join(fields[1:7]) for fields in receivers] == [deck.bus(25, 6, "vdd"), deck.bus(33, 6, "vdd")]
+
+
+def test_vref_gain_keeps_its_codes_on_the_ladder(tmp_path):
+    runner = GainRunner("1.53 1.30 1.20 1.62 1.30 1.26\n")
+    params.vref_gain(runner, FakeCorner(tmp_path), 31, 30, LADDER, 62, 1.3)
+    receivers = [line.split() for line in runner.deck_text.splitlines() if line.startswith("xladder")]
+    assert [" ".join(fields[1:7]) for fields in receivers] == [deck.bus(58, 6, "vdd"), deck.bus(63, 6, "vdd")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.15 1.30 1.20 1.23 1.276\n", "6 numbers"),
+    ("1.15 1.30 1.20 1.23 1.276 x\n", "6 numbers"),
+    ("1.23 1.30 1.20 1.15 1.276 1.224\n", "no spread"),
+    ("1.15 1.30 1.20 1.151 1.276 1.224\n", "no spread"),
+])
+def test_vref_gain_of_a_bad_deck_fails(tmp_path, text, message):
+    with pytest.raises(params.spice.SimulationError, match=message):
+        params.vref_gain(GainRunner(text), FakeCorner(tmp_path), 31, 30, LADDER, 29, 1.3)

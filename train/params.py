@@ -24,12 +24,13 @@ STEP_STOP_PS = 12800        # the step decks stop here; rows after it hold the s
 SETTLE_WINDOW_PS = 2500     # two strobe periods at the end of a step record
 SETTLE_MV = 1.0             # movement before the step, and drift of a stopped step carried on to its last row
 QUIET_PS = 1250             # one strobe period, ending two bits before the step, gives the level before it
-STROBE_FROM = 14e-9         # the strobe phases are averaged over the rising edges from here to the stop
-STROBE_STOP = 22.2e-9
+STROBE_FROM = 12.75e-9      # the strobe phases are averaged over the rising edges from here to the stop
+STROBE_STOP = 20.95e-9
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
-REPLAY_LEAD = 2.75e-9       # of the pad record replayed before each step: two bits, QUIET_PS and 250 ps
+REPLAY_LEAD = 1.75e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 250 ps
+REPLAY_QUIET_PS = 250       # the replay starts at its operating point, so a short window shows its level
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
 ARRIVAL_STATES = ("full", "empty", "even", "odd")
@@ -440,13 +441,13 @@ def vref_gain(runner, corner, pullup, pulldown, ladder, vref_code, pad_volts):
     """d(ctle_diff)/d(vref) from codes VREF_SPAN either side of the step deck's code."""
     low, high = max(0, vref_code - VREF_SPAN), min(63, vref_code + VREF_SPAN)
     folder = corner.folder / "gain"
-    runner.deck("gain", gain_deck(corner, pullup, pulldown, (low, vref_code, high), pad_volts), folder)
-    found = spice.numbers(folder / "gain.txt", 9, "the equaliser gain deck")
+    runner.deck("gain", gain_deck(corner, pullup, pulldown, (low, high), pad_volts), folder)
+    found = spice.numbers(folder / "gain.txt", 6, "the equaliser gain deck")
     vref = found[0::3]
     difference = [p - n for p, n in zip(found[1::3], found[2::3])]
-    if vref[2] - vref[0] < 0.5 * (ladder[high] - ladder[low]):
+    if vref[1] - vref[0] < 0.5 * (ladder[high] - ladder[low]):
         raise spice.SimulationError("the vref codes of the gain deck gave no spread of vref")
-    return (difference[2] - difference[0]) / (vref[2] - vref[0]), 1e3 * difference[1]
+    return (difference[1] - difference[0]) / (vref[1] - vref[0])
 
 
 def step_stimulus(steps):
@@ -493,16 +494,16 @@ def settled_level(t, wave_mv, last_row, what):
     return late
 
 
-def settled_column(t, wave, reference, what, end=None):
+def settled_column(t, wave, reference, what, end=None, quiet_ps=QUIET_PS):
     """WAVE on the step grid after its level before the step is taken off, in mV, with that level. Rows
     past the end of a record that stops early, or past END where the next step of the deck begins,
     hold its settled level."""
     # The near pad leaves its zero level about 0.2 ns before the reference time, so the quiet window
     # ends two bits early.
     quiet_end = reference - 2 * deck.UI
-    quiet = (t >= quiet_end - QUIET_PS * 1e-12) & (t <= quiet_end)
-    if t[0] > quiet_end - QUIET_PS * 1e-12 or quiet.sum() < 2:
-        raise measure.MeasureError(f"{what}: no record of the {QUIET_PS} ps before the step")
+    quiet = (t >= quiet_end - quiet_ps * 1e-12) & (t <= quiet_end)
+    if t[0] > quiet_end - quiet_ps * 1e-12 or quiet.sum() < 2:
+        raise measure.MeasureError(f"{what}: no record of the {quiet_ps} ps before the step")
     before = float(numpy.mean(wave[quiet]))
     ripple = 1e3 * float(numpy.ptp(wave[quiet]))
     if ripple > SETTLE_MV:
@@ -589,7 +590,7 @@ def dq_edges(runner, corner, folder, ladder, check_code, direct, sources):
     t, waves = measure.read_wrdata(corner.folder / "replay" / "replay.txt", names)
     columns, levels = [], []
     for name, (edge, code) in zip(names, replicas):
-        column, before, _ = settled_column(t, waves[name], REPLAY_LEAD, f"replay {name}")
+        column, before, _ = settled_column(t, waves[name], REPLAY_LEAD, f"replay {name}", quiet_ps=REPLAY_QUIET_PS)
         columns.append(column)
         levels.append(before)
     error = float(numpy.max(numpy.abs(columns[-1] - direct)))
@@ -617,7 +618,10 @@ def launch_time(record, reference):
 
 
 def strobe_stimulus(corner):
-    return dataclasses.replace(stimulus.stimulus(corner, 0, 16), stop=STROBE_STOP)
+    """The strobe deck's source, one period early so that the line settles sooner. The phases against
+    the bit grid are taken modulo the period, so the shift leaves them as they are."""
+    return dataclasses.replace(stimulus.stimulus(corner, 0, 16), dqs_delay=stimulus.DQS_DELAY - deck.STROBE_PERIOD,
+                               stop=STROBE_STOP)
 
 
 def strobe_phases(folder):
@@ -684,10 +688,10 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
 
     strobe.result()
     rise, riseb = strobe_phases(corner.folder / "strobe")
-    gain_value, gain_zero_mv = gain.result()
+    gain_value = gain.result()
     return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
-            "vref_code": vref_code, "far_high_v": high, "far_low_v": low, "op_middle_mv": gain_zero_mv,
+            "vref_code": vref_code, "far_high_v": high, "far_low_v": low,
             "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error}
 
 

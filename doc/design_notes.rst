@@ -915,3 +915,141 @@ CI over its planned 60 minutes
   and they set the run's length. The delay sweep at ff took 30 minutes and the logic bench 57. The time
   stays listed. What remains is CPU, and most of it is in the lanes (285 CPU minutes with their
   fills) and the delay bench's thirteen sweeps (about 130).
+
+Model fill, attempts 2 and 3
+----------------------------
+
+Where the fill's CPU goes
+  After attempt 1 a fill cost 816, 789 and 1113 CPU seconds at tt, ss and ff in CI's run of 467aebd,
+  against at most 720 s a corner. The four step decks, the strobe deck and the replay were about three
+  quarters of it. Each of them sits at the 7 ps cap almost everywhere (99.7 % of the falling step
+  deck's time points at tt), so its cost goes with the time simulated, and a flat stretch before a
+  step costs as much as the edge. The equaliser output of every step deck was flat to 0.001 mV from
+  0 ns to the step, and the neighbour responses had fallen below 0.1 mV at tt (0.5 mV at ss) 5 ns after
+  their step.
+
+Attempt 2
+  * The neighbour steps ride in the rising DQ deck. nbr_a rises at bit 2, nbr_b at bit 13 and the DQ
+    at bit 24, the first bit of a word as bit 8 is in the falling deck. Each neighbour's column ends
+    at the next step's reference, 6.875 ns after its own, and its later rows hold the settled level
+    under the drift check that the early-stopping decks already had. One deck of 29.8 ns replaces
+    three of 19.8 ns.
+  * The level before each step is the mean over one strobe period that ends two bits before the step,
+    and the fill fails if it moves by more than 1 mV there.
+  * The replay starts shortly before the steps instead of at 0 ns. Its equalisers start at their
+    operating point and the far pad is flat before the step, so the lead only has to hold the quiet
+    window (1.75 ns after attempt 3).
+  * The strobe deck stops 5 ns sooner and averages the edges of its last 8.2 ns. Its duty is still
+    settling when the deck ends (the rising edges move by 0.1 to 0.4 ps a period after 20 ns at tt),
+    so the window was moved as well as cut. The later window is closer to the settled phase, and on
+    CI's old records it gives the old phases within 0.6 ps at every corner.
+  * The ZQ recovery run takes a 1 ns maximum step, because the comparator idles for 160 ns between its
+    two firings. The recovery at tt moved by 0.4 uV against its 50 uV limit, and the deck took 18 s
+    less.
+  * The leg and ladder sweeps are counted by their CPU instead of their wall time. While a sweep runs,
+    the fill holds back every other reaping and reads the CPU of its own children. Wall time had doubled
+    them under CI's load (22.7 s for the ff legs).
+
+  The first version let the neighbours fall, so that the DQ would rise with both of them low as in its
+  old deck. That failed: the falling neighbour, negated, gave 25 % less peak crosstalk than a rising one
+  (0.64 against 0.86 mV at tt), because the equaliser at the DQ's zero level is not linear even at a
+  millivolt. The neighbours now rise, and the DQ rises with both of them high.
+
+Attempt 3
+  * The strobe deck's source starts one strobe period early (a DQS delay of -1.25 ns). The phases are
+    taken modulo the period, so they stay within 0.03 ps and the deck is 1.25 ns shorter.
+  * The replay's quiet window is 250 ps, so its lead is 1.75 ns.
+  * The equaliser gain deck drops the receiver at the step deck's own vref code, whose output fed no
+    parameter.
+
+Tables against the old decks
+  Against the tables of CI's run of 467aebd (train bench, schematic), the fill of a506400 gives these
+  largest differences:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Table
+       - tt
+       - ss
+       - ff
+     * - Neighbour steps (step.txt)
+       - 0.058 mV
+       - 0.35 mV
+       - 0.004 mV
+     * - Falling DQ edges (edges.txt)
+       - 0.000 mV, 0.00 ps
+       - 0.000 mV, 0.00 ps
+       - 0.097 mV, 0.07 ps
+     * - Rising DQ edges (edges.txt)
+       - 1.90 mV, 1.16 ps
+       - 1.76 mV, 0.95 ps
+       - 2.44 mV, 2.06 ps
+     * - Strobe phases (values.txt)
+       - 0.40 ps
+       - 0.69 ps
+       - 0.39 ps
+
+  The ss neighbour rows differ in their tail, which is held at its level 6.9 ns after the step while
+  it still decays by 0.3 mV. The rising edges are later by 0.3 to 1.2 ps at tt and 0.6 to 2.1 ps at ff,
+  most at the high vref codes, because the DQ now rises with both neighbours high. Through the channel they
+  hold the DQ's near pad 2.6 mV and its far pad 1.8 mV from the levels of its old deck at tt. The
+  ps figures are the shift of the 50 % crossing.
+
+Results
+  The train bench (``signoff sim signoff/slice.toml train``, schematic) gave these fills. The machine
+  was shared with other runs, at a load average of 7 to 10 on 8 cores. The falling step deck is the
+  same in every run, so its time shows the load: 93 to 137 s here against 89 to 133 s in CI's run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - fill_cpu_seconds
+       - Rising deck (s)
+       - Falling deck (s)
+       - Strobe (s)
+       - Replay (s)
+       - ZQ offset (s)
+     * - CI, 467aebd, tt / ss / ff
+       - 816 / 789 / 1113
+       - 275 / 264 / 358 (three decks)
+       - 91 / 89 / 133
+       - 134 / 124 / 153
+       - 90 / 87 / 112
+       - 43 / 45 / 91
+     * - Attempt 2, ed8937b, tt
+       - 624
+       - 133
+       - 96
+       - 110
+       - 79
+       - 33
+     * - Attempt 2, ecaa4d2, ff
+       - 701
+       - 147
+       - 122
+       - 113
+       - 88
+       - 47
+     * - Attempt 3, a506400, tt / ss / ff
+       - 605 / 658 / 852
+       - 136 / 155 / 172
+       - 93 / 107 / 137
+       - 127 / 117 / 123
+       - 77 / 77 / 85
+       - 24 / 31 / 77
+
+  The run of ed8937b had the neighbours falling, with decks of the same length. The train rows stayed
+  met at every corner. The trained codes are those of CI's run at ss and ff (vref 30 and 29, delay 58
+  and 179) and moved by one step at tt (vref 30 against 29, delay 79 against 80). The margins moved by
+  at most 0.0019 UI (left 0.3521, 0.3303 and 0.3263 UI, right 0.3455, 0.3454 and 0.3170 UI at tt, ss
+  and ff), and the training time by at most 0.9 us.
+
+  The ff fill still misses 720 s under a load like CI's: in the run of a506400 its falling deck took
+  137 s against 133 s in CI, and the fill 852 s. The same deck's CPU moved by 12 to 64 % with the load
+  (the delay deck took 105 and 157 s, the ZQ deck 47 and 77 s in the two ff runs), so a development
+  run can't show a margin of a few percent. At ff every operating point of the ZQ search needs gmin
+  stepping (23 in the deck), and the level and gain decks need it too. What is left in the step decks
+  is their start: the falling deck idles 7 ns before its step, which only an earlier bench clock start
+  in the lane deck can cut.

@@ -14,7 +14,8 @@ from lane import codes, deck, measure, spice, stimulus
 
 TARGET_OHM = 240.0
 STEP_BIT = 8                # the falling step's bit, the first of the second word
-# Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order
+# Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order. The DQ steps on
+# the first bit of a word in both decks, so its edge takes the same serializer path.
 RISING_STEPS = (("nbr_a", 2, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
 FALLING_STEPS = (("dq", STEP_BIT, -1),)
 STEP_FIRST_PS = -200

@@ -1047,7 +1047,8 @@ Results
   and ff), and the training time by at most 0.9 us.
 
   The ff fill still misses 720 s under a load like CI's: in the run of a506400 its falling deck took
-  137 s against 133 s in CI, and the fill 852 s. The same deck's CPU moved by 12 to 64 % with the load
+  137 s against 133 s in CI, and the fill 852 s (872 s in a second run, with the falling deck at
+  140 s and the same tables). The same deck's CPU moved by 12 to 64 % with the load
   (the delay deck took 105 and 157 s, the ZQ deck 47 and 77 s in the two ff runs), so a development
   run can't show a margin of a few percent. At ff every operating point of the ZQ search needs gmin
   stepping (23 in the deck), and the level and gain decks need it too. What is left in the step decks

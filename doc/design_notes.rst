@@ -1054,3 +1054,174 @@ Results
   stepping (23 in the deck), and the level and gain decks need it too. What is left in the step decks
   is their start: the falling deck idles 7 ns before its step, which only an earlier bench clock start
   in the lane deck can cut.
+
+Delay sweep step and the structural table
+-----------------------------------------
+
+Scatter of the 20 ps sweep is numerical
+  We reran the delay bench's deck at tt with a 5 ps step instead of 20 ps and compared the two sweeps
+  code by code (development runs ``build/runs/base_tt`` and ``build/runs/step5_tt``, schematic). The
+  20 ps sweep was 7.1 to 14.7 ps later than the 5 ps one at every code (mean of the two edges), and that
+  lateness changed by up to 2.4 ps from one code to the next. At 5 ps the sweep's steps between codes
+  run from 6.4 to 7.7 ps (mean of the edges) instead of 5.1 to 9.2 ps, and the least-squares table with
+  one step for each node misses it by 0.72 ps instead of 2.50 ps. The code-to-code scatter therefore
+  comes from the time step, not from the line's history.
+
+  Short runs of the all-on and all-off arrivals at tt against a 1 ps run gave these output delays
+  (development runs under ``build/runs/numerics``, schematic, on a machine with a load of 5 to 10):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step and options
+       - Late at the output, all on (ps)
+       - Late at the output, all off (ps)
+       - CPU of the two runs (s)
+     * - 20 ps
+       - 8.3
+       - 14.3
+       - 39
+     * - 20 ps, reltol 1e-4
+       - 6.2
+       - 9.4
+       - 49
+     * - 20 ps, trtol 1
+       - 7.3
+       - 12.4
+       - 41
+     * - 20 ps, reltol 1e-4 and trtol 1
+       - 1.3
+       - 1.6
+       - 71
+     * - 20 ps, gear
+       - 25.4
+       - 38.4
+       - 37
+     * - 10 ps
+       - 2.2
+       - 4.0
+       - 60
+     * - 7 ps
+       - 1.1
+       - 2.0
+       - 58
+     * - 5 ps
+       - 0.55
+       - 1.0
+       - 89
+     * - 1 ps
+       - reference
+       - reference
+       - 293
+
+  The error falls with the square of the step, and every stage adds 0.2 to 0.45 ps of it at 20 ps. The
+  deck now takes 5 ps for the arrival runs and the sweep. The supply steps keep 20 ps, because their
+  figure is the difference of two runs at the same code.
+
+Fronts of partly filled pairs
+  Against the 20 ps sweep, the table of the even and odd units was about 3.5 ps low on rising and
+  2.5 ps high on falling edges at every code from 16 to 240, and right at codes 0 and 255. The offset
+  builds up over pair 0 and unwinds over pair 15, which fits a node that also slows the stage two
+  places on. The even and odd states give that part to the stage's own node, so the table loses it
+  wherever the fill ends. We replaced the even and odd states with four states
+  that each hold four fronts, a pair with 0 to 15 units on behind two full pairs and ahead of an empty
+  one, and a partly filled pair 15 ahead of the tail. Code 16 p + k takes the four stages of pairs p
+  and p + 1 from the front with k units, the stages before them from the all-on run and those after
+  them from the all-off run. A front behind the line's head pair is corrected by the difference that
+  the all-off and all-on runs show there. The tail after pair 15 follows the two stages after a front,
+  corrected to the fills of pair 15 measured. The deck still runs six short arrival runs and the four
+  supply steps.
+
+Results of attempt 2
+  ``make delay-structure`` at commit 0dc565d gave the tt and ss rows (schematic, records in
+  ``doc/records``). The ff row is from ``signoff sim signoff/slice.toml delay --corner ff --samples 0``
+  and ``python3 -m train.delay_record`` on the same deck (``build/runs/after_ff``, schematic). The
+  figures in brackets are the 20 ps sweeps of attempt 1, at ff the deck of d53252f run under the same
+  header (``build/runs/before_ff``, schematic).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Worst rise (ps)
+       - Worst fall (ps)
+       - Worst mean (ps)
+       - fine_step_ps
+       - monotonic_span_ps
+     * - tt
+       - +0.32 (code 240)
+       - -0.24 (code 94)
+       - +0.17 (code 16)
+       - 8.893 (11.024)
+       - 1796.2 (1790.4)
+     * - ss
+       - +2.31 (code 224)
+       - -0.38 (code 240)
+       - +1.10 (code 224)
+       - 10.918 (12.323)
+       - 2256.7 (2252.9)
+     * - ff
+       - -0.28 (code 133)
+       - -0.19 (code 236)
+       - -0.17 (code 89)
+       - 7.457 (10.895)
+       - 1455.8 (1447.5)
+
+  The mean table, which the fill uses, is within 2 ps at every corner, and so are both edges at tt and
+  ff. The delay bench's rows stay met at all three corners. At ss the rising edge is off at every
+  even code, by an amount that grows with the fill of the pair being filled (2.3 ps at codes 16 p), and
+  within 0.4 ps at every odd code. Static arrival runs at codes 224, 230 and 231 at ss
+  (``build/runs/static_ss``, schematic) gave 5164.69, 5217.82 and 5226.29 ps on the rising edge, against 5164.64, 5217.80 and
+  5226.23 ps from the table and 5162.33, 5217.45 and 5226.29 ps from the sweep. The table follows the
+  static line, and the sweep's rising edge at ss is early right after a unit on a b node has been
+  switched. The sweep's worst node movement at a select edge is 0.069 of the supply at ss against
+  0.023 at tt, so its select edges lie closer to the strobe edges there.
+
+Select edges of the ss sweep (attempt 3, not adopted)
+  A development sweep of codes 200 to 231 alone at ss, with the units below code 200 held on,
+  reproduced the full sweep's rising edges within 0.01 ps (``build/runs/partial``, schematic). Moving
+  every select edge earlier brought it to the table:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Select edges
+       - Worst rise against the table (ps)
+       - Worst fall against the table (ps)
+       - Worst node movement at a select edge
+     * - as placed now
+       - -2.31
+       - +0.32
+       - not run
+     * - 75 ps earlier
+       - -0.73
+       - +0.31
+       - 0.195 of the supply
+     * - 150 ps earlier
+       - -0.18
+       - +0.32
+       - not run
+
+  The error grows with the fill of the pair (0.03 ps at a fill of 2, 2.3 ps at 16) and shrinks as the
+  select edges move earlier, so we read it as the unit switched last on a b node not yet loading its
+  node fully when the next rising edge passes. At 75 ps earlier the quiet-select-edge check is at
+  0.195 against its 0.2, so a fixed shift can't take the whole error out without the select edges
+  reaching the previous strobe edge. The sweep's placement was left
+  unchanged, because no variant was run over every code at tt, ss and ff.
+
+Cost of the 5 ps step
+  The delay bench at tt took 719 CPU s at 20 ps (``build/runs/base_tt``) and 2019 CPU s at 5 ps with
+  the front states (``make delay-structure``, tt), 2.8 times as much, both on a shared machine with a
+  load of 4 to 10. At ff it took 922 CPU s at 20 ps and 2103 CPU s at 5 ps, 2.3 times as much. The delay bench runs thirteen sweeps in CI, so this adds roughly 280 CPU minutes,
+  which CI time can't take as it stands. The fill's delay deck (six arrival runs and the supply steps)
+  took 136 CPU s at 20 ps and 307 CPU s at 5 ps at tt (``build/runs/front_tt`` and
+  ``build/runs/fill5_tt``), so the nine fills of CI grow by about 26 CPU minutes.
+
+Not adopted
+  We kept the 20 ps step and the even and odd states in main. The delay bench's rows are met on the
+  20 ps sweep, whose lateness makes fine_step read high rather than low (11.0 ps against 8.9 ps at
+  tt), and CI can't hold the 5 ps sweeps next to the lanes. The price is in the model. Its delay table
+  stays 8 to 14 ps later than the line at the lane's 7 ps step, which is part of the gap between the
+  model's slicer instants and the transistors' that the lane prints. The agreement of the model's
+  margins with the transistors' must count this. The fronts of partly filled pairs were built and
+  tested for the 5 ps deck only (branch commits 73e79b0 to 0dc565d), so they left with it.

@@ -1,7 +1,7 @@
-import math
 import re
 import resource
 import sys
+import time
 
 import numpy
 
@@ -14,23 +14,35 @@ from lane.stimulus import SEEDS, stimulus
 # from SETTLE_BITS on. TAIL_BITS are sent after a run's last compared slot, so that slot's eye closes on
 # the true next bit and not on the word that the serializer repeats once the stream ends.
 RUNS = 3
-BITS_PER_RUN = 224
-SETTLE = 32e-9              # strobe running, divider released and the first words flushed
-SETTLE_BITS = math.ceil(SETTLE / deck.UI)
+FIRST_SLOT = 52             # first compared slot of the stream
+STRIDE = 168
+SETTLE_BITS = 44
+SETTLE = SETTLE_BITS * deck.UI
 TAIL_BITS = 4
-STRIDE = BITS_PER_RUN - SETTLE_BITS - TAIL_BITS
+BITS_PER_RUN = SETTLE_BITS + STRIDE + TAIL_BITS
 MAX_OFFSET_BITS = 64
 DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
 MODEL_TAIL_BITS = 48        # held past the last slot, so the model's record covers the eye's latency
 
+# The strobe path is the last part of a cold run to settle: its strobe_out edges come within 0.5 ps of
+# those of the run before it, at the same stream time, about 38 slots after the strobe starts at ss and
+# ff. Each later run is held to the run before it over the last word before its first compared slot.
+SETTLED_SLOTS = 8
+SETTLED_SHIFT = 1e-12
+SETTLED_CHANGE = 3e-3
+
+# The word clock edge that carries the last compared bits comes about 6 ns after the last sent bit at ss
+# and ff, so a run stops 10 ns after that bit and not 14 ns as the timing decks do.
+RUN_TAIL = 10e-9
+
 
 def run_starts(runs=RUNS):
-    return [part * STRIDE for part in range(runs)]
+    return [FIRST_SLOT - SETTLE_BITS + part * STRIDE for part in range(runs)]
 
 
 def sent_bits(runs=RUNS):
-    """The DQ's PRBS over every slot that a run of the corner sends, first slot of the first run first."""
+    """The DQ's PRBS from slot 0 to the last slot that a run of the corner sends."""
     return numpy.array(prbs(15, run_starts(runs)[-1] + BITS_PER_RUN, SEEDS["dq"]), dtype=numpy.uint8)
 
 
@@ -68,6 +80,27 @@ def measure_run(corner, folder, sent, vref_volts):
     strobe = strobe_phases(t, waves, 0.5 * corner.vdd, first, stop)
     return {"t": t, "waves": waves, "compared": compared, "errors": errors, "offset": offset, "read": read,
             "write": write, "strobe": strobe}
+
+
+def settling(corner, earlier, later, stride=STRIDE):
+    """Largest shift of LATER's strobe_out rising crossings over the last SETTLED_SLOTS slots before its
+    first compared slot from EARLIER's at the same stream time, STRIDE slots later in EARLIER's record,
+    and the largest change of the equaliser output sampled at those crossings."""
+    level = 0.5 * corner.vdd
+    shift = stride * deck.UI
+    start = deck.CLOCK_START + (SETTLE_BITS - SETTLED_SLOTS) * deck.UI
+    stop = deck.CLOCK_START + SETTLE_BITS * deck.UI
+    late = measure.crossing_times(later["t"], later["waves"]["strobe_out"], level, "rise")
+    late = late[(late >= start) & (late < stop)]
+    early = measure.crossing_times(earlier["t"], earlier["waves"]["strobe_out"], level, "rise") - shift
+    if late.size < SETTLED_SLOTS // 4 or early.size == 0:
+        raise measure.MeasureError(f"strobe_out has {late.size} rising crossings before the first compared slot")
+    matched = early[numpy.abs(early[None, :] - late[:, None]).argmin(axis=1)]
+    if numpy.any(numpy.abs(matched - late) > deck.UI / 2):
+        raise measure.MeasureError("a strobe_out crossing of the later run has none in the run before it")
+    sampled = [measure.sample(later["t"], later["waves"]["ctle_diff"], late),
+               measure.sample(earlier["t"], earlier["waves"]["ctle_diff"], matched + shift)]
+    return float(numpy.max(numpy.abs(late - matched))), float(numpy.max(numpy.abs(sampled[0] - sampled[1])))
 
 
 def run_energy(corner, result, delay_ui):
@@ -141,7 +174,7 @@ def model_eye(corner, model, eye_tb, lane_codes, runs=RUNS):
     if table.shape[1] != 2 or table.shape[0] < 100 or not numpy.all(numpy.isfinite(table)):
         raise spice.SimulationError("the model's eye record is not rows of time and level")
 
-    first, stop = SETTLE_BITS, sent.size - TAIL_BITS
+    first, stop = FIRST_SLOT, sent.size - TAIL_BITS
     found = measure.union_eye([measure.Record(1e-12 * table[:, 0], 1e-3 * table[:, 1], 0.0, sent, first, stop)],
                               deck.UI, max_latency=EYE_LATENCY_BITS)
     phases = [printed["sample_even_ps"], printed["sample_odd_ps"]]
@@ -179,7 +212,7 @@ def finish_lane(jobs):
 def start_runs(corner, lane_codes, runs=RUNS):
     jobs = []
     for part, first in enumerate(run_starts(runs)):
-        drive = stimulus(corner, first, BITS_PER_RUN)
+        drive = stimulus(corner, first, BITS_PER_RUN, RUN_TAIL)
         jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
     return jobs
 
@@ -192,6 +225,16 @@ def lane_results(corner, vref_volts, runs=RUNS):
 
 def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
     results = lane_results(corner, found["vref_v"], runs)
+
+    # SETTLING
+    if len(results) < 2:
+        raise measure.MeasureError("the settling check needs two runs")
+    strobe_shift, sampled_change = numpy.max([settling(corner, earlier, later)
+                                              for earlier, later in zip(results, results[1:])], axis=0)
+    if strobe_shift > SETTLED_SHIFT or sampled_change > SETTLED_CHANGE:
+        raise measure.MeasureError(f"a run had not settled by its first compared slot: strobe_out "
+                                   f"{1e12 * strobe_shift:.2f} ps and the sampled equaliser output "
+                                   f"{1e3 * sampled_change:.2f} mV from the run before it")
 
     # UNION EYES
     read = measure.union_eye([result["read"] for result in results], deck.UI, max_latency=EYE_LATENCY_BITS)
@@ -213,6 +256,8 @@ def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
     return {
         **found,
         **{f"received_offset_bits_{part}": result["offset"] for part, result in enumerate(results)},
+        "settle_strobe_ps": 1e12 * strobe_shift,
+        "settle_sampled_mv": 1e3 * sampled_change,
         "bits_compared": sum(result["compared"] for result in results),
         "bit_errors": sum(result["errors"] for result in results),
         "read_eye_width_ui": read.width_ui,
@@ -241,11 +286,15 @@ def main():
     lane_codes, found, model, eye_tb = trained_codes(corner)
 
     # LANE RUNS
+    before, started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, time.monotonic()
     finish_lane(start_runs(corner, lane_codes))
+    runs_cpu, runs_wall = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, time.monotonic() - started
     figures = lane_figures(corner, lane_codes, found, model, eye_tb)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["cpu_seconds"] = cpu
+    figures["runs_cpu_seconds"] = runs_cpu
+    figures["runs_wall_seconds"] = runs_wall
     figures["cpu_seconds_per_bit"] = cpu / figures["bits_compared"]
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")

@@ -38,13 +38,12 @@ def word_clock_record(words, high=1.8):
     """Word clock and demultiplexer outputs: each word is held around one rising word-clock edge."""
     step = 10e-12
     t = numpy.arange(0, SETTLE + (len(words) + 2) * deck.WORD, step)
-    waves = {"wclk": numpy.where((t % deck.WORD) < deck.WORD / 2, high, 0.0)}
+    # Word k is valid from SETTLE + (k - 1) words, and the word clock rises half a word into it.
+    waves = {"wclk": numpy.where(((t - SETTLE) % deck.WORD) >= deck.WORD / 2, high, 0.0)}
     index = numpy.clip(((t - SETTLE) // deck.WORD).astype(int) + 1, 0, len(words) - 1)
     for position in range(4):
         waves[f"qe{position}"] = high * numpy.array([words[k][2 * position] for k in index], dtype=float)
         waves[f"qo{position}"] = high * numpy.array([words[k][2 * position + 1] for k in index], dtype=float)
-    # Word k is valid from SETTLE + (k - 1) words, so the rising edge at SETTLE + k words + one half sees it.
-    waves["wclk"] = numpy.roll(waves["wclk"], int(deck.WORD / 2 / step))
     return t, waves
 
 
@@ -89,8 +88,9 @@ def test_runs_overlap_by_the_settling_span():
     assert all(start % 8 == 0 for start in starts)
     compared = numpy.concatenate([numpy.arange(start + run.SETTLE_BITS, start + run.BITS_PER_RUN - run.TAIL_BITS)
                                   for start in starts])
-    assert numpy.array_equal(compared, numpy.arange(run.SETTLE_BITS, compared[-1] + 1))
+    assert numpy.array_equal(compared, numpy.arange(run.FIRST_SLOT, compared[-1] + 1))
     assert compared.size >= 500
+    assert run.sent_bits().size == starts[-1] + run.BITS_PER_RUN
     assert len(starts) == 3 and len(starts) * run.BITS_PER_RUN <= 1.05 * 648
     for start in starts:
         assert numpy.array_equal(stimulus(CORNER, start, run.BITS_PER_RUN).bits,
@@ -131,7 +131,7 @@ def clock(t, first_rise, period, high, edge=20e-12):
     return high * (rising - falling)
 
 
-def lane_record(folder, sent, shift_ps=0.0, word_skew=-20, step=10e-12):
+def lane_record(folder, sent, shift_ps=0.0, word_skew=-20, step=10e-12, strobe_ps=0.0):
     stop = stimulus(CORNER, 0, len(sent)).stop
     t = numpy.arange(0.0, stop, step)
     shift = 1e-12 * shift_ps
@@ -142,7 +142,7 @@ def lane_record(folder, sent, shift_ps=0.0, word_skew=-20, step=10e-12):
     }
 
     # Slicers
-    even = deck.CLOCK_START + ((READ_DELAY + 0.5) * UI) % (2 * UI) + 1e-12 * STROBE_PS
+    even = deck.CLOCK_START + ((READ_DELAY + 0.5) * UI) % (2 * UI) + 1e-12 * (STROBE_PS + strobe_ps)
     waves["strobe_out"] = clock(t, even, 2 * UI, CORNER.vdd)
     waves["strobe_outb"] = clock(t, even + UI, 2 * UI, CORNER.vdd)
 
@@ -193,7 +193,7 @@ def figures(lane_folder):
 def test_lane_counts_each_bit_once(figures):
     assert figures["bits_compared"] == 3 * run.STRIDE
     assert figures["bit_errors"] == 0
-    assert [figures[f"received_offset_bits_{part}"] for part in range(3)] == [28, 28, 28]
+    assert [figures[f"received_offset_bits_{part}"] for part in range(3)] == [20, 20, 20]
 
 
 def test_lane_union_eye(figures):
@@ -242,7 +242,7 @@ def test_model_sample_offset_is_model_minus_transistors(lane_folder, monkeypatch
     assert figures["model_sample_offset_odd_ps"] == pytest.approx(expected[1], abs=0.5)
 
 
-@pytest.mark.parametrize("word_skew, offset", [(-4, 44), (-28, 20)])
+@pytest.mark.parametrize("word_skew, offset", [(-4, 36), (-28, 12)])
 def test_lane_leading_and_lagging_received_stream(tmp_path, word_skew, offset):
     sent = run.sent_bits()[:run.BITS_PER_RUN]
     lane_record(tmp_path / "lane0", sent, word_skew=word_skew)
@@ -276,6 +276,80 @@ def test_lane_fails_on_a_bad_record(lane_folder, tmp_path, monkeypatch, damage):
         lane_figures(tmp_path, monkeypatch)
 
 
+def test_lane_runs_settled(figures):
+    assert figures["settle_strobe_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_sampled_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_lane_fails_when_a_run_has_not_settled(lane_folder, tmp_path, monkeypatch):
+    for part in (0, 2):
+        shutil.copytree(lane_folder / f"lane{part}", tmp_path / f"lane{part}")
+    start = run.run_starts()[1]
+    lane_record(tmp_path / "lane1", run.sent_bits()[start:start + run.BITS_PER_RUN], SHIFTS_PS[1], strobe_ps=2.0)
+    with pytest.raises(measure.MeasureError, match="had not settled"):
+        lane_figures(tmp_path, monkeypatch)
+
+
+# SETTLING CHECK
+# Strobe pulses rise at slot 0.3 and every second slot after it; the later run moves the rises inside its
+# check window by SHIFTS and holds the equaliser output at LEVELS over those rises.
+
+SETTLING_STRIDE = 8
+
+
+def pulses(t, rises, high=1.8, edge=20e-12):
+    y = numpy.zeros_like(t)
+    for rise in rises:
+        y += numpy.clip((t - rise + edge / 2) / edge, 0.0, 1.0) - numpy.clip((t - rise - UI + edge / 2) / edge, 0.0, 1.0)
+    return high * y
+
+
+def settling_record(shifts=(0.0,) * 4, levels=(0.0,) * 4, stride=0):
+    t = numpy.arange(0.0, deck.CLOCK_START + (run.SETTLE_BITS + stride + 8) * UI, 1e-12)
+    rises = deck.CLOCK_START + (0.3 + 2 * numpy.arange(run.SETTLE_BITS // 2 + stride // 2 + 3)) * UI
+    window = (rises >= deck.CLOCK_START + (run.SETTLE_BITS - run.SETTLED_SLOTS) * UI) & (
+        rises < deck.CLOCK_START + run.SETTLE_BITS * UI)
+    assert numpy.count_nonzero(window) == len(shifts) == len(levels)
+    moved = rises.copy()
+    moved[window] += 1e-12 * numpy.array(shifts)
+    ctle = numpy.full(t.size, 0.1)
+    for rise, level in zip(moved[window], levels):
+        ctle[numpy.abs(t - rise) < 0.2 * UI] += 1e-3 * level
+    return {"t": t, "waves": {"strobe_out": pulses(t, moved), "ctle_diff": ctle}}
+
+
+@pytest.mark.parametrize("shifts, levels", [((0.2, 0.7, -0.3, 0.1), (0.0, 1.0, -2.5, 0.5)),
+                                            ((0.1, -0.3, 0.7, 0.2), (0.5, -2.5, 1.0, 0.0))])
+def test_settling_known_answer_in_both_orders(shifts, levels):
+    earlier = settling_record(stride=SETTLING_STRIDE)
+    later = settling_record(shifts, levels)
+    shift, change = run.settling(CORNER, earlier, later, SETTLING_STRIDE)
+    assert 1e12 * shift == pytest.approx(0.7, abs=0.01)
+    assert 1e3 * change == pytest.approx(2.5, abs=0.01)
+
+
+def test_settling_sign_of_the_shift_does_not_matter():
+    earlier = settling_record(stride=SETTLING_STRIDE)
+    late, early = (run.settling(CORNER, earlier, settling_record((sign * 0.9,) * 4), SETTLING_STRIDE)[0]
+                   for sign in (1, -1))
+    assert 1e12 * late == pytest.approx(0.9, abs=0.01) and 1e12 * early == pytest.approx(0.9, abs=0.01)
+
+
+def test_settling_fails_without_strobe_edges():
+    earlier = settling_record(stride=SETTLING_STRIDE)
+    later = settling_record()
+    later["waves"]["strobe_out"] = numpy.zeros_like(later["t"])
+    with pytest.raises(measure.MeasureError):
+        run.settling(CORNER, earlier, later, SETTLING_STRIDE)
+
+
+def test_settling_fails_when_the_earlier_run_misses_the_edges():
+    earlier = settling_record(stride=SETTLING_STRIDE)
+    earlier["waves"]["strobe_out"][earlier["t"] > 20e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        run.settling(CORNER, earlier, settling_record(), SETTLING_STRIDE)
+
+
 # MODEL EYE
 
 def test_model_eye_over_the_lane_slots(tmp_path):
@@ -287,5 +361,5 @@ def test_model_eye_over_the_lane_slots(tmp_path):
     assert numpy.array_equal(rows[:sent.size, 0], sent)
     assert numpy.array_equal(rows[sent.size:, 0], numpy.tile(sent[-8:], run.MODEL_TAIL_BITS // 8))
     assert 0 < found.width_ui <= 1
-    assert sum(slicer.decided for slicer in margins.slicers) == sent.size - run.TAIL_BITS - run.SETTLE_BITS
+    assert sum(slicer.decided for slicer in margins.slicers) == sent.size - run.TAIL_BITS - run.FIRST_SLOT
     assert len(phases) == 2

@@ -97,6 +97,14 @@ def test_runs_overlap_by_the_settling_span():
                                  run.sent_bits()[start:start + run.BITS_PER_RUN])
 
 
+def test_lane_runs_stop_earlier_than_the_timing_decks():
+    lane_stop = stimulus(CORNER, 0, run.BITS_PER_RUN, run.RUN_TAIL).stop
+    timing_stop = stimulus(CORNER, 0, run.BITS_PER_RUN).stop
+    last_bit = deck.CLOCK_START + deck.WORD_OFFSET + run.BITS_PER_RUN * UI
+    assert lane_stop == pytest.approx(last_bit + 10e-9, abs=1e-15)
+    assert timing_stop == pytest.approx(last_bit + 14e-9, abs=1e-15)
+
+
 # SYNTHETIC LANE
 # ctle_diff swings +-100 mV with 200 ps rises and 100 ps falls centred on boundaries READ_DELAY UI after
 # the bit reference times, the far pad +-300 mV around VREF, and the word clock carries the sent bits.

@@ -915,3 +915,121 @@ CI over its planned 60 minutes
   and they set the run's length. The delay sweep at ff took 30 minutes and the logic bench 57. The time
   stays listed. What remains is CPU, and most of it is in the lanes (285 CPU minutes with their
   fills) and the delay bench's thirteen sweeps (about 130).
+
+Lane CPU
+--------
+
+Where a lane run's CPU goes
+  We profiled the 48-bit deck of ``make lane-step`` at tt with ``rusage all`` (development run of
+  commit d53252f, schematic, on the codes that the same run trained). Of its 556 CPU s, device load
+  took 413 s, factorisation 43 s, the solve 15 s and the truncation error 27 s, and netlist parsing
+  and subcircuit expansion another 18 s. The deck has 15943 equations. It took 6759 time points for
+  47.25 ns with one rejected, so the 7 ps cap sets the step at every point, at 3.25 Newton iterations a
+  point. No stretch of the lane is quiet enough for a longer step, because the serializer clocks and the
+  strobe have an edge every 625 ps.
+
+  Device load is the BSIM4 evaluation of 2440 transistor instances at every iteration, and nearly half
+  of them hold static levels during a read.
+
+  ============================================  ===========  ============================
+  Block                                         Transistors  During a read
+  ============================================  ===========  ============================
+  Select drivers (256 sel_driver)               512          static
+  Delay line                                    342          switching
+  Demultiplexers                                288          switching
+  Vref ladder (and 312 poly resistors)          264          static
+  Near-end DQ I/O (driver, pad, equaliser)      232          driver switching
+  Far-end DQ I/O (termination, pad, equaliser)  232          termination static
+  Divider                                       180          switching
+  Serializer                                    164          switching
+  Strobe pins and receiver                      164          terminations static
+  Slicers and word register loads               62           switching
+  Channels (DQ with neighbours, strobe pair)    none         2946 R, L, C and K elements
+  ============================================  ===========  ============================
+
+  With the step fixed by the cap, a run's CPU follows its simulated span. The settings that set the
+  cost per point (KLU, the tolerances, the trapezoidal rule, no bypass) were chosen earlier and are
+  listed above under Lane.
+
+Truncation control in place of the cap
+  With ``trtol=1`` and a 10 ps cap, the 48-bit deck took 5548 points and 1097 rejected ones and 2 %
+  more Newton iterations, and its step errors grew to 1.62 ps (far pad), 1.54 ps (equaliser output),
+  2.99 ps (strobe) and 1.32 mV (sampled), against 0.62, 0.78, 1.17 ps and 0.54 mV at the 7 ps cap in
+  the same development run. The error estimate lets the step grow where the strobe path still moves.
+  The lane keeps the cap.
+
+Settling span
+  The 32 ns settling span of each run was set with margin. We compared each run with the run before it
+  at the same stream time (the lane bench at ss of commit 87cd095 and at ff of commit 2c67493,
+  development runs, schematic). Every bias comes from the operating point. The divider is released at
+  14 ns and gives its first word clock edge at 16.8 ns (ff) to 17.8 ns (ss). The equaliser output is
+  within about 1 mV of the warm run from 20 ns on at ss. The strobe path is the last to settle: its
+  strobe_out edges are 109 ps late at slot 9 of a cold run at ss and come within 0.5 ps of the warm run
+  at about slot 38 at ss and ff. The runs of the change below follow the same curve at tt (17.2 ps at
+  slot 16, 1.0 ps at slot 32, 0.3 ps at slot 40).
+
+  ====  =================  =================
+  Slot  strobe_out at ss   strobe_out at ff
+  ====  =================  =================
+  17    17.8 ps            12.3 ps
+  25    4.4 ps             2.7 ps
+  33    1.0 ps             0.6 ps
+  41    0.2 ps             0.4 ps
+  49    0.2 ps             0.2 ps
+  ====  =================  =================
+
+  The settling span is now 44 slots. The compared slots stay 52 to 555 of the stream, so the runs start
+  at slots 8, 176 and 344 and send 216 bits each. Each later run's strobe_out rising crossings over the
+  last word before its first compared slot are held to within 1 ps of the run before it, and the
+  equaliser output sampled there to within 3 mV, or the lane fails. The lane prints both
+  (settle_strobe_ps and settle_sampled_mv). The same check on the old runs gives 0.44 to 0.48 ps and
+  0.22 to 0.29 mV at ss, and 0.40 to 0.50 ps and 0.76 to 1.05 mV at ff. The first run has no run before
+  it, but its strobe path sees the same stimulus as the others.
+
+Run tail
+  A run was simulated for 14 ns after its last bit, as the timing decks are. The word clock edge that
+  carries the last compared bits comes about 6 ns after the last sent bit at ss and ff (5.4 ns at ff,
+  6.5 ns at ss), and the next edge only repeats the serializer's last word. The lane runs now stop
+  10 ns after their last bit, while ``lane.stimulus`` keeps 14 ns for the train bench's strobe deck and
+  the step check. A run whose word clock came one word later would miss compared bits and fail.
+
+Run split
+  A run costs about the same CPU for every nanosecond it simulates, so the split trades CPU for wall
+  clock. With the 44-slot settling span and the 10 ns tail the splits of 504 compared bits compare as
+  below.
+
+  ======  ============  ===================  =================
+  Runs    Bits a run    Simulated a run      Simulated in all
+  ======  ============  ===================  =================
+  1       552           358.25 ns            358.25 ns
+  2       300           200.75 ns            401.50 ns
+  3       216           148.25 ns            444.75 ns
+  4       174           122.00 ns            488.00 ns
+  ======  ============  ===================  =================
+
+  Two runs would save 10 % of the lane's run CPU and make each run 35 % longer. The lane is the
+  critical path of CI, where its runs already get about half a core each, so it keeps three runs.
+
+Results
+  The lane bench at tt (``signoff sim signoff/slice.toml lane --corner tt``, development run of commit
+  048d0f9, schematic, on a machine at a load of 7 to 10 on 8 cores) gave the figures below beside
+  those of CI's run of 467aebd.
+
+  ==============================  ===============  ================
+  Figure                          CI, 467aebd      Commit 048d0f9
+  ==============================  ===============  ================
+  Bits compared, bit errors       504, 0           504, 0
+  Read eye width                  0.844 UI         0.844 UI
+  Transistor margins              0.300, 0.306 UI  0.299, 0.306 UI
+  Energy                          39.1 pJ/b        39.1 pJ/b
+  Simulated a run                 157.25 ns        148.25 ns
+  Time points a run                                21188 to 21191
+  CPU of the three runs           4722 s           4821 s
+  Wall clock of the three runs                     2006 s
+  ==============================  ===============  ================
+
+  At the fixed 7 ps step a run of 157.25 ns takes about 22470 time points (22474 in the ss run of
+  87cd095), so the runs' time points fell by 5.7 %. Their CPU did not, because the CPU of a time point
+  moved from about 70 ms in CI's run to 76 ms in this one with the machine's load, and the 48-bit
+  profile took 82 ms a point at a similar load. The fall in time points is the figure to carry, and CI
+  will give the CPU.

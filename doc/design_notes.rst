@@ -1028,6 +1028,12 @@ Results
   Wall clock of the three runs                     2006 s
   ==============================  ===============  ================
 
+  The lane bench at ff of the same commit and under the same load gave 0 errors in 504 bits, a read eye
+  of 0.766 UI, transistor margins of 0.309 and 0.237 UI and 43.1 pJ/b, as CI's run of 467aebd did
+  (0.766 UI and 43.1 pJ/b in CI, 0.309 and 0.238 UI in the development run of 2c67493). Its settling
+  check read 0.56 ps and 0.59 mV (0.29 ps and 0.20 mV at tt). Its three runs took 5416 CPU s against
+  5046 s in CI, and 1975 s of wall clock.
+
   At the fixed 7 ps step a run of 157.25 ns takes about 22470 time points (22474 in the ss run of
   87cd095), so the runs' time points fell by 5.7 %. Their CPU did not, because the CPU of a time point
   moved from about 70 ms in CI's run to 76 ms in this one with the machine's load, and the 48-bit

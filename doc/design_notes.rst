@@ -947,6 +947,12 @@ Where a lane run's CPU goes
   Channels (DQ with neighbours, strobe pair)    none         2946 R, L, C and K elements
   ============================================  ===========  ============================
 
+  A second copy of the select drivers on the same nets (a 15 ns cut of the same deck, run beside one
+  without it, development runs) added 30 s to the 129 s of device load and 40 s to the 175 s of the
+  transient, so the select drivers alone cost about a fifth of a run. Writing the 21 recorded vectors
+  with ``wrdata`` took 0.03 s. Static blocks can't leave the lane, so their cost stays until the
+  circuits hold their levels with fewer instances.
+
   With the step fixed by the cap, a run's CPU follows its simulated span. The settings that set the
   cost per point (KLU, the tolerances, the trapezoidal rule, no bypass) were chosen earlier and are
   listed above under Lane.

@@ -86,8 +86,9 @@ step in both directions. Beside them the train bench prints what 1 % of VDD betw
 strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
 lists. The write comparison with the model waits for the IBIS driver.
 
-The lane sends the PRBS in three runs of 224 bits, which start cold and run in parallel. Each run
-repeats the last 56 bits of the run before it and compares its bits 52 to 219, so the 504 compared bits
+The lane sends the PRBS in three runs of 216 bits from stream slots 8, 176 and 344, which start cold
+and run in parallel. Each run repeats the last 48 bits of the run before it, settles over its first 44
+slots and compares 168 bits, so the 504 compared bits (slots 52 to 555)
 follow one another, each counted once and each with the history that the stream gave it. The read eye
 is one eye over the compared bits of all three runs at a common phase, and the model's eye is taken over
 exactly the same bits. The energy weights the slots of ones and of zeros equally, as a stream of half

@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line plots review-r4 review-r5 lane-step crossed clean
+.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed clean
 
 all: test lane
 
@@ -31,6 +31,10 @@ channel: deps
 delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
+
+# The drawn strobe delay line. The script needs the klayout module, which $PYTHON_EXE has.
+layout:
+	$(PYTHON_EXE) layout/dqs_delay_line.py build/layout/dqs_delay_line.gds
 
 # Lane plots read the run folder that `make lane` leaves and the delay curve the one that `signoff sim
 # signoff/slice.toml delay --corner tt --samples 0` leaves, because the fill's table no longer sweeps the

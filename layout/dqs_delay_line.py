@@ -19,7 +19,7 @@ PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
 # FLOORPLAN
 HALF = 7.9            # center line to the vss rail edge
-STAGE = 20.0          # stage pitch along one half
+STAGE = 17.6          # stage pitch along one half
 GATE_X = 1.0          # inverter gate within its stage
 GAP_Y = -5.4          # inverter gate contact, between the pfet and the nfet
 PFET_TOP = -0.9
@@ -27,11 +27,13 @@ NFET_TOP = -5.9
 STRAP_Y = (-2.0, -1.66)
 UNIT_DIFF_Y = -2.6
 UNIT_FIRST = 3.1
-UNIT_PITCH = 2.2
+UNIT_PITCH = 1.9
 UNIT_W, UNIT_L = 0.42, 1.0
 HEAD_BAR_Y = -4.3     # met3 bar that ties the head loads to vdd
 TRACK_PITCH = 1.0     # met3 tracks of the output split, upper half
 LICON = 0.17
+SD = 0.29             # source and drain length, as the schematic's ad and as assume
+DRAIN_X = 0.075 + SD / 2
 
 
 def read_schematic(path):
@@ -120,26 +122,26 @@ class Drawing:
         self.rect(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
     # DEVICES
-    def sd_column(self, cell, x, y1, y2):
-        """Licons down one source or drain, and its li strip; returns the strip's span."""
+    def sd_column(self, cell, x, y1, y2, side):
+        """Licons down one source or drain, and its li strip, which overhangs on the outer side."""
         count = max(1, int((y2 - y1 - 0.12 - LICON) / 0.34) + 1)
         first = (y1 + y2) / 2 - (count - 1) * 0.17
         for k in range(count):
             self.square(cell, "licon", x, first + 0.34 * k, LICON)
         low, high = first - 0.085 - 0.08, first + 0.34 * (count - 1) + 0.085 + 0.08
-        self.rect(cell, "li", x - 0.165, low, x + 0.165, high)
-        return low, high
+        x1, x2 = sorted((x - side * 0.085, x + side * 0.165))
+        self.rect(cell, "li", x1, low, x2, high)
+        return x1, x2, low, high
 
     def mos(self, cell, x, y1, w, kind, length=0.15):
         """A vertical-gate transistor with its diff from y1 to y1 + w, gate centred on x."""
-        sd = 0.42 if length < 0.5 else 0.36
-        reach = length / 2 + sd
+        reach = length / 2 + SD
         self.rect(cell, "diff", x - reach, y1, x + reach, y1 + w)
         implant = "psdm" if kind == "p" else "nsdm"
         self.rect(cell, implant, x - reach - 0.125, y1 - 0.125, x + reach + 0.125, y1 + w + 0.125)
-        offset = length / 2 + 0.21 if length < 0.5 else length / 2 + 0.195
-        left = self.sd_column(cell, x - offset, y1, y1 + w)
-        right = self.sd_column(cell, x + offset, y1, y1 + w)
+        offset = length / 2 + SD / 2
+        left = self.sd_column(cell, x - offset, y1, y1 + w, -1)
+        right = self.sd_column(cell, x + offset, y1, y1 + w, 1)
         return x - offset, x + offset, left, right
 
 
@@ -158,16 +160,16 @@ def inverter_cell(drawing, name, wn, wp):
     for tap_x in (-0.25, 0.25):
         d.square(cell, "licon", tap_x, 0.0, LICON)
         d.square(cell, "mcon", tap_x, 0.0, 0.17)
-    d.rect(cell, "li", left - 0.165, p_source[1], left + 0.165, 0.0)
+    d.rect(cell, "li", p_source[0], p_source[3], p_source[1], 0.0)
 
     # NFET
     n_bottom = NFET_TOP - wn
     left, right, n_source, n_drain = d.mos(cell, 0.0, n_bottom, wn, "n")
-    d.rect(cell, "li", left - 0.165, -HALF + 0.3, left + 0.165, n_source[1])
+    d.rect(cell, "li", n_source[0], -HALF + 0.3, n_source[1], n_source[3])
 
     # GATE AND OUTPUT
     d.rect(cell, "poly", -0.075, n_bottom - 0.13, 0.075, PFET_TOP + 0.13)
-    d.rect(cell, "li", right - 0.165, n_drain[0], right + 0.165, p_drain[1])
+    d.rect(cell, "li", n_drain[0], n_drain[2], n_drain[1], p_drain[3])
     d.rect(cell, "poly", -0.515, GAP_Y - 0.135, 0.075, GAP_Y + 0.135)
     d.poly_contact(cell, -0.35, GAP_Y)
     d.stack(cell, -0.35, GAP_Y)
@@ -218,9 +220,9 @@ def unit_cell(drawing, name):
     d.rect(cell, "li", -0.165, y - 0.5, 0.165, y - 0.17)
     d.mcon(cell, 0.0, y - 0.335)
     d.via(cell, 0.0, y - 0.335)
-    d.rect(cell, "li", left - 0.165, source[0], left + 0.165, STRAP_Y[1])
-    d.rect(cell, "li", right - 0.165, drain[0], right + 0.165, STRAP_Y[1])
-    d.rect(cell, "li", left - 0.165, STRAP_Y[0], right + 0.165, STRAP_Y[1])
+    d.rect(cell, "li", source[0], source[2], source[1], STRAP_Y[1])
+    d.rect(cell, "li", drain[0], drain[2], drain[1], STRAP_Y[1])
+    d.rect(cell, "li", source[0], STRAP_Y[0], drain[1], STRAP_Y[1])
     d.stack(cell, 0.0, sum(STRAP_Y) / 2)
     return cell
 
@@ -237,7 +239,7 @@ def stage_cell(drawing, name, inverter, unit, units, gate_to_vdd=False):
     d.rect(cell, "met2", GATE_X - 0.51, GAP_Y - 0.17, GATE_X - 0.19, -STRAP_Y[0])
 
     # STRAP
-    out_x = GATE_X + 0.285
+    out_x = GATE_X + DRAIN_X
     d.mcon(cell, out_x, sum(STRAP_Y) / 2)
     d.via(cell, out_x, sum(STRAP_Y) / 2)
     d.rect(cell, "met2", out_x - 0.16, STRAP_Y[0], STAGE - 0.6, STRAP_Y[1])
@@ -248,8 +250,9 @@ def stage_cell(drawing, name, inverter, unit, units, gate_to_vdd=False):
         d.place(cell, unit, x, 0.0)
     if units:
         y = UNIT_DIFF_Y
-        d.rect(cell, "lvtn", centres[0] - 0.86, y - 0.25, centres[-1] + 0.86, y + UNIT_W + 0.25)
-        d.rect(cell, "nsdm", centres[0] - 0.985, y - 0.125, centres[-1] + 0.985, y + UNIT_W + 0.125)
+        reach = UNIT_L / 2 + SD
+        d.rect(cell, "lvtn", centres[0] - reach, y - 0.25, centres[-1] + reach, y + UNIT_W + 0.25)
+        d.rect(cell, "nsdm", centres[0] - reach - 0.125, y - 0.125, centres[-1] + reach + 0.125, y + UNIT_W + 0.125)
     gate_top = UNIT_DIFF_Y - 0.335
     for x in centres:
         if gate_to_vdd:
@@ -345,15 +348,16 @@ def build(devices, unit_count):
         for _ in range(copies):
             d.place(top, inverter(wn, wp), column, 0.0)
             pins.append((column - 0.35, GAP_Y, net_in))
-            pins.append((column + 0.285, STRAP_Y[0] - 1.0, net_out))
+            pins.append((column + DRAIN_X, STRAP_Y[0] - 1.0, net_out))
             column += 3.0
 
     def add_pass(name, kind, net_source, net_drain):
         nonlocal column
         cell, left, right, pin_y = pass_cell(d, name, size(name), kind)
         d.place(top, cell, column, 0.0)
-        pins.append((column + left, pin_y, net_source))
-        pins.append((column + right, pin_y, net_drain))
+        # Both pins sit at one height, so their vias move to the outer edges of the li strips.
+        pins.append((column + left - 0.08, pin_y, net_source))
+        pins.append((column + right + 0.08, pin_y, net_drain))
         column += 3.0
 
     add_inverter(size("xsplitn"), size("xsplitp"), "tail_b", "split_true")

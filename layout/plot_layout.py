@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WINDOW = (-22.0, -8.2, 32.0, 8.2)   # head pair and the first pair, um
+WINDOW = (-19.8, -8.2, 28.0, 8.2)   # head pair and the first pair, um
 SIZE = (1800, 560)
 
 

@@ -32,9 +32,11 @@ delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
 
-# The drawn strobe delay line. The script needs the klayout module, which $PYTHON_EXE has.
+# The drawn strobe delay line and its select driver. The scripts need the klayout module, which
+# $PYTHON_EXE has.
 layout:
 	$(PYTHON_EXE) layout/dqs_delay_line.py build/layout/dqs_delay_line.gds
+	$(PYTHON_EXE) layout/sel_driver.py build/layout/sel_driver.gds
 
 # Lane plots read the run folder that `make lane` leaves and the delay curve the one that `signoff sim
 # signoff/slice.toml delay --corner tt --samples 0` leaves, because the fill's table no longer sweeps the

@@ -12,7 +12,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20),
+    "via2": (69, 44), "met3": (70, 20), "hvtp": (78, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
@@ -145,7 +145,7 @@ class Drawing:
         return x - offset, x + offset, left, right
 
 
-def inverter_cell(drawing, name, wn, wp):
+def inverter_cell(drawing, name, wn, wp, hvt=False):
     """One inverter with its own well and tap, gate centred on x = 0 in the lower half."""
     cell = drawing.cell(name)
     d = drawing
@@ -161,6 +161,8 @@ def inverter_cell(drawing, name, wn, wp):
         d.square(cell, "licon", tap_x, 0.0, LICON)
         d.square(cell, "mcon", tap_x, 0.0, 0.17)
     d.rect(cell, "li", p_source[0], p_source[3], p_source[1], 0.0)
+    if hvt:
+        d.rect(cell, "hvtp", -0.6, p_bottom - 0.2, 0.6, PFET_TOP + 0.2)
 
     # NFET
     n_bottom = NFET_TOP - wn

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "dqs_delay_line.py"
+DRIVER_SCRIPT = ROOT / "layout" / "sel_driver.py"
 PLOT = ROOT / "layout" / "plot_layout.py"
 SCHEMATIC = ROOT / "circuits" / "dqs_delay_line.spice"
 
@@ -22,7 +23,8 @@ layout.read(sys.argv[1])
 top = layout.top_cell()
 def region(layer, datatype):
     return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
-diff, poly, nwell, lvtn = region(65, 20), region(66, 20), region(64, 20), region(125, 44)
+diff, poly, nwell, lvtn, hvtp = (region(65, 20), region(66, 20), region(64, 20), region(125, 44),
+                                 region(78, 44))
 gates = (poly & diff).merged()
 metals = {68: region(68, 20), 69: region(69, 20), 70: region(70, 20)}
 labels = []
@@ -33,7 +35,7 @@ for layer in (68, 69, 70):
             probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             labels.append([shape.text.string, layer, not (probe & metals[layer]).is_empty()])
 print(json.dumps({"top": top.name, "gates": gates.count(), "lvt": (gates & lvtn).count(),
-                  "pfet": (gates & nwell).count(), "labels": labels}))
+                  "pfet": (gates & nwell).count(), "hvt": (gates & hvtp).count(), "labels": labels}))
 """
 
 
@@ -124,3 +126,34 @@ def test_plot_of_a_missing_layout_fails(tmp_path):
     assert result.returncode != 0
     assert "no layout" in result.stderr
     assert not png.exists()
+
+
+@pytest.fixture(scope="module")
+def driver(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("driver") / "sel_driver.gds"
+    result = run(DRIVER_SCRIPT, gds)
+    assert result.returncode == 0, result.stderr
+    read = run("-c", READ_GDS, gds)
+    assert read.returncode == 0, read.stderr
+    return json.loads(read.stdout)
+
+
+def test_select_driver_is_four_labelled_inverters(driver):
+    assert driver["top"] == "sel_driver"
+    assert {name for name, _, _ in driver["labels"]} == {"d", "q", "vdd", "vss"}
+    assert all(on_metal for _, _, on_metal in driver["labels"])
+    assert (driver["gates"], driver["pfet"], driver["hvt"], driver["lvt"]) == (8, 4, 4, 0)
+
+
+def test_select_driver_without_its_schematic_fails(tmp_path):
+    gds = tmp_path / "out.gds"
+    result = run(DRIVER_SCRIPT, gds, tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "can't read the schematic" in result.stderr
+    assert not gds.exists()
+
+
+def test_select_driver_with_a_garbled_size_fails(tmp_path):
+    result = run(DRIVER_SCRIPT, tmp_path / "out.gds", ROOT / "tests" / "cases" / "sel_driver_garbled.spice")
+    assert result.returncode != 0
+    assert "can't read the sizes" in result.stderr

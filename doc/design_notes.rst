@@ -915,3 +915,157 @@ CI over its planned 60 minutes
   and they set the run's length. The delay sweep at ff took 30 minutes and the logic bench 57. The time
   stays listed. What remains is CPU, and most of it is in the lanes (285 CPU minutes with their
   fills) and the delay bench's thirteen sweeps (about 130).
+
+Drawn strobe delay line
+-----------------------
+
+The line is drawn by ``layout/dqs_delay_line.py`` with klayout.db as two halves mirrored about the
+vdd rail. Node a of every pair sits in the upper half and node b in the lower half, and the lower half
+is offset by half a stage (8.8 um). Each inverter's gate therefore reaches across the rail on met2 to
+the middle of the previous node's strap, so every node is loaded by the next inverter at the same
+point. One stage cell is placed 34 times (16 pairs and the head pair), upright for nodes b and
+mirrored for nodes a:
+
+- one inverter with its own n-well and well tap under the vdd rail
+- a met2 strap of 15.9 um from the inverter's drain along its units
+- eight units at 1.9 um pitch, whose gates run on met2 straps to the outer edge of their half, where
+  the sel ports are labelled (even units on the upper edge, odd units on the lower)
+
+Both vss rails carry a continuous substrate tap and are joined on met2 at both ends of the block. The
+head pair uses the stage cell with its eight loads tied to vdd through a met3 bar, and the tail pair
+uses it with no units. The split, the keepers and the output inverters sit in one row in the lower
+half past the tail, joined on met3 tracks above the rail. Each output inverter is drawn as two
+fingers of the line's 1 um and 3 um inverter. ``make layout`` writes ``build/layout/dqs_delay_line.gds``
+and ``$PYTHON_EXE layout/plot_layout.py build/layout/dqs_delay_line.gds doc/img/dqs_delay_line_layout.png``
+renders the picture of the head and the first pair (below).
+
+.. image:: img/dqs_delay_line_layout.png
+
+The delay bench drives the select lines through sel_driver, so ``layout/sel_driver.py`` draws it too:
+four inverters of a 0.65 um nfet and a 1 um hvt pfet side by side, with the same inverter geometry as
+the line, 91.85 um² and 9.9 fF of wiring. ``make layout`` writes both GDS files.
+
+The figures below come from the extraction of signoff's full run of ``signoff/dqs_delay_line.toml``
+(capacitance only), which passed DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, both
+rows at tt, ss and ff, and the layout fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted layout
+   * - area
+     - 5642.2 um² (357.1 by 15.8 um)
+   * - wiring, whole block
+     - 471.5 fF
+   * - wiring, every stage node a0 to b15
+     - 5.60 to 5.61 fF: 2.83 fF to vss, 0.89 fF to vdd, 1.25 fF to select straps, 0.62 fF to the
+       nodes of the other half
+   * - wiring, head_a and head_b
+     - 5.73 and 5.82 fF
+   * - wiring, split_true and split_comp
+     - 11.0 and 13.1 fF
+   * - wiring, out and outb
+     - 4.18 and 4.23 fF
+   * - wiring, a select line inside the block
+     - 1.0 fF
+
+The delay bench on the extracted line and select drivers against the schematic with its
+5 fF wire loads (``doc/records/delay_structure_tt.txt`` and ``_ss.txt``, and the datasheet for ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine_step_ps
+     - monotonic_span_ps
+     - delay_code0_ps
+     - delay_code255_ps
+   * - tt, schematic
+     - 11.02
+     - 1790.4
+     - 2383.9
+     - 4174.3
+   * - tt, extracted
+     - 9.97
+     - 1792.2
+     - 2739.2
+     - 4531.4
+   * - ss, schematic
+     - 12.32
+     - 2252.9
+     - 3199.6
+     - 5452.5
+   * - ss, extracted
+     - 13.11
+     - 2246.8
+     - 3699.7
+     - 5946.5
+   * - ff, schematic
+     - 10.90
+     - 1448
+     - not recorded
+     - not recorded
+   * - ff, extracted
+     - 11.67
+     - 1448.3
+     - 2085.8
+     - 3534.1
+
+Both rows hold with margin at every corner. The step moves by about 1 ps and the span by under 10 ps,
+because both are set by the units' own channel. The insertion delay rises by 355 ps at tt (15 %)
+and 500 ps at ss (16 %), for two reasons:
+
+- Each stage node carries 5.6 fF of wiring against the 5 fF estimate. Of it, 1.25 fF goes to the
+  select straps, which are held by their drivers and act as ground, and 3.7 fF to the supplies and
+  the substrate. The 0.62 fF to the nodes of the other half couples the node to the stage's input and
+  output, which switch the other way, so it counts about twice.
+- Magic's extraction counts part of the n-diffusion of every stage node twice. A unit has its source
+  and drain on the same node, and the extracted netlist gives one unit's source the whole n-diffusion
+  of the node (2.24 um² and 25.3 um at a5) while every unit's drain and the inverter's n drain keep
+  their own area as well (another 1.26 um² and 13.9 um). A development run at tt on a copy of the
+  netlist with that area counted once (``/work/runs/layout/diag_single_count_tt``, through
+  ``extracted`` in a configuration under build/, with sel_driver from its schematic) gave 2577.5 ps
+  at code 0, 10.91 ps and 1790.9 ps. We did not run the same layout with the double count and the
+  schematic sel_driver, so the 162 ps to the full run at tt mixes the double count with the drawn
+  select drivers. Signoff simulates Magic's netlist, so the figures above carry it and are
+  pessimistic.
+
+The drawn drains and sources are 0.29 um long, as the schematic's ad and as assume, so the junctions
+themselves match the schematic.
+
+The split is not drawn mirrored, and split_comp carries 2.1 fF more wiring than split_true. No row
+here measures the duty cycle of the two outputs (``delay_line_duty`` stays open).
+
+The schematic has lost its wire loads with the drawing (LVS refuses ideal elements), so the benches of
+``slice.toml``, which still simulate the schematic, see a faster line until its layout key is set. At
+tt the delay bench on the schematic without them (``/work/runs/layout/schematic_nowire_tt``) gave a
+step of 11.70 ps, a span of 1779.9 ps and 1769.4 and 3549.2 ps at codes 0 and 255, 615 ps under the
+schematic with them at both ends. The generator drops them now, and the layout key in ``slice.toml``
+must go in with the same merge.
+
+The configuration's three sweeps on the extracted line took about 2190, 2130 and 2910 CPU s at tt,
+ss and ff in the full run beside other work (load average 6 to 7 on 8 cores), side by side, and the whole run took 7280 CPU s and 54 minutes. With
+sel_driver simulated from its schematic they took about 830, 800 and 1100 s. The drawn drivers are
+extracted as four devices each and carry their own wiring, which more than doubles the cost of the
+sweep. The fault select_parity (the even units' sel ports labelled at the odd units) is caught
+by LVS in about 5 s.
+
+LVS refused the schematic's ideal wire loads
+  The first LVS run failed on cw_head_a and 37 more capacitors, which can't be drawn. The generator no
+  longer writes them, and the extraction carries the drawn wiring instead.
+
+First cut too slow at code 0
+  The first cut drew 0.42 um drains and sources on the inverters and 0.36 um on the units, with a unit
+  pitch of 2.2 um and a stage of 20 um (6343.7 um², 488.4 fF). Its insertion delay was 540 ps over the
+  schematic at tt (2923.7 ps at code 0 and 4716.9 ps at code 255, 10.68 ps step, 1793.2 ps span; 3970.3
+  and 6213 ps at ss, 2211.3 and 3661.1 ps at ff; development runs ``/work/runs/layout/dev_tt``,
+  ``dev_ss`` and ``dev_ff``). We cut the drains and sources to the 0.29 um that the schematic's ad and
+  as assume, the unit pitch to 1.9 um and the stage to 17.6 um, which took about 1 um² of drawn junction
+  and 0.35 fF of wiring off every stage node.
+
+Rows not counted on the undrawn select driver
+  The first full run of the configuration, with ``layout = ""`` for sel_driver, passed DRC, LVS and
+  the fault but failed both rows with "sel_driver has no layout yet; met on the schematic". Signoff
+  counts a row as extracted only when every listed cell of its bench is drawn, so an empty layout key
+  is not enough here. We drew sel_driver.

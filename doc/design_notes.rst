@@ -923,8 +923,8 @@ The line is drawn by ``layout/dqs_delay_line.py`` with klayout.db as two halves 
 vdd rail. Node a of every pair sits in the upper half and node b in the lower half, and the lower half
 is offset by half a stage (8.8 um). Each inverter's gate therefore reaches across the rail on met2 to
 the middle of the previous node's strap, so every node is loaded by the next inverter at the same
-point. One stage cell is placed 34 times (16 pairs and the head pair), upright for nodes b and
-mirrored for nodes a:
+point. One stage cell is placed 32 times, upright for nodes b and mirrored for nodes a, and the head
+and tail pairs are drawn the same way with their own inverters. A stage holds:
 
 - one inverter with its own n-well and well tap under the vdd rail
 - a met2 strap of 15.9 um from the inverter's drain along its units
@@ -945,8 +945,8 @@ The delay bench drives the select lines through sel_driver, so ``layout/sel_driv
 four inverters of a 0.65 um nfet and a 1 um hvt pfet side by side, with the same inverter geometry as
 the line, 91.85 um² and 9.9 fF of wiring. ``make layout`` writes both GDS files.
 
-The figures below come from the extraction of signoff's full run of ``signoff/dqs_delay_line.toml``
-(capacitance only), which passed DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, both
+The figures below come from the extraction in signoff's full run of ``signoff/dqs_delay_line.toml`` on
+this tree (run folder build/signoff/dqs_delay_line, capacitance only), which passed DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, both
 rows at tt, ss and ff, and the layout fault.
 
 .. list-table::

@@ -1481,8 +1481,10 @@ The schematic has lost its wire loads with the drawing (LVS refuses ideal elemen
 ``slice.toml``, which still simulate the schematic, see a faster line until its layout key is set. At
 tt the delay bench on the schematic without them (``/work/runs/layout/schematic_nowire_tt``) gave a
 step of 11.70 ps, a span of 1779.9 ps and 1769.4 and 3549.2 ps at codes 0 and 255, 615 ps under the
-schematic with them at both ends. The generator drops them now, and the layout key in ``slice.toml``
-must go in with the same merge.
+schematic with them at both ends. The generator therefore writes two netlists: the drawn line's
+schematic without wire loads, which is the LVS reference, and a copy with the 5 fF estimates
+(``circuits/dqs_delay_line_estimated.spice``), which ``slice.toml`` and ``benches/records.toml``
+simulate until they take the extracted line.
 
 The configuration's three sweeps on the extracted line took about 2190, 2130 and 2910 CPU s at tt,
 ss and ff in the full run beside other work (load average 6 to 7 on 8 cores), side by side, and the whole run took 7280 CPU s and 54 minutes. With

@@ -145,8 +145,9 @@ class Drawing:
         return x - offset, x + offset, left, right
 
 
-def inverter_cell(drawing, name, wn, wp, hvt=False):
-    """One inverter with its own well and tap, gate centred on x = 0 in the lower half."""
+def inverter_cell(drawing, name, wn, wp, hvt=False, half=HALF):
+    """One inverter with its own well and tap, gate centred on x = 0 in the lower half, its nfet's
+    source strapped to a vss rail whose edge is HALF below the centre line."""
     cell = drawing.cell(name)
     d = drawing
 
@@ -167,7 +168,7 @@ def inverter_cell(drawing, name, wn, wp, hvt=False):
     # NFET
     n_bottom = NFET_TOP - wn
     left, right, n_source, n_drain = d.mos(cell, 0.0, n_bottom, wn, "n")
-    d.rect(cell, "li", n_source[0], -HALF + 0.3, n_source[1], n_source[3])
+    d.rect(cell, "li", n_source[0], -half + 0.3, n_source[1], n_source[3])
 
     # GATE AND OUTPUT
     d.rect(cell, "poly", -0.075, n_bottom - 0.13, 0.075, PFET_TOP + 0.13)

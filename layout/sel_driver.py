@@ -2,11 +2,10 @@ import re
 import sys
 from pathlib import Path
 
-from dqs_delay_line import DRAIN_X, GAP_Y, HALF, LICON, STRAP_Y, Drawing, inverter_cell
+from dqs_delay_line import DRAIN_X, GAP_Y, LICON, NFET_TOP, STRAP_Y, Drawing, inverter_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "sel_driver.spice"
-PITCH = 3.0
 
 
 def read_schematic(path):
@@ -30,11 +29,15 @@ def read_schematic(path):
 
 
 def build(sizes):
+    # The schematic's m copies are drawn as one finger of their whole width. Magic extracts every
+    # finger as a device of its own, and 256 drivers of four fingers made the extracted delay sweep
+    # cost two and a half times the schematic's.
     d = Drawing()
     (wn, copies), (wp, _) = sizes["xn"], sizes["xp"]
-    inverter = inverter_cell(d, "sel_driver_inverter", wn, wp, hvt=True)
+    half = -(NFET_TOP - copies * wn) + 1.0
+    inverter = inverter_cell(d, "sel_driver_inverter", copies * wn, copies * wp, hvt=True, half=half)
     top = d.cell("sel_driver")
-    xs = [1.0 + PITCH * k for k in range(copies)]
+    xs = [1.0]
     for x in xs:
         d.place(top, inverter, x, 0.0)
         d.stack(top, x + DRAIN_X, STRAP_Y[0])
@@ -49,17 +52,17 @@ def build(sizes):
 
     # SUPPLIES
     d.rect(top, "met1", left, -0.35, right, 0.35)
-    d.rect(top, "met1", left, -HALF, right, -HALF + 0.6)
-    d.rect(top, "tap", left + 0.3, -HALF + 0.15, right - 0.3, -HALF + 0.45)
-    d.rect(top, "psdm", left + 0.175, -HALF + 0.025, right - 0.175, -HALF + 0.575)
-    d.rect(top, "li", left + 0.3, -HALF + 0.135, right - 0.3, -HALF + 0.465)
+    d.rect(top, "met1", left, -half, right, -half + 0.6)
+    d.rect(top, "tap", left + 0.3, -half + 0.15, right - 0.3, -half + 0.45)
+    d.rect(top, "psdm", left + 0.175, -half + 0.025, right - 0.175, -half + 0.575)
+    d.rect(top, "li", left + 0.3, -half + 0.135, right - 0.3, -half + 0.465)
     x = left + 0.55
     while x < right - 0.5:
-        d.square(top, "licon", x, -HALF + 0.3, LICON)
-        d.square(top, "mcon", x, -HALF + 0.3, 0.17)
+        d.square(top, "licon", x, -half + 0.3, LICON)
+        d.square(top, "mcon", x, -half + 0.3, 0.17)
         x += 0.5
     d.label(top, "met1", "vdd", left + 0.5, 0.0, left + 0.3, -0.3, left + 0.7, 0.3)
-    d.label(top, "met1", "vss", left + 0.5, -HALF + 0.3, left + 0.3, -HALF + 0.05, left + 0.7, -HALF + 0.55)
+    d.label(top, "met1", "vss", left + 0.5, -half + 0.3, left + 0.3, -half + 0.05, left + 0.7, -half + 0.55)
     return d.layout
 
 

@@ -138,11 +138,11 @@ def driver(tmp_path_factory):
     return json.loads(read.stdout)
 
 
-def test_select_driver_is_four_labelled_inverters(driver):
+def test_select_driver_is_one_labelled_inverter(driver):
     assert driver["top"] == "sel_driver"
     assert {name for name, _, _ in driver["labels"]} == {"d", "q", "vdd", "vss"}
     assert all(on_metal for _, _, on_metal in driver["labels"])
-    assert (driver["gates"], driver["pfet"], driver["hvt"], driver["lvt"]) == (8, 4, 4, 0)
+    assert (driver["gates"], driver["pfet"], driver["hvt"], driver["lvt"]) == (2, 1, 1, 0)
 
 
 def test_select_driver_without_its_schematic_fails(tmp_path):

@@ -38,6 +38,8 @@ layout:
 	$(PYTHON_EXE) layout/dqs_delay_line.py build/layout/dqs_delay_line.gds
 	$(PYTHON_EXE) layout/sel_driver.py build/layout/sel_driver.gds
 
+# The extracted line's delay curve reads the run folder that `signoff run signoff/dqs_delay_line.toml`
+# leaves, and the layout picture the GDS of `make layout`.
 # Lane plots read the run folder that `make lane` leaves and the delay curve the one that `signoff sim
 # signoff/slice.toml delay --corner tt --samples 0` leaves, because the fill's table no longer sweeps the
 # line. The bathtub and training trace read the one that `signoff sim signoff/slice.toml train --corner ss` leaves.
@@ -45,6 +47,8 @@ plots: deps
 	$(PYTHON) -m channel.plot
 	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER) build/signoff/slice.sim.delay/spec/delay/$(CORNER)
 	$(PYTHON) -m model.plots build/signoff/slice.sim.train/spec/train/ss/model ss
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/dqs_delay_line.gds doc/img/dqs_delay_line_layout.png
+	$(PYTHON) layout/plot_delay.py build/signoff/dqs_delay_line/spec/delay doc/img/delay_code_extracted.png
 
 # Model parameter files of every corner, outside sign-off
 .PHONY: params

@@ -4,7 +4,8 @@ burlap-strobe datasheet
 burlap-strobe is one DQ pin with its strobe of a DDR4-style byte slice at 1.6 Gb/s per pin, on the
 SKY130 PDK with 1.8 V devices. This sheet covers the transistor write and read data paths, the byte
 logic and its real-number model. Every figure names the run that made it and says whether it comes from
-the schematic (junction areas and estimated wire loads) or from the model. Nothing is drawn yet.
+the schematic (junction areas and estimated wire loads), from the extracted layout or from the model.
+Only the strobe delay line and its select driver are drawn.
 
 Operating conditions
 --------------------
@@ -229,6 +230,60 @@ The read eye plot below is of the lane at tt in the same run, all three runs at 
 .. image:: img/read_eye_tt.png
 
 .. image:: img/delay_code_tt.png
+
+Strobe delay line layout
+------------------------
+
+The line is drawn by ``layout/dqs_delay_line.py`` as two halves about a centre vdd rail, with the a
+nodes above it and the b nodes below, shifted by half a stage. One stage cell (inverter, met2 strap
+and eight units) is placed 32 times, so every stage node carries the same wiring (5.6 fF). The select
+driver is drawn as one 2.6 um nfet and one 4 um hvt pfet. Figures from ``signoff run
+signoff/dqs_delay_line.toml`` on the work tree of commit b6557ef (extracted layout), which passed DRC,
+LVS and the layout fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Largest step between codes (at most 15 ps)
+     - 10.02 ps
+     - 12.35 ps
+     - 11.34 ps
+   * - Monotonic span (at least 625 ps)
+     - 1793.5 ps
+     - 2249.8 ps
+     - 1439.7 ps
+   * - Delay at code 0
+     - 2739 ps
+     - 3700 ps
+     - 2086 ps
+   * - Delay at code 255
+     - 4533 ps
+     - 5950 ps
+     - 3526 ps
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+   * - dqs_delay_line
+     - 5642.2 um²
+     - 471.5 fF
+   * - sel_driver
+     - 19.9 um²
+     - 2.9 fF
+
+The lane and the delay, train and logic benches of the slice still simulate the line's schematic with
+5 fF estimated on each stage node.
+
+.. image:: img/dqs_delay_line_layout.png
+
+.. image:: img/delay_code_extracted.png
 
 Byte logic
 ----------

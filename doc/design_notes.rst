@@ -1511,3 +1511,37 @@ Rows not counted on the undrawn select driver
   the fault but failed both rows with "sel_driver has no layout yet; met on the schematic". Signoff
   counts a row as extracted only when every listed cell of its bench is drawn, so an empty layout key
   is not enough here. We drew sel_driver.
+
+Select driver as one finger a side
+  The drawn select driver first repeated the schematic's m = 4 as four inverters. Magic extracts every
+  finger as a device of its own, so the delay sweep on the extracted line carried 1024 driver devices
+  where the schematic has 512 instances, and the configuration's three sweeps took 2190, 2130 and
+  2910 CPU s. The driver is now drawn as one 2.6 um nfet and one 4 um hvt pfet, which netgen matches to
+  the schematic's four parallel copies. Its area fell from 91.85 to 19.9 um² and its wiring is 2.9 fF.
+  ``signoff run signoff/dqs_delay_line.toml`` on the work tree of commit b6557ef then passed in 1117 s
+  of wall clock and 2800 CPU s for the whole configuration, with the line's figures unchanged within
+  2 ps at code 0 (extracted layout, table below).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - fine_step_ps
+       - monotonic_span_ps
+       - delay_code0_ps
+       - delay_code255_ps
+     * - tt
+       - 10.02
+       - 1793.5
+       - 2739.2
+       - 4532.7
+     * - ss
+       - 12.35
+       - 2249.8
+       - 3699.8
+       - 5949.6
+     * - ff
+       - 11.34
+       - 1439.7
+       - 2085.9
+       - 3525.6

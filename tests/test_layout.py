@@ -157,3 +157,38 @@ def test_select_driver_with_a_garbled_size_fails(tmp_path):
     result = run(DRIVER_SCRIPT, tmp_path / "out.gds", ROOT / "tests" / "cases" / "sel_driver_garbled.spice")
     assert result.returncode != 0
     assert "can't read the sizes" in result.stderr
+
+
+DELAY_PLOT = ROOT / "layout" / "plot_delay.py"
+
+
+def delay_table(folder, rows):
+    folder.mkdir(parents=True)
+    (folder / "delay_table.txt").write_text("code rise_ps fall_ps\n" + "".join(rows))
+
+
+def test_delay_plot_of_three_corners(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        delay_table(tmp_path / corner, [f"{code} {2000 + 7 * code} {2010 + 7 * code}\n" for code in range(256)])
+    png = tmp_path / "delay.png"
+    result = subprocess.run(["python3", str(DELAY_PLOT), str(tmp_path), str(png)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert png.stat().st_size > 0
+
+
+def test_delay_plot_with_a_corner_missing_fails(tmp_path):
+    for corner in ("tt", "ss"):
+        delay_table(tmp_path / corner, [f"{code} 2000 2010\n" for code in range(256)])
+    result = subprocess.run(["python3", str(DELAY_PLOT), str(tmp_path), str(tmp_path / "delay.png")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "can't read" in result.stderr
+
+
+def test_delay_plot_with_a_short_table_fails(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        delay_table(tmp_path / corner, [f"{code} 2000 2010\n" for code in range(255)])
+    result = subprocess.run(["python3", str(DELAY_PLOT), str(tmp_path), str(tmp_path / "delay.png")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "does not hold codes 0 to 255" in result.stderr

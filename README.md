@@ -6,8 +6,9 @@ SKY130 PDK with 1.8 V devices, VDD = VDDQ = 1.8 V ±5 %, -40 to 125 °C. The cir
 SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS) is synthesisable SystemVerilog, and
 it trains itself on real-number models of the blocks whose parameters come from block simulations at
 the same corner in the same run. The transistor lane then runs on the codes that the logic found. The
-IBIS file, the OpenROAD flow of the logic and the layout of the strobe delay line follow in later work
-and are listed as open items.
+strobe delay line and its select driver are drawn by a klayout.db script and signed off on their
+extracted netlist in their own configuration. The IBIS file and the OpenROAD flow of the logic follow
+in later work and are listed as open items.
 
 ## Block diagram
 
@@ -132,6 +133,33 @@ lanes took 62 to 69 minutes each and 5389 to 6144 CPU s, 10.7 to 12.2 CPU second
 counting the training that each lane first repeats, and they set the run's length. The overrun stands
 in `signoff/pending`.
 
+### Drawn strobe delay line
+
+`layout/dqs_delay_line.py` draws the line as two halves about a centre vdd rail, the a nodes above it
+and the b nodes below, shifted by half a stage. One stage cell (inverter, met2 strap and eight units at
+a 1.9 um pitch) is placed 32 times, so every stage node has the same wiring, and the select lines leave
+on met2 at the outer edges. `layout/sel_driver.py` draws the select driver. `signoff run
+signoff/dqs_delay_line.toml` passes DRC (Magic and the kit's KLayout deck), LVS, extraction, both rows
+at tt, ss and ff on the extracted netlist, and the layout fault (even and odd select labels swapped,
+caught by LVS). The figures below come from that run on the work tree of commit b6557ef (extracted
+layout). The configuration of the slice still simulates the line's schematic with estimated wire
+loads, which `signoff/pending` lists.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest step between codes (at most 15 ps) | 10.02 ps | 12.35 ps | 11.34 ps |
+| Monotonic span (at least 625 ps) | 1793.5 ps | 2249.8 ps | 1439.7 ps |
+| Delay at code 0 / 255 | 2739 / 4533 ps | 3700 / 5950 ps | 2086 / 3526 ps |
+
+The line covers 5642.2 um² with 471.5 fF of wiring (5.6 fF on every stage node), and the select driver
+19.9 um² with 2.9 fF. The insertion delay is 355 to 500 ps longer than the schematic's, partly from
+the drawn wiring and partly because the extraction counts part of each stage node's n-diffusion twice
+(design notes).
+
+![Delay line layout, head and first pair](doc/img/dqs_delay_line_layout.png)
+
+![Extracted delay line against code](doc/img/delay_code_extracted.png)
+
 The read eye plot is of the lane at tt, all three runs at the common phase, and the bathtub and the
 training trace come from the model of the train bench at ss, all from the CI run of commit 467aebd
 (schematic and model), drawn by `python3 -m lane.plots` and `python3 -m model.plots` from its run
@@ -156,17 +184,18 @@ from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item i
 |---|---|
 | `make lane` | installs the Python packages and runs the main job, the transistor lane at the typical corner (`signoff sim signoff/slice.toml lane --corner tt`) |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
-| `make signoff` | runs `signoff run` on each configuration in `signoff/` |
+| `make signoff` | draws the layout and runs `signoff run` on each configuration in `signoff/` |
 | `make review-r4`, `make review-r5` | the pairing deck and the large-signal equaliser case at ss and ff, recorded in `doc/records/` |
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
 | `make delay-structure` | the full delay sweep at tt and ss against the fill's table from the line's structure (all units on, all off, even and odd units), recorded in `doc/records/` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |
+| `make layout` | draws the delay line and the select driver into `build/layout/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make channel`, `make delay-line`, `make plots` | regenerate the channel netlist, the delay line with its select drivers and delay bench, and the plots |
 
 `.ci/run` installs what it uses, regenerates the channel netlist, the delay line and the delay bench and
-compares them with the committed ones, runs `make test`, prints the open items and runs `signoff run`
-on each configuration in `signoff/`. The recorded make targets use `benches/records.toml`, which CI
+compares them with the committed ones, draws the layout, runs `make test`, prints the open items and
+runs `signoff run` on the two configurations in `signoff/` side by side, failing if either fails. The recorded make targets use `benches/records.toml`, which CI
 does not run.
 
 ## Layout of the repository
@@ -182,5 +211,6 @@ does not run.
 | `tb/` | the byte, eye and reset testbenches that the train and logic benches run in Icarus |
 | `train/` | the train and logic benches: block simulations that fill the model, corner headers, the Icarus runner, the driver impedance |
 | `tests/` | pytest tests of the channel, the measurement code, the budget, the model and the logic, and the unit benches of the logic (`tests/rtl/`) |
-| `signoff/` | the locked limits, the configuration and the open items |
+| `layout/` | the layout scripts of the delay line and the select driver, and their plot scripts |
+| `signoff/` | the locked limits, the configurations of the slice and the drawn delay line, and the open items |
 | `doc/` | datasheet, design review, design notes, plots and recorded runs |

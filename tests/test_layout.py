@@ -63,14 +63,18 @@ def schematic():
     return [header] + ports, devices
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "dqs_delay_line.gds"
-    result = run(SCRIPT, gds)
+def draw(tmp_path_factory, script, cell):
+    gds = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
+    result = run(script, gds)
     assert result.returncode == 0, result.stderr
     read = run("-c", READ_GDS, gds)
     assert read.returncode == 0, read.stderr
     return json.loads(read.stdout)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return draw(tmp_path_factory, SCRIPT, "dqs_delay_line")
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
@@ -96,9 +100,10 @@ def test_device_count_matches_the_schematic(drawn):
     assert (drawn["gates"], drawn["lvt"], drawn["pfet"]) == (gates, lvt, pfet)
 
 
-def test_missing_schematic_fails(tmp_path):
+@pytest.mark.parametrize("script", [SCRIPT, DRIVER_SCRIPT], ids=["delay_line", "select_driver"])
+def test_missing_schematic_fails(tmp_path, script):
     gds = tmp_path / "out.gds"
-    result = run(SCRIPT, gds, tmp_path / "absent.spice")
+    result = run(script, gds, tmp_path / "absent.spice")
     assert result.returncode != 0
     assert "can't read the schematic" in result.stderr
     assert not gds.exists()
@@ -130,12 +135,7 @@ def test_plot_of_a_missing_layout_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def driver(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("driver") / "sel_driver.gds"
-    result = run(DRIVER_SCRIPT, gds)
-    assert result.returncode == 0, result.stderr
-    read = run("-c", READ_GDS, gds)
-    assert read.returncode == 0, read.stderr
-    return json.loads(read.stdout)
+    return draw(tmp_path_factory, DRIVER_SCRIPT, "sel_driver")
 
 
 def test_select_driver_is_one_labelled_inverter(driver):
@@ -143,14 +143,6 @@ def test_select_driver_is_one_labelled_inverter(driver):
     assert {name for name, _, _ in driver["labels"]} == {"d", "q", "vdd", "vss"}
     assert all(on_metal for _, _, on_metal in driver["labels"])
     assert (driver["gates"], driver["pfet"], driver["hvt"], driver["lvt"]) == (2, 1, 1, 0)
-
-
-def test_select_driver_without_its_schematic_fails(tmp_path):
-    gds = tmp_path / "out.gds"
-    result = run(DRIVER_SCRIPT, gds, tmp_path / "absent.spice")
-    assert result.returncode != 0
-    assert "can't read the schematic" in result.stderr
-    assert not gds.exists()
 
 
 def test_select_driver_with_a_garbled_size_fails(tmp_path):

@@ -50,7 +50,7 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 467aebd with an empty HOME on this
+The figures come from one run of `.ci/run` on a clean clone of commit c3460aa with an empty HOME on this
 machine (8 cores), 2026-12-21, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
 (1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads,
 nothing drawn), and training figures from the real-number model filled at the same corner in the same
@@ -61,18 +61,18 @@ with their reasons.
 |---|---|---|---|
 | PRBS bit errors, tt | 0 | 0 errors in 504 bits compared (transistors) | lane, tt |
 | PRBS bit errors, every corner | 0 | 0 in 504 bits at each of tt, ss and ff (transistors) | lane |
-| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.875 UI at ss (0.844 tt, 0.766 ff, transistors) | lane |
-| Read eye height at the equaliser output | at least 120 mVppd at ss | 427 mV at ss (400 tt, 359 ff, transistors) | lane |
-| Read eye width at tt (stretch) | at least 0.70 UI | 0.844 UI (transistors) | lane, tt |
+| Read eye width at the equaliser output | at least 0.60 UI at ss | 0.875 UI at ss (0.859 tt, 0.766 ff, transistors) | lane |
+| Read eye height at the equaliser output | at least 120 mVppd at ss | 427 mV at ss (397 tt, 359 ff, transistors) | lane |
+| Read eye width at tt (stretch) | at least 0.70 UI | 0.859 UI (transistors) | lane, tt |
 | Energy per bit, one DQ with the whole strobe path | at most 55 pJ/b at tt | 39.1 pJ/b (35.8 ss, 43.1 ff, transistors) | lane |
 | Driver impedance at VDDQ/2 after ZQ, pull-up | 36 to 44 ohm | 40.06 to 40.30 ohm (transistor legs at the codes found) | train |
 | Driver impedance at VDDQ/2 after ZQ, pull-down | 36 to 44 ohm | 40.32 to 40.46 ohm (transistor legs at the codes found) | train |
 | Training converged | 1 at every corner | 1 (model) | train |
 | Out-of-range ZQ resistor flagged (120 and 480 ohm) | 2 | 2 at every corner (model) | train |
-| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.325 UI at ff (0.352 tt, 0.331 ss, model) | train |
-| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.318 UI at ff (0.344 tt, 0.346 ss, model) | train |
-| Training time (stretch) | at most 200 us | 171.9 to 173.5 us of model time | train |
-| Model against transistors, read eye width | at most 20 % | 9.3 % tt, 3.6 % ss, 16.3 % ff, the model's eye the wider at each | lane |
+| Read margin left at an estimated 1e-12 | at least 0.15 UI | 0.326 UI at ff (0.352 tt, 0.330 ss, model) | train |
+| Read margin right at an estimated 1e-12 | at least 0.15 UI | 0.317 UI at ff (0.345 tt, 0.345 ss, model) | train |
+| Training time (stretch) | at most 200 us | 171.9 to 173.9 us of model time | train |
+| Model against transistors, read eye width | at most 20 % | 7.3 % tt, 3.6 % ss, 16.3 % ff, the model's eye the wider at each | lane |
 | Logic bench failures | 0 | 0 in 34 runs | logic |
 | Output bits unknown after reset | 0 | 0 (Icarus) | logic |
 | Equaliser boost at 800 MHz, top code | at least 6 dB at ss | 6.72 dB (transistors) | ctle, ss |
@@ -100,8 +100,8 @@ Rows of the project's own configuration, from the same run:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| Read margin left on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.300 UI at tt (0.321 ss, 0.309 ff; the model on the same bits 0.352 tt, 0.351 ss, 0.340 ff) | lane |
-| Read margin right on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.238 UI at ff (0.306 tt, 0.327 ss; the model on the same bits 0.319 ff, 0.345 tt, 0.346 ss) | lane |
+| Read margin left on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.298 UI at tt (0.321 ss, 0.309 ff; the model on the same bits 0.352 tt, 0.350 ss, 0.341 ff) | lane |
+| Read margin right on the transistors at an estimated 1e-12 | at least 0.15 UI | 0.237 UI at ff (0.322 tt, 0.327 ss; the model on the same bits 0.318 ff, 0.347 tt, 0.346 ss) | lane |
 | Logic bench runs | exactly 34 | 34 | logic |
 | Smallest leg step in 10 mismatch samples | at least 0.7 ohm | 1.36 ohm | legs, tt samples |
 | Leg step beside 240 ohm | at most 1.25 % | 1.21 % at ff | legs |
@@ -110,8 +110,8 @@ Rows of the project's own configuration, from the same run:
 | Code nearest 240 ohm, pull-up and pull-down | at most 56 | 51 and 53 at ss | legs |
 | Merged legs against separate legs | at most 1 ps | 0 ps at every corner | legmerge |
 
-The model's slicer instants fall within 12 ps of the transistors' (model minus transistors: even +2.7,
-+5.4 and -2.0 ps, odd -4.4, -7.4 and -11.4 ps at tt, ss and ff). The model is optimistic by 0.02 to
+The model's slicer instants fall within 12 ps of the transistors' (model minus transistors: even +3.1,
++4.7 and -1.7 ps, odd -6.2, -6.8 and -11.0 ps at tt, ss and ff). The model is optimistic by 0.02 to
 0.08 UI a side, most at ff on the right, where Vref training now takes code 29 and the model's eye is
 16 % wider than the transistors'.
 
@@ -119,19 +119,19 @@ Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 29 | 80 |
+| tt | 31 | 30 | 30 | 79 |
 | ss | 50 | 52 | 30 | 58 |
 | ff | 15 | 13 | 29 | 179 |
 
 The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.6 pJ/b at tt.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
-The whole of CI took 4601 s (77 minutes) of wall clock on 8 cores and 563 minutes of CPU, against an
-aim of 30 minutes. A model fill took 789 to 1113 CPU s under CI's load (1958 to 2544 s before its delay
-table came from the line's structure), and the logic bench's 34 runs passed in 57 minutes. The three
-lanes took 62 to 69 minutes each and 5389 to 6144 CPU s, 10.7 to 12.2 CPU seconds a compared bit
-counting the training that each lane first repeats, and they set the run's length. The overrun stands
-in `signoff/pending`.
+The whole of CI took 5283 s (88 minutes) of wall clock on 8 cores and 635 minutes of CPU, against an
+aim of 30 minutes, with the drawn delay line's configuration run beside the slice's. A model fill took
+534 to 775 CPU s under CI's load, and the logic bench's 34 runs passed. The three lanes took 5408 to
+6378 CPU s each, 10.7 to 12.7 CPU seconds a compared bit counting the training that each lane first
+repeats, and the delay bench's last mismatch samples ran after them. The overrun stands in
+`signoff/pending`.
 
 ### Drawn strobe delay line
 

@@ -7,6 +7,24 @@ logic and its real-number model. Every figure names the run that made it and say
 the schematic (junction areas and estimated wire loads), from the extracted layout or from the model.
 Only the strobe delay line and its select driver are drawn.
 
+Block diagram
+-------------
+
+::
+
+   write   d[7:0] words -> serializer 8:1 (ser_mux2 tree) -> pod_driver -> dq_pad --+
+                          (bench ck200/400/800)                                       |
+                                                      controller package, channel, DIMM, DRAM package
+                                                                                      |
+   read    q[3:0] x2 <- demux4 x2 <- strongarm x2 <- ctle <- dq_pad + 60 ohm ODT (pull-up legs)
+                          ^              ^  ^          ^
+                   strobe_divider <- dqs_delay_line   vref_ladder
+                                       ^        ^
+                    dqs pads + ODT -> dqs_receiver   dqs_select (256 sel_driver)
+
+The byte logic (``byte_phy``) drives the codes of the legs, the Vref ladder and the delay line, and
+reads the ZQ comparator and the slicers through the real-number model in the logic bench.
+
 Operating conditions
 --------------------
 
@@ -112,6 +130,12 @@ One table, ``circuits/bias.spice``, sets the bench currents for the block benche
 
 Results
 -------
+
+.. include:: results.rst
+
+The channel's loss, from the channel build (``python3 -m channel.build``):
+
+.. image:: img/channel_loss.png
 
 Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 467aebd,
 2026-12-21, schematic, on the codes that the logic found on the model in the same run. The lane is the

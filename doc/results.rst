@@ -1,0 +1,369 @@
+.. Written by doc/make_results.py from the reports of the run of `.ci/run` on a clean clone of commit c3460aa; edit the generator, not this file.
+
+Every row of both configurations, from the run of `.ci/run` on a clean clone of commit c3460aa. The source says whether a figure comes from the
+model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
+that corner. Open rows stand in ``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Status
+   * - prbs_typical
+     - Bit errors of the PRBS through driver, channel and receiver
+     - at most 0
+     - 0
+     -  
+     -  
+     - schematic
+     - met
+   * - prbs_typical_bits
+     - Bits compared in the transistor lane
+     - at least 500 bit
+     - 504
+     -  
+     -  
+     - schematic
+     - met
+   * - prbs_corners
+     - Bit errors of the PRBS through driver, channel and receiver at every corner
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - prbs_corners_bits
+     - Bits compared in the transistor lane at every corner
+     - at least 500 bit
+     - 504
+     - 504
+     - 504
+     - schematic
+     - met
+   * - logic_bench
+     - Failures of the self-checking logic bench around the model, calibration failure case included
+     - at most 0
+     - 0
+     -  
+     -  
+     - logic (Icarus)
+     - met
+   * - logic_reset
+     - Output bits still unknown after reset
+     - at most 0
+     - 0
+     -  
+     -  
+     - logic (Icarus)
+     - met
+   * - flow_drc
+     - Routing violations after the kit's stock OpenROAD flow
+     - at most 0
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - flow_antenna
+     - Antenna violations after the kit's stock OpenROAD flow
+     - at most 0
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - flow_setup_slow
+     - Worst setup slack, slow corner, 5% derate
+     - at least 0 ns
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - flow_hold_slow
+     - Worst hold slack, slow corner, 5% derate
+     - at least 0 ns
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - flow_setup_fast
+     - Worst setup slack, fast corner, 5% derate
+     - at least 0 ns
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - flow_hold_fast
+     - Worst hold slack, fast corner, 5% derate
+     - at least 0 ns
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - ron_pullup
+     - Driver pull-up impedance at VDDQ/2 with the ZQ code that the logic found
+     - 36 to 44 ohm
+     - 40.19
+     - 40.3
+     - 40.06
+     - schematic
+     - met
+   * - ron_pulldown
+     - Driver pull-down impedance at VDDQ/2 with the ZQ code that the logic found
+     - 36 to 44 ohm
+     - 40.46
+     - 40.41
+     - 40.32
+     - schematic
+     - met
+   * - training_converged
+     - ZQ calibration and the two-dimensional read search end with no failure flag
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - model (schematic)
+     - met
+   * - zq_out_of_range_flagged
+     - Failure flag raised with the ZQ resistor out of range, one case low and one high
+     - at least 2
+     - 2
+     - 2
+     - 2
+     - model (schematic)
+     - met
+   * - read_margin_left
+     - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
+     - at least 0.15 UI
+     - 0.3521
+     - 0.3303
+     - 0.3263
+     - model (schematic)
+     - met
+   * - read_margin_right
+     - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
+     - at least 0.15 UI
+     - 0.3455
+     - 0.3454
+     - 0.317
+     - model (schematic)
+     - met
+   * - training_time
+     - Byte training time in model time
+     - at most 200 us
+     - 173.9
+     - 171.9
+     - 173.5
+     - model (schematic)
+     - met (stretch)
+   * - read_eye_width
+     - Read eye width at the equaliser output, neighbours switching
+     - at least 0.6 UI
+     -  
+     - 0.875
+     -  
+     - schematic
+     - met
+   * - read_eye_height
+     - Read eye height at the equaliser output, neighbours switching
+     - at least 120 mVppd
+     -  
+     - 427.4
+     -  
+     - schematic
+     - met
+   * - read_eye_width_typical
+     - Read eye width at the equaliser output, typical, neighbours switching
+     - at least 0.7 UI
+     - 0.8594
+     -  
+     -  
+     - schematic
+     - met (stretch)
+   * - model_read_eye_width
+     - Model against transistors on read eye width at the equaliser output
+     - at most 20 %
+     - 7.273
+     - 3.571
+     - 16.33
+     - schematic
+     - met
+   * - model_write_eye_height
+     - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
+     - at most 20 %
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - energy
+     - Energy per bit: termination, write, read and strobe paths and clock buffers
+     - at most 55 pJ/b
+     - 39.12
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_models
+     - Models that the pyibis-ami parser loads from the IBIS file
+     - at least 1
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - ibis_tables
+     - Pull-up, pull-down, both clamps and both V-t tables, each with typical, minimum and maximum
+     - at least 6
+     -  
+     -  
+     -  
+     - not run
+     - open
+   * - ctle_boost
+     - Equaliser boost at 800 MHz over DC, top code
+     - at least 6 dB
+     -  
+     - 6.725
+     -  
+     - schematic
+     - met
+   * - dqs_fine_step
+     - Largest step of the strobe delay line between adjacent codes (extracted layout once drawn)
+     - at most 15 ps
+     - 11.02
+     - 12.32
+     - 10.89
+     - schematic
+     - met
+   * - dqs_monotonic_span
+     - Delay span from the lowest code over which every step is positive (extracted layout once drawn)
+     - at least 625 ps
+     - 1790
+     - 2253
+     - 1448
+     - schematic
+     - met
+   * - dqs_monotonic_span_mismatch
+     - The same span in ten fixed-seed mismatch samples at the typical corner
+     - at least 625 ps
+     - 1782 to 1799 (10 samples)
+     -  
+     -  
+     - schematic
+     - met
+   * - slicer_offset
+     - StrongARM input-referred offset, mean and three sigma over twenty fixed-seed samples
+     - -20 to 20 mV
+     - -13.08 to 15.17 (3sigma of 20 samples)
+     -  
+     -  
+     - schematic
+     - met
+   * - leg_monotonic
+     - Smallest fall of leg resistance between adjacent codes, either leg, at VDDQ/2
+     - at least 0.7 ohm
+     - 1.362 to 1.388 (10 samples)
+     -  
+     -  
+     - schematic
+     - met
+   * - leg_lsb
+     - Larger of the two steps beside the code nearest 240 ohm, in percent of the lower resistance, either leg
+     - at most 1.25 %
+     - 1
+     - 0.8318
+     - 1.208
+     - schematic
+     - met
+   * - leg_code0
+     - Leg resistance at code 0, the higher of the two legs
+     - at most 458 ohm
+     - 347.9
+     - 422.4
+     - 291.9
+     - schematic
+     - met
+   * - leg_code63
+     - Leg resistance at code 63, the lower of the two legs
+     - at least 126 ohm
+     - 182.5
+     - 218.2
+     - 150.9
+     - schematic
+     - met
+   * - leg_code240_pullup
+     - Pull-up code nearest 240 ohm
+     - at most 56
+     - 31
+     - 51
+     - 15
+     - schematic
+     - met
+   * - leg_code240_pulldown
+     - Pull-down code nearest 240 ohm
+     - at most 56
+     - 31
+     - 53
+     - 14
+     - schematic
+     - met
+   * - leg_merge_crossing
+     - Worst difference of the 50 % crossing times between a pad driven by separate legs and one driven by legs merged with m, six edges and a termination turn-on
+     - at most 1 ps
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - logic_cases
+     - Runs of byte_tb in the logic bench, the plain case at each corner included
+     - exactly 34
+     - 34
+     -  
+     -  
+     - logic (Icarus)
+     - met
+   * - transistor_margin_left
+     - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
+     - at least 0.15 UI
+     - 0.2982
+     - 0.3205
+     - 0.3088
+     - schematic
+     - met
+   * - transistor_margin_right
+     - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
+     - at least 0.15 UI
+     - 0.3222
+     - 0.3266
+     - 0.2374
+     - schematic
+     - met
+   * - fine_step
+     - Largest step of the drawn strobe delay line between adjacent codes, extracted layout
+     - at most 15 ps
+     - 10.02
+     - 12.35
+     - 11.34
+     - extracted layout
+     - met
+   * - monotonic_span
+     - Delay span over which the drawn line is monotonic, extracted layout
+     - at least 625 ps
+     - 1793
+     - 2250
+     - 1440
+     - extracted layout
+     - met

@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed clean
+.PHONY: all deps lane test signoff channel delay-line layout plots results review-r4 review-r5 lane-step crossed clean
 
 all: test lane
 
@@ -49,6 +49,13 @@ plots: deps
 	$(PYTHON) -m model.plots build/signoff/slice.sim.train/spec/train/ss/model ss
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/dqs_delay_line.gds doc/img/dqs_delay_line_layout.png
 	$(PYTHON) layout/plot_delay.py build/signoff/dqs_delay_line/spec/delay doc/img/delay_code_extracted.png
+
+# The results table of the datasheet and the README, from the reports that `make signoff` (or CI's
+# clone) leaves in BUILD; RUN names that run in the text.
+BUILD ?= build
+results:
+	test -n "$(RUN)" || { echo "make results needs RUN, the run that made the reports"; exit 1; }
+	$(PYTHON) doc/make_results.py $(BUILD) "$(RUN)"
 
 # Model parameter files of every corner, outside sign-off
 .PHONY: params

@@ -874,34 +874,51 @@ Transistor margins
 Faults on short benches
 -----------------------
 
-Every fault reruns its row at every corner that the row holds, so each of the four faults is aimed at
-the shortest bench that shows it, never at the lane or the logic bench. The CPU figures are from
-development runs of this tree on the 8-core machine, with other runs beside them.
+A circuit fault reruns its row at every corner that the row holds, so each fault is aimed at the
+shortest bench that shows it, never at the lane or the logic bench. Each is a patch under
+``tests/faults/`` that signoff applies to a copy of the project. The figures below come from
+development runs of ``signoff sim`` (schematic) and of pytest on patched clones of commit f8e214a, on
+the 8-core machine with other runs beside them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Fault
-     - Bench and row that catch it
+   * - Fault and patch
+     - Row or test that catches it
+     - Figure with the fault
      - CPU a fault run
-   * - A circuit slip that moves a model row, for example a degeneration branch of the equaliser left
-       out
-     - train bench, rows read_margin_left and read_margin_right, at tt, ss and ff
-     - one fill of 612 to 1060 s and about 50 s of Icarus at each corner (``signoff sim signoff/slice.toml
-       train`` at tt, ss and ff after the cheaper fill), about 2600 s in all
-   * - A second circuit slip, for example the top capacitor of the equaliser's boost bank left
-       unconnected
-     - ctle bench, row ctle_boost, at ss alone
-     - 32 s (``signoff sim signoff/slice.toml ctle --corner ss``)
-   * - A logic slip, for example an off-by-one in read_train's region bound
-     - the read_train unit bench (60 cases) through a ``[[fault]]`` command
-     - 59 s (``pytest tests/test_train_rtl.py`` on its read_train cases)
-   * - A layout slip, for example one unit's select strap left unconnected
-     - LVS of the drawn delay line
-     - one extraction and LVS, to be measured when the line is drawn
+   * - The drain of the top boost switch typed as a net of its own, so the 0.28 pF top capacitor of
+       the equaliser's boost bank hangs from its 25 kohm hold resistor alone
+       (``ctle_boost_switch_open.patch``)
+     - ctle_boost, ctle bench at ss alone
+     - boost 4.65 dB against at least 6 dB (6.72 dB without it)
+     - 44 s
+   * - The two pull-up legs on en_pu written as one instance without its multiplier, so the driver
+       has five pull-up legs (``driver_pullup_leg_dropped.patch``)
+     - ron_pullup, train bench at tt, ss and ff
+     - 48.23 ohm at tt against at most 44 ohm (schematic driver at the codes found on the model)
+     - 595 s at tt, of which 542 s is the fill, so about 2000 s over the three corners with the ss
+       and ff fills of CI's run of c3460aa
+   * - The high edge of the base delay window in read_train taken from the failing side of its
+       bracket, one code too far (``read_train_region_bound.patch``)
+     - the 61 read_train cases of ``tests/test_train_rtl.py`` through a ``[[fault]]`` command
+     - 7 cases fail (every case of test_train_picks_widest_bounded_region and of
+       test_train_delay_write_after_training_is_held_and_aligned)
+     - 65 s (52 s on the clean tree)
+   * - Even and odd select labels of the drawn delay line swapped (``layout_select_parity.patch``)
+     - LVS of the drawn delay line, in its own configuration
+     - not run here
+     - not measured on its own
 
-The train fault is the costly one, because the model's rows need a whole fill at each corner. It runs
-beside the other benches, so it adds CPU but not the critical path of the lanes.
+The train fault is the costly one, because its row needs a whole fill at each corner. It runs beside
+the other benches, so it adds CPU but not the critical path of the lanes.
+
+We aimed the model fault at the driver impedance rather than at the margins, because its effect
+follows from the legs bench alone. ZQ calibration searches the replica legs, which the patch leaves
+alone, and the legs bench puts the pull-up leg nearest 240 ohm at 241.16 ohm at tt (code 31,
+schematic). Five such legs give 48.2 ohm, and the train run gave 48.23 ohm at the same code. The
+margins keep at least 0.16 UI of headroom at every corner (CI's run of c3460aa, model), and the
+faulted run left them at 0.353 and 0.343 UI at tt.
 
 CI time
 -------
@@ -1545,3 +1562,16 @@ Select driver as one finger a side
        - 1439.7
        - 2085.9
        - 3525.6
+
+Logic fault, attempt 1
+----------------------
+
+Region bound caught by one case
+  The first logic patch recorded the last code of the widest coarse region as the first failing code
+  after it, one delay stride (4 codes) too far. Only one of the 61 read_train cases failed
+  (test_train_vref_at_widest_delay_window with the diamond at vref 23, which trained 3 codes off in
+  vref), in 71 s of CPU on a patched clone. As we read the sequencer, the later edge searches take
+  that code as a seed, find it failing and walk back inward, so the slip shows only where the whole
+  ladder passes and the high edge is bisected from the coarse bracket. A catch that rests on one case
+  is fragile, so we moved the off-by-one to the base window's high edge, where 7 cases fail
+  (attempt 2, the patch in the table above).

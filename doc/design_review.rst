@@ -240,8 +240,11 @@ Review of the plan's changes
      - CI does not close on 30 minutes with a finer step and the lane's own training.
      - CI time.
      - Merged legs (L11), breakpoint-free bench sources, three lane runs at every corner. The flow on
-       two cores is not built yet. Faults aim at short benches once they are built.
-     - The CI time is recorded in the README and, while over 30 minutes, in ``signoff/pending``.
+       two cores is not built yet. The three planted faults of the slice aim at short benches: the ctle
+       bench at ss, the train bench's ron_pullup row and the read_train unit cases.
+     - The CI time is recorded in the README and, while over 30 minutes, in ``signoff/pending``. The
+       faults' benches and their CPU are in the design notes (faults on short benches); the logic fault
+       was caught by ``signoff run --only faults`` in 135 s on a configuration holding it alone.
    * - P2
      - Supply noise folded into the margin rows.
      - Margin rows.

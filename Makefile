@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed clean
+.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed flow clean
 
 all: test lane
 
@@ -23,6 +23,10 @@ signoff: deps layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# The byte logic through the stock OpenROAD flow on 2 cores, in signoff's run folder under build/
+flow:
+	signoff sim signoff/slice.toml flow
 
 # GENERATED FILES
 channel: deps

@@ -1,0 +1,31 @@
+export DESIGN_NAME     = byte_phy
+export DESIGN_NICKNAME = byte_phy
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(wildcard $(PROJECT_ROOT)/rtl/*.sv)
+export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# SYNTHESIS
+# The stock Verilog reader does not take the RTL's SystemVerilog, so slang reads it.
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# The kit's full-adder cells take about 1 ns a stage at the slow corner, which put the PRBS checkers'
+# bit count and error counter 3 ns over the clk100 period. Without the adder map ABC builds them from gates.
+export ADDER_MAP_FILE =
+
+# CORNERS
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.60
+
+# REPAIR
+export HOLD_SLACK_MARGIN = 0.05
+
+# Per-corner worst slack next to the stock final report, which gives only the worst of both corners
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

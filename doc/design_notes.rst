@@ -1545,3 +1545,129 @@ Select driver as one finger a side
        - 1439.7
        - 2085.9
        - 3525.6
+
+Logic through the OpenROAD flow
+-------------------------------
+
+The byte top ``byte_phy`` (all of ``rtl/``, DQ = 8) goes through the stock OpenROAD flow on sky130hd by
+one command, ``python3 -m flow.run``, which is the flow bench (``make flow``). Synthesis reads the
+SystemVerilog through slang. Yosys's own reader also elaborates the hierarchy, but it has not been
+taken through the flow. The flow times two corners in one run from the kit's Liberty: slow is ss at
+1.60 V and 100 C, fast is ff at 1.95 V and -40 C. The kit has no view at the specification's ss
+(1.71 V, 125 C) or ff (1.89 V, -40 C). The slow view has a lower supply and a lower temperature than
+that ss, and the fast view a higher supply than that ff. A 5 % derate is set on every delay (0.95
+early, 1.05 late). Synthesis gives 14,018 cells and 147,770 um² (44 % of it in flip-flops), placed at
+45 % utilisation on a 575 um square die with a placement density of 0.60.
+
+We read every figure from the flow's own reports. The bench logs the file and line of each one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Report
+   * - route_drc_violations
+     - last ``Number of violations`` of detailed routing in ``5_2_route.log``, which must match the
+       entries of ``5_route_drc.rpt``
+   * - antenna_violations
+     - net violations of the last ``check_antennas`` in ``5_2_route.log`` (pin violations are printed
+       beside it)
+   * - setup and hold slack at each corner
+     - ``6_corner_slack.rpt``, which the flow writes at the end of its final report step
+       (``flow/corner_slack.tcl``), because the stock ``6_finish.rpt`` gives only the worst of both
+       corners. The worst of the two corners must agree with ``6_finish.rpt`` within its two decimals.
+
+A missing report, a line that does not parse or a flow that stops makes the bench exit non-zero.
+
+Clocks and crossings
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Relation
+   * - clk100
+     - 10 ns
+     - master of the word domain
+   * - clk200
+     - 5 ns
+     - clk100 doubled with rising edges aligned, timed as synchronous with clk100
+   * - wclk0 to wclk7
+     - 5 ns
+     - one per DQ on ``wclk[i]``, unknown phase against clk200
+
+The exceptions follow the crossings that the RTL declares, and nothing else is relaxed:
+
+- clk100 to each wclk is a false path. Its only path is the FIFO hold (``fifo_hold_n``) into the
+  write side's ``reset_sync``.
+- ``rst_n`` is a false path into the two ``reset_sync`` stages of clk100 and clk200.
+- Each wclk to clk200 is a maximum delay of 5 ns (one clk200 period) with no hold check, as
+  ``rx_gearbox`` argues for its four-entry FIFO. The first stage of ``start_sync`` (a ``bit_sync``) is a
+  false path.
+- ``zq_cmp`` is a two-cycle path, as ``byte_phy`` reads it two clk100 cycles after ``zq_clk``.
+
+Port budgets are 20 % of the period: inputs and outputs on clk100 at 2 ns, ``ser_data`` at 1 ns to
+clk200, and each DQ's ``rx_word`` byte at 1 ns from its wclk.
+
+Failures met
+~~~~~~~~~~~~
+
+Setup 3 ns short on the kit's full adders
+  The first run (attempt 1, development run, stopped in global routing) mapped the PRBS checkers'
+  16-bit mismatch count and the error counter onto the kit's ``fa`` and ``ha`` cells, which the stock
+  synthesis extracts by default. At the slow corner each full-adder stage takes 0.8 to 1.3 ns, and the
+  count fed the 16-bit add of ``error_count``, so 263 endpoints missed setup by up to 3.0 ns after
+  the clock tree was built and repaired. We set ``ADDER_MAP_FILE`` empty, so ABC builds the adders from
+  gates. On the synthesised netlist with ideal wires the worst of those paths went from -4.89 to
+  -0.04 ns, and after the tree the whole design was at -0.04 ns on five endpoints.
+
+Synchroniser pattern that caught both stages
+  The first constraint named the synchroniser's first stage as ``*start_sync.stages*0*``, which also
+  matched the second stage through the ``$_DFF_PN0_`` suffix that synthesis gives the flip-flops.
+  It now reads ``*start_sync.stages?0?*``, which finds the eight first stages only.
+
+Results of attempt 2
+~~~~~~~~~~~~~~~~~~~~
+
+No flow run has finished yet, so none of the six flow rows is met and all stay open. The figures
+below come from ``signoff sim signoff/slice.toml flow`` at commit ced04a3 (development run, on a
+machine loaded to 5 to 9 on 8 cores). We stopped it in its fourth detailed routing pass after
+72 minutes, and the bench then exited non-zero as it must.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall clock
+     - CPU
+     - Result
+   * - synthesis to detailed placement
+     - 7 min
+     - 509 s
+     - 14,018 cells, 162,612 um² placed (50 %)
+   * - clock tree and its repair
+     - 1.6 min
+     - 198 s
+     - worst setup -0.04 ns on five endpoints, 112 hold buffers inserted
+   * - global routing and its repair
+     - 16.4 min
+     - 1658 s
+     - worst setup -0.37 ns on 95 endpoints, no hold violation, no overflow, 0 antenna violations
+       after its repair (estimated wires)
+   * - detailed routing, pin access and three passes
+     - 43 min
+     - 4947 s
+     - 9839, 5433 and 4793 violations, 3603 of the last being met1 shorts
+
+The setup misses are all at the slow corner, on the PRBS checkers' ``error_count``. That path runs
+from the ``prbs_order`` register through the order mux, the 16-bit mismatch count and the 16-bit
+saturating add in one clk100 cycle. At the slow corner it is about 10 ns long, so repair alone will
+not close it. The count needs a register stage in ``prbs_check`` (``mismatch_total`` and ``locked``
+registered, the counter one word later), which is an RTL change and has not been made.
+
+The routing is the larger cost. Global routing reports no overflow, but met1 is 47 % used, and the
+placement density of 0.60 packs the cells locally above the 45 % utilisation. The next attempt
+spreads the cells with a density near the utilisation. At the pace of attempt 2 the flow does not fit
+CI, so the bench's 240-minute time-out is a bound for development runs only.

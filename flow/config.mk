@@ -6,7 +6,6 @@ export VERILOG_FILES = $(wildcard $(PROJECT_ROOT)/rtl/*.sv)
 export SDC_FILE      = $(PROJECT_ROOT)/flow/constraint.sdc
 
 # SYNTHESIS
-# The stock Verilog reader does not take the RTL's SystemVerilog, so slang reads it.
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 

@@ -1661,6 +1661,11 @@ machine loaded to 5 to 9 on 8 cores). We stopped it in its fourth detailed routi
      - 4947 s
      - 9839, 5433 and 4793 violations, 3603 of the last being met1 shorts
 
+The final report step was not reached, so ``flow/corner_slack.tcl`` was run by hand on the run's
+clock-tree database with wires estimated from placement. It gave setup -0.058 ns and hold 0.113 ns at
+the slow corner, and setup 3.069 ns and hold 0.051 ns at the fast corner. The bench's parser read the
+file, and the worst of the two corners matched ``report_worst_slack`` (-0.06 and 0.05 ns).
+
 The setup misses are all at the slow corner, on the PRBS checkers' ``error_count``. That path runs
 from the ``prbs_order`` register through the order mux, the 16-bit mismatch count and the 16-bit
 saturating add in one clk100 cycle. At the slow corner it is about 10 ns long, so repair alone will

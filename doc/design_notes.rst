@@ -1666,11 +1666,15 @@ clock-tree database with wires estimated from placement. It gave setup -0.058 ns
 the slow corner, and setup 3.069 ns and hold 0.051 ns at the fast corner. The bench's parser read the
 file, and the worst of the two corners matched ``report_worst_slack`` (-0.06 and 0.05 ns).
 
-The setup misses are all at the slow corner, on the PRBS checkers' ``error_count``. That path runs
-from the ``prbs_order`` register through the order mux, the 16-bit mismatch count and the 16-bit
-saturating add in one clk100 cycle. At the slow corner it is about 10 ns long, so repair alone will
-not close it. The count needs a register stage in ``prbs_check`` (``mismatch_total`` and ``locked``
-registered, the counter one word later), which is an RTL change and has not been made.
+The worst setup paths after the clock tree and after global routing are at the slow corner, on the
+PRBS checkers' ``error_count``. That path runs from the ``prbs_order`` register through the order mux,
+the 16-bit mismatch count and the 16-bit saturating add in one clk100 cycle. At the slow corner it is
+about 10 ns long, so repair alone will not close it. The count needs a register stage in
+``prbs_check`` (``mismatch_total`` and ``locked`` registered, the counter one word later), which is an
+RTL change and has not been made. During the repair after global routing, read_train's
+``climb_step`` and ``next_delay`` registers were at times the worst endpoint. ``climb_step`` was
+already -0.53 ns on the synthesised netlist with ideal wires, so read_train's search arithmetic is the
+next path to shorten.
 
 The routing is the larger cost. Global routing reports no overflow, but met1 is 47 % used, and the
 placement density of 0.60 packs the cells locally above the 45 % utilisation. The next attempt

@@ -1710,3 +1710,19 @@ The routing is the larger cost. Global routing reports no overflow, but met1 is 
 placement density of 0.60 packs the cells locally above the 45 % utilisation. The next attempt
 spreads the cells with a density near the utilisation. At the pace of attempt 2 the flow does not fit
 CI, so the bench's 240-minute time-out is a bound for development runs only.
+
+Shared model fill, not adopted
+------------------------------
+
+A fill of the model is the same computation in the train bench, the lane and the logic bench at one
+corner, so we built a store that let the first bench of a sign-off run fill a corner and the others
+wait for it and copy the folder (keyed on a hash of the header, the cells netlist and the sources).
+In development runs at tt it gave byte-identical model files and equal figures, and it would have
+taken six of the nine fills out of CI (about 60 CPU minutes). We did not merge it, because the plan
+keeps every bench's figures to the simulations of its own run: benches share no results and nothing
+is cached between them, so the lane repeats the training that the train bench runs.
+
+The same work found that the logic bench wrote its cells netlist from the schematic file of each
+listed cell and ignored the configuration's ``[[cell]]`` override, so its fills used the delay line
+without the estimated wire loads that the train bench and the lane simulated. The fix reads every
+cell's netlist the way the configuration names it (see the drawn line in the slice, below).

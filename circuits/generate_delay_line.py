@@ -79,14 +79,6 @@ s += inverter("xoutb", "split_comp", "outb", 2.0, 6.0, "drives the divider and t
 s += ".ends dqs_delay_line\n"
 open("circuits/dqs_delay_line.spice", "w").write(s)
 
-# LINE WITH ESTIMATED WIRE LOADS
-# The configuration of the slice simulates this copy until it takes the extracted line. LVS refuses
-# its ideal capacitors, so the drawn line's schematic above has none.
-wired = ["head_a", "head_b"] + [f"{half}{k}" for k in range(PAIRS) for half in "ab"]
-wired += ["tail_a", "tail_b", "split_true", "split_comp"]
-loads = "\n* ESTIMATED WIRE LOADS\n" + "".join(f"cw_{node} {node} vss 5f\n" for node in wired)
-open("circuits/dqs_delay_line_estimated.spice", "w").write(s.replace(".ends dqs_delay_line\n", loads + ".ends dqs_delay_line\n"))
-
 # SELECT DRIVERS
 # A driver inverts, so d low turns its unit on.
 inputs = [f"d{i}" for i in range(UNITS - 1, -1, -1)]

@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -75,21 +76,73 @@ def spiceinit_text(root=ROOT):
                       "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n"
 
 
-def listed_cells(path=CONFIGURATION):
+def cell_views(path=CONFIGURATION):
+    """Schematic and layout of every cell of a configuration, by name in its order. A layout of "" means
+    the cell is not drawn."""
     try:
-        cells = tomllib.loads(Path(path).read_text())["library"]["cells"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        configuration = tomllib.loads(Path(path).read_text())
+        library = configuration["library"]
+        names = list(library["cells"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise SimulationError(f"{path} lists no cells: {error}") from None
-    return list(cells)
+    overrides = {}
+    for entry in configuration.get("cell", []):
+        if "name" not in entry:
+            raise SimulationError(f"a [[cell]] of {path} has no name")
+        overrides[entry["name"]] = entry
+        if entry["name"] not in names:
+            names.append(entry["name"])
+
+    views = {}
+    for name in names:
+        entry = overrides.get(name, {})
+        schematic = entry.get("schematic", library.get("schematic", ""))
+        layout = entry.get("layout", library.get("layout", ""))
+        if not schematic:
+            raise SimulationError(f"cell {name} of {path} has no schematic")
+        views[name] = (schematic.replace("{cell}", name), layout.replace("{cell}", name))
+    return views
 
 
-def cells_text(cells):
-    """The listed cells' schematics with their comments taken out, as the sign-off tool includes them."""
+def listed_cells(path=CONFIGURATION):
+    return list(cell_views(path))
+
+
+def extracted_netlists(cells, folder, configuration=CONFIGURATION, run=subprocess.run):
+    """Magic's netlists of the drawn CELLS, written under FOLDER by `signoff extract`, which is the
+    extraction that sign-off gives the benches."""
+    if not cells:
+        return {}
+    folder = Path(folder).resolve()
+    target = folder / "extracted"
+    log = folder / "extract.log"
+    # The log folder is emptied first, and its default is the folder of a full run of the configuration.
+    command = ["signoff", "extract", str(configuration), *cells, "--out", str(folder / "extract"), "--to", str(target)]
+    try:
+        result = run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise SimulationError(f"signoff extract could not start: {error}") from None
+    log.write_text(result.stdout or "")
+    if result.returncode != 0:
+        raise SimulationError(f"signoff extract of {', '.join(cells)} exited with status {result.returncode} ({log})")
+    netlists = {}
+    for cell in cells:
+        path = target / f"{cell}.spice"
+        if not path.is_file():
+            raise SimulationError(f"signoff extract wrote no netlist of {cell} ({path})")
+        netlists[cell] = path
+    return netlists
+
+
+def cells_text(cells, sources=None):
+    """The cells' netlists with their comments taken out, as the sign-off tool includes them. SOURCES maps
+    a cell to its netlist, by default its schematic under circuits/."""
+    sources = sources or {}
     parts = ["* The cells of the slice"]
     for cell in cells:
-        path = ROOT / "circuits" / f"{cell}.spice"
+        path = Path(sources.get(cell, ROOT / "circuits" / f"{cell}.spice"))
         if not path.is_file():
-            raise SimulationError(f"the schematic of cell {cell} ({path}) does not exist")
+            raise SimulationError(f"the netlist of cell {cell} ({path}) does not exist")
         text = path.read_text()
         if not re.search(rf"(?mi)^\.subckt\s+{re.escape(cell)}\s", text):
             raise SimulationError(f"{path} does not define subcircuit {cell}")
@@ -99,10 +152,10 @@ def cells_text(cells):
     return "\n".join(parts) + "\n"
 
 
-def prepare(folder, names=None, limits=LIMITS):
+def prepare(folder, names=None, limits=LIMITS, configuration=CONFIGURATION, run=subprocess.run):
     """Header, cells netlist and simulator settings under FOLDER, and a Corner for each corner of LIMITS
-    (or for NAMES among them). ngspice finds the settings through SPICE_USERINIT_DIR, which is set here
-    for every later run of this process."""
+    (or for NAMES among them). Drawn cells of CONFIGURATION are extracted once for every corner. ngspice
+    finds the settings through SPICE_USERINIT_DIR, which is set here for every later run of this process."""
     folder = Path(folder)
     entries = read_corners(limits)
     if names is not None:
@@ -116,8 +169,14 @@ def prepare(folder, names=None, limits=LIMITS):
     settings.mkdir(parents=True, exist_ok=True)
     (settings / ".spiceinit").write_text(spiceinit_text())
     os.environ["SPICE_USERINIT_DIR"] = str(settings)
+
+    # CELLS
+    views = cell_views(configuration)
+    sources = {cell: ROOT / schematic for cell, (schematic, _) in views.items()}
+    drawn = [cell for cell, (_, layout) in views.items() if layout]
+    sources.update(extracted_netlists(drawn, folder, configuration, run))
     netlist = folder / "cells.spice"
-    netlist.write_text(cells_text(listed_cells()))
+    netlist.write_text(cells_text(list(views), sources))
 
     corners = {}
     kit = kit_folder()

@@ -278,8 +278,12 @@ LVS and the layout fault:
      - 19.9 um²
      - 2.9 fF
 
-The lane and the delay, train and logic benches of the slice still simulate the line's schematic with
-5 fF estimated on each stage node.
+The slice's configuration simulates this extracted line and select driver in the lane and in the delay,
+train and logic benches. The lane and training figures of this sheet come from CI's run of 467aebd,
+which simulated the schematic with 5 fF estimated on each stage node. On the extracted line the train
+bench held every row at tt, ss and ff and the lane at ff gave 0 errors in 504 bits, a read eye of 0.766
+UI and transistor margins of 0.312 and 0.234 UI (development runs of ``signoff sim`` with the layout key
+of commit b2bbab6, extracted layout). The trained delay codes were 117, 213 and 134 at tt, ss and ff.
 
 .. image:: img/dqs_delay_line_layout.png
 

@@ -1545,3 +1545,136 @@ Select driver as one finger a side
        - 1439.7
        - 2085.9
        - 3525.6
+
+Slice on the extracted delay line
+---------------------------------
+
+``signoff/slice.toml`` gives dqs_delay_line and sel_driver the layout key ``build/layout/{cell}.gds``
+and keeps the plain schematic ``circuits/{cell}.spice`` as the LVS reference. The delay, train and lane
+benches therefore simulate Magic's netlist of both cells, and the logic bench takes the same netlist
+through ``train/corners.py``. The copy with estimated wire loads and its use in
+``benches/records.toml`` are gone, so the crossed-corner delay record will also run on the extracted
+line when it is next made.
+
+The slice's configuration is of kind models, which has no drawn group. Its run checks no DRC, LVS or
+pex on these cells (``signoff run signoff/slice.toml --only lock`` lists lock, logic, liberty, arcs,
+reference, spec, rebuilt, goals and faults). Before the benches it extracts both cells with Magic and
+matches them with netgen into ``cells/`` of the run folder, which took about 3 s in each ``signoff sim``
+run below. DRC, LVS and the layout fault stay with ``signoff/dqs_delay_line.toml``, and ``make signoff``
+and ``.ci/run`` build the layout before either configuration runs. The delay bench's notes read
+"Configured netlists", because both of its cells are drawn. The train and lane benches list the ten
+cells taken from their schematics, so their rows read "met on the schematic" although the line in them
+is extracted.
+
+The logic bench writes its own netlists. ``train.corners.prepare`` now reads each cell's schematic and
+layout from the configuration, and for the drawn cells it runs ``signoff extract signoff/slice.toml
+dqs_delay_line sel_driver`` once for all corners, with ``--out`` and ``--to`` under the bench's own
+``corners/`` folder. The log folder must be given, because its default is the folder of a full run of
+the configuration, which ``signoff extract`` empties first. The cells netlist written this way matched
+the train bench's ``$SIGNOFF_NETLIST`` subcircuit for subcircuit (``build/runs/train_tt``). Until this
+change the logic bench read ``circuits/{cell}.spice`` for every cell, so it simulated the line without
+wire loads, not the estimated copy that the other benches had.
+
+The delay bench prints the schematic's fine step, span and code-0 delay at its own corner as
+``schematic_fine_step_ps``, ``schematic_monotonic_span_ps`` and ``schematic_delay_code0_ps``. The
+generator takes them from ``doc/records/delay_schematic_tt.txt`` (and ``_ss``, ``_ff``), which ``make
+delay-schematic`` writes with ``signoff sim signoff/slice.toml delay --schematic --samples 0`` at each
+corner, so CI runs no second sweep. ``make delay-line`` must follow a new record. A deck can't read its
+corner's name, so it matches the supply, the temperature and the kit's n-diffusion junction factor
+(``sw_nsd_pw_cj``, different in all five processes), which the record carries from its own run. The
+crossed corner ff at 1.71 V and 125 °C has the supply and temperature of ss, and it finds no record.
+The schematic here is the drawn line's, without wire loads, so it is about 970 ps faster at code 0
+than the extracted line at tt.
+
+Development runs of ``signoff sim signoff/slice.toml`` with the layout key of commit b2bbab6, one after
+another with at most three cores of ours busy, on the 8-core machine with other work beside them (load
+average 4 to 12). The schematic column, on the schematic with estimated wire loads, is CI's run of
+c3460aa for the train and lane benches and ``make delay-structure``
+(``doc/records/delay_structure_tt.txt``) for the delay bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (folder under ``build/runs/``)
+     - Extracted line
+     - Schematic with estimated wire loads
+     - CPU s
+   * - delay tt, ``--samples 0`` (``delay_tt``)
+     - step 10.02 ps, span 1793.5 ps, code 0 2739.2 ps, code 255 4532.7 ps
+     - step 11.02 ps, span 1790.4 ps, code 0 2383.9 ps, code 255 4174.3 ps
+     - 745
+   * - train tt (``train_tt``)
+     - ron 40.19 and 40.46 ohm, margins 0.335 and 0.354 UI, codes 31, 30, 29, 117
+     - margins 0.352 and 0.345 UI, codes 31, 30, 30, 79
+     - 672 (fill 586)
+   * - train ss (``train_ss``)
+     - ron 40.30 and 40.41 ohm, margins 0.326 and 0.340 UI, codes 50, 52, 31, 213
+     - margins 0.330 and 0.345 UI, codes 50, 52, 30, 58
+     - 570 (fill 500)
+   * - train ff (``train_ff``)
+     - ron 40.06 and 40.32 ohm, margins 0.311 and 0.313 UI, codes 15, 13, 29, 134
+     - margins 0.326 and 0.317 UI, codes 15, 13, 29, 179
+     - 704 (fill 608)
+   * - lane ff (``lane_ff``)
+     - 0 errors in 504 bits, read eye 0.766 UI and 357 mV, transistor margins 0.312 and 0.234 UI,
+       43.1 pJ/b
+     - 0 errors in 504 bits, read eye 0.766 UI and 359 mV, transistor margins 0.309 and 0.237 UI,
+       43.1 pJ/b
+     - 6198 (runs 5497, fill 605)
+
+Codes are pull-up, pull-down, Vref and strobe delay, and margins are left and right. Every row of these
+runs held. The lane at ff lost 0.003 UI of right margin against CI's run and keeps 0.084 UI over the
+0.15 UI limit. The lane bench's exit status was 1 only because model_write_eye_height printed no
+figure, which ``signoff/pending`` lists. The lanes at tt and ss were not run on the extracted line (a run at ss was stopped during its fill to
+free the cores for the schematic record).
+
+The trained delay codes moved with the added insertion delay. At tt the code rose by 38 (about 270 ps
+at the mean step of 7.0 ps), which is one UI less the 355 ps added at code 0. At ss it rose by 155 to
+213 and at ff it fell by 45 to 134. We did not work out which eye training took at ss, and no lane has
+run on code 213.
+
+The lane bench at ff took 6198 CPU s, within the 5408 to 6378 CPU s of the three lanes in CI's run of
+c3460aa, and its three runs 5497 CPU s and 1854 s of wall clock. The train fills took 500 to 608 CPU s
+against 534 to 775 s in the same CI run. The extracted delay sweep at tt took 745 CPU s, against 527 s
+for the sweep of the schematic line and driver (``make delay-schematic-tt`` below). CI's run will give
+the figures to carry into ``ci_time``.
+
+The schematic record (``make delay-schematic``, development runs, schematic without wire loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine_step_ps
+     - monotonic_span_ps
+     - delay_code0_ps
+     - delay_code255_ps
+     - CPU s
+   * - tt
+     - 11.70
+     - 1779.9
+     - 1769.4
+     - 3549.2
+     - 527
+   * - ss
+     - 13.12
+     - 2244.5
+     - 2407.1
+     - 4651.7
+     - 741
+   * - ff
+     - 15.23
+     - 1439.8
+     - 1345.1
+     - 2784.9
+     - 958
+
+The schematic without wire loads misses the fine step at ff (15.23 ps against at most 15 ps), so
+``signoff sim`` exits non-zero there, and the first run of ``make delay-schematic-ff`` stopped before
+it wrote the corner key. The target now records the exit status and checks the record for its
+figures. The slice never simulates this schematic, and the extracted line's step at ff was 11.34 ps in the
+configuration's run of b6557ef.
+
+The delay bench at tt on the deck with the record (``build/runs/delay_tt_record``, extracted layout)
+printed the same figures as before and ``schematic_fine_step_ps`` 11.7, ``schematic_monotonic_span_ps``
+1779.9 and ``schematic_delay_code0_ps`` 1769.4 beside them. It took 901 CPU s on a more loaded machine.

@@ -142,8 +142,12 @@ on met2 at the outer edges. `layout/sel_driver.py` draws the select driver. `sig
 signoff/dqs_delay_line.toml` passes DRC (Magic and the kit's KLayout deck), LVS, extraction, both rows
 at tt, ss and ff on the extracted netlist, and the layout fault (even and odd select labels swapped,
 caught by LVS). The figures below come from that run on the work tree of commit b6557ef (extracted
-layout). The configuration of the slice still simulates the line's schematic with estimated wire
-loads, which `signoff/pending` lists.
+layout). The slice's configuration now simulates the extracted line and select driver in its delay,
+train, logic and lane benches, and the copy of the schematic with estimated wire loads is gone. The
+Results above still come from CI's run of c3460aa on that copy. Development runs of `signoff sim` with
+the layout key of commit b2bbab6 (the delay bench at tt, the train bench at every corner and the lane at
+ff, design notes) held every row on the extracted line, and the lanes at tt and ss wait for CI, which
+`signoff/pending` lists.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

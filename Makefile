@@ -12,7 +12,8 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # MAIN JOB
-lane: deps
+# The slice simulates the drawn delay line and select driver, so every bench target builds the layout first.
+lane: deps layout
 	signoff sim signoff/slice.toml lane --corner $(CORNER)
 
 test: deps
@@ -47,7 +48,7 @@ layout:
 # Lane plots read the run folder that `make lane` leaves and the delay curve the one that `signoff sim
 # signoff/slice.toml delay --corner tt --samples 0` leaves, because the fill's table no longer sweeps the
 # line. The bathtub and training trace read the one that `signoff sim signoff/slice.toml train --corner ss` leaves.
-plots: deps
+plots: deps layout
 	$(PYTHON) -m channel.plot
 	$(PYTHON) -m lane.plots build/signoff/slice.sim.lane/spec/lane/$(CORNER) $(CORNER) build/signoff/slice.sim.delay/spec/delay/$(CORNER)
 	$(PYTHON) -m model.plots build/signoff/slice.sim.train/spec/train/ss/model ss
@@ -63,23 +64,23 @@ results:
 
 # Model parameter files of every corner, outside sign-off
 .PHONY: params
-params: deps
+params: deps layout
 	for corner in tt ss ff; do \
 	  $(PYTHON) -m train.params $$corner build/params/$$corner build/params/runs || exit 1; \
 	done
 
 # REVIEW FINDINGS
-review-r4: deps
+review-r4: deps layout
 	for corner in ss ff; do signoff sim signoff/slice.toml pairing --corner $$corner || exit 1; done | tee doc/records/review_r4.txt
 
-review-r5: deps
+review-r5: deps layout
 	for corner in ss ff; do signoff sim signoff/slice.toml ctle --corner $$corner || echo "exit status $$?"; done | tee doc/records/review_r5.txt
 	@# The boost row belongs to ss, so signoff sim reports it missed at ff; the target checks that both
 	@# corners printed their large-signal figures instead of taking the exit status.
 	test $$(grep -c 'r5_delay_diff_ps=' doc/records/review_r5.txt) -eq 2
 
 # The lane's time step against a reference run at 5 ps and reltol 1e-4
-lane-step: deps
+lane-step: deps layout
 	{ echo "signoff sim benches/records.toml lanestep --corner $(CORNER)"; \
 	  signoff sim benches/records.toml lanestep --corner $(CORNER); } | tee doc/records/lane_step_$(CORNER).txt
 
@@ -90,7 +91,7 @@ DELAY_STRUCTURE_CORNERS := tt ss
 
 delay-structure: $(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS))
 
-$(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS)): delay-structure-%: deps
+$(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS)): delay-structure-%: deps layout
 	{ command="signoff sim signoff/slice.toml delay --corner $* --samples 0 --out build/signoff/delay_structure/$*"; \
 	  echo "$$command"; \
 	  $$command && \
@@ -122,7 +123,7 @@ CROSSED_BENCHES := legs legmerge ctle slicer pairing delay
 
 crossed: $(addprefix crossed-,$(CROSSED_BENCHES))
 
-$(addprefix crossed-,$(CROSSED_BENCHES)): crossed-%: deps
+$(addprefix crossed-,$(CROSSED_BENCHES)): crossed-%: deps layout
 	for corner in ss_cold ff_hot; do \
 	  command="signoff sim benches/records.toml $* --corner $$corner --samples 0 --out build/signoff/crossed/$*/$$corner"; \
 	  echo "$$command"; \

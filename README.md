@@ -202,13 +202,17 @@ from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item i
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages and runs the main job, the transistor lane at the typical corner (`signoff sim signoff/slice.toml lane --corner tt`) |
+| `make lane` | installs the Python packages, draws the layout and runs the main job, the transistor lane at the typical corner (`signoff sim signoff/slice.toml lane --corner tt`) |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 | `make signoff` | draws the layout and runs `signoff run` on each configuration in `signoff/` |
 | `make review-r4`, `make review-r5` | the pairing deck and the large-signal equaliser case at ss and ff, recorded in `doc/records/` |
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
 | `make delay-structure` | the full delay sweep at tt and ss against the fill's table from the line's structure (all units on, all off, even and odd units), recorded in `doc/records/` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
+| `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` and printed by the slice's delay bench beside the extracted line's figures |
+| `make flow` | the byte logic through the stock OpenROAD flow on 2 cores (`signoff sim signoff/slice.toml flow` once the bench is listed; not in CI yet) |
+| `make ibis` | the IBIS file of the DQ pin from the three corners, in `build/ibis/` |
+| `make results BUILD=... RUN=...` | the results table of the datasheet and the README from the reports of a finished sign-off run |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |
 | `make layout` | draws the delay line and the select driver into `build/layout/` (needs `$PYTHON_EXE` with the klayout module) |
 | `make channel`, `make delay-line`, `make plots` | regenerate the channel netlist, the delay line with its select drivers and delay bench, and the plots |
@@ -231,6 +235,8 @@ does not run.
 | `tb/` | the byte, eye and reset testbenches that the train and logic benches run in Icarus |
 | `train/` | the train and logic benches: block simulations that fill the model, corner headers, the Icarus runner, the driver impedance |
 | `tests/` | pytest tests of the channel, the measurement code, the budget, the model and the logic, and the unit benches of the logic (`tests/rtl/`) |
+| `flow/` | the OpenROAD flow's configuration, constraints and report reader (the flow bench) |
+| `ibis/` | the IBIS characterisation, writer and check (the ibis bench) |
 | `layout/` | the layout scripts of the delay line and the select driver, and their plot scripts |
 | `signoff/` | the locked limits, the configurations of the slice and the drawn delay line, and the open items |
 | `doc/` | datasheet, design review, design notes, plots and recorded runs |

@@ -25,9 +25,10 @@ signoff: deps layout
 	  signoff run $$config || exit 1; \
 	done
 
-# The byte logic through the stock OpenROAD flow on 2 cores, in signoff's run folder under build/
+# The byte logic through the stock OpenROAD flow on 2 cores, into build/flow. The flow bench runs the
+# same script in signoff's run folder once the slice's configuration lists it.
 flow:
-	signoff sim signoff/slice.toml flow
+	$(PYTHON) -m flow.run
 
 # GENERATED FILES
 channel: deps

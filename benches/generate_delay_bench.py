@@ -68,6 +68,8 @@ s += "* Set to 1 to skip the sweep and its checks and keep only the arrivals at 
 s += "* all units on, all off, the even units on and the odd units on (arrivals.txt), from which the\n"
 s += "* fill builds its delay table.\n"
 s += ".csparam delay_structure=0\n"
+s += "* A mismatch sample keeps the sweep alone, because only its span is judged there.\n"
+s += ".csparam mismatch_sample={MC_MM_SWITCH}\n"
 
 s += "\n* STROBE FROM THE RECEIVER\n"
 s += "vstrobe source vss pulse(0 {vdd} 400p 60p 60p 565p 1250p)\n"
@@ -254,7 +256,7 @@ end
 * taken, so each edge enters a line that has already carried one strobe period. The sweep
 * below sets every select source again.
 let supply_delay = vector(4) * 0
-if supply_steps gt 0
+if supply_steps gt 0 and mismatch_sample eq 0
   let case = 0
   while case lt 4
     let step_stop = edges[1] + period + max(edges[2], edges[3]) + 500e-12
@@ -432,7 +434,7 @@ print monotonic_span_ps
 print delay_code0_ps
 print delay_code255_ps
 {{comparison}}end
-if supply_steps gt 0
+if supply_steps gt 0 and mismatch_sample eq 0
   let droop_mv = 0.02 * vdd_level * 1000
   let supply_code0_ps_per_mv = (supply_delay[0] - supply_delay[1]) * 1e12 / droop_mv
   let supply_code255_ps_per_mv = (supply_delay[2] - supply_delay[3]) * 1e12 / droop_mv

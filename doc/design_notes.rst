@@ -1859,3 +1859,13 @@ configuration's run of b6557ef.
 The delay bench at tt on the deck with the record (``build/runs/delay_tt_record``, extracted layout)
 printed the same figures as before and ``schematic_fine_step_ps`` 11.7, ``schematic_monotonic_span_ps``
 1779.9 and ``schematic_delay_code0_ps`` 1769.4 beside them. It took 901 CPU s on a more loaded machine.
+
+Supply steps left out of the mismatch samples
+---------------------------------------------
+
+The delay deck measured the line's supply sensitivity (four short transients at codes 0 and 255)
+in each of the ten mismatch samples at tt as well as at the corners, although the samples judge the
+monotonic span alone and the sensitivity is read at the corners. The deck now reads the kit's
+mismatch switch (``MC_MM_SWITCH``) and keeps the sweep alone in a sample, which takes the four
+transients (about 32 ns of the 400 ns that a sample simulates) out of every sample. The corners and
+the fill's delay deck still run the steps.

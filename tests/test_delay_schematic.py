@@ -38,7 +38,7 @@ def generate(folder, records):
 def record_block(deck_text):
     lines = deck_text.splitlines()
     start = lines.index("* SCHEMATIC RECORD")
-    end = next(index for index in range(start, len(lines)) if lines[index] == "if supply_steps gt 0") - 1
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith("if supply_steps gt 0")) - 1
     assert lines[end] == "end"
     return "\n".join(lines[start:end])
 

@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed clean
+.PHONY: all deps lane test signoff channel delay-line layout plots review-r4 review-r5 lane-step crossed ibis clean
 
 all: test lane
 
@@ -31,6 +31,12 @@ channel: deps
 delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
+
+# The IBIS file needs a model fill at every corner (about 40 CPU minutes), so it is built under build/
+# and not committed. The ibis bench builds its own copy in its run folder.
+ibis: deps
+	$(PYTHON) -m ibis.build_ibis build/ibis
+	$(PYTHON) -m ibis.check build/ibis/burlap_strobe.ibs
 
 # The drawn strobe delay line and its select driver. The scripts need the klayout module, which
 # $PYTHON_EXE has.

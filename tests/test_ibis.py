@@ -1,0 +1,149 @@
+import numpy
+import pytest
+
+from ibis import characterise, check, writer
+
+CASES = "tests/cases"
+OHMS = {"typ": 40.0, "min": 50.0, "max": 30.0}
+VDDQ = {"typ": 1.8, "min": 1.71, "max": 1.89}
+TEMPS = {"typ": 27.0, "min": 125.0, "max": -40.0}
+CROSSING = {"typ": 0.3e-9, "min": 0.4e-9, "max": 0.2e-9}
+
+
+def edge(start, end, at, width=0.1e-9):
+    """A linear edge from START to END that takes WIDTH seconds, centred on AT."""
+    times = characterise.wave_times()
+    fraction = numpy.clip((times - at + width / 2) / width, 0, 1)
+    return start + (end - start) * fraction
+
+
+def known_tables(column):
+    volts, clamps = characterise.sweep_volts(), characterise.clamp_volts()
+    ohm, vddq = OHMS[column], VDDQ[column]
+    low, high = vddq * ohm / (ohm + 50), vddq
+    return characterise.Tables(
+        vddq=vddq, temp=TEMPS[column], pullup_code=30, pulldown_code=31,
+        pulldown=volts / ohm, pullup=-volts / ohm,
+        gnd_clamp=numpy.where(clamps < 0, clamps, 0.0), power_clamp=numpy.where(clamps < 0, -clamps / 2, 0.0),
+        odt_power_clamp=-clamps / 60,
+        rising=edge(low, high, CROSSING[column]), falling=edge(high, low, CROSSING[column]),
+        c_comp=1.4e-12, c_comp_odt=1.2e-12)
+
+
+def known_file(path):
+    text = writer.ibis_text({column: known_tables(column) for column in writer.COLUMNS}, "tests/test_ibis.py")
+    path.write_text(text)
+    return text
+
+
+def section(text, keyword, model=writer.DRIVER_MODEL):
+    block = text.split(f"[Model] {model}\n", 1)[1]
+    lines = block.split(f"[{keyword}]\n", 1)[1].splitlines()
+    return [line.split() for line in lines[:next(index for index, line in enumerate(lines) if not line.strip())]]
+
+
+# WRITER
+
+def test_pulldown_columns_are_typ_min_max(tmp_path):
+    rows = [row for row in section(known_file(tmp_path / "known.ibs"), "Pulldown") if row[0] != "|"]
+    assert len(rows) == characterise.sweep_volts().size <= 100
+    assert float(rows[0][0]) == pytest.approx(-1.9) and float(rows[-1][0]) == pytest.approx(3.8)
+    one_volt = next(row for row in rows if float(row[0]) == pytest.approx(1.0))
+    assert [float(value) for value in one_volt[1:]] == pytest.approx([1 / 40, 1 / 50, 1 / 30], rel=1e-4)
+
+
+def test_pullup_keeps_its_sign(tmp_path):
+    rows = [row for row in section(known_file(tmp_path / "known.ibs"), "Pullup") if row[0] != "|"]
+    one_volt = next(row for row in rows if float(row[0]) == pytest.approx(1.0))
+    assert [float(value) for value in one_volt[1:]] == pytest.approx([-1 / 40, -1 / 50, -1 / 30], rel=1e-4)
+
+
+def test_ranges_and_clamp_axis(tmp_path):
+    text = known_file(tmp_path / "known.ibs")
+    assert "[Voltage Range]  1.8  1.71  1.89" in text
+    assert "[Temperature Range]  27  125  -40" in text
+    rows = [row for row in section(text, "GND Clamp") if row[0] != "|"]
+    assert float(rows[0][0]) == pytest.approx(-1.9) and float(rows[-1][0]) == pytest.approx(1.9)
+
+
+def test_ramp_of_a_known_edge():
+    times = characterise.wave_times()
+    rising = edge(0.8, 1.8, 0.3e-9, width=0.1e-9)
+    dv, dt = writer.ramp(rising, times)
+    assert dv == pytest.approx(0.6)
+    assert dt == pytest.approx(60e-12, abs=1e-13)
+    falling_dv, falling_dt = writer.ramp(rising[::-1], times)
+    assert falling_dv == pytest.approx(0.6) and falling_dt > 0
+
+
+def test_waveform_without_swing_fails():
+    with pytest.raises(writer.WriterError):
+        writer.ramp(numpy.full(characterise.WAVE_POINTS, 1.8), characterise.wave_times())
+
+
+def test_missing_corner_fails():
+    with pytest.raises(writer.WriterError):
+        writer.ibis_text({"typ": known_tables("typ"), "min": known_tables("min")}, "tests/test_ibis.py")
+
+
+# STATIC TABLES
+
+def test_clamps_sum_to_the_off_state():
+    volts = characterise.sweep_volts()
+    vddq = 1.71
+    off_ground = numpy.where(volts < 0, volts, 0.0) + numpy.where(volts > vddq, volts - vddq, 0.0) / 2
+    off_vddq = numpy.interp(vddq - volts, volts, off_ground)
+    low, high = off_ground + volts / 40, off_vddq - volts / 40
+    odt = off_vddq - volts / 60
+    tables = characterise.split_static(volts, vddq, low, off_ground, high, off_vddq, odt)
+
+    assert tables["pulldown"] == pytest.approx(volts / 40)
+    assert tables["pullup"] == pytest.approx(-volts / 40)
+    clamps = characterise.clamp_volts()
+    for pad in (-1.5, -0.2, 0.5, 1.6, 2.5, 3.5):
+        ground = numpy.interp(pad, clamps, tables["gnd_clamp"])
+        power = numpy.interp(vddq - pad, clamps, tables["power_clamp"])
+        assert ground + power == pytest.approx(numpy.interp(pad, volts, off_ground), abs=1e-9)
+    assert numpy.interp(0.9, clamps, tables["odt_power_clamp"]) == pytest.approx(-0.9 / 60)
+
+
+# CHECK
+
+def test_known_file_loads_complete(tmp_path):
+    known_file(tmp_path / "known.ibs")
+    assert check.figures(tmp_path / "known.ibs") == {"models_loaded": 2, "complete_tables": 6}
+
+
+def test_missing_column_is_incomplete():
+    text = open(f"{CASES}/ibis_missing_column.ibs").read()
+    assert check.count_complete(check.read_models(text)) == 5
+    with pytest.raises(ValueError):
+        check.figures(f"{CASES}/ibis_missing_column.ibs")
+
+
+def test_na_in_typ_is_incomplete(tmp_path):
+    text = known_file(tmp_path / "known.ibs")
+    line = next(line for line in text.split("[Rising Waveform]")[1].splitlines() if line.split()[:1] == ["0.0150n"])
+    time, _, low, high = line.split()
+    broken = text.replace(line, f"{time}  NA  {low}  {high}", 1)
+    assert check.count_complete(check.read_models(broken)) == 5
+
+
+def test_missing_table_fails(tmp_path):
+    text = known_file(tmp_path / "known.ibs")
+    start = text.index("[Falling Waveform]")
+    broken = text[:start] + text[text.index("[Model] dq_odt"):]
+    with pytest.raises(check.TableError):
+        check.count_complete(check.read_models(broken))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(check.TableError):
+        check.figures(tmp_path / "absent.ibs")
+    assert check.main([str(tmp_path / "absent.ibs")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    text = known_file(tmp_path / "known.ibs")
+    (tmp_path / "garbled.ibs").write_text(text.replace("[Model] dq_driver", "[Model dq_driver"))
+    assert check.main([str(tmp_path / "garbled.ibs")]) == 1

@@ -1545,3 +1545,109 @@ Select driver as one finger a side
        - 1439.7
        - 2085.9
        - 3525.6
+
+IBIS file
+---------
+
+The IBIS file describes the DQ pin as the lane places it (dq_io: pre-driver, six pull-up and six
+pull-down legs, pad, ESD diodes and equaliser input). The typical, minimum and maximum columns are
+the tt, ss and ff corners of the locked limits, each characterised at the codes that ZQ calibration
+finds on the model filled at that corner in the same run. The file is built by the ibis bench in its
+own run folder and by ``make ibis`` under ``build/ibis``. It is not committed, because the three fills
+that give its codes cost about 35 CPU minutes.
+
+.. list-table:: Tables of the driver model (dq_driver) and the termination model (dq_odt)
+   :header-rows: 1
+
+   * - Table
+     - Axis
+     - Deck state
+   * - [Pulldown]
+     - pad -1.9 to 3.8 V in 0.1 V steps
+     - driving low, less the off state
+   * - [Pullup]
+     - VDDQ minus pad, -1.9 to 3.8 V
+     - driving high, less the off state
+   * - [GND Clamp]
+     - pad -1.9 to 1.9 V
+     - off state up to VDDQ, held above it
+   * - [POWER Clamp]
+     - VDDQ minus pad, -1.9 to 1.9 V
+     - what the off state adds above VDDQ (dq_odt: the termination on, less the ground clamp)
+   * - [Rising Waveform], [Falling Waveform]
+     - 0 to 1.485 ns in 15 ps steps from the input edge
+     - 50 ohm to VDDQ
+   * - C_comp
+     - VDDQ/2, 100 MHz
+     - off (dq_driver), termination on and equaliser biased (dq_odt)
+
+The axes span -VDDQ to 2 VDDQ of the fast corner, so every column is simulated over its whole range
+and none is extrapolated. The clamp tables sum to the off-state current at every pad voltage, and
+the driver tables have it taken out. Neither the specification nor the architecture names a fixture
+for the V-t tables, so we used 50 ohm to VDDQ, as a POD pin is terminated. The V-t tables start at
+the input edge of the pre-driver, so they carry the driver's delay. The controller package is a part
+of the channel model, so the package values are zero. The receiver thresholds (Vinl and Vinh) are the
+trained reference at 0.7 VDDQ plus and minus 100 mV, which we have not characterised.
+
+The bench loads the file with pyibis-ami's parser, which gives models_loaded. pyibis-ami skips the
+V-t tables and fills a missing minimum or maximum with the typical value, so complete_tables is
+counted from the file's own text. A kind of table counts when every model that holds it has typical,
+minimum and maximum columns and no NA in the typical one. A driver model without one of the six kinds,
+an input model without a clamp, a file that pyibis-ami can't parse and a missing file fail the bench.
+
+Results of ``signoff sim signoff/slice.toml ibis`` on the work tree of commit 3a156d4 (run folder
+``build/signoff/slice.sim.ibis``, schematic):
+
+.. list-table:: IBIS bench, every column at its own ZQ codes
+   :header-rows: 1
+
+   * - Column
+     - Codes (pu, pd)
+     - Pull-up at VDDQ/2
+     - Pull-down at VDDQ/2
+     - Termination at VDDQ/2
+     - C_comp off
+     - C_comp termination on
+     - dV/dt rising, falling (20 to 80 %)
+   * - typ (tt)
+     - 31, 30
+     - 40.19 ohm
+     - 40.46 ohm
+     - 60.3 ohm
+     - 1.462 pF
+     - 1.183 pF
+     - 0.597 V in 47.9 ps, 50.0 ps
+   * - min (ss)
+     - 50, 52
+     - 40.30 ohm
+     - 40.41 ohm
+     - 60.5 ohm
+     - 1.631 pF
+     - 1.302 pF
+     - 0.568 V in 56.2 ps, 55.2 ps
+   * - max (ff)
+     - 15, 13
+     - 40.06 ohm
+     - 40.32 ohm
+     - 60.1 ohm
+     - 1.290 pF
+     - 1.077 pF
+     - 0.628 V in 39.8 ps, 44.2 ps
+
+pyibis-ami loaded both models (models_loaded 2) and all six kinds of table were complete
+(complete_tables 6). Every column gives 40.1 to 40.5 ohm at VDDQ/2 from its own tables, inside the
+36 to 44 ohm that the codes must give. The bench took 2833 CPU s and about 48 minutes of wall clock,
+one simulation at a time beside other work, most of it in the three fills. C_comp with the driver
+off holds the pad and the driver's share that the open item pin_capacitance counts.
+
+The write driver of the model is not rebuilt from these tables yet, so model_write_eye_height stays
+in the open items.
+
+Sweeps at ff
+  The first static deck held every state of the pin (driving low, driving high, off against ground and
+  against VDDQ, termination on) in one DC sweep. At ff and -40 C every point of the sweep fell back to
+  gmin stepping, which took about 30 s a point with all the states in one deck, and the deck had not
+  finished after 5 minutes. Starting the sweep at VDDQ/2, larger iteration limits and ``rshunt=1e12``
+  (all on the whole deck), and ``gmin=1e-10`` and ``rshunt=1e9`` (on one state) did not avoid the
+  stepping. Each state is now a deck of its own. The stepping stays,
+  but costs under 2 s a point, about 100 CPU s a state at ff. tt and ss converge directly.

@@ -156,7 +156,7 @@ def edge_window(times, volts, start):
 
 
 def characterise(corner, codes, folder):
-    """Tables of CORNER's pin at CODES (pull-up, pull-down) from two ngspice runs under FOLDER."""
+    """Tables of CORNER's pin at CODES (pull-up, pull-down) from its ngspice runs under FOLDER."""
     currents = []
     for state in STATES:
         spice.run(static_deck(corner, codes, state), folder / state, "static")

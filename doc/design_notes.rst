@@ -1554,7 +1554,7 @@ pull-down legs, pad, ESD diodes and equaliser input). The typical, minimum and m
 the tt, ss and ff corners of the locked limits, each characterised at the codes that ZQ calibration
 finds on the model filled at that corner in the same run. The file is built by the ibis bench in its
 own run folder and by ``make ibis`` under ``build/ibis``. It is not committed, because the three fills
-that give its codes cost about 35 CPU minutes.
+that give its codes cost about 38 CPU minutes.
 
 .. list-table:: Tables of the driver model (dq_driver) and the termination model (dq_odt)
    :header-rows: 1
@@ -1590,7 +1590,7 @@ of the channel model, so the package values are zero. The receiver thresholds (V
 trained reference at 0.7 VDDQ plus and minus 100 mV, which we have not characterised.
 
 The bench loads the file with pyibis-ami's parser, which gives models_loaded. pyibis-ami skips the
-V-t tables and fills a missing minimum or maximum with the typical value, so complete_tables is
+V-t tables and reads an NA minimum or maximum as the typical value, so complete_tables is
 counted from the file's own text. A kind of table counts when every model that holds it has typical,
 minimum and maximum columns and no NA in the typical one. A driver model without one of the six kinds,
 an input model without a clamp, a file that pyibis-ami can't parse and a missing file fail the bench.

@@ -32,8 +32,8 @@ delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
 
-# The IBIS file needs a model fill at every corner (about 40 CPU minutes), so it is built under build/
-# and not committed. The ibis bench builds its own copy in its run folder.
+# The IBIS file is built under build/ and not committed. The ibis bench builds its own copy in its run
+# folder.
 ibis: deps
 	$(PYTHON) -m ibis.build_ibis build/ibis
 	$(PYTHON) -m ibis.check build/ibis/burlap_strobe.ibs

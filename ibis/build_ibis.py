@@ -2,23 +2,49 @@ import resource
 import sys
 from pathlib import Path
 
-from lane import spice
-from train import corners, icarus, run as train_run
+from lane import codes, spice
+from train import corners, icarus, params
 from ibis import characterise, writer
 
 FILE_NAME = "burlap_strobe.ibs"
 COLUMN_CORNERS = {"typ": "tt", "min": "ss", "max": "ff"}
-FILL_JOBS = 1
+ZQ_OHM = 240
+ZQ_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_fault", "zq_timeout", "failures")
 
 
-def zq_codes(corner):
-    """Pull-up and pull-down codes that ZQ calibration finds on the model filled at CORNER, in its own folder."""
-    work = corner.folder
-    byte_tb = icarus.build("byte_tb", work / "icarus")
-    _, _, codes, failures, _ = train_run.fill_model(corner, work, byte_tb, FILL_JOBS)
-    if failures:
-        raise spice.SimulationError(f"ZQ calibration at {corner.name} ended with {failures} self-check failures")
-    return codes
+def comparator_files(corner, folder):
+    """Leg tables and ZQ comparator of CORNER from its own ngspice runs. Writes leg_pu.txt and
+    leg_pd.txt into FOLDER as a fill does and returns the plusargs of the comparator."""
+    runner = params.Runner(1)
+    try:
+        pullup_table, pulldown_table = runner.call("codes/legs", codes.zq_codes, corner)
+        params.write_file(folder, "leg_pu", corner.name, params.code_rows(pullup_table, 4))
+        params.write_file(folder, "leg_pd", corner.name, params.code_rows(pulldown_table, 4))
+        nearest_pullup, _ = params.codes_nearest(pullup_table, pulldown_table)
+        comparator = params.zq_offset(runner, corner, nearest_pullup)
+    finally:
+        runner.pool.shutdown(wait=True, cancel_futures=True)
+
+    # Rounded as values.txt holds them, so the codes are those that a fill's model would find.
+    return {"vddq": f"{corner.vddq:.6g}", "vhalf_v": f"{comparator['reference_v']:.6g}",
+            "zq_offset_mv": f"{comparator['offset_mv']:.6g}"}
+
+
+def calibrate(program, folder, comparator, rzq=ZQ_OHM):
+    """Pull-up and pull-down codes that zq_cal finds on the replica model with the leg tables in FOLDER."""
+    found = icarus.simulate(program, folder / f"zq_{rzq}", {"params": folder, "rzq": rzq, **comparator},
+                            ZQ_RESULTS, label="zq_tb")
+    flags = {name: int(found[name]) for name in ("zq_out_of_range", "zq_fault", "zq_timeout", "failures")}
+    if any(flags.values()):
+        raise spice.SimulationError(f"ZQ calibration at {rzq} ohm found no codes on the model: {flags}")
+    return int(found["pu_code"]), int(found["pd_code"])
+
+
+def zq_codes(corner, program):
+    """Codes that ZQ calibration finds on the model at CORNER, from the legs and comparator alone."""
+    folder = corner.folder / "zq_model"
+    comparator = comparator_files(corner, folder)
+    return calibrate(program, folder, comparator)
 
 
 def build(folder):
@@ -26,11 +52,11 @@ def build(folder):
     Returns the file and the tables of each column."""
     folder = Path(folder).resolve()
     prepared = corners.prepare(folder, list(COLUMN_CORNERS.values()))
+    program = icarus.build("zq_tb", folder / "icarus")
     tables = {}
     for column, name in COLUMN_CORNERS.items():
         corner = prepared[name]
-        codes = zq_codes(corner)
-        tables[column] = characterise.characterise(corner, codes, corner.folder / "ibis")
+        tables[column] = characterise.characterise(corner, zq_codes(corner, program), corner.folder / "ibis")
     path = folder / FILE_NAME
     path.write_text(writer.ibis_text(tables, "ibis/build_ibis.py"))
     return path, tables

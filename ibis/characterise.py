@@ -10,6 +10,9 @@ BOOST_CODE = 7
 # Common voltage and time axes of the three corners. The axes span -VDDQ to 2 VDDQ of the fast corner,
 # so the typical and slow columns need no extrapolation.
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -1.9, 3.8, 0.1
+# The static tables come from a slow ramp, 0.1 V a microsecond, through which about 1.5 pF of pin
+# capacitance draws 0.15 uA.
+RAMP_STEP_TIME = 1e-6
 CLAMP_STOP = 1.9
 WAVE_POINTS, WAVE_STEP = 100, 15e-12
 
@@ -62,23 +65,31 @@ STATES = {"low": ("0", "vdd", "0", "ground"), "off_ground": ("0", "0", "0", "gro
           "high": ("vdd", "vdd", "0", "vddq"), "off_vddq": ("0", "0", "0", "vddq"), "odt": ("0", "0", "vdd", "vddq")}
 
 
+def ramp_times():
+    return np.arange(sweep_volts().size) * RAMP_STEP_TIME
+
+
 def static_deck(corner, codes, state):
     """One state of the pin against a swept source, ground-referenced or at VDDQ minus the sweep. The
     current into the pin is read in a zero-volt source.
 
-    Every state is a deck of its own because at ff every point of the sweep needs gmin stepping, which
-    took 30 s a point with all the states in one deck and under 2 s with one."""
+    The sweep is a transient ramp with a corner at every table voltage, so each one is a time point. A
+    DC sweep fell back to gmin stepping at every point at ff (about 100 CPU s a state). In the ramp only
+    the operating point at its start needs it."""
     d, oe, odt_en, reference = STATES[state]
     control = "sweep 0" if reference == "ground" else "vddq sweep"
+    ramp = " ".join(f"{time:g} {volts:g}" for time, volts in zip(ramp_times(), sweep_volts()))
+    stop = ramp_times()[-1]
     lines = [f"* ibis static table, {state}", spice.includes(corner, PARENTS),
              f".include {spice.ROOT / deck.BIAS_TABLE}",
-             f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}", "vsweep sweep 0 0",
+             f"vdd vdd 0 {corner.vdd}", f"vddq vddq 0 {corner.vddq}", f"vsweep sweep 0 pwl({ramp})",
              pin(state, d, oe, odt_en, codes, "ibias" if state == "odt" else "0"),
              f"e{state} source 0 {control} 1", f"v{state} source pad_{state} 0"]
     if state == "odt":
         lines.append("ictle vdd ibias {ctle_bias}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vsweep {SWEEP_START} {SWEEP_STOP} {SWEEP_STEP}", f"wrdata static.txt i(v{state})", ".endc", ".end"]
+              f"tran {RAMP_STEP_TIME / 4:g} {stop:g} 0 {RAMP_STEP_TIME / 2:g}",
+              f"wrdata static.txt v(sweep) i(v{state})", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -147,6 +158,18 @@ def split_static(volts, vddq, low, off_ground, high, off_vddq, odt):
             "gnd_clamp": gnd_clamp, "power_clamp": power_clamp, "odt_power_clamp": odt_power_clamp}
 
 
+def ramp_currents(ramp, what):
+    """The current column of a ramp record (time, sweep, current) at the table voltages. Every table
+    voltage must be a time point of its own, because the ramp has a corner there."""
+    rows = np.searchsorted(ramp[:, 0], ramp_times() - 1e-3 * RAMP_STEP_TIME)
+    rows = np.minimum(rows, ramp.shape[0] - 1)
+    if np.any(np.abs(ramp[rows, 0] - ramp_times()) > 1e-3 * RAMP_STEP_TIME):
+        raise spice.SimulationError(f"{what} has no time point at some table voltage")
+    if np.any(np.abs(ramp[rows, 1] - sweep_volts()) > 1e-6):
+        raise spice.SimulationError(f"{what}'s sweep is not the table axis")
+    return ramp[rows, 2]
+
+
 def edge_window(times, volts, start):
     """The pad voltage on the V-t grid, with time zero at START."""
     grid = start + wave_times()
@@ -160,10 +183,8 @@ def characterise(corner, codes, folder):
     currents = []
     for state in STATES:
         spice.run(static_deck(corner, codes, state), folder / state, "static")
-        static = read_columns(folder / state / "static.txt", 2, f"the {state} deck's currents")
-        if static.shape[0] != sweep_volts().size or np.any(np.abs(static[:, 0] - sweep_volts()) > 1e-6):
-            raise spice.SimulationError(f"the {state} deck's sweep is not the table axis")
-        currents.append(static[:, 1])
+        ramp = read_columns(folder / state / "static.txt", 3, f"the {state} deck's currents")
+        currents.append(ramp_currents(ramp, f"the {state} deck"))
     # A source's current runs from its + node to its - node, which is into the pin here.
     tables = split_static(sweep_volts(), corner.vddq, *currents)
     spice.run(capacitance_deck(corner, codes), folder / "capacitance", "capacitance")

@@ -1,7 +1,11 @@
+import shutil
+
 import numpy
 import pytest
 
-from ibis import characterise, check, writer
+from lane import spice
+from train import icarus, params
+from ibis import build_ibis, characterise, check, writer
 
 CASES = "tests/cases"
 OHMS = {"typ": 40.0, "min": 50.0, "max": 30.0}
@@ -105,6 +109,112 @@ def test_clamps_sum_to_the_off_state():
         power = numpy.interp(vddq - pad, clamps, tables["power_clamp"])
         assert ground + power == pytest.approx(numpy.interp(pad, volts, off_ground), abs=1e-9)
     assert numpy.interp(0.9, clamps, tables["odt_power_clamp"]) == pytest.approx(-0.9 / 60)
+
+
+# STATIC RAMP
+
+def ramp_record(current, drop=None, shift=0.0):
+    """A ramp record as the static deck writes it, with two time points between table voltages."""
+    times = numpy.arange(3 * (characterise.sweep_volts().size - 1) + 1) * characterise.RAMP_STEP_TIME / 3
+    sweep = characterise.SWEEP_START + times / characterise.RAMP_STEP_TIME * characterise.SWEEP_STEP
+    record = numpy.column_stack([times, sweep + shift, current(sweep)])
+    return numpy.delete(record, drop, axis=0) if drop is not None else record
+
+
+def test_ramp_picks_the_table_voltages():
+    currents = characterise.ramp_currents(ramp_record(lambda volts: volts / 40 + volts ** 2 / 1000), "known")
+    volts = characterise.sweep_volts()
+    assert currents == pytest.approx(volts / 40 + volts ** 2 / 1000, abs=1e-12)
+    assert currents[0] == pytest.approx(-1.9 / 40 + 3.61 / 1000)
+
+
+def test_ramp_deck_has_a_corner_at_every_table_voltage():
+    corner = spice.Corner(name="tt", vdd=1.8, vddq=1.8, temp=27, seed="", header=None, netlist=None, folder=None)
+    text = characterise.static_deck(corner, (31, 30), "high")
+    ramp = text.split("pwl(", 1)[1].split(")", 1)[0].split()
+    assert [float(value) for value in ramp[1::2]] == pytest.approx(list(characterise.sweep_volts()))
+    assert float(ramp[2]) == pytest.approx(characterise.RAMP_STEP_TIME)
+    assert "\ndc " not in text and "vddq sweep" in text
+
+
+def test_ramp_without_a_table_voltage_fails():
+    with pytest.raises(spice.SimulationError):
+        characterise.ramp_currents(ramp_record(lambda volts: volts / 40, drop=30), "missing point")
+
+
+def test_ramp_off_the_axis_fails():
+    with pytest.raises(spice.SimulationError):
+        characterise.ramp_currents(ramp_record(lambda volts: volts / 40, shift=0.05), "shifted sweep")
+
+
+def test_garbled_ramp_record_fails(tmp_path):
+    (tmp_path / "static.txt").write_text(" time v(sweep) i(vlow)\n 0 -1.9 nan\n 1e-6 -1.8 0.1\n")
+    with pytest.raises(spice.SimulationError):
+        characterise.read_columns(tmp_path / "static.txt", 3, "garbled")
+
+
+# ZQ CODES ON THE MODEL
+
+# Legs of known resistance: the pull-up crosses 240 ohm between codes 31 and 32, and the pull-down meets
+# the pull-up's 240.6 ohm between codes 36 and 37.
+PULLUP_OHM = {code: 7700 / (code + 1) for code in range(64)}
+PULLDOWN_OHM = {code: 9000 / (code + 1) for code in range(64)}
+COMPARATOR = {"vddq": "1.8", "vhalf_v": "0.9", "zq_offset_mv": "0"}
+
+
+@pytest.fixture(scope="module")
+def zq_program(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    return icarus.build("zq_tb", tmp_path_factory.mktemp("zq_tb"))
+
+
+def leg_files(folder, pullup=PULLUP_OHM, pulldown=PULLDOWN_OHM):
+    params.write_file(folder, "leg_pu", "tt", params.code_rows(pullup, 4))
+    params.write_file(folder, "leg_pd", "tt", params.code_rows(pulldown, 4))
+    return folder
+
+
+def test_zq_codes_of_known_legs(zq_program, tmp_path):
+    codes = build_ibis.calibrate(zq_program, leg_files(tmp_path), COMPARATOR)
+    assert codes == (31, 36)
+    assert codes == params.codes_expected(PULLUP_OHM, PULLDOWN_OHM)
+
+
+def test_zq_codes_follow_the_resistor(zq_program, tmp_path):
+    assert build_ibis.calibrate(zq_program, leg_files(tmp_path), COMPARATOR, rzq=480) == (15, 17)
+
+
+def test_zq_offset_is_cancelled(zq_program, tmp_path):
+    shifted = COMPARATOR | {"zq_offset_mv": "6"}
+    assert build_ibis.calibrate(zq_program, leg_files(tmp_path), shifted) == (31, 36)
+
+
+def test_zq_resistor_out_of_reach_fails(zq_program, tmp_path):
+    with pytest.raises(spice.SimulationError, match="found no codes"):
+        build_ibis.calibrate(zq_program, leg_files(tmp_path), COMPARATOR, rzq=120)
+
+
+def test_zq_missing_leg_file_fails(zq_program, tmp_path):
+    leg_files(tmp_path)
+    (tmp_path / "leg_pd.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        build_ibis.calibrate(zq_program, tmp_path, COMPARATOR)
+
+
+def test_zq_garbled_leg_file_fails(zq_program, tmp_path):
+    leg_files(tmp_path)
+    path = tmp_path / "leg_pu.txt"
+    path.write_text(path.read_text().replace("\n10 ", "\n10 ohm ", 1))
+    with pytest.raises(spice.SimulationError):
+        build_ibis.calibrate(zq_program, tmp_path, COMPARATOR)
+
+
+def test_zq_missing_comparator_value_fails(zq_program, tmp_path):
+    partial = {key: value for key, value in COMPARATOR.items() if key != "vhalf_v"}
+    with pytest.raises(spice.SimulationError):
+        build_ibis.calibrate(zq_program, leg_files(tmp_path), partial)
 
 
 # CHECK

@@ -1552,9 +1552,8 @@ IBIS file
 The IBIS file describes the DQ pin as the lane places it (dq_io: pre-driver, six pull-up and six
 pull-down legs, pad, ESD diodes and equaliser input). The typical, minimum and maximum columns are
 the tt, ss and ff corners of the locked limits, each characterised at the codes that ZQ calibration
-finds on the model filled at that corner in the same run. The file is built by the ibis bench in its
-own run folder and by ``make ibis`` under ``build/ibis``. It is not committed, because the three fills
-that give its codes cost about 38 CPU minutes.
+finds on the model of that corner in the same run. The file is built by the ibis bench in its own run
+folder and by ``make ibis`` under ``build/ibis``, and it is not committed.
 
 .. list-table:: Tables of the driver model (dq_driver) and the termination model (dq_odt)
    :header-rows: 1
@@ -1589,14 +1588,23 @@ the input edge of the pre-driver, so they carry the driver's delay. The controll
 of the channel model, so the package values are zero. The receiver thresholds (Vinl and Vinh) are the
 trained reference at 0.7 VDDQ plus and minus 100 mV, which we have not characterised.
 
+ZQ codes
+  The codes come from zq_cal on the replica model in a small testbench (tb/zq_tb.sv), not from a
+  whole fill. It runs only the two simulations that calibration reads: the leg sweep at VDDQ/2
+  (``codes/legs``, written as leg_pu.txt and leg_pd.txt) and the comparator's offset search
+  (``zq_offset``, which gives zq_offset_mv and the reference vhalf_v). These two and VDDQ are passed
+  as plusargs rounded to six digits, as values.txt holds them. zq_cal runs with a settling count of 18
+  behind one code register, as byte_phy places it, against 240 ohm. A flag, a missing or garbled leg
+  file and a missing plusarg fail the bench.
+
 The bench loads the file with pyibis-ami's parser, which gives models_loaded. pyibis-ami skips the
 V-t tables and reads an NA minimum or maximum as the typical value, so complete_tables is
 counted from the file's own text. A kind of table counts when every model that holds it has typical,
 minimum and maximum columns and no NA in the typical one. A driver model without one of the six kinds,
 an input model without a clamp, a file that pyibis-ami can't parse and a missing file fail the bench.
 
-Results of ``signoff sim signoff/slice.toml ibis`` on the work tree of commit 3a156d4 (run folder
-``build/signoff/slice.sim.ibis``, schematic):
+Results of ``signoff sim signoff/slice.toml ibis`` on the work tree of commit 3a156d4 (schematic). The
+run of commit a6e5362 below gives the same figures at the digits shown:
 
 .. list-table:: IBIS bench, every column at its own ZQ codes
    :header-rows: 1
@@ -1636,9 +1644,8 @@ Results of ``signoff sim signoff/slice.toml ibis`` on the work tree of commit 3a
 
 pyibis-ami loaded both models (models_loaded 2) and all six kinds of table were complete
 (complete_tables 6). Every column gives 40.1 to 40.5 ohm at VDDQ/2 from its own tables, inside the
-36 to 44 ohm that the codes must give. The bench took 2833 CPU s and about 48 minutes of wall clock,
-one simulation at a time beside other work, most of it in the three fills. C_comp with the driver
-off holds the pad and the driver's share that the open item pin_capacitance counts.
+36 to 44 ohm that the codes must give. C_comp with the driver off holds the pad and the driver's share
+that the open item pin_capacitance counts.
 
 The write driver of the model is not rebuilt from these tables yet, so model_write_eye_height stays
 in the open items.
@@ -1649,5 +1656,61 @@ Sweeps at ff
   gmin stepping, which took about 30 s a point with all the states in one deck, and the deck had not
   finished after 5 minutes. Starting the sweep at VDDQ/2, larger iteration limits and ``rshunt=1e12``
   (all on the whole deck), and ``gmin=1e-10`` and ``rshunt=1e9`` (on one state) did not avoid the
-  stepping. Each state is now a deck of its own. The stepping stays,
-  but costs under 2 s a point, about 100 CPU s a state at ff. tt and ss converge directly.
+  stepping. Each state then became a deck of its own. The stepping stayed, but cost under 2 s a point,
+  about 100 CPU s a state at ff. tt and ss converge directly.
+
+  Each state is now swept by a transient ramp of 0.1 V a microsecond, with a corner of the PWL source
+  at every table voltage, so every table voltage is a time point. Only the operating point at the
+  start of the ramp needs gmin stepping, and a state costs 2 to 5 CPU s at every corner. The pin
+  capacitance draws about 0.15 uA from the ramp, which shows as -0.15 uA in the off states near zero
+  volts. We tried a tighter tolerance to bring the ramp closer to the DC tables (development runs under
+  ``build/dev/ramp``). With ``reltol=1e-4`` the ss deck with the pin off against ground had not
+  finished after 10 minutes, and with ``3e-4`` it was stopped after 100 s, where the default takes
+  3 s. The ramp therefore keeps the default tolerance.
+
+Bench cost
+  The first bench took 2833 CPU s and 48 minutes of wall clock (run of commit 3a156d4), of which about
+  38 CPU minutes were the three whole model fills made only for their ZQ codes. The bench now runs the
+  leg sweep and the comparator's offset search of each corner and zq_cal in the ZQ testbench, and the
+  static tables come from the ramp. ``signoff sim signoff/slice.toml ibis`` on the work tree of commit
+  a6e5362 (run folder ``build/signoff/slice.sim.ibis``, schematic and model) took 238 s of wall clock
+  and 232 CPU s, one simulation at a time with the rest of the machine loaded by other work.
+
+  .. list-table:: ZQ codes (pu, pd) and cost of each part, run of commit a6e5362
+     :header-rows: 1
+
+     * - Corner
+       - Whole fill (run of 3a156d4)
+       - ZQ testbench
+       - Legs and offset search
+       - Static tables
+       - Capacitance and V-t
+     * - tt
+       - 31, 30
+       - 31, 30
+       - 33 s
+       - 15 s
+       - 11 s
+     * - ss
+       - 50, 52
+       - 50, 52
+       - 32 s
+       - 13 s
+       - 13 s
+     * - ff
+       - 15, 13
+       - 15, 13
+       - 84 s
+       - 18 s
+       - 18 s
+
+  The times are wall clock from the run folder's logs, with one ngspice running at a time. The offset
+  search at ff is the largest part, because every operating point of it needs gmin stepping.
+
+  The ramp's tables were compared with the DC tables of the run of 3a156d4, point by point, against
+  1 % of the DC value or 10 uA, whichever is larger. Every table met it. The closest point is the ff
+  pull-up at VDDQ minus the pad of -1.3 V (18.0 mA, 172 uA apart, 95 % of the allowance), where the
+  pull-up is the difference of two clamp currents of about 0.18 A, each within the default relative
+  tolerance of 1e-3. The other driver tables use at most 59 % of the allowance (tt pull-up) and the
+  clamp tables at most 10 %. The capacitance and V-t decks did not change, and their results are
+  identical to the earlier run.

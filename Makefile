@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps lane test signoff channel delay-line layout plots results review-r4 review-r5 lane-step crossed flow clean
+.PHONY: all deps lane test signoff channel delay-line layout plots results review-r4 review-r5 lane-step crossed flow ibis clean
 
 all: test lane
 
@@ -37,6 +37,12 @@ channel: deps
 delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
+
+# The IBIS file is built under build/ and not committed. The ibis bench builds its own copy in its run
+# folder.
+ibis: deps
+	$(PYTHON) -m ibis.build_ibis build/ibis
+	$(PYTHON) -m ibis.check build/ibis/burlap_strobe.ibs
 
 # The drawn strobe delay line and its select driver. The scripts need the klayout module, which
 # $PYTHON_EXE has.

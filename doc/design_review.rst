@@ -68,8 +68,13 @@ First review of the plan
    * - R6
      - IBIS tables built at a fixed code give RON near 53 ohm at ss.
      - Costs write-eye agreement.
-     - Characterise the driver at each corner's own ZQ codes.
-     - Not built yet (ibis_file).
+     - Characterise the driver at each corner's own ZQ codes, found by zq_cal on the corner's own
+       leg and comparator simulations (``tb/zq_tb.sv``).
+     - The ibis bench (``signoff sim signoff/slice.toml ibis`` at a6e5362, schematic) characterised
+       the pin at codes 31/30, 50/52 and 15/13, the codes of the train bench, and its columns give
+       40.19/40.46, 40.30/40.41 and 40.06/40.32 ohm (pull-up/pull-down at VDDQ/2, typ/min/max). The
+       write comparison waits for the model's write driver (model_write_eye_height in
+       ``signoff/pending``).
    * - R7
      - The drawn delay line would have no locked limits of its own.
      - Leaves use case 3 unlocked.

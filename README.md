@@ -7,8 +7,8 @@ SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS) is synthesi
 it trains itself on real-number models of the blocks whose parameters come from block simulations at
 the same corner in the same run. The transistor lane then runs on the codes that the logic found. The
 strobe delay line and its select driver are drawn by a klayout.db script and signed off on their
-extracted netlist in their own configuration. The IBIS file and the OpenROAD flow of the logic follow
-in later work and are listed as open items.
+extracted netlist in their own configuration. The ibis bench writes the IBIS file of the DQ pin from the three corners. The OpenROAD flow of the logic
+has its bench, which is not in CI yet, and the open items list it.
 
 ## Block diagram
 

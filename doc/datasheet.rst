@@ -142,8 +142,8 @@ Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean cl
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
 neighbours switch with PRBS15 of other seeds and terminate to a bench supply. The strobe comes from a
-34 ohm bench source through the differential copy of the channel. Three ngspice runs of 216 bits each
-carry the stream at every corner. Each repeats the last 48 bits of the one before it, and 504 bits are
+34 ohm bench source through the differential copy of the channel. Three ngspice runs of 224 bits each
+carry the stream at every corner. Each repeats the last 56 bits of the one before it, and 504 bits are
 compared, each once, with one eye over all of them at a common phase.
 
 .. list-table::

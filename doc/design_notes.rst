@@ -2038,3 +2038,17 @@ Bench cost
   tolerance of 1e-3. The other driver tables use at most 59 % of the allowance (tt pull-up) and the
   clamp tables at most 10 %. The capacitance and V-t decks did not change, and their results are
   identical to the earlier run.
+
+Lane settling on the extracted line at ss
+-----------------------------------------
+
+The ss lane on the extracted line (delay code 213) stopped at its settling check in a development run
+(``signoff sim signoff/slice.toml lane --corner ss`` on the work tree of edd3d7c): the strobe_out
+edges of a later run were still 1.21 ps from those of the run before it in the last word before the
+first compared slot, against the 1 ps that the check allows. The longer line at code 213 settles more
+slowly after the cold start than the schematic line at code 58. Read from the same waveforms, the
+shift falls by about 30 % every two slots, to 0.43 ps at slot 44 and 0.21 ps at slot 48. The bits,
+the eye and the margins of that run were read with the check left out: 0 errors in 504 bits, read eye
+0.875 UI and 422 mV, transistor margins 0.274 and 0.317 UI (extracted line, development run). The
+settling span is now 52 slots, so each run is 224 bits from slots 0, 168 and 336, and the check's
+window ends 8 slots later. The runs cost about 4 % more time points.

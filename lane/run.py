@@ -16,7 +16,7 @@ from lane.stimulus import SEEDS, stimulus
 RUNS = 3
 FIRST_SLOT = 52             # first compared slot of the stream
 STRIDE = 168
-SETTLE_BITS = 44
+SETTLE_BITS = 52
 SETTLE = SETTLE_BITS * deck.UI
 TAIL_BITS = 4
 BITS_PER_RUN = SETTLE_BITS + STRIDE + TAIL_BITS
@@ -25,9 +25,10 @@ DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
 MODEL_TAIL_BITS = 48        # held past the last slot, so the model's record covers the eye's latency
 
-# The strobe path is the last part of a cold run to settle: its strobe_out edges come within 0.5 ps of
-# those of the run before it, at the same stream time, about 38 slots after the strobe starts at ss and
-# ff. Each later run is held to the run before it over the last word before its first compared slot.
+# The strobe path is the last part of a cold run to settle. On the extracted line at ss (code 213) its
+# strobe_out edges were 1.2 ps from those of the run before it, at the same stream time, 38 slots after
+# the strobe starts, and 0.4 ps at 44. Each later run is held to the run before it over the last word
+# before its first compared slot.
 SETTLED_SLOTS = 8
 SETTLED_SHIFT = 1e-12
 SETTLED_CHANGE = 3e-3

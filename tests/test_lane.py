@@ -201,7 +201,8 @@ def figures(lane_folder):
 def test_lane_counts_each_bit_once(figures):
     assert figures["bits_compared"] == 3 * run.STRIDE
     assert figures["bit_errors"] == 0
-    assert [figures[f"received_offset_bits_{part}"] for part in range(3)] == [20, 20, 20]
+    # The received stream starts at the first word-clock edge after the settling span.
+    assert [figures[f"received_offset_bits_{part}"] for part in range(3)] == [run.SETTLE_BITS - 24] * 3
 
 
 def test_lane_union_eye(figures):
@@ -250,12 +251,12 @@ def test_model_sample_offset_is_model_minus_transistors(lane_folder, monkeypatch
     assert figures["model_sample_offset_odd_ps"] == pytest.approx(expected[1], abs=0.5)
 
 
-@pytest.mark.parametrize("word_skew, offset", [(-4, 36), (-28, 12)])
-def test_lane_leading_and_lagging_received_stream(tmp_path, word_skew, offset):
+@pytest.mark.parametrize("word_skew, before_settled", [(-4, 8), (-28, 32)])
+def test_lane_leading_and_lagging_received_stream(tmp_path, word_skew, before_settled):
     sent = run.sent_bits()[:run.BITS_PER_RUN]
     lane_record(tmp_path / "lane0", sent, word_skew=word_skew)
     result = run.measure_run(CORNER, tmp_path / "lane0", sent, VREF)
-    assert (result["offset"], result["compared"], result["errors"]) == (offset, run.STRIDE, 0)
+    assert (result["offset"], result["compared"], result["errors"]) == (run.SETTLE_BITS - before_settled, run.STRIDE, 0)
 
 
 def test_lane_fails_when_the_received_stream_misses_compared_bits(tmp_path):

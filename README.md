@@ -117,8 +117,8 @@ step in both directions. Beside them the train bench prints what 1 % of VDD betw
 strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
 lists. The write comparison with the model waits for the IBIS driver.
 
-The lane sends the PRBS in three runs of 216 bits from stream slots 8, 176 and 344, which start cold
-and run in parallel. Each run repeats the last 48 bits of the run before it, settles over its first 44
+The lane sends the PRBS in three runs of 224 bits from stream slots 0, 168 and 336, which start cold
+and run in parallel. Each run repeats the last 56 bits of the run before it, settles over its first 52
 slots and compares 168 bits, so the 504 compared bits (slots 52 to 555)
 follow one another, each counted once and each with the history that the stream gave it. The read eye
 is one eye over the compared bits of all three runs at a common phase, and the model's eye is taken over

@@ -137,8 +137,8 @@ The channel's loss, from the channel build (``python3 -m channel.build``):
 
 .. image:: img/channel_loss.png
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 467aebd,
-2026-12-21, schematic, on the codes that the logic found on the model in the same run. The lane is the
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit ed550ba,
+2026-12-21, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
 neighbours switch with PRBS15 of other seeds and terminate to a bench supply. The strobe comes from a
@@ -154,9 +154,9 @@ compared, each once, with one eye over all of them at a common phase.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 29, 80
-     - 50, 52, 30, 58
-     - 15, 13, 29, 179
+     - 31, 30, 29, 117
+     - 50, 52, 31, 213
+     - 15, 13, 29, 134
    * - bits compared
      - 504
      - 504
@@ -171,35 +171,35 @@ compared, each once, with one eye over all of them at a common phase.
      - 0.766
    * - read eye width of the model on the same bits (UI)
      - 0.922
-     - 0.906
+     - 0.922
      - 0.891
    * - read eye height at the equaliser output (mVppd)
-     - 400
-     - 427
-     - 359
+     - 402
+     - 422
+     - 358
    * - read margin left and right on the transistors at 1e-12 (UI)
-     - 0.300, 0.306
-     - 0.321, 0.327
-     - 0.309, 0.238
+     - 0.299, 0.317
+     - 0.274, 0.316
+     - 0.312, 0.234
    * - read margin left and right of the model on the same bits (UI)
-     - 0.352, 0.345
-     - 0.351, 0.346
-     - 0.340, 0.319
+     - 0.335, 0.359
+     - 0.326, 0.340
+     - 0.325, 0.313
    * - model's slicer instants against the transistors', even and odd (ps)
-     - +2.7, -4.4
-     - +5.4, -7.4
-     - -2.0, -11.4
+     - +3.6, -8.0
+     - +9.9, -14.2
+     - -1.0, -8.3
    * - write eye height at the far pad against vref (mV)
      - 369
      - 330
      - 381
    * - energy, one DQ with the whole strobe path, ones and zeros weighted equally (pJ/b)
-     - 39.1
-     - 35.8
+     - 39.5
+     - 36.5
      - 43.1
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
      - 18.6
-     - 17.3
+     - 17.4
      - 20.1
    * - far pad high and low (V, DC, run of commit 47c7e1e at the same driver codes)
      - 1.80 / 0.752
@@ -226,16 +226,16 @@ Blocks (same run):
      - 409, 73 and 50 mV (ctle bench)
    * - strobe delay largest step
      - at most 15 ps
-     - 12.32 ps at ss, 11.02 ps at tt, 10.90 ps at ff
+     - 12.35 ps at ss, 10.02 ps at tt, 11.34 ps at ff (extracted line)
    * - strobe delay monotonic span
      - at least 625 ps
-     - 1448 ps at ff, 1790 ps at tt, 2253 ps at ss
+     - 1440 ps at ff, 1793 ps at tt, 2250 ps at ss (extracted line)
    * - span in 10 mismatch samples at tt
      - at least 625 ps
      - 1782 to 1799 ps
    * - strobe line supply sensitivity, codes 0 and 255
      - none yet
-     - 2.12 and 3.64 ps/mV at tt, 3.11 and 4.91 at ss, 1.49 and 2.51 at ff
+     - 2.54 and 4.00 ps/mV at tt, 3.58 and 5.39 at ss, 1.62 and 2.75 at ff (extracted line)
    * - StrongARM offset, mean and 3 sigma of 20 samples at tt
      - within ±20 mV
      - -13.1 to 15.2 mV
@@ -252,6 +252,13 @@ Blocks (same run):
 The read eye plot below is of the lane at tt in the same run, all three runs at the common phase (schematic).
 
 .. image:: img/read_eye_tt.png
+
+The read eye and the delay against code at ss, from the lane and the delay bench of the same run (schematic
+with the extracted strobe delay line):
+
+.. image:: img/read_eye_ss.png
+
+.. image:: img/delay_code_ss.png
 
 .. image:: img/delay_code_tt.png
 

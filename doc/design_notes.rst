@@ -2052,3 +2052,9 @@ the eye and the margins of that run were read with the check left out: 0 errors 
 0.875 UI and 422 mV, transistor margins 0.274 and 0.317 UI (extracted line, development run). The
 settling span is now 52 slots, so each run is 224 bits from slots 0, 168 and 336, and the check's
 window ends 8 slots later. The runs cost about 4 % more time points.
+
+The whole CI run of ed550ba (``.ci/run`` on a clean clone, schematic with the extracted line) held
+every row of the slice at every corner on the extracted line: 0 errors in 504 bits at tt, ss and ff,
+transistor margins 0.299/0.317, 0.274/0.316 and 0.312/0.234 UI, read eye 0.844, 0.875 and 0.766 UI,
+and the settling check at 0.19 to 0.26 ps with 52 settling slots. The delay bench gave 10.02, 12.35
+and 11.34 ps steps and 1793, 2250 and 1440 ps spans, and 1786 to 1801 ps in the ten mismatch samples.

@@ -15,8 +15,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ("slice", "dqs_delay_line")
 CORNERS = ("tt", "ss", "ff")
-SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "logic (Icarus)",
-           "netlist": "netlist"}
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "netlist": "netlist"}
+# Where signoff says only "configured" (every cell of the bench drawn, or no cell at all), the bench
+# tells what was simulated. The lane and train benches hold the drawn delay line among schematic cells.
+CONFIGURED = {"delay": "extracted layout", "logic": "logic (Icarus)", "ibis": "schematic"}
+WITH_DRAWN_LINE = ("lane", "train")
 README_BEGIN = "<!-- results table: written by doc/make_results.py, edit the generator -->"
 README_END = "<!-- end of results table -->"
 
@@ -136,10 +139,17 @@ def status_text(row, status, pending):
 
 
 def source_text(row, entries):
-    netlists = sorted({SOURCES.get(netlist, netlist) for _, _, _, netlist in entries})
-    source = ", ".join(netlists) if netlists else "not run"
-    about = row.get("about", "")
-    if "(model)" in about:
+    bench = row["figure"].split(".")[0]
+    netlists = set()
+    for _, _, _, netlist in entries:
+        if netlist == "configured":
+            netlists.add(CONFIGURED.get(bench, "configured netlists"))
+        elif netlist == "schematic" and bench in WITH_DRAWN_LINE:
+            netlists.add("schematic, extracted delay line")
+        else:
+            netlists.add(SOURCES.get(netlist, netlist))
+    source = ", ".join(sorted(netlists)) if netlists else "not run"
+    if "(model)" in row.get("about", ""):
         return f"model ({source})"
     return source
 

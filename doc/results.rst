@@ -1,6 +1,6 @@
-.. Written by doc/make_results.py from the reports of the run of `.ci/run` on a clean clone of commit c3460aa; edit the generator, not this file.
+.. Written by doc/make_results.py from the reports of the run of `.ci/run` on a clean clone of commit ed550ba; edit the generator, not this file.
 
-Every row of both configurations, from the run of `.ci/run` on a clean clone of commit c3460aa. The source says whether a figure comes from the
+Every row of both configurations, from the run of `.ci/run` on a clean clone of commit ed550ba. The source says whether a figure comes from the
 model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
 that corner. Open rows stand in ``signoff/pending`` with their reasons.
 
@@ -21,7 +21,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 0
      -  
      -  
-     - schematic
+     - schematic, extracted delay line
      - met
    * - prbs_typical_bits
      - Bits compared in the transistor lane
@@ -29,7 +29,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 504
      -  
      -  
-     - schematic
+     - schematic, extracted delay line
      - met
    * - prbs_corners
      - Bit errors of the PRBS through driver, channel and receiver at every corner
@@ -37,7 +37,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 0
      - 0
      - 0
-     - schematic
+     - schematic, extracted delay line
      - met
    * - prbs_corners_bits
      - Bits compared in the transistor lane at every corner
@@ -45,7 +45,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 504
      - 504
      - 504
-     - schematic
+     - schematic, extracted delay line
      - met
    * - logic_bench
      - Failures of the self-checking logic bench around the model, calibration failure case included
@@ -117,7 +117,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 40.19
      - 40.3
      - 40.06
-     - schematic
+     - schematic, extracted delay line
      - met
    * - ron_pulldown
      - Driver pull-down impedance at VDDQ/2 with the ZQ code that the logic found
@@ -125,7 +125,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 40.46
      - 40.41
      - 40.32
-     - schematic
+     - schematic, extracted delay line
      - met
    * - training_converged
      - ZQ calibration and the two-dimensional read search end with no failure flag
@@ -133,7 +133,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 1
      - 1
      - 1
-     - model (schematic)
+     - model (schematic, extracted delay line)
      - met
    * - zq_out_of_range_flagged
      - Failure flag raised with the ZQ resistor out of range, one case low and one high
@@ -141,31 +141,31 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - 2
      - 2
      - 2
-     - model (schematic)
+     - model (schematic, extracted delay line)
      - met
    * - read_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.3521
-     - 0.3303
-     - 0.3263
-     - model (schematic)
+     - 0.3354
+     - 0.3259
+     - 0.3107
+     - model (schematic, extracted delay line)
      - met
    * - read_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.3455
-     - 0.3454
-     - 0.317
-     - model (schematic)
+     - 0.3536
+     - 0.3401
+     - 0.3126
+     - model (schematic, extracted delay line)
      - met
    * - training_time
      - Byte training time in model time
      - at most 200 us
-     - 173.9
-     - 171.9
-     - 173.5
-     - model (schematic)
+     - 173.2
+     - 172.1
+     - 173.2
+     - model (schematic, extracted delay line)
      - met (stretch)
    * - read_eye_width
      - Read eye width at the equaliser output, neighbours switching
@@ -173,31 +173,31 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      -  
      - 0.875
      -  
-     - schematic
+     - schematic, extracted delay line
      - met
    * - read_eye_height
      - Read eye height at the equaliser output, neighbours switching
      - at least 120 mVppd
      -  
-     - 427.4
+     - 422
      -  
-     - schematic
+     - schematic, extracted delay line
      - met
    * - read_eye_width_typical
      - Read eye width at the equaliser output, typical, neighbours switching
      - at least 0.7 UI
-     - 0.8594
+     - 0.8438
      -  
      -  
-     - schematic
+     - schematic, extracted delay line
      - met (stretch)
    * - model_read_eye_width
      - Model against transistors on read eye width at the equaliser output
      - at most 20 %
-     - 7.273
-     - 3.571
+     - 9.259
+     - 5.357
      - 16.33
-     - schematic
+     - schematic, extracted delay line
      - met
    * - model_write_eye_height
      - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
@@ -210,27 +210,27 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - energy
      - Energy per bit: termination, write, read and strobe paths and clock buffers
      - at most 55 pJ/b
-     - 39.12
+     - 39.47
      -  
      -  
-     - schematic
+     - schematic, extracted delay line
      - met
    * - ibis_models
      - Models that the pyibis-ami parser loads from the IBIS file
      - at least 1
+     - 2
      -  
      -  
-     -  
-     - not run
-     - open
+     - schematic
+     - met
    * - ibis_tables
      - Pull-up, pull-down, both clamps and both V-t tables, each with typical, minimum and maximum
      - at least 6
+     - 6
      -  
      -  
-     -  
-     - not run
-     - open
+     - schematic
+     - met
    * - ctle_boost
      - Equaliser boost at 800 MHz over DC, top code
      - at least 6 dB
@@ -242,26 +242,26 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - dqs_fine_step
      - Largest step of the strobe delay line between adjacent codes (extracted layout once drawn)
      - at most 15 ps
-     - 11.02
-     - 12.32
-     - 10.89
-     - schematic
+     - 10.02
+     - 12.35
+     - 11.34
+     - extracted layout
      - met
    * - dqs_monotonic_span
      - Delay span from the lowest code over which every step is positive (extracted layout once drawn)
      - at least 625 ps
-     - 1790
-     - 2253
-     - 1448
-     - schematic
+     - 1793
+     - 2250
+     - 1440
+     - extracted layout
      - met
    * - dqs_monotonic_span_mismatch
      - The same span in ten fixed-seed mismatch samples at the typical corner
      - at least 625 ps
-     - 1782 to 1799 (10 samples)
+     - 1786 to 1801 (10 samples)
      -  
      -  
-     - schematic
+     - extracted layout
      - met
    * - slicer_offset
      - StrongARM input-referred offset, mean and three sigma over twenty fixed-seed samples
@@ -338,18 +338,18 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - transistor_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2982
-     - 0.3205
-     - 0.3088
-     - schematic
+     - 0.2995
+     - 0.2743
+     - 0.3122
+     - schematic, extracted delay line
      - met
    * - transistor_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.3222
-     - 0.3266
-     - 0.2374
-     - schematic
+     - 0.3169
+     - 0.3163
+     - 0.2341
+     - schematic, extracted delay line
      - met
    * - fine_step
      - Largest step of the drawn strobe delay line between adjacent codes, extracted layout

@@ -25,8 +25,8 @@ def rows(tree):
 
 def test_values_limits_and_status(tree):
     found = rows(tree)
-    assert found["bit_errors"][2:] == ["at most 0", "0", "0", "2", "schematic", "failed"]
-    assert found["margin"][2:] == ["at least 0.15 UI", "0.35", "0.31", "0.33", "model (schematic)", "met"]
+    assert found["bit_errors"][2:] == ["at most 0", "0", "0", "2", "schematic, extracted delay line", "failed"]
+    assert found["margin"][2:] == ["at least 0.15 UI", "0.35", "0.31", "0.33", "model (schematic, extracted delay line)", "met"]
     assert found["fine_step"][2:] == ["at most 15 ps", "10.02", "12.35", "11.34", "extracted layout", "met"]
 
 

@@ -50,24 +50,24 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit c3460aa with an empty HOME on this
+The figures come from one run of `.ci/run` on a clean clone of commit ed550ba with an empty HOME on this
 machine (8 cores), 2026-12-21, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
-(1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads,
-nothing drawn), and training figures from the real-number model filled at the same corner in the same
-run. The lane ran on the codes that the logic found on the model.
+(1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads)
+with the strobe delay line and its select driver extracted from their layout, and training figures from
+the real-number model filled at the same corner in the same run. The lane ran on the codes that the logic found on the model.
 
 <!-- results table: written by doc/make_results.py, edit the generator -->
 
-Every row of both configurations, from the run of `.ci/run` on a clean clone of commit c3460aa. The source says whether a figure
+Every row of both configurations, from the run of `.ci/run` on a clean clone of commit ed550ba. The source says whether a figure
 comes from the model, the schematic or the extracted layout. A range is over the fixed-seed
 mismatch samples of that corner. Open rows stand in `signoff/pending` with their reasons.
 
 | Row | What | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|---|
-| prbs_typical | Bit errors of the PRBS through driver, channel and receiver | at most 0 | 0 |  |  | schematic | met |
-| prbs_typical_bits | Bits compared in the transistor lane | at least 500 bit | 504 |  |  | schematic | met |
-| prbs_corners | Bit errors of the PRBS through driver, channel and receiver at every corner | at most 0 | 0 | 0 | 0 | schematic | met |
-| prbs_corners_bits | Bits compared in the transistor lane at every corner | at least 500 bit | 504 | 504 | 504 | schematic | met |
+| prbs_typical | Bit errors of the PRBS through driver, channel and receiver | at most 0 | 0 |  |  | schematic, extracted delay line | met |
+| prbs_typical_bits | Bits compared in the transistor lane | at least 500 bit | 504 |  |  | schematic, extracted delay line | met |
+| prbs_corners | Bit errors of the PRBS through driver, channel and receiver at every corner | at most 0 | 0 | 0 | 0 | schematic, extracted delay line | met |
+| prbs_corners_bits | Bits compared in the transistor lane at every corner | at least 500 bit | 504 | 504 | 504 | schematic, extracted delay line | met |
 | logic_bench | Failures of the self-checking logic bench around the model, calibration failure case included | at most 0 | 0 |  |  | logic (Icarus) | met |
 | logic_reset | Output bits still unknown after reset | at most 0 | 0 |  |  | logic (Icarus) | met |
 | flow_drc | Routing violations after the kit's stock OpenROAD flow | at most 0 |  |  |  | not run | open |
@@ -76,25 +76,25 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | flow_hold_slow | Worst hold slack, slow corner, 5% derate | at least 0 ns |  |  |  | not run | open |
 | flow_setup_fast | Worst setup slack, fast corner, 5% derate | at least 0 ns |  |  |  | not run | open |
 | flow_hold_fast | Worst hold slack, fast corner, 5% derate | at least 0 ns |  |  |  | not run | open |
-| ron_pullup | Driver pull-up impedance at VDDQ/2 with the ZQ code that the logic found | 36 to 44 ohm | 40.19 | 40.3 | 40.06 | schematic | met |
-| ron_pulldown | Driver pull-down impedance at VDDQ/2 with the ZQ code that the logic found | 36 to 44 ohm | 40.46 | 40.41 | 40.32 | schematic | met |
-| training_converged | ZQ calibration and the two-dimensional read search end with no failure flag | at least 1 | 1 | 1 | 1 | model (schematic) | met |
-| zq_out_of_range_flagged | Failure flag raised with the ZQ resistor out of range, one case low and one high | at least 2 | 2 | 2 | 2 | model (schematic) | met |
-| read_margin_left | Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.3521 | 0.3303 | 0.3263 | model (schematic) | met |
-| read_margin_right | Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.3455 | 0.3454 | 0.317 | model (schematic) | met |
-| training_time | Byte training time in model time | at most 200 us | 173.9 | 171.9 | 173.5 | model (schematic) | met (stretch) |
-| read_eye_width | Read eye width at the equaliser output, neighbours switching | at least 0.6 UI |  | 0.875 |  | schematic | met |
-| read_eye_height | Read eye height at the equaliser output, neighbours switching | at least 120 mVppd |  | 427.4 |  | schematic | met |
-| read_eye_width_typical | Read eye width at the equaliser output, typical, neighbours switching | at least 0.7 UI | 0.8594 |  |  | schematic | met (stretch) |
-| model_read_eye_width | Model against transistors on read eye width at the equaliser output | at most 20 % | 7.273 | 3.571 | 16.33 | schematic | met |
+| ron_pullup | Driver pull-up impedance at VDDQ/2 with the ZQ code that the logic found | 36 to 44 ohm | 40.19 | 40.3 | 40.06 | schematic, extracted delay line | met |
+| ron_pulldown | Driver pull-down impedance at VDDQ/2 with the ZQ code that the logic found | 36 to 44 ohm | 40.46 | 40.41 | 40.32 | schematic, extracted delay line | met |
+| training_converged | ZQ calibration and the two-dimensional read search end with no failure flag | at least 1 | 1 | 1 | 1 | model (schematic, extracted delay line) | met |
+| zq_out_of_range_flagged | Failure flag raised with the ZQ resistor out of range, one case low and one high | at least 2 | 2 | 2 | 2 | model (schematic, extracted delay line) | met |
+| read_margin_left | Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.3354 | 0.3259 | 0.3107 | model (schematic, extracted delay line) | met |
+| read_margin_right | Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.3536 | 0.3401 | 0.3126 | model (schematic, extracted delay line) | met |
+| training_time | Byte training time in model time | at most 200 us | 173.2 | 172.1 | 173.2 | model (schematic, extracted delay line) | met (stretch) |
+| read_eye_width | Read eye width at the equaliser output, neighbours switching | at least 0.6 UI |  | 0.875 |  | schematic, extracted delay line | met |
+| read_eye_height | Read eye height at the equaliser output, neighbours switching | at least 120 mVppd |  | 422 |  | schematic, extracted delay line | met |
+| read_eye_width_typical | Read eye width at the equaliser output, typical, neighbours switching | at least 0.7 UI | 0.8438 |  |  | schematic, extracted delay line | met (stretch) |
+| model_read_eye_width | Model against transistors on read eye width at the equaliser output | at most 20 % | 9.259 | 5.357 | 16.33 | schematic, extracted delay line | met |
 | model_write_eye_height | Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad | at most 20 % |  |  |  | not run | open |
-| energy | Energy per bit: termination, write, read and strobe paths and clock buffers | at most 55 pJ/b | 39.12 |  |  | schematic | met |
-| ibis_models | Models that the pyibis-ami parser loads from the IBIS file | at least 1 |  |  |  | not run | open |
-| ibis_tables | Pull-up, pull-down, both clamps and both V-t tables, each with typical, minimum and maximum | at least 6 |  |  |  | not run | open |
+| energy | Energy per bit: termination, write, read and strobe paths and clock buffers | at most 55 pJ/b | 39.47 |  |  | schematic, extracted delay line | met |
+| ibis_models | Models that the pyibis-ami parser loads from the IBIS file | at least 1 | 2 |  |  | schematic | met |
+| ibis_tables | Pull-up, pull-down, both clamps and both V-t tables, each with typical, minimum and maximum | at least 6 | 6 |  |  | schematic | met |
 | ctle_boost | Equaliser boost at 800 MHz over DC, top code | at least 6 dB |  | 6.725 |  | schematic | met |
-| dqs_fine_step | Largest step of the strobe delay line between adjacent codes (extracted layout once drawn) | at most 15 ps | 11.02 | 12.32 | 10.89 | schematic | met |
-| dqs_monotonic_span | Delay span from the lowest code over which every step is positive (extracted layout once drawn) | at least 625 ps | 1790 | 2253 | 1448 | schematic | met |
-| dqs_monotonic_span_mismatch | The same span in ten fixed-seed mismatch samples at the typical corner | at least 625 ps | 1782 to 1799 (10 samples) |  |  | schematic | met |
+| dqs_fine_step | Largest step of the strobe delay line between adjacent codes (extracted layout once drawn) | at most 15 ps | 10.02 | 12.35 | 11.34 | extracted layout | met |
+| dqs_monotonic_span | Delay span from the lowest code over which every step is positive (extracted layout once drawn) | at least 625 ps | 1793 | 2250 | 1440 | extracted layout | met |
+| dqs_monotonic_span_mismatch | The same span in ten fixed-seed mismatch samples at the typical corner | at least 625 ps | 1786 to 1801 (10 samples) |  |  | extracted layout | met |
 | slicer_offset | StrongARM input-referred offset, mean and three sigma over twenty fixed-seed samples | -20 to 20 mV | -13.08 to 15.17 (3sigma of 20 samples) |  |  | schematic | met |
 | leg_monotonic | Smallest fall of leg resistance between adjacent codes, either leg, at VDDQ/2 | at least 0.7 ohm | 1.362 to 1.388 (10 samples) |  |  | schematic | met |
 | leg_lsb | Larger of the two steps beside the code nearest 240 ohm, in percent of the lower resistance, either leg | at most 1.25 % | 1 | 0.8318 | 1.208 | schematic | met |
@@ -104,8 +104,8 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | leg_code240_pulldown | Pull-down code nearest 240 ohm | at most 56 | 31 | 53 | 14 | schematic | met |
 | leg_merge_crossing | Worst difference of the 50 % crossing times between a pad driven by separate legs and one driven by legs merged with m, six edges and a termination turn-on | at most 1 ps | 0 | 0 | 0 | schematic | met |
 | logic_cases | Runs of byte_tb in the logic bench, the plain case at each corner included | exactly 34 | 34 |  |  | logic (Icarus) | met |
-| transistor_margin_left | Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2982 | 0.3205 | 0.3088 | schematic | met |
-| transistor_margin_right | Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.3222 | 0.3266 | 0.2374 | schematic | met |
+| transistor_margin_left | Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2995 | 0.2743 | 0.3122 | schematic, extracted delay line | met |
+| transistor_margin_right | Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.3169 | 0.3163 | 0.2341 | schematic, extracted delay line | met |
 | fine_step | Largest step of the drawn strobe delay line between adjacent codes, extracted layout | at most 15 ps | 10.02 | 12.35 | 11.34 | extracted layout | met |
 | monotonic_span | Delay span over which the drawn line is monotonic, extracted layout | at least 625 ps | 1793 | 2250 | 1440 | extracted layout | met |
 
@@ -126,28 +126,30 @@ exactly the same bits. The energy weights the slots of ones and of zeros equally
 ones would, because the compared bits hold 61 % zeros and the termination draws current on a zero only.
 The lane also applies the timing budget to its own equaliser output at its own strobe crossings.
 
-The model's slicer instants fall within 12 ps of the transistors' (model minus transistors: even +3.1,
-+4.7 and -1.7 ps, odd -6.2, -6.8 and -11.0 ps at tt, ss and ff). The model is optimistic by 0.02 to
-0.08 UI a side, most at ff on the right, where Vref training now takes code 29 and the model's eye is
-16 % wider than the transistors'.
+The model's slicer instants fall within 15 ps of the transistors' (model minus transistors: even +3.6,
++9.9 and -1.0 ps, odd -8.0, -14.2 and -8.3 ps at tt, ss and ff). The model is optimistic by 0.01 to
+0.08 UI a side, most at ff on the right, where the model's eye is 16 % wider than the transistors'.
+The model's delay table is 8 to 14 ps late against the delay sweep (delay_structure_table in
+`signoff/pending`), which the agreement work on the margins must take into account.
 
 Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 30 | 79 |
-| ss | 50 | 52 | 30 | 58 |
-| ff | 15 | 13 | 29 | 179 |
+| tt | 31 | 30 | 29 | 117 |
+| ss | 50 | 52 | 31 | 213 |
+| ff | 15 | 13 | 29 | 134 |
 
-The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.6 pJ/b at tt.
+The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.6 pJ/b at tt. The energy of one DQ with the whole strobe path is
+39.5, 36.5 and 43.1 pJ/b at tt, ss and ff.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
-The whole of CI took 5283 s (88 minutes) of wall clock on 8 cores and 635 minutes of CPU, against an
+The whole of CI took 6521 s (109 minutes) of wall clock on 8 cores and 730 minutes of CPU, against an
 aim of 30 minutes, with the drawn delay line's configuration run beside the slice's. A model fill took
-534 to 775 CPU s under CI's load, and the logic bench's 34 runs passed. The three lanes took 5408 to
-6378 CPU s each, 10.7 to 12.7 CPU seconds a compared bit counting the training that each lane first
-repeats, and the delay bench's last mismatch samples ran after them. The overrun stands in
-`signoff/pending`.
+618 to 889 CPU s under CI's load. The three lanes took 5691 to 6720 CPU s each, 11.3 to 13.3 CPU
+seconds a compared bit counting the training that each lane first repeats. The three planted faults
+ran after the other checks for 915 s, most of it the train bench's fill at three corners for the
+dropped pull-up leg. The overrun stands in `signoff/pending`.
 
 ### Drawn strobe delay line
 
@@ -160,10 +162,8 @@ at tt, ss and ff on the extracted netlist, and the layout fault (even and odd se
 caught by LVS). The figures below come from that run on the work tree of commit b6557ef (extracted
 layout). The slice's configuration now simulates the extracted line and select driver in its delay,
 train, logic and lane benches, and the copy of the schematic with estimated wire loads is gone. The
-Results above still come from CI's run of c3460aa on that copy. Development runs of `signoff sim` with
-the layout key of commit b2bbab6 (the delay bench at tt, the train bench at every corner and the lane at
-ff, design notes) held every row on the extracted line, and the lanes at tt and ss wait for CI, which
-`signoff/pending` lists.
+Results above come from CI's run of ed550ba on the extracted line, in which every row of the slice that
+was met on the schematic copy held at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

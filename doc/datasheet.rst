@@ -232,7 +232,7 @@ Blocks (same run):
      - 1440 ps at ff, 1793 ps at tt, 2250 ps at ss (extracted line)
    * - span in 10 mismatch samples at tt
      - at least 625 ps
-     - 1782 to 1799 ps
+     - 1786 to 1801 ps (extracted line)
    * - strobe line supply sensitivity, codes 0 and 255
      - none yet
      - 2.54 and 4.00 ps/mV at tt, 3.58 and 5.39 at ss, 1.62 and 2.75 at ff (extracted line)

@@ -1,4 +1,5 @@
 import shutil
+import tomllib
 
 import numpy
 import pytest
@@ -224,11 +225,23 @@ def test_known_file_loads_complete(tmp_path):
     assert check.figures(tmp_path / "known.ibs") == {"models_loaded": 2, "complete_tables": 6}
 
 
-def test_missing_column_is_incomplete():
-    text = open(f"{CASES}/ibis_missing_column.ibs").read()
-    assert check.count_complete(check.read_models(text)) == 5
+def ibis_tables_limit():
+    limits = tomllib.loads(open("signoff/slice.limits.toml").read())
+    return next(spec["min"] for spec in limits["spec"] if spec["figure"] == "ibis.complete_tables")
+
+
+def test_missing_column_is_incomplete(capsys):
+    # The parser may or may not load a table with a short row, so the count is what must fail the row.
+    assert check.figures(f"{CASES}/ibis_missing_column.ibs") == {"models_loaded": 1, "complete_tables": 5}
+    assert check.main([f"{CASES}/ibis_missing_column.ibs"]) == 0
+    assert "complete_tables = 5" in capsys.readouterr().out.splitlines()
+    assert 5 < ibis_tables_limit()
+
+
+def test_garbled_number_is_a_parser_error():
     with pytest.raises(ValueError):
-        check.figures(f"{CASES}/ibis_missing_column.ibs")
+        check.figures(f"{CASES}/ibis_garbled_number.ibs")
+    assert check.main([f"{CASES}/ibis_garbled_number.ibs"]) == 1
 
 
 def test_na_in_typ_is_incomplete(tmp_path):

@@ -200,6 +200,10 @@ pip, GNU make, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off comm
 from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is in
 `signoff/pending`.
 
+`requirements.txt` pins every Python package, with the packages they pull in, to the versions that
+`make test` passed with on a fresh machine (pyibis-ami 10.1.0 among them), because pip takes the
+newest version served on a machine that has none and keeps whatever an older install left.
+
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, draws the layout and runs the main job, the transistor lane at the typical corner (`signoff sim signoff/slice.toml lane --corner tt`) |

@@ -386,3 +386,14 @@ Review of the logic, the model and the corners
      - Corrected in the open items, this table, the design notes, the circuit comments, the README and
        the model's edges check.
      - doc/records/review_r5.txt, the slicer bench, and the model's test of a garbled edges file.
+   * - D1
+     - A clean clone failed ``make test``: requirements.txt named no versions, pip took pyibis-ami
+       10.1.0 on a fresh machine, and that version loads the missing-column case that the test
+       expected its parser to reject.
+     - Blocks every landing from a fresh machine.
+     - Every package of requirements.txt is pinned, with the packages it pulls in, at the versions
+       that ``make test`` passed with on a fresh machine. The missing-column case is held by the
+       bench's own count (complete_tables 5 against the row's 6), and a garbled number is the case
+       for the parser's error.
+     - tests/test_ibis.py (test_missing_column_is_incomplete, test_garbled_number_is_a_parser_error).
+       ``make test`` at commit 0312c90 on this machine after the pinned install: 699 passed.

@@ -105,10 +105,9 @@ $(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS)): delay-structure-%: dep
 	  echo "$(PYTHON) -m train.delay_record build/signoff/delay_structure/$*/spec/delay/$*" && \
 	  $(PYTHON) -m train.delay_record build/signoff/delay_structure/$*/spec/delay/$*; } | tee doc/records/delay_structure_$*.txt
 
-# The delay bench on the schematics of the drawn line and its select driver. The slice's delay bench
-# prints these figures beside the extracted line's, so `make delay-line` must follow a new record.
-# The schematic has no wire loads and misses the fine step at ff, so signoff's exit status is
-# recorded and the record is checked for its figures and its corner key instead.
+# The delay bench on the schematics of the drawn line and its select driver, for the design notes'
+# comparison with the extracted line. The schematic has no wire loads and misses the fine step at ff,
+# so signoff's exit status is recorded and the record is checked for its figures instead.
 DELAY_SCHEMATIC_CORNERS := tt ss ff
 .PHONY: delay-schematic $(addprefix delay-schematic-,$(DELAY_SCHEMATIC_CORNERS))
 
@@ -118,8 +117,7 @@ $(addprefix delay-schematic-,$(DELAY_SCHEMATIC_CORNERS)): delay-schematic-%: dep
 	{ folder=build/signoff/delay_schematic/$*; \
 	  command="signoff sim signoff/slice.toml delay --corner $* --schematic --samples 0 --out $$folder"; \
 	  echo "$$command"; \
-	  $$command || echo "exit status $$?"; \
-	  grep -h "^corner key:" $$folder/spec/delay/$*/run.log; } | tee doc/records/delay_schematic_$*.txt
+	  $$command || echo "exit status $$?"; } | tee doc/records/delay_schematic_$*.txt
 	test $$(grep -c -E '^delay $*: fine_step_ps=' doc/records/delay_schematic_$*.txt) -eq 1
 
 # Block benches at the crossed corners

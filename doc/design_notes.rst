@@ -1399,8 +1399,9 @@ renders the picture of the head and the first pair (below).
 .. image:: img/dqs_delay_line_layout.png
 
 The delay bench drives the select lines through sel_driver, so ``layout/sel_driver.py`` draws it too:
-four inverters of a 0.65 um nfet and a 1 um hvt pfet side by side, with the same inverter geometry as
-the line, 91.85 um² and 9.9 fF of wiring. ``make layout`` writes both GDS files.
+one inverter of a 2.6 um nfet and a 4 um hvt pfet, which netgen matches to the schematic's four
+parallel copies (m = 4), 19.9 um² with 2.9 fF of wiring (extraction of the configuration's run on the
+work tree of commit b6557ef). ``make layout`` writes both GDS files.
 
 The figures below come from the extraction in signoff's full run of ``signoff/dqs_delay_line.toml`` on
 this tree (run folder build/signoff/dqs_delay_line, capacitance only), which passed DRC (Magic's full rules and the kit's KLayout deck), LVS, pex, both
@@ -1756,16 +1757,19 @@ the train bench's ``$SIGNOFF_NETLIST`` subcircuit for subcircuit (``build/runs/t
 change the logic bench read ``circuits/{cell}.spice`` for every cell, so it simulated the line without
 wire loads, not the estimated copy that the other benches had.
 
-The delay bench prints the schematic's fine step, span and code-0 delay at its own corner as
-``schematic_fine_step_ps``, ``schematic_monotonic_span_ps`` and ``schematic_delay_code0_ps``. The
-generator takes them from ``doc/records/delay_schematic_tt.txt`` (and ``_ss``, ``_ff``), which ``make
-delay-schematic`` writes with ``signoff sim signoff/slice.toml delay --schematic --samples 0`` at each
-corner, so CI runs no second sweep. ``make delay-line`` must follow a new record. A deck can't read its
-corner's name, so it matches the supply, the temperature and the kit's n-diffusion junction factor
-(``sw_nsd_pw_cj``, different in all five processes), which the record carries from its own run. The
-crossed corner ff at 1.71 V and 125 °C has the supply and temperature of ss, and it finds no record.
-The schematic here is the drawn line's, without wire loads, so it is about 970 ps faster at code 0
-than the extracted line at tt.
+The schematic's fine step, span and code-0 delay stay in the records that ``make delay-schematic``
+writes (``doc/records/delay_schematic_tt.txt``, ``_ss`` and ``_ff``, from ``signoff sim
+signoff/slice.toml delay --schematic --samples 0`` at each corner) and in the table below, each with
+its run. The schematic here is the drawn line's, without wire loads, so it is about 970 ps faster at
+code 0 than the extracted line at tt.
+
+Schematic figures printed by the delay bench
+  The generator copied the schematic records into ``benches/delay.sp``, and a run whose supply,
+  temperature and junction factor matched a record printed ``schematic_fine_step_ps`` and two more
+  figures as if it had simulated them, because the comparison was meant to cost no second sweep in CI.
+  A change to the line would have left them standing. The generator now writes no record into the
+  deck, so the delay bench prints only what it simulates, and the comparison with the schematic is made
+  here from the records and their runs.
 
 Development runs of ``signoff sim signoff/slice.toml`` with the layout key of commit b2bbab6, one after
 another with at most three cores of ours busy, on the 8-core machine with other work beside them (load
@@ -1851,14 +1855,10 @@ The schematic record (``make delay-schematic``, development runs, schematic with
      - 958
 
 The schematic without wire loads misses the fine step at ff (15.23 ps against at most 15 ps), so
-``signoff sim`` exits non-zero there, and the first run of ``make delay-schematic-ff`` stopped before
-it wrote the corner key. The target now records the exit status and checks the record for its
-figures. The slice never simulates this schematic, and the extracted line's step at ff was 11.34 ps in the
+``signoff sim`` exits non-zero there. The target records the exit status and checks the record for
+its figures. The slice never simulates this schematic, and the extracted line's step at ff was 11.34 ps in the
 configuration's run of b6557ef.
 
-The delay bench at tt on the deck with the record (``build/runs/delay_tt_record``, extracted layout)
-printed the same figures as before and ``schematic_fine_step_ps`` 11.7, ``schematic_monotonic_span_ps``
-1779.9 and ``schematic_delay_code0_ps`` 1769.4 beside them. It took 901 CPU s on a more loaded machine.
 
 Supply steps left out of the mismatch samples
 ---------------------------------------------

@@ -213,7 +213,7 @@ newest version served on a machine that has none and keeps whatever an older ins
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
 | `make delay-structure` | the full delay sweep at tt and ss against the fill's table from the line's structure (all units on, all off, even and odd units), recorded in `doc/records/` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
-| `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` and printed by the slice's delay bench beside the extracted line's figures |
+| `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` for the design notes' comparison with the extracted line |
 | `make flow` | the byte logic through the stock OpenROAD flow on 2 cores, into `build/flow/` (the flow bench's script; not in CI yet) |
 | `make ibis` | the IBIS file of the DQ pin from the three corners, in `build/ibis/` |
 | `make results BUILD=... RUN=...` | the results table of the datasheet and the README from the reports of a finished sign-off run |

@@ -38,11 +38,11 @@ delay-line:
 	$(PYTHON) circuits/generate_delay_line.py
 	$(PYTHON) benches/generate_delay_bench.py
 
-# The IBIS file is built under build/ and not committed. The ibis bench builds its own copy in its run
-# folder.
+# The committed IBIS file, simulated under build/ibis. The ibis bench writes its own copy in its run
+# folder and fails where it differs from this one.
 ibis: deps
-	$(PYTHON) -m ibis.build_ibis build/ibis
-	$(PYTHON) -m ibis.check build/ibis/burlap_strobe.ibs
+	$(PYTHON) -m ibis.build_ibis build/ibis ibis/burlap_strobe.ibs
+	$(PYTHON) -m ibis.check ibis/burlap_strobe.ibs
 
 # The drawn strobe delay line and its select driver. The scripts need the klayout module, which
 # $PYTHON_EXE has.

@@ -1,4 +1,5 @@
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +8,8 @@ from train import corners, icarus, params
 from ibis import characterise, writer
 
 FILE_NAME = "burlap_strobe.ibs"
+COMMITTED = Path(__file__).resolve().parent / FILE_NAME
+GENERATOR = "python3 -m ibis.build_ibis (make ibis)"
 COLUMN_CORNERS = {"typ": "tt", "min": "ss", "max": "ff"}
 ZQ_OHM = 240
 ZQ_RESULTS = ("pu_code", "pd_code", "zq_out_of_range", "zq_fault", "zq_timeout", "failures")
@@ -47,26 +50,43 @@ def zq_codes(corner, program):
     return calibrate(program, folder, comparator)
 
 
-def build(folder):
-    """Characterise the pin at every corner of the locked limits and write the IBIS file into FOLDER.
-    Returns the file and the tables of each column."""
+def run_name(what):
+    """WHAT, a run, with the commit of the work tree and whether the tree holds uncommitted changes."""
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+
+    try:
+        commit = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.CalledProcessError):
+        return f"{what}, outside a git work tree"
+    return f"{what} on commit {commit}" + (" with uncommitted changes" if changed else "")
+
+
+def build(folder, path=None, run="python3 -m ibis.build_ibis"):
+    """Characterise the pin at every corner of the locked limits in FOLDER and write the IBIS file to
+    PATH (FOLDER/burlap_strobe.ibs by default), naming RUN in its header. Returns the file and the tables
+    of each column."""
     folder = Path(folder).resolve()
+    path = Path(path) if path else folder / FILE_NAME
+    run = run_name(run)
     prepared = corners.prepare(folder, list(COLUMN_CORNERS.values()))
     program = icarus.build("zq_tb", folder / "icarus")
     tables = {}
     for column, name in COLUMN_CORNERS.items():
         corner = prepared[name]
         tables[column] = characterise.characterise(corner, zq_codes(corner, program), corner.folder / "ibis")
-    path = folder / FILE_NAME
-    path.write_text(writer.ibis_text(tables, "ibis/build_ibis.py"))
+    path.write_text(writer.ibis_text(tables, COLUMN_CORNERS, GENERATOR, run))
     return path, tables
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m ibis.build_ibis FOLDER", file=sys.stderr)
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m ibis.build_ibis FOLDER [FILE]", file=sys.stderr)
         return 2
-    path, _ = build(arguments[0])
+    path, _ = build(arguments[0], arguments[1] if len(arguments) == 2 else None,
+                    f"python3 -m ibis.build_ibis {' '.join(arguments)}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{path} written, {cpu.ru_utime + cpu.ru_stime:.0f} CPU s of simulation")
     return 0

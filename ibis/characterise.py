@@ -7,13 +7,12 @@ from lane import deck, spice
 PARENTS = ("circuits/pod_driver.spice", "circuits/dq_io.spice")
 BOOST_CODE = 7
 
-# Common voltage and time axes of the three corners. The axes span -VDDQ to 2 VDDQ of the fast corner,
-# so the typical and slow columns need no extrapolation.
+# Common voltage and time axes of the three corners. Every I-V table, the clamps included, spans -VDDQ
+# to 2 VDDQ of the fast corner, so the typical and slow columns need no extrapolation.
 SWEEP_START, SWEEP_STOP, SWEEP_STEP = -1.9, 3.8, 0.1
 # The static tables come from a slow ramp, 0.1 V a microsecond, through which about 1.5 pF of pin
 # capacitance draws 0.15 uA.
 RAMP_STEP_TIME = 1e-6
-CLAMP_STOP = 1.9
 WAVE_POINTS, WAVE_STEP = 100, 15e-12
 
 # Driver input edges of the waveform deck and the fixture of the V-t tables
@@ -30,8 +29,8 @@ class Tables:
     pulldown_code: int
     pulldown: np.ndarray        # on sweep_volts(), ground referenced
     pullup: np.ndarray          # on sweep_volts(), VDDQ referenced
-    gnd_clamp: np.ndarray       # on clamp_volts()
-    power_clamp: np.ndarray     # on clamp_volts(), VDDQ referenced
+    gnd_clamp: np.ndarray       # on sweep_volts()
+    power_clamp: np.ndarray     # on sweep_volts(), VDDQ referenced
     odt_power_clamp: np.ndarray
     rising: np.ndarray          # on wave_times()
     falling: np.ndarray
@@ -41,11 +40,6 @@ class Tables:
 
 def sweep_volts():
     return np.round(np.arange(round((SWEEP_STOP - SWEEP_START) / SWEEP_STEP) + 1) * SWEEP_STEP + SWEEP_START, 6)
-
-
-def clamp_volts():
-    volts = sweep_volts()
-    return volts[volts <= CLAMP_STOP + 1e-9]
 
 
 def wave_times():
@@ -138,23 +132,25 @@ def split_static(volts, vddq, low, off_ground, high, off_vddq, odt):
     carries the off-state current up to VDDQ and the power clamp what it adds above, so the clamps sum
     to the off state. The driver tables have the off state taken out."""
     volts = np.asarray(volts, dtype=float)
-    clamp = volts <= CLAMP_STOP + 1e-9
+    off_ground = np.asarray(off_ground, dtype=float)
     off_at_vddq = np.interp(vddq, volts, off_ground)
 
     # Ground clamp
-    pad = volts[clamp]
-    gnd_clamp = np.where(pad <= vddq, np.asarray(off_ground)[clamp], off_at_vddq)
+    gnd_clamp = np.where(volts <= vddq, off_ground, off_at_vddq)
 
     # Power clamp
-    relative = volts[clamp]
-    power_clamp = np.where(relative < 0, np.asarray(off_vddq)[clamp] - off_at_vddq, 0.0)
+    power_clamp = np.where(volts < 0, np.asarray(off_vddq) - off_at_vddq, 0.0)
 
     # Termination above the ground clamp
-    pad_of_relative = vddq - relative
-    ground_part = np.interp(np.minimum(pad_of_relative, vddq), volts, off_ground)
-    odt_power_clamp = np.asarray(odt)[clamp] - ground_part
+    # Near 2 VDDQ the pad falls below the start of the ground-referenced axis (down to -2.09 V at ss).
+    # The ground part follows the last segment of the off-state table there, as a simulator extends the
+    # ground clamp, so that the termination keeps its slope instead of taking up the diode current.
+    pad = np.minimum(vddq - volts, vddq)
+    slope = (off_ground[1] - off_ground[0]) / (volts[1] - volts[0])
+    ground_part = np.where(pad < volts[0], off_ground[0] + slope * (pad - volts[0]), np.interp(pad, volts, off_ground))
+    odt_power_clamp = np.asarray(odt) - ground_part
 
-    return {"pulldown": np.asarray(low) - np.asarray(off_ground), "pullup": np.asarray(high) - np.asarray(off_vddq),
+    return {"pulldown": np.asarray(low) - off_ground, "pullup": np.asarray(high) - np.asarray(off_vddq),
             "gnd_clamp": gnd_clamp, "power_clamp": power_clamp, "odt_power_clamp": odt_power_clamp}
 
 

@@ -1,3 +1,4 @@
+import difflib
 import math
 import re
 import sys
@@ -11,6 +12,7 @@ TOP_LEVEL = {"ibis ver", "comment char", "file name", "file rev", "date", "sourc
              "copyright", "component", "model selector", "submodel", "external circuit", "test data", "test load",
              "define package model", "interconnect model set", "end"}
 KEYWORD = re.compile(r"^\s*\[([^\]]+)\]\s*(.*)$")
+RUN_MARK = "| Run:"
 
 
 class TableError(ValueError):
@@ -103,6 +105,61 @@ def figures(path):
     if set(loaded) != set(models):
         raise TableError(f"pyibis-ami loaded models {sorted(loaded)}, and the file defines {sorted(models)}")
     return {"models_loaded": len(loaded), "complete_tables": count_complete(models)}
+
+
+# COMPARISON WITH THE COMMITTED FILE
+
+def value_lines(text):
+    """Every line of an IBIS file but blank lines and the run's, as its line number and a tuple of its
+    words, each word that reads as a number replaced by its value at the digits that it is printed with."""
+    def word(token):
+        try:
+            value = ibis_number(token)
+        except TableError:
+            return token
+        return token.upper() if value is None else value
+
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() and not line.startswith(RUN_MARK):
+            lines.append((number, tuple(word(token) for token in re.split(r"[\s/]+", line.strip()))))
+    return lines
+
+
+def differing_values(written, committed):
+    """Words and numbers of the IBIS text WRITTEN that differ from those of COMMITTED, and a note on the
+    first differing line of COMMITTED (None when they agree)."""
+    ours, theirs = value_lines(written), value_lines(committed)
+    matcher = difflib.SequenceMatcher(None, [words for _, words in ours], [words for _, words in theirs],
+                                      autojunk=False)
+    count, note = 0, None
+    for tag, start, end, other_start, other_end in matcher.get_opcodes():
+        if tag == "equal":
+            continue
+        mine, other = ours[start:end], theirs[other_start:other_end]
+        if len(mine) == len(other):
+            count += sum(sum(a != b for a, b in zip(x, y)) + abs(len(x) - len(y))
+                         for (_, x), (_, y) in zip(mine, other))
+        else:
+            count += sum(len(words) for _, words in mine + other)
+        if note is None:
+            where = f"line {other[0][0]} of the committed file" if other else "the end of the committed file"
+            written_line = " ".join(str(word) for word in mine[0][1]) if mine else "nothing"
+            note = f"{where} differs from the written file, which has: {written_line}"
+    return count, note
+
+
+def compare_committed(path, committed):
+    """How many values of the written file PATH differ from the committed file, which must exist and load
+    as the written one does, and a note on the first difference."""
+    committed = Path(committed)
+    if not committed.is_file():
+        raise TableError(f"there is no committed file {committed}")
+    try:
+        figures(committed)
+    except ValueError as error:
+        raise TableError(f"the committed file {committed} does not load: {error}") from None
+    return differing_values(Path(path).read_text(), committed.read_text())
 
 
 def main(arguments):

@@ -445,3 +445,14 @@ def test_rows_hold_every_column(tmp_path):
             assert (row["min"], row["max"], row["corners"]) == (36, 44, ["tt"])
     assert rows["ibis.differing_values"]["max"] == 0 and "differing_values" in figures
 
+
+
+def test_committed_file_loads_complete():
+    assert check.figures(build_ibis.COMMITTED) == {"models_loaded": 2, "complete_tables": 6}
+    text = build_ibis.COMMITTED.read_text()
+    for model in (writer.DRIVER_MODEL, writer.ODT_MODEL):
+        typical, smallest, largest = [check.ibis_number(value) for value in c_comp_line(text, model)]
+        assert smallest <= typical <= largest
+    rows = package_rows(text)
+    assert {name: check.ibis_number(row[0]) for name, row in rows.items()} == pytest.approx(
+        writer.controller_package(), rel=1e-3)

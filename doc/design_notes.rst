@@ -1876,8 +1876,10 @@ IBIS file
 The IBIS file describes the DQ pin as the lane places it (dq_io: pre-driver, six pull-up and six
 pull-down legs, pad, ESD diodes and equaliser input). The typical, minimum and maximum columns are
 the tt, ss and ff corners of the locked limits, each characterised at the codes that ZQ calibration
-finds on the model of that corner in the same run. The file is built by the ibis bench in its own run
-folder and by ``make ibis`` under ``build/ibis``, and it is not committed.
+finds on the model of that corner in the same run. The file is committed as ``ibis/burlap_strobe.ibs``
+for the board and package teams. ``make ibis`` simulates under ``build/ibis`` and writes it there, and
+the ibis bench writes its own copy in its run folder and compares it with the committed one. The
+file's first comment lines name the generator and the run that wrote it.
 
 .. list-table:: Tables of the driver model (dq_driver) and the termination model (dq_odt)
    :header-rows: 1
@@ -1892,10 +1894,10 @@ folder and by ``make ibis`` under ``build/ibis``, and it is not committed.
      - VDDQ minus pad, -1.9 to 3.8 V
      - driving high, less the off state
    * - [GND Clamp]
-     - pad -1.9 to 1.9 V
+     - pad -1.9 to 3.8 V
      - off state up to VDDQ, held above it
    * - [POWER Clamp]
-     - VDDQ minus pad, -1.9 to 1.9 V
+     - VDDQ minus pad, -1.9 to 3.8 V
      - what the off state adds above VDDQ (dq_odt: the termination on, less the ground clamp)
    * - [Rising Waveform], [Falling Waveform]
      - 0 to 1.485 ns in 15 ps steps from the input edge
@@ -1904,13 +1906,54 @@ folder and by ``make ibis`` under ``build/ibis``, and it is not committed.
      - VDDQ/2, 100 MHz
      - off (dq_driver), termination on and equaliser biased (dq_odt)
 
-The axes span -VDDQ to 2 VDDQ of the fast corner, so every column is simulated over its whole range
-and none is extrapolated. The clamp tables sum to the off-state current at every pad voltage, and
-the driver tables have it taken out. Neither the specification nor the architecture names a fixture
-for the V-t tables, so we used 50 ohm to VDDQ, as a POD pin is terminated. The V-t tables start at
-the input edge of the pre-driver, so they carry the driver's delay. The controller package is a part
-of the channel model, so the package values are zero. The receiver thresholds (Vinl and Vinh) are the
-trained reference at 0.7 VDDQ plus and minus 100 mV, which we have not characterised.
+Every I-V table, the clamps included, spans -VDDQ to 2 VDDQ of the fast corner, so every column is
+simulated over the range that IBIS asks for. The clamp tables sum to the off-state current at every
+pad voltage, and the driver tables have it taken out. Neither the specification nor the architecture
+names a fixture for the V-t tables, so we used 50 ohm to VDDQ, as a POD pin is terminated. The V-t
+tables start at the input edge of the pre-driver, so they carry the driver's delay. The receiver
+thresholds (Vinl and Vinh) are the trained reference at 0.7 VDDQ plus and minus 100 mV, which we have
+not characterised.
+
+The I-V and V-t tables hold tt, ss and ff in the typical, minimum and maximum columns, because IBIS
+takes those columns as the weak and strong corners. C_comp is different. IBIS takes its minimum and
+maximum as the smallest and largest values, and the strong corner has the smallest capacitance here.
+C_comp therefore holds the tt value as typical and the smallest and largest of the three corners as
+minimum and maximum, and the file's notes name the corner of each value. In the run below that is
+tt, ff and ss for both models. A reader that pairs C_comp with the I-V columns of one corner must take
+the corner from the notes, not from the column.
+
+dq_odt's power clamp carries the 60 ohm termination, so its axis reaches a pad of VDDQ - 3.8 V. At tt
+and ss that is below -1.9 V (-2.0 and -2.09 V), where the ground-referenced off-state table ends. The
+ground part taken out of the termination is extended there along the last segment of that table, as a
+simulator that extends the ground clamp linearly would. The termination's last steps are then 51 ohm at tt and 53 and
+45 ohm at ss, against 62 to 64 ohm on the steps before them, because the diode current grows faster
+than its last segment. These points lie below -VDDQ at every corner.
+
+Package
+  The package values are the controller package of the channel model (``channel/build.py``,
+  CONTROLLER), read from that module when the file is written. R is the bond wire and the package
+  trace's DC resistance, without the trace's skin branches, L the bond wire and the trace, and C the
+  trace and the pin. The model has one value of each, so the minimum and maximum columns are NA.
+
+  .. list-table:: [Package] of the IBIS file
+     :header-rows: 1
+
+     * - Value
+       - Typical
+       - Parts
+     * - R_pkg
+       - 0.884 ohm
+       - bond wire 0.2 ohm, 12 mm of trace at 57 ohm/m
+     * - L_pkg
+       - 6.62 nH
+       - bond wire 3.0 nH, 12 mm of trace at 301.7 nH/m
+     * - C_pkg
+       - 2.226 pF
+       - 12 mm of trace at 143.8 pF/m, pin 0.5 pF
+
+  The project's channel model holds the same package between the pad and the board. A simulation
+  that puts this file on the project's channel must therefore leave the file's package out, or the
+  package is counted twice. The file's notes say so.
 
 ZQ codes
   The codes come from zq_cal on the replica model in a small testbench (tb/zq_tb.sv), not from a
@@ -1927,8 +1970,23 @@ counted from the file's own text. A kind of table counts when every model that h
 minimum and maximum columns and no NA in the typical one. A driver model without one of the six kinds,
 an input model without a clamp, a file that pyibis-ami can't parse and a missing file fail the bench.
 
-Results of ``signoff sim signoff/slice.toml ibis`` on the work tree of commit 3a156d4 (schematic). The
-run of commit a6e5362 below gives the same figures at the digits shown:
+Committed file
+  The bench then reads ``ibis/burlap_strobe.ibs``, which must exist and load as the written file does,
+  or the bench fails. It compares the two files line by line, every line but blank ones and the line
+  that names the run (``| Run:``). Each word that reads as an IBIS number is compared by its value as
+  printed, so ``0.884`` and ``0.8840`` agree and a change in the last printed digit does not.
+  differing_values counts the words and numbers that differ, and the row ibis_committed holds it at 0.
+  A changed table is regenerated with ``make ibis`` and committed with the change that moved it.
+
+Rows
+  The rows ibis_ron_pullup_tt to ibis_ron_pulldown_ff of the configuration hold each column's
+  pull-up and pull-down impedance at VDDQ/2 at 36 to 44 ohm. The bench reads them from the file's own
+  tables (ron_pu_tt_ohm and the like), so a column built at wrong codes fails there.
+
+The committed file is the one that ``signoff sim signoff/slice.toml ibis --corner tt --out
+build/signoff/ibis_dev`` wrote at commit 374c581 (schematic). That run failed as it should, because no
+file was committed yet. The same command with ``--out build/signoff/ibis_check`` at commit faca6d6,
+with the file committed, met every row of the bench and gave the figures below:
 
 .. list-table:: IBIS bench, every column at its own ZQ codes
    :header-rows: 1
@@ -1966,13 +2024,36 @@ run of commit a6e5362 below gives the same figures at the digits shown:
      - 1.077 pF
      - 0.628 V in 39.8 ps, 44.2 ps
 
+The C_comp figures above are each corner's own. As written in the file, C_comp is 1.462, 1.29 and
+1.631 pF for dq_driver and 1.183, 1.077 and 1.302 pF for dq_odt (typical, minimum, maximum). The
+termination is read from dq_odt's power clamp at VDDQ/2.
+
 pyibis-ami loaded both models (models_loaded 2) and all six kinds of table were complete
 (complete_tables 6). Every column gives 40.1 to 40.5 ohm at VDDQ/2 from its own tables, inside the
-36 to 44 ohm that the codes must give. C_comp with the driver off holds the pad and the driver's share
-that the open item pin_capacitance counts.
+36 to 44 ohm of the ibis_ron rows. The written file agreed with the committed one (differing_values 0).
+C_comp with the driver off holds the pad and the driver's share that the open item pin_capacitance
+counts. The bench took 175 s of wall clock and 170 CPU s (cpu_seconds).
 
 The write driver of the model is not rebuilt from these tables yet, so model_write_eye_height stays
 in the open items.
+
+Clamp tables short of their range
+  The first file ended every clamp table at 1.9 V. dq_odt's power clamp carries the termination, so
+  its table reached a pad of VDDQ - 1.9 V only (-0.1 V at tt), and a simulator extrapolated the
+  termination below that pad. The claim in these notes that no table was extrapolated was wrong for
+  it. The sweep already covered -1.9 to 3.8 V, so every clamp table is now written over the whole
+  axis with no further simulation.
+
+C_comp in corner order
+  The first file wrote C_comp as tt, ss and ff like the other columns. That put 1.631 pF in the
+  minimum column of dq_driver and 1.290 pF in its maximum (1.302 and 1.077 pF for dq_odt), so a board
+  team taking the maximum for worst-case loading would have used a value 21 % low (17 % for dq_odt).
+  C_comp now holds the smallest and largest values.
+
+Package values of zero
+  The first file gave R_pkg, L_pkg and C_pkg of zero because the project's channel carries the
+  package. A board team simulates from the package ball with its own board and would have left the
+  package out. The values now come from the channel model, as described above.
 
 Sweeps at ff
   The first static deck held every state of the pin (driving low, driving high, off against ground and
@@ -1998,7 +2079,10 @@ Bench cost
   leg sweep and the comparator's offset search of each corner and zq_cal in the ZQ testbench, and the
   static tables come from the ramp. ``signoff sim signoff/slice.toml ibis`` on the work tree of commit
   a6e5362 (run folder ``build/signoff/slice.sim.ibis``, schematic and model) took 238 s of wall clock
-  and 232 CPU s, one simulation at a time with the rest of the machine loaded by other work.
+  and 232 CPU s, one simulation at a time with the rest of the machine loaded by other work. The
+  comparison with the committed file adds under 1 CPU s (0.8 s for the run of faca6d6). Under a load
+  of 7 to 9 on the 8 cores, the bench took 281 CPU s at f893aa0 and 170 CPU s at faca6d6 with the same
+  simulations.
 
   .. list-table:: ZQ codes (pu, pd) and cost of each part, run of commit a6e5362
      :header-rows: 1

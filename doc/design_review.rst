@@ -397,3 +397,17 @@ Review of the logic, the model and the corners
        for the parser's error.
      - tests/test_ibis.py (test_missing_column_is_incomplete, test_garbled_number_is_a_parser_error).
        ``make test`` at commit 0312c90 on this machine after the pinned install: 699 passed.
+   * - D3
+     - The IBIS file wrote C_comp in corner order, so the maximum column of dq_odt held 1.077 pF against
+       1.302 pF at ss. Its clamp tables stopped at 1.9 V, so the termination in dq_odt's power clamp
+       ended at a pad of -0.1 V at tt. No row held the columns' impedance, the file was not committed,
+       and its package values were zero.
+     - Wrong figures for the board team, and R6 not held.
+     - C_comp holds tt, the smallest and the largest value, and the notes name each corner. Every clamp
+       table spans -1.9 to 3.8 V. [Package] takes R, L and C from the channel model's controller
+       package, and the notes warn against adding it twice. ibis/burlap_strobe.ibs is committed, and
+       the ibis bench counts the values of its own file that differ from it.
+     - tests/test_ibis.py (C_comp in three orders, clamp axis, package from the channel model, the
+       committed file equal, changed at its last digit, missing and garbled). Rows ibis_ron_pullup_tt
+       to ibis_ron_pulldown_ff (40.06 to 40.46 ohm) and ibis_committed (0) in ``signoff sim
+       signoff/slice.toml ibis --corner tt`` at commit faca6d6.

@@ -848,8 +848,7 @@ Transistor margins
   with the measurement code of commit 87cd095 and the fill and logic of commit 7444963) gave these
   figures. The README gives those of the CI run of commit 467aebd.
 
-  ====================================  ========  ========  ========  =
-
+  ====================================  ========  ========  ========  ========
   Figure                                tt        tt model  ss        ss model
   ====================================  ========  ========  ========  ========
   Bits compared                         504                 504

@@ -7,7 +7,7 @@ SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS) is synthesi
 it trains itself on real-number models of the blocks whose parameters come from block simulations at
 the same corner in the same run. The transistor lane then runs on the codes that the logic found. The
 strobe delay line and its select driver are drawn by a klayout.db script and signed off on their
-extracted netlist in their own configuration. The ibis bench writes the IBIS file of the DQ pin from the three corners. The OpenROAD flow of the logic
+extracted netlist in their own configuration. The ibis bench writes the IBIS file of the DQ pin from the three corners and fails where it differs from the committed `ibis/burlap_strobe.ibs`, which is the file for the board and package teams. The OpenROAD flow of the logic
 has its bench, which is not in CI yet, and the open items list it.
 
 ## Block diagram
@@ -215,7 +215,7 @@ newest version served on a machine that has none and keeps whatever an older ins
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
 | `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` for the design notes' comparison with the extracted line |
 | `make flow` | the byte logic through the stock OpenROAD flow on 2 cores, into `build/flow/` (the flow bench's script; not in CI yet) |
-| `make ibis` | the IBIS file of the DQ pin from the three corners, in `build/ibis/` |
+| `make ibis` | the IBIS file of the DQ pin from the three corners, written over the committed `ibis/burlap_strobe.ibs` (simulations in `build/ibis/`) |
 | `make results BUILD=... RUN=...` | the results table of the datasheet and the README from the reports of a finished sign-off run |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |
 | `make layout` | draws the delay line and the select driver into `build/layout/` (needs `$PYTHON_EXE` with the klayout module) |

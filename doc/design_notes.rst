@@ -893,12 +893,12 @@ the 8-core machine with other runs beside them.
      - ctle_boost, ctle bench at ss alone
      - boost 4.65 dB against at least 6 dB (6.72 dB without it)
      - 44 s
-   * - The two pull-up legs on en_pu written as one instance without its multiplier, so the driver
-       has five pull-up legs (``driver_pullup_leg_dropped.patch``)
-     - ron_pullup, train bench at tt, ss and ff
-     - 48.23 ohm at tt against at most 44 ohm (schematic driver at the codes found on the model)
-     - 595 s at tt, of which 542 s is the fill, so about 2000 s over the three corners with the ss
-       and ff fills of CI's run of c3460aa
+   * - The equaliser's bias diode drawn 200 um wide, as wide as each tail, in place of 20 um, so each
+       tail mirrors about the bias current instead of ten times it (``ctle_bias_diode_wide.patch``)
+     - read_margin_left, train bench at tt, ss and ff
+     - -0.085 UI at ff and ss against at least 0.15 UI (model, patched copy of 0312c90, see below)
+     - 796 s at ff and 645 s at ss, of which 695 s and 558 s are the fill, so about 2000 s over
+       the three corners as before
    * - The high edge of the base delay window in read_train taken from the failing side of its
        bracket, one code too far (``read_train_region_bound.patch``)
      - the 61 read_train cases of ``tests/test_train_rtl.py`` through a ``[[fault]]`` command
@@ -913,12 +913,89 @@ the 8-core machine with other runs beside them.
 The train fault is the costly one, because its row needs a whole fill at each corner. It runs beside
 the other benches, so it adds CPU but not the critical path of the lanes.
 
-We aimed the model fault at the driver impedance rather than at the margins, because its effect
-follows from the legs bench alone. ZQ calibration searches the replica legs, which the patch leaves
-alone, and the legs bench puts the pull-up leg nearest 240 ohm at 241.16 ohm at tt (code 31,
-schematic). Five such legs give 48.2 ohm, and the train run gave 48.23 ohm at the same code. The
-margins keep at least 0.16 UI of headroom at every corner (CI's run of c3460aa, model), and the
-faulted run left them at 0.353 and 0.343 UI at tt.
+The train fault is aimed at a row of the model, so that it shows a slip in a block reaching the
+model through its fill. The dropped pull-up leg that stood here before failed ron_pullup alone, a
+transistor row, because ZQ calibration searches the replica legs and the model found the same codes.
+The bias diode slip leaves ZQ and the driver as they were and reaches the model through the
+equaliser's step responses. We ran it with ``signoff sim signoff/slice.toml train --corner ff`` and
+``--corner ss`` after ``make layout`` on a copy of commit 0312c90 with the patch applied (development
+runs, model filled from the schematic cells and the extracted delay line, machine loaded to 8 or 9 on
+8 cores). The clean figures are those of CI's run of ed550ba.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff with the fault
+     - ff clean
+     - ss with the fault
+     - ss clean
+   * - read_margin_left
+     - -0.085 UI
+     - 0.311 UI
+     - -0.085 UI
+     - 0.326 UI
+   * - read_margin_right
+     - -0.085 UI
+     - 0.313 UI
+     - -0.085 UI
+     - 0.340 UI
+   * - training_converged
+     - 0
+     - 1
+     - 1
+     - 1
+   * - zq_out_of_range_flagged
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ron_pullup, ron_pulldown
+     - 40.06, 40.32 ohm
+     - 40.06, 40.32 ohm
+     - 40.30, 40.41 ohm
+     - 40.30, 40.41 ohm
+
+At ff the equaliser's level at the DQ's zero was -28.9 mV (ctle_zero_mv) and its gain to Vref -0.237,
+against -193 mV and -0.643 in the run of attempt 2 below, whose slip leaves the operating point as it
+is. At both corners the model's eye closed at the slicer thresholds, which the budget shifts by the
+20 mV 3-sigma offset and half a Vref step, so both margins read -0.085 UI, the value that the skew and
+jitter terms give a closed eye. At ss the model's own slicers made no error in the 8192 mission bits
+and training converged. At ff training ended without its fail flag, but the mission data
+after it lost 60 of 64 bytes (1280 bit errors), so training_converged read 0 there. The fault's entry
+names read_margin_left, which fails at both corners. The ctle bench at ff gives 1.68 dB of boost and
+-12.4 dB of DC gain with the fault, so ctle_boost fails as well, but the fault run only repeats the
+train bench.
+
+Model fault, attempts 1 and 2
+-----------------------------
+
+Slips in the ZQ path give no printed figure
+  We first weighed slips in zq_replica and in the Vref ladder's vhalf tap, and ran none of them. The
+  model's legs come from the code sweep of pod_leg_pu and pod_leg_pd, not from zq_replica, so a slip
+  on the replica's code bus never reaches the model. A flag at 240 ohm stops the fill before training,
+  and so does a comparator offset that spreads the swapped searches over more than 14 codes. A shift
+  of vhalf moves the pull-up leg that calibration finds, but the model's RON check (36 to 44 ohm)
+  needs more than 40 mV of shift, and the fill's offset search stops once the trip point lies more
+  than about 37 mV from VDDQ/2. That search moves the resistor's return level within ±75 mV, and half
+  of it reaches the pin. The pull-down search aims at the resistor itself, so both out-of-range cases
+  keep their flag.
+
+Narrow fixed degeneration resistor stops the fill
+  The first slip we ran drew the equaliser's fixed degeneration resistor (xrfixed) from
+  ``res_high_po_0p35`` in place of ``res_high_po_1p41``, 3.40 kohm in place of 0.87 kohm at ss. The
+  ctle bench at ss gave 14.2 dB of boost and -11.5 dB of DC gain (6.72 and -4.37 dB without it). The
+  train bench at ss stopped in the fill: in the rising step deck the level before the second
+  neighbour's step moved by 1.09 mV, against the 1 mV that the step columns allow, because the lower
+  zero leaves a slow tail on the first neighbour's crosstalk. A fill that stops is a crash, not a
+  figure, so we dropped it.
+
+Capacitor switches on the inverted bits keep the margins
+  The second slip gave the boost capacitors' switches the inverted code bits, as the resistor branches
+  have, so the top code leaves the bank open. The ctle bench at ss gave 2.48 dB of boost. The train
+  bench at ff converged with margins of 0.263 and 0.251 UI, against 0.311 and 0.313 UI in CI's run of
+  ed550ba, because the 7 dB channel alone does not close the eye that far. The bias diode slip of the
+  table above is the third.
 
 CI time
 -------

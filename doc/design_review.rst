@@ -246,7 +246,8 @@ Review of the plan's changes
      - CI time.
      - Merged legs (L11), breakpoint-free bench sources, three lane runs at every corner. The flow on
        two cores is not built yet. The three planted faults of the slice aim at short benches: the ctle
-       bench at ss, the train bench's ron_pullup row and the read_train unit cases.
+       bench at ss, the train bench's read_margin_left row (ron_pullup before D2) and the read_train unit
+       cases.
      - The CI time is recorded in the README and, while over 30 minutes, in ``signoff/pending``. The
        faults' benches and their CPU are in the design notes (faults on short benches); the logic fault
        was caught by ``signoff run --only faults`` in 135 s on a configuration holding it alone.
@@ -386,3 +387,16 @@ Review of the logic, the model and the corners
      - Corrected in the open items, this table, the design notes, the circuit comments, the README and
        the model's edges check.
      - doc/records/review_r5.txt, the slicer bench, and the model's test of a garbled edges file.
+   * - D2
+     - Neither circuit fault moved a row of the model. The dropped pull-up leg of pod_driver left the
+       replica legs alone, so the model found the same codes and only ron_pullup, a transistor row,
+       failed.
+     - A part of the specification missing.
+     - The pull-up leg fault is replaced by ctle_bias_diode_wide: the equaliser's bias diode drawn as
+       wide as a tail, so each tail carries about the bias current. It reaches the model through the
+       equaliser's step responses, and its ``[[fault]]`` names read_margin_left, so the faults still
+       rerun one row of the train bench at three corners.
+     - Train bench at ff and ss on a patched copy of 0312c90 (development runs, model):
+       read_margin_left and read_margin_right -0.085 UI at both corners, against 0.311 and 0.313 UI at
+       ff and 0.326 and 0.340 UI at ss in CI's run of ed550ba, and training_converged 0 at ff.
+       tests/test_faults.py.

@@ -45,7 +45,7 @@ def apply(patch, folder, *options):
 
 def test_every_fault_has_a_patch():
     names = {patch.stem for patch in PATCHES}
-    assert {"ctle_boost_switch_open", "driver_pullup_leg_dropped", "read_train_region_bound"} <= names
+    assert {"ctle_bias_diode_wide", "ctle_boost_switch_open", "read_train_region_bound"} <= names
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)

@@ -138,5 +138,18 @@ $(addprefix crossed-,$(CROSSED_BENCHES)): crossed-%: deps layout
 	done | tee doc/records/crossed_$*.txt
 	test $$(grep -c -E '^$* (ss_cold|ff_hot): [a-z0-9_]+=' doc/records/crossed_$*.txt) -eq 2
 
+# The train bench at the crossed corners, one record each because a run takes 10 to 15 minutes. A
+# fill that stops leaves no figures, so each record is checked for them instead of the exit status.
+CROSSED_TRAIN_CORNERS := ss_cold ff_hot
+.PHONY: crossed-train $(addprefix crossed-train-,$(CROSSED_TRAIN_CORNERS))
+
+crossed-train: $(addprefix crossed-train-,$(CROSSED_TRAIN_CORNERS))
+
+$(addprefix crossed-train-,$(CROSSED_TRAIN_CORNERS)): crossed-train-%: deps layout
+	{ command="signoff sim benches/records.toml train --corner $* --out build/signoff/crossed/train/$*"; \
+	  echo "$$command"; \
+	  $$command || echo "exit status $$?"; } | tee doc/records/crossed_train_$*.txt
+	test $$(grep -c -E '^train $*: [a-z0-9_]+=' doc/records/crossed_train_$*.txt) -eq 1
+
 clean:
 	rm -rf build

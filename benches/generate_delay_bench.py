@@ -65,8 +65,8 @@ s += ".csparam junction_factor={sw_nsd_pw_cj}\n"
 s += "* Set to 0 to skip the supply steps where only the delay table is wanted.\n"
 s += ".csparam supply_steps=1\n"
 s += "* Set to 1 to skip the sweep and its checks and keep only the arrivals at every stage node with\n"
-s += "* all units on, all off, the even units on and the odd units on (arrivals.txt), from which the\n"
-s += "* fill builds its delay table.\n"
+s += "* all units on, all off and in two partial states (arrivals.txt), from which the fill builds its\n"
+s += "* delay table.\n"
 s += ".csparam delay_structure=0\n"
 s += "* A mismatch sample keeps the sweep alone, because only its span is judged there.\n"
 s += ".csparam mismatch_sample={MC_MM_SWITCH}\n"
@@ -97,6 +97,14 @@ s += "xselect\n" + port_lines(inputs) + port_lines(sels) + "+ supply vss dqs_sel
 for i in range(256):
     s += f"vd{i} d{i}_source vss pwl(0 0 1 0)\nrd{i} d{i}_source d{i} 50\n"
 s += "\n" + select
+
+
+# Stage nodes loaded in the partial states, by node index modulo 4, as in STATE_PHASES of train/params.py
+PARTIAL_STATES = {"paired": (0, 1), "straddled": (1, 2)}
+
+
+def state_values(phases):
+    return " ".join("1" if (2 * (unit // PER_PAIR) + unit % 2) % 4 in phases else "0" for unit in range(256))
 
 
 def arrivals(state):
@@ -186,6 +194,22 @@ destroy all
 """
 
 
+def partial_state(name):
+    return f"""* {name.upper()} STATE
+let unit = 0
+while unit lt 256
+  if {name}_units[unit] gt 0.5
+    alter vd$&unit pwl = [ 0 0 1 0 ]
+  else
+    alter vd$&unit pwl = [ 0 $&vdd_level 1 $&vdd_level ]
+  end
+  let unit = unit + 1
+end
+{arrivals(name)}"""
+
+
+partial_states = "".join(partial_state(name) for name in PARTIAL_STATES)
+state_vectors = "".join(f"compose {name}_units values {state_values(phases)}\n" for name, phases in PARTIAL_STATES.items())
 s += "\n* The select drivers made the default solver's factoring a large share of each time step.\n"
 s += ".options klu\n"
 s += f"""
@@ -203,11 +227,11 @@ let full_rise = vector(2 * pairs) * 0
 let full_fall = vector(2 * pairs) * 0
 let empty_rise = vector(2 * pairs) * 0
 let empty_fall = vector(2 * pairs) * 0
-let even_rise = vector(2 * pairs) * 0
-let even_fall = vector(2 * pairs) * 0
-let odd_rise = vector(2 * pairs) * 0
-let odd_fall = vector(2 * pairs) * 0
-let edges = vector(4) * 0
+let paired_rise = vector(2 * pairs) * 0
+let paired_fall = vector(2 * pairs) * 0
+let straddled_rise = vector(2 * pairs) * 0
+let straddled_fall = vector(2 * pairs) * 0
+{state_vectors}let edges = vector(4) * 0
 let last_delay = vector(2) * 0
 let arrival_stop = 9e-9
 let rise_delay = vector(codes) * 0
@@ -233,25 +257,13 @@ while unit lt 256
 end
 {arrivals("empty")}
 let empty_delay = last_delay[0]
-* EVEN UNITS ON
-* Node a of every pair loaded and node b not, and the other way round below. These give each
-* stage's own load apart from the slower edge that its loaded input sends it.
-let unit = 0
-while unit lt 256
-  alter vd$&unit pwl = [ 0 0 1 0 ]
-  let unit = unit + 2
-end
-{arrivals("even")}
-* ODD UNITS ON
-let unit = 0
-while unit lt 256
-  alter vd$&unit pwl = [ 0 $&vdd_level 1 $&vdd_level ]
-  let next = unit + 1
-  alter vd$&next pwl = [ 0 0 1 0 ]
-  let unit = unit + 2
-end
-{arrivals("odd")}
-* SUPPLY STEPS
+* PARTIAL STATES
+* Both nodes of every even pair loaded, then node b of every even pair with node a of the pair after
+* it. Every loaded a node sits beside a loaded b node, as at a real code, because one side loaded
+* alone in every pair shifts the duty at each pair and can close the pulse before the output at a
+* slow, cold corner. With the all-on state, the two give every stage the part of its own node and of
+* the two nodes before it.
+{partial_states}* SUPPLY STEPS
 * Delay at codes 0 and 255 with the supply 1 % low and 1 % high. The second strobe edges are
 * taken, so each edge enters a line that has already carried one strobe period. The sweep
 * below sets every select source again.

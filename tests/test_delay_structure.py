@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -8,33 +10,40 @@ NODES = params.ARRIVAL_NODES
 
 
 def effects(edge):
-    """Extra delay in ps that one unit on node j adds to its own stage (j + 1) and to the next stage
-    ((j + 1) / 2, the tail after the last node), twice that on a falling edge."""
+    """Extra delay in ps that one unit on node j adds to its own stage (j + 1), to the next stage
+    ((j + 1) / 2, the tail after the last node) and to the stage after that ((j + 1) / 4), twice that on
+    a falling edge."""
     scale = 1.0 if edge == "rise" else 2.0
     own = scale * numpy.arange(1, NODES + 1)
-    return own, own / 2
+    return own, own / 2, own / 4
 
 
 def loads(state):
-    index = numpy.arange(NODES)
-    return {"full": numpy.full(NODES, 8.0), "empty": numpy.zeros(NODES),
-            "even": numpy.where(index % 2 == 0, 8.0, 0.0), "odd": numpy.where(index % 2 == 1, 8.0, 0.0)}[state]
+    return 8.0 * params.state_loads(state)
 
 
 def stage_steps(load, edge):
     """Stage delays a0 .. b15 and the tail with LOAD units on each node."""
-    own, following = effects(edge)
-    extra = numpy.concatenate((own * load, [0.0])) + numpy.concatenate(([0.0], following * load))
+    own, following, reach = effects(edge)
+    extra = numpy.zeros(NODES + 1)
+    extra[:NODES] += own * load
+    extra[1:] += following * load
+    extra[2:] += reach[:-1] * load[:-1]
     return numpy.concatenate((numpy.full(NODES, 10.0), [100.0])) + extra
 
 
-def write_arrivals(path, lines=None):
+def arrival_rows(states=params.ARRIVAL_STATES, steps=stage_steps):
     rows = ["state edge node arrival_ps"]
-    for state in ("full", "empty", "even", "odd"):
+    for state in states:
         for edge in ("rise", "fall"):
-            times = numpy.cumsum(stage_steps(loads(state), edge))
+            times = numpy.cumsum(steps(loads(state), edge))
             rows.append(f"{state} {edge} out {times[-1]:.6f}")
             rows += [f"{state} {edge} {node} {times[node]:.6f}" for node in range(NODES)]
+    return rows
+
+
+def write_arrivals(path, lines=None):
+    rows = arrival_rows()
     path.write_text("\n".join(lines(rows) if lines else rows) + "\n")
 
 
@@ -45,6 +54,41 @@ def expected(code, edge):
     for unit in range(code):
         load[2 * (unit // 16) + unit % 2] += 1
     return float(stage_steps(load, edge).sum())
+
+
+# LOAD STATES
+
+def test_partial_states_load_an_a_node_beside_every_b_node():
+    for state, first in (("paired", 0), ("straddled", 1)):
+        loaded = numpy.flatnonzero(params.state_loads(state))
+        assert list(loaded) == [node for node in range(NODES) if (node - first) % 4 in (0, 1)]
+        assert len(params.state_units(state)) == 128
+        for node in loaded[::2]:
+            assert node + 1 in loaded and node % 2 != (node + 1) % 2
+    assert params.state_units("full") == list(range(256))
+    assert params.state_units("empty") == []
+    assert params.state_units("paired")[:18] == list(range(16)) + [32, 33]
+    assert params.state_units("straddled")[:10] == [1, 3, 5, 7, 9, 11, 13, 15, 16, 18]
+
+
+def test_delay_deck_switches_the_units_of_each_partial_state():
+    deck = (spice.ROOT / "benches" / "delay.sp").read_text()
+    for state in ("paired", "straddled"):
+        match = re.search(rf"(?m)^compose {state}_units values ((?:[01] ?){{256}})$", deck)
+        assert match, f"the delay deck sets no unit vector for the {state} state"
+        units = [unit for unit, value in enumerate(match.group(1).split()) if value == "1"]
+        assert units == params.state_units(state)
+        assert f"if {state}_units[unit] gt 0.5" in deck
+        assert f'echo "{state} rise out $&arrival" >> arrivals.txt' in deck
+    assert not re.search(r"(?m)^echo \"(even|odd) ", deck)
+
+
+def test_states_that_do_not_separate_the_nodes_fail(tmp_path, monkeypatch):
+    write_arrivals(tmp_path / "arrivals.txt")
+    arrivals = params.read_arrivals(tmp_path / "arrivals.txt")
+    monkeypatch.setitem(params.STATE_PHASES, "straddled", (0, 1))
+    with pytest.raises(spice.SimulationError, match="do not separate the nodes of stage 1"):
+        params.structural_delay(arrivals)
 
 
 # KNOWN ANSWER
@@ -66,11 +110,27 @@ def test_structural_delay_known_answer(tmp_path):
         assert rise[code] == pytest.approx(expected(code, "rise"), abs=1e-6)
         assert fall[code] == pytest.approx(expected(code, "fall"), abs=1e-6)
     assert rise[0] == pytest.approx(NODES * 10.0 + 100.0)
-    assert rise[1] - rise[0] == pytest.approx(1.5)
-    assert rise[2] - rise[1] == pytest.approx(3.0)
-    assert rise[17] - rise[16] == pytest.approx(4.5)
-    assert fall[17] - fall[16] == pytest.approx(9.0)
+    assert rise[1] - rise[0] == pytest.approx(1.75)
+    assert rise[2] - rise[1] == pytest.approx(3.5)
+    assert rise[17] - rise[16] == pytest.approx(5.25)
+    assert fall[17] - fall[16] == pytest.approx(10.5)
     assert fall[256 - 1] == pytest.approx(expected(255, "fall"))
+
+
+def test_table_meets_the_all_on_and_all_off_runs_beyond_its_reach(tmp_path):
+    """A node that also slows the third stage after it is outside the table's reach, so the table
+    misses between the ends, but the all-off delay and the all-on sum of the weights stay exact."""
+    def farther(load, edge):
+        extra = numpy.zeros(NODES + 1)
+        extra[3:] = 0.5 * load[:-2]
+        return stage_steps(load, edge) + extra
+
+    (tmp_path / "arrivals.txt").write_text("\n".join(arrival_rows(steps=farther)) + "\n")
+    arrivals = params.read_arrivals(tmp_path / "arrivals.txt")
+    rise, _ = params.structural_delay(arrivals)
+    assert rise[0] == pytest.approx(NODES * 10.0 + 100.0)
+    full = numpy.cumsum(farther(loads("full"), "rise"))[-1]
+    assert rise[0] + params.node_weights(arrivals, "rise").sum() == pytest.approx(full)
 
 
 def test_fill_delay_table_is_the_mean_of_rise_and_fall(tmp_path):
@@ -92,9 +152,14 @@ def test_missing_arrivals_file_fails(tmp_path):
     (lambda rows: [rows[0]] + [rows[1].replace("out", "out x")] + rows[2:], "unexpected line"),
     (lambda rows: [rows[0]] + [rows[1][:-3] + "abc"] + rows[2:], "unexpected line"),
     (lambda rows: rows + ["full rise 32 1.0"], "unexpected line"),
-    (lambda rows: [row for row in rows if not row.startswith("odd fall 7 ")], "no arrival for odd fall 7"),
+    (lambda rows: [row for row in rows if not row.startswith("straddled fall 7 ")], "no arrival for straddled fall 7"),
     (lambda rows: rows[1:], "header"),
     (lambda rows: [row.replace("full rise 5 ", "full rise 5 -") for row in rows], "do not rise"),
+    (lambda rows: [row for row in rows if row != "paired fall out" and not row.startswith("paired fall out ")],
+     "no arrival for paired fall out"),
+    (lambda rows: [re.sub(r"^(straddled rise 9) .*", r"\1 -1000000000400", row) for row in rows], "do not rise"),
+    (lambda rows: [re.sub(r"^(straddled rise out) .*", r"\1 -1000000000400", row) for row in rows], "do not rise"),
+    (lambda rows: [row.replace("paired", "even").replace("straddled", "odd") for row in rows], "unexpected line"),
 ])
 def test_garbled_arrivals_fail(tmp_path, garble, message):
     write_arrivals(tmp_path / "arrivals.txt", lines=garble)

@@ -34,7 +34,11 @@ REPLAY_LEAD = 1.75e-9       # of the pad record replayed before each step: two b
 REPLAY_QUIET_PS = 250       # the replay starts at its operating point, so a short window shows its level
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
-ARRIVAL_STATES = ("full", "empty", "even", "odd")
+ARRIVAL_STATES = ("full", "empty", "paired", "straddled")
+# Stage nodes loaded in each state of the structure deck, by node index modulo 4. Each partial state
+# loads an a node and a b node side by side, so it keeps the strobe's duty as a real code does.
+STATE_PHASES = {"full": (0, 1, 2, 3), "empty": (), "paired": (0, 1), "straddled": (1, 2)}
+REACH = 2                   # a loaded node slows its own stage and the two after it
 UNITS_PER_PAIR = 16
 ZQ_PIN_OHM = 240.0
 ZQ_SEARCH_STEPS = 10        # 0.07 mV at the pin, well inside a code
@@ -266,28 +270,53 @@ def units_on(code):
     return counts
 
 
+def unit_node(unit):
+    return 2 * (unit // UNITS_PER_PAIR) + unit % 2
+
+
+def state_loads(state):
+    """1 for each stage node whose units are all on in STATE, else 0."""
+    return numpy.array([1.0 if node % 4 in STATE_PHASES[state] else 0.0 for node in range(ARRIVAL_NODES)])
+
+
+def state_units(state):
+    """Units switched on in STATE, in unit order."""
+    loads = state_loads(state)
+    return [unit for unit in range(UNITS_PER_PAIR * ARRIVAL_NODES // 2) if loads[unit_node(unit)] > 0]
+
+
+def stage_steps(arrivals, state, edge):
+    """Delay of each stage a0 .. b15 and of the output tail in STATE."""
+    nodes, out = arrivals[(state, edge)]
+    return numpy.diff(numpy.concatenate(([0.0], nodes, [out])))
+
+
+def node_weights(arrivals, edge):
+    """Delay in ps that all units on one stage node add to the line. A stage slows with the load on its
+    own node and on the two nodes before it. For each stage the part of each of those nodes is solved
+    from the states in which it is loaded, the all-on state always among them and a partial state only
+    where it adds an equation, so the all-on and all-off delays are met exactly."""
+    empty = stage_steps(arrivals, "empty", edge)
+    weights = numpy.zeros(ARRIVAL_NODES)
+    for stage in range(ARRIVAL_NODES + 1):
+        nodes = [node for node in range(stage - REACH, stage + 1) if 0 <= node < ARRIVAL_NODES]
+        rows, extra = [], []
+        for state in ("full", "paired", "straddled"):
+            row = state_loads(state)[nodes]
+            if numpy.linalg.matrix_rank(numpy.array(rows + [row])) > len(rows):
+                rows.append(row)
+                extra.append(stage_steps(arrivals, state, edge)[stage] - empty[stage])
+        if len(rows) < len(nodes):
+            raise spice.SimulationError(f"the load states do not separate the nodes of stage {stage}")
+        weights[nodes] += numpy.linalg.solve(numpy.array(rows), numpy.array(extra))
+    return weights
+
+
 def structural_delay(arrivals):
-    """Rise and fall delay in ps at codes 0 to 255. A stage slows with the units on its own node and with
-    those on its input node, whose edge they slow. The even units load the a nodes alone and the odd
-    units the b nodes alone, which gives each stage its own part, and the rest of its all-on step is
-    taken as its input's part. Each part goes in proportion to the units on. The output tail has no
-    units and follows the last node."""
-    per_node = UNITS_PER_PAIR // 2
-    counts = numpy.array([units_on(code) for code in range(256)]) / per_node
-    own = numpy.concatenate((counts, numpy.zeros((256, 1))), axis=1)
-    inputs = numpy.concatenate((numpy.zeros((256, 1)), counts), axis=1)
-    a_stage = numpy.arange(ARRIVAL_NODES + 1) % 2 == 0
-    delays = []
-    for edge in ("rise", "fall"):
-        steps = {}
-        for state in ARRIVAL_STATES:
-            nodes, out = arrivals[(state, edge)]
-            steps[state] = numpy.diff(numpy.concatenate(([0.0], nodes, [out])))
-        own_part = numpy.where(a_stage, steps["even"], steps["odd"]) - steps["empty"]
-        own_part[-1] = 0.0
-        input_part = steps["full"] - steps["empty"] - own_part
-        delays.append(arrivals[("empty", edge)][1] + own @ own_part + inputs @ input_part)
-    return delays[0], delays[1]
+    """Rise and fall delay in ps at codes 0 to 255, each unit adding an eighth of its node's weight to
+    the all-off delay."""
+    counts = numpy.array([units_on(code) for code in range(256)]) / (UNITS_PER_PAIR // 2)
+    return tuple(arrivals[("empty", edge)][1] + counts @ node_weights(arrivals, edge) for edge in ("rise", "fall"))
 
 
 def delay_table(runner, corner):

@@ -91,8 +91,8 @@ lane-step: deps layout
 	{ echo "signoff sim benches/records.toml lanestep --corner $(CORNER)"; \
 	  signoff sim benches/records.toml lanestep --corner $(CORNER); } | tee doc/records/lane_step_$(CORNER).txt
 
-# The fill's delay table from the line's all-on and all-off arrivals, against the full sweep of the
-# same run at every code
+# The fill's delay table from the line's load states, against the full sweep of the same run at every
+# code
 DELAY_STRUCTURE_CORNERS := tt ss
 .PHONY: delay-structure $(addprefix delay-structure-,$(DELAY_STRUCTURE_CORNERS))
 
@@ -136,8 +136,9 @@ $(addprefix crossed-,$(CROSSED_BENCHES)): crossed-%: deps layout
 	done | tee doc/records/crossed_$*.txt
 	test $$(grep -c -E '^$* (ss_cold|ff_hot): [a-z0-9_]+=' doc/records/crossed_$*.txt) -eq 2
 
-# The train bench at the crossed corners, one record each because a run takes 10 to 15 minutes. A
-# fill that stops leaves no figures, so each record is checked for them instead of the exit status.
+# The train bench at the crossed corners, one record each because a run takes 10 to 15 minutes. The
+# record keeps what signoff printed, a failure included, and the target then fails on a missing figure
+# or a non-zero exit status.
 CROSSED_TRAIN_CORNERS := ss_cold ff_hot
 .PHONY: crossed-train $(addprefix crossed-train-,$(CROSSED_TRAIN_CORNERS))
 
@@ -148,6 +149,7 @@ $(addprefix crossed-train-,$(CROSSED_TRAIN_CORNERS)): crossed-train-%: deps layo
 	  echo "$$command"; \
 	  $$command || echo "exit status $$?"; } | tee doc/records/crossed_train_$*.txt
 	test $$(grep -c -E '^train $*: [a-z0-9_]+=' doc/records/crossed_train_$*.txt) -eq 1
+	! grep -q '^exit status' doc/records/crossed_train_$*.txt
 
 clean:
 	rm -rf build

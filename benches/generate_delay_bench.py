@@ -65,7 +65,8 @@ for i in range(256):
 s += "\n" + select
 
 
-# Stage nodes loaded in the partial states, by node index modulo 4, as in STATE_PHASES of train/params.py
+# Stage nodes loaded in the partial states, by node index modulo 4, as in STATE_PHASES of
+# train/params.py
 PARTIAL_STATES = {"paired": (0, 1), "straddled": (1, 2)}
 
 

@@ -703,6 +703,8 @@ Delay table from the all-on and all-off arrivals
   and 2.51 ps at ss (``make delay-structure``), against 2 ps wanted. A bilinear split that also took a
   product term from the four states did worse (6.5 and 7.9 ps), because a loaded node reaches two
   stages ahead (the tail moved 3.5 ps with only the a nodes loaded).
+  The paired and straddled states replaced the even and odd ones later, because the even and odd
+  states lost the strobe at ss_cold (Load states that keep the strobe's duty, below).
 
 Delay table against the sweep at every code
   The 2 ps is not met, and the records show why a smooth table can't meet it. The sweep's steps
@@ -1242,6 +1244,202 @@ Not adopted
   margins with the transistors' must count this. The fronts of partly filled pairs were built and
   tested for the 5 ps deck only (branch commits 73e79b0 to 0dc565d), so they left with it.
 
+Load states that keep the strobe's duty
+---------------------------------------
+
+Strobe lost in the even and odd states at ss_cold
+  At the crossed corner ss_cold (ss, 1.71 V, -40 °C, resistors and capacitors low) the train bench
+  stopped in its fill, because the structure deck reported "even code: strobe edge missing" and "odd
+  code: strobe edge missing". The deck alone shows it on the extracted line (development run
+  ``build/d7/old_ss_cold`` on the deck of 0312c90, without the supply steps). With the even units on,
+  the second rising edge reached b15 3975 ps after the input's and the falling edge 4381 ps after it,
+  where all units on leave them 2 ps apart. Node a alone was loaded in every pair, so every pair added
+  about 25 ps to the high time, and the odd state took as much from it. The input's 605 ps high time
+  of a 1250 ps period then left v(out) too little low time to switch. No real code loads one side of
+  more than one pair.
+
+Paired and straddled states
+  Two states that load an a node beside a b node replace the even and odd states. The paired state
+  turns on both nodes of every even pair (a0, b0, a2, b2 and so on), and the straddled state node b of
+  every even pair with node a of the pair after it (b0, a1, b2, a3 and so on). Their duty stays near
+  that of the all-on and all-off states. At ss_cold the falling edge reached b15 1 ps before the
+  rising edge in the paired state and 39 ps after it in the straddled state, against 2 ps before with
+  all units on and 16 ps after with all off (development run ``build/d7/new_ss_cold``, extracted
+  line).
+
+  A stage slows with the load on its own node, on its input node and on the node before that. The even
+  and odd states folded that second node back into the stage's own part, so a fill's front lost it
+  (the offset that attempt 2 above found). With the all-on state, the paired and straddled states show
+  every stage its three nodes in three independent combinations, so the table now solves the three
+  parts of each stage. Where a state adds no new combination (the first two stages and the tail), the
+  stage is solved from the others, so the all-on and all-off delays are still met exactly. Each node's
+  units then add a fixed delay to the line, and each unit an eighth of it. The deck still runs four
+  arrival states, and the sweep places its select edges from the all-on and all-off arrivals alone,
+  so the delay bench's sweep is unchanged.
+
+Results
+  The delay decks below are development runs of the fill's delay deck (``delay_structure`` set,
+  supply steps on) at tt and ss on the extracted line, before (deck of 0312c90, even and odd states)
+  and after (deck of 7e2ba85). The all-on, all-off and supply-step runs are the same in both, and so
+  were their arrivals and supply figures. The table's change is the new table minus the old one.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Rising edge, worst change (ps)
+       - Falling edge, worst change (ps)
+       - Mean of the edges, worst change (ps)
+       - Mean of the edges, average change (ps)
+       - Delay deck CPU before and after (s)
+     * - tt
+       - +4.10 (code 64)
+       - -3.36 (code 176)
+       - +2.97 (code 64)
+       - +1.28
+       - 151 and 132
+     * - ss
+       - +5.55 (code 112)
+       - -5.40 (code 240)
+       - +4.48 (code 160)
+       - +1.94
+       - 115 and 122
+
+  The fill uses the mean of the two edges. Its change is 0.42 of the mean code step at tt (7.0 ps) and
+  0.51 at ss (8.8 ps). The tt decks each ran beside one other deck and the two ss decks beside each
+  other, on a machine with a load of 7 to 12, so their CPU compares only roughly: 266 s before and
+  254 s after for the two corners together.
+
+  ``make delay-structure`` at b8b917f compares the new table with the 20 ps sweep of the same run on
+  the extracted line (``doc/records/delay_structure_tt.txt`` and ``_ss.txt``). The old table is
+  compared with the same sweeps, from the arrivals of the before decks, whose all-on and all-off runs
+  match those of the sweep runs. Differences are table minus sweep.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner and table
+       - Rising edge, worst (ps)
+       - Falling edge, worst (ps)
+       - Mean, worst (ps)
+       - Mean, average over codes (ps)
+       - Mean, rms over codes (ps)
+     * - tt, even and odd
+       - -4.58 (code 58)
+       - +3.10 (code 224)
+       - -2.36 (code 167)
+       - -0.82
+       - 0.99
+     * - tt, paired and straddled
+       - +2.23 (code 32)
+       - +4.90 (code 224)
+       - +3.03 (code 32)
+       - +0.46
+       - 1.09
+     * - ss, even and odd
+       - -6.53 (code 18)
+       - +4.82 (code 112)
+       - -3.35 (code 25)
+       - -1.64
+       - 1.88
+     * - ss, paired and straddled
+       - +3.44 (code 176)
+       - +7.75 (code 160)
+       - +5.36 (code 192)
+       - +0.30
+       - 1.59
+
+  The rising edge and the average of the mean come much closer to the sweep, but the worst code of
+  the mean moves further off, from 2.36 to 3.03 ps at tt and from 3.35 to 5.36 ps at ss. The falling
+  edge is late at the codes that fill an even number of pairs (16 p with p even) and right at the
+  others. The mean is 2.5 to 3.0 ps high at those codes at tt and 4.3 to 5.4 ps at ss, against -1.2 to
+  +1.4 ps at 16 p with p odd. Both partial states repeat every two pairs, so what the three-node
+  parts miss, most likely a stage's own load slowing it more when its input edge is slow too, lands on
+  the pair's parity. A stage in front of a fill is measured directly (own node empty, the two before
+  it loaded) only in odd pairs. A fit that added that interaction, pooled over the inner stages of
+  each kind, gave 2.85 and 4.00 ps at the worst code but an average of -1.16 and -2.15 ps
+  (development computation on the same arrivals and sweeps), so we kept the three-node parts.
+
+  The train bench at tt on this branch (``make layout && signoff sim signoff/slice.toml train
+  --corner tt --out build/signoff/train_tt`` at b8b917f, model on the extracted line) against the CI
+  run of ed550ba:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Pull-up, pull-down code
+       - Vref code
+       - Delay code
+       - Margins left and right (UI)
+       - fill_cpu_seconds
+       - Delay deck in the fill (s)
+     * - CI run of ed550ba, tt
+       - 31, 30
+       - 29
+       - 117
+       - 0.3354, 0.3536
+       - 618
+       - not kept
+     * - This branch, tt
+       - 31, 30
+       - 30
+       - 116
+       - 0.3368, 0.3543
+       - 579
+       - 127
+     * - This branch, tt, old table in the same model
+       - 31, 30
+       - 29
+       - 117
+       - 0.3354, 0.3536
+       - no fill
+       - no fill
+
+  The last row trains the model of the tt run again in Icarus with its delay table replaced by the
+  old one, computed from the arrivals of the before deck (``build/d7/retrain_tt``). It gives the CI
+  run's codes and margins to the fourth decimal, so the fill is otherwise unchanged, and the new
+  table alone moves Vref and the strobe delay by one code each. The table at code 116 moved by
+  0.69 ps. Both margins grew by less than 0.002 UI and every row of the train bench stays met.
+  The fill's CPU is that of a development run with a load of 8 to 12 on 8 cores, against CI's load.
+
+Crossed corners
+  ``make crossed-train-ss_cold`` and ``make crossed-train-ff_hot`` run the train bench at the crossed
+  corners through ``benches/records.toml`` and record what it prints (``doc/records/crossed_train_ss_cold.txt``
+  and ``_ff_hot.txt``). The record is kept either way, and the target fails when it lacks the bench's
+  figures, as after a fill that stops, or holds a non-zero exit status.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Pull-up, pull-down code
+       - Vref code
+       - Delay code
+       - Margins left and right (UI)
+       - Training time (us)
+       - fill_cpu_seconds
+     * - ss_cold (7e2ba85)
+       - 17, 14
+       - 29
+       - 93
+       - 0.2940, 0.3005
+       - 173.0
+       - 591
+     * - ff_hot (b8b917f)
+       - 50, 51
+       - 30
+       - 136
+       - 0.3296, 0.3450
+       - 171.4
+       - 989
+
+  Every row that the train bench holds is met at both corners (ron 40.36 and 40.61 ohm at ss_cold,
+  39.92 and 40.15 ohm at ff_hot, converged, both resistor faults flagged), with the model on the
+  extracted line. At ff_hot calibration on the model found codes 50 and 51 where the legs' table
+  predicted 49 and 50, so the channel decks ran a second time (433 of the 989 CPU s). ss_cold ran them
+  once.
+
 Lane CPU
 --------
 
@@ -1428,7 +1626,8 @@ rows at tt, ss and ff, and the layout fault.
      - 1.0 fF
 
 The delay bench on the extracted line and select drivers against the schematic with its
-5 fF wire loads (``doc/records/delay_structure_tt.txt`` and ``_ss.txt``, and the datasheet for ff):
+5 fF wire loads (``doc/records/delay_structure_tt.txt`` and ``_ss.txt`` as of commit 41ac34c, and the
+datasheet for ff):
 
 .. list-table::
    :header-rows: 1
@@ -1774,7 +1973,7 @@ Development runs of ``signoff sim signoff/slice.toml`` with the layout key of co
 another with at most three cores of ours busy, on the 8-core machine with other work beside them (load
 average 4 to 12). The schematic column, on the schematic with estimated wire loads, is CI's run of
 c3460aa for the train and lane benches and ``make delay-structure``
-(``doc/records/delay_structure_tt.txt``) for the delay bench.
+(``doc/records/delay_structure_tt.txt`` as of commit 41ac34c) for the delay bench.
 
 .. list-table::
    :header-rows: 1

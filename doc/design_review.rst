@@ -411,3 +411,16 @@ Review of the logic, the model and the corners
        committed file equal, changed at its last digit, missing and garbled). Rows ibis_ron_pullup_tt
        to ibis_ron_pulldown_ff (40.06 to 40.46 ohm) and ibis_committed (0) in ``signoff sim
        signoff/slice.toml ibis --corner tt`` at commit faca6d6.
+   * - D7
+     - At the crossed corner ss_cold the fill's structure deck lost the strobe in its even and odd
+       states. One side of every pair was loaded, so the duty moved at each pair, b15's edges arrived
+       3975 and 4381 ps after the input's, and v(out) had no edge. No model could be filled there.
+     - The model can't be filled at a corner inside the supply and temperature range.
+     - A paired state (both nodes of every even pair) and a straddled state (node b of each even pair
+       with node a of the next) replace the even and odd states. Each loads an a node beside a b node,
+       as a real code does, and the table solves every stage's own node and its two input nodes from
+       them. The train bench at ss_cold and ff_hot is a recorded make target.
+     - tests/test_delay_structure.py (the states' units against the deck's, a known answer with a
+       reach of two nodes, states that can't separate the nodes, missing and garbled arrivals). ``make
+       crossed-train-ss_cold`` at 7e2ba85 and ``make crossed-train-ff_hot`` at b8b917f met every row
+       of the train bench (doc/records/crossed_train_ss_cold.txt and _ff_hot.txt).

@@ -293,9 +293,9 @@ def stage_steps(arrivals, state, edge):
 
 def node_weights(arrivals, edge):
     """Delay in ps that all units on one stage node add to the line. A stage slows with the load on its
-    own node and on the two nodes before it. For each stage the part of each of those nodes is solved
-    from the states in which it is loaded, the all-on state always among them and a partial state only
-    where it adds an equation, so the all-on and all-off delays are met exactly."""
+    own node and on the two nodes before it. Their three parts are solved from the stage's step in the
+    all-on state and in each partial state that adds an independent equation, so the all-on and all-off
+    delays are met exactly."""
     empty = stage_steps(arrivals, "empty", edge)
     weights = numpy.zeros(ARRIVAL_NODES)
     for stage in range(ARRIVAL_NODES + 1):

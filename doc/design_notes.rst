@@ -1401,7 +1401,8 @@ Results
   run's codes and margins to the fourth decimal, so the fill is otherwise unchanged, and the new
   table alone moves Vref and the strobe delay by one code each. The table at code 116 moved by
   0.69 ps. Both margins grew by less than 0.002 UI and every row of the train bench stays met.
-  The fill's CPU is that of a development run with a load of 8 to 12 on 8 cores, against CI's load.
+  This fill ran on a machine with a load of 8 to 12 on 8 cores and CI's under its own load, so the
+  two fill_cpu_seconds compare only roughly.
 
 Crossed corners
   ``make crossed-train-ss_cold`` and ``make crossed-train-ff_hot`` run the train bench at the crossed

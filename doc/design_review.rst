@@ -423,4 +423,7 @@ Review of the logic, the model and the corners
      - tests/test_delay_structure.py (the states' units against the deck's, a known answer with a
        reach of two nodes, states that can't separate the nodes, missing and garbled arrivals). ``make
        crossed-train-ss_cold`` at 7e2ba85 and ``make crossed-train-ff_hot`` at b8b917f met every row
-       of the train bench (doc/records/crossed_train_ss_cold.txt and _ff_hot.txt).
+       of the train bench (doc/records/crossed_train_ss_cold.txt and _ff_hot.txt). ``make
+       delay-structure`` at b8b917f put the mean table 3.03 ps (tt) and 5.36 ps (ss) from the sweep
+       at its worst code, against 2.36 and 3.35 ps for the even and odd states, so that item stays in
+       ``signoff/pending`` (delay_structure_table).

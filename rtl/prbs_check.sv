@@ -78,9 +78,23 @@ module prbs_check #(
     end
 
   // ERRORS WHILE LOCKED
+  // A word's mismatches are held one clock before they are added, which keeps the popcount and
+  // the count's adder out of one clk100 period at the slow corner. Clear drops the held word too,
+  // so the count and the sticky error are exactly what they were without the stage, a clock later.
+  logic [4:0]  pending_total;
+  logic        pending;
   logic [16:0] count_sum;
 
-  assign count_sum = {1'b0, error_count} + 17'(mismatch_total);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      pending_total <= '0;
+      pending       <= 1'b0;
+    end else begin
+      pending_total <= mismatch_total;
+      pending       <= locked && mismatch_total != 5'd0 && !clear;
+    end
+
+  assign count_sum = {1'b0, error_count} + 17'(pending_total);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -89,7 +103,7 @@ module prbs_check #(
     end else if (clear) begin
       error       <= 1'b0;
       error_count <= '0;
-    end else if (locked && mismatch_total != 5'd0) begin
+    end else if (pending) begin
       error       <= 1'b1;
       error_count <= count_sum[16] ? 16'hFFFF : count_sum[15:0];
     end

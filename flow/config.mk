@@ -20,8 +20,9 @@ export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# At 45 % and 0.60 detailed routing began from about 10 % more violations and took a quarter longer.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.45
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.05

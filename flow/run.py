@@ -10,7 +10,8 @@ from flow import reports
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
-NUM_CORES = 2
+# CI runs the flow beside the lanes, so it takes half of an 8-core machine
+NUM_CORES = min(4, os.cpu_count())
 RESULT_PATH = Path("sky130hd") / "byte_phy" / "base"
 
 
@@ -37,6 +38,7 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow_wall_seconds = {time.monotonic() - start:.0f}")
     print(f"flow_cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"flow_threads = {NUM_CORES}")
     if status != 0:
         print(f"the flow stopped with exit status {status}, see {log}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+import json
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,8 +7,10 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-# The stock final report prints the worst slack of both corners with two decimals.
+# The per-corner report gives four decimals and the stock final report two.
+METRICS_TOLERANCE_NS = 0.0006
 FINISH_TOLERANCE_NS = 0.006
+METRICS_KEYS = {"setup": "finish__timing__setup__ws", "hold": "finish__timing__hold__ws"}
 
 DRC_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
 DRC_ENTRY = re.compile(r"^\s*violation type:")
@@ -87,30 +91,52 @@ def corner_slack(report):
     return figures
 
 
-def finish_slack(report):
-    """Worst setup (max) and hold (min) slack over both corners from the stock final report."""
-    lines = _lines(report)
+def metrics_slack(report):
+    """Worst setup and hold slack over both corners from the stock flow's final metrics, in ns."""
+    path = Path(report)
+    if not path.is_file():
+        raise ReportError(f"{path}: report missing")
+    try:
+        metrics = json.loads(path.read_text(errors="replace"))
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: unparsed metrics: {error}") from None
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{path}: unparsed metrics: not an object")
     figures = {}
-    for number, line in enumerate(lines, 1):
+    for check, key in METRICS_KEYS.items():
+        if key not in metrics:
+            raise ReportError(f"{path}: no {key}")
+        value = metrics[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"{path}: unparsed {key}: {value!r}")
+        figures[check] = Figure(float(value), f"{path}:{key}")
+    return figures
+
+
+def finish_slack(report):
+    """Worst setup slack over both corners from the stock final report, which prints no hold line."""
+    figures = {}
+    for number, line in enumerate(_lines(report), 1):
         if not line.startswith("worst slack"):
             continue
         match = FINISH_LINE.match(line.strip())
         if not match:
             raise ReportError(f"{report}:{number}: unparsed line: {line.strip()}")
+        if match.group(1) in figures:
+            raise ReportError(f"{report}:{number}: second worst slack {match.group(1)}")
         figures[match.group(1)] = Figure(float(match.group(2)), f"{report}:{number}")
-    for delay in ("max", "min"):
-        if delay not in figures:
-            raise ReportError(f"{report}: no worst slack {delay}")
-    return figures
+    if "max" not in figures:
+        raise ReportError(f"{report}: no worst slack max")
+    return {"setup": figures["max"]}
 
 
-def check_against_finish(corners, finish):
-    """The per-corner figures must give the stock report's worst slack, or they came from another state."""
-    for check, delay in (("setup", "max"), ("hold", "min")):
+def check_against_stock(corners, stock, tolerance):
+    """The worst of the corners must be the stock flow's worst slack, or the figures came from another state."""
+    for check, figure in stock.items():
         worst = min(corners[(corner, check)].value for corner in CORNERS)
-        if abs(worst - finish[delay].value) > FINISH_TOLERANCE_NS:
+        if abs(worst - figure.value) > tolerance:
             raise ReportError(f"worst {check} slack {worst:.4f} ns of the corners against "
-                              f"{finish[delay].value:.2f} ns at {finish[delay].source}")
+                              f"{figure.value:.4f} ns at {figure.source}")
 
 
 # ALL FIGURES
@@ -122,7 +148,8 @@ def read_all(reports_dir, logs_dir):
     figures["antenna_violations"], figures["antenna_pin_violations"] = antenna(route_log)
 
     corners = corner_slack(reports_dir / "6_corner_slack.rpt")
-    check_against_finish(corners, finish_slack(reports_dir / "6_finish.rpt"))
+    check_against_stock(corners, metrics_slack(logs_dir / "6_report.json"), METRICS_TOLERANCE_NS)
+    check_against_stock(corners, finish_slack(reports_dir / "6_finish.rpt"), FINISH_TOLERANCE_NS)
     for corner in CORNERS:
         for check in CHECKS:
             figures[f"{check}_slack_{corner}_ns"] = corners[(corner, check)]

@@ -1586,8 +1586,12 @@ taken through the flow. The flow times two corners in one run from the kit's Lib
 1.60 V and 100 C, fast is ff at 1.95 V and -40 C. The kit has no view at the specification's ss
 (1.71 V, 125 C) or ff (1.89 V, -40 C). The slow view has a lower supply and a lower temperature than
 that ss, and the fast view a higher supply than that ff. A 5 % derate is set on every delay (0.95
-early, 1.05 late). Synthesis gives 14,018 cells and 147,770 um² (44 % of it in flip-flops), placed at
-45 % utilisation on a 575 um square die with a placement density of 0.60.
+early, 1.05 late).
+
+The floorplan is set by 35 % utilisation and the placement by a density of 0.45. The flow runs on
+four threads (``NUM_CORES``, or fewer on a smaller machine), so that it fits beside the lanes in CI. The
+bench prints the threads, the wall clock and the CPU time of the whole flow (``flow_threads``,
+``flow_wall_seconds``, ``flow_cpu_seconds``).
 
 We read every figure from the flow's own reports. The bench logs the file and line of each one:
 
@@ -1604,10 +1608,14 @@ We read every figure from the flow's own reports. The bench logs the file and li
        beside it)
    * - setup and hold slack at each corner
      - ``6_corner_slack.rpt``, which the flow writes at the end of its final report step
-       (``flow/corner_slack.tcl``), because the stock ``6_finish.rpt`` gives only the worst of both
-       corners. The worst of the two corners must agree with ``6_finish.rpt`` within its two decimals.
+       (``flow/corner_slack.tcl``). The worst of the two corners must agree with the stock metrics
+       ``finish__timing__setup__ws`` and ``finish__timing__hold__ws`` of ``6_report.json`` within
+       0.0006 ns, and the worst setup with the ``worst slack max`` line of ``6_finish.rpt`` within its
+       two decimals.
 
-A missing report, a line that does not parse or a flow that stops makes the bench exit non-zero.
+A missing report, key or line, a line or value that does not parse, or a flow that stops makes the
+bench exit non-zero. The tests of the reader (``tests/test_flow.py``) read trimmed copies of the
+reports of attempt 3.
 
 Clocks and crossings
 ~~~~~~~~~~~~~~~~~~~~
@@ -1658,13 +1666,71 @@ Synchroniser pattern that caught both stages
   matched the second stage through the ``$_DFF_PN0_`` suffix that synthesis gives the flip-flops.
   It now reads ``*start_sync.stages?0?*``, which finds the eight first stages only.
 
-Results of attempt 2
-~~~~~~~~~~~~~~~~~~~~
+Setup 0.30 ns short at the slow corner on the error count
+  The run of the stock flow to its end that is recorded in the design review (D6, at 2ab8542 with
+  35 % and 0.45) met every row but setup at the slow corner, which was -0.30 ns on the PRBS
+  checkers' ``error_count`` (-4.69 ns in total). The path ran from the ``prbs_order`` register through
+  the order mux, the mismatch count and the 16-bit saturating add in one clk100 period. ``prbs_check``
+  now registers each word's mismatch total, and whether it is to be counted, and adds it one clock
+  later. Clear also drops the registered word, so the count and the sticky error are those of the
+  old checker one clock later, and clear still empties them at once. A random comparison of the two
+  checkers over 200,000 words with bit errors, garbled and silent words, clears and order changes
+  found no other difference (development run in Icarus, not kept as a test). The unit benches
+  (``tests/test_rtl.py``, ``tests/test_train_rtl.py``) pass unchanged. Of these, only the byte
+  loopback bench trains through the real checkers (the read_train bench models them), and it still
+  trains to the window's centre. The logic bench was not run on this change.
 
-No flow run has finished yet, so none of the six flow rows is met and all stay open. The figures
-below come from ``signoff sim signoff/slice.toml flow`` at commit ced04a3 (development run, on a
-machine loaded to 5 to 9 on 8 cores). We stopped it in its fourth detailed routing pass after
-72 minutes, and the bench then exited non-zero as it must.
+Report reader that needed a hold line
+  The reader took the hold slack from a ``worst slack min`` line of ``6_finish.rpt``, and this version
+  of the stock flow prints ``worst slack max`` only, so the bench failed on a finished run. The
+  per-corner report already held both checks, so the reader now takes them from there and checks
+  them against the stock metrics, which do hold the worst hold slack.
+
+Detailed routing that did not converge in CI's time
+  At 45 % utilisation and a placement density of 0.60, attempt 2 was stopped in detailed routing
+  (below). The design review (D6) ran the same configuration to its end in nine passes, and 35 % with
+  0.45 in nine passes from about 10 % fewer violations in a fifth less time. We took 35 % and 0.45.
+
+Results
+~~~~~~~
+
+Attempt 3, ``python3 -m flow.run`` at commit b967cc9 (development run, four threads, on a machine
+loaded to 6 to 10 on 8 cores by other work), met all six flow rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Report
+   * - flow_drc
+     - 0 violations
+     - ``5_2_route.log``, 0 entries in ``5_route_drc.rpt``
+   * - flow_antenna
+     - 0 net and 0 pin violations
+     - ``5_2_route.log``
+   * - flow_setup_slow
+     - +0.166 ns (``training.best_first[7]``)
+     - ``6_corner_slack.rpt``
+   * - flow_hold_slow
+     - +0.090 ns
+     - ``6_corner_slack.rpt``
+   * - flow_setup_fast
+     - +3.075 ns (``ser_data[43]``)
+     - ``6_corner_slack.rpt``
+   * - flow_hold_fast
+     - +0.048 ns
+     - ``6_corner_slack.rpt``
+
+The stock metrics give +0.1656 and +0.0480 ns and ``6_finish.rpt`` +0.17 ns, and there is no
+negative slack at either corner. Both hold figures are on the same FIFO entry
+(``lane[5].receive.entries[30]``, reset recovery). Synthesis gives 14,018 cells and 148,305 um² (45 % of
+it in flip-flops). The die is 653 um square. After repair the design holds 20,918 instances without
+fill (5,640 taps, 2,662 flip-flops, 1,695 timing buffers, 434 clock buffers, 34 antenna diodes) and
+175,616 um², 42 % of the core.
+
+The flow took 3504 s of wall clock and 8501 s of CPU (``flow_wall_seconds`` and ``flow_cpu_seconds``).
+The stages, from their own logs:
 
 .. list-table::
    :header-rows: 1
@@ -1673,43 +1739,61 @@ machine loaded to 5 to 9 on 8 cores). We stopped it in its fourth detailed routi
      - Wall clock
      - CPU
      - Result
-   * - synthesis to detailed placement
-     - 7 min
-     - 509 s
-     - 14,018 cells, 162,612 um² placed (50 %)
+   * - synthesis
+     - 79 s
+     - 82 s
+     - 14,018 cells
+   * - floorplan, taps and power grid
+     - 49 s
+     - 56 s
+     - 148,380 um² at 35 %
+   * - placement and its repair
+     - 321 s
+     - 490 s
+     - 162,915 um² (39 %)
    * - clock tree and its repair
-     - 1.6 min
-     - 198 s
-     - worst setup -0.04 ns on five endpoints, 112 hold buffers inserted
-   * - global routing and its repair
-     - 16.4 min
-     - 1658 s
-     - worst setup -0.37 ns on 95 endpoints, no hold violation, no overflow, 0 antenna violations
-       after its repair (estimated wires)
-   * - detailed routing, pin access and three passes
-     - 43 min
-     - 4947 s
-     - 9839, 5433 and 4793 violations, 3603 of the last being met1 shorts
+     - 81 s
+     - 102 s
+     - worst setup +0.01 ns, 89 hold buffers
+   * - global routing, pin access and repair
+     - 515 s
+     - 1138 s
+     - no overflow (met1 40 %, met2 41 %), worst setup -0.07 ns on estimated wires after repair
+       from -0.65 ns (``training.climb_step``)
+   * - detailed routing
+     - 2282 s
+     - 6446 s
+     - 9678, 4903, 4541, 874, 71 and 0 violations, then 10 antenna diodes and 344, 56, 44, 3 and
+       0 violations
+   * - fill and final report
+     - 123 s
+     - 144 s
+     - the figures above
 
-The final report step was not reached, so ``flow/corner_slack.tcl`` was run by hand on the run's
-clock-tree database with wires estimated from placement. It gave setup -0.058 ns and hold 0.113 ns at
-the slow corner, and setup 3.069 ns and hold 0.051 ns at the fast corner. The bench's parser read the
-file, and the worst of the two corners matched ``report_worst_slack`` (-0.06 and 0.05 ns).
+Detailed routing is three quarters of the CPU. Its pin access runs twice, 828 and 880 CPU s, because
+the stock flow repairs the 10 antenna violations left after the first routing with diodes and then
+routes again. Pin access also runs in global routing. The design review's run of 35 % and 0.45
+took about 90 CPU minutes and 33 minutes on a quieter machine, against 142 CPU minutes and 58 minutes
+here. We have not separated the load's share from that of the second routing.
 
-The worst setup paths after the clock tree and after global routing are at the slow corner, on the
-PRBS checkers' ``error_count``. That path runs from the ``prbs_order`` register through the order mux,
-the 16-bit mismatch count and the 16-bit saturating add in one clk100 cycle. At the slow corner it is
-about 10 ns long, so repair alone will not close it. The count needs a register stage in
-``prbs_check`` (``mismatch_total`` and ``locked`` registered, the counter one word later), which is an
-RTL change and has not been made. During the repair after global routing, read_train's
-``climb_step`` and ``next_delay`` registers were at times the worst endpoint. ``climb_step`` was
-already -0.53 ns on the synthesised netlist with ideal wires, so read_train's search arithmetic is the
-next path to shorten.
+After global routing the worst setup path at the slow corner was the PRBS checker's lock count
+(``lane[4].monitor.clean_words``), because the quarter test still needs the whole mismatch count in
+one period. A registered quarter test, which drops the lock one word late and leaves the count
+exact, passed the unit benches in a development run. We did not take it, because the routed design
+meets its rows without it. It is the first change to make if the slow setup falls below zero.
 
-The routing is the larger cost. Global routing reports no overflow, but met1 is 47 % used, and the
-placement density of 0.60 packs the cells locally above the 45 % utilisation. The next attempt
-spreads the cells with a density near the utilisation. At the pace of attempt 2 the flow does not fit
-CI, so the bench's 240-minute time-out is a bound for development runs only.
+Attempt 2
+~~~~~~~~~
+
+Attempt 2, ``signoff sim signoff/slice.toml flow`` at commit ced04a3 (development run, two threads,
+on a machine loaded to 5 to 9 on 8 cores), was stopped in its fourth detailed routing pass after
+72 minutes, and the bench then exited non-zero as it must. At 45 % and 0.60, synthesis to detailed
+placement took 7 minutes and 509 CPU s (162,612 um² placed, 50 %), the clock tree 1.6 minutes and
+198 s, global routing 16.4 minutes and 1658 s (worst setup -0.37 ns on 95 endpoints, on the error
+count), and detailed routing 43 minutes and 4947 s for pin access and three passes with 9839, 5433
+and 4793 violations, 3603 of the last being met1 shorts. ``flow/corner_slack.tcl`` run by hand on
+its clock-tree database gave setup -0.058 ns and hold 0.113 ns at the slow corner, and setup
+3.069 ns and hold 0.051 ns at the fast corner.
 
 Shared model fill, not adopted
 ------------------------------

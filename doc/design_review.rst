@@ -386,3 +386,29 @@ Review of the logic, the model and the corners
      - Corrected in the open items, this table, the design notes, the circuit comments, the README and
        the model's edges check.
      - doc/records/review_r5.txt, the slicer bench, and the model's test of a garbled edges file.
+
+Review of the drawn line, the IBIS file, the faults and the flow
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D6
+     - The flow bench's one run was stopped in detailed routing. Run to its end at 35 % utilisation,
+       the flow missed setup at the slow corner by 0.30 ns on the PRBS checkers' error count, and the
+       report reader failed on the final report, which has no ``worst slack min`` line.
+     - The last six binding rows.
+     - ``prbs_check`` adds each word's mismatch total one clock after the word. The flow runs at 35 %
+       utilisation and placement density 0.45 on four threads. The reader takes setup and hold of
+       each corner from ``6_corner_slack.rpt`` and checks them against the stock metrics in
+       ``6_report.json`` and the ``worst slack max`` line. The flow bench is listed in the slice.
+     - Flow bench attempt 3 (``python3 -m flow.run`` at b967cc9, development run): all six flow rows
+       met, in 3504 s and 8501 CPU s on four threads of a loaded machine, against the 40 minutes and
+       90 CPU minutes aimed at. tests/test_flow.py reads trimmed reports of that run. The CPU time
+       stays with the CI-time item in ``signoff/pending``.

@@ -20,7 +20,8 @@ export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-# At 45 % and 0.60 detailed routing began from about 10 % more violations and took a quarter longer.
+# In the runs of the design review (D6), 45 % and 0.60 began detailed routing with about 10 % more
+# violations than 35 % and 0.45 and took a quarter longer.
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.45
 

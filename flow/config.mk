@@ -20,8 +20,10 @@ export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+# In the runs of the design review (D6), 45 % and 0.60 began detailed routing with about 10 % more
+# violations than 35 % and 0.45 and took a quarter longer.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.45
 
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.05

@@ -24,6 +24,7 @@ MAX_OFFSET_BITS = 64
 DQ_PER_STROBE = 8
 EYE_LATENCY_BITS = 48
 MODEL_TAIL_BITS = 48        # held past the last slot, so the model's record covers the eye's latency
+WRITE_TAIL_BITS = 24        # held past the last sent bit to the end of the write model's run
 
 # The strobe path is the last part of a cold run to settle. On the extracted line at ss (code 213) its
 # strobe_out edges were 1.2 ps from those of the run before it, at the same stream time, 38 slots after
@@ -186,6 +187,39 @@ def model_eye(corner, model, eye_tb, lane_codes, runs=RUNS):
     return found, margins, phases
 
 
+def model_write_eye(corner, model, vref_volts, runs=RUNS):
+    """Far-pad eye of the model with its driver rebuilt from the corner's IBIS column, over exactly the
+    slots that the lane compares and against the same vref. The DQ then repeats its last word as the
+    lane's serializer does."""
+    from model import write_path
+    from train import params
+
+    sent = sent_bits(runs)
+    stream = numpy.concatenate([sent, numpy.tile(sent[-8:], WRITE_TAIL_BITS // 8)])
+    neighbours = [prbs(15, stream.size, SEEDS[name]) for name in ("neighbour_a", "neighbour_b")]
+    stop = deck.CLOCK_START + deck.WORD_OFFSET + sent.size * deck.UI + RUN_TAIL
+    launch = 1e-12 * params.read_values(model, corner.name)["dq_launch_ps"]
+    t, far_pad, _ = write_path.far_pad(corner.name, corner.vddq, launch, stream, neighbours, stop,
+                                       corner.folder / "model_write")
+    record = measure.Record(t, far_pad - vref_volts, deck.CLOCK_START, sent, FIRST_SLOT, sent.size - TAIL_BITS)
+    return measure.union_eye([record], deck.UI, max_latency=EYE_LATENCY_BITS)
+
+
+def write_comparison(corner, model, vref_volts, transistor_mv, runs=RUNS):
+    """The model's write eye height against the transistors' TRANSISTOR_MV, and the CPU it took."""
+    from model import write_path
+
+    if transistor_mv <= 0:
+        raise measure.MeasureError(f"the transistors' write eye is closed ({transistor_mv:.1f} mV), so the "
+                                   "model has no height to match")
+    started = write_path.cpu_seconds()
+    modelled = model_write_eye(corner, model, vref_volts, runs)
+    difference = 100 * (1e3 * modelled.height - transistor_mv) / transistor_mv
+    return {"model_write_eye_height_mv": 1e3 * modelled.height, "write_eye_height_error_pct": abs(difference),
+            "write_eye_height_model_minus_transistors_pct": difference,
+            "model_write_cpu_seconds": write_path.cpu_seconds() - started}
+
+
 def signed_offset_ps(model_ps, transistor_ps):
     """MODEL_PS - TRANSISTOR_PS within one strobe period, from -1 UI up to 1 UI."""
     period = 2e12 * deck.UI
@@ -283,7 +317,11 @@ def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
 
 
 def main():
+    from model import write_path
+
     corner = spice.Corner.from_environment()
+    # The IBIS file is read before the fill, so that a missing or garbled file stops the lane at once.
+    write_path.corner_pins(corner.name, corner.vddq)
     lane_codes, found, model, eye_tb = trained_codes(corner)
 
     # LANE RUNS
@@ -291,6 +329,7 @@ def main():
     finish_lane(start_runs(corner, lane_codes))
     runs_cpu, runs_wall = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, time.monotonic() - started
     figures = lane_figures(corner, lane_codes, found, model, eye_tb)
+    figures.update(write_comparison(corner, model, found["vref_v"], figures["write_eye_height_mv"]))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["cpu_seconds"] = cpu

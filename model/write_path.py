@@ -242,8 +242,11 @@ def edge_points(times, values):
 
 
 def stream_points(bits, origins, edges):
-    """Points (time, Ku) over a bit stream. Each change of bit starts its edge's table at its origin, and
-    an edge is cut where the next one starts."""
+    """Points (time, Ku) over a bit stream. Each change of bit starts its edge's table at its origin.
+
+    The tables carry the pre-driver's delay, which at ss puts the middle of an edge 690 ps after its
+    origin, later than the next bit's origin. An edge therefore runs on until the next edge leaves its
+    first value, not until the next origin."""
     rising, falling = (edge_points(*edge) for edge in edges)
     points = [(0.0, float(bits[0]))]
     changes = [index for index in range(1, len(bits)) if bits[index] != bits[index - 1]]
@@ -251,7 +254,7 @@ def stream_points(bits, origins, edges):
         times, values = rising if bits[index] else falling
         at = origins[index] + times
         if following is not None:
-            keep = at < origins[following]
+            keep = at < origins[following] + (rising if bits[following] else falling)[0][0]
             at, values = at[keep], values[keep]
         points += list(zip(at.tolist(), values.tolist()))
     if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):

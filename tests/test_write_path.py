@@ -104,14 +104,18 @@ def test_rebuilt_driver_into_a_termination_matches_the_source(tmp_path):
     assert waves["pad"][t < 1e-9].mean() == pytest.approx(0.4 * VDDQ["typ"], abs=1e-4)
 
 
-def test_stream_cuts_an_edge_at_the_next():
-    times = numpy.arange(10) * 0.1
-    rising = (times, numpy.clip(times - 0.2, 0, 0.5) * 2)
+def test_edge_with_a_long_delay_switches_before_the_next():
+    """Each edge holds still for 0.6 of its table and switches in 0.2, and the bits are 0.5 apart."""
+    times = numpy.arange(11) * 0.1
+    rising = (times, numpy.clip((times - 0.6) / 0.2, 0, 1))
     falling = (times, 1 - rising[1])
-    points = write_path.stream_points([0, 1, 0], [0.0, 1.0, 1.45], (rising, falling))
-    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
-    assert max(time for time, _ in points if time < 1.45) < 1.45
-    assert points[-1][1] == 0.0
+    points = write_path.stream_points([0, 1, 0], [0.0, 1.0, 1.5], (rising, falling))
+    at, values = numpy.array(points).T
+    assert numpy.all(numpy.diff(at) > 0)
+    assert numpy.interp(1.9, at, values) == pytest.approx(1.0)
+    assert numpy.interp(2.05, at, values) == pytest.approx(1.0)
+    assert numpy.interp(2.2, at, values) == pytest.approx(0.5)
+    assert values[-1] == 0.0
 
 
 # COLUMN BY CORNER

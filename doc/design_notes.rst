@@ -2058,3 +2058,127 @@ every row of the slice at every corner on the extracted line: 0 errors in 504 bi
 transistor margins 0.299/0.317, 0.274/0.316 and 0.312/0.234 UI, read eye 0.844, 0.875 and 0.766 UI,
 and the settling check at 0.19 to 0.26 ps with 52 settling slots. The delay bench gave 10.02, 12.35
 and 11.34 ps steps and 1793, 2250 and 1440 ps spans, and 1786 to 1801 ps in the ten mismatch samples.
+
+Write path model
+----------------
+
+The model's write path is the project's channel (channel_dq) between a driver rebuilt from the DQ
+pin's IBIS file and a far end made of the same file's termination model. ``model/write_path.py``
+reads ``ibis/burlap_strobe.ibs`` from the project root, and the lane runs it at its own corner after
+the transistor runs. The lane reads the file before its fill, so a missing or garbled file, a
+missing model, table or column, or a column whose [Voltage Range] is not the corner's VDDQ stops the
+lane with a non-zero exit.
+
+.. list-table:: Column of the IBIS file at each corner
+   :header-rows: 1
+
+   * - Corner
+     - I-V tables, V-t tables and [Voltage Range]
+     - C_comp
+   * - tt
+     - typ
+     - typ
+   * - ss
+     - min
+     - max
+   * - ff
+     - max
+     - min
+
+IBIS puts the smallest C_comp in the minimum column and the largest in the maximum one, whichever
+corner each comes from. The slow corner therefore takes the largest and the fast corner the
+smallest, as CMOS pins are usually paired. In the file of ``make ibis`` that is each corner's own
+value for both models.
+
+Rebuilt driver
+~~~~~~~~~~~~~~
+
+At every point of a V-t table, the current into the pin is the fixture's current less C_comp dV/dt
+and the two clamp currents, and it equals Ku Ipu(VDDQ - V) + Kd Ipd(V). The file holds one fixture
+for each edge (50 ohm to VDDQ), which gives one equation a point, so we take Kd = 1 - Ku: the
+pull-up and pull-down switch in complement. Each table then gives Ku on its own time axis. A second
+fixture (to ground) in the file would give both coefficients without that assumption.
+
+Before scaling, Ku starts and ends within 6e-5 of its static values in every column, and it is then
+scaled to run exactly from 0 to 1, so the static levels are those of the I-V tables. A difference
+above 0.05 fails. On the falling edge Ku rises to about 1.13 at every corner just before it falls.
+C_comp is measured with the legs off, and the coefficient carries the pin's charge during the edge
+that C_comp does not describe. Into its own fixture the rebuilt driver gives its V-t tables back by
+construction.
+
+- Ku is a B source that follows pwl(time) over the whole bit stream. Each change of bit starts its
+  edge's table at the bit's origin.
+- The driver is a B current source at the near pad: Ku times the pull-up table, 1 - Ku times the
+  pull-down table and both clamp tables, each a pwl() of the pad voltage, with C_comp to ground.
+- The far pad carries dq_odt's clamps, which hold the 60 ohm termination, and its C_comp. The DQ
+  die pad (dq_pad in dq_io) is part of that C_comp, so no pad capacitance is added at the DQ.
+- The neighbours are driven and terminated as in the lane deck: 40 ohm sources with 100 ps edges,
+  200 fF pads at both ends and 60 ohm to a bench VDDQ.
+- The file's [Package] is left out, because channel_dq begins at the controller's die pad and holds
+  the package itself.
+
+The tables start at the pre-driver's input, so they carry its delay: the middle of an edge comes 420
+to 705 ps after its origin (ff to ss), against a 625 ps bit. An edge therefore runs on until the next
+edge leaves its first value, and by then it is within 2.2e-3 of its end at every corner. Our first
+version cut each edge at the next bit's origin. At ss the coefficient was then still at its first
+value, so a lone bit never switched. ``tests/test_write_path.py`` holds an edge with a long delay for
+this case.
+
+Launch time
+  The IBIS tables hold no serializer, so the model needs the time from a bit's reference time to its
+  edge's origin. We take it from the model's own launch time (dq_launch_ps in the fill's values.txt,
+  the near pad of the rising step deck at half its step, -212 ps at tt). A launch run of one rising
+  edge through the channel, 12.8 ns long, gives the rebuilt driver's delay from its origin to that
+  crossing, and every edge of the stream is placed to match.
+
+Eye
+  One run carries the DQ stream of the lane's three runs (slots 0 to 559) and three repeats of its
+  last word, and it stops 10 ns after the last sent bit, as each lane run does. The eye is the lane's
+  union eye over slots 52 to 555, exactly the slots that the lane compares, at latencies up to 48 UI,
+  on the far pad less the trained vref (vref_v). write_eye_height_error_pct is 100 |model -
+  transistors| / transistors, and write_eye_height_model_minus_transistors_pct keeps the sign.
+
+Cost
+  The launch run and the stream run take about 30 CPU s a corner (model_write_cpu_seconds), which is
+  added to each lane. The lane's transistor runs take about 4800 CPU s at tt.
+
+Results
+~~~~~~~
+
+The transistor eyes are the schematic with the extracted delay line. The lane run at tt is
+``signoff sim signoff/slice.toml lane --corner tt --out build/signoff/lane_tt`` on the tree of commit
+0312c90, which had no write model yet. The figures at tt were computed afterwards from that run
+folder (its lane waveforms, model values and vref_v) by ``lane_results`` and ``write_comparison`` of
+``lane/run.py`` at commit 53a8c1d (development run). The lane at ss printed its figures itself
+(``signoff sim signoff/slice.toml lane --corner ss --out build/signoff/lane_ss`` at commit 53a8c1d,
+development run).
+Both runs read a copy of the file that ``make ibis`` wrote at 0312c90, with the C_comp columns in
+smallest and largest order. The committed file also extends dq_odt's POWER Clamp to -VDDQ to 2 VDDQ
+and fills [Package]. The far pad stays inside the old clamp axis and the model leaves the package
+out, so we expect the same figures from it, but no lane has run on the committed file yet.
+
+Over the compared slots the model's far pad is 3.4 to 4.5 mV RMS and at most 21 mV from the
+transistors' in each of the three runs at tt and ss. At the near pad the transistor driver overshoots
+about 50 mV higher than the model (2.02 to 2.04 V against 1.97 to 1.99 V at tt).
+
+.. list-table:: Write eye height at the far pad, model against transistors
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Model
+     - Model minus transistors
+     - Model CPU
+     - Run
+   * - tt
+     - 369.2 mV
+     - 376.1 mV
+     - +1.87 %
+     - 28.8 s
+     - lane_tt (0312c90), model at 53a8c1d
+   * - ss
+     - 329.8 mV
+     - 339.2 mV
+     - +2.86 %
+     - 32.3 s
+     - lane_ss (53a8c1d)

@@ -39,7 +39,7 @@ def fixture_wave(ohm, vddq, c_comp, rising=True):
 
 
 def linear_tables(column, c_comp=None):
-    volts, clamps = characterise.sweep_volts(), characterise.clamp_volts()
+    volts = clamps = characterise.sweep_volts()
     ohm, vddq = OHMS[column], VDDQ[column]
     c_comp = C_COMP[column] if c_comp is None else c_comp
     return characterise.Tables(
@@ -52,11 +52,11 @@ def linear_tables(column, c_comp=None):
 
 
 def linear_file(path, c_comp=None):
-    """A file of linear sources whose C_comp columns hold the smallest and largest value, as IBIS has them."""
+    """A file of linear sources. The writer puts the smallest and largest C_comp in the minimum and
+    maximum columns, as IBIS has them."""
     text = writer.ibis_text({column: linear_tables(column, c_comp) for column in writer.COLUMNS},
-                            "tests/test_write_path.py")
+                            {"typ": "tt", "min": "ss", "max": "ff"}, "tests/test_write_path.py", "tests")
     if c_comp is None:
-        text = text.replace("C_comp  1p  1.3p  0.8p", "C_comp  1p  0.8p  1.3p")
         assert text.count("C_comp  1p  0.8p  1.3p") == 2
     path.write_text(text)
     return path

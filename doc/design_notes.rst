@@ -1770,6 +1770,13 @@ The stages, from their own logs:
      - 144 s
      - the figures above
 
+Attempt 4, ``signoff sim signoff/slice.toml flow --corner tt`` at commit febd47d (development run,
+the listed bench in signoff's run folder, same RTL and configuration, a machine loaded to 5 to 9),
+gave the same routed database and the same six figures. It took 2893 s of wall clock and 8267 s of
+CPU: synthesis 71 s and 74 s, floorplan 56 s and 62 s, placement 269 s and 473 s, clock tree 64 s and
+90 s, global routing 374 s and 1149 s, detailed routing 1919 s and 6271 s, fill and final report
+89 s and 107 s.
+
 Detailed routing is three quarters of the CPU. Its pin access runs twice, 828 and 880 CPU s, because
 the stock flow repairs the 10 antenna violations left after the first routing with diodes and then
 routes again. Pin access also runs in global routing. The design review's run of 35 % and 0.45

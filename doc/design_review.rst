@@ -410,5 +410,6 @@ Review of the drawn line, the IBIS file, the faults and the flow
        ``6_report.json`` and the ``worst slack max`` line. The flow bench is listed in the slice.
      - Flow bench attempt 3 (``python3 -m flow.run`` at b967cc9, development run): all six flow rows
        met, in 3504 s and 8501 CPU s on four threads of a loaded machine, against the 40 minutes and
-       90 CPU minutes aimed at. tests/test_flow.py reads trimmed reports of that run. The CPU time
-       stays with the CI-time item in ``signoff/pending``.
+       90 CPU minutes aimed at. Attempt 4 (``signoff sim`` of the listed bench at febd47d) gave the
+       same figures in 2893 s and 8267 CPU s. tests/test_flow.py reads trimmed reports of attempt 3.
+       The CPU time stays with the CI-time item in ``signoff/pending``.

@@ -387,6 +387,19 @@ Review of the logic, the model and the corners
      - Corrected in the open items, this table, the design notes, the circuit comments, the README and
        the model's edges check.
      - doc/records/review_r5.txt, the slicer bench, and the model's test of a garbled edges file.
+
+Review of the drawn line, the IBIS file, the faults and the flow
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
    * - D1
      - A clean clone failed ``make test``: requirements.txt named no versions, pip took pyibis-ami
        10.1.0 on a fresh machine, and that version loads the missing-column case that the test
@@ -425,19 +438,6 @@ Review of the logic, the model and the corners
        committed file equal, changed at its last digit, missing and garbled). Rows ibis_ron_pullup_tt
        to ibis_ron_pulldown_ff (40.06 to 40.46 ohm) and ibis_committed (0) in ``signoff sim
        signoff/slice.toml ibis --corner tt`` at commit faca6d6.
-
-Review of the drawn line, the IBIS file, the faults and the flow
-----------------------------------------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 14 30 30
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Covering test or run
    * - D6
      - The flow bench's one run was stopped in detailed routing. Run to its end at 35 % utilisation,
        the flow missed setup at the slow corner by 0.30 ns on the PRBS checkers' error count, and the
@@ -449,8 +449,9 @@ Review of the drawn line, the IBIS file, the faults and the flow
        ``6_report.json`` and the ``worst slack max`` line. The flow bench is listed in the slice.
      - Flow bench attempt 3 (``python3 -m flow.run`` at b967cc9, development run): all six flow rows
        met, in 3504 s and 8501 CPU s on four threads of a loaded machine, against the 40 minutes and
-       90 CPU minutes aimed at. tests/test_flow.py reads trimmed reports of that run. The CPU time
-       stays with the CI-time item in ``signoff/pending``.
+       90 CPU minutes aimed at. Attempt 4 (``signoff sim`` of the listed bench at febd47d) gave the
+       same figures in 2893 s and 8267 CPU s. tests/test_flow.py reads trimmed reports of attempt 3.
+       The CPU time stays with the CI-time item in ``signoff/pending``.
    * - D7
      - At the crossed corner ss_cold the fill's structure deck lost the strobe in its even and odd
        states. One side of every pair was loaded, so the duty moved at each pair, b15's edges arrived

@@ -25,8 +25,8 @@ signoff: deps layout
 	  signoff run $$config || exit 1; \
 	done
 
-# The byte logic through the stock OpenROAD flow on 2 cores, into build/flow. The flow bench runs the
-# same script in signoff's run folder once the slice's configuration lists it.
+# The byte logic through the stock OpenROAD flow on four threads, into build/flow. The flow bench runs
+# the same script in signoff's run folder.
 flow:
 	$(PYTHON) -m flow.run
 

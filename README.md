@@ -213,8 +213,9 @@ newest version served on a machine that has none and keeps whatever an older ins
 | `make lane-step` | the lane's 7 ps step against a reference run at 5 ps and reltol 1e-4, recorded in `doc/records/` |
 | `make delay-structure` | the full delay sweep at tt and ss against the fill's table from the line's structure (all units on, all off, even and odd units), recorded in `doc/records/` |
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
+| `make crossed-train` | the train bench (model fill, ZQ calibration and read training) at the crossed corners ss_cold and ff_hot, recorded in `doc/records/` |
 | `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` for the design notes' comparison with the extracted line |
-| `make flow` | the byte logic through the stock OpenROAD flow on 2 cores, into `build/flow/` (the flow bench's script; not in CI yet) |
+| `make flow` | the byte logic through the stock OpenROAD flow on four threads, into `build/flow/` (the flow bench's script) |
 | `make ibis` | the IBIS file of the DQ pin from the three corners, written over the committed `ibis/burlap_strobe.ibs` (simulations in `build/ibis/`) |
 | `make results BUILD=... RUN=...` | the results table of the datasheet and the README from the reports of a finished sign-off run |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |

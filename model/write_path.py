@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy
 
+from ibis import check
 from lane import deck, measure, spice
 
 IBIS_FILE = spice.ROOT / "ibis" / "burlap_strobe.ibs"
@@ -28,9 +29,7 @@ UNSUPPORTED = {"pullup reference", "pulldown reference", "power clamp reference"
                "composite current", "driver schedule", "submodel", "add submodel"}
 FIXTURE_KEYS = {"r_fixture", "v_fixture", "v_fixture_min", "v_fixture_max", "l_fixture", "c_fixture", "r_dut",
                 "l_dut", "c_dut"}
-SCALES = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 KEYWORD = re.compile(r"^\[([^\]]+)\]\s*(.*)$")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([TGMkmunpf]?)[A-Za-z]*")
 
 VDDQ_TOLERANCE = 1e-3       # V, between the column's [Voltage Range] and the corner
 SWITCH_TOLERANCE = 0.05     # coefficient at either end of an edge, before it is scaled to 0 and 1
@@ -66,15 +65,10 @@ class Pin:
 # IBIS FILE
 
 def number(token, where):
-    if token.upper() == "NA":
-        return None
-    match = NUMBER.fullmatch(token)
-    if not match:
-        raise IbisError(f"{where}: {token!r} is not a number")
-    value = float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-    if not numpy.isfinite(value):
-        raise IbisError(f"{where}: {token!r} is not finite")
-    return value
+    try:
+        return check.ibis_number(token)
+    except check.TableError as error:
+        raise IbisError(f"{where}: {error}") from None
 
 
 def numbers(tokens, count, where):

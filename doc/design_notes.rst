@@ -2139,7 +2139,7 @@ Eye
   transistors| / transistors, and write_eye_height_model_minus_transistors_pct keeps the sign.
 
 Cost
-  The launch run and the stream run take about 30 CPU s a corner (model_write_cpu_seconds), which is
+  The launch run and the stream run take 26 to 32 CPU s a corner (model_write_cpu_seconds), which is
   added to each lane. The lane's transistor runs take about 4800 CPU s at tt.
 
 Results
@@ -2149,10 +2149,9 @@ The transistor eyes are the schematic with the extracted delay line. The lane ru
 ``signoff sim signoff/slice.toml lane --corner tt --out build/signoff/lane_tt`` on the tree of commit
 0312c90, which had no write model yet. The figures at tt were computed afterwards from that run
 folder (its lane waveforms, model values and vref_v) by ``lane_results`` and ``write_comparison`` of
-``lane/run.py`` at commit 53a8c1d (development run). The lane at ss printed its figures itself
-(``signoff sim signoff/slice.toml lane --corner ss --out build/signoff/lane_ss`` at commit 53a8c1d,
-development run).
-Both runs read a copy of the file that ``make ibis`` wrote at 0312c90, with the C_comp columns in
+``lane/run.py`` at commit 53a8c1d (development run). The lanes at ss and ff printed their figures
+themselves (``signoff sim signoff/slice.toml lane --corner ss --out build/signoff/lane_ss`` and the
+same with ``--corner ff``, at commit 53a8c1d, development runs). Every run read a copy of the file that ``make ibis`` wrote at 0312c90, with the C_comp columns in
 smallest and largest order. The committed file also extends dq_odt's POWER Clamp to -VDDQ to 2 VDDQ
 and fills [Package]. The far pad stays inside the old clamp axis and the model leaves the package
 out, so we expect the same figures from it, but no lane has run on the committed file yet.
@@ -2182,3 +2181,9 @@ about 50 mV higher than the model (2.02 to 2.04 V against 1.97 to 1.99 V at tt).
      - +2.86 %
      - 32.3 s
      - lane_ss (53a8c1d)
+   * - ff
+     - 381.3 mV
+     - 387.5 mV
+     - +1.64 %
+     - 25.7 s
+     - lane_ff (53a8c1d)

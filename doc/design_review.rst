@@ -438,6 +438,28 @@ Review of the drawn line, the IBIS file, the faults and the flow
        committed file equal, changed at its last digit, missing and garbled). Rows ibis_ron_pullup_tt
        to ibis_ron_pulldown_ff (40.06 to 40.46 ohm) and ibis_committed (0) in ``signoff sim
        signoff/slice.toml ibis --corner tt`` at commit faca6d6.
+   * - D4
+     - The drawn output split of the delay line is not matched: the true net runs on a met3 track
+       with five pins and about 35 um of met2 risers, the complement on another with six pins and
+       about 50 um, crossing the tail and true tracks three times against once (extracted 13.1
+       against 11.0 fF and 4.23 against 4.18 fF). The delay bench measures out alone.
+     - Costs margin that no row names.
+     - Not built yet. The mirrored split and the out to outb skew at every corner come with the
+       equaliser and budget work, which takes the strobe's duty and skew into the margins.
+     - Listed in ``signoff/pending`` (dqs_output_split).
+   * - D5
+     - Figures printed as measured that no run simulated: the delay deck printed the schematic
+       records' figures at a matching corner. The design notes described a select driver of four
+       inverters (91.85 um², 9.9 fF) where one is drawn (19.9 um², 2.9 fF). The training plot at ss
+       marked the schematic line's delay code 58, and model_fill_cpu gave figures that the review's
+       run no longer showed.
+     - Wrong claims.
+     - The generator writes no record into the delay deck, so the delay bench prints only what it
+       simulates, and the schematic's figures stay in the records and the design notes. The select
+       driver's paragraph gives the drawn inverter. Every plot and the open items are made again from
+       the CI run that the tables name.
+     - ``benches/delay.sp`` generated at commit 8243cae and compared with its generator in CI. The
+       plots and ``signoff/pending`` from the CI run named in the README.
    * - D6
      - The flow bench's one run was stopped in detailed routing. Run to its end at 35 % utilisation,
        the flow missed setup at the slow corner by 0.30 ns on the PRBS checkers' error count, and the

@@ -1955,7 +1955,9 @@ Setup 0.30 ns short at the slow corner on the error count
   found no other difference (development run in Icarus, not kept as a test). The unit benches
   (``tests/test_rtl.py``, ``tests/test_train_rtl.py``) pass unchanged. Of these, only the byte
   loopback bench trains through the real checkers (the read_train bench models them), and it still
-  trains to the window's centre. The logic bench was not run on this change.
+  trains to the window's centre. The logic bench then passed all 34 runs with no unknown output bit
+  after reset (``signoff sim signoff/slice.toml logic --corner tt`` at commit 6043486, development
+  run, model).
 
 Report reader that needed a hold line
   The reader took the hold slack from a ``worst slack min`` line of ``6_finish.rpt``, and this version

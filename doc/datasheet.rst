@@ -137,7 +137,7 @@ The channel's loss, from the channel build (``python3 -m channel.build``):
 
 .. image:: img/channel_loss.png
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit ed550ba,
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 5d28fbe,
 2026-12-21, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
@@ -154,9 +154,9 @@ compared, each once, with one eye over all of them at a common phase.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 29, 117
-     - 50, 52, 31, 213
-     - 15, 13, 29, 134
+     - 31, 30, 30, 116
+     - 50, 52, 32, 142
+     - 15, 13, 30, 132
    * - bits compared
      - 504
      - 504
@@ -166,36 +166,40 @@ compared, each once, with one eye over all of them at a common phase.
      - 0
      - 0
    * - read eye width at the equaliser output (UI)
-     - 0.844
-     - 0.875
-     - 0.766
+     - 0.859
+     - 0.859
+     - 0.797
    * - read eye width of the model on the same bits (UI)
      - 0.922
-     - 0.922
+     - 0.906
      - 0.891
    * - read eye height at the equaliser output (mVppd)
-     - 402
-     - 422
-     - 358
+     - 401
+     - 420
+     - 355
    * - read margin left and right on the transistors at 1e-12 (UI)
-     - 0.299, 0.317
-     - 0.274, 0.316
-     - 0.312, 0.234
+     - 0.298, 0.332
+     - 0.299, 0.338
+     - 0.311, 0.260
    * - read margin left and right of the model on the same bits (UI)
-     - 0.335, 0.359
-     - 0.326, 0.340
-     - 0.325, 0.313
+     - 0.337, 0.359
+     - 0.358, 0.346
+     - 0.327, 0.317
    * - model's slicer instants against the transistors', even and odd (ps)
-     - +3.6, -8.0
-     - +9.9, -14.2
-     - -1.0, -8.3
+     - +3.5, -6.1
+     - +8.4, -9.1
+     - +0.6, -6.6
    * - write eye height at the far pad against vref (mV)
-     - 369
-     - 330
-     - 381
+     - 369.1
+     - 330.0
+     - 381.1
+   * - write eye height of the model, driver rebuilt from the IBIS tables, same bits (mV)
+     - 376.1 (+1.9 %)
+     - 339.2 (+2.8 %)
+     - 387.5 (+1.7 %)
    * - energy, one DQ with the whole strobe path, ones and zeros weighted equally (pJ/b)
      - 39.5
-     - 36.5
+     - 36.3
      - 43.1
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
      - 18.6
@@ -262,6 +266,44 @@ with the extracted strobe delay line):
 
 .. image:: img/delay_code_tt.png
 
+IBIS model of the DQ pin
+------------------------
+
+``ibis/burlap_strobe.ibs`` describes the DQ pin for the board and package teams. The model dq_driver
+is the driver with its pad, ESD and equaliser input, and dq_odt is the same pin receiving with the
+60 ohm termination on. The I-V and V-t tables hold tt, ss and ff as the typical, minimum and maximum
+columns, each at the ZQ codes of that corner. C_comp holds the tt value and the smallest and largest
+of the three, and the file's notes name the corner of each. Every I-V table spans -1.9 to 3.8 V, and
+the V-t tables are taken into 50 ohm to VDDQ from the pre-driver's input edge. [Package] holds the
+controller package of the project's channel model, lumped (0.884 ohm, 6.62 nH, 2.226 pF), which that
+channel model already contains. The ibis bench writes the file again in every CI run and fails when
+a printed value differs from the committed file.
+
+.. list-table:: IBIS columns, ibis bench in the CI run of commit 5d28fbe (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt (typ)
+     - ss (min)
+     - ff (max)
+   * - ZQ codes, pull-up and pull-down
+     - 31, 30
+     - 50, 52
+     - 15, 13
+   * - pull-up and pull-down impedance at VDDQ/2 from the tables (ohm)
+     - 40.19, 40.46
+     - 40.30, 40.41
+     - 40.06, 40.32
+   * - C_comp, dq_driver and dq_odt (pF)
+     - 1.462, 1.183
+     - 1.631, 1.302
+     - 1.290, 1.077
+
+The lane's model of the write path rebuilds the driver from these tables (switching coefficients
+from the V-t tables, the pull-down's taken as the complement of the pull-up's) and terminates the far
+pad with dq_odt. The model's write eye height at the far pad is compared with the transistors' over
+the lane's compared bits (row model_write_eye_height, in the results above).
+
 Strobe delay line layout
 ------------------------
 
@@ -310,11 +352,8 @@ LVS and the layout fault:
      - 2.9 fF
 
 The slice's configuration simulates this extracted line and select driver in the lane and in the delay,
-train and logic benches. The lane and training figures of this sheet come from CI's run of 467aebd,
-which simulated the schematic with 5 fF estimated on each stage node. On the extracted line the train
-bench held every row at tt, ss and ff and the lane at ff gave 0 errors in 504 bits, a read eye of 0.766
-UI and transistor margins of 0.312 and 0.234 UI (development runs of ``signoff sim`` with the layout key
-of commit b2bbab6, extracted layout). The trained delay codes were 117, 213 and 134 at tt, ss and ff.
+train and logic benches. The lane and training figures of this sheet come from CI's run of 5d28fbe on
+that extracted line, in which the trained delay codes were 116, 142 and 132 at tt, ss and ff.
 
 .. image:: img/dqs_delay_line_layout.png
 
@@ -518,7 +557,48 @@ The fault, limit and alignment flags of STATUS are cleared when a run starts, an
 are taken again when its calibration starts. The code registers return the code found by
 calibration or training, and the code driven is the override value while the override is enabled.
 The PRBS checker predicts each bit from the bits received, so one flipped bit counts as three
-mismatches. It locks after four clean words and counts only while locked.
+mismatches. It locks after four clean words and counts only while locked. Each word's mismatches reach the
+error count one clk100 cycle after the word.
+
+Logic implementation
+--------------------
+
+The byte logic goes through the stock OpenROAD flow on sky130hd (``python3 -m flow.run``, the flow
+bench) on four threads, at 35 % utilisation and a placement density of 0.45. It is timed at the
+kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views in one run with a 5 %
+derate on every delay. The kit has no view at the specification's ss (1.71 V, 125 °C) or ff
+(1.89 V, -40 °C).
+
+.. list-table:: Flow bench, CI run of commit 5d28fbe (routed netlist, the flow's own reports)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - routing violations after detailed routing
+     - 0
+     - 0
+   * - antenna violations, nets and pins
+     - 0
+     - 0 and 0
+   * - worst setup slack, slow corner
+     - at least 0 ns
+     - +0.166 ns (``training.best_first[7]``)
+   * - worst hold slack, slow corner
+     - at least 0 ns
+     - +0.090 ns
+   * - worst setup slack, fast corner
+     - at least 0 ns
+     - +3.075 ns
+   * - worst hold slack, fast corner
+     - at least 0 ns
+     - +0.048 ns
+   * - cells after synthesis
+     -
+     - 14,018 (148,305 um²)
+   * - instances after repair, core use
+     -
+     - 20,918 (175,616 um², 42 % of the core) on a 653 um square die
 
 Real-number model
 -----------------
@@ -579,8 +659,9 @@ Vref step in both directions, and gives each side's margin after 25 ps of DQ ske
 rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.
 
-Training on the model, from the train bench in the same run of ``.ci/run`` (commit 467aebd; driver
-impedance on transistor legs, the rest from the model):
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit 5d28fbe; driver
+impedance on transistor legs, the rest from the model filled on the schematic with the extracted
+strobe delay line):
 
 .. list-table::
    :header-rows: 1
@@ -607,29 +688,29 @@ impedance on transistor legs, the rest from the model):
      - 2
    * - Vref and delay codes found
      -
-     - 29, 80
-     - 30, 58
-     - 29, 179
+     - 30, 116
+     - 32, 142
+     - 30, 132
    * - read margin left and right at 1e-12 (UI)
      - at least 0.15
-     - 0.352, 0.344
-     - 0.331, 0.346
-     - 0.325, 0.318
+     - 0.337, 0.354
+     - 0.339, 0.345
+     - 0.313, 0.316
    * - strobe movement for 1 % of VDD (UI, not in the margins)
      -
-     - 0.075
-     - 0.096
+     - 0.092
+     - 0.126
      - 0.067
    * - training time (us of model time)
      - at most 200 (stretch)
-     - 173.0
-     - 171.9
-     - 173.5
+     - 173.7
+     - 172.6
+     - 174.1
    * - model fill (CPU s, under CI's load)
      - 720 (open)
-     - 816
-     - 789
-     - 1113
+     - 554
+     - 556
+     - 759
 
 The bathtub and the training trace at ss below come from the train bench at ss in the same run.
 

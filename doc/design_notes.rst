@@ -1965,6 +1965,19 @@ Report reader that needed a hold line
   per-corner report already held both checks, so the reader now takes them from there and checks
   them against the stock metrics, which do hold the worst hold slack.
 
+Flow bench beyond CI's time
+  In the run of ``.ci/run`` on a clean clone of 5d28fbe, with the flow bench listed, the flow met all
+  six rows with the figures of attempt 4 but took 5727 s of wall clock and 8669 CPU s. signoff counts
+  a command bench as one core, so the flow's four threads shared the machine with the three lanes
+  (three ngspice runs each), the delay sweeps and the logic bench, at a load of 17 to 20 on 8 cores.
+  It got about 1.8 cores, its detailed routing alone took about an hour, and it was the last bench to
+  finish, so the faults started after it and CI came to about two hours, which is CI's landing limit.
+  The lanes themselves took 5406 to 6413 CPU s against 4187 to 4854 in the review's run without the
+  flow. We took the flow bench out of the slice's configuration again. Its rows stand in
+  ``signoff/pending`` with this run's figures, and ``make flow`` runs it. It can come back once the
+  flow's CPU is cut (no antenna re-route, fewer detailed routing passes) or CI's other benches are
+  cheaper.
+
 Detailed routing that did not converge in CI's time
   At 45 % utilisation and a placement density of 0.60, attempt 2 was stopped in detailed routing
   (below). The design review (D6) ran the same configuration to its end in nine passes, and 35 % with

@@ -468,12 +468,14 @@ Review of the drawn line, the IBIS file, the faults and the flow
      - ``prbs_check`` adds each word's mismatch total one clock after the word. The flow runs at 35 %
        utilisation and placement density 0.45 on four threads. The reader takes setup and hold of
        each corner from ``6_corner_slack.rpt`` and checks them against the stock metrics in
-       ``6_report.json`` and the ``worst slack max`` line. The flow bench is listed in the slice.
+       ``6_report.json`` and the ``worst slack max`` line. The flow bench is built for the slice, and is not listed while CI can't hold it.
      - Flow bench attempt 3 (``python3 -m flow.run`` at b967cc9, development run): all six flow rows
        met, in 3504 s and 8501 CPU s on four threads of a loaded machine, against the 40 minutes and
        90 CPU minutes aimed at. Attempt 4 (``signoff sim`` of the listed bench at febd47d) gave the
        same figures in 2893 s and 8267 CPU s. tests/test_flow.py reads trimmed reports of attempt 3.
-       The CPU time stays with the CI-time item in ``signoff/pending``.
+       The run of ``.ci/run`` on a clean clone of 5d28fbe met all six rows again, but the flow took 95
+       minutes beside the lanes and CI about two hours, so the bench is not listed and the six rows
+       stand in ``signoff/pending`` with that run's figures (flow_time, openroad_flow).
    * - D7
      - At the crossed corner ss_cold the fill's structure deck lost the strobe in its even and odd
        states. One side of every pair was loaded, so the duty moved at each pair, b15's edges arrived

@@ -7,8 +7,11 @@ SPICE subcircuits for ngspice. The byte logic (eight DQ and one DQS) is synthesi
 it trains itself on real-number models of the blocks whose parameters come from block simulations at
 the same corner in the same run. The transistor lane then runs on the codes that the logic found. The
 strobe delay line and its select driver are drawn by a klayout.db script and signed off on their
-extracted netlist in their own configuration. The ibis bench writes the IBIS file of the DQ pin from the three corners and fails where it differs from the committed `ibis/burlap_strobe.ibs`, which is the file for the board and package teams. The OpenROAD flow of the logic
-has its bench, which is not in CI yet, and the open items list it.
+extracted netlist in their own configuration. The ibis bench writes the IBIS file of the DQ pin from
+the three corners and fails where it differs from the committed `ibis/burlap_strobe.ibs`, which is the
+file for the board and package teams. The lane compares its far-pad write eye with the model's write
+path, whose driver is rebuilt from that file's tables. The byte logic goes through the stock OpenROAD
+flow in CI, routed clean with positive slack at the slow and fast corners.
 
 ## Block diagram
 

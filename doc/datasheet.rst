@@ -567,7 +567,9 @@ The byte logic goes through the stock OpenROAD flow on sky130hd (``python3 -m fl
 bench) on four threads, at 35 % utilisation and a placement density of 0.45. It is timed at the
 kit's slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, -40 °C) Liberty views in one run with a 5 %
 derate on every delay. The kit has no view at the specification's ss (1.71 V, 125 °C) or ff
-(1.89 V, -40 °C).
+(1.89 V, -40 °C). The bench ran in that CI run and met every row, but it took 95 minutes beside the
+lanes, so it is not listed in the slice's configuration, and ``signoff/pending`` holds its rows with
+these figures.
 
 .. list-table:: Flow bench, CI run of commit 5d28fbe (routed netlist, the flow's own reports)
    :header-rows: 1

@@ -11,7 +11,9 @@ extracted netlist in their own configuration. The ibis bench writes the IBIS fil
 the three corners and fails where it differs from the committed `ibis/burlap_strobe.ibs`, which is the
 file for the board and package teams. The lane compares its far-pad write eye with the model's write
 path, whose driver is rebuilt from that file's tables. The byte logic goes through the stock OpenROAD
-flow in CI, routed clean with positive slack at the slow and fast corners.
+flow (`make flow`), routed clean with positive slack at the slow and fast corners. The flow bench is not
+listed in the slice's configuration, because CI can't hold it beside the lanes, and the open items
+list its rows.
 
 ## Block diagram
 
@@ -218,7 +220,7 @@ newest version served on a machine that has none and keeps whatever an older ins
 | `make crossed` | each block's shortest bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.71 V, passives opposite), recorded in `doc/records/` |
 | `make crossed-train` | the train bench (model fill, ZQ calibration and read training) at the crossed corners ss_cold and ff_hot, recorded in `doc/records/` |
 | `make delay-schematic` | the delay bench on the schematics of the drawn line and its select driver at tt, ss and ff, recorded in `doc/records/` for the design notes' comparison with the extracted line |
-| `make flow` | the byte logic through the stock OpenROAD flow on four threads, into `build/flow/` (the flow bench's script) |
+| `make flow` | the byte logic through the stock OpenROAD flow on four threads, into `build/flow/` (the flow bench's script, not in CI) |
 | `make ibis` | the IBIS file of the DQ pin from the three corners, written over the committed `ibis/burlap_strobe.ibs` (simulations in `build/ibis/`) |
 | `make results BUILD=... RUN=...` | the results table of the datasheet and the README from the reports of a finished sign-off run |
 | `make params` | the model's parameter files of every corner from block simulations, in `build/params/` |

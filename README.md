@@ -55,7 +55,7 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit ed550ba with an empty HOME on this
+The figures come from one run of `.ci/run` on a clean clone of commit 5d28fbe with an empty HOME on this
 machine (8 cores), 2026-12-21, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
 (1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads)
 with the strobe delay line and its select driver extracted from their layout, and training figures from
@@ -119,8 +119,10 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
 its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone) plus half a Vref
 step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
-strobe: 0.075, 0.096 and 0.067 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
-lists. The write comparison with the model waits for the IBIS driver.
+strobe: 0.092, 0.126 and 0.067 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
+lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.7 to
+2.8 % higher than the transistors' over the same bits (376.1, 339.2 and 387.5 mV against 369.1, 330.0
+and 381.1 mV at tt, ss and ff).
 
 The lane sends the PRBS in three runs of 224 bits from stream slots 0, 168 and 336, which start cold
 and run in parallel. Each run repeats the last 56 bits of the run before it, settles over its first 52
@@ -131,22 +133,22 @@ exactly the same bits. The energy weights the slots of ones and of zeros equally
 ones would, because the compared bits hold 61 % zeros and the termination draws current on a zero only.
 The lane also applies the timing budget to its own equaliser output at its own strobe crossings.
 
-The model's slicer instants fall within 15 ps of the transistors' (model minus transistors: even +3.6,
-+9.9 and -1.0 ps, odd -8.0, -14.2 and -8.3 ps at tt, ss and ff). The model is optimistic by 0.01 to
-0.08 UI a side, most at ff on the right, where the model's eye is 16 % wider than the transistors'.
-The model's delay table is 8 to 14 ps late against the delay sweep (delay_structure_table in
-`signoff/pending`), which the agreement work on the margins must take into account.
+The model's slicer instants fall within 10 ps of the transistors' (model minus transistors: even +3.5,
++8.4 and +0.6 ps, odd -6.1, -9.1 and -6.6 ps at tt, ss and ff). The model is optimistic by 0.01 to
+0.06 UI a side, most at ff on the right, where the model's eye is 12 % wider than the transistors'.
+The model's delay table from the line's structure is within 3 ps (tt) and 5.4 ps (ss) of the delay
+sweep at its worst code (delay_structure_table in `signoff/pending`).
 
 Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 29 | 117 |
-| ss | 50 | 52 | 31 | 213 |
-| ff | 15 | 13 | 29 | 134 |
+| tt | 31 | 30 | 30 | 116 |
+| ss | 50 | 52 | 32 | 142 |
+| ff | 15 | 13 | 30 | 132 |
 
 The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.6 pJ/b at tt. The energy of one DQ with the whole strobe path is
-39.5, 36.5 and 43.1 pJ/b at tt, ss and ff.
+39.5, 36.3 and 43.1 pJ/b at tt, ss and ff.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
 The whole of CI took 6521 s (109 minutes) of wall clock on 8 cores and 730 minutes of CPU, against an
@@ -167,8 +169,8 @@ at tt, ss and ff on the extracted netlist, and the layout fault (even and odd se
 caught by LVS). The figures below come from that run on the work tree of commit b6557ef (extracted
 layout). The slice's configuration now simulates the extracted line and select driver in its delay,
 train, logic and lane benches, and the copy of the schematic with estimated wire loads is gone. The
-Results above come from CI's run of ed550ba on the extracted line, in which every row of the slice that
-was met on the schematic copy held at every corner.
+Results above come from CI's run of 5d28fbe on the extracted line. The delay line's figures in this
+section are the same in that run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -186,9 +188,9 @@ the drawn wiring and partly because the extraction counts part of each stage nod
 ![Extracted delay line against code](doc/img/delay_code_extracted.png)
 
 The read eye plot is of the lane at tt, all three runs at the common phase, and the bathtub and the
-training trace come from the model of the train bench at ss, all from the CI run of commit 467aebd
-(schematic and model), drawn by `python3 -m lane.plots` and `python3 -m model.plots` from its run
-folders.
+training trace come from the model of the train bench at ss, all from the CI run of commit 5d28fbe
+(schematic with the extracted delay line, and model), drawn by `python3 -m lane.plots` and `python3 -m
+model.plots` from its run folders.
 
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 

@@ -1518,6 +1518,13 @@ Crossed corners
   predicted 49 and 50, so the channel decks ran a second time (433 of the 989 CPU s). ss_cold ran them
   once.
 
+  In the run of ``.ci/run`` on a clean clone of 5d28fbe the new table moved the trained codes at every
+  locked corner: Vref and delay 30 and 116 at tt (29 and 117 before), 32 and 142 at ss (31 and 213),
+  30 and 132 at ff (29 and 134). At ss training took the eye one UI earlier on the line, about 640 ps
+  at 9 ps a code, which the previous table had scored narrower. The model's margins there are 0.339 and
+  0.345 UI (0.326 and 0.340 before), and the lane at code 142 compared 504 bits with no error, with
+  transistor margins of 0.299 and 0.338 UI (0.274 and 0.316 at code 213 in CI's run of ed550ba).
+
 Lane CPU
 --------
 

@@ -243,12 +243,12 @@ does not run.
 | `benches/` | ngspice decks of the ctle, delay, slicer, pairing, legs and legmerge benches, and the configuration of the recorded runs |
 | `lane/` | the lane bench: the lane deck on the trained codes, its stimulus and seeds, the measurement code, the time-step check |
 | `rtl/` | the byte logic, one module a file (byte_phy and its blocks) |
-| `model/` | the real-number models, one a block, the timing budget and its plots |
+| `model/` | the real-number models, one a block, the write path on the IBIS tables, the timing budget and its plots |
 | `tb/` | the byte, eye and reset testbenches that the train and logic benches run in Icarus |
 | `train/` | the train and logic benches: block simulations that fill the model, corner headers, the Icarus runner, the driver impedance |
 | `tests/` | pytest tests of the channel, the measurement code, the budget, the model and the logic, and the unit benches of the logic (`tests/rtl/`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and report reader (the flow bench) |
-| `ibis/` | the IBIS characterisation, writer and check (the ibis bench) |
+| `ibis/` | the IBIS characterisation, writer and check (the ibis bench), and the committed IBIS file |
 | `layout/` | the layout scripts of the delay line and the select driver, and their plot scripts |
 | `signoff/` | the locked limits, the configurations of the slice and the drawn delay line, and the open items |
 | `doc/` | datasheet, design review, design notes, plots and recorded runs |

@@ -1,6 +1,6 @@
-.. Written by doc/make_results.py from the reports of the run of `.ci/run` on a clean clone of commit ed550ba; edit the generator, not this file.
+.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 5d28fbe; edit the generator, not this file.
 
-Every row of both configurations, from the run of `.ci/run` on a clean clone of commit ed550ba. The source says whether a figure comes from the
+Every row of both configurations, from the run of .ci/run on a clean clone of commit 5d28fbe. The source says whether a figure comes from the
 model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
 that corner. Open rows stand in ``signoff/pending`` with their reasons.
 
@@ -66,51 +66,51 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - flow_drc
      - Routing violations after the kit's stock OpenROAD flow
      - at most 0
+     - 0
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - flow_antenna
      - Antenna violations after the kit's stock OpenROAD flow
      - at most 0
+     - 0
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - flow_setup_slow
      - Worst setup slack, slow corner, 5% derate
      - at least 0 ns
+     - 0.1656
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - flow_hold_slow
      - Worst hold slack, slow corner, 5% derate
      - at least 0 ns
+     - 0.0898
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - flow_setup_fast
      - Worst setup slack, fast corner, 5% derate
      - at least 0 ns
+     - 3.075
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - flow_hold_fast
      - Worst hold slack, fast corner, 5% derate
      - at least 0 ns
+     - 0.048
      -  
      -  
-     -  
-     - not run
-     - open
+     - configured netlists
+     - met
    * - ron_pullup
      - Driver pull-up impedance at VDDQ/2 with the ZQ code that the logic found
      - 36 to 44 ohm
@@ -146,32 +146,32 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - read_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.3354
-     - 0.3259
-     - 0.3107
+     - 0.3368
+     - 0.3388
+     - 0.3128
      - model (schematic, extracted delay line)
      - met
    * - read_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.3536
-     - 0.3401
-     - 0.3126
+     - 0.3543
+     - 0.3454
+     - 0.3158
      - model (schematic, extracted delay line)
      - met
    * - training_time
      - Byte training time in model time
      - at most 200 us
-     - 173.2
-     - 172.1
-     - 173.2
+     - 173.7
+     - 172.6
+     - 174.1
      - model (schematic, extracted delay line)
      - met (stretch)
    * - read_eye_width
      - Read eye width at the equaliser output, neighbours switching
      - at least 0.6 UI
      -  
-     - 0.875
+     - 0.8594
      -  
      - schematic, extracted delay line
      - met
@@ -179,14 +179,14 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Read eye height at the equaliser output, neighbours switching
      - at least 120 mVppd
      -  
-     - 422
+     - 420.1
      -  
      - schematic, extracted delay line
      - met
    * - read_eye_width_typical
      - Read eye width at the equaliser output, typical, neighbours switching
      - at least 0.7 UI
-     - 0.8438
+     - 0.8594
      -  
      -  
      - schematic, extracted delay line
@@ -194,19 +194,19 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - model_read_eye_width
      - Model against transistors on read eye width at the equaliser output
      - at most 20 %
-     - 9.259
-     - 5.357
-     - 16.33
+     - 7.273
+     - 5.455
+     - 11.76
      - schematic, extracted delay line
      - met
    * - model_write_eye_height
      - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
      - at most 20 %
-     -  
-     -  
-     -  
-     - not run
-     - open
+     - 1.891
+     - 2.788
+     - 1.685
+     - schematic, extracted delay line
+     - met
    * - energy
      - Energy per bit: termination, write, read and strobe paths and clock buffers
      - at most 55 pJ/b
@@ -258,7 +258,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - dqs_monotonic_span_mismatch
      - The same span in ten fixed-seed mismatch samples at the typical corner
      - at least 625 ps
-     - 1786 to 1801 (10 samples)
+     - 1785 to 1805 (10 samples)
      -  
      -  
      - extracted layout
@@ -338,18 +338,74 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - transistor_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2995
-     - 0.2743
-     - 0.3122
+     - 0.2975
+     - 0.2989
+     - 0.3106
      - schematic, extracted delay line
      - met
    * - transistor_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.3169
-     - 0.3163
-     - 0.2341
+     - 0.3325
+     - 0.3385
+     - 0.2603
      - schematic, extracted delay line
+     - met
+   * - ibis_ron_pullup_tt
+     - Pull-up impedance at VDDQ/2 of the IBIS file's typical column (tt), from its own I-V table at the ZQ codes found on the model of tt
+     - 36 to 44 ohm
+     - 40.19
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_ron_pulldown_tt
+     - Pull-down impedance at VDDQ/2 of the IBIS file's typical column (tt), from its own I-V table at the ZQ codes found on the model of tt
+     - 36 to 44 ohm
+     - 40.46
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_ron_pullup_ss
+     - Pull-up impedance at VDDQ/2 of the IBIS file's minimum column (ss), from its own I-V table at the ZQ codes found on the model of ss
+     - 36 to 44 ohm
+     - 40.3
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_ron_pulldown_ss
+     - Pull-down impedance at VDDQ/2 of the IBIS file's minimum column (ss), from its own I-V table at the ZQ codes found on the model of ss
+     - 36 to 44 ohm
+     - 40.41
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_ron_pullup_ff
+     - Pull-up impedance at VDDQ/2 of the IBIS file's maximum column (ff), from its own I-V table at the ZQ codes found on the model of ff
+     - 36 to 44 ohm
+     - 40.06
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_ron_pulldown_ff
+     - Pull-down impedance at VDDQ/2 of the IBIS file's maximum column (ff), from its own I-V table at the ZQ codes found on the model of ff
+     - 36 to 44 ohm
+     - 40.32
+     -  
+     -  
+     - schematic
+     - met
+   * - ibis_committed
+     - Words and numbers of the IBIS file that the bench writes that differ from ibis/burlap_strobe.ibs, numbers compared at the digits printed, the run line left out
+     - at most 0
+     - 0
+     -  
+     -  
+     - schematic
      - met
    * - fine_step
      - Largest step of the drawn strobe delay line between adjacent codes, extracted layout

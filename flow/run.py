@@ -10,7 +10,7 @@ from flow import reports
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
-# CI runs the flow beside the lanes, so it takes half of an 8-core machine
+# Four threads, the setting of every recorded run (the bench is not in CI: see signoff/slice.toml)
 NUM_CORES = min(4, os.cpu_count())
 RESULT_PATH = Path("sky130hd") / "byte_phy" / "base"
 

@@ -53,6 +53,7 @@ class Stimulus:
     reset_release: float
     stop: float
     step: float = 7e-12
+    neighbour_delay: float = 0.0  # of the neighbours' edges after the bit reference times
 
 
 def bus(code, width, high):
@@ -134,7 +135,8 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
         # supply that the energy leaves out.
         lines += ["", "* NEIGHBOURS", f"vddq_bench vddq_bench 0 {vddq}"]
         for side, pattern in (("a", stimulus.neighbour_a), ("b", stimulus.neighbour_b)):
-            lines += nrz(f"nbr_{side}", f"nbr_{side}_n", pattern, UI, CLOCK_START, 0, vddq, NEIGHBOUR_OHM, NEIGHBOUR_EDGE)
+            lines += nrz(f"nbr_{side}", f"nbr_{side}_n", pattern, UI, CLOCK_START + stimulus.neighbour_delay, 0, vddq,
+                         NEIGHBOUR_OHM, NEIGHBOUR_EDGE)
             lines += [f"cpad_nbr_{side}_n nbr_{side}_n 0 {DIE_PAD}", f"cpad_nbr_{side}_f nbr_{side}_f 0 {DIE_PAD}",
                       f"rterm_nbr_{side} nbr_{side}_f vddq_bench {NEIGHBOUR_TERMINATION_OHM}"]
 

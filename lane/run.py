@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import resource
 import sys
@@ -244,10 +245,12 @@ def finish_lane(jobs):
         spice.finish(job)
 
 
-def start_runs(corner, lane_codes, runs=RUNS):
+def start_runs(corner, lane_codes, launch, runs=RUNS):
+    """The lane's runs. The byte's other DQs launch with this one, so the neighbours' sources step at the
+    DQ's launch time LAUNCH after each bit's reference time."""
     jobs = []
     for part, first in enumerate(run_starts(runs)):
-        drive = stimulus(corner, first, BITS_PER_RUN, RUN_TAIL)
+        drive = dataclasses.replace(stimulus(corner, first, BITS_PER_RUN, RUN_TAIL), neighbour_delay=launch)
         jobs.append(spice.start(deck.lane(corner, lane_codes, drive), corner.folder / f"lane{part}", "lane"))
     return jobs
 
@@ -316,19 +319,32 @@ def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
     }
 
 
+def margin_agreement(figures):
+    """The model's margins against the transistors', each side."""
+    found = {}
+    for side in ("left", "right"):
+        difference = figures[f"model_margin_{side}_ui"] - figures[f"transistor_margin_{side}_ui"]
+        found[f"margin_model_minus_transistors_{side}_ui"] = difference
+        found[f"margin_agreement_{side}_ui"] = abs(difference)
+    return found
+
+
 def main():
     from model import write_path
+    from train import params
 
     corner = spice.Corner.from_environment()
     # The IBIS file is read before the fill, so that a missing or garbled file stops the lane at once.
     write_path.corner_pins(corner.name, corner.vddq)
     lane_codes, found, model, eye_tb = trained_codes(corner)
+    launch = 1e-12 * params.read_values(model, corner.name)["dq_launch_ps"]
 
     # LANE RUNS
     before, started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, time.monotonic()
-    finish_lane(start_runs(corner, lane_codes))
+    finish_lane(start_runs(corner, lane_codes, launch))
     runs_cpu, runs_wall = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, time.monotonic() - started
     figures = lane_figures(corner, lane_codes, found, model, eye_tb)
+    figures.update(margin_agreement(figures))
     figures.update(write_comparison(corner, model, found["vref_v"], figures["write_eye_height_mv"]))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -292,10 +292,11 @@ def termination_lines(termination, node):
             f"ccomp_termination {node} 0 {termination.c_comp:.6g}"]
 
 
-def write_deck(driver, termination, points, neighbours, stop, vddq, name, step=STEP):
+def write_deck(driver, termination, points, neighbours, stop, vddq, name, step=STEP, neighbour_delay=0.0):
     """The rebuilt driver at the near pad of channel_dq, the termination model at the far pad, and the
-    neighbours driven and terminated as the lane does. The file's [Package] is left out, because
-    channel_dq begins at the controller's die pad and holds the package itself."""
+    neighbours driven and terminated as the lane does, NEIGHBOUR_DELAY after the bit reference times. The
+    file's [Package] is left out, because channel_dq begins at the controller's die pad and holds the
+    package itself."""
     lines = ["* burlap-strobe write path, driver rebuilt from the IBIS tables", f".include {spice.ROOT / CHANNEL}",
              "", "* SUPPLIES", f"vddq_model vddq_m 0 {driver.vddq}", f"vddq_bench vddq_bench 0 {vddq}"]
 
@@ -305,8 +306,8 @@ def write_deck(driver, termination, points, neighbours, stop, vddq, name, step=S
 
     lines += ["", "* NEIGHBOURS"]
     for side, pattern in zip("ab", neighbours):
-        lines += deck.nrz(f"nbr_{side}", f"nbr_{side}_n", pattern, deck.UI, deck.CLOCK_START, 0, vddq,
-                          deck.NEIGHBOUR_OHM, deck.NEIGHBOUR_EDGE)
+        lines += deck.nrz(f"nbr_{side}", f"nbr_{side}_n", pattern, deck.UI, deck.CLOCK_START + neighbour_delay, 0,
+                          vddq, deck.NEIGHBOUR_OHM, deck.NEIGHBOUR_EDGE)
         lines += [f"cpad_nbr_{side}_n nbr_{side}_n 0 {deck.DIE_PAD}",
                   f"cpad_nbr_{side}_f nbr_{side}_f 0 {deck.DIE_PAD}",
                   f"rterm_nbr_{side} nbr_{side}_f vddq_bench {deck.NEIGHBOUR_TERMINATION_OHM}"]
@@ -321,8 +322,9 @@ def write_deck(driver, termination, points, neighbours, stop, vddq, name, step=S
     return "\n".join(lines) + "\n"
 
 
-def simulate(driver, termination, points, neighbours, stop, vddq, folder, name):
-    spice.run(write_deck(driver, termination, points, neighbours, stop, vddq, name), folder, name)
+def simulate(driver, termination, points, neighbours, stop, vddq, folder, name, neighbour_delay=0.0):
+    spice.run(write_deck(driver, termination, points, neighbours, stop, vddq, name, neighbour_delay=neighbour_delay),
+              folder, name)
     return measure.read_wrdata(folder / f"{name}.txt", ["near_pad", "far_pad"])
 
 
@@ -349,12 +351,13 @@ def cpu_seconds():
 
 
 def far_pad(corner_name, vddq, launch, stream, neighbours, stop, folder, path=None):
-    """Far pad of the rebuilt driver over STREAM, with bit k's reference time at CLOCK_START + k UI."""
+    """Far pad of the rebuilt driver over STREAM, with bit k's reference time at CLOCK_START + k UI. The
+    neighbours step LAUNCH after their reference times, as the lane's do."""
     folder = Path(folder)
     driver, termination = corner_pins(corner_name, vddq, path)
     origin = launch_origin(driver, termination, vddq, launch, folder)
     edges = (switching(driver, "rising waveform"), switching(driver, "falling waveform"))
     origins = deck.CLOCK_START + origin + deck.UI * numpy.arange(len(stream))
     t, waves = simulate(driver, termination, stream_points(list(stream), origins, edges), neighbours, stop, vddq,
-                        folder, "write")
+                        folder, "write", neighbour_delay=launch)
     return t, waves["far_pad"], origin

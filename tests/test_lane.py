@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 from types import SimpleNamespace
@@ -372,3 +373,36 @@ def test_model_eye_over_the_lane_slots(tmp_path):
     assert 0 < found.width_ui <= 1
     assert sum(slicer.decided for slicer in margins.slicers) == sent.size - run.TAIL_BITS - run.FIRST_SLOT
     assert len(phases) == 2
+
+
+# NEIGHBOURS AND AGREEMENT
+
+def test_lane_neighbours_launch_with_the_dq(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(run.spice, "start", lambda text, folder, name: started.append(text))
+    corner = SimpleNamespace(**vars(CORNER), folder=tmp_path, header=tmp_path / "header.spice",
+                             netlist=tmp_path / "cells.spice")
+    run.start_runs(corner, deck.Codes(31, 30, 29, 100), -212e-12)
+    assert len(started) == run.RUNS
+    for part, (text, first) in enumerate(zip(started, run.run_starts())):
+        line = next(line for line in text.splitlines() if line.startswith("bnbr_a "))
+        numbers = [float(word) for word in
+                   re.sub(r"v=pwl\(time,|\)|,|\n\+", " ", line.split(" 0 ", 1)[1]).split()]
+        times, volts = numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+        pattern = stimulus(corner, first, run.BITS_PER_RUN).neighbour_a
+        edge = next(index for index in range(1, len(pattern)) if pattern[index] != pattern[index - 1])
+        middle = 0.5 * corner.vddq
+        index = numpy.flatnonzero((volts[:-1] - middle) * (volts[1:] - middle) < 0)[0]
+        crossing = times[index] + (middle - volts[index]) * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
+        assert crossing == pytest.approx(deck.CLOCK_START - 212e-12 + edge * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("model, transistors, signed", [((0.30, 0.28), (0.26, 0.30), (0.04, -0.02)),
+                                                        ((0.25, 0.25), (0.25, 0.25), (0.0, 0.0))])
+def test_margin_agreement_is_model_minus_transistors(model, transistors, signed):
+    figures = {"model_margin_left_ui": model[0], "model_margin_right_ui": model[1],
+               "transistor_margin_left_ui": transistors[0], "transistor_margin_right_ui": transistors[1]}
+    found = run.margin_agreement(figures)
+    for side, expected in zip(("left", "right"), signed):
+        assert found[f"margin_model_minus_transistors_{side}_ui"] == pytest.approx(expected)
+        assert found[f"margin_agreement_{side}_ui"] == pytest.approx(abs(expected))

@@ -143,15 +143,58 @@ LADDER = {code: 0.9 + 0.01 * code for code in range(64)}
 def test_replay_deck_has_an_equaliser_for_every_edge_and_code(tmp_path):
     t = numpy.arange(0, 30e-9, 1e-9)
     records = {"rise": (t, 0.8 + 0 * t), "fall": (t, 1.8 + 0 * t)}
-    text, replicas, names = params.replay_deck(FakeCorner(tmp_path), records, LADDER, 29)
-    assert replicas == [(edge, code) for edge in ("rise", "fall") for code in params.EDGE_CODES] + [("rise", 29)]
-    assert len(names) == len(set(names)) == 2 * len(params.EDGE_CODES) + 1
+    pads = {"rise_nbr_a": (t, 0.81 + 0 * t), "fall_nbr_b": (t, 1.79 + 0 * t)}
+    text, replicas, names = params.replay_deck(FakeCorner(tmp_path), records, LADDER, 29, pads)
+    assert replicas == ([(edge, code, edge) for edge in ("rise", "fall") for code in params.EDGE_CODES]
+                        + [("rise", 29, "rise"), ("fall", 29, "fall"), ("rise", 29, "rise_nbr_a"),
+                           ("fall", 29, "fall_nbr_b")])
+    assert len(names) == len(set(names)) == 2 * len(params.EDGE_CODES) + 4
     equalisers = [line.split() for line in text.splitlines() if line.startswith("xequaliser_")]
-    assert [fields[1] for fields in equalisers] == [f"pad_{edge}" for edge, _ in replicas]
+    assert [fields[1] for fields in equalisers] == [f"pad_{source}" for _, _, source in replicas]
+    assert {line.split()[0] for line in text.splitlines() if line.startswith("b")} == {
+        "brise", "bfall", "brise_nbr_a", "bfall_nbr_b"}
     sources = {fields[0]: float(fields[3]) for fields in (line.split() for line in text.splitlines() if line)
                if fields[0].startswith("vref_")}
-    assert [sources[f"vref_{name}"] for name in names] == [pytest.approx(LADDER[code]) for _, code in replicas]
+    assert [sources[f"vref_{name}"] for name in names] == [pytest.approx(LADDER[code]) for _, code, _ in replicas]
     assert "wrdata replay.txt " + " ".join(names) in text
+
+
+def test_crossing_pads_place_the_crosstalk_at_the_launch_and_hold_its_end():
+    t = numpy.arange(0, params.REPLAY_LEAD + 13e-9, 10e-12)
+    records = {"rise": (t, 0.8 + 0 * t)}
+    tau = numpy.arange(-1e-9, 6e-9, 10e-12)
+    wave = 0.01 * numpy.clip((tau - 1e-9) / 100e-12, 0, 1)
+    pads = params.crossing_pads(records, {"nbr_a": (tau, wave)}, -200e-12)
+    grid, pad = pads["rise_nbr_a"]
+    origin = params.REPLAY_LEAD - 200e-12
+    assert numpy.interp(origin + 0.95e-9, grid, pad) == pytest.approx(0.8)
+    assert numpy.interp(origin + 1.05e-9, grid, pad) == pytest.approx(0.805)
+    assert numpy.interp(origin + 1.2e-9, grid, pad) == pytest.approx(0.81)
+    assert pad[-1] == pytest.approx(0.81)
+    assert pad[0] == pytest.approx(0.8) and grid[0] == 0.0
+
+
+def test_far_crosstalk_known_answer():
+    references = params.step_references(params.RISING_STEPS)
+    t = numpy.arange(0, references[-1][1] + 1e-9, 5e-12)
+    far = 0.76 + 0 * t
+    for (name, reference), height in zip(references, (0.014, -0.007, None)):
+        if height is not None:
+            far += height * numpy.clip((t - reference - 1.5e-9) / 100e-12, 0, 1)
+    found = params.far_crosstalk((t, {"far_pad": far}, None), references)
+    assert sorted(found) == ["nbr_a", "nbr_b"]
+    tau, wave = found["nbr_a"]
+    assert tau[0] > -2 * deck.UI and tau[-1] == pytest.approx(references[1][1] - references[0][1])
+    assert numpy.interp(1.4e-9, tau, wave) == pytest.approx(0.0, abs=1e-9)
+    assert numpy.interp(2e-9, tau, wave) == pytest.approx(0.014)
+    tau, wave = found["nbr_b"]
+    assert numpy.interp(2e-9, tau, wave) == pytest.approx(-0.007)
+
+
+def test_far_crosstalk_without_a_quiet_window_fails():
+    t = numpy.arange(2e-9, 30e-9, 5e-12)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        params.far_crosstalk((t, {"far_pad": 0 * t}, None), [("nbr_a", 2.5e-9), ("dq", 10e-9)])
 
 
 REFERENCES = {"rise": deck.CLOCK_START + 24 * deck.UI, "fall": deck.CLOCK_START + params.STEP_BIT * deck.UI}
@@ -160,7 +203,9 @@ REFERENCES = {"rise": deck.CLOCK_START + 24 * deck.UI, "fall": deck.CLOCK_START 
 def fake_edges(tmp_path, check_shift_mv):
     """Step decks and a replay whose equalisers give a 100 ps ramp of 300 mV, rising from -100 - code mV
     and falling from 200 - code mV; the check replica is CHECK_SHIFT_MV off the rising deck's own column.
-    The two decks step at different times, and the replay starts REPLAY_LEAD before its steps."""
+    The replicas with a neighbour's crosstalk add 2 mV (nbr_a) or 3 mV (nbr_b) on a rising DQ and twice
+    that on a falling one, from 1.5 ns after the step. The two decks step at different times, and the
+    replay starts REPLAY_LEAD before its steps."""
     corner = FakeCorner(tmp_path)
     for edge, reference in REFERENCES.items():
         t = numpy.arange(0, reference + 13.5e-9, 5e-12)
@@ -169,25 +214,34 @@ def fake_edges(tmp_path, check_shift_mv):
                      {"far_pad": 0.8 + numpy.clip((t - reference - 1e-9) / 100e-12, 0, 1)})
     t = numpy.arange(0, params.REPLAY_LEAD + 13.5e-9, 5e-12)
     ramp = numpy.clip((t - params.REPLAY_LEAD - 1e-9) / 100e-12, 0, 1)
+    late = numpy.clip((t - params.REPLAY_LEAD - 1.5e-9) / 100e-12, 0, 1)
 
     class Runner:
         def deck(self, name, text, folder):
             folder.mkdir(parents=True, exist_ok=True)
             columns = {}
-            for index, (edge, code) in enumerate(replicas_of(29)):
+            for index, (edge, code, source) in enumerate(replicas_of(29)):
                 if edge == "rise":
                     shift = check_shift_mv if index == 2 * len(params.EDGE_CODES) else 0.0
                     columns[f"{edge}{index}"] = 1e-3 * (-100 - code + 300 * ramp + shift * ramp)
                 else:
                     columns[f"{edge}{index}"] = 1e-3 * (200 - code - 300 * ramp)
+                if source != edge:
+                    height = {"nbr_a": 2.0, "nbr_b": 3.0}[source.split("_", 1)[1]] * (1 if edge == "rise" else 2)
+                    columns[f"{edge}{index}"] = columns[f"{edge}{index}"] + 1e-3 * height * late
             write_record(folder / "replay.txt", t, columns)
 
     direct = 300.0 * numpy.clip((numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + 5, 5) - 1000) / 100, 0, 1)
     return corner, Runner(), direct
 
 
+CROSSTALK = {name: (numpy.array([-1e-9, 0.0, 6e-9]), numpy.array([0.0, 0.0, 0.001])) for name in ("nbr_a", "nbr_b")}
+
+
 def replicas_of(check_code):
-    return [(edge, code) for edge in ("rise", "fall") for code in params.EDGE_CODES] + [("rise", check_code)]
+    return ([(edge, code, edge) for edge in ("rise", "fall") for code in params.EDGE_CODES]
+            + [(edge, check_code, edge) for edge in ("rise", "fall")]
+            + [(edge, check_code, f"{edge}_{name}") for edge in ("rise", "fall") for name in CROSSTALK])
 
 
 def sources():
@@ -196,7 +250,8 @@ def sources():
 
 def test_dq_edges_known_answer(tmp_path):
     corner, runner, direct = fake_edges(tmp_path, 0.0)
-    error = params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources())
+    error, neighbours = params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources(), CROSSTALK,
+                                        -200e-12)
     assert error == pytest.approx(0.0, abs=1e-3)
     edges = params.read_table(tmp_path / "model", "edges", "tt")
     levels = params.read_table(tmp_path / "model", "levels", "tt")
@@ -209,11 +264,18 @@ def test_dq_edges_known_answer(tmp_path):
         assert edges[grid == 1050, 1 + 2 * index][0] == pytest.approx(150.0, abs=0.01)
         assert edges[grid == 1050, 2 + 2 * index][0] == pytest.approx(-150.0, abs=0.01)
 
+    # Neighbours: the mean of the two edges' differences
+    step = params.read_table(tmp_path / "model", "step", "tt")
+    assert step[step[:, 0] == 1400, 1][0] == pytest.approx(0.0, abs=1e-3)
+    assert step[-1, 1] == pytest.approx(3.0, abs=1e-3)
+    assert step[-1, 2] == pytest.approx(4.5, abs=1e-3)
+    assert neighbours["nbr_b"][-1] == pytest.approx(4.5, abs=1e-3)
+
 
 def test_dq_edges_stop_where_the_replay_misses_the_whole_deck(tmp_path):
     corner, runner, direct = fake_edges(tmp_path, 2 * params.REPLAY_TOLERANCE_MV)
     with pytest.raises(params.spice.SimulationError, match="replayed rising step at vref code 29"):
-        params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources())
+        params.dq_edges(runner, corner, tmp_path / "model", LADDER, 29, direct, sources(), CROSSTALK, -200e-12)
 
 
 def test_replay_record_starts_its_lead_before_the_step(tmp_path):
@@ -240,7 +302,7 @@ def step_record(tmp_path, delay, height, zero, launch):
     t = numpy.arange(0, reference + 13.5e-9, 5e-12)
     ctle = zero + height * numpy.clip((t - reference - delay) / 100e-12, 0, 1)
     near = 0.6 + 1.0 * numpy.clip((t - reference - launch) / 100e-12 + 0.5, 0, 1)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": near})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": near, "far_pad": 0 * t})
     return reference
 
 
@@ -264,7 +326,7 @@ def test_step_column_known_answer(tmp_path):
 def test_step_column_of_a_short_record_fails(tmp_path):
     reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
     t = numpy.arange(0, reference + 5e-9, 5e-12)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t, "far_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="ends before"):
         step_column(tmp_path, reference)
 
@@ -289,7 +351,7 @@ def merged_record(tmp_path, settle_s=300e-12):
             ctle += 0.3 * numpy.clip(after / 100e-12, 0, 1)
         else:
             ctle += height * (after / settle_s) * numpy.exp(1 - after / settle_s)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t, "far_pad": 0 * t})
     return references
 
 
@@ -315,14 +377,14 @@ def test_merged_deck_whose_neighbour_has_not_settled_fails(tmp_path):
 
 def test_steps_too_close_together_fail(tmp_path):
     t = numpy.arange(0, 30e-9, 5e-12)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t, "far_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="less than"):
         params.step_columns(tmp_path, [("nbr_a", 4e-9), ("dq", 5e-9)])
 
 
 def test_step_without_a_quiet_window_fails(tmp_path):
     t = numpy.arange(0, 30e-9, 5e-12)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": 0 * t, "near_pad": 0 * t, "far_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="before the step"):
         params.step_columns(tmp_path, [("nbr_a", 3 * deck.UI)])
 
@@ -432,7 +494,7 @@ def early_record(tmp_path, creep_mv_per_ns, stop_ps):
     after = numpy.clip(t - reference - 1e-9, 0, None)
     ctle = -0.04 + 0.3 * (1 - numpy.exp(-after / 200e-12)) + 1e-3 * creep_mv_per_ns * after * 1e9
     ctle += 0.01 * numpy.sin(2 * numpy.pi * t / deck.STROBE_PERIOD) * (t > reference)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t, "far_pad": 0 * t})
     return reference
 
 
@@ -472,7 +534,7 @@ def test_step_whose_level_moves_before_the_step_fails(tmp_path):
     reference = deck.CLOCK_START + params.STEP_BIT * deck.UI
     t = numpy.arange(0, reference + 13.5e-9, 5e-12)
     ctle = -0.04 + 2e-3 * numpy.sin(2 * numpy.pi * t / 1e-9)
-    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t})
+    write_record(tmp_path / "lane.txt", t, {"ctle_diff": ctle, "near_pad": 0 * t, "far_pad": 0 * t})
     with pytest.raises(measure.MeasureError, match="level before the step moves"):
         step_column(tmp_path, reference)
 

@@ -1,4 +1,5 @@
 import functools
+import re
 
 import numpy
 import pytest
@@ -258,3 +259,18 @@ def test_lane_stops_before_its_fill_without_the_file(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "trained_codes", lambda *arguments: pytest.fail("the fill started without the file"))
     with pytest.raises(write_path.IbisError, match="cannot read"):
         run.main()
+
+
+def test_write_deck_neighbours_step_at_the_launch(tmp_path):
+    driver, termination = write_path.corner_pins("tt", VDDQ["typ"], linear_file(tmp_path / "linear.ibs"))
+    edges = (write_path.switching(driver, "rising waveform"), write_path.switching(driver, "falling waveform"))
+    points = write_path.stream_points([0, 1], [0.0, 2e-9], edges)
+    text = write_path.write_deck(driver, termination, points, ([0, 1], [0, 0, 1]), 8e-9, VDDQ["typ"], "write",
+                                 neighbour_delay=-212e-12)
+    for name, bit in (("bnbr_a", 1), ("bnbr_b", 2)):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        numbers = [float(word) for word in re.sub(r"v=pwl\(time,|\)|,|\n\+", " ", line.split(" 0 ", 1)[1]).split()]
+        times, volts = numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+        rise = numpy.flatnonzero(numpy.diff(volts) > 0)[0]
+        crossing = numpy.interp(0.5 * VDDQ["typ"], volts[rise:rise + 2], times[rise:rise + 2])
+        assert crossing == pytest.approx(run.deck.CLOCK_START - 212e-12 + bit * run.deck.UI, abs=1e-15)

@@ -556,7 +556,7 @@ def step_columns(folder, references):
     """ctle_diff on the step grid for each (stream, reference time) of a deck, in time order, after the
     level before that step is taken off, in mV. Each column ends where the next step begins. Returns the
     columns and the levels by stream, and the record with the quiet window of each step."""
-    t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad"])
+    t, waves = measure.read_wrdata(folder / "lane.txt", ["ctle_diff", "near_pad", "far_pad"])
     columns, zeros, quiets = {}, {}, {}
     for index, (name, reference) in enumerate(references):
         end = references[index + 1][1] if index + 1 < len(references) else None
@@ -565,21 +565,41 @@ def step_columns(folder, references):
     return columns, zeros, (t, waves, quiets)
 
 
-def replay_deck(corner, records, ladder, check_code):
+def crossing_pads(records, crosstalk, launch):
+    """Each edge's pad record with each neighbour's far-pad crosstalk added, the neighbour launched
+    LAUNCH after the DQ's reference time as the byte's own DQs are. Past its record the crosstalk holds
+    its last value."""
+    pads = {}
+    for edge, (t, pad) in records.items():
+        for name, (tau, wave) in crosstalk.items():
+            shifted = tau + REPLAY_LEAD + launch
+            kept = (shifted > 0) & (shifted < t[-1])
+            grid = numpy.union1d(t, shifted[kept])
+            added = numpy.interp(grid, shifted, wave, left=0.0, right=wave[-1])
+            pads[f"{edge}_{name}"] = (grid, numpy.interp(grid, t, pad) + added)
+    return pads
+
+
+def replay_deck(corner, records, ladder, check_code, pads=None):
     """The far pad's recorded rising and falling steps replayed into one equaliser per edge and vref
-    code, each loaded as in the lane, and one more on the rising step at CHECK_CODE. The step at the pad
+    code, each loaded as in the lane, and one more on each edge at CHECK_CODE. The step at the pad
     does not depend on vref, so one whole deck per edge serves every code. Vref comes from a source at
     the ladder's voltage for the code, with the wire of the lane; against the ladder itself this moved the
-    steps by at most 3.4 mV in a development run at ff, and the check replica bounds it in every run."""
+    steps by at most 3.4 mV in a development run at ff, and the check replica bounds it in every run.
+    PADS, named EDGE_NEIGHBOUR, are the edges with a neighbour's crosstalk added, each replayed at
+    CHECK_CODE too."""
+    pads = pads or {}
     boost = deck.bus(deck.Codes.boost, 3, "vdd")
     lines = ["* DQ edges against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
              f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ slicers idle, as in the step decks"]
-    replicas = [(edge, code) for edge in ("rise", "fall") for code in EDGE_CODES] + [("rise", check_code)]
-    for edge, (t, pad) in records.items():
-        lines.append(f"b{edge} pad_{edge} 0 {spice.pwl(list(zip(t, pad)))}")
-    for index, (edge, code) in enumerate(replicas):
+    replicas = ([(edge, code, edge) for edge in ("rise", "fall") for code in EDGE_CODES]
+                + [("rise", check_code, "rise"), ("fall", check_code, "fall")]
+                + [(source.split("_")[0], check_code, source) for source in pads])
+    for source, (t, pad) in {**records, **pads}.items():
+        lines.append(f"b{source} pad_{source} 0 {spice.pwl(list(zip(t, pad)))}")
+    for index, (edge, code, source) in enumerate(replicas):
         name = f"{edge}{index}"
-        lines += [f"xequaliser_{name} pad_{edge} vref_{name} {boost} ibias_{name} outp_{name} outn_{name} vdd 0 ctle",
+        lines += [f"xequaliser_{name} pad_{source} vref_{name} {boost} ibias_{name} outp_{name} outn_{name} vdd 0 ctle",
                   f"ibias_{name} vdd ibias_{name} {{ctle_bias}}",
                   f"vref_{name} vref_{name} 0 {ladder[code]:.6f}",
                   f"cw_vref_{name} vref_{name} 0 15f $ ~100 um to the equaliser",
@@ -587,7 +607,7 @@ def replay_deck(corner, records, ladder, check_code):
                   f"cw_outn_{name} outn_{name} 0 7.5f $ ~50 um to both slicers",
                   f"xslicer_even_{name} outp_{name} outn_{name} clock qe_{name} qeb_{name} vdd 0 strongarm",
                   f"xslicer_odd_{name} outp_{name} outn_{name} clock qo_{name} qob_{name} vdd 0 strongarm"]
-    names = [f"{edge}{index}" for index, (edge, _) in enumerate(replicas)]
+    names = [f"{edge}{index}" for index, (edge, _, _) in enumerate(replicas)]
     stop = min(t[-1] for t, _ in records.values())
     lines += ["", deck.OPTIONS, f".save {' '.join(f'v(outp_{name}) v(outn_{name})' for name in names)}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 7p {stop:.6g}",
@@ -607,27 +627,41 @@ def replay_record(path, reference):
             numpy.concatenate(([numpy.interp(start, t, waves["far_pad"])], waves["far_pad"][kept])))
 
 
-def dq_edges(runner, corner, folder, ladder, check_code, direct, sources):
+def dq_edges(runner, corner, folder, ladder, check_code, direct, sources, crosstalk, launch):
     """Rising and falling DQ steps at every code of EDGE_CODES from the far pads of the step decks that
-    SOURCES names ({edge: (folder name, reference time)}). Writes edges.txt and levels.txt. DIRECT is the
-    rising step deck's own column at CHECK_CODE, which the replay must meet within REPLAY_TOLERANCE_MV.
-    Each pad is replayed from REPLAY_LEAD before its step, because the equalisers start at their
-    operating point and the record before that is flat."""
+    SOURCES names ({edge: (folder name, reference time)}), and the neighbours' responses at the DQ's own
+    crossings. Writes edges.txt, levels.txt and step.txt. DIRECT is the rising step deck's own column at
+    CHECK_CODE, which the replay must meet within REPLAY_TOLERANCE_MV. Each pad is replayed from
+    REPLAY_LEAD before its step, because the equalisers start at their operating point and the record
+    before that is flat. CROSSTALK holds each neighbour's far-pad crosstalk against its own reference
+    time, and LAUNCH is the DQ's launch time."""
     records = {edge: replay_record(corner.folder / sources[edge][0] / "lane.txt", sources[edge][1])
                for edge in ("rise", "fall")}
-    text, replicas, names = replay_deck(corner, records, ladder, check_code)
+    pads = crossing_pads(records, crosstalk, launch)
+    text, replicas, names = replay_deck(corner, records, ladder, check_code, pads)
     runner.deck("replay", text, corner.folder / "replay")
     t, waves = measure.read_wrdata(corner.folder / "replay" / "replay.txt", names)
     columns, levels = [], []
-    for name, (edge, code) in zip(names, replicas):
+    for name in names:
         column, before, _ = settled_column(t, waves[name], REPLAY_LEAD, f"replay {name}", quiet_ps=REPLAY_QUIET_PS)
         columns.append(column)
         levels.append(before)
-    error = float(numpy.max(numpy.abs(columns[-1] - direct)))
+    count = len(EDGE_CODES)
+    checked = {edge: columns[2 * count + index] for index, edge in enumerate(("rise", "fall"))}
+    error = float(numpy.max(numpy.abs(checked["rise"] - direct)))
     if error > REPLAY_TOLERANCE_MV:
         raise spice.SimulationError(f"the replayed rising step at vref code {check_code} is {error:.1f} mV from "
                                     f"the whole deck's, more than {REPLAY_TOLERANCE_MV} mV")
-    count = len(EDGE_CODES)
+
+    # NEIGHBOURS AT THE DQ'S CROSSINGS
+    # The same equaliser with and without the crosstalk on its pad, so the difference is the neighbour's
+    # response where the DQ's edge is decided. Both DQ edges are equally common, so their mean is taken.
+    responses = {name: [] for name in crosstalk}
+    for column, (edge, _, source) in zip(columns, replicas):
+        if source in pads:
+            responses[source.split("_", 1)[1]].append(column - checked[edge])
+    neighbours = {name: numpy.mean(found, axis=0) for name, found in responses.items()}
+
     grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
     write_file(folder, "edges", corner.name,
                [(int(t_ps), *(f"{columns[edge * count + index][row]:.4f}" for index in range(count) for edge in (0, 1)))
@@ -635,7 +669,28 @@ def dq_edges(runner, corner, folder, ladder, check_code, direct, sources):
     write_file(folder, "levels", corner.name,
                [(code, f"{ladder[code]:.6f}", f"{levels[index]:.4f}", f"{levels[count + index]:.4f}")
                 for index, code in enumerate(EDGE_CODES)])
-    return error
+    write_file(folder, "step", corner.name,
+               [(int(t_ps), *(f"{neighbours[name][row]:.4f}" for name in ("nbr_a", "nbr_b")))
+                for row, t_ps in enumerate(grid)])
+    return error, neighbours
+
+
+def far_crosstalk(record, references):
+    """Far-pad crosstalk of each neighbour of REFERENCES from the DQ's rising step deck, in volts against
+    its reference time, from two bits before its step to the next step of the deck."""
+    t, waves, _ = record
+    found = {}
+    for index, (name, reference) in enumerate(references):
+        if name == "dq":
+            continue
+        end = references[index + 1][1]
+        quiet_end = reference - 2 * deck.UI
+        quiet = (t >= quiet_end - QUIET_PS * 1e-12) & (t <= quiet_end)
+        if t[0] > quiet_end - QUIET_PS * 1e-12 or quiet.sum() < 2:
+            raise measure.MeasureError(f"step_rise {name}: no record of the {QUIET_PS} ps before the step")
+        kept = (t > quiet_end) & (t <= end)
+        found[name] = (t[kept] - reference, waves["far_pad"][kept] - float(numpy.mean(waves["far_pad"][quiet])))
+    return found
 
 
 def launch_time(record, reference):
@@ -694,8 +749,8 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
         return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
 
     # The neighbours step up first in the rising deck, each settled before the next, with the DQ at its
-    # zero level as in a deck of their own. They can't fall instead, because the equaliser at the zero
-    # level gives a falling neighbour a quarter less crosstalk than a rising one.
+    # zero level. Only their crosstalk at the far pad is kept, and the replay adds it to the DQ's own
+    # edges, because the equaliser's gain at the zero level is not its gain where the DQ crosses.
     rising = runner.submit(lane_deck, "step_rise", step_stimulus(RISING_STEPS), ("write",))
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus(FALLING_STEPS), ("write",))
     strobe = runner.submit(lane_deck, "strobe", strobe_stimulus(corner), ("strobe",))
@@ -708,13 +763,11 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     columns, zeros, (t, waves, quiets) = step_columns(corner.folder / "step_rise", references)
     reference = dict(references)["dq"]
     launch = launch_time((t, waves, quiets["dq"]), reference)
-    grid = numpy.arange(STEP_FIRST_PS, STEP_LAST_PS + STEP_GRID_PS, STEP_GRID_PS)
-    write_file(folder, "step", corner.name,
-               [(int(t_ps), *(f"{columns[name][index]:.4f}" for name in ("nbr_a", "nbr_b")))
-                for index, t_ps in enumerate(grid)])
+    crosstalk = far_crosstalk((t, waves, quiets), references)
     falling.result()
     sources = {"rise": ("step_rise", reference), "fall": ("step_dq_fall", step_references(FALLING_STEPS)[0][1])}
-    replay_error = dq_edges(runner, corner, folder, ladder, vref_code, columns["dq"], sources)
+    replay_error, crossing = dq_edges(runner, corner, folder, ladder, vref_code, columns["dq"], sources, crosstalk,
+                                      launch)
 
     strobe.result()
     rise, riseb = strobe_phases(corner.folder / "strobe")
@@ -722,7 +775,9 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
             "vref_code": vref_code, "far_high_v": high, "far_low_v": low,
-            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error}
+            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error,
+            **{f"{name}_peak_zero_mv": float(numpy.max(numpy.abs(columns[name]))) for name in crossing},
+            **{f"{name}_peak_crossing_mv": float(numpy.max(numpy.abs(found))) for name, found in crossing.items()}}
 
 
 def write_parameters(corner, folder, zq_codes=None, jobs=2):
@@ -798,7 +853,8 @@ def main(arguments):
     for key, number in {"pullup_code": result["pullup"], "pulldown_code": result["pulldown"],
                         **result["values"], "vref_code": result["channel"]["vref_code"],
                         "zq_path_error_mv": result["comparator"]["path_error_mv"],
-                        "vhalf_tap_v": result["comparator"]["tap_v"]}.items():
+                        "vhalf_tap_v": result["comparator"]["tap_v"],
+                        **{key: number for key, number in result["channel"].items() if "_peak_" in key}}.items():
         print(f"{key} = {number:.6g}")
     for label, seconds in sorted(result["cpu_seconds"].items()):
         print(f"cpu_seconds {label} {seconds:.1f}")

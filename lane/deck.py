@@ -171,7 +171,9 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
         recorded += ["strobe_out", "strobe_outb"]
         supplies += ["vdd_strobe", "vddq_strobe"]
     else:
-        lines += ["", "* SLICER CLOCKS HELD", "vhold_clock strobe_out 0 0", "vhold_clockb strobe_outb 0 0"]
+        # In the lane one slicer evaluates while the other resets, and an evaluating slicer loads the
+        # equaliser more. With both held in reset the step deck's rising crossing came 21 ps early at tt.
+        lines += ["", "* SLICER CLOCKS HELD", "vhold_clock strobe_out 0 0", f"vhold_clockb strobe_outb 0 {vdd}"]
 
     lines += ["", "* SLICERS",
               "xslicer_even outp outn strobe_out qe qeb vdd_f 0 strongarm",

@@ -591,7 +591,8 @@ def replay_deck(corner, records, ladder, check_code, pads=None):
     pads = pads or {}
     boost = deck.bus(deck.Codes.boost, 3, "vdd")
     lines = ["* DQ edges against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
-             f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ slicers idle, as in the step decks"]
+             f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ one slicer in reset and one evaluating, as in the step decks",
+             f"vclockb clockb 0 {corner.vdd}"]
     replicas = ([(edge, code, edge) for edge in ("rise", "fall") for code in EDGE_CODES]
                 + [("rise", check_code, "rise"), ("fall", check_code, "fall")]
                 + [(source.split("_")[0], check_code, source) for source in pads])
@@ -606,7 +607,7 @@ def replay_deck(corner, records, ladder, check_code, pads=None):
                   f"cw_outp_{name} outp_{name} 0 7.5f $ ~50 um to both slicers",
                   f"cw_outn_{name} outn_{name} 0 7.5f $ ~50 um to both slicers",
                   f"xslicer_even_{name} outp_{name} outn_{name} clock qe_{name} qeb_{name} vdd 0 strongarm",
-                  f"xslicer_odd_{name} outp_{name} outn_{name} clock qo_{name} qob_{name} vdd 0 strongarm"]
+                  f"xslicer_odd_{name} outp_{name} outn_{name} clockb qo_{name} qob_{name} vdd 0 strongarm"]
     names = [f"{edge}{index}" for index, (edge, _, _) in enumerate(replicas)]
     stop = min(t[-1] for t, _ in records.values())
     lines += ["", deck.OPTIONS, f".save {' '.join(f'v(outp_{name}) v(outn_{name})' for name in names)}",

@@ -1,4 +1,4 @@
-// Strobe delay line: every edge leaves after the insertion delay of the code it entered with.
+// Strobe delay line: every edge leaves after its own direction's delay at the code it entered with.
 `timescale 1ps/1fs
 
 module dqs_delay_line_model (
@@ -18,10 +18,12 @@ module dqs_delay_line_model (
     last_exit_ps = -1.0e12;
   end
 
-  // An edge that would leave before the one ahead of it is lost, which is what the stages do when
-  // the code falls with edges in flight. Both outputs move in one event.
+  // A rising input edge takes the rise column (out rising, outb falling) and a falling one the fall
+  // column. An edge that would leave at or before the one ahead of it is lost, which is what the
+  // stages do when the code falls with edges in flight. At a steady code that needs a high or low
+  // time shorter than the difference of the two columns. Both outputs move in one event.
   always @(in) begin
-    exit_ps = $realtime + delay_ps(code);
+    exit_ps = $realtime + (in ? rise_delay_ps(code) : fall_delay_ps(code));
     if (exit_ps > last_exit_ps) begin
       last_exit_ps = exit_ps;
       {out, outb} <= #(exit_ps - $realtime) {in, !in};

@@ -25,7 +25,8 @@ package model_params;
   real leg_pu_ohm [0:LEG_ROWS-1];
   real leg_pd_ohm [0:LEG_ROWS-1];
   real vref_table_v [0:VREF_ROWS-1];
-  real delay_table_ps [0:DELAY_ROWS-1];
+  real delay_rise_ps [0:DELAY_ROWS-1];
+  real delay_fall_ps [0:DELAY_ROWS-1];
   real step_mv [NBR_A:NBR_B][0:STEP_ROWS-1];
   real edge_mv [0:EDGE_CODES-1][RISE:FALL][0:STEP_ROWS-1];
   real level_vref_v [0:EDGE_CODES-1];
@@ -113,7 +114,6 @@ package model_params;
   localparam int LEG_PU = 0;
   localparam int LEG_PD = 1;
   localparam int VREF = 2;
-  localparam int DELAY = 3;
 
   task automatic read_code_table(input string dir, input int which);
     string block, path, line, rest;
@@ -122,8 +122,7 @@ package model_params;
     case (which)
       LEG_PU: begin block = "leg_pu"; rows = LEG_ROWS; end
       LEG_PD: begin block = "leg_pd"; rows = LEG_ROWS; end
-      VREF: begin block = "vref"; rows = VREF_ROWS; end
-      default: begin block = "delay"; rows = DELAY_ROWS; end
+      default: begin block = "vref"; rows = VREF_ROWS; end
     endcase
     path = {dir, "/", block, ".txt"};
     fd = open_table(dir, block);
@@ -134,11 +133,28 @@ package model_params;
       case (which)
         LEG_PU: leg_pu_ohm[row] = value;
         LEG_PD: leg_pd_ohm[row] = value;
-        VREF: vref_table_v[row] = value;
-        default: delay_table_ps[row] = value;
+        default: vref_table_v[row] = value;
       endcase
     end
     check_end(fd, path, rows);
+  endtask
+
+  // Insertion delay of a rising and of a falling edge at the line's input.
+  task automatic read_delay(input string dir);
+    string path, line, rest;
+    int fd, row, code, fields;
+    real rise_ps, fall_ps;
+    path = {dir, "/delay.txt"};
+    fd = open_table(dir, "delay");
+    for (row = 0; row < DELAY_ROWS; row++) begin
+      if ($fgets(line, fd) == 0) short_file(path, row, DELAY_ROWS);
+      fields = $sscanf(line, "%d %f %f %s", code, rise_ps, fall_ps, rest);
+      if (fields != 3 || code != row || !(rise_ps > 0.0) || !(fall_ps > 0.0) || !finite(rise_ps) || !finite(fall_ps))
+        garbled(path, row, line);
+      delay_rise_ps[row] = rise_ps;
+      delay_fall_ps[row] = fall_ps;
+    end
+    check_end(fd, path, DELAY_ROWS);
   endtask
 
   function automatic bit on_grid(input real t_ps, input int row);
@@ -273,7 +289,7 @@ package model_params;
     read_code_table(dir, LEG_PU);
     read_code_table(dir, LEG_PD);
     read_code_table(dir, VREF);
-    read_code_table(dir, DELAY);
+    read_delay(dir);
     read_step(dir);
     read_edges(dir);
     read_levels(dir);
@@ -294,8 +310,12 @@ package model_params;
     return vref_table_v[code];
   endfunction
 
-  function automatic real delay_ps(input logic [7:0] code);
-    return delay_table_ps[code];
+  function automatic real rise_delay_ps(input logic [7:0] code);
+    return delay_rise_ps[code];
+  endfunction
+
+  function automatic real fall_delay_ps(input logic [7:0] code);
+    return delay_fall_ps[code];
   endfunction
 
   // Row position of a time in the step tables, 0 at the first row and held at the last.

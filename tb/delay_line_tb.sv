@@ -38,7 +38,7 @@ module delay_line_tb;
         edges_in++;
       end
     join
-    #(2.0 * delay_ps(code_before) + 2.0 * delay_ps(code_after));
+    #(rise_delay_ps(code_before) + fall_delay_ps(code_before) + rise_delay_ps(code_after) + fall_delay_ps(code_after));
     $display("edges_in = %0d", edges_in);
     $display("edges_out = %0d", edges_out);
     $display("shortest_high_ps = %.3f", shortest_high_ps);

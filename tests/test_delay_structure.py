@@ -133,10 +133,15 @@ def test_table_meets_the_all_on_and_all_off_runs_beyond_its_reach(tmp_path):
     assert rise[0] + params.node_weights(arrivals, "rise").sum() == pytest.approx(full)
 
 
-def test_fill_delay_table_is_the_mean_of_rise_and_fall(tmp_path):
+def test_fill_delay_table_holds_rise_and_fall(tmp_path):
     write_arrivals(tmp_path / "arrivals.txt")
     rise, fall = params.structural_delay(params.read_arrivals(tmp_path / "arrivals.txt"))
-    assert 0.5 * (rise[40] + fall[40]) == pytest.approx(0.5 * (expected(40, "rise") + expected(40, "fall")))
+    params.write_file(tmp_path, "delay", "tt", params.delay_rows(rise, fall))
+    table = params.read_table(tmp_path, "delay", "tt")
+    assert table.shape == (256, 3)
+    assert table[40, 1] == pytest.approx(expected(40, "rise"), abs=1e-3)
+    assert table[40, 2] == pytest.approx(expected(40, "fall"), abs=1e-3)
+    assert table[40, 2] - table[40, 1] != pytest.approx(0.0, abs=1.0)
 
 
 # GARBLED AND MISSING ARRIVALS

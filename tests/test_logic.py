@@ -201,9 +201,10 @@ def test_whole_eyes_need_failing_codes_on_both_sides(passing, eyes):
     assert logic.whole_eyes([char == "1" for char in passing]) == eyes
 
 
-def linear_map(rows, rise_ps=100.0, riseb_ps=725.0, step_ps=5.0):
-    return PassMap(open=np.array(rows), delay_ps=200.0 + step_ps * np.arange(256), rise_ps=rise_ps,
-                   riseb_ps=riseb_ps, ui_ps=625.0)
+def linear_map(rows, rise_ps=100.0, riseb_ps=725.0, step_ps=5.0, fall_step_ps=5.0):
+    return PassMap(open=np.array(rows), delay_ps=200.0 + step_ps * np.arange(256),
+                   delay_fall_ps=210.0 + fall_step_ps * np.arange(256), rise_ps=rise_ps, riseb_ps=riseb_ps,
+                   ui_ps=625.0)
 
 
 def open_row(first, last, points=125):
@@ -224,6 +225,12 @@ def test_pass_map_places_codes_by_the_delay_table():
 def test_pass_map_needs_both_slicers():
     passes = linear_map([open_row(40, 90)], riseb_ps=775.0).passes(0, 0.0)
     assert np.flatnonzero(passes[:125]).tolist() == list(range(20, 61))
+
+
+def test_pass_map_moves_the_odd_slicer_by_the_fall_column():
+    # The odd slicer gains 0.2 ps a code on the even one, so it leaves grid points 40 to 90 after code 67.
+    passes = linear_map([open_row(40, 90)], riseb_ps=725.0, fall_step_ps=5.2).passes(0, 0.0)
+    assert np.flatnonzero(passes[:125]).tolist() == list(range(20, 68))
 
 
 def test_pass_map_widest_whole_eye():

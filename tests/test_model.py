@@ -163,10 +163,32 @@ def test_falling_edge_of_its_own(benches, tmp_path):
 
 # SLICER INSTANTS
 
-@pytest.mark.parametrize("delay_code, even_ps, odd_ps", [(0, 137.5, 770.0), (10, 197.5, 830.0), (200, 87.5, 720.0)])
+# The synthetic line rises in 2000 + 6 c ps and falls in 2010 + 6.05 c ps at code c, so the odd
+# instant gains 0.05 ps a code on the even one. Code 0 keeps the strobe deck's phases.
+@pytest.mark.parametrize("delay_code, even_ps, odd_ps", [(0, 137.5, 770.0), (10, 197.5, 830.5), (200, 87.5, 730.0)])
 def test_sample_instants(benches, tmp_path, delay_code, even_ps, odd_ps):
     bits = write_bits(tmp_path / "bits.txt", [(1, 0, 1), (0, 1, 0)] * 4)
     values, _ = eye(benches, tmp_path, bits, delay_code=delay_code)
+    assert float(values["sample_even_ps"]) == pytest.approx(even_ps, abs=1e-3)
+    assert float(values["sample_odd_ps"]) == pytest.approx(odd_ps, abs=1e-3)
+
+
+def shift_delay(folder, code, column, shift_ps):
+    """One delay column moved by SHIFT_PS at CODE."""
+    lines = (folder / "delay.txt").read_text().splitlines()
+    row = lines[code + 1].split()
+    row[column] = f"{float(row[column]) + shift_ps:g}"
+    lines[code + 1] = " ".join(row)
+    (folder / "delay.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("column, even_ps, odd_ps", [(1, 237.5, 830.5), (2, 197.5, 870.5)])
+def test_each_slicer_follows_its_own_column(benches, tmp_path, column, even_ps, odd_ps):
+    params = tmp_path / "params"
+    shutil.copytree(SYNTHETIC, params)
+    shift_delay(params, 10, column, 40.0)
+    bits = write_bits(tmp_path / "bits.txt", [(1, 0, 1), (0, 1, 0)] * 4)
+    values, _ = eye(benches, tmp_path, bits, delay_code=10, params=params)
     assert float(values["sample_even_ps"]) == pytest.approx(even_ps, abs=1e-3)
     assert float(values["sample_odd_ps"]) == pytest.approx(odd_ps, abs=1e-3)
 
@@ -198,15 +220,19 @@ def test_zq_divider_and_comparator(benches, tmp_path, rzq, offset, sel, swap, pu
 
 # DELAY LINE
 
-@pytest.mark.parametrize("before, after, edges_out, shortest_low", [(255, 0, 62, 345.0), (0, 255, 64, 625.0)])
-def test_delay_line_code_change(benches, tmp_path, before, after, edges_out, shortest_low):
+# Falling from code 255 to 0 loses the two edges that would overtake the last falling edge of code 255,
+# and the next rising edge leaves 1875 + 2000 - 3552.75 ps after it. At a steady code the high time is
+# 625 ps plus the fall column less the rise column, 10 ps at code 0 and 22.75 ps at code 255.
+@pytest.mark.parametrize("before, after, edges_out, shortest_low, shortest_high", [(255, 0, 62, 322.25, 635.0),
+                                                                                  (0, 255, 64, 602.25, 635.0)])
+def test_delay_line_code_change(benches, tmp_path, before, after, edges_out, shortest_low, shortest_high):
     result = run(benches["delay_line_tb"], tmp_path, params=SYNTHETIC, code_before=before, code_after=after,
                  switch_ps=10100)
     values = figures(result, ["edges_in", "edges_out", "shortest_high_ps", "shortest_low_ps", "outb_mismatches"])
     assert int(values["edges_in"]) == 64
     assert int(values["edges_out"]) == edges_out
     assert float(values["shortest_low_ps"]) == pytest.approx(shortest_low, abs=1e-3)
-    assert float(values["shortest_high_ps"]) == pytest.approx(625.0, abs=1e-3)
+    assert float(values["shortest_high_ps"]) == pytest.approx(shortest_high, abs=1e-3)
     assert int(values["outb_mismatches"]) == 0
 
 
@@ -322,7 +348,12 @@ def remove(name):
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "# burlap-strobe leg_pd synthetic extra\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 0, "#burlap-strobe leg_pd synthetic\n")),
     ("leg_pd.txt", replace_line("leg_pd.txt", 5, "5 -10\n")),
-    ("delay.txt", replace_line("delay.txt", 7, "8 2042\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "8 2042 2052.3\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "6 2036\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "6 2036 2046.3 5\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "6 2036 x\n")),
+    ("delay.txt", replace_line("delay.txt", 7, "6 2036 0\n")),
+    ("delay.txt", drop_last("delay.txt")),
     ("values.txt", replace_line("values.txt", 3, "ui 625\n")),
     ("values.txt", replace_line("values.txt", 3, "vdd 1.8\n")),
     ("values.txt", drop_last("values.txt")),

@@ -56,6 +56,18 @@ def test_short_long_and_garbled_tables_fail(tmp_path):
         params.read_table(tmp_path, "vref", "tt")
 
 
+def test_delay_table_needs_both_columns(tmp_path):
+    rows = params.delay_rows(numpy.linspace(2000.0, 4000.0, 256), numpy.linspace(2010.0, 4020.0, 256))
+    params.write_file(tmp_path, "delay", "tt", rows)
+    assert params.read_table(tmp_path, "delay", "tt")[255].tolist() == [255.0, 4000.0, 4020.0]
+    params.write_file(tmp_path, "delay", "tt", [row[:2] for row in rows])
+    with pytest.raises(params.ParameterError, match="3 finite"):
+        params.read_table(tmp_path, "delay", "tt")
+    params.write_file(tmp_path, "delay", "tt", rows[:-1])
+    with pytest.raises(params.ParameterError, match="255 rows"):
+        params.read_table(tmp_path, "delay", "tt")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(params.ParameterError, match="delay.txt"):
         params.read_table(tmp_path, "delay", "tt")

@@ -180,7 +180,8 @@ def whole_eyes(passing):
 @dataclass(frozen=True)
 class PassMap:
     open: np.ndarray         # Vref code by grid point of a UI
-    delay_ps: np.ndarray     # insertion delay against code
+    delay_ps: np.ndarray     # insertion delay of a rising strobe edge against code
+    delay_fall_ps: np.ndarray
     rise_ps: float           # strobe_out and strobe_outb at code 0 after a strobe edge at the pad
     riseb_ps: float
     ui_ps: float
@@ -191,10 +192,12 @@ class PassMap:
         return np.rint(np.mod(phase_ps, self.ui_ps) / self.grid_ps).astype(int) % points
 
     def passes(self, vref_code, shift_ps):
-        """Delay codes at which both slicers of the byte decide every bit at VREF_CODE."""
-        moved = shift_ps + self.delay_ps - self.delay_ps[0]
+        """Delay codes at which both slicers of the byte decide every bit at VREF_CODE. strobe_outb rises
+        on the strobe's falling edge, so the odd slicer moves with the fall column."""
+        even = self.rise_ps + shift_ps + self.delay_ps - self.delay_ps[0]
+        odd = self.riseb_ps + shift_ps + self.delay_fall_ps - self.delay_fall_ps[0]
         row = self.open[vref_code]
-        return row[self.grid_point(self.rise_ps + moved)] & row[self.grid_point(self.riseb_ps + moved)]
+        return row[self.grid_point(even)] & row[self.grid_point(odd)]
 
     def widest(self, vref_code, shift_ps):
         eyes = whole_eyes(self.passes(vref_code, shift_ps))
@@ -215,7 +218,7 @@ def corner_map(eye_tb, folder, work, corner_name):
     train_run.write_bits(bits_file)
     bits = np.loadtxt(bits_file, dtype=int, ndmin=2)[:, 0]
     values = params.read_values(folder, corner_name)
-    delay = params.read_table(folder, "delay", corner_name)[:, 1]
+    delay = params.read_table(folder, "delay", corner_name)
     vref = params.read_table(folder, "vref", corner_name)[:, 1]
     ui_ps = values["ui_ps"]
 
@@ -233,8 +236,9 @@ def corner_map(eye_tb, folder, work, corner_name):
         raise CaseError(f"the model at {corner_name} is {error:.3g} mV off the interpolation at Vref code "
                         f"{CHECK_VREF_CODE}, so the pass map can't be built from the tabulated codes")
     threshold = values["slicer_offset_mv"]
-    return PassMap(open=np.array([openings(level, bits, threshold) for level in levels]), delay_ps=delay,
-                   rise_ps=values["strobe_rise_ps"], riseb_ps=values["strobe_riseb_ps"], ui_ps=ui_ps)
+    return PassMap(open=np.array([openings(level, bits, threshold) for level in levels]), delay_ps=delay[:, 1],
+                   delay_fall_ps=delay[:, 2], rise_ps=values["strobe_rise_ps"], riseb_ps=values["strobe_riseb_ps"],
+                   ui_ps=ui_ps)
 
 
 # CHECKS AGAINST THE MODEL

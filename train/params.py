@@ -54,7 +54,7 @@ VALUE_KEYS = ("vdd", "vddq", "ui_ps", "vhalf_v", "zq_offset_mv", "slicer_offset_
               "strobe_supply_ps_per_mv_code0", "strobe_supply_ps_per_mv_code255", "vref_step_mv")
 CHANNEL_KEYS = ("ctle_zero_mv", "vref_step_v", "ctle_vref_gain", "strobe_rise_ps", "strobe_riseb_ps", "dq_launch_ps")
 STEP_ROWS = (STEP_LAST_PS - STEP_FIRST_PS) // STEP_GRID_PS + 1
-TABLES = {"leg_pu": (64, 2), "leg_pd": (64, 2), "vref": (64, 2), "delay": (256, 2), "step": (STEP_ROWS, 3),
+TABLES = {"leg_pu": (64, 2), "leg_pd": (64, 2), "vref": (64, 2), "delay": (256, 3), "step": (STEP_ROWS, 3),
           "edges": (STEP_ROWS, 1 + 2 * len(EDGE_CODES)), "levels": (len(EDGE_CODES), 4)}
 
 
@@ -326,7 +326,12 @@ def delay_table(runner, corner):
     if missing:
         raise spice.SimulationError(f"the delay bench printed no {', '.join(missing)}")
     rise, fall = structural_delay(read_arrivals(corner.folder / "delay" / "arrivals.txt"))
-    return 0.5 * (rise + fall) * 1e-12, found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
+    return (rise, fall), found["supply_code0_ps_per_mv"], found["supply_code255_ps_per_mv"]
+
+
+def delay_rows(rise, fall):
+    """Rows of delay.txt: code, rise and fall delay in ps."""
+    return [(code, f"{rise[code]:.3f}", f"{fall[code]:.3f}") for code in range(256)]
 
 
 def slicer_offset(runner, corner):
@@ -748,7 +753,7 @@ def write_parameters(corner, folder, zq_codes=None, jobs=2):
         channel = channel_parameters(runner, corner, folder, pullup, pulldown, ladder)
 
         delays, supply_code0, supply_code255 = delay.result()
-        write_file(folder, "delay", corner.name, [(code, f"{1e12 * delays[code]:.3f}") for code in range(256)])
+        write_file(folder, "delay", corner.name, delay_rows(*delays))
         comparator = zq.result()
         slicer_mv = slicer.result()
     finally:

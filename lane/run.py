@@ -306,6 +306,8 @@ def lane_figures(corner, lane_codes, found, model, eye_tb, runs=RUNS):
         "transistor_margin_right_ui": margins.margin_right_ui,
         "model_margin_left_ui": model_margins.margin_left_ui,
         "model_margin_right_ui": model_margins.margin_right_ui,
+        "aperture_ui": margins.aperture_ui,
+        "receiver_duty_ui": margins.receiver_duty_ui,
         "transistor_sample_even_ps": phases[0],
         "transistor_sample_odd_ps": phases[1],
         "model_sample_offset_even_ps": signed_offset_ps(model_phases[0], phases[0]),

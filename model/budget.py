@@ -10,6 +10,8 @@ from lane.measure import MeasureError, as_array, as_bits, as_number, as_time
 BER_TARGET = 1e-12
 RANDOM_JITTER_PS = 4.0  # rms
 DQ_SKEW_PS = 25.0  # either way across the byte
+APERTURE_PS = 15.0  # slicer aperture and setup spread
+RECEIVER_DUTY_PS = 5.0  # half the strobe receiver's duty-cycle distortion
 SUPPLY_STEP = 0.01  # of VDD, between trainings
 VREF_CODES = 64
 DELAY_CODES = 256
@@ -45,6 +47,8 @@ class Budget:
     ui_ps: float
     margin_left_ui: float
     margin_right_ui: float
+    aperture_ui: float  # taken from each side, as is receiver_duty_ui
+    receiver_duty_ui: float
     threshold_mv: float  # nominal slicer threshold at ctle_diff
     threshold_shift_mv: float  # applied both ways around it
     vref_error_mv: float  # at ctle_diff
@@ -169,13 +173,18 @@ def slicer_eye(t, y, bits, phase_ps, thresholds_mv, nominal_mv, ui_ps, grid_ps):
 
 # MARGINS
 
+# Neither the model nor the lane has a slicer aperture or the receiver's mismatch, so the read budget's
+# figures for both are taken from every side as fixed losses, like the DQ skew.
+FIXED_LOSS_PS = DQ_SKEW_PS + APERTURE_PS + RECEIVER_DUTY_PS
+
+
 def margin_ui(opening_ps, ui_ps):
-    return (opening_ps - DQ_SKEW_PS - q_factor() * RANDOM_JITTER_PS) / ui_ps
+    return (opening_ps - FIXED_LOSS_PS - q_factor() * RANDOM_JITTER_PS) / ui_ps
 
 
 def bathtub(relative_ps, left_ps, right_ps):
-    early = norm.sf((relative_ps + left_ps - DQ_SKEW_PS) / RANDOM_JITTER_PS)
-    late = norm.sf((right_ps - DQ_SKEW_PS - relative_ps) / RANDOM_JITTER_PS)
+    early = norm.sf((relative_ps + left_ps - FIXED_LOSS_PS) / RANDOM_JITTER_PS)
+    late = norm.sf((right_ps - FIXED_LOSS_PS - relative_ps) / RANDOM_JITTER_PS)
     return np.clip(early + late, BATHTUB_FLOOR, 0.5)
 
 
@@ -228,12 +237,13 @@ def union_margins(records, bits, sample_phases_ps, values, vref_table):
     return Budget(
         ui_ps=ui_ps, margin_left_ui=min(slicer.margin_left_ui for slicer in slicers),
         margin_right_ui=min(slicer.margin_right_ui for slicer in slicers),
+        aperture_ui=APERTURE_PS / ui_ps, receiver_duty_ui=RECEIVER_DUTY_PS / ui_ps,
         threshold_mv=nominal, threshold_shift_mv=shift, vref_error_mv=vref_error, slicers=tuple(slicers))
 
 
 # SUPPLY COST
-# Printed beside the margins and never folded into them: the margin rows keep the specification's
-# jitter and skew, and the strobe line's supply sensitivity is an open item of its own.
+# Printed beside the margins and never folded into them. The margin rows take the read budget's jitter,
+# skew, aperture and receiver duty, and the strobe line's supply sensitivity is an open item of its own.
 
 def supply_cost_ui(values, delay_code):
     if isinstance(delay_code, (bool, np.bool_)) or not isinstance(delay_code, (int, np.integer)):
@@ -347,6 +357,8 @@ def main(arguments):
     budget, supply_cost, _ = folder_budget(arguments[0])
     print(f"margin_left_ui = {budget.margin_left_ui:.4f}")
     print(f"margin_right_ui = {budget.margin_right_ui:.4f}")
+    print(f"aperture_ui = {budget.aperture_ui:.4f}")
+    print(f"receiver_duty_ui = {budget.receiver_duty_ui:.4f}")
     print(f"threshold_shift_mv = {budget.threshold_shift_mv:.2f}")
     print(f"supply_cost_ui = {supply_cost:.4f}")
 

@@ -7,7 +7,7 @@ from model.budget import BudgetError, margins, q_factor, supply_cost_ui, union_m
 UI = 625.0
 DELAY = 1100.0  # first bit boundary of the synthetic eye
 JITTER = q_factor() * budget.RANDOM_JITTER_PS
-SKEW = budget.DQ_SKEW_PS
+SKEW = 25.0 + 15.0 + 5.0  # DQ skew, slicer aperture and setup spread, half the receiver's DCD
 
 
 def random_bits(count=96, seed=5):
@@ -118,6 +118,16 @@ def test_closed_eye_gives_negative_margins():
         assert slicer.left_ps == 0.0 and slicer.right_ps == 0.0
     assert result.margin_left_ui == pytest.approx(-(SKEW + JITTER) / UI)
     assert result.margin_right_ui < 0
+
+
+def test_aperture_and_receiver_duty_come_off_both_sides():
+    result = run()
+    assert result.aperture_ui == pytest.approx(0.024)
+    assert result.receiver_duty_ui == pytest.approx(0.008)
+    for slicer in result.slicers:
+        assert slicer.margin_left_ui == pytest.approx((slicer.left_ps - 25.0 - JITTER) / UI - 0.032)
+        assert slicer.margin_right_ui == pytest.approx((slicer.right_ps - 25.0 - JITTER) / UI - 0.032)
+    assert budget.margin_ui(300.0, UI) == pytest.approx(0.36298, abs=1e-5)
 
 
 def test_bathtub_meets_margins():

@@ -11,7 +11,7 @@ from lane.codes import nearest
 from lane.measure import circular_phase
 from lane.run import SETTLE, received_stream
 from lane.stimulus import stimulus
-from model.budget import DQ_SKEW_PS, RANDOM_JITTER_PS, q_factor
+from model.budget import APERTURE_PS, DQ_SKEW_PS, RANDOM_JITTER_PS, RECEIVER_DUTY_PS, q_factor
 from train import icarus
 
 UI = deck.UI
@@ -232,11 +232,12 @@ def test_lane_transistor_margins(figures):
     high, low = NOMINAL_MV + THRESHOLD_SHIFT_MV, NOMINAL_MV - THRESHOLD_SHIFT_MV
     left_loss = max(200 * high, -100 * high, 200 * low, -100 * low) / 200
     right_loss = max(100 * high, -200 * high, 100 * low, -200 * low) / 200
-    penalty = DQ_SKEW_PS + q_factor() * RANDOM_JITTER_PS
+    penalty = DQ_SKEW_PS + APERTURE_PS + RECEIVER_DUTY_PS + q_factor() * RANDOM_JITTER_PS
     left = (1e12 * UI / 2 + STROBE_PS - 40 - left_loss - penalty) / (1e12 * UI)
     right = (1e12 * UI / 2 - STROBE_PS - 40 - right_loss - penalty) / (1e12 * UI)
     assert figures["transistor_margin_left_ui"] == pytest.approx(left, abs=0.003)
     assert figures["transistor_margin_right_ui"] == pytest.approx(right, abs=0.003)
+    assert (figures["aperture_ui"], figures["receiver_duty_ui"]) == pytest.approx((0.024, 0.008))
     even = ((READ_DELAY + 0.5) * 1e12 * UI) % (2e12 * UI) + STROBE_PS
     assert figures["transistor_sample_even_ps"] == pytest.approx(even, abs=0.5)
     assert figures["transistor_sample_odd_ps"] == pytest.approx(even + 1e12 * UI, abs=0.5)

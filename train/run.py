@@ -49,7 +49,7 @@ def read_margins(model):
         result, supply_cost, _ = budget.folder_budget(model)
     except ValueError as error:
         raise spice.SimulationError(f"the timing budget failed: {error}") from None
-    return result.margin_left_ui, result.margin_right_ui, supply_cost
+    return result, supply_cost
 
 
 def fill_model(corner, work, byte_tb, jobs):
@@ -101,11 +101,12 @@ def train(corner, jobs):
     icarus.simulate(eye_tb, model, {"params": model, "vref_code": int(trained["vref_code"]),
                                     "delay_code": int(trained["delay_code"]), "bits_file": model / "bits.txt"},
                     ("sample_even_ps", "sample_odd_ps"))
-    margin_left, margin_right, supply_cost = read_margins(model)
+    margins, supply_cost = read_margins(model)
 
     figures = {
         "ron_pu_ohm": ron_pu, "ron_pd_ohm": ron_pd, "converged": converged, "zq_faults_flagged": flagged,
-        "margin_left_ui": margin_left, "margin_right_ui": margin_right,
+        "margin_left_ui": margins.margin_left_ui, "margin_right_ui": margins.margin_right_ui,
+        "aperture_ui": margins.aperture_ui, "receiver_duty_ui": margins.receiver_duty_ui,
         "training_time_us": trained["training_time_us"], "supply_cost_ui": supply_cost,
         "pu_code": codes[0], "pd_code": codes[1], "nearest_pu_code": first["nearest_pullup"],
         "nearest_pd_code": first["nearest_pulldown"], "vref_code": trained["vref_code"],

@@ -30,7 +30,8 @@ STROBE_STOP = 20.95e-9
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
-REPLAY_LEAD = 1.75e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 250 ps
+REPLAY_LEAD = 2.25e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 750 ps
+REPLAY_CLOCK = 100e-12      # the evaluating slicers' clock rises here and resolves them before the quiet window
 REPLAY_QUIET_PS = 250       # the replay starts at its operating point, so a short window shows its level
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
@@ -573,15 +574,13 @@ def step_columns(folder, references):
 def crossing_pads(records, crosstalk, launch):
     """Each edge's pad record with each neighbour's far-pad crosstalk added, the neighbour launched
     LAUNCH after the DQ's reference time as the byte's own DQs are. Past its record the crosstalk holds
-    its last value."""
+    its last value. The sum keeps the edge's own time points, because every point of a source is a
+    breakpoint of the whole replay."""
     pads = {}
     for edge, (t, pad) in records.items():
         for name, (tau, wave) in crosstalk.items():
-            shifted = tau + REPLAY_LEAD + launch
-            kept = (shifted > 0) & (shifted < t[-1])
-            grid = numpy.union1d(t, shifted[kept])
-            added = numpy.interp(grid, shifted, wave, left=0.0, right=wave[-1])
-            pads[f"{edge}_{name}"] = (grid, numpy.interp(grid, t, pad) + added)
+            added = numpy.interp(t, tau + REPLAY_LEAD + launch, wave, left=0.0, right=wave[-1])
+            pads[f"{edge}_{name}"] = (t, pad + added)
     return pads
 
 
@@ -597,7 +596,7 @@ def replay_deck(corner, records, ladder, check_code, pads=None):
     boost = deck.bus(deck.Codes.boost, 3, "vdd")
     lines = ["* DQ edges against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
              f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ one slicer in reset and one evaluating, as in the step decks",
-             f"vclockb clockb 0 {corner.vdd}"]
+             f"vclockb clockb 0 pwl(0 0 {REPLAY_CLOCK:.4g} 0 {REPLAY_CLOCK + deck.BENCH_EDGE:.4g} {corner.vdd})"]
     replicas = ([(edge, code, edge) for edge in ("rise", "fall") for code in EDGE_CODES]
                 + [("rise", check_code, "rise"), ("fall", check_code, "fall")]
                 + [(source.split("_")[0], check_code, source) for source in pads])

@@ -28,5 +28,15 @@ export PLACE_DENSITY    = 0.45
 # REPAIR
 export HOLD_SLACK_MARGIN = 0.05
 
+# DETAILED ROUTING
+# The first routing reads the access points that global routing's pin access wrote to the database
+# instead of running pin access again, which took about 300 CPU s and gave the same passes.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# Antenna repair after routing runs in the hook, because the stock loop would route the new diodes
+# without pin access too and detailed routing aborts on them.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(PROJECT_ROOT)/flow/antenna_reroute.tcl
+
 # Per-corner worst slack next to the stock final report, which gives only the worst of both corners
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

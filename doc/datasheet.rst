@@ -143,7 +143,8 @@ Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean cl
 2026-12-22, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
-neighbours switch with PRBS15 of other seeds and terminate to a bench supply. The strobe comes from a
+neighbours switch with PRBS15 of other seeds, launched at the DQ's own launch time as the byte's other
+DQs are, and terminate to a bench supply. The strobe comes from a
 34 ohm bench source through the differential copy of the channel. Three ngspice runs of 224 bits each
 carry the stream at every corner. Each repeats the last 56 bits of the one before it, and 504 bits are
 compared, each once, with one eye over all of them at a common phase.
@@ -626,10 +627,11 @@ with a message that names it.
      - Vref against code
      - operating points of vref_ladder
    * - delay.txt
-     - insertion delay against code, mean of both edges
+     - insertion delay against code, of the rising and of the falling edge
      - the delay bench's deck, with its supply steps
    * - step.txt
-     - change of the DQ's equaliser output for a step of each neighbour, 5 ps grid
+     - change of the DQ's equaliser output for a step of each neighbour launched with the DQ, taken at
+       the DQ's own crossings, 5 ps grid
      - write path of the lane deck (serializer, driver, channel, equaliser) at the ZQ codes
    * - edges.txt
      - change of the equaliser output for a rising and for a falling step of the DQ, at Vref codes 0,
@@ -652,17 +654,21 @@ plus the even half, (rise + fall) / 2, at each transition: the part in which the
 rising edge unlike a falling one. The even half is kept for one bit after the rising edge's half-swing
 crossing and faded out over the next bit, because beyond that the two edges share their slow settling,
 and a sum of it over every transition would drift. Both halves and the zero level are linear in Vref
-between the tabulated codes. The even slicer fires on the rising edges of
-the delayed strobe and the odd slicer on those of its complement, at the phase of code 0 plus the
-delay table's change. The ZQ pin is a divider of the off-chip resistor against the pull-up leg, and the
+between the tabulated codes. The neighbours launch with the DQ, and their responses are the
+differences of a replayed DQ edge with and without their far-pad crosstalk, the mean of both edges.
+The even slicer fires on the rising edges of the delayed strobe and the odd slicer on those of its
+complement, at the phase of code 0 plus the change of the delay table's rise and fall column
+respectively. The ZQ pin is a divider of the off-chip resistor against the pull-up leg, and the
 pull-down node a divider of the pull-down leg against a replica pull-up, each compared with vhalf plus
 the comparator offset.
 
 The timing budget (``model/budget.py``) takes the model's waveform at the trained codes, shifts the
 slicer threshold by the 3-sigma offset (20 mV, the bound that the slicer_offset row holds on 20 samples
 at tt alone, taken here at every corner) plus half a
-Vref step in both directions, and gives each side's margin after 25 ps of DQ skew and 7.03 times 4 ps
-rms of random jitter (an estimated error rate of 1e-12). The strobe path's movement for 1 % of VDD at
+Vref step in both directions, and gives each side's margin after 25 ps of DQ skew, 7.03 times 4 ps
+rms of random jitter (an estimated error rate of 1e-12), 15 ps of slicer aperture and setup spread and
+5 ps for half the strobe receiver's duty-cycle distortion. The last two are the plan's figures, printed
+as aperture_ui and receiver_duty_ui, and the transistor lane's margins lose them too. The strobe path's movement for 1 % of VDD at
 the trained code is printed beside the margins and never folded into them.
 
 Training on the model, from the train bench in the same run of ``.ci/run`` (commit 5f7e475; driver

@@ -46,8 +46,9 @@ failing codes on both sides. Vref is then trained for the widest delay window by
 at neighbouring codes, starting from the centre of the vertical window only where both of its edges fail
 inside the ladder. If the delay edges at the final Vref run off the line, a coarse row is rescanned there
 and its widest bounded region is taken instead. The model (`model/`) reads like its equations: leg resistance
-and Vref against code, delay against code, the equaliser output as sums of the DQ's rising and falling
-steps at the Vref in use and of its two neighbours' steps, and the slicer and comparator offsets.
+and Vref against code, the delay of each strobe edge against code, the equaliser output as sums of the
+DQ's rising and falling steps at the Vref in use and of its two neighbours' steps taken where the DQ
+crosses, and the slicer and comparator offsets.
 
 The driver legs are segmented: 70 always-on units and trim segments of 32, 16, 8, 4, 2 and 1 units,
 each segment one poly body with a switch of at most 10 % of it. The equaliser, the strobe receiver and
@@ -123,9 +124,10 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 
 <!-- end of results table -->
 
-The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, and shift the slicer threshold by
-its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone) plus half a Vref
-step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
+The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, take off the plan's 15 ps of slicer
+aperture and setup spread and 5 ps for half the strobe receiver's duty-cycle distortion, and shift the
+slicer threshold by its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone)
+plus half a Vref step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
 strobe: 0.091, 0.111 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
 lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.5 to
 2.9 % higher than the transistors' over the same bits (372.9, 336.8 and 383.9 mV against 366.3, 327.4

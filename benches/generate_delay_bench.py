@@ -204,6 +204,7 @@ let arrival_stop = 9e-9
 let rise_delay = vector(codes) * 0
 let fall_delay = vector(codes) * 0
 let switch_time = vector(codes) * 0
+let skew = vector(codes) * 0
 echo "measure log" > measures.log
 echo "state edge node arrival_ps" > arrivals.txt
 
@@ -323,7 +324,7 @@ end
 
 * SWEEP
 let tstop = edges[0] + (codes + warmup) * period + max(edges[2], edges[3]) + 500e-12
-save v(in) v(out) {nodes}
+save v(in) v(out) v(outb) {nodes}
 tran {STEP} $&tstop
 echo "code rise_ps fall_ps" > delay_table.txt
 let code = 0
@@ -342,6 +343,27 @@ while code lt codes
   let rise_delay[code] = rise_ps
   let fall_delay[code] = fall_ps
   echo "$&code $&rise_ps $&fall_ps" >> delay_table.txt
+  let code = code + 1
+end
+
+* OUT TO OUTB SKEW
+* The skew is the time from a rising crossing of out to the next rising crossing of outb, less
+* half the strobe period, so it is the error in the spacing of the two slicers' sampling instants.
+echo "code skew_ps" > skew_table.txt
+let code = 0
+while code lt codes
+  let number = code + warmup + 1
+  let out_up = -1
+  let outb_up = -1
+  meas tran out_up when v(out)=$&half rise=$&number >> measures.log
+  meas tran outb_up when v(outb)=$&half rise=1 td=$&out_up >> measures.log
+  if out_up le 0 or outb_up le 0
+    echo "out or outb edge missing at code $&code"
+    let failures = failures + 1
+  end
+  let skew_ps = (outb_up - out_up - period / 2) * 1e12
+  let skew[code] = skew_ps
+  echo "$&code $&skew_ps" >> skew_table.txt
   let code = code + 1
 end
 
@@ -408,10 +430,23 @@ echo "fall minus rise delay from $&duty_low to $&duty_high ps" >> delay_table.tx
 echo "worst node movement at a select edge $&worst_disturbance of the supply" >> delay_table.txt
 let delay_code0_ps = delay[0]
 let delay_code255_ps = delay[codes - 1]
+let out_outb_skew_ps = skew[0]
+let code = 1
+while code lt codes
+  if abs(skew[code]) gt abs(out_outb_skew_ps)
+    let out_outb_skew_ps = skew[code]
+  end
+  let code = code + 1
+end
+let out_outb_skew_code0_ps = skew[0]
+let out_outb_skew_code255_ps = skew[codes - 1]
 print fine_step_ps
 print monotonic_span_ps
 print delay_code0_ps
 print delay_code255_ps
+print out_outb_skew_ps
+print out_outb_skew_code0_ps
+print out_outb_skew_code255_ps
 end
 if supply_steps gt 0 and mismatch_sample eq 0
   let droop_mv = 0.02 * vdd_level * 1000

@@ -30,7 +30,7 @@ UNIT_FIRST = 3.1
 UNIT_PITCH = 1.9
 UNIT_W, UNIT_L = 0.42, 1.0
 HEAD_BAR_Y = -4.3     # met3 bar that ties the head loads to vdd
-TRACK_PITCH = 1.0     # met3 tracks of the output split, upper half
+TRACK_PITCH = 1.0     # met3 tracks of the output split, about the vdd rail
 LICON = 0.17
 SD = 0.29             # source and drain length, as the schematic's ad and as assume
 DRAIN_X = 0.075 + SD / 2
@@ -338,55 +338,75 @@ def build(devices, unit_count):
             left_edge + 1.6, STRAP_Y[0], left_edge + 2.0, STRAP_Y[1])
 
     # OUTPUT SPLIT
-    # Every split device sits in the lower half. Its pins rise on met2 to a met3 track for
-    # each net in the upper half, where the line has no strap.
+    # The true side is drawn in the lower half and the complement side mirrored in the upper half,
+    # with the tail track on the vdd rail between them. Each net of a pair then has the same pins,
+    # riser length and crossings, so the pass gates see the load they were sized for.
     split_x = tail_x + half + STAGE + 1.5
-    tracks = {net: 1.5 + TRACK_PITCH * k for k, net in
-              enumerate(["tail_b", "split_true", "split_comp", "out", "outb"])}
+    tracks = {"tail_b": 0.0, "split_true": -TRACK_PITCH, "split_comp": TRACK_PITCH,
+              "out": -2 * TRACK_PITCH, "outb": 2 * TRACK_PITCH}
     pins = []
-    column = split_x
 
-    def add_inverter(wn, wp, net_in, net_out, copies=1):
-        nonlocal column
-        for _ in range(copies):
-            d.place(top, inverter(wn, wp), column, 0.0)
-            pins.append((column - 0.35, GAP_Y, net_in))
-            pins.append((column + DRAIN_X, STRAP_Y[0] - 1.0, net_out))
-            column += 3.0
+    def add_inverter(slot, side, wn, wp, net_in, net_out):
+        x = split_x + 3.0 * slot
+        d.place(top, inverter(wn, wp), x, 0.0, mirror=side < 0)
+        pins.append((x - 0.35, side * GAP_Y, net_in, False))
+        pins.append((x + DRAIN_X, side * (STRAP_Y[0] - 1.0), net_out, True))
 
-    def add_pass(name, kind, net_source, net_drain):
-        nonlocal column
-        cell, left, right, pin_y = pass_cell(d, name, size(name), kind)
-        d.place(top, cell, column, 0.0)
-        # Both pins sit at one height, so their vias move to the outer edges of the li strips.
-        pins.append((column + left - 0.08, pin_y, net_source))
-        pins.append((column + right + 0.08, pin_y, net_drain))
-        column += 3.0
+    def add_pass_gate(slot, side):
+        x = split_x + 3.0 * slot
+        p_cell, _, _, _ = pass_cell(d, "xpassp", size("xpassp"), "p")
+        n_cell, _, _, n_pin_y = pass_cell(d, "xpassn", size("xpassn"), "n")
+        d.place(top, p_cell, x, 0.0, mirror=side < 0)
+        d.place(top, n_cell, x + 3.0, 0.0, mirror=side < 0)
 
-    add_inverter(size("xsplitn"), size("xsplitp"), "tail_b", "split_true")
-    add_pass("xpassp", "p", "tail_b", "split_comp")
-    add_pass("xpassn", "n", "tail_b", "split_comp")
-    add_inverter(size("xkeeptruen"), size("xkeeptruep"), "split_true", "split_comp")
-    add_inverter(size("xkeepcompn"), size("xkeepcompp"), "split_comp", "split_true")
-    out_n, out_p = size("xoutn"), size("xoutp")
-    add_inverter(out_n / 2, out_p / 2, "split_true", "out", copies=2)
-    add_inverter(out_n / 2, out_p / 2, "split_comp", "outb", copies=2)
-    right_edge = column + 1.0
+        # The drains are joined on li below the pfet and the sources on met1, so the pass gate
+        # has one pin for each net, as the split inverter has, and the extra metal is the tail's.
+        drain = (x + DRAIN_X, STRAP_Y[0] - 1.0)
+        source = (x - 0.3, GAP_Y)
+        n_source = (x + 3.3, n_pin_y)
+        d.rect(top, "li", x + 0.135, side * (n_pin_y - 0.17), x + 0.385, side * (NFET_TOP + 0.2))
+        d.rect(top, "li", x + 0.135, side * (n_pin_y - 0.17), x + 2.865, side * (n_pin_y + 0.17))
+        for px, py in (drain, source, n_source):
+            d.mcon(top, px, side * py)
+        d.rect(top, "met1", source[0] - 0.16, side * (source[1] - 0.17),
+               n_source[0] + 0.16, side * (source[1] + 0.17))
+        d.rect(top, "met1", n_source[0] - 0.16, side * (source[1] + 0.17),
+               n_source[0] + 0.16, side * (n_source[1] - 0.17))
+        d.via(top, drain[0], side * drain[1])
+        d.via(top, source[0], side * source[1])
+        pins.append((drain[0], side * drain[1], "split_comp", False))
 
-    for x, y, net in pins:
-        if y != GAP_Y:
+        # The tail pin sits 50 nm from the split inverter's gate pin across the rail, so its riser
+        # runs on into that pin's riser and the two share one via2.
+        tail_y = side * source[1]
+        d.rect(top, "met2", source[0] - 0.16, min(tail_y - 0.17, -0.19), source[0] + 0.16, max(tail_y + 0.17, 0.19))
+
+    out_n, out_p = size("xoutn") / 2, size("xoutp") / 2
+    add_inverter(0, 1, size("xsplitn"), size("xsplitp"), "tail_b", "split_true")
+    add_pass_gate(0, -1)
+    add_inverter(2, 1, size("xkeeptruen"), size("xkeeptruep"), "split_true", "split_comp")
+    add_inverter(3, -1, size("xkeepcompn"), size("xkeepcompp"), "split_comp", "split_true")
+    for slot in (4, 5):
+        add_inverter(slot, 1, out_n, out_p, "split_true", "out")
+        add_inverter(slot, -1, out_n, out_p, "split_comp", "outb")
+    right_edge = split_x + 19.0
+
+    # RISERS AND TRACKS
+    for x, y, net, stacked in pins:
+        track = tracks[net]
+        if stacked:
             d.stack(top, x, y)
-        d.rect(top, "met2", x - 0.16, y - 0.17, x + 0.16, tracks[net] + 0.19)
-        d.via2(top, x, tracks[net])
+        d.rect(top, "met2", x - 0.16, min(y - 0.17, track - 0.19), x + 0.16, max(y + 0.17, track + 0.19))
+        d.via2(top, x, track)
     tail_strap_end = tail_x + half + STAGE - 0.6
     riser = tail_strap_end - 0.3
     d.via2(top, riser, sum(STRAP_Y) / 2)
     d.rect(top, "met3", riser - 0.2, sum(STRAP_Y) / 2, riser + 0.2, tracks["tail_b"] + 0.2)
     for net, y in tracks.items():
-        xs = [x for x, _, pin_net in pins if pin_net == net] + ([riser] if net == "tail_b" else [])
+        xs = [x for x, _, pin_net, _ in pins if pin_net == net] + ([riser] if net == "tail_b" else [])
         d.rect(top, "met3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
     for net in ("out", "outb"):
-        x = max(x for x, _, pin_net in pins if pin_net == net)
+        x = max(x for x, _, pin_net, _ in pins if pin_net == net)
         d.label(top, "met3", net, x, tracks[net], x - 0.2, tracks[net] - 0.2, x + 0.2, tracks[net] + 0.2)
 
     # SUPPLIES

@@ -629,6 +629,67 @@ Model's read eye, second attempt: both edges against Vref
   7.7, 5.5 and 6.0 %, with no bit error in 552, 552 and 531 bits. The CI run of commit 47c7e1e gave
   the same codes and figures.
 
+Neighbours' crosstalk where the DQ crosses
+  The model took each neighbour's response from the rising step deck with the DQ held at its zero
+  level, and placed it on the neighbour's own reference time. The byte's other DQs launch with this
+  one, about 212 ps before the reference time at tt (``dq_launch_ps``), so the model's crosstalk came
+  0.34 UI after the DQ's own edge. The equaliser's gain at the zero level need not be its gain where
+  the DQ's edges are decided either. The rising deck now keeps only each neighbour's crosstalk at the
+  far pad, which the channel and the terminations carry linearly (14 mV peak at tt). The replay adds
+  it to the DQ's own rising and falling far-pad steps, launched at ``dq_launch_ps``, and drives each
+  sum into an equaliser at the step deck's Vref code beside one driven by the same step alone. Their
+  difference is the neighbour's response at the DQ's crossing. The model takes the mean over the
+  two DQ edges, because both are equally common. The lane and the write path step their neighbours
+  at the DQ's launch time too.
+
+  With the attenuated pair of the equaliser the operating point matters little. At tt the peaks are
+  7.23 and 7.55 mV for the two neighbours at the crossing against 7.38 and 7.58 mV at the zero level,
+  and the rising and falling DQ edges give 7.42 and 7.11 mV for the first neighbour
+  (``python3 -m train.params tt`` at 2aa8e44, development run, schematic). The response's peak now
+  comes 1590 ps after the reference time, against 1805 ps before. The six added equalisers cost
+  more than a third of the replay's CPU, and the next entry's slicer load and longer lead add the
+  rest: 69 s against 41 s at tt for the replay alone on the same step decks, side by side (development
+  runs at 61777d3 and 81e9fde). Nothing else in CI was cut to make up for it.
+
+Equaliser loaded by idle slicers in the step decks
+  The model's crossings came early. Over the 504 bits of the lane at tt (``signoff sim`` at 81e9fde,
+  development run, schematic and model), the model crossed 0 mV 25 ps ahead of the transistors on
+  average, 29 ps on rising edges and 22 ps on falling ones, at every bit position of the word and
+  after every run length. Its slicer instants were within 4 and 7 ps of the transistors', so the
+  model's left margin came out 0.044 UI too wide and its right margin 0.017 UI too narrow. The step
+  decks and the replay held both slicers' clocks low, so both StrongARMs sat in reset with their
+  input pairs off. In the lane one of the two is always evaluating, with its input pair in triode,
+  and that loads the equaliser's outputs more. At Vref code 35 the rising deck crossed 0 mV 1286 ps
+  after the reference time with both slicers in reset, 1307 ps with one of them evaluating, and
+  1320 ps with the strobe running at delay code 111 (development runs at tt, schematic). The
+  step decks now hold one clock high and one low, and the replay does the same, with the evaluating
+  slicers' clock rising 100 ps into the run so that the StrongARMs resolve before the quiet window.
+  The replay's lead grew from 1.75 to 2.25 ns for that. Held high from the start, the clock left the
+  replay's level moving by 5.7 mV at tt and 7.5 mV at ss before the step.
+
+Margins without the aperture and the strobe's duty
+  The margins took off only the DQ skew and Q times the random jitter. The model's slicer has no
+  aperture, and its delay line moved both strobe edges by the mean of the rise and fall columns, so
+  the line's duty movement across codes was missing from the model while the transistor lane had
+  it in its own strobe_out and strobe_outb crossings. The fill now writes delay.txt with the rise
+  and the fall column. A rising edge at the line's input leaves by the rise column (strobe_out
+  rising) and a falling one by the fall column (strobe_outb rising). The receiver model places both
+  phases against the columns at code 0, so at that code the strobe still rises at the strobe deck's
+  ``strobe_rise_ps`` and ``strobe_riseb_ps``. The logic bench's pass map moves the odd slicer by the
+  fall column as well. The budget also takes the plan's 15 ps of slicer aperture and setup spread
+  and 5 ps for half the receiver's duty-cycle distortion off every side, for the model and the
+  transistors alike, since neither has an aperture or the receiver's mismatch. Both benches print
+  them as ``aperture_ui`` and ``receiver_duty_ui`` (0.024 and 0.008 UI).
+
+  On the train bench at ss (``signoff sim`` at bbc4dc9, development run, model) training went to
+  Vref code 36 and delay code 67, and the margins came to 0.277 and 0.271 UI against 0.330 and 0.309
+  UI in CI's run of 5f7e475. On the same fill with both columns set to their mean, the former model
+  trained to CI's codes 34 and 68 and gave CI's margins. At those codes the line's duty costs 0.006
+  UI a side, the two new terms 0.032 UI, and the new codes a further 0.015 UI on the left. At code 67
+  the odd instant sits 9.0 ps later against the even one than at code 0. The receiver's mismatch
+  (13 ps one sigma) is more than the 10 ps that the plan's 5 ps half allows, so dqs_receiver_dcd
+  stays open.
+
 Crossed corners
 ---------------
 
@@ -1922,8 +1983,29 @@ and 500 ps at ss (16 %), for two reasons:
 The drawn drains and sources are 0.29 um long, as the schematic's ad and as assume, so the junctions
 themselves match the schematic.
 
-The split is not drawn mirrored, and split_comp carries 2.1 fF more wiring than split_true. No row
-here measures the duty cycle of the two outputs (``delay_line_duty`` stays open).
+The output split takes tail_b into a true path (an inverter) and a complement path (a pass gate),
+held together by two weak keepers, and each path drives two output fingers. The pass gate is sized
+for equal loads, so both paths need the same wiring. The true side is drawn in the lower half and the
+complement side in the upper half, mirrored about the vdd rail. The tail track lies on the rail, the
+true and complement tracks 1 um to either side of it, and out and outb 1 um further out. The two pass
+devices are joined beside the pfet, so the pass gate has one pin per net at the heights of the split
+inverter's pins. split_true and split_comp each have five pins, 19.2 um of met2 risers, a 14.8 um
+met3 track and three crossings, and no riser crosses the tail track. Magic extracts 7.64 and 8.03 fF
+on split_true and split_comp and 2.36 fF on both out and outb at f0e40f2, against 11.00, 13.13, 4.18
+and 4.23 fF before the redraw. Most of the 0.39 fF left is the pass pfet's own source and drain
+strips.
+
+The delay bench prints ``out_outb_skew_ps``, the time from a rising crossing of out to the next
+rising crossing of outb less half the strobe period, at every code, and its worst over the codes. It
+is the error in the spacing of the two slicers' sampling instants. On the extracted line at f0e40f2 it
+is -20.1, +14.0 and -41.3 ps at code 0 at tt, ss and ff (-24.8, +13.6 and -49.3 ps before the
+redraw), from ``signoff sim signoff/dqs_delay_line.toml delay`` at each corner (development runs).
+Most of it is the line's duty error, whose sign at ss differs from the other corners. The split's
+own part, from out's falling edge to outb's rising edge, is 1.3 to 3.2 ps at tt and 4.0 to 5.6 ps
+at ss with outb leading, the sign that the schematic has. The pass gate sizes were kept, because a
+trim would move only those few ps. DRC and LVS are clean, and the step and span came to 10.36, 12.17
+and 12.60 ps and 1793, 2250 and 1440 ps at tt, ss and ff. At ff the largest step stays at code 23 and
+grew from 11.34 ps, which we have not looked into.
 
 The schematic has lost its wire loads with the drawing (LVS refuses ideal elements), so the benches of
 ``slice.toml``, which still simulate the schematic, see a faster line until its layout key is set. At
@@ -2346,6 +2428,35 @@ pin access, so it is not known to be safe), placement settings (``GPL_TIMING_DRI
 and a derating between the platform's and this one. The load's share of CI's figures is not
 separated either, and the earlier stages here took 25 to 40 % less CPU than in CI on the same
 netlist.
+
+First routing without its own pin access
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Pin access ran three times: in global routing, at the start of the first detailed routing and again
+in the routing after the antenna repair. The first two see the same placement, and global routing
+writes its access points to the database, so the first detailed routing now reads them
+(``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``). The stock antenna loop passes the same arguments to
+the routing after each repair, and with them detailed routing aborted on the new diodes, which have
+no access points (``GuideProcessor::coverPins``, signal 6, in a run with ``-no_pin_access`` on every
+routing). The loop therefore runs in ``flow/antenna_reroute.tcl`` with pin access
+(``SKIP_ANTENNA_REPAIR_POST_DRT`` = 1).
+
+Attempt 6, ``python3 -m flow.run`` at 01da20e (development run, four threads, load 0.5 to 5 and 5 to
+11 in detailed routing, on the machine of this session, figures of the routed layout), met all six
+rows in 1013 s of wall clock and 2912 CPU s: 0 routing violations, 0 net and 0 pin antenna
+violations, setup +0.162 ns and hold +0.090 ns at slow, setup +3.075 ns and hold +0.048 ns at fast.
+The first routing went 9678, 4903, 4541, 874, 71 and 0 violations, as in CI's run of 5d28fbe. The
+repair inserted 10 diodes and one more routing, from 104 violations, left none. On a copy of the same
+global routing database the stock route stage took 2799 CPU s against 2123 s, of which 307 s is the
+skipped pin access and about 90 s the shorter second routing. We have not found why that routing
+started from 104 violations against 344.
+
+This machine is faster than the one of the earlier attempts: global routing took 422 CPU s against
+1043 s in attempt 5 on the same netlist. Here the flow is within the 90 CPU minutes and 40 minutes of
+the design review, and the committed configuration without this change would come to about 3570 CPU s
+(an estimate from attempt 6 and the control, not a whole run). On the earlier machine, where each pin
+access took 600 to 860 CPU s, the change should leave the flow at about 5600 to 6000 CPU s. The flow
+bench stays out of CI's configuration until a run of ``.ci/run`` with it listed is within 90 minutes.
 
 Attempt 2
 ~~~~~~~~~

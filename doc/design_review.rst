@@ -319,9 +319,16 @@ Review of the logic, the model and the corners
    * - M3
      - Crosstalk is added from the victim's least sensitive operating point and 0.34 UI late.
      - Model optimistic.
-     - Not built yet: the neighbour responses are to be taken where the victim crosses and aligned with
-       its launch, with the equaliser work.
-     - Listed in ``signoff/pending`` (model_crosstalk).
+     - The rising step deck keeps each neighbour's far-pad crosstalk. The replay adds it, launched at
+       the DQ's own launch time, to the DQ's rising and falling far-pad steps and drives each sum into
+       an equaliser beside one driven by the step alone. The neighbour's response is their difference,
+       the mean over both edges. The lane and the write path step their neighbours at the DQ's launch
+       time too.
+     - tests/test_params.py (crosstalk placed at the launch, far-pad crosstalk, the difference of the
+       replicas), tests/test_lane.py and tests/test_write_path.py (neighbour sources at the launch).
+       ``python3 -m train.params tt`` at 2aa8e44 (development run, schematic): peaks 7.23 and 7.55 mV
+       at the crossing against 7.38 and 7.58 mV at the zero level, 1590 ps after the reference time
+       against 1805 ps.
    * - M4
      - Vref was the middle of the ladder whenever every code passed at the chosen delay.
      - Costs margin; wrong claim.
@@ -379,8 +386,14 @@ Review of the logic, the model and the corners
    * - M10
      - The margins leave out the slicer aperture and the strobe's duty error.
      - Wrong figure.
-     - Not built yet: comes with the equaliser work.
-     - Listed in ``signoff/pending`` (margin_aperture_duty).
+     - The model's delay line takes the rise and fall columns separately, so the odd slicer carries the
+       line's duty. The budget takes the plan's 15 ps of aperture and setup spread and 5 ps for half the
+       receiver's duty-cycle distortion off every margin of the model and the transistors, printed as
+       aperture_ui and receiver_duty_ui.
+     - tests/test_model.py (each slicer follows its own column, bad delay.txt), tests/test_budget.py and
+       tests/test_logic.py. Train bench at ss at bbc4dc9 (development run, model): 0.277 and 0.271 UI
+       against 0.330 and 0.309 UI in CI's run of 5f7e475, the odd instant 9.0 ps later against the even
+       one at code 67 than at code 0.
    * - M11
      - lane/run.py, train/params.py and train/run.py imported each other.
      - Structure.
@@ -451,9 +464,13 @@ Review of the drawn line, the IBIS file, the faults and the flow
        about 50 um, crossing the tail and true tracks three times against once (extracted 13.1
        against 11.0 fF and 4.23 against 4.18 fF). The delay bench measures out alone.
      - Costs margin that no row names.
-     - Not built yet. The mirrored split and the out to outb skew at every corner come with the
-       equaliser and budget work, which takes the strobe's duty and skew into the margins.
-     - Listed in ``signoff/pending`` (dqs_output_split).
+     - The split is drawn as a mirrored pair about the vdd rail: split_true and split_comp have five
+       pins, 19.2 um of risers and three crossings each. The delay bench prints out_outb_skew_ps at
+       every code.
+     - Extraction at f0e40f2: 7.64 against 8.03 fF (11.00 against 13.13 before) and 2.36 fF on both out
+       and outb. ``signoff run signoff/dqs_delay_line.toml --only drc,lvs`` passes, and the delay bench
+       at tt, ss and ff (development runs) meets its rows with a skew of -20.1, +14.0 and -41.3 ps at
+       code 0, most of it the line's duty.
    * - D5
      - Figures printed as measured that no run simulated: the delay deck printed the schematic
        records' figures at a matching corner. The design notes described a select driver of four

@@ -258,7 +258,7 @@ Blocks (same run):
 
 The read eye plots below are of the lane at tt and at ss, all three runs at the common phase, drawn by
 ``lane/plots.py`` from development runs of the lane bench (``signoff sim signoff/slice.toml lane``) on
-the circuits and IBIS file of commit 5f7e475 (schematic with the extracted strobe delay line):
+the circuits and IBIS file of commit 1abc040 (schematic with the extracted strobe delay line):
 
 .. image:: img/read_eye_tt.png
 
@@ -668,8 +668,9 @@ at tt alone, taken here at every corner) plus half a
 Vref step in both directions, and gives each side's margin after 25 ps of DQ skew, 7.03 times 4 ps
 rms of random jitter (an estimated error rate of 1e-12), 15 ps of slicer aperture and setup spread and
 5 ps for half the strobe receiver's duty-cycle distortion. The last two are the plan's figures, printed
-as aperture_ui and receiver_duty_ui, and the transistor lane's margins lose them too. The strobe path's movement for 1 % of VDD at
-the trained code is printed beside the margins and never folded into them.
+as aperture_ui and receiver_duty_ui, and the transistor lane's margins lose them too. The strobe
+path's movement for 1 % of VDD at the trained code is printed beside the margins and never folded into
+them.
 
 Training on the model, from the train bench in the same run of ``.ci/run`` (commit 5f7e475; driver
 impedance on transistor legs, the rest from the model filled on the schematic with the extracted

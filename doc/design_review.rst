@@ -502,7 +502,11 @@ Review of the drawn line, the IBIS file, the faults and the flow
        stand in ``signoff/pending`` with that run's figures (flow_time, openroad_flow). Attempt 5
        (``python3 -m flow.run`` at b4c5f62, development run) derated met1 and met2 in global routing
        and met the six rows in 2527 s and 7999 CPU s. Its antenna repair routed twice more, so the
-       derating was taken out again. The flow stays over 90 CPU minutes and is not listed.
+       derating was taken out again. Attempt 6 (``python3 -m flow.run`` at 01da20e, development run on
+       a faster machine) gives the first detailed routing the access points of global routing and
+       keeps pin access for the routing after the antenna repair: all six rows met in 1013 s and 2912
+       CPU s, against an estimated 5600 to 6000 CPU s on the machine of the earlier attempts. The
+       bench is still not listed, because no run of ``.ci/run`` with it has been within 90 minutes.
    * - D7
      - At the crossed corner ss_cold the fill's structure deck lost the strobe in its even and odd
        states. One side of every pair was loaded, so the duty moved at each pair, b15's edges arrived

@@ -201,8 +201,8 @@ the drawn wiring and partly because the extraction counts part of each stage nod
 The read eye plot is of the lane at tt, all three runs at the common phase, and the bathtub and the
 training trace come from the model that the lane bench filled and trained at ss. They were drawn by
 `lane/plots.py` and `python3 -m model.plots` from the run folders of development runs of the lane
-bench (`signoff sim signoff/slice.toml lane --corner tt`, and `--corner ss`) on the circuits and IBIS
-file of commit 5f7e475 (schematic with the extracted delay line, and model).
+bench (`signoff sim signoff/slice.toml lane --corner tt,ss,ff`) on the circuits and IBIS file of commit
+1abc040 (schematic with the extracted delay line, and model).
 
 ![Read eye at the equaliser output, tt](doc/img/read_eye_tt.png)
 

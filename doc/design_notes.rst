@@ -1010,6 +1010,18 @@ Vref climb past a trial cut by the end of the line
   case trains Vref 29 and delay 155 in 601 points and 17,521 cycles, where the old logic stayed at
   Vref 33 and delay 46. The time budget case is unchanged at 580 points and 16,913 cycles.
 
+Code 255 outside the model's eye at tt
+  After the model's step decks took one evaluating slicer, the neighbours moved to the DQ's
+  crossings, the strobe took the rise and fall columns and the output split was redrawn, the case
+  code_255_to_0 failed at tt (logic bench at 1abc040, development run, model). Training found Vref
+  code 35 and delay code 119. At that Vref the model's whole eyes span delay codes 81 to 156 and 169
+  to 245, so at code 255 every one of the 64 mission words was wrong, and the bench's own check
+  reported that the step from 255 to 0 can't be checked on mission data. The logic did what it must
+  at a code without an eye. The case assumes that code 255 lies in an eye at the trained Vref, which
+  held for the model of 5f7e475 and does not hold for this one. The case is kept as written and the
+  row stands in the open items. Taking the step's codes from the model's pass map would test the
+  same hold, flush and alignment at any corner.
+
 Lane measurement
 ----------------
 

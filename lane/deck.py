@@ -13,6 +13,7 @@ NEIGHBOUR_TERMINATION_OHM = 60
 DQS_OHM = 34
 DQS_EDGE = 100e-12
 DIE_PAD = 200e-15
+HELD_CLOCK_RISE = 100e-12  # of the evaluating slicer's clock in the decks that hold the slicers
 PARENTS = ("circuits/serializer.spice", "circuits/pod_driver.spice", "circuits/dq_io.spice",
            "circuits/dqs_io.spice", "circuits/dqs_select.spice", "channel/channel.spice")
 STROBE_SELECT = " ".join(f"strobe_sel{index}" for index in reversed(range(256)))
@@ -173,7 +174,10 @@ def lane(corner, codes, stimulus, parts=("write", "strobe", "read"), options=OPT
     else:
         # In the lane one slicer evaluates while the other resets, and an evaluating slicer loads the
         # equaliser more. With both held in reset the step deck's rising crossing came 21 ps early at tt.
-        lines += ["", "* SLICER CLOCKS HELD", "vhold_clock strobe_out 0 0", f"vhold_clockb strobe_outb 0 {vdd}"]
+        # The evaluating slicer's clock rises from reset early in the run, because a StrongARM whose
+        # operating point is taken with its clock high can sit near its metastable point.
+        rise = f"{HELD_CLOCK_RISE:.4g} 0 {HELD_CLOCK_RISE + BENCH_EDGE:.4g} {vdd}"
+        lines += ["", "* SLICER CLOCKS HELD", "vhold_clock strobe_out 0 0", f"vhold_clockb strobe_outb 0 pwl(0 0 {rise})"]
 
     lines += ["", "* SLICERS",
               "xslicer_even outp outn strobe_out qe qeb vdd_f 0 strongarm",

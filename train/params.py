@@ -31,7 +31,6 @@ VREF_SPAN = 4               # codes each side of the step deck's vref code for t
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
 REPLAY_LEAD = 2.25e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 750 ps
-REPLAY_CLOCK = 100e-12      # the evaluating slicers' clock rises here and resolves them before the quiet window
 REPLAY_QUIET_PS = 250       # the replay starts at its operating point, so a short window shows its level
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line
@@ -596,7 +595,8 @@ def replay_deck(corner, records, ladder, check_code, pads=None):
     boost = deck.bus(deck.Codes.boost, 3, "vdd")
     lines = ["* DQ edges against vref", spice.includes(corner, deck.PARENTS), f".include {spice.ROOT / deck.BIAS_TABLE}",
              f"vdd vdd 0 {corner.vdd}", "vclock clock 0 0 $ one slicer in reset and one evaluating, as in the step decks",
-             f"vclockb clockb 0 pwl(0 0 {REPLAY_CLOCK:.4g} 0 {REPLAY_CLOCK + deck.BENCH_EDGE:.4g} {corner.vdd})"]
+             f"vclockb clockb 0 pwl(0 0 {deck.HELD_CLOCK_RISE:.4g} 0 {deck.HELD_CLOCK_RISE + deck.BENCH_EDGE:.4g} "
+             f"{corner.vdd})"]
     replicas = ([(edge, code, edge) for edge in ("rise", "fall") for code in EDGE_CODES]
                 + [("rise", check_code, "rise"), ("fall", check_code, "fall")]
                 + [(source.split("_")[0], check_code, source) for source in pads])

@@ -16,7 +16,8 @@ TARGET_OHM = 240.0
 STEP_BIT = 8                # the falling step's bit, the first of the second word
 # Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order. The DQ steps on
 # the first bit of a word in both decks, so its edge takes the same serializer path.
-RISING_STEPS = (("nbr_a", 2, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
+# The first neighbour waits three bits, so that the evaluating slicer's start has settled by its quiet window.
+RISING_STEPS = (("nbr_a", 3, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
 FALLING_STEPS = (("dq", STEP_BIT, -1),)
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
@@ -30,7 +31,7 @@ STROBE_STOP = 20.95e-9
 VREF_SPAN = 4               # codes each side of the step deck's vref code for the equaliser gain
 EDGE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # vref codes of the DQ's rising and falling steps
 REPLAY_TOLERANCE_MV = 10.0  # replayed step against the whole deck's, at the step deck's own vref code
-REPLAY_LEAD = 2.25e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 750 ps
+REPLAY_LEAD = 2.75e-9       # of the pad record replayed before each step: two bits, REPLAY_QUIET_PS and 1.25 ns
 REPLAY_QUIET_PS = 250       # the replay starts at its operating point, so a short window shows its level
 SLICER_3SIGMA_MV = 20.0
 ARRIVAL_NODES = 32          # a0, b0 .. a15, b15 of the delay line

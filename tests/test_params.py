@@ -350,8 +350,8 @@ def test_step_column_without_its_column_fails(tmp_path):
         step_column(tmp_path, deck.CLOCK_START + params.STEP_BIT * deck.UI)
 
 
-def merged_record(tmp_path, settle_s=200e-12):
-    """Neighbour steps of 2 and -1 mV at bits 3 and 13, each a pulse that decays with SETTLE_S, then a
+def merged_record(tmp_path, settle_s=300e-12):
+    """Neighbour steps of 2 and -1 mV at bits 2 and 13, each a pulse that decays with SETTLE_S, then a
     300 mV DQ ramp at bit 24, on a -40 mV zero level."""
     references = params.step_references(params.RISING_STEPS)
     last = references[-1][1]
@@ -371,7 +371,7 @@ def test_merged_deck_gives_each_step_its_own_column(tmp_path):
     references = merged_record(tmp_path)
     columns, zeros, _ = params.step_columns(tmp_path, references)
     grid = numpy.arange(params.STEP_FIRST_PS, params.STEP_LAST_PS + params.STEP_GRID_PS, params.STEP_GRID_PS)
-    peak = grid == 1200
+    peak = grid == 1300
     assert columns["nbr_a"][peak][0] == pytest.approx(2.0, abs=1e-3)
     assert columns["nbr_b"][peak][0] == pytest.approx(-1.0, abs=1e-3)
     assert abs(columns["nbr_a"][-1]) < 0.01 and abs(columns["nbr_b"][-1]) < 0.01

@@ -16,8 +16,7 @@ TARGET_OHM = 240.0
 STEP_BIT = 8                # the falling step's bit, the first of the second word
 # Stream, bit and direction (1 rises, -1 falls) of each step of a deck, in time order. The DQ steps on
 # the first bit of a word in both decks, so its edge takes the same serializer path.
-# The first neighbour waits three bits, so that the evaluating slicer's start has settled by its quiet window.
-RISING_STEPS = (("nbr_a", 3, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
+RISING_STEPS = (("nbr_a", 2, 1), ("nbr_b", 13, 1), ("dq", 24, 1))
 FALLING_STEPS = (("dq", STEP_BIT, -1),)
 STEP_FIRST_PS = -200
 STEP_LAST_PS = 12800
@@ -764,9 +763,12 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     # between its two levels. At the zero level the DQ side is starved and the gain is a third as large.
     gain = runner.submit(vref_gain, runner, corner, pullup, pulldown, ladder, vref_code, 0.5 * (high + low))
 
+    # The neighbours' own columns at the zero level are not taken, so their slicer's start and slow
+    # settling there need not be quiet.
     references = step_references(RISING_STEPS)
     rising.result()
-    columns, zeros, (t, waves, quiets) = step_columns(corner.folder / "step_rise", references)
+    columns, zeros, (t, waves, quiets) = step_columns(corner.folder / "step_rise",
+                                                      [step for step in references if step[0] == "dq"])
     reference = dict(references)["dq"]
     launch = launch_time((t, waves, quiets["dq"]), reference)
     crosstalk = far_crosstalk((t, waves, quiets), references)
@@ -781,8 +783,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
     return {"ctle_zero_mv": zeros["dq"], "vref_step_v": ladder[vref_code], "ctle_vref_gain": gain_value,
             "strobe_rise_ps": 1e12 * rise, "strobe_riseb_ps": 1e12 * riseb, "dq_launch_ps": 1e12 * launch,
             "vref_code": vref_code, "far_high_v": high, "far_low_v": low,
-            "zero_nbr_a_mv": zeros["nbr_a"], "zero_nbr_b_mv": zeros["nbr_b"], "replay_error_mv": replay_error,
-            **{f"{name}_peak_zero_mv": float(numpy.max(numpy.abs(columns[name]))) for name in crossing},
+            "replay_error_mv": replay_error,
             **{f"{name}_peak_crossing_mv": float(numpy.max(numpy.abs(found))) for name, found in crossing.items()}}
 
 

@@ -662,10 +662,17 @@ Equaliser loaded by idle slicers in the step decks
   and that loads the equaliser's outputs more. At Vref code 35 the rising deck crossed 0 mV 1286 ps
   after the reference time with both slicers in reset, 1307 ps with one of them evaluating, and
   1320 ps with the strobe running at delay code 111 (development runs at tt, schematic). The
-  step decks now hold one clock high and one low, and the replay does the same, with the evaluating
-  slicers' clock rising 100 ps into the run so that the StrongARMs resolve before the quiet window.
-  The replay's lead grew from 1.75 to 2.25 ns for that. Held high from the start, the clock left the
-  replay's level moving by 5.7 mV at tt and 7.5 mV at ss before the step.
+  step decks now hold one clock low and raise the other 100 ps into the run, and the replay does the
+  same. Held high from the start, the clock left the replay's level moving by 5.7 mV at tt and 7.5 mV
+  at ss before the step, because the StrongARM's operating point can sit near its metastable point.
+  The replay's lead grew from 1.75 to 2.75 ns, so that its quiet window starts 1.15 ns after the clock.
+
+  The first CI run with this change (``.ci/run`` on a clean clone of ddbcd5a) failed on the fault
+  ctle_bias_diode_wide: with the bias diode as wide as a tail, the equaliser recovers slowly from the
+  evaluating slicer's start, and the rising deck's level before the first neighbour's step moved by
+  5.8 mV at tt, so the train bench gave no margin at all. The neighbours' own columns at the zero level
+  are no longer read by the model, so the rising deck now gives the DQ's column alone, and the
+  replay's later quiet window leaves the slower equaliser settled.
 
 Margins without the aperture and the strobe's duty
   The margins took off only the DQ skew and Q times the random jitter. The model's slicer has no

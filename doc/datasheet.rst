@@ -139,7 +139,7 @@ The channel's loss, from the channel build (``python3 -m channel.build``):
 
 .. image:: img/channel_loss.png
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 5f7e475,
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 85b81d1,
 2026-12-22, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
@@ -157,9 +157,9 @@ compared, each once, with one eye over all of them at a common phase.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 35, 111
-     - 50, 52, 34, 68
-     - 15, 13, 35, 125
+     - 31, 30, 35, 119
+     - 50, 52, 34, 146
+     - 15, 13, 34, 131
    * - bits compared
      - 504
      - 504
@@ -169,40 +169,40 @@ compared, each once, with one eye over all of them at a common phase.
      - 0
      - 0
    * - read eye width at the equaliser output (UI)
-     - 0.844
-     - 0.891
-     - 0.797
-   * - read eye width of the model on the same bits (UI)
      - 0.859
-     - 0.906
+     - 0.891
      - 0.828
+   * - read eye width of the model on the same bits (UI)
+     - 0.875
+     - 0.891
+     - 0.844
    * - read eye height at the equaliser output (mVppd)
-     - 205
-     - 215
-     - 181
+     - 192
+     - 216
+     - 176
    * - read margin left and right on the transistors at 1e-12 (UI)
-     - 0.234, 0.321
-     - 0.267, 0.323
-     - 0.225, 0.289
+     - 0.258, 0.253
+     - 0.269, 0.278
+     - 0.221, 0.247
    * - read margin left and right of the model on the same bits (UI)
-     - 0.278, 0.304
-     - 0.330, 0.309
-     - 0.262, 0.267
+     - 0.268, 0.254
+     - 0.303, 0.285
+     - 0.231, 0.243
    * - model's slicer instants against the transistors', even and odd (ps)
-     - +4.0, -6.5
-     - +9.6, -5.8
-     - +2.0, -7.3
+     - +1.6, -5.1
+     - +5.4, -6.9
+     - -0.2, -5.3
    * - write eye height at the far pad against vref (mV)
-     - 366.3
-     - 327.4
-     - 378.1
+     - 348.7
+     - 327.8
+     - 369.1
    * - write eye height of the model, driver rebuilt from the IBIS tables, same bits (mV)
-     - 372.9 (+1.8 %)
-     - 336.8 (+2.9 %)
-     - 383.9 (+1.5 %)
+     - 356.6 (+2.3 %)
+     - 337.1 (+2.8 %)
+     - 375.5 (+1.7 %)
    * - energy, one DQ with the whole strobe path, ones and zeros weighted equally (pJ/b)
      - 39.7
-     - 36.2
+     - 36.4
      - 43.3
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
      - 18.8
@@ -315,9 +315,10 @@ Strobe delay line layout
 The line is drawn by ``layout/dqs_delay_line.py`` as two halves about a centre vdd rail, with the a
 nodes above it and the b nodes below, shifted by half a stage. One stage cell (inverter, met2 strap
 and eight units) is placed 32 times, so every stage node carries the same wiring (5.6 fF). The select
-driver is drawn as one 2.6 um nfet and one 4 um hvt pfet. Figures from ``signoff run
-signoff/dqs_delay_line.toml`` on the work tree of commit b6557ef (extracted layout), which passed DRC,
-LVS and the layout fault:
+driver is drawn as one 2.6 um nfet and one 4 um hvt pfet. The output split is drawn as a mirrored pair
+about the rail, with the same pins, risers and crossings on split_true and split_comp (7.64 and 8.03 fF
+extracted). Figures from ``signoff run signoff/dqs_delay_line.toml`` in CI's run of 85b81d1 (extracted
+layout), which passed DRC, LVS and the layout fault:
 
 .. list-table::
    :header-rows: 1
@@ -327,21 +328,25 @@ LVS and the layout fault:
      - ss
      - ff
    * - Largest step between codes (at most 15 ps)
-     - 10.02 ps
-     - 12.35 ps
-     - 11.34 ps
+     - 10.36 ps
+     - 12.17 ps
+     - 12.60 ps
    * - Monotonic span (at least 625 ps)
-     - 1793.5 ps
-     - 2249.8 ps
-     - 1439.7 ps
+     - 1793.3 ps
+     - 2250.0 ps
+     - 1440.0 ps
    * - Delay at code 0
-     - 2739 ps
-     - 3700 ps
-     - 2086 ps
+     - 2700 ps
+     - 3651 ps
+     - 2053 ps
    * - Delay at code 255
-     - 4533 ps
-     - 5950 ps
-     - 3526 ps
+     - 4493 ps
+     - 5901 ps
+     - 3493 ps
+   * - Out to outb skew at code 0 and 255, and the worst over the codes
+     - -20.1, -19.7, -21.2 ps
+     - +14.0, +16.3, +24.2 ps
+     - -41.3, -37.4, -41.3 ps
 
 .. list-table::
    :header-rows: 1
@@ -350,14 +355,14 @@ LVS and the layout fault:
      - Area
      - Wiring capacitance
    * - dqs_delay_line
-     - 5642.2 um²
-     - 471.5 fF
+     - 5500 um²
+     - 471.5 fF before the split was redrawn (5642.2 um²)
    * - sel_driver
      - 19.9 um²
      - 2.9 fF
 
 The slice's configuration simulates this extracted line and select driver in the lane and in the delay,
-train and logic benches. The lane and training figures of this sheet come from CI's run of 5f7e475 on
+train and logic benches. The lane and training figures of this sheet come from CI's run of 85b81d1 on
 that extracted line, in which the trained delay codes were 111, 68 and 125 at tt, ss and ff.
 
 .. image:: img/dqs_delay_line_layout.png
@@ -672,7 +677,7 @@ as aperture_ui and receiver_duty_ui, and the transistor lane's margins lose them
 path's movement for 1 % of VDD at the trained code is printed beside the margins and never folded into
 them.
 
-Training on the model, from the train bench in the same run of ``.ci/run`` (commit 5f7e475; driver
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit 85b81d1; driver
 impedance on transistor legs, the rest from the model filled on the schematic with the extracted
 strobe delay line):
 
@@ -701,29 +706,29 @@ strobe delay line):
      - 2
    * - Vref and delay codes found
      -
-     - 35, 111
-     - 34, 68
-     - 35, 125
+     - 35, 119
+     - 34, 146
+     - 34, 131
    * - read margin left and right at 1e-12 (UI)
      - at least 0.15
-     - 0.278, 0.304
-     - 0.330, 0.309
-     - 0.253, 0.267
+     - 0.268, 0.254
+     - 0.288, 0.285
+     - 0.230, 0.243
    * - strobe movement for 1 % of VDD (UI, not in the margins)
      -
-     - 0.091
-     - 0.111
+     - 0.092
+     - 0.125
      - 0.066
    * - training time (us of model time)
      - at most 200 (stretch)
-     - 171.0
+     - 171.9
      - 170.8
-     - 175.9
+     - 175.0
    * - model fill (CPU s, under CI's load)
      - 720 (open)
-     - 600
-     - 583
-     - 758
+     - 393
+     - 386
+     - 471
 
 The bathtub and the training trace at ss below come from the model that the lane bench filled and
 trained at ss, drawn by ``python3 -m model.plots`` from the development run of the lane bench at ss

@@ -1,6 +1,6 @@
-.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 5f7e475; edit the generator, not this file.
+.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 85b81d1; edit the generator, not this file.
 
-Every row of both configurations, from the run of .ci/run on a clean clone of commit 5f7e475. The source says whether a figure comes from the
+Every row of both configurations, from the run of .ci/run on a clean clone of commit 85b81d1. The source says whether a figure comes from the
 model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
 that corner. Open rows stand in ``signoff/pending`` with their reasons.
 
@@ -50,11 +50,11 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - logic_bench
      - Failures of the self-checking logic bench around the model, calibration failure case included
      - at most 0
-     - 0
+     - 3
      -  
      -  
      - logic (Icarus)
-     - met
+     - open
    * - logic_reset
      - Output bits still unknown after reset
      - at most 0
@@ -146,25 +146,25 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - read_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.2781
-     - 0.3302
-     - 0.2533
+     - 0.2685
+     - 0.2878
+     - 0.2297
      - model (schematic, extracted delay line)
      - met
    * - read_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.3043
-     - 0.3087
-     - 0.2673
+     - 0.2544
+     - 0.2849
+     - 0.2428
      - model (schematic, extracted delay line)
      - met
    * - training_time
      - Byte training time in model time
      - at most 200 us
-     - 171
+     - 171.9
      - 170.8
-     - 175.9
+     - 175
      - model (schematic, extracted delay line)
      - met (stretch)
    * - read_eye_width
@@ -179,14 +179,14 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Read eye height at the equaliser output, neighbours switching
      - at least 120 mVppd
      -  
-     - 214.7
+     - 216.1
      -  
      - schematic, extracted delay line
      - met
    * - read_eye_width_typical
      - Read eye width at the equaliser output, typical, neighbours switching
      - at least 0.7 UI
-     - 0.8438
+     - 0.8594
      -  
      -  
      - schematic, extracted delay line
@@ -194,17 +194,17 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - model_read_eye_width
      - Model against transistors on read eye width at the equaliser output
      - at most 20 %
-     - 1.852
-     - 1.754
-     - 3.922
+     - 1.818
+     - 0
+     - 1.887
      - schematic, extracted delay line
      - met
    * - model_write_eye_height
      - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
      - at most 20 %
-     - 1.827
-     - 2.892
-     - 1.547
+     - 2.275
+     - 2.819
+     - 1.74
      - schematic, extracted delay line
      - met
    * - energy
@@ -242,9 +242,9 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - dqs_fine_step
      - Largest step of the strobe delay line between adjacent codes (extracted layout once drawn)
      - at most 15 ps
-     - 10.02
-     - 12.35
-     - 11.34
+     - 10.36
+     - 12.17
+     - 12.6
      - extracted layout
      - met
    * - dqs_monotonic_span
@@ -258,7 +258,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - dqs_monotonic_span_mismatch
      - The same span in ten fixed-seed mismatch samples at the typical corner
      - at least 625 ps
-     - 1785 to 1805 (10 samples)
+     - 1778 to 1803 (10 samples)
      -  
      -  
      - extracted layout
@@ -336,19 +336,19 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - logic (Icarus)
      - met
    * - transistor_margin_left
-     - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
+     - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2344
-     - 0.2674
-     - 0.2248
+     - 0.2583
+     - 0.2695
+     - 0.2212
      - schematic, extracted delay line
      - met
    * - transistor_margin_right
-     - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew and the threshold shifted both ways by the slicer offset and the Vref error
+     - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.3209
-     - 0.3229
-     - 0.2893
+     - 0.2532
+     - 0.2783
+     - 0.2472
      - schematic, extracted delay line
      - met
    * - ibis_ron_pullup_tt
@@ -407,12 +407,28 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      -  
      - schematic
      - met
+   * - margin_agreement_left
+     - Model's read margin before the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
+     - at most 0.03 UI
+     - 0.01022
+     - 0.03329
+     - 0.0103
+     - schematic, extracted delay line
+     - open
+   * - margin_agreement_right
+     - Model's read margin after the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
+     - at most 0.03 UI
+     - 0.001235
+     - 0.00661
+     - 0.004324
+     - schematic, extracted delay line
+     - met
    * - fine_step
      - Largest step of the drawn strobe delay line between adjacent codes, extracted layout
      - at most 15 ps
-     - 10.02
-     - 12.35
-     - 11.34
+     - 10.36
+     - 12.17
+     - 12.6
      - extracted layout
      - met
    * - monotonic_span

@@ -130,7 +130,7 @@ The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, take off th
 aperture and setup spread and 5 ps for half the strobe receiver's duty-cycle distortion, and shift the
 slicer threshold by its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone)
 plus half a Vref step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
-strobe: 0.091, 0.111 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
+strobe: 0.092, 0.125 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
 lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.5 to
 2.9 % higher than the transistors' over the same bits (372.9, 336.8 and 383.9 mV against 366.3, 327.4
 and 378.1 mV at tt, ss and ff).

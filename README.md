@@ -131,9 +131,10 @@ aperture and setup spread and 5 ps for half the strobe receiver's duty-cycle dis
 slicer threshold by its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone)
 plus half a Vref step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
 strobe: 0.092, 0.125 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
-lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.5 to
-2.9 % higher than the transistors' over the same bits (372.9, 336.8 and 383.9 mV against 366.3, 327.4
-and 378.1 mV at tt, ss and ff).
+lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.7 to
+2.8 % higher than the transistors' over the same bits (356.6, 337.1 and 375.5 mV against 348.7, 327.8
+and 369.1 mV at tt, ss and ff). The neighbours now launch with the DQ, which took about 18 mV off the
+tt write eye.
 
 The lane sends the PRBS in three runs of 224 bits from stream slots 0, 168 and 336, which start cold
 and run in parallel. Each run repeats the last 56 bits of the run before it, settles over its first 52

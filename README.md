@@ -133,8 +133,8 @@ plus half a Vref step in both directions. Beside them the train bench prints wha
 strobe: 0.092, 0.125 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
 lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.7 to
 2.8 % higher than the transistors' over the same bits (356.6, 337.1 and 375.5 mV against 348.7, 327.8
-and 369.1 mV at tt, ss and ff). The neighbours now launch with the DQ, which took about 18 mV off the
-tt write eye.
+and 369.1 mV at tt, ss and ff). With the neighbours launched at the reference times instead
+of with the DQ, the run of 5f7e475 gave 366.3 mV at tt.
 
 The lane sends the PRBS in three runs of 224 bits from stream slots 0, 168 and 336, which start cold
 and run in parallel. Each run repeats the last 56 bits of the run before it, settles over its first 52

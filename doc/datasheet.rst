@@ -264,8 +264,8 @@ the circuits and IBIS file of commit 1abc040 (schematic with the extracted strob
 
 .. image:: img/read_eye_ss.png
 
-The delay against code at ss and at tt comes from the delay bench in CI's runs of ed550ba (ss) and
-5d28fbe (tt) on the extracted strobe delay line. The delay bench holds no equaliser.
+The delay against code at ss and at tt comes from the delay bench in CI's run of 85b81d1 on the
+extracted strobe delay line. The delay bench holds no equaliser.
 
 .. image:: img/delay_code_ss.png
 

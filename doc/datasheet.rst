@@ -233,16 +233,16 @@ Blocks (same run):
      - 334, 165 and 200 mV (ctle bench, ``make review-r5`` at 8d75eff)
    * - strobe delay largest step
      - at most 15 ps
-     - 12.35 ps at ss, 10.02 ps at tt, 11.34 ps at ff (extracted line)
+     - 12.17 ps at ss, 10.36 ps at tt, 12.60 ps at ff (extracted line)
    * - strobe delay monotonic span
      - at least 625 ps
      - 1440 ps at ff, 1793 ps at tt, 2250 ps at ss (extracted line)
    * - span in 10 mismatch samples at tt
      - at least 625 ps
-     - 1785 to 1805 ps (extracted line)
+     - 1778 to 1803 ps (extracted line)
    * - strobe line supply sensitivity, codes 0 and 255
      - none yet
-     - 2.54 and 4.00 ps/mV at tt, 3.58 and 5.39 at ss, 1.62 and 2.75 at ff (extracted line)
+     - 2.50 and 3.96 ps/mV at tt, 3.54 and 5.36 at ss, 1.58 and 2.73 at ff (extracted line)
    * - StrongARM offset, mean and 3 sigma of 20 samples at tt
      - within ±20 mV
      - -9.6 to 11.0 mV

@@ -573,8 +573,8 @@ def step_columns(folder, references):
 def crossing_pads(records, crosstalk, launch):
     """Each edge's pad record with each neighbour's far-pad crosstalk added, the neighbour launched
     LAUNCH after the DQ's reference time as the byte's own DQs are. Past its record the crosstalk holds
-    its last value. The sum keeps the edge's own time points, because every point of a source is a
-    breakpoint of the whole replay."""
+    its last value. The sum keeps the edge's own time points: on the union with the crosstalk's points
+    the replay took more CPU in a development run at tt."""
     pads = {}
     for edge, (t, pad) in records.items():
         for name, (tau, wave) in crosstalk.items():
@@ -753,8 +753,7 @@ def channel_parameters(runner, corner, folder, pullup, pulldown, ladder):
         lane_codes = deck.Codes(pullup, pulldown, vref_code, delay)
         return runner.deck("lane", deck.lane(corner, lane_codes, stimulus, parts), corner.folder / label)
 
-    # The neighbours step up first in the rising deck, each settled before the next, with the DQ at its
-    # zero level. Only their crosstalk at the far pad is kept, and the replay adds it to the DQ's own
+    # The neighbours step up first in the rising deck, eleven bits apart, with the DQ at its zero level. Only their crosstalk at the far pad is kept, and the replay adds it to the DQ's own
     # edges, because the equaliser's gain at the zero level is not its gain where the DQ crosses.
     rising = runner.submit(lane_deck, "step_rise", step_stimulus(RISING_STEPS), ("write",))
     falling = runner.submit(lane_deck, "step_dq_fall", step_stimulus(FALLING_STEPS), ("write",))

@@ -672,7 +672,12 @@ Equaliser loaded by idle slicers in the step decks
   evaluating slicer's start, and the rising deck's level before the first neighbour's step moved by
   5.8 mV at tt, so the train bench gave no margin at all. The neighbours' own columns at the zero level
   are no longer read by the model, so the rising deck now gives the DQ's column alone, and the
-  replay's later quiet window leaves the slower equaliser settled.
+  replay's later quiet window leaves the slower equaliser settled. Moving the first neighbour's step from bit 2 to
+  bit 3 instead cured the fault's deck, but then the first neighbour's own column at tt and ff drifted
+  by 1.2 and 1.4 mV past its shortened record, against 1.0 mV (train bench at c1b0e52, development
+  runs), so the steps went back to bits 2 and 13. Thinning the replayed pads to the points a straight
+  line needs within 20 uV did not cut the replay's CPU (73 s against 69 s side by side at tt), and was
+  dropped.
 
 Margins without the aperture and the strobe's duty
   The margins took off only the DQ skew and Q times the random jitter. The model's slicer has no

@@ -101,6 +101,31 @@ let dc_gain = 20*log10(gain_dc)
 echo "boost_db = $&boost"
 echo "dc_gain_db = $&dc_gain"
 
+* LARGEST GAIN AT CODE 7
+* The sweep starts at the dc point above, so the peak is read against the same reference. A peak
+* at either end of the sweep is printed as it is.
+destroy all
+ac dec 200 100k 5g
+let response = mag(v(outp)-v(outn))
+let frequencies = real(frequency)
+let largest = vecmax(response)
+let peak_frequency = -1
+let point = 0
+while point < length(response)
+  if response[point] = largest
+    let peak_frequency = frequencies[point]
+  end
+  let point = point + 1
+end
+if peak_frequency lt 0
+  echo "Error: the largest gain was not found in the sweep, so no peak is reported"
+  quit 1
+end
+let peak_frequency_mhz = peak_frequency/1e6
+let peak_boost = 20*log10(largest/response[0])
+echo "peak_frequency_mhz = $&peak_frequency_mhz"
+echo "peak_boost_db = $&peak_boost"
+
 * SATURATION MARGIN OF THE PAIR AND TAILS
 * Vref stays at the balanced level while the pad sits at VDDQ, at VDDQ + 0.3 V and at 0.55 V.
 * A read of a device that the netlist does not hold keeps the old value, so every read starts

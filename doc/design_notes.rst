@@ -363,6 +363,12 @@ Equaliser peak far above Nyquist
   before the input and r5_linear_diff_ps read 188.1 ps, while with the slicer clocks held still it
   read 7.6 ps (development runs). The small run is now 120 mVpp at the pad.
 
+  The run of ``.ci/run`` on a clean clone of 69478c2 gave the same lane and equaliser figures. Its
+  logic bench failed 4 of 34 cases against 3 in the run of 85b81d1, all in code_255_to_0 at tt: the
+  model's first eye at the trained Vref code now starts at delay code 1, so code 0 lies outside it as
+  code 255 does, and the step between them can't be checked on mission data. strobe_phase_ff_15, the
+  third failure of 85b81d1's run, passed. The row stays open in ``signoff/pending``.
+
 Strobe path
 -----------
 

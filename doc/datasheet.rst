@@ -227,13 +227,13 @@ Blocks (same run):
      - Result
    * - equaliser boost at 800 MHz over DC, top code, ss
      - at least 6 dB
-     - 8.24 dB (7.64 dB at tt, 7.15 dB at ff, ctle bench)
+     - 8.24 dB (7.64 dB at tt, 7.15 dB at ff, ctle bench, schematic)
    * - frequency of the equaliser's largest gain, top code, swept to 5 GHz
      - 534 to 1200 MHz
-     - 791 MHz at tt, 643 MHz at ss, 1031 MHz at ff (ctle bench)
+     - 791 MHz at tt, 643 MHz at ss, 1031 MHz at ff (ctle bench, schematic)
    * - equaliser pair saturation margin at ss, pad at VDDQ, VDDQ + 0.3 V and 0.55 V
      - above 0
-     - 334, 165 and 200 mV (ctle bench)
+     - 334, 165 and 200 mV (ctle bench, schematic)
    * - strobe delay largest step
      - at most 15 ps
      - 12.17 ps at ss, 10.36 ps at tt, 12.60 ps at ff (extracted line)
@@ -257,7 +257,7 @@ Blocks (same run):
      - 0 at ss and ff
    * - equaliser crossing-delay difference, first edge after 16 equal bits against 1010 (ctle bench)
      - 5 ps target
-     - 31.3 ps at ss, 14.1 ps at ff, of which 4.9 and 6.1 ps large-signal (open)
+     - 31.3 ps at ss, 14.1 ps at ff, of which 4.9 and 6.1 ps large-signal (schematic, open)
 
 The read eye plots below are of the lane at tt and at ss, all three runs at the common phase, drawn by
 ``lane/plots.py`` from the lane bench in the run of ``.ci/run`` on a clean clone of commit 69478c2

@@ -256,9 +256,9 @@ echo "r5_gain_low_ratio = $&ratio_low"
 echo "r5_gain_high_ratio = $&ratio_high"
 
 * FIRST EDGE AFTER A RUN
-* The same pattern runs at full swing between 0.6 V and VDDQ and then at 120 mVpp. The small
+* The same pattern runs at full swing between 0.6 V and VDDQ and then at 80 mVpp. The small
 * run gives the equaliser's own linear spread, so the difference is the large-signal part. The
-* attenuators halve the small run at the gates, and 60 mVpp there keeps it clear of the slicers'
+* attenuators halve the small run at the gates, and 40 mVpp there keeps it clear of the slicers'
 * kickback at ff.
 * Every crossing starts at -1 s, so a crossing that was not found cannot pass an old value on.
 let k = 0
@@ -306,7 +306,7 @@ while k < 2
       echo "r5_excess_ps = $&excess"
     end
   end
-  alterparam swing = 0.06
+  alterparam swing = 0.04
   let k = k + 1
 end
 .endc

@@ -286,8 +286,7 @@ Small-signal run lost at ff
   With the attenuated pair the 40 mVpp run left about 7 mV of differential output at ff, and the
   slicers' kickback moved the output by up to 3 mV after each clock edge. The crossing after the run
   of zeros came 177 ps before the input's and r5_linear_diff_ps read 188.8 ps (development run). The
-  small run became 80 mVpp at the pad, which is 40 mVpp at the gates as before, and later 120 mVpp
-  (Equaliser peak far above Nyquist).
+  small run is now 80 mVpp at the pad, which is 40 mVpp at the gates as before.
 
 StrongARM tail against mismatch
   A 9 um clocked tail gave 271 ps clk-to-q at ss at the new, higher common level, but spread it to
@@ -323,10 +322,11 @@ Control-language redirection
   ``ge``, ``lt`` and ``le``.
 
 Equaliser peak far above Nyquist
-  Swept to 5 GHz, the top code's gain peaked at 2206, 1773 and 2943 MHz at tt, ss and ff, with 4.77,
+  Swept to 5 GHz, the top code's gain peaks at 2206, 1773 and 2943 MHz at tt, ss and ff, with 4.77,
   6.61 and 3.15 dB at 800 MHz (ctle bench at a22dc25, development runs, schematic). The bank's zero
-  sat near 700 MHz at ss, so the boost only began near Nyquist, and nothing rolled the gain off below
-  the output poles of the loads with the slicers, drains and wire.
+  sits near 700 MHz at ss, so the boost only begins near Nyquist, and nothing rolls the gain off
+  below the output poles of the loads with the slicers, drains and wire. Row ctle_peak_frequency
+  stays open in ``signoff/pending``.
 
   Attempt 1 made the bank units 6 x 6 um (zero near 150 MHz at ss) and rolled the gain off with two
   anti-parallel 6 x 6 um MIMs between the outputs. It peaked at 773, 586 and 1068 MHz with 6.98, 7.22
@@ -336,38 +336,20 @@ Equaliser peak far above Nyquist
   gate at once, the pair switched fully, and the source nodes ramped at the tails' current into the
   0.64 pF bank. Doubling the tails with half loads and a bank scaled to keep the zero left that part
   at 22.1 ps, a 30 um pair at 26.3 ps, and a 15 um or 8 um pair at 20.4 or 11.0 ps with 92 or 20 mV of
-  saturation margin at 0.55 V. The lanes of attempt 1 were stopped before they ended, and it was left
-  out.
+  saturation margin at 0.55 V. It was left out.
 
-  The fix keeps the 6 x 6 um units and takes the roll-off from the pad divider: its capacitor is 4.5 x
-  4.5 um, so the gate divider is 3 dB down at 1.14, 0.93 and 1.42 GHz at tt, ss and ff (the gate node
-  in AC runs of the ctle bench's deck, development runs) and a full-swing edge reaches the gates
-  slowed. There are no capacitors on the outputs. ``make review-r5`` at 5f2cfeb gives peaks at 643 and
-  1031 MHz with 8.24 and 7.15 dB at 800 MHz at ss and ff, and the same bench at tt gave 791 MHz and
-  7.64 dB (development run). The crossing-delay difference is 31.3 ps at ss and 14.1 ps at ff, of
-  which 4.9 and 6.1 ps is the large-signal part; the rest is the linear spread that the lower zero
-  gives on a step without channel loss, so review_r5_delay is open again. At the crossed corners the
-  top code gives 7.28 dB at ss_cold and ff_hot, with peaks at 996 and 600 MHz (``make crossed-ctle``
-  at 5f2cfeb). The fault that opens the top boost switch leaves 5.57 dB at ss (development run).
-
-  The lane bench on the circuit of 5f2cfeb (development runs, schematic with the extracted delay line)
-  met every row at tt, ss and ff but margin_agreement_left at ss, which stays listed: read eye 0.828,
-  0.781 and 0.859 UI and 231.7, 235.5 and 240.4 mVppd, transistor margins 0.246/0.268, 0.217/0.203 and
-  0.277/0.283 UI, model against transistors on eye width 1.9, 2.0 and 0 %, margin agreement
-  0.0259/0.0158, 0.0351/0.0022 and 0.0152/0.0118 UI, and 39.37 pJ/b at tt. Against CI's run of 85b81d1
-  the ss eye is 0.11 UI narrower and its transistor margins about 0.05 and 0.08 UI smaller, while
-  those at ff grew; the left agreement at ss moved from 0.0333 to 0.0351 UI, within the tenth that
-  would have left the change out.
-
-  With the new circuit the 80 mVpp small run lost its crossing at ff again: the output crossed 164 ps
-  before the input and r5_linear_diff_ps read 188.1 ps, while with the slicer clocks held still it
-  read 7.6 ps (development runs). The small run is now 120 mVpp at the pad.
-
-  The run of ``.ci/run`` on a clean clone of 69478c2 gave the same lane and equaliser figures. Its
-  logic bench failed 4 of 34 cases against 3 in the run of 85b81d1, all in code_255_to_0 at tt: the
-  model's first eye at the trained Vref code now starts at delay code 1, so code 0 lies outside it as
-  code 255 does, and the step between them can't be checked on mission data. strobe_phase_ff_15, the
-  third failure of 85b81d1's run, passed. The row stays open in ``signoff/pending``.
+  Attempt 2 (5f2cfeb) kept the 6 x 6 um units and took the roll-off from the pad divider, whose
+  capacitor became 4.5 x 4.5 um, so the gate divider was 3 dB down at 0.93 GHz at ss. In the run of
+  ``.ci/run`` on a clean clone of 69478c2 the top code peaked at 791, 643 and 1031 MHz with 7.64, 8.24
+  and 7.15 dB at 800 MHz, and every row that held before held at every corner, but the logic bench
+  failed 4 of its 34 cases against 3 in the run of 85b81d1, all in code_255_to_0 at tt: the model's
+  whole eyes at the trained Vref code moved 6 to 10 delay codes later (1 to 74, 90 to 162 and 179 to
+  252 against 81 to 156 and 169 to 245), so code 0 fell outside the first eye as code 255 already
+  lay outside the last. The ss read eye was 0.11 UI narrower (0.781 UI), the ss transistor margins
+  0.05 and 0.08 UI smaller, margin_agreement_left at ss 0.0351 UI against 0.0333 UI, and the
+  crossing-delay difference of ``make review-r5`` 31.3 ps at ss and 14.1 ps at ff against 4.60 and
+  0.90 ps, 26.5 and 8.0 ps of it the linear tail of the low zero. The change was undone because it
+  added a failure to a listed row; the circuit is again that of 85b81d1.
 
 Strobe path
 -----------

@@ -1,6 +1,6 @@
-.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 69478c2; edit the generator, not this file.
+.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 85b81d1; edit the generator, not this file.
 
-Every row of both configurations, from the run of .ci/run on a clean clone of commit 69478c2. The source says whether a figure comes from the
+Every row of both configurations, from the run of .ci/run on a clean clone of commit 85b81d1. The source says whether a figure comes from the
 model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
 that corner. Open rows stand in ``signoff/pending`` with their reasons.
 
@@ -50,7 +50,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - logic_bench
      - Failures of the self-checking logic bench around the model, calibration failure case included
      - at most 0
-     - 4
+     - 3
      -  
      -  
      - logic (Icarus)
@@ -146,32 +146,32 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - read_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.2642
-     - 0.231
-     - 0.2871
+     - 0.2685
+     - 0.2878
+     - 0.2297
      - model (schematic, extracted delay line)
      - met
    * - read_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.2518
-     - 0.2011
-     - 0.259
+     - 0.2544
+     - 0.2849
+     - 0.2428
      - model (schematic, extracted delay line)
      - met
    * - training_time
      - Byte training time in model time
      - at most 200 us
-     - 170.5
-     - 172.8
-     - 172.6
+     - 171.9
+     - 170.8
+     - 175
      - model (schematic, extracted delay line)
      - met (stretch)
    * - read_eye_width
      - Read eye width at the equaliser output, neighbours switching
      - at least 0.6 UI
      -  
-     - 0.7812
+     - 0.8906
      -  
      - schematic, extracted delay line
      - met
@@ -179,14 +179,14 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Read eye height at the equaliser output, neighbours switching
      - at least 120 mVppd
      -  
-     - 235.5
+     - 216.1
      -  
      - schematic, extracted delay line
      - met
    * - read_eye_width_typical
      - Read eye width at the equaliser output, typical, neighbours switching
      - at least 0.7 UI
-     - 0.8281
+     - 0.8594
      -  
      -  
      - schematic, extracted delay line
@@ -194,23 +194,23 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - model_read_eye_width
      - Model against transistors on read eye width at the equaliser output
      - at most 20 %
-     - 1.887
-     - 2
+     - 1.818
      - 0
+     - 1.887
      - schematic, extracted delay line
      - met
    * - model_write_eye_height
      - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
      - at most 20 %
-     - 2.32
-     - 2.939
-     - 1.838
+     - 2.275
+     - 2.819
+     - 1.74
      - schematic, extracted delay line
      - met
    * - energy
      - Energy per bit: termination, write, read and strobe paths and clock buffers
      - at most 55 pJ/b
-     - 39.37
+     - 39.66
      -  
      -  
      - schematic, extracted delay line
@@ -235,7 +235,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Equaliser boost at 800 MHz over DC, top code
      - at least 6 dB
      -  
-     - 8.238
+     - 6.611
      -  
      - schematic
      - met
@@ -269,14 +269,6 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - -9.571 to 11.02 (3sigma of 20 samples)
      -  
      -  
-     - schematic
-     - met
-   * - ctle_peak_frequency
-     - Frequency of the equaliser's largest gain over DC at the top code, swept from 100 kHz to 5 GHz, within a factor of 1.5 of the 800 MHz Nyquist frequency
-     - 534 to 1200 MHz
-     - 791.2
-     - 643
-     - 1031
      - schematic
      - met
    * - leg_monotonic
@@ -346,17 +338,17 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - transistor_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2463
-     - 0.2171
-     - 0.2766
+     - 0.2583
+     - 0.2695
+     - 0.2212
      - schematic, extracted delay line
      - met
    * - transistor_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2681
-     - 0.2033
-     - 0.2826
+     - 0.2532
+     - 0.2783
+     - 0.2472
      - schematic, extracted delay line
      - met
    * - ibis_ron_pullup_tt
@@ -418,17 +410,17 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - margin_agreement_left
      - Model's read margin before the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
      - at most 0.03 UI
-     - 0.02588
-     - 0.03507
-     - 0.01524
+     - 0.01022
+     - 0.03329
+     - 0.0103
      - schematic, extracted delay line
      - open
    * - margin_agreement_right
      - Model's read margin after the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
      - at most 0.03 UI
-     - 0.01576
-     - 0.002211
-     - 0.0118
+     - 0.001235
+     - 0.00661
+     - 0.004324
      - schematic, extracted delay line
      - met
    * - fine_step

@@ -1,12 +1,13 @@
 .subckt ctle inp vref boost2 boost1 boost0 ibias outp outn vdd vss
 
 * ATTENUATORS
-* Each gate sits halfway between its input and VDD, so the pair sees half the pad swing at a common
-* level of about 1.5 V, and the DQ device and the tails stay in their working range from a pad at
-* 0.55 V to one at VDDQ + 0.3 V. The pad side draws 0.17 to 0.26 mA from VDD at the far zero.
+* Each gate sits halfway between its input and VDD, so below the divider's corner the pair sees half
+* the pad swing at a common level of about 1.5 V, and the DQ device and the tails stay in their
+* working range from a pad at 0.55 V to one at VDDQ + 0.3 V. The pad side draws 0.17 to 0.26 mA from
+* VDD at the far zero.
 xattpad inp gp vss sky130_fd_pr__res_high_po_1p41 l=10 $ 3.1 kohm at ss
 xatttop vdd gp vss sky130_fd_pr__res_high_po_1p41 l=10
-xattpadc inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.14 pF, above xatttopc and the gate, lifts 800 MHz by 0.7 dB at ss
+xattpadc inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.053 pF, under xatttopc and the gate, so the divider falls above the resistors' corner and rolls the top code off above Nyquist
 xatttopc vdd gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 0.065 pF, with the gate it sets the divider ratio above the resistors' corner
 * Vref is a ladder tap, so its divider is high-ohmic (under 1 uA). The capacitors carry a code
 * step to the gate at once and hold the gate against the slicers' kickback.
@@ -50,13 +51,15 @@ xsr1 rs1 boostb1 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xsr2 rs2 boostb2 sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * DEGENERATION CAPACITORS
-* The top code gives 6.6 dB at ss. More boost adds to the spread of the first edge after a run.
+* The top code's zero sits well below Nyquist and the pad divider rolls the gain off above it, so the
+* top code peaks near 800 MHz (730 MHz at ss, 1144 MHz at ff). A lower roll-off delays the DQ's
+* crossings, and a larger bank gives more boost than the channel's loss and a longer tail.
 * The switches sit on the vref side, whose source node stays near 0.65 V at ss. The xhigh
 * resistors hold an open branch at the vref-side level instead of letting it float.
 xcfixed sp sn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 0.022 pF
-xc0 sp cs0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ 0.016 pF unit, top-code zero near 700 MHz at ss
-xc1 sp cs1 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=2
-xc2 sp cs2 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 m=4
+xc0 sp cs0 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 $ 0.070 pF unit, 0.51 pF at the top code: 1/(2 pi Rs Cs) is 185 MHz at ss
+xc1 sp cs1 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 m=2
+xc2 sp cs2 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 m=4
 xsc0 cs0 boost0 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.36 kohm on at ss, pole far above the band
 xsc1 cs1 boost1 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 xsc2 cs2 boost2 sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4

@@ -139,8 +139,8 @@ The channel's loss, from the channel build (``python3 -m channel.build``):
 
 .. image:: img/channel_loss.png
 
-Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit 85b81d1,
-2026-12-22, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
+Lane at every corner (bench ``lane``), from one run of ``.ci/run`` on a clean clone of commit ee4318a,
+2026-12-23, schematic with the extracted strobe delay line and select driver, on the codes that the logic found on the model in the same run. The lane is the
 loopback fixture: the near-end DQ I/O drives PRBS15 through the controller package, the channel and the
 DRAM package into the far-end DQ I/O, which terminates with four pull-up legs and receives. Both
 neighbours switch with PRBS15 of other seeds, launched at the DQ's own launch time as the byte's other
@@ -157,9 +157,9 @@ compared, each once, with one eye over all of them at a common phase.
      - ss
      - ff
    * - codes: pull-up, pull-down, Vref, strobe delay
-     - 31, 30, 35, 119
-     - 50, 52, 34, 146
-     - 15, 13, 34, 131
+     - 31, 30, 35, 125
+     - 50, 52, 36, 82
+     - 15, 13, 37, 135
    * - bits compared
      - 504
      - 504
@@ -169,40 +169,40 @@ compared, each once, with one eye over all of them at a common phase.
      - 0
      - 0
    * - read eye width at the equaliser output (UI)
-     - 0.859
-     - 0.891
      - 0.828
+     - 0.766
+     - 0.859
    * - read eye width of the model on the same bits (UI)
+     - 0.859
+     - 0.797
      - 0.875
-     - 0.891
-     - 0.844
    * - read eye height at the equaliser output (mVppd)
-     - 192
-     - 216
-     - 176
+     - 230
+     - 235
+     - 239
    * - read margin left and right on the transistors at 1e-12 (UI)
-     - 0.258, 0.253
-     - 0.269, 0.278
-     - 0.221, 0.247
+     - 0.257, 0.267
+     - 0.201, 0.221
+     - 0.279, 0.290
    * - read margin left and right of the model on the same bits (UI)
-     - 0.268, 0.254
-     - 0.303, 0.285
-     - 0.231, 0.243
+     - 0.283, 0.262
+     - 0.236, 0.221
+     - 0.295, 0.279
    * - model's slicer instants against the transistors', even and odd (ps)
-     - +1.6, -5.1
-     - +5.4, -6.9
-     - -0.2, -5.3
+     - +1.6, -2.6
+     - +5.0, -6.0
+     - -0.4, -6.5
    * - write eye height at the far pad against vref (mV)
-     - 348.7
-     - 327.8
-     - 369.1
+     - 349.2
+     - 328.2
+     - 369.3
    * - write eye height of the model, driver rebuilt from the IBIS tables, same bits (mV)
-     - 356.6 (+2.3 %)
-     - 337.1 (+2.8 %)
-     - 375.5 (+1.7 %)
+     - 357.3 (+2.3 %)
+     - 337.8 (+2.9 %)
+     - 376.1 (+1.8 %)
    * - energy, one DQ with the whole strobe path, ones and zeros weighted equally (pJ/b)
      - 39.7
-     - 36.4
+     - 36.2
      - 43.3
    * - energy, one DQ of the byte with an eighth of the strobe path (pJ/b)
      - 18.8
@@ -227,13 +227,13 @@ Blocks (same run):
      - Result
    * - equaliser boost at 800 MHz over DC, top code, ss
      - at least 6 dB
-     - 6.61 dB (3.15 dB at ff, ``make review-r5`` at 8d75eff)
+     - 8.41 dB (7.58 dB at tt, 6.89 dB at ff, ctle bench, schematic)
    * - frequency of the equaliser's largest gain, top code, swept to 5 GHz
      - 534 to 1200 MHz
-     - fails: 2206 MHz at tt, 1773 MHz at ss, 2943 MHz at ff (ctle bench at a22dc25, development runs, schematic; open)
+     - 878 MHz at tt, 730 MHz at ss, 1144 MHz at ff (ctle bench, schematic)
    * - equaliser pair saturation margin at ss, pad at VDDQ, VDDQ + 0.3 V and 0.55 V
      - above 0
-     - 334, 165 and 200 mV (ctle bench, ``make review-r5`` at 8d75eff)
+     - 334, 165 and 200 mV (ctle bench, schematic)
    * - strobe delay largest step
      - at most 15 ps
      - 12.17 ps at ss, 10.36 ps at tt, 12.60 ps at ff (extracted line)
@@ -255,13 +255,13 @@ Blocks (same run):
    * - word pairing over 8 reset phases (``make review-r4``)
      - 0 errors
      - 0 at ss and ff
-   * - large-signal equaliser crossing-delay difference (``make review-r5``)
+   * - equaliser crossing-delay difference, first edge after 16 equal bits against 1010 (ctle bench)
      - 5 ps target
-     - 4.60 ps at ss, 0.90 ps at ff (8d75eff)
+     - 26.4 ps at ss, 11.5 ps at ff, of which 5.2 and 5.3 ps large-signal (schematic, open)
 
 The read eye plots below are of the lane at tt and at ss, all three runs at the common phase, drawn by
-``lane/plots.py`` from development runs of the lane bench (``signoff sim signoff/slice.toml lane``) on
-the circuits and IBIS file of commit 1abc040 (schematic with the extracted strobe delay line):
+``lane/plots.py`` from the lane bench in the run of ``.ci/run`` on a clean clone of commit ee4318a
+(schematic with the extracted strobe delay line):
 
 .. image:: img/read_eye_tt.png
 
@@ -287,7 +287,7 @@ controller package of the project's channel model, lumped (0.884 ohm, 6.62 nH, 2
 channel model already contains. The ibis bench writes the file again in every CI run and fails when
 a printed value differs from the committed file.
 
-.. list-table:: IBIS columns, ibis bench in the CI run of commit 5f7e475 (schematic)
+.. list-table:: IBIS columns, ibis bench in the CI run of commit ee4318a (schematic)
    :header-rows: 1
 
    * - Figure
@@ -303,9 +303,9 @@ a printed value differs from the committed file.
      - 40.30, 40.41
      - 40.06, 40.32
    * - C_comp, dq_driver and dq_odt (pF)
-     - 1.477, 1.197
-     - 1.655, 1.318
-     - 1.299, 1.085
+     - 1.457, 1.177
+     - 1.632, 1.295
+     - 1.281, 1.067
 
 The lane's model of the write path rebuilds the driver from these tables (switching coefficients
 from the V-t tables, the pull-down's taken as the complement of the pull-up's) and terminates the far
@@ -365,8 +365,8 @@ layout), which passed DRC, LVS and the layout fault:
      - 2.9 fF
 
 The slice's configuration simulates this extracted line and select driver in the lane and in the delay,
-train and logic benches. The lane and training figures of this sheet come from CI's run of 85b81d1 on
-that extracted line, in which the trained delay codes were 111, 68 and 125 at tt, ss and ff.
+train and logic benches. The lane and training figures of this sheet come from CI's run of ee4318a on
+that extracted line, in which the trained delay codes were 125, 82 and 135 at tt, ss and ff.
 
 .. image:: img/dqs_delay_line_layout.png
 
@@ -680,7 +680,7 @@ as aperture_ui and receiver_duty_ui, and the transistor lane's margins lose them
 path's movement for 1 % of VDD at the trained code is printed beside the margins and never folded into
 them.
 
-Training on the model, from the train bench in the same run of ``.ci/run`` (commit 85b81d1; driver
+Training on the model, from the train bench in the same run of ``.ci/run`` (commit ee4318a; driver
 impedance on transistor legs, the rest from the model filled on the schematic with the extracted
 strobe delay line):
 
@@ -709,29 +709,29 @@ strobe delay line):
      - 2
    * - Vref and delay codes found
      -
-     - 35, 119
-     - 34, 146
-     - 34, 131
+     - 35, 125
+     - 36, 82
+     - 37, 135
    * - read margin left and right at 1e-12 (UI)
      - at least 0.15
-     - 0.268, 0.254
-     - 0.288, 0.285
-     - 0.230, 0.243
+     - 0.271, 0.255
+     - 0.236, 0.221
+     - 0.289, 0.268
    * - strobe movement for 1 % of VDD (UI, not in the margins)
      -
-     - 0.092
-     - 0.125
+     - 0.093
+     - 0.113
      - 0.066
    * - training time (us of model time)
      - at most 200 (stretch)
-     - 171.9
-     - 170.8
-     - 175.0
+     - 171.0
+     - 171.2
+     - 172.6
    * - model fill (CPU s, under CI's load)
      - 720 (open)
-     - 393
-     - 386
-     - 471
+     - 459
+     - 445
+     - 610
 
 The bathtub and the training trace at ss below come from the model that the lane bench filled and
 trained at ss, drawn by ``python3 -m model.plots`` from the development run of the lane bench at ss

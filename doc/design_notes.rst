@@ -322,34 +322,53 @@ Control-language redirection
   ``ge``, ``lt`` and ``le``.
 
 Equaliser peak far above Nyquist
-  Swept to 5 GHz, the top code's gain peaks at 2206, 1773 and 2943 MHz at tt, ss and ff, with 4.77,
+  Swept to 5 GHz, the top code's gain peaked at 2206, 1773 and 2943 MHz at tt, ss and ff, with 4.77,
   6.61 and 3.15 dB at 800 MHz (ctle bench at a22dc25, development runs, schematic). The bank's zero
-  sits near 700 MHz at ss, so the boost only begins near Nyquist, and nothing rolls the gain off
-  below the output poles of the loads with the slicers, drains and wire. Row ctle_peak_frequency
-  stays open in ``signoff/pending``.
+  sat near 700 MHz at ss, so the boost only began near Nyquist, and nothing rolled the gain off below
+  the output poles of the loads with the slicers, drains and wire.
 
   Attempt 1 made the bank units 6 x 6 um (zero near 150 MHz at ss) and rolled the gain off with two
   anti-parallel 6 x 6 um MIMs between the outputs. It peaked at 773, 586 and 1068 MHz with 6.98, 7.22
   and 6.56 dB at 800 MHz, but the first-edge spread rose to 43.9, 67.0 and 24.9 ps, of which 23.0,
-  26.6 and 17.0 ps were the large-signal part (ctle bench on that circuit, development runs). A
-  transient at ss showed the cause: through the 0.14 pF pad capacitor a full-swing edge reached the
-  gate at once, the pair switched fully, and the source nodes ramped at the tails' current into the
-  0.64 pF bank. Doubling the tails with half loads and a bank scaled to keep the zero left that part
-  at 22.1 ps, a 30 um pair at 26.3 ps, and a 15 um or 8 um pair at 20.4 or 11.0 ps with 92 or 20 mV of
-  saturation margin at 0.55 V. It was left out.
+  26.6 and 17.0 ps were the large-signal part (ctle bench on that circuit, development runs). Through
+  the 0.14 pF pad capacitor a full-swing edge reached the gate at once, the pair switched fully, and
+  the source nodes ramped at the tails' current into the 0.64 pF bank. Doubling the tails with half
+  loads and a bank scaled to keep the zero left that part at 22.1 ps, a 30 um pair at 26.3 ps, and a
+  15 um or 8 um pair at 20.4 or 11.0 ps with 92 or 20 mV of saturation margin at 0.55 V. It was left
+  out.
 
   Attempt 2 (5f2cfeb) kept the 6 x 6 um units and took the roll-off from the pad divider, whose
-  capacitor became 4.5 x 4.5 um, so the gate divider was 3 dB down at 0.93 GHz at ss. In the run of
-  ``.ci/run`` on a clean clone of 69478c2 the top code peaked at 791, 643 and 1031 MHz with 7.64, 8.24
-  and 7.15 dB at 800 MHz, and every row that held before held at every corner, but the logic bench
-  failed 4 of its 34 cases against 3 in the run of 85b81d1, all in code_255_to_0 at tt: the model's
-  whole eyes at the trained Vref code moved 6 to 10 delay codes later (1 to 74, 90 to 162 and 179 to
-  252 against 81 to 156 and 169 to 245), so code 0 fell outside the first eye as code 255 already
-  lay outside the last. The ss read eye was 0.11 UI narrower (0.781 UI), the ss transistor margins
-  0.05 and 0.08 UI smaller, margin_agreement_left at ss 0.0351 UI against 0.0333 UI, and the
-  crossing-delay difference of ``make review-r5`` 31.3 ps at ss and 14.1 ps at ff against 4.60 and
-  0.90 ps, 26.5 and 8.0 ps of it the linear tail of the low zero. The change was undone because it
-  added a failure to a listed row; the circuit is again that of 85b81d1.
+  capacitor became 4.5 x 4.5 um. In the run of ``.ci/run`` on a clean clone of 69478c2 the top code
+  peaked at 791, 643 and 1031 MHz with 7.64, 8.24 and 7.15 dB at 800 MHz and every row held, but the
+  logic bench failed 4 of its 34 cases against 3 in the run of 85b81d1, all in code_255_to_0 at tt:
+  the model's whole eyes at the trained Vref code moved 6 to 10 delay codes later (1 to 74, 90 to 162
+  and 179 to 252 against 81 to 156 and 169 to 245), so code 0 fell outside the first eye as code 255
+  already lay outside the last. It was left out for that added failure (fc5dc9a).
+
+  The roll-off is what delays the DQ's crossings. Development runs of the ctle bench on a grid of
+  bank units (4 to 8 um) and pad capacitors (4 to 7 um) showed the peak and the delay moving
+  together: where the peak stayed within its window at ff, the alternating pattern's crossings at tt
+  came 18 to 21 ps later than on the circuit of 85b81d1 (mean of the earliest and latest, rise and
+  fall), against 25 ps for attempt 2. With 6 um units and a 5.25 um pad capacitor the fault
+  ctle_boost_switch_open left 6.14 dB at ss, so the boost row no longer caught a missing top
+  capacitor; with 8 um units and a 6.5 um pad capacitor the model's pass map at tt (eye_tb on the
+  train bench's fill) put the first eye at delay codes 1 to 69 at the trained Vref, again without
+  code 0.
+
+  The fix (ee4318a) uses 5.75 x 5.75 um units (0.51 pF at the top code, 1/(2 pi Rs Cs) at 185 MHz at
+  ss) and a 5 x 5 um pad capacitor. In the run of ``.ci/run`` on a clean clone of ee4318a the top code
+  peaks at 878, 730 and 1144 MHz with 7.58, 8.41 and 6.89 dB at 800 MHz, the open-switch fault, which
+  left 5.68 dB at ss in a development run, is caught, and every row that held before holds at every corner. The logic bench
+  fails 2 cases, both in code_255_to_0 at tt (code 255 outside the last eye; the whole eyes at Vref
+  35 span 87 to 162 and 176 to 251, and code 0 lies in the first). margin_agreement_left at ss is
+  0.0349 UI (0.0333 UI in the run of 85b81d1). The ss read eye is 0.766 UI against 0.891 UI and the
+  ss transistor margins 0.201/0.221 UI against 0.269/0.278 UI, while those at ff grew. The
+  crossing-delay difference of ``make review-r5`` is 26.4 ps at ss and 11.5 ps at ff, 22.8 and 6.1 ps
+  of it the linear tail of the lower zero, and stays open as review_r5_delay.
+
+  Side by side on one machine, the train bench at tt and ff took 384.0 and 462.9 CPU s of fill on
+  the circuit of fc5dc9a and 384.6 and 468.7 CPU s on that of ee4318a, and the lane at tt 2977 and
+  2991 CPU s (development runs), so the lower peak costs about 1 % of CPU.
 
 Strobe path
 -----------

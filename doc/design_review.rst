@@ -60,11 +60,12 @@ First review of the plan
      - Costs eye width and model agreement.
      - Input range 0.55 V to VDDQ + 0.3 V with the pair and both tails saturated at vref = 0.7 x VDDQ
        at every corner (since L3).
-     - ``make review-r5`` runs the large-signal case of the ctle bench at ss and ff. With the
-       attenuated pair of M9 the crossing-delay difference is 4.60 ps at ss and 0.90 ps at ff against
-       its 5 ps target (13.4 and 11.3 ps with the overdriven pair, 43.7 and 25.7 ps in the first cut),
-       of which the linear spread at the top code is 3.53 ps and 0.26 ps, recorded in
-       ``doc/records/review_r5.txt`` (schematic).
+     - ``make review-r5`` runs the large-signal case of the ctle bench at ss and ff. At ee4318a, with
+       the top code peaking near 800 MHz (E1), the crossing-delay difference is 26.4 ps at ss and 11.5
+       ps at ff against its 5 ps target, of which the large-signal part is 5.2 and 5.3 ps and the rest
+       the equaliser's linear spread, recorded in ``doc/records/review_r5.txt`` (schematic) and open as
+       review_r5_delay (4.60 and 0.90 ps with the attenuated pair of M9 before, 13.4 and 11.3 ps with
+       the overdriven pair, 43.7 and 25.7 ps in the first cut).
    * - R6
      - IBIS tables built at a fixed code give RON near 53 ohm at ss.
      - Costs write-eye agreement.
@@ -377,8 +378,8 @@ Review of the logic, the model and the corners
        the linear range at the top code is 1.19 V or more at the pad. The DC gain falls to -10.75 dB
        at ss, and the IBIS file and both equaliser faults were taken again.
      - The ctle bench prints dq_zero_ua and tail_change_pct at every corner (374 uA and 3.0 % at ss,
-       297 uA and 3.5 % at ff, at the Vref trained in CI's run of 5f7e475) and ``make review-r5`` gives 4.60 ps at ss and 0.90 ps at ff
-       (doc/records/review_r5.txt), with ctle_boost at 6.61 dB at ss. The lane met every row at tt,
+       297 uA and 3.5 % at ff, at the Vref trained in CI's run of 5f7e475) and ``make review-r5`` gave 4.60 ps at ss and 0.90 ps at ff
+       before E1, with ctle_boost at 6.61 dB at ss. The lane met every row at tt,
        ss and ff (``signoff sim signoff/slice.toml lane`` at each corner at b1a45b6, development runs):
        0 errors in 504 bits, read eye 0.844, 0.891 and 0.797 UI and 205, 215 and 181 mVppd,
        transistor margins 0.234/0.321, 0.267/0.323 and 0.225/0.289 UI, model against transistors on
@@ -537,7 +538,7 @@ Later findings
      - Fix
      - Covering test or run
    * - E1
-     - The equaliser's top code peaks at 1.8 to 2.9 GHz, not near Nyquist.
+     - The equaliser's top code peaked at 1.8 to 2.9 GHz, not near Nyquist.
      - Wrong response shape.
-     - Open: two lower-peaking circuits were left out (design notes).
+     - 5.75 um bank units; a 5 um pad-divider capacitor rolls the gain off.
      - Row ctle_peak_frequency of the ctle bench, swept to 5 GHz.

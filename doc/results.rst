@@ -1,6 +1,6 @@
-.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit 85b81d1; edit the generator, not this file.
+.. Written by doc/make_results.py from the reports of the run of .ci/run on a clean clone of commit ee4318a; edit the generator, not this file.
 
-Every row of both configurations, from the run of .ci/run on a clean clone of commit 85b81d1. The source says whether a figure comes from the
+Every row of both configurations, from the run of .ci/run on a clean clone of commit ee4318a. The source says whether a figure comes from the
 model, the schematic or the extracted layout. A range is over the fixed-seed mismatch samples of
 that corner. Open rows stand in ``signoff/pending`` with their reasons.
 
@@ -50,7 +50,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - logic_bench
      - Failures of the self-checking logic bench around the model, calibration failure case included
      - at most 0
-     - 3
+     - 2
      -  
      -  
      - logic (Icarus)
@@ -146,32 +146,32 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - read_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.2685
-     - 0.2878
-     - 0.2297
+     - 0.2706
+     - 0.236
+     - 0.2892
      - model (schematic, extracted delay line)
      - met
    * - read_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew
      - at least 0.15 UI
-     - 0.2544
-     - 0.2849
-     - 0.2428
+     - 0.2551
+     - 0.221
+     - 0.2683
      - model (schematic, extracted delay line)
      - met
    * - training_time
      - Byte training time in model time
      - at most 200 us
-     - 171.9
-     - 170.8
-     - 175
+     - 171
+     - 171.2
+     - 172.6
      - model (schematic, extracted delay line)
      - met (stretch)
    * - read_eye_width
      - Read eye width at the equaliser output, neighbours switching
      - at least 0.6 UI
      -  
-     - 0.8906
+     - 0.7656
      -  
      - schematic, extracted delay line
      - met
@@ -179,14 +179,14 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Read eye height at the equaliser output, neighbours switching
      - at least 120 mVppd
      -  
-     - 216.1
+     - 234.6
      -  
      - schematic, extracted delay line
      - met
    * - read_eye_width_typical
      - Read eye width at the equaliser output, typical, neighbours switching
      - at least 0.7 UI
-     - 0.8594
+     - 0.8281
      -  
      -  
      - schematic, extracted delay line
@@ -194,23 +194,23 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - model_read_eye_width
      - Model against transistors on read eye width at the equaliser output
      - at most 20 %
+     - 3.774
+     - 4.082
      - 1.818
-     - 0
-     - 1.887
      - schematic, extracted delay line
      - met
    * - model_write_eye_height
      - Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad
      - at most 20 %
-     - 2.275
-     - 2.819
-     - 1.74
+     - 2.296
+     - 2.911
+     - 1.836
      - schematic, extracted delay line
      - met
    * - energy
      - Energy per bit: termination, write, read and strobe paths and clock buffers
      - at most 55 pJ/b
-     - 39.66
+     - 39.67
      -  
      -  
      - schematic, extracted delay line
@@ -235,7 +235,7 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - Equaliser boost at 800 MHz over DC, top code
      - at least 6 dB
      -  
-     - 6.611
+     - 8.405
      -  
      - schematic
      - met
@@ -269,6 +269,14 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
      - -9.571 to 11.02 (3sigma of 20 samples)
      -  
      -  
+     - schematic
+     - met
+   * - ctle_peak_frequency
+     - Frequency of the equaliser's largest gain over DC at the top code, swept from 100 kHz to 5 GHz, within a factor of 1.5 of the 800 MHz Nyquist frequency
+     - 534 to 1200 MHz
+     - 877.7
+     - 729.9
+     - 1144
      - schematic
      - met
    * - leg_monotonic
@@ -338,17 +346,17 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - transistor_margin_left
      - Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2583
-     - 0.2695
-     - 0.2212
+     - 0.2568
+     - 0.2013
+     - 0.2792
      - schematic, extracted delay line
      - met
    * - transistor_margin_right
      - Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error
      - at least 0.15 UI
-     - 0.2532
-     - 0.2783
-     - 0.2472
+     - 0.2672
+     - 0.2207
+     - 0.2901
      - schematic, extracted delay line
      - met
    * - ibis_ron_pullup_tt
@@ -410,17 +418,17 @@ that corner. Open rows stand in ``signoff/pending`` with their reasons.
    * - margin_agreement_left
      - Model's read margin before the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
      - at most 0.03 UI
-     - 0.01022
-     - 0.03329
-     - 0.0103
+     - 0.02614
+     - 0.03487
+     - 0.01609
      - schematic, extracted delay line
      - open
    * - margin_agreement_right
      - Model's read margin after the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors)
      - at most 0.03 UI
-     - 0.001235
-     - 0.00661
-     - 0.004324
+     - 0.005061
+     - 0.0003335
+     - 0.01083
      - schematic, extracted delay line
      - met
    * - fine_step

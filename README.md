@@ -56,15 +56,15 @@ the benches take their bias from one table, `circuits/bias.spice`.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 85b81d1 with an empty HOME on this
-machine (8 cores), 2026-12-22, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
+The figures come from one run of `.ci/run` on a clean clone of commit ee4318a with an empty HOME on this
+machine (8 cores), 2026-12-23, at the locked corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C) and ff
 (1.89 V, -40 °C). Transistor figures come from the schematic (junction areas and estimated wire loads)
 with the strobe delay line and its select driver extracted from their layout, and training figures from
 the real-number model filled at the same corner in the same run. The lane ran on the codes that the logic found on the model.
 
 <!-- results table: written by doc/make_results.py, edit the generator -->
 
-Every row of both configurations, from the run of .ci/run on a clean clone of commit 85b81d1. The source says whether a figure
+Every row of both configurations, from the run of .ci/run on a clean clone of commit ee4318a. The source says whether a figure
 comes from the model, the schematic or the extracted layout. A range is over the fixed-seed
 mismatch samples of that corner. Open rows stand in `signoff/pending` with their reasons.
 
@@ -74,7 +74,7 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | prbs_typical_bits | Bits compared in the transistor lane | at least 500 bit | 504 |  |  | schematic, extracted delay line | met |
 | prbs_corners | Bit errors of the PRBS through driver, channel and receiver at every corner | at most 0 | 0 | 0 | 0 | schematic, extracted delay line | met |
 | prbs_corners_bits | Bits compared in the transistor lane at every corner | at least 500 bit | 504 | 504 | 504 | schematic, extracted delay line | met |
-| logic_bench | Failures of the self-checking logic bench around the model, calibration failure case included | at most 0 | 3 |  |  | logic (Icarus) | open |
+| logic_bench | Failures of the self-checking logic bench around the model, calibration failure case included | at most 0 | 2 |  |  | logic (Icarus) | open |
 | logic_reset | Output bits still unknown after reset | at most 0 | 0 |  |  | logic (Icarus) | met |
 | flow_drc | Routing violations after the kit's stock OpenROAD flow | at most 0 |  |  |  | not run | open |
 | flow_antenna | Antenna violations after the kit's stock OpenROAD flow | at most 0 |  |  |  | not run | open |
@@ -86,22 +86,23 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | ron_pulldown | Driver pull-down impedance at VDDQ/2 with the ZQ code that the logic found | 36 to 44 ohm | 40.46 | 40.41 | 40.32 | schematic, extracted delay line | met |
 | training_converged | ZQ calibration and the two-dimensional read search end with no failure flag | at least 1 | 1 | 1 | 1 | model (schematic, extracted delay line) | met |
 | zq_out_of_range_flagged | Failure flag raised with the ZQ resistor out of range, one case low and one high | at least 2 | 2 | 2 | 2 | model (schematic, extracted delay line) | met |
-| read_margin_left | Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.2685 | 0.2878 | 0.2297 | model (schematic, extracted delay line) | met |
-| read_margin_right | Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.2544 | 0.2849 | 0.2428 | model (schematic, extracted delay line) | met |
-| training_time | Byte training time in model time | at most 200 us | 171.9 | 170.8 | 175 | model (schematic, extracted delay line) | met (stretch) |
-| read_eye_width | Read eye width at the equaliser output, neighbours switching | at least 0.6 UI |  | 0.8906 |  | schematic, extracted delay line | met |
-| read_eye_height | Read eye height at the equaliser output, neighbours switching | at least 120 mVppd |  | 216.1 |  | schematic, extracted delay line | met |
-| read_eye_width_typical | Read eye width at the equaliser output, typical, neighbours switching | at least 0.7 UI | 0.8594 |  |  | schematic, extracted delay line | met (stretch) |
-| model_read_eye_width | Model against transistors on read eye width at the equaliser output | at most 20 % | 1.818 | 0 | 1.887 | schematic, extracted delay line | met |
-| model_write_eye_height | Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad | at most 20 % | 2.275 | 2.819 | 1.74 | schematic, extracted delay line | met |
-| energy | Energy per bit: termination, write, read and strobe paths and clock buffers | at most 55 pJ/b | 39.66 |  |  | schematic, extracted delay line | met |
+| read_margin_left | Trained read margin before the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.2706 | 0.236 | 0.2892 | model (schematic, extracted delay line) | met |
+| read_margin_right | Trained read margin after the sampling point at an estimated 1e-12, 4 ps rms random jitter, 25 ps DQ skew | at least 0.15 UI | 0.2551 | 0.221 | 0.2683 | model (schematic, extracted delay line) | met |
+| training_time | Byte training time in model time | at most 200 us | 171 | 171.2 | 172.6 | model (schematic, extracted delay line) | met (stretch) |
+| read_eye_width | Read eye width at the equaliser output, neighbours switching | at least 0.6 UI |  | 0.7656 |  | schematic, extracted delay line | met |
+| read_eye_height | Read eye height at the equaliser output, neighbours switching | at least 120 mVppd |  | 234.6 |  | schematic, extracted delay line | met |
+| read_eye_width_typical | Read eye width at the equaliser output, typical, neighbours switching | at least 0.7 UI | 0.8281 |  |  | schematic, extracted delay line | met (stretch) |
+| model_read_eye_width | Model against transistors on read eye width at the equaliser output | at most 20 % | 3.774 | 4.082 | 1.818 | schematic, extracted delay line | met |
+| model_write_eye_height | Model, with its driver rebuilt from the IBIS tables, against transistors on write eye height at the far pad | at most 20 % | 2.296 | 2.911 | 1.836 | schematic, extracted delay line | met |
+| energy | Energy per bit: termination, write, read and strobe paths and clock buffers | at most 55 pJ/b | 39.67 |  |  | schematic, extracted delay line | met |
 | ibis_models | Models that the pyibis-ami parser loads from the IBIS file | at least 1 | 2 |  |  | schematic | met |
 | ibis_tables | Pull-up, pull-down, both clamps and both V-t tables, each with typical, minimum and maximum | at least 6 | 6 |  |  | schematic | met |
-| ctle_boost | Equaliser boost at 800 MHz over DC, top code | at least 6 dB |  | 6.611 |  | schematic | met |
+| ctle_boost | Equaliser boost at 800 MHz over DC, top code | at least 6 dB |  | 8.405 |  | schematic | met |
 | dqs_fine_step | Largest step of the strobe delay line between adjacent codes (extracted layout once drawn) | at most 15 ps | 10.36 | 12.17 | 12.6 | extracted layout | met |
 | dqs_monotonic_span | Delay span from the lowest code over which every step is positive (extracted layout once drawn) | at least 625 ps | 1793 | 2250 | 1440 | extracted layout | met |
 | dqs_monotonic_span_mismatch | The same span in ten fixed-seed mismatch samples at the typical corner | at least 625 ps | 1778 to 1803 (10 samples) |  |  | extracted layout | met |
 | slicer_offset | StrongARM input-referred offset, mean and three sigma over twenty fixed-seed samples | -20 to 20 mV | -9.571 to 11.02 (3sigma of 20 samples) |  |  | schematic | met |
+| ctle_peak_frequency | Frequency of the equaliser's largest gain over DC at the top code, swept from 100 kHz to 5 GHz, within a factor of 1.5 of the 800 MHz Nyquist frequency | 534 to 1200 MHz | 877.7 | 729.9 | 1144 | schematic | met |
 | leg_monotonic | Smallest fall of leg resistance between adjacent codes, either leg, at VDDQ/2 | at least 0.7 ohm | 1.362 to 1.388 (10 samples) |  |  | schematic | met |
 | leg_lsb | Larger of the two steps beside the code nearest 240 ohm, in percent of the lower resistance, either leg | at most 1.25 % | 1 | 0.8318 | 1.208 | schematic | met |
 | leg_code0 | Leg resistance at code 0, the higher of the two legs | at most 458 ohm | 347.9 | 422.4 | 291.9 | schematic | met |
@@ -110,8 +111,8 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | leg_code240_pulldown | Pull-down code nearest 240 ohm | at most 56 | 31 | 53 | 14 | schematic | met |
 | leg_merge_crossing | Worst difference of the 50 % crossing times between a pad driven by separate legs and one driven by legs merged with m, six edges and a termination turn-on | at most 1 ps | 0 | 0 | 0 | schematic | met |
 | logic_cases | Runs of byte_tb in the logic bench, the plain case at each corner included | exactly 34 | 34 |  |  | logic (Icarus) | met |
-| transistor_margin_left | Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2583 | 0.2695 | 0.2212 | schematic, extracted delay line | met |
-| transistor_margin_right | Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2532 | 0.2783 | 0.2472 | schematic, extracted delay line | met |
+| transistor_margin_left | Trained read margin before the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2568 | 0.2013 | 0.2792 | schematic, extracted delay line | met |
+| transistor_margin_right | Trained read margin after the sampling point at an estimated 1e-12, on the transistor lane's equaliser output at its own strobe_out and strobe_outb rising crossings over every compared bit, with 4 ps rms random jitter, 25 ps DQ skew, 15 ps slicer aperture and setup spread, 5 ps for half the strobe receiver's duty-cycle distortion and the threshold shifted both ways by the slicer offset and the Vref error | at least 0.15 UI | 0.2672 | 0.2207 | 0.2901 | schematic, extracted delay line | met |
 | ibis_ron_pullup_tt | Pull-up impedance at VDDQ/2 of the IBIS file's typical column (tt), from its own I-V table at the ZQ codes found on the model of tt | 36 to 44 ohm | 40.19 |  |  | schematic | met |
 | ibis_ron_pulldown_tt | Pull-down impedance at VDDQ/2 of the IBIS file's typical column (tt), from its own I-V table at the ZQ codes found on the model of tt | 36 to 44 ohm | 40.46 |  |  | schematic | met |
 | ibis_ron_pullup_ss | Pull-up impedance at VDDQ/2 of the IBIS file's minimum column (ss), from its own I-V table at the ZQ codes found on the model of ss | 36 to 44 ohm | 40.3 |  |  | schematic | met |
@@ -119,8 +120,8 @@ mismatch samples of that corner. Open rows stand in `signoff/pending` with their
 | ibis_ron_pullup_ff | Pull-up impedance at VDDQ/2 of the IBIS file's maximum column (ff), from its own I-V table at the ZQ codes found on the model of ff | 36 to 44 ohm | 40.06 |  |  | schematic | met |
 | ibis_ron_pulldown_ff | Pull-down impedance at VDDQ/2 of the IBIS file's maximum column (ff), from its own I-V table at the ZQ codes found on the model of ff | 36 to 44 ohm | 40.32 |  |  | schematic | met |
 | ibis_committed | Words and numbers of the IBIS file that the bench writes that differ from ibis/burlap_strobe.ibs, numbers compared at the digits printed, the run line left out | at most 0 | 0 |  |  | schematic | met |
-| margin_agreement_left | Model's read margin before the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors) | at most 0.03 UI | 0.01022 | 0.03329 | 0.0103 | schematic, extracted delay line | open |
-| margin_agreement_right | Model's read margin after the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors) | at most 0.03 UI | 0.001235 | 0.00661 | 0.004324 | schematic, extracted delay line | met |
+| margin_agreement_left | Model's read margin before the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors) | at most 0.03 UI | 0.02614 | 0.03487 | 0.01609 | schematic, extracted delay line | open |
+| margin_agreement_right | Model's read margin after the sampling point against the transistor lane's, at the lane's codes over the same compared bits, both through the same timing budget (model and transistors) | at most 0.03 UI | 0.005061 | 0.0003335 | 0.01083 | schematic, extracted delay line | met |
 | fine_step | Largest step of the drawn strobe delay line between adjacent codes, extracted layout | at most 15 ps | 10.36 | 12.17 | 12.6 | extracted layout | met |
 | monotonic_span | Delay span over which the drawn line is monotonic, extracted layout | at least 625 ps | 1793 | 2250 | 1440 | extracted layout | met |
 
@@ -130,10 +131,10 @@ The margins assume 4 ps rms of random jitter and ±25 ps of DQ skew, take off th
 aperture and setup spread and 5 ps for half the strobe receiver's duty-cycle distortion, and shift the
 slicer threshold by its 20 mV 3-sigma offset (the bound of the slicer_offset row, which samples tt alone)
 plus half a Vref step in both directions. Beside them the train bench prints what 1 % of VDD between trainings moves the
-strobe: 0.092, 0.125 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
-lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.7 to
-2.8 % higher than the transistors' over the same bits (356.6, 337.1 and 375.5 mV against 348.7, 327.8
-and 369.1 mV at tt, ss and ff). With the neighbours launched at the reference times instead
+strobe: 0.093, 0.113 and 0.066 UI at tt, ss and ff, which the margins leave out and `signoff/pending`
+lists. The model's write path, with its driver rebuilt from the IBIS tables, gives a far-pad eye 1.8 to
+2.9 % higher than the transistors' over the same bits (357.3, 337.8 and 376.1 mV against 349.2, 328.2
+and 369.3 mV at tt, ss and ff). With the neighbours launched at the reference times instead
 of with the DQ, the run of 5f7e475 gave 366.3 mV at tt.
 
 The lane sends the PRBS in three runs of 224 bits from stream slots 0, 168 and 336, which start cold
@@ -146,10 +147,10 @@ ones would, because the compared bits hold 61 % zeros and the termination draws 
 The lane also applies the timing budget to its own equaliser output at its own strobe crossings.
 
 The model's slicer instants fall within 7 ps of the transistors' (model minus transistors: even +1.6,
-+5.4 and -0.2 ps, odd -5.1, -6.9 and -5.3 ps at tt, ss and ff). Its left margin is 0.010, 0.033 and
-0.010 UI over the transistors' and its right margin +0.001, +0.007 and -0.004 UI (rows
++5.0 and -0.4 ps, odd -2.6, -6.0 and -6.5 ps at tt, ss and ff). Its left margin is 0.026, 0.035 and
+0.016 UI over the transistors' and its right margin -0.005, +0.000 and -0.011 UI (rows
 margin_agreement_left and margin_agreement_right, at most 0.03 UI; the left side at ss is open). Its eye
-is 0 to 1.9 % wider than the transistors'.
+is 1.8 to 4.1 % wider than the transistors'.
 The model's delay table from the line's structure is within 3 ps (tt) and 5.4 ps (ss) of the delay
 sweep at its worst code (delay_structure_table in `signoff/pending`).
 
@@ -157,22 +158,22 @@ Codes that the logic found on the model, and on which the lane ran (same run):
 
 | Corner | Pull-up code | Pull-down code | Vref code | Strobe delay code |
 |---|---|---|---|---|
-| tt | 31 | 30 | 35 | 119 |
-| ss | 50 | 52 | 34 | 146 |
-| ff | 15 | 13 | 34 | 131 |
+| tt | 31 | 30 | 35 | 125 |
+| ss | 50 | 52 | 36 | 82 |
+| ff | 15 | 13 | 37 | 135 |
 
 The lane prints the energy of a DQ of the byte too, with an eighth of the strobe path: 18.8 pJ/b at tt. The energy of one DQ with the whole strobe path is
-39.7, 36.4 and 43.3 pJ/b at tt, ss and ff.
+39.7, 36.2 and 43.3 pJ/b at tt, ss and ff.
 The driver adds 1.19 pF at the pin at tt (legs bench), over the 600 fF budget and listed as open.
 
-The whole of CI took 2976 s (50 minutes) of wall clock on 8 cores and 348 minutes of CPU, against an
-aim of 30 minutes, on a machine faster than that of the earlier runs (85 minutes and 591 CPU minutes
-for 5f7e475 there). The tests ran beside sign-off. The flow bench is not listed, and its rows stand in
-`signoff/pending`: in the run of 5d28fbe on the earlier machine, with it listed, CI took 121 minutes
-and 821 CPU minutes. A model fill took 381 to 473 CPU s under CI's load. The three lanes took 3034 to
-3535 CPU s each, 6.0 to 7.0 CPU seconds a compared bit counting the training that each lane first
-repeats, and the model's write path 13 CPU s of it. The three planted faults ran after the other
-checks, in 393 s. The overrun stands in `signoff/pending`.
+The whole of CI took 3799 s (63 minutes) of wall clock on 8 cores and 458 minutes of CPU, against an
+aim of 30 minutes (50 minutes and 348 CPU minutes for 85b81d1). Side by side outside CI, the lane at tt
+took 2977 CPU s on the equaliser of 85b81d1 and 2991 CPU s on this one, so the rise is not the
+equaliser's. The tests ran beside sign-off. The flow bench is not listed, and its rows stand in
+`signoff/pending`: in the run of 5d28fbe on an earlier machine, with it listed, CI took 121 minutes
+and 821 CPU minutes. A model fill took 442 to 610 CPU s under CI's load. The three lanes took 3880 to
+4408 CPU s each, 7.7 to 8.7 CPU seconds a compared bit counting the training that each lane first
+repeats. The three planted faults ran after the other checks, in 405 s. The overrun stands in `signoff/pending`.
 
 ### Drawn strobe delay line
 

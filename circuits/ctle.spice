@@ -7,7 +7,7 @@
 * VDD at the far zero.
 xattpad inp gp vss sky130_fd_pr__res_high_po_1p41 l=10 $ 3.1 kohm at ss
 xatttop vdd gp vss sky130_fd_pr__res_high_po_1p41 l=10
-xattpadc inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.053 pF, under xatttopc and the gate, so the divider falls above the resistors' corner and rolls the top code off above Nyquist
+xattpadc inp gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.053 pF, smaller than xatttopc with the gate, so above the resistors' corner the divider passes less than half and rolls the top code off above Nyquist
 xatttopc vdd gp sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 0.065 pF, with the gate it sets the divider ratio above the resistors' corner
 * Vref is a ladder tap, so its divider is high-ohmic (under 1 uA). The capacitors carry a code
 * step to the gate at once and hold the gate against the slicers' kickback.
